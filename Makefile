@@ -1,0 +1,88 @@
+# cinaudit's job control, and the only one: one target a (cell, corner,
+# netlist) runs one tclsh that characterises that cell's pins in turn;
+# make -j spreads the targets over the cores.
+#
+#   make            the audit: written libraries, findings, gate reports
+#   make check      every test, the own gates and signoff run
+#   make netlists   cut the cells from the kit's SPICE into netlists/plain/
+#   make samples    copy the written libraries to the committed liberty/ samples
+#   make bench      a full run of every unit on an empty cache, with its cost
+
+SHELL := /bin/bash
+CINAUDIT := tclsh bin/cinaudit
+NETLISTS := plain
+CORNERS := tt
+CELLS := $(shell tclsh bin/cinaudit list cells)
+SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) corners.tcl cells.tcl bin/cinaudit
+SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml
+
+LIBS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),build/lib/$(n)/$(c)/cinaudit.lib))
+FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/findings.txt))
+GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
+
+.PHONY: all check test gates signoff netlists samples bench clean test-miller test-findings reports-current
+.DELETE_ON_ERROR:
+
+all: $(LIBS) $(FINDINGS)
+
+define cell_rules
+build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
+	$(CINAUDIT) char -netlist $(1) -corner $(2) -cell $(3)
+build/gate/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
+	$(CINAUDIT) gate-run -netlist $(1) -corner $(2) -cell $(3)
+endef
+
+define corner_rules
+build/lib/$(1)/$(2)/cinaudit.lib: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl)
+	$(CINAUDIT) merge -netlist $(1) -corner $(2)
+reports/$(1)/$(2)/findings.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl)
+	$(CINAUDIT) findings -netlist $(1) -corner $(2) -o $$@
+reports/$(1)/$(2)/gates.txt: build/lib/$(1)/$(2)/cinaudit.lib signoff/pending
+	$(CINAUDIT) gates -netlist $(1) -corner $(2)
+endef
+
+$(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(n),$(c),$(cell))))))
+$(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(n),$(c)))))
+
+# the accuracy gates: always run, they fail the build when missed
+gates: $(LIBS)
+	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
+	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; exit $$rc
+
+test: all
+	tclsh tests/all.tcl
+
+# the faults' own checks (signoff [[fault]] command)
+test-miller:
+	tclsh tests/all.tcl miller.test
+test-findings: $(FINDINGS)
+	tclsh tests/all.tcl readback.test
+
+# signoff: only SIGNOFF PASS is signed off; OPEN passes here only while every
+# open item stands in signoff/pending; FAIL or ERROR fails the build
+signoff: all
+	@rc=0; for cfg in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$cfg > build/signoff-$$(basename $$cfg .toml).out 2>&1; s=$$?; \
+	  cat build/signoff-$$(basename $$cfg .toml).out; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$cfg .toml).out); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$s -eq 0 ] || rc=1 ;; *) rc=1 ;; esac; \
+	done; exit $$rc
+
+# committed reports must be the ones this build writes
+reports-current: $(FINDINGS) gates
+	@git diff --exit-code --stat -- reports || { echo "reports/ differ from the committed ones: run make and commit them"; exit 1; }
+
+check: all test gates reports-current signoff
+
+netlists:
+	$(CINAUDIT) netlist $(CELLS)
+
+samples: $(LIBS)
+	@for n in $(NETLISTS); do for c in $(CORNERS); do mkdir -p liberty/$$n; \
+	  cp build/lib/$$n/$$c/cinaudit.lib liberty/$$n/cinaudit_$$c.lib; echo "liberty/$$n/cinaudit_$$c.lib"; done; done
+
+bench:
+	tclsh tools/bench.tcl $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(n)/$(c)))
+
+clean:
+	rm -rf build

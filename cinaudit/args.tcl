@@ -1,0 +1,71 @@
+# Argument parsing in the style of OpenSTA's Tcl commands: declared keys and
+# flags, keyword parsing, and errors that name the command and the argument.
+
+namespace eval cinaudit {
+    variable version 0.1
+}
+
+# parse_key_args CMD ARGS_VAR KEYS_VAR KEYS FLAGS_VAR FLAGS
+# Removes every declared -key VALUE and -flag from the list in ARGS_VAR and
+# fills the arrays KEYS_VAR and FLAGS_VAR. An undeclared option, or a key
+# without its value, is an error naming the command.
+proc cinaudit::parse_key_args {cmd args_var keys_var keys flags_var flags} {
+    upvar 1 $args_var argv $keys_var kv $flags_var fv
+    array set kv {}
+    array set fv {}
+    set rest {}
+    set n [llength $argv]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [lindex $argv $i]
+        if {$a in $keys} {
+            if {$i + 1 >= $n} {
+                error "$cmd: $a needs a value"
+            }
+            set kv($a) [lindex $argv [incr i]]
+        } elseif {$a in $flags} {
+            set fv($a) 1
+        } elseif {[regexp {^-[A-Za-z_]} $a]} {
+            error "$cmd: unknown option $a (known: [lsort [concat $keys $flags]])"
+        } else {
+            lappend rest $a
+        }
+    }
+    set argv $rest
+}
+
+proc cinaudit::check_argc {cmd argv n what} {
+    if {[llength $argv] != $n} {
+        error "$cmd: expected $what, got [llength $argv] positional argument(s): $argv"
+    }
+}
+
+# A finite real number, or an error naming the command and the argument.
+proc cinaudit::check_real {cmd arg value {min ""} {max ""}} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+        || [string match -nocase *inf* $value]} {
+        error "$cmd: $arg must be a number, got '$value'"
+    }
+    if {$min ne "" && $value < $min} {
+        error "$cmd: $arg must be at least $min, got $value"
+    }
+    if {$max ne "" && $value > $max} {
+        error "$cmd: $arg must be at most $max, got $value"
+    }
+    return $value
+}
+
+# A list of PIN VALUE pairs with logic values 0 or 1.
+proc cinaudit::check_pin_values {cmd arg pairs pins} {
+    if {[llength $pairs] % 2} {
+        error "$cmd: $arg must be PIN VALUE pairs, got '$pairs'"
+    }
+    foreach {p v} $pairs {
+        if {$p ni $pins} {
+            error "$cmd: $arg names pin '$p', not an input of the cell (inputs: $pins)"
+        }
+        if {$v ni {0 1}} {
+            error "$cmd: $arg gives $p the value '$v'; only 0 or 1"
+        }
+    }
+    return $pairs
+}

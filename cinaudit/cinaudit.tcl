@@ -1,0 +1,14 @@
+# cinaudit: input-capacitance QA for standard cells. The package's entry:
+# it loads the command set and names the project root (the folder above it).
+
+namespace eval cinaudit {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    namespace export define_kit define_corner define_cell define_pin_cap sensitise \
+        char_pin_cap char_gate write_fragment merge_library write_findings
+}
+
+foreach f {args liberty logic kit netlist cell deck pincap model stats fragment findings gates} {
+    source [file join [file dirname [info script]] $f.tcl]
+}
+
+package provide cinaudit $cinaudit::version

@@ -1,0 +1,260 @@
+# Decks: templates with {placeholders} in named blocks, the run folder, the
+# content-addressed cache and the ngspice run. Nothing else writes SPICE.
+
+namespace eval cinaudit {
+    variable template_cache
+    variable file_sha
+    variable ngspice_version ""
+    array set template_cache {}
+    array set file_sha {}
+}
+
+# A template file holds blocks, each started by a line "*@ NAME".
+proc cinaudit::template_blocks {name} {
+    variable template_cache
+    variable root
+    if {![info exists template_cache($name)]} {
+        set file [file join $root templates $name]
+        if {![file readable $file]} {
+            error "template: no template $file"
+        }
+        set f [open $file r]
+        set text [read $f]
+        close $f
+        set blocks {}
+        set cur ""
+        foreach line [split $text \n] {
+            if {[regexp {^\*@\s+(\S+)\s*$} $line -> b]} {
+                set cur $b
+                dict set blocks $cur {}
+            } elseif {$cur ne ""} {
+                dict lappend blocks $cur $line
+            }
+        }
+        dict for {b lines} $blocks {
+            # drop trailing empty lines of each block
+            while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
+                set lines [lrange $lines 0 end-1]
+            }
+            dict set blocks $b [join $lines \n]
+        }
+        set template_cache($name) $blocks
+    }
+    return $template_cache($name)
+}
+
+# Fill one block. Every placeholder must be given and every value must be
+# used; a value is inserted as it is.
+proc cinaudit::render {template block values} {
+    set blocks [template_blocks $template]
+    if {![dict exists $blocks $block]} {
+        error "template: $template has no block '$block'"
+    }
+    set text [dict get $blocks $block]
+    set map {}
+    dict for {k v} $values {
+        if {[string first "\{$k\}" $text] < 0} {
+            error "template: $template block $block has no placeholder {$k}"
+        }
+        lappend map "\{$k\}" $v
+    }
+    set out [string map $map $text]
+    # a placeholder is {name} with a lower-case name; a value may itself
+    # contain braces only where it was inserted, so look at the raw text
+    foreach ph [regexp -all -inline {\{[a-z_0-9]+\}} $text] {
+        if {![dict exists $values [string range $ph 1 end-1]]} {
+            error "template: $template block $block: no value for $ph"
+        }
+    }
+    return $out
+}
+
+# Numbers in decks: enough digits that a vertex and a measure limit written
+# from the same value are the same number.
+proc cinaudit::num {x} {
+    return [format %.10g $x]
+}
+
+proc cinaudit::sha256_file {file} {
+    variable file_sha
+    if {![info exists file_sha($file)]} {
+        if {![file readable $file]} {
+            error "cache: cannot read $file"
+        }
+        set file_sha($file) [lindex [exec sha256sum $file] 0]
+    }
+    return $file_sha($file)
+}
+
+proc cinaudit::sha256_text {text} {
+    set tmp [file join [cache_dir] .key[pid]]
+    set f [open $tmp w]
+    fconfigure $f -translation binary
+    puts -nonewline $f [encoding convertto utf-8 $text]
+    close $f
+    set h [lindex [exec sha256sum $tmp] 0]
+    file delete $tmp
+    return $h
+}
+
+proc cinaudit::require_tool {tool} {
+    if {[auto_execok $tool] eq ""} {
+        error "$tool: not found on PATH; cinaudit needs it"
+    }
+}
+
+proc cinaudit::ngspice_version {} {
+    variable ngspice_version
+    if {$ngspice_version eq ""} {
+        require_tool ngspice
+        catch {exec ngspice -v} out
+        foreach l [split $out \n] {
+            if {[regexp {ngspice-\S+} $l v]} {
+                set ngspice_version $v
+                break
+            }
+        }
+        if {$ngspice_version eq ""} {
+            error "ngspice: cannot read its version from 'ngspice -v': $out"
+        }
+    }
+    return $ngspice_version
+}
+
+proc cinaudit::cache_dir {} {
+    variable root
+    global env
+    if {[info exists env(CINAUDIT_CACHE)] && $env(CINAUDIT_CACHE) ne ""} {
+        set d $env(CINAUDIT_CACHE)
+    } else {
+        set d [file join $root build cache]
+    }
+    file mkdir $d
+    return $d
+}
+
+# The run folder's .spiceinit: the kit's settings (its spinit's set lines)
+# and one thread.
+proc cinaudit::spiceinit_text {kit} {
+    set f [open [dict get $kit spiceinit] r]
+    set lines {}
+    foreach l [split [read $f] \n] {
+        if {[regexp {^\s*set\s} $l]} { lappend lines [string trim $l] }
+    }
+    close $f
+    if {![llength $lines]} {
+        error "kit [dict get $kit name]: [dict get $kit spiceinit] has no set lines"
+    }
+    lappend lines "set num_threads=1"
+    return "* written by cinaudit from the kit's [file tail [dict get $kit spiceinit]], with one thread\n[join $lines \n]\n"
+}
+
+proc cinaudit::write_atomic {file text} {
+    set tmp $file.tmp[pid]
+    set f [open $tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $file
+}
+
+# Parse "name = value" lines. Any other line is an error when strict.
+proc cinaudit::parse_meas_text {text where strict} {
+    set out [dict create]
+    foreach l [split $text \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z_0-9]*) = (\S+)$} $l -> n v]} {
+            if {![string is double -strict $v] || [string match -nocase *nan* $v]
+                || [string match -nocase *inf* $v]} {
+                error "$where: measure $n has no finite value: '$v'"
+            }
+            dict set out [string tolower $n] $v
+        } elseif {$strict && [string trim $l] ne ""} {
+            error "$where: cannot read line '$l'"
+        }
+    }
+    return $out
+}
+
+# Lines of an ngspice log that mean the run cannot be trusted.
+proc cinaudit::log_errors {text} {
+    set bad {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {error|warning|failed|abort|too small|singular|could not|cannot|unknown|not available} $l]} {
+            lappend bad [string trim $l]
+        }
+    }
+    return $bad
+}
+
+# Run one deck (or reuse its cached result). DECK is the rendered text,
+# NETLIST the cell netlist to copy beside it, EXPECT the measure names the
+# plan needs. Returns a dict name -> value.
+proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
+    set c [corner $corner_name run_deck]
+    set kit [kit [dict get $c kit] run_deck]
+    set init [spiceinit_text $kit]
+    set parts [list $deck [sha256_file $netlist] $init [ngspice_version]]
+    foreach f [dict get $c closure] {
+        lappend parts "$f [sha256_file $f]"
+    }
+    set key [sha256_text [join $parts \n]]
+    set cdir [cache_dir]
+    set meas [file join $cdir $key.meas]
+    set where "deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }])"
+    if {[file exists $meas]} {
+        set f [open $meas r]
+        set text [read $f]
+        close $f
+        if {[catch {parse_meas_text $text "cache $meas" 1} vals]} {
+            error "$vals; delete $meas to run the deck again"
+        }
+        foreach n $expect {
+            if {![dict exists $vals $n]} {
+                error "cache $meas: measure $n missing (truncated?); delete it to run the deck again"
+            }
+        }
+        return $vals
+    }
+    require_tool ngspice
+    file mkdir $rundir
+    write_atomic [file join $rundir .spiceinit] $init
+    set nl [file join $rundir [file tail $netlist]]
+    file copy -force $netlist $nl
+    set dfile [file join $rundir $key.sp]
+    set log [file join $rundir $key.log]
+    write_atomic $dfile $deck
+    set here [pwd]
+    cd $rundir
+    set rc [catch {exec env HOME=[pwd] ngspice -b $key.sp > $key.log 2>@1} msg]
+    cd $here
+    set f [open $log r]
+    set text [read $f]
+    close $f
+    if {$rc} {
+        error "$where: ngspice failed (log $log): [lindex [split $msg \n] 0]"
+    }
+    set bad [log_errors $text]
+    if {[llength $bad]} {
+        error "$where: ngspice reported: [lindex $bad 0] (log $log)"
+    }
+    set vals [parse_meas_text $text $where 0]
+    set keep [dict create]
+    foreach n $expect {
+        if {![dict exists $vals $n]} {
+            error "$where: measure $n missing (log $log)"
+        }
+        dict set keep $n [dict get $vals $n]
+    }
+    # cost figures for make bench
+    set stats {}
+    foreach {re k} {{Total elapsed time \(seconds\) = (\S+)} elapsed
+                    {Netlist loading time = (\S+)} load
+                    {Transient analysis time = (\S+)} tran} {
+        if {[regexp $re $text -> v]} { lappend stats $k $v }
+    }
+    set lines {}
+    dict for {n v} $keep { lappend lines "$n = $v" }
+    write_atomic [file join $cdir $key.sp] $deck
+    write_atomic [file join $cdir $key.stats] "$stats\n"
+    write_atomic $meas "[join $lines \n]\n"
+    return $keep
+}

@@ -1,0 +1,148 @@
+# Findings against the shipped Liberty (section 3 of the plan): one line a
+# finding, "cell pin kind shipped_fF measured_fF error_pct rule action".
+# Each rule with its bound; error_pct is always e = (measured - shipped) /
+# shipped of that line's kind, and the rule's own figure is in the action.
+
+namespace eval cinaudit {
+    # over_bound: |e| past this, per netlist
+    variable OVER_BOUND [dict create plain 0.25 extracted 0.10]
+    # edge_order: shipped and measured rise-minus-fall differ in sign while
+    # the measured difference is past this share of the measured capacitance
+    variable EDGE_ORDER_MIN 0.02
+    # mean_mismatch: shipped capacitance off the mean of its rise and fall
+    variable MEAN_MISMATCH 0.01
+    # slew_sensitive: range over s1..s3 past this share of the value at s2
+    variable SLEW_SENSITIVE 0.10
+    # miller_dominated: |M| past this share of the switching value (at s2)
+    variable MILLER_DOMINATED 0.20
+}
+
+proc cinaudit::ff {x} { return [format %.4f [expr {$x * 1e15}]] }
+proc cinaudit::pct {x} { return [format %+.2f [expr {$x * 100.0}]] }
+
+# The findings of one pin: a list of lines. SHIP is the shipped pin (dict,
+# in SI), R the pin's results.
+proc cinaudit::pin_findings {cellname pin ship r netlist} {
+    variable OVER_BOUND
+    variable EDGE_ORDER_MIN
+    variable MEAN_MISMATCH
+    variable SLEW_SENSITIVE
+    variable MILLER_DOMINATED
+    set w [dict get $r written]
+    set out {}
+    set bound [dict get $OVER_BOUND $netlist]
+    foreach kind {capacitance rise_capacitance fall_capacitance} {
+        if {![dict exists $ship $kind]} continue
+        set s [dict get $ship $kind]
+        set m [dict get $w $kind]
+        set e [expr {($m - $s) / $s}]
+        if {abs($e) > $bound} {
+            lappend out [list $cellname $pin $kind [ff $s] [ff $m] [pct $e] over_bound \
+                "|e| over [expr {round(100 * $bound)}]%: re-characterise the pin"]
+        }
+    }
+    if {[dict exists $ship rise_capacitance] && [dict exists $ship fall_capacitance]} {
+        set sr [dict get $ship rise_capacitance]
+        set sf [dict get $ship fall_capacitance]
+        set sd [expr {$sr - $sf}]
+        set md [expr {[dict get $w rise_capacitance] - [dict get $w fall_capacitance]}]
+        set split [expr {$md / [dict get $w capacitance]}]
+        if {$sd * $md < 0 && abs($split) > $EDGE_ORDER_MIN} {
+            lappend out [list $cellname $pin rise_minus_fall [ff $sd] [ff $md] [pct [expr {($md - $sd) / abs($sd)}]] \
+                edge_order "measured split [pct $split]% against the shipped sign: check rise and fall are not exchanged"]
+        }
+        if {[dict exists $ship capacitance]} {
+            set mean [expr {($sr + $sf) / 2.0}]
+            set mm [expr {([dict get $ship capacitance] - $mean) / $mean}]
+            if {abs($mm) > $MEAN_MISMATCH} {
+                set s [dict get $ship capacitance]
+                lappend out [list $cellname $pin capacitance [ff $s] [ff [dict get $w capacitance]] \
+                    [pct [expr {([dict get $w capacitance] - $s) / $s}]] mean_mismatch \
+                    "shipped capacitance is [pct $mm]% off the mean of its rise and fall: check the shipped file"]
+            }
+        }
+    }
+    foreach e {rise fall} {
+        set kind ${e}_capacitance
+        set m [dict get $w $kind]
+        if {[dict exists $ship $kind]} {
+            set s [dict get $ship $kind]
+            set ecol [pct [expr {($m - $s) / $s}]]
+            set scol [ff $s]
+        } else {
+            set ecol n/a
+            set scol n/a
+        }
+        lassign [dict get $w ${kind}_range] lo hi
+        set rng [expr {($hi - $lo) / $m}]
+        if {$rng > $SLEW_SENSITIVE} {
+            lappend out [list $cellname $pin $kind $scol [ff $m] $ecol slew_sensitive \
+                "range over s1..s3 is [pct $rng]% of the value at s2: use the receiver tables"]
+        }
+        set mil [dict get $w miller_${e}_capacitance]
+        if {$mil ne "" && abs($mil) > $MILLER_DOMINATED * $m} {
+            lappend out [list $cellname $pin $kind $scol [ff $m] $ecol miller_dominated \
+                "Miller part [ff $mil] fF is [pct [expr {$mil / $m}]]% of the switching value: the load depends on the output's activity"]
+        }
+    }
+    return $out
+}
+
+# write_findings FILE -corner C: findings for every characterised pin.
+proc cinaudit::write_findings {args} {
+    variable cell_order
+    variable current_netlist
+    set cmd write_findings
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 1 FILE
+    set file [lindex $args 0]
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    set c [corner $cn $cmd]
+    set h [dict get $c header]
+    set nl $current_netlist
+    set lines {}
+    foreach cellname $cell_order {
+        set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
+        foreach pin [dict get [cell $cellname $cmd] inputs] {
+            set sp [dict create]
+            foreach p $ship {
+                if {[dict get $p name] ne $pin} continue
+                foreach kind {capacitance rise_capacitance fall_capacitance} {
+                    if {[dict get $p $kind] ne ""} {
+                        dict set sp $kind [expr {[dict get $p $kind] * [dict get $h cap_f]}]
+                    }
+                }
+            }
+            foreach l [pin_findings $cellname $pin $sp [pin_results $cellname $pin $cn] $nl] {
+                lappend lines [join $l " "]
+            }
+        }
+    }
+    set s [dict get $c slews]
+    set tu [dict get $h time_s]
+    set H {}
+    lappend H "# findings of cinaudit (make [file join reports $nl $cn findings.txt]): corner $cn, $nl netlists, [ngspice_version]"
+    lappend H "# shipped: [file tail [dict get $c liberty]]; slews s1 s2 s3 = [join [lmap x $s {format %g [expr {$x / $tu}]}] { }] ns (s2 the reference slew); inputs [inputs_hash $cn]"
+    lappend H "# rules: over_bound |e| > [expr {round(100 * [dict get $cinaudit::OVER_BOUND $nl])}]%; edge_order sign differs and |measured split| > 2%; mean_mismatch > 1%; slew_sensitive > 10%; miller_dominated > 20%"
+    lappend H "# cell pin kind shipped_fF measured_fF error_pct rule action"
+    file mkdir [file dirname $file]
+    write_atomic $file "[join [concat $H $lines] \n]\n"
+    return [llength $lines]
+}
+
+# A hash of what a report was made from: the results files, the shipped
+# Liberty's name, corners.tcl and cells.tcl.
+proc cinaudit::inputs_hash {cn} {
+    variable cell_order
+    variable root
+    variable current_netlist
+    set parts {}
+    foreach f [list [file join $root corners.tcl] [file join $root cells.tcl]] {
+        lappend parts [sha256_file $f]
+    }
+    foreach cellname $cell_order {
+        lappend parts [sha256_file [build_path results $current_netlist $cn $cellname.tcl]]
+    }
+    return [string range [sha256_text [join $parts \n]] 0 15]
+}

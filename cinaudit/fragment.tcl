@@ -1,0 +1,289 @@
+# Liberty out: per-pin fragments (written values of section 2 and receiver
+# tables) and the merge into build/lib/NETLIST/CORNER/cinaudit.lib.
+
+namespace eval cinaudit {
+    variable results
+    array set results {}
+    # own attributes, declared with define() in the written library
+    variable defined_attributes {
+        {miller_rise_capacitance pin float}
+        {miller_fall_capacitance pin float}
+        {cinaudit_pin_cap_load pin float}
+        {cinaudit_reference_slew library float}
+    }
+}
+
+proc cinaudit::build_path {kind netlist corner args} {
+    variable root
+    return [file join $root build $kind $netlist $corner {*}$args]
+}
+
+proc cinaudit::write_dict_file {file d what} {
+    file mkdir [file dirname $file]
+    write_atomic $file "# $what, written by cinaudit; a Tcl dict\n$d\n"
+}
+
+proc cinaudit::read_dict_file {file what} {
+    if {![file readable $file]} {
+        error "$what: no file $file"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    regsub {^#[^\n]*\n} $text "" text
+    if {[catch {dict size $text}]} {
+        error "$what: $file is not a Tcl dict"
+    }
+    return $text
+}
+
+# char_cell CELL -corner C: every input pin in turn, then the results file
+# and one fragment a pin.
+proc cinaudit::char_cell {args} {
+    variable results
+    set cmd char_cell
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 1 CELL
+    set cellname [lindex $args 0]
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    set cl [cell $cellname $cmd]
+    set nl [dict get $cl netlist]
+    set all [dict create]
+    foreach pin [dict get $cl inputs] {
+        set r [char_pin_cap $cellname $pin -corner $cn]
+        set results($cellname,$pin,$cn) $r
+        dict set all $pin $r
+    }
+    foreach pin [dict get $cl inputs] {
+        set ff [build_path frag $nl $cn $cellname $pin.lib]
+        file mkdir [file dirname $ff]
+        write_fragment $cellname $pin $ff -corner $cn
+    }
+    write_dict_file [build_path results $nl $cn $cellname.tcl] $all \
+        "pin results of $cellname at $cn, $nl netlist"
+    return $all
+}
+
+# The results of a pin: from memory, else from the results file.
+proc cinaudit::pin_results {cellname pin cn} {
+    variable results
+    if {![info exists results($cellname,$pin,$cn)]} {
+        set nl [dict get [cell $cellname] netlist]
+        set all [read_dict_file [build_path results $nl $cn $cellname.tcl] "results of $cellname"]
+        dict for {p r} $all { set results($cellname,$p,$cn) $r }
+        if {![info exists results($cellname,$pin,$cn)]} {
+            error "results of $cellname at $cn: no pin $pin"
+        }
+    }
+    return $results($cellname,$pin,$cn)
+}
+
+proc cinaudit::lib_num {x} {
+    return [format %.7g $x]
+}
+
+# write_fragment CELL PIN FILE -corner C
+proc cinaudit::write_fragment {args} {
+    set cmd write_fragment
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 3 "CELL PIN FILE"
+    lassign $args cellname pin file
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    set h [dict get [corner $cn $cmd] header]
+    set r [pin_results $cellname $pin $cn]
+    set w [dict get $r written]
+    set cu [dict get $h cap_f]
+    set tu [dict get $h time_s]
+    set pd [cell_pin $cellname $pin $cmd]
+    set L {}
+    lappend L "        pin (\"$pin\") \{"
+    lappend L "            direction : \"input\";"
+    lappend L "            capacitance : [lib_num [expr {[dict get $w capacitance] / $cu}]];"
+    lappend L "            rise_capacitance : [lib_num [expr {[dict get $w rise_capacitance] / $cu}]];"
+    lappend L "            fall_capacitance : [lib_num [expr {[dict get $w fall_capacitance] / $cu}]];"
+    foreach e {rise fall} {
+        lassign [dict get $w ${e}_capacitance_range] lo hi
+        lappend L "            ${e}_capacitance_range ([lib_num [expr {$lo / $cu}]], [lib_num [expr {$hi / $cu}]]);"
+    }
+    foreach e {rise fall} {
+        set m [dict get $w miller_${e}_capacitance]
+        if {$m ne ""} {
+            lappend L "            miller_${e}_capacitance : [lib_num [expr {$m / $cu}]];"
+        }
+    }
+    if {[dict get $r hold] eq ""} {
+        lappend L "            /* no miller_*: [dict get $r hold_reason] */"
+    }
+    lappend L "            cinaudit_pin_cap_load : [lib_num [expr {[dict get $r load] / $cu}]];"
+    foreach a {related_ground_pin related_power_pin} {
+        if {[dict get $pd $a] ne ""} {
+            lappend L "            $a : \"[dict get $pd $a]\";"
+        }
+    }
+    set idx [join [lmap s [dict get $r slews] {lib_num [expr {$s / $tu}]}] ", "]
+    lappend L "            receiver_capacitance () \{"
+    foreach k {1 2} {
+        foreach e {rise fall} {
+            set vals [join [lmap c [dict get $w receiver_c${k}_$e] {lib_num [expr {$c / $cu}]}] ", "]
+            lappend L "                receiver_capacitance${k}_$e (\"cinaudit_receiver_3\") \{"
+            lappend L "                    index_1 (\"$idx\");"
+            lappend L "                    values (\"$vals\");"
+            lappend L "                \}"
+        }
+    }
+    lappend L "            \}"
+    lappend L "        \}"
+    file mkdir [file dirname $file]
+    write_atomic $file "[join $L \n]\n"
+    return $file
+}
+
+# The library header: units, thresholds and conditions re-emitted from the
+# corner's shipped header, cinaudit's own template and define()s.
+proc cinaudit::library_header {cn netlist} {
+    variable defined_attributes
+    set c [corner $cn]
+    set h [dict get $c header]
+    set L {}
+    lappend L "library (\"cinaudit_${netlist}_[dict get $h default_operating_conditions]\") \{"
+    lappend L "    technology (\"cmos\");"
+    lappend L "    delay_model : \"table_lookup\";"
+    foreach a {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
+        if {[dict get $h $a] ne ""} {
+            lappend L "    $a : \"[dict get $h $a]\";"
+        }
+    }
+    lassign [dict get $h capacitive_load_unit] cv cu
+    lappend L "    capacitive_load_unit ($cv, \"$cu\");"
+    foreach a {nom_process nom_temperature nom_voltage} {
+        lappend L "    $a : [dict get $h $a];"
+    }
+    foreach a {input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall
+               output_threshold_pct_rise slew_derate_from_library
+               slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+               slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise} {
+        lappend L "    $a : [dict get $h $a];"
+    }
+    set oc [dict get $h default_operating_conditions]
+    lappend L "    default_operating_conditions : \"$oc\";"
+    lappend L "    operating_conditions (\"$oc\") \{"
+    lappend L "        process : [dict get $h oc_process];"
+    lappend L "        temperature : [dict get $h oc_temperature];"
+    lappend L "        voltage : [dict get $h oc_voltage];"
+    if {[dict get $h oc_tree_type] ne ""} {
+        lappend L "        tree_type : \"[dict get $h oc_tree_type]\";"
+    }
+    lappend L "    \}"
+    foreach {n v} [dict get $h voltage_map] {
+        lappend L "    voltage_map (\"$n\", $v);"
+    }
+    foreach d $defined_attributes {
+        lassign $d n g t
+        lappend L "    define ($n, $g, $t);"
+    }
+    lappend L "    cinaudit_reference_slew : [lib_num [expr {[lindex [dict get $c slews] 1] / [dict get $h time_s]}]];"
+    lappend L "    lu_table_template (\"cinaudit_receiver_3\") \{"
+    lappend L "        variable_1 : input_net_transition;"
+    lappend L "        index_1 (\"[join [lmap s [dict get $c slews] {lib_num [expr {$s / [dict get $h time_s]}]}] ", "]\");"
+    lappend L "    \}"
+    return [join $L \n]
+}
+
+# A cell's group around its pin fragments: area (LEF), pg_pins, output pins.
+proc cinaudit::cell_text {cellname cn} {
+    set cl [cell $cellname]
+    set nl [dict get $cl netlist]
+    set L {}
+    lappend L "    cell (\"$cellname\") \{"
+    lappend L "        area : [lib_num [dict get $cl area]];"
+    foreach pg [dict get $cl pg_pins] {
+        lappend L "        pg_pin (\"[dict get $pg name]\") \{"
+        lappend L "            pg_type : \"[dict get $pg pg_type]\";"
+        if {[dict get $pg related_bias_pin] ne ""} {
+            lappend L "            related_bias_pin : \"[dict get $pg related_bias_pin]\";"
+        }
+        lappend L "            voltage_name : \"[dict get $pg voltage_name]\";"
+        lappend L "        \}"
+    }
+    foreach p [dict get $cl pins] {
+        set n [dict get $p name]
+        if {$n in [dict get $cl inputs]} {
+            set ff [build_path frag $nl $cn $cellname $n.lib]
+            if {![file readable $ff]} {
+                error "merge_library: no fragment $ff"
+            }
+            set f [open $ff r]
+            lappend L [string trimright [read $f]]
+            close $f
+        } else {
+            lappend L "        pin (\"$n\") \{"
+            lappend L "            direction : \"[dict get $p direction]\";"
+            lappend L "            function : \"[dict get $p function]\";"
+            if {[dict get $p three_state] ne ""} {
+                lappend L "            three_state : \"[dict get $p three_state]\";"
+            }
+            foreach a {related_ground_pin related_power_pin} {
+                if {[dict get $p $a] ne ""} {
+                    lappend L "            $a : \"[dict get $p $a]\";"
+                }
+            }
+            lappend L "        \}"
+        }
+    }
+    lappend L "    \}"
+    return [join $L \n]
+}
+
+# merge_library -corner C [-o FILE]: the written library holds every cell
+# whose pins all pass gate 2 (held-out slews and the scalar read-back) at
+# that corner; the others are left out and listed in excluded.txt beside it.
+proc cinaudit::merge_library {args} {
+    variable cell_order
+    variable current_netlist
+    set cmd merge_library
+    parse_key_args $cmd args keys {-corner -o} flags {}
+    check_argc $cmd $args 0 "no positional argument"
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    corner $cn $cmd
+    set nl $current_netlist
+    set out [expr {[info exists keys(-o)] ? $keys(-o) : [build_path lib $nl $cn cinaudit.lib]}]
+    set keep {}
+    set left {}
+    foreach cellname $cell_order {
+        set text [cell_text $cellname $cn]
+        set rows [gate2_rows $cellname $cn [liberty_parse_cell_text $text $cellname]]
+        set miss [lsearch -all -inline -index 6 $rows fail]
+        if {[llength $miss]} {
+            lappend left [list $cellname [gate2_worst $miss]]
+        } else {
+            lappend keep $text
+        }
+    }
+    set L {}
+    lappend L "/* generated by cinaudit merge_library (make [file join build lib $nl $cn cinaudit.lib]): do not edit."
+    lappend L "   corner $cn, $nl netlists, [ngspice_version]; every figure from cinaudit's own ngspice runs;"
+    lappend L "   units, thresholds and conditions from the shipped header of [file tail [dict get [corner $cn] liberty]]. */"
+    lappend L [library_header $cn $nl]
+    foreach t $keep { lappend L $t }
+    lappend L "\}"
+    file mkdir [file dirname $out]
+    write_atomic $out "[join $L \n]\n"
+    set ex [file join [file dirname $out] excluded.txt]
+    set E {}
+    lappend E "# cells left out of [file tail $out] ($cn, $nl): cell, then the worst gate 2 row (pin edge slew model_fF direct_fF error_pct)"
+    foreach x $left { lappend E [join $x " "] }
+    write_atomic $ex "[join $E \n]\n"
+    return [list $out $left]
+}
+
+# Parse a cell's Liberty text (a fragment set or a written library's cell).
+proc cinaudit::liberty_parse_cell_text {text cellname} {
+    set g [lindex [lib_groups [lib_parse $text "cell $cellname"] cell] 0]
+    if {$g eq ""} {
+        error "no cell group for $cellname"
+    }
+    return $g
+}

@@ -1,0 +1,325 @@
+# cinaudit's own accuracy gates (section 5 of the plan): gate 1, the kit
+# median; gate 2, held-out slews and the scalar read-back at s2. The gate
+# decks (gate.sp) are their own; their results are never read by the model.
+
+namespace eval cinaudit {
+    # gate 1: |e| median over every (pin, kind), per corner and netlist
+    variable KIT_MEDIAN_BAR [dict create plain 0.25 extracted 0.10]
+    # gate 2: the written receiver model within max(5%, 0.05 fF) of a direct
+    # run at each held-out slew; the written scalars within 2% at s2
+    variable HELDOUT_REL 0.05
+    variable HELDOUT_ABS 0.05e-15
+    variable SCALAR_REL 0.02
+}
+
+# The bounds of gate 1 and gate 2, each on its own so that tests can put a
+# case just past each limit.
+proc cinaudit::kit_median_ok {median netlist} {
+    variable KIT_MEDIAN_BAR
+    if {![dict exists $KIT_MEDIAN_BAR $netlist]} {
+        error "kit median: no bar for netlist '$netlist'"
+    }
+    return [expr {$median <= [dict get $KIT_MEDIAN_BAR $netlist]}]
+}
+
+proc cinaudit::heldout_ok {model direct} {
+    variable HELDOUT_REL
+    variable HELDOUT_ABS
+    return [expr {abs($model - $direct) <= max($HELDOUT_REL * $direct, $HELDOUT_ABS)}]
+}
+
+proc cinaudit::scalar_ok {written direct} {
+    variable SCALAR_REL
+    return [expr {abs($written - $direct) <= $SCALAR_REL * $direct}]
+}
+
+# char_gate CELL -corner C: direct charge runs of every input pin at the
+# corner's held-out slews and at s2 (switching state), and the hold state
+# at s2, in one deck; results to build/gate/NETLIST/CORNER/CELL.tcl.
+proc cinaudit::char_gate {args} {
+    set cmd char_gate
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 1 CELL
+    set cellname [lindex $args 0]
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    set c [corner $cn $cmd]
+    set cl [cell $cellname $cmd]
+    set tpl charge.sp
+    set points {}
+    set id 0
+    foreach pin [dict get $cl inputs] {
+        set p [plan $cellname $pin]
+        set slews [pin_slews $cellname $pin $cn]
+        set s2 [lindex $slews 1]
+        foreach s [lsort -real [concat [dict get $c heldout] [list $s2]]] {
+            lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
+                [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] $cn "$pin switch [num $s] s"]
+        }
+        if {[dict get $p hold] ne ""} {
+            lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
+                [dict get $p held] [dict get $p sense] $s2 [dict get $p load] $cn "$pin hold [num $s2] s"]
+        }
+    }
+    # one load value for the deck: every pin of a cell shares the default
+    set load [dict get [plan $cellname [lindex [dict get $cl inputs] 0]] load]
+    foreach pin [dict get $cl inputs] {
+        if {[dict get [plan $cellname $pin] load] != $load} {
+            error "$cmd: $cellname: pins with different -load need their own gate decks; not built"
+        }
+    }
+    set frame [deck_frame $tpl $cellname $cn ""]
+    set deck [render gate.sp deck [dict merge $frame [dict create \
+        cell $cellname pins [join [dict get $cl inputs] ,] corner $cn netlist [dict get $cl netlist] \
+        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
+        netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
+        loads [deck_loads $tpl $cellname $load] \
+        points [join [lmap pt $points {dict get $pt text}] \n]]]]
+    set expect {}
+    foreach pt $points { lappend expect {*}[dict get $pt expect] }
+    set where "$cmd $cellname ($cn, [dict get $cl netlist])"
+    set vals [run_deck $deck [dict get $cl netlist_file] $cn $expect [run_folder $cellname $cn]]
+    set out [dict create]
+    foreach pt $points {
+        set f [charge_figures $pt $vals $cn $where]
+        dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
+            [dict get $f rise c] [dict get $f fall c]]
+    }
+    write_dict_file [build_path gate [dict get $cl netlist] $cn $cellname.tcl] $out \
+        "gate 2 direct runs of $cellname at $cn, [dict get $cl netlist] netlist: pin -> {kind slew_s rise_F fall_F}"
+    return $out
+}
+
+proc cinaudit::gate_results {cellname cn} {
+    set nl [dict get [cell $cellname] netlist]
+    return [read_dict_file [build_path gate $nl $cn $cellname.tcl] "gate runs of $cellname"]
+}
+
+# The direct run of PIN in KIND at slew S (seconds): {rise fall}, or an error.
+proc cinaudit::gate_direct {gr pin kind s} {
+    if {![dict exists $gr $pin]} {
+        error "gate runs: no pin $pin"
+    }
+    foreach row [dict get $gr $pin] {
+        lassign $row k sl r f
+        if {$k eq $kind && abs($sl - $s) <= 1e-6 * $s} {
+            return [list $r $f]
+        }
+    }
+    error "gate runs: pin $pin has no $kind run at [num $s] s"
+}
+
+# A written pin's figures from its parsed Liberty group, in SI.
+proc cinaudit::written_pin {pingroup h} {
+    set cu [dict get $h cap_f]
+    set tu [dict get $h time_s]
+    set b [lindex $pingroup 3]
+    set w [dict create]
+    foreach a {capacitance rise_capacitance fall_capacitance miller_rise_capacitance miller_fall_capacitance} {
+        set v [lib_attr $b $a ""]
+        if {$v ne ""} { dict set w $a [expr {$v * $cu}] }
+    }
+    set rc [lindex [lib_groups $b receiver_capacitance] 0]
+    if {$rc ne ""} {
+        foreach k {1 2} {
+            foreach e {rise fall} {
+                set t [lindex [lib_groups [lindex $rc 3] receiver_capacitance${k}_$e] 0]
+                if {$t eq ""} continue
+                set idx [lib_numbers [lindex [lib_complexes [lindex $t 3] index_1] 0]]
+                set vals [lib_numbers [lindex [lib_complexes [lindex $t 3] values] 0]]
+                dict set w index_${k}_$e [lmap x $idx {expr {$x * $tu}}]
+                dict set w c${k}_$e [lmap x $vals {expr {$x * $cu}}]
+            }
+        }
+    }
+    return $w
+}
+
+proc cinaudit::edge_spans {h edge} {
+    set v [dict get [edge_geometry $h $edge 1.0] v]
+    return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]
+}
+
+# Gate 2 rows of one cell: {pin edge kind slew_ns model_fF direct_fF status error_pct}
+# kind heldout (the receiver model) or scalar (rise/fall_capacitance at s2).
+proc cinaudit::gate2_rows {cellname cn cellgroup} {
+    set c [corner $cn]
+    set h [dict get $c header]
+    set gr [gate_results $cellname $cn]
+    set rows {}
+    set pins [lib_groups [lindex $cellgroup 3] pin]
+    foreach pin [dict get [cell $cellname] inputs] {
+        set pg ""
+        foreach g $pins { if {[lindex $g 2 0] eq $pin} { set pg $g } }
+        if {$pg eq ""} {
+            error "gate 2: $cellname has no pin $pin in the written Liberty"
+        }
+        set w [written_pin $pg $h]
+        set s2 [lindex [pin_slews $cellname $pin $cn] 1]
+        foreach e {rise fall} ei {0 1} {
+            foreach k {index_1_ index_2_ c1_ c2_} {
+                if {![dict exists $w $k$e]} {
+                    error "gate 2: $cellname $pin has no receiver_capacitance[string index $k end-1]_$e table"
+                }
+            }
+            if {[dict get $w index_1_$e] ne [dict get $w index_2_$e]} {
+                error "gate 2: $cellname $pin: receiver tables of $e have different indices"
+            }
+            lassign [edge_spans $h $e] w1 w2
+            foreach s [dict get $c heldout] {
+                set d [lindex [gate_direct $gr $pin switch $s] $ei]
+                set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
+                lappend rows [gate_row $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
+            }
+            if {![dict exists $w ${e}_capacitance]} {
+                error "gate 2: $cellname $pin has no ${e}_capacitance"
+            }
+            set d [lindex [gate_direct $gr $pin switch $s2] $ei]
+            set m [dict get $w ${e}_capacitance]
+            lappend rows [gate_row $pin $e scalar $s2 $m $d [scalar_ok $m $d] $h]
+        }
+    }
+    return $rows
+}
+
+proc cinaudit::gate_row {pin e kind s m d ok h} {
+    return [list $pin $e $kind [format %.4g [expr {$s / [dict get $h time_s]}]] \
+        [format %.4f [expr {$m * 1e15}]] [format %.4f [expr {$d * 1e15}]] \
+        [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
+}
+
+# The row of greatest |error| (ties: the first in pin, edge, slew order).
+proc cinaudit::gate2_worst {rows} {
+    set items [dict create]
+    set i 0
+    foreach r $rows { dict set items [format %04d [incr i]] [lindex $r 7] }
+    set k [pick worst $items]
+    set r [lindex $rows [expr {[scan $k %d] - 1}]]
+    return [list [lindex $r 0] [lindex $r 1] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lindex $r 7]]
+}
+
+# e = (measured - shipped) / shipped for each kind with a shipped value, per
+# pin of every characterised cell: a list of {cell pin kind shipped measured e}.
+proc cinaudit::kit_errors {cn} {
+    variable cell_order
+    set c [corner $cn]
+    set h [dict get $c header]
+    set out {}
+    foreach cellname $cell_order {
+        set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
+        foreach pin [dict get [cell $cellname] inputs] {
+            set w [dict get [pin_results $cellname $pin $cn] written]
+            foreach sp $ship {
+                if {[dict get $sp name] ne $pin} continue
+                foreach kind {capacitance rise_capacitance fall_capacitance} {
+                    set sv [dict get $sp $kind]
+                    if {$sv eq ""} continue
+                    set sv [expr {$sv * [dict get $h cap_f]}]
+                    set mv [dict get $w $kind]
+                    lappend out [list $cellname $pin $kind $sv $mv [expr {($mv - $sv) / $sv}]]
+                }
+            }
+        }
+    }
+    return $out
+}
+
+proc cinaudit::read_pending {} {
+    variable root
+    set file [file join $root signoff pending]
+    if {![file readable $file]} {
+        error "no signoff/pending"
+    }
+    set f [open $file r]
+    set rows [dict create]
+    foreach l [split [read $f] \n] {
+        if {[regexp {^\s*#} $l] || [string trim $l] eq ""} continue
+        set k [lindex [regexp -inline {^\S+} $l] 0]
+        dict set rows $k [string trim [string range $l [string length $k] end]]
+    }
+    close $f
+    return $rows
+}
+
+# run_gates -corner C: gate 1 and gate 2 on the written library; a cell
+# left out must stand in signoff/pending. Writes reports/NETLIST/CORNER/gates.txt
+# and returns 0 when every gate holds, else 1.
+proc cinaudit::run_gates {args} {
+    variable cell_order
+    variable current_netlist
+    variable KIT_MEDIAN_BAR
+    variable root
+    set cmd run_gates
+    parse_key_args $cmd args keys {-corner} flags {}
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    set c [corner $cn $cmd]
+    set nl $current_netlist
+    set libfile [build_path lib $nl $cn cinaudit.lib]
+    if {![file readable $libfile]} {
+        error "$cmd: no written library $libfile"
+    }
+    set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
+    set present [dict create]
+    foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] $g }
+    set pending [read_pending]
+    set ok 1
+    set R {}
+    lappend R "# gates of cinaudit (make gates), corner $cn, $nl netlists, [ngspice_version]"
+    lappend R "# written library: [file join build lib $nl $cn cinaudit.lib]"
+    # gate 1
+    set errs [kit_errors $cn]
+    set med [median [lmap x $errs {expr {abs([lindex $x 5])}}]]
+    set bar [dict get $KIT_MEDIAN_BAR $nl]
+    set g1 [kit_median_ok $med $nl]
+    lappend R [format "gate 1 kit median: |e| median %.2f%% over %d (pin, kind), bar %.0f%%: %s" \
+        [expr {100 * $med}] [llength $errs] [expr {100 * $bar}] [expr {$g1 ? "pass" : "FAIL"}]]
+    if {!$g1} {
+        set ok 0
+        lappend R "  the corner misses: leave its lib out of signoff/cinaudit-$nl.toml and list cinaudit-$nl:liberty:$cn/present with the median"
+    }
+    # gate 2
+    set all {}
+    foreach cellname $cell_order {
+        set key "cinaudit-$nl:liberty:$cellname/$cn/present"
+        if {[dict exists $present $cellname]} {
+            set rows [gate2_rows $cellname $cn [dict get $present $cellname]]
+            lappend all {*}$rows
+            set miss [lsearch -all -inline -index 6 $rows fail]
+            if {[llength $miss]} {
+                set ok 0
+                lappend R "gate 2 $cellname: FAIL, in the library with [llength $miss] misses, worst [gate2_worst $miss]"
+            } else {
+                lappend R "gate 2 $cellname: pass ([llength $rows] rows, worst [gate2_worst $rows])"
+            }
+            if {[dict exists $pending $key]} {
+                set ok 0
+                lappend R "  $key stands in signoff/pending but the cell is in the library: remove the row"
+            }
+        } else {
+            if {[dict exists $pending $key]} {
+                lappend R "gate 2 $cellname: left out of the library, listed: [dict get $pending $key]"
+            } else {
+                set ok 0
+                lappend R "gate 2 $cellname: FAIL, left out of the library and not listed as $key in signoff/pending"
+            }
+        }
+    }
+    if {[llength $all]} {
+        lappend R "worst gate 2 row (pin edge slew_ns model_fF direct_fF error_pct): [gate2_worst $all]"
+    }
+    lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]
+    puts [join $R \n]
+    set T {}
+    lappend T "# rows: cell pin edge kind slew_ns model_fF direct_fF status error_pct"
+    foreach cellname $cell_order {
+        if {![dict exists $present $cellname]} continue
+        foreach r [gate2_rows $cellname $cn [dict get $present $cellname]] {
+            lappend T "$cellname [join $r { }]"
+        }
+    }
+    set rep [file join $root reports $nl $cn gates.txt]
+    file mkdir [file dirname $rep]
+    write_atomic $rep "[join [concat [lrange $R 0 end-1] $T [lrange $R end end]] \n]\n"
+    return [expr {$ok ? 0 : 1}]
+}

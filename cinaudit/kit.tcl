@@ -1,0 +1,176 @@
+# Kits and corners are data: define_kit names where a kit's files lie under
+# $PDK_ROOT, define_corner names a shipped Liberty (whose header gives the
+# conditions, thresholds and units) and a model section.
+
+namespace eval cinaudit {
+    variable kits
+    variable corners
+    variable corner_order {}
+    array set kits {}
+    array set corners {}
+}
+
+proc cinaudit::pdk_root {cmd} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "$cmd: PDK_ROOT is not set"
+    }
+    return $env(PDK_ROOT)
+}
+
+# define_kit NAME -library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR
+# Paths are relative to $PDK_ROOT/NAME.
+proc cinaudit::define_kit {args} {
+    variable kits
+    set cmd define_kit
+    parse_key_args $cmd args keys {-library -models -spiceinit -spice -lef -liberty_dir} flags {}
+    check_argc $cmd $args 1 "a kit name"
+    set name [lindex $args 0]
+    set root [file join [pdk_root $cmd] $name]
+    if {![file isdirectory $root]} {
+        error "$cmd: no kit '$name': $root is not a directory (PDK_ROOT=[pdk_root $cmd])"
+    }
+    set k [dict create name $name root $root]
+    foreach key {-library -models -spiceinit -spice -lef -liberty_dir} {
+        if {![info exists keys($key)]} {
+            error "$cmd: $name: $key is required"
+        }
+        set v $keys($key)
+        if {$key ne "-library"} {
+            set path [file join $root $v]
+            if {![file exists $path]} {
+                error "$cmd: $name: $key: no such file $path"
+            }
+            dict set k [string range $key 1 end] $path
+            # the same path as decks write it, through $PDK_ROOT
+            dict set k [string range $key 1 end]_deck "\$PDK_ROOT/$name/$v"
+        } else {
+            dict set k library $v
+        }
+    }
+    set kits($name) $k
+    return $name
+}
+
+proc cinaudit::kit {name {cmd kit}} {
+    variable kits
+    if {![info exists kits($name)]} {
+        error "$cmd: no kit '$name' defined (defined: [lsort [array names kits]])"
+    }
+    return $kits($name)
+}
+
+# define_corner NAME -kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]
+# Slews are in the Liberty's own time unit; -heldout adds slews to the fixed
+# held-out list (the middle of each interval and a point near the top of the
+# last interval are always in it).
+proc cinaudit::define_corner {args} {
+    variable corners
+    variable corner_order
+    set cmd define_corner
+    parse_key_args $cmd args keys {-kit -liberty -models -slews -heldout} flags {}
+    check_argc $cmd $args 1 "a corner name"
+    set name [lindex $args 0]
+    foreach key {-kit -liberty -models -slews} {
+        if {![info exists keys($key)]} {
+            error "$cmd: $name: $key is required"
+        }
+    }
+    set k [kit $keys(-kit) $cmd]
+    set lib [file join [dict get $k liberty_dir] $keys(-liberty)]
+    if {![file readable $lib]} {
+        error "$cmd: $name: -liberty: no such file $lib"
+    }
+    if {[catch {liberty_header $lib} h]} {
+        error "$cmd: $name: -liberty: $h"
+    }
+    set section $keys(-models)
+    if {[catch {model_closure [dict get $k models] $section} closure]} {
+        error "$cmd: $name: -models: $closure"
+    }
+    set tu [dict get $h time_s]
+    set slews {}
+    foreach s $keys(-slews) {
+        lappend slews [expr {[check_real $cmd -slews $s 0] * $tu}]
+    }
+    if {[llength $slews] != 3} {
+        error "$cmd: $name: -slews needs three slews s1 < s2 < s3, got [llength $slews]"
+    }
+    lassign $slews s1 s2 s3
+    if {!($s1 < $s2 && $s2 < $s3)} {
+        error "$cmd: $name: -slews must rise: $keys(-slews)"
+    }
+    set held [list [expr {($s1 + $s2) / 2}] [expr {($s2 + $s3) / 2}] [expr {$s3 - 0.1 * ($s3 - $s2)}]]
+    if {[info exists keys(-heldout)]} {
+        foreach s $keys(-heldout) {
+            set s [expr {[check_real $cmd -heldout $s 0] * $tu}]
+            if {$s <= $s1 || $s >= $s3 || [lsearch -real $slews $s] >= 0} {
+                error "$cmd: $name: -heldout slew [expr {$s / $tu}] is not strictly inside \[s1, s3\] off the model's slews"
+            }
+            lappend held $s
+        }
+    }
+    set held [lsort -real -unique $held]
+    set c [dict create name $name kit $keys(-kit) liberty $lib header $h section $section \
+               closure $closure slews $slews heldout $held \
+               vdd [dict get $h oc_voltage] temp [dict get $h oc_temperature]]
+    set corners($name) $c
+    if {$name ni $corner_order} { lappend corner_order $name }
+    return $name
+}
+
+proc cinaudit::corner {name {cmd corner}} {
+    variable corners
+    if {![info exists corners($name)]} {
+        error "$cmd: no corner '$name' defined (defined: [lsort [array names corners]])"
+    }
+    return $corners($name)
+}
+
+# Every file that ".lib FILE SECTION" pulls in, in reading order: the file
+# itself, then each .include and nested .lib, recursively.
+proc cinaudit::model_closure {file section} {
+    set seen {}
+    model_closure_walk $file $section seen
+    return $seen
+}
+
+proc cinaudit::model_closure_walk {file section seen_var} {
+    upvar 1 $seen_var seen
+    if {![file readable $file]} {
+        error "model library: cannot read $file"
+    }
+    if {$file ni $seen} { lappend seen $file }
+    set f [open $file r]
+    set lines [split [read $f] \n]
+    close $f
+    set dir [file dirname $file]
+    set inside [expr {$section eq ""}]
+    set found [expr {$section eq ""}]
+    foreach line $lines {
+        set l [string trim $line]
+        if {$section ne ""} {
+            if {[regexp -nocase {^\.lib\s+(\S+)\s*$} $l -> sec]} {
+                if {[string equal -nocase $sec $section]} {
+                    set inside 1
+                    set found 1
+                }
+                continue
+            }
+            if {[regexp -nocase {^\.endl} $l]} {
+                if {$inside} { break }
+                continue
+            }
+        }
+        if {!$inside} continue
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $l -> inc]} {
+            set p [file join $dir $inc]
+            if {$p ni $seen} { model_closure_walk $p "" seen }
+        } elseif {[regexp -nocase {^\.lib\s+"?([^"\s]+)"?\s+(\S+)} $l -> lf sec]} {
+            model_closure_walk [file join $dir $lf] $sec seen
+        }
+    }
+    if {!$found} {
+        error "model library: no section '$section' in $file"
+    }
+}

@@ -1,0 +1,130 @@
+# Liberty Boolean functions: parse "function" and "three_state" strings
+# (! ' & * space | + ^ parentheses, 0 and 1) and evaluate them on a dict of
+# pin values. Used by sensitise to find switching and hold states.
+
+proc cinaudit::logic_tokens {expr where} {
+    set toks {}
+    set s [string trim $expr]
+    while {$s ne ""} {
+        if {[regexp {^\s+(.*)$} $s -> rest]} {
+            # white space between two operands is an AND
+            set s $rest
+            set prev [lindex $toks end]
+            if {$prev ne "" && $prev ni {( ! & | ^} && [regexp {^[A-Za-z_0-9(!]} $s]} {
+                lappend toks &
+            }
+        } elseif {[regexp {^([A-Za-z_][A-Za-z_0-9\[\]]*|[01])(.*)$} $s -> id rest]} {
+            lappend toks $id
+            set s $rest
+        } elseif {[regexp {^([()!'&*|+^])(.*)$} $s -> op rest]} {
+            lappend toks [string map {* & + |} $op]
+            set s $rest
+        } else {
+            error "logic: cannot read '$s' in $where '$expr'"
+        }
+    }
+    return $toks
+}
+
+# Recursive descent to a Tcl expression over the array element v(PIN):
+# or := xor ('|' xor)* ; xor := and ('^' and)* ; and := unary ('&' unary)* ;
+# unary := '!' unary | primary "'"* ; primary := ID | 0 | 1 | '(' or ')'
+proc cinaudit::logic_compile {expr where} {
+    set toks [logic_tokens $expr $where]
+    set i 0
+    set out [logic_or $toks i $expr $where]
+    if {$i != [llength $toks]} {
+        error "logic: unexpected '[lindex $toks $i]' in $where '$expr'"
+    }
+    return $out
+}
+
+proc cinaudit::logic_or {toks i_var expr where} {
+    upvar 1 $i_var i
+    set a [logic_xor $toks i $expr $where]
+    while {[lindex $toks $i] eq "|"} {
+        incr i
+        set a "($a || [logic_xor $toks i $expr $where])"
+    }
+    return $a
+}
+
+proc cinaudit::logic_xor {toks i_var expr where} {
+    upvar 1 $i_var i
+    set a [logic_and $toks i $expr $where]
+    while {[lindex $toks $i] eq "^"} {
+        incr i
+        set a "(($a) != ([logic_and $toks i $expr $where]))"
+    }
+    return $a
+}
+
+proc cinaudit::logic_and {toks i_var expr where} {
+    upvar 1 $i_var i
+    set a [logic_unary $toks i $expr $where]
+    while {[lindex $toks $i] eq "&"} {
+        incr i
+        set a "($a && [logic_unary $toks i $expr $where])"
+    }
+    return $a
+}
+
+proc cinaudit::logic_unary {toks i_var expr where} {
+    upvar 1 $i_var i
+    set t [lindex $toks $i]
+    if {$t eq "!"} {
+        incr i
+        return "(!([logic_unary $toks i $expr $where]))"
+    }
+    if {$t eq "("} {
+        incr i
+        set a [logic_or $toks i $expr $where]
+        if {[lindex $toks $i] ne ")"} {
+            error "logic: missing ')' in $where '$expr'"
+        }
+        incr i
+    } elseif {$t in {0 1}} {
+        incr i
+        set a $t
+    } elseif {[regexp {^[A-Za-z_]} $t]} {
+        incr i
+        set a "\$v($t)"
+    } else {
+        error "logic: unexpected '$t' in $where '$expr'"
+    }
+    while {[lindex $toks $i] eq "'"} {
+        incr i
+        set a "(!($a))"
+    }
+    return $a
+}
+
+# The pins a function reads.
+proc cinaudit::logic_support {expr where} {
+    set out {}
+    foreach t [logic_tokens $expr $where] {
+        if {[regexp {^[A-Za-z_]} $t] && $t ni $out} { lappend out $t }
+    }
+    return $out
+}
+
+# Evaluate a compiled expression on a dict of pin values (0/1).
+proc cinaudit::logic_eval {compiled values} {
+    array set v $values
+    return [expr $compiled ? 1 : 0]
+}
+
+# The assignments of a list of pins in ascending binary order, the first pin
+# the most significant bit: a list of PIN VALUE lists.
+proc cinaudit::logic_states {pins} {
+    set n [llength $pins]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set st {}
+        for {set b 0} {$b < $n} {incr b} {
+            lappend st [lindex $pins $b] [expr {($k >> ($n - 1 - $b)) & 1}]
+        }
+        lappend out $st
+    }
+    return $out
+}

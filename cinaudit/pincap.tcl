@@ -1,0 +1,516 @@
+# The charge method (section 2 of the plan): sensitise, define_pin_cap,
+# char_pin_cap, and the Miller function.
+
+namespace eval cinaudit {
+    # settling of each edge: SETTLE_RAMPS ramp lengths, a fixed bound, and
+    # five time constants of R_BOUND (a bound on a cell's output resistance)
+    # into the load
+    variable SETTLE_RAMPS 3
+    variable SETTLE_FIXED 0.3e-9
+    variable R_BOUND 50e3
+    # maximum step: this fraction of the shorter ramp
+    variable STEP_PER_RAMP 0.05
+    # a settled output lies within this share of VDD of its rail
+    variable SETTLE_TOL 0.02
+    # a held output moves by less than this share of VDD
+    variable HOLD_TOL 0.10
+    # default load on every output, farads
+    variable DEFAULT_LOAD 5e-15
+}
+
+# The value of an output in a state (dict of every input's 0/1): 0, 1 or z.
+proc cinaudit::output_value {cell out state} {
+    set f [dict get [cell $cell] functions $out]
+    if {[dict get $f compiled_ts] ne "" && [logic_eval [dict get $f compiled_ts] $state]} {
+        return z
+    }
+    return [logic_eval [dict get $f compiled] $state]
+}
+
+# The outputs whose function or three_state reads PIN.
+proc cinaudit::pin_outputs {cell pin} {
+    set out {}
+    dict for {o f} [dict get [cell $cell] functions] {
+        if {$pin in [dict get $f support] || $pin in [dict get $f support_ts]} {
+            lappend out $o
+        }
+    }
+    return $out
+}
+
+# sense of OUT to PIN in side state SIDE: negative_unate, positive_unate,
+# or "" where the output does not switch (held, or floating).
+proc cinaudit::state_sense {cell pin out side} {
+    set v0 [output_value $cell $out [dict merge $side [list $pin 0]]]
+    set v1 [output_value $cell $out [dict merge $side [list $pin 1]]]
+    if {$v0 eq "z" || $v1 eq "z" || $v0 == $v1} { return "" }
+    return [expr {$v1 ? "positive_unate" : "negative_unate"}]
+}
+
+# The outputs among OUTS held (driven and equal) for both values of PIN.
+proc cinaudit::state_held {cell pin outs side} {
+    set held {}
+    foreach o $outs {
+        set v0 [output_value $cell $o [dict merge $side [list $pin 0]]]
+        set v1 [output_value $cell $o [dict merge $side [list $pin 1]]]
+        if {$v0 ne "z" && $v1 ne "z" && $v0 == $v1} { lappend held $o }
+    }
+    return $held
+}
+
+proc cinaudit::side_pins {cell pin} {
+    set s {}
+    foreach i [dict get [cell $cell] inputs] {
+        if {$i ne $pin} { lappend s $i }
+    }
+    return $s
+}
+
+proc cinaudit::full_state {cmd arg cell pin pairs} {
+    set side [side_pins $cell $pin]
+    check_pin_values $cmd $arg $pairs $side
+    set st [dict create]
+    foreach p $side {
+        if {![dict exists $pairs $p]} {
+            error "$cmd: $arg must give every side pin ($side); $p is missing"
+        }
+        dict set st $p [dict get $pairs $p]
+    }
+    return $st
+}
+
+# sensitise CELL PIN [-output OUT] [-switch {PIN VAL ...}] [-hold {PIN VAL ...}]
+# Derives (or takes) the switching state of (PIN, OUT) — the first
+# negative-unate state in ascending binary order of the side pins (the first
+# side pin the most significant), else the first switching state — and the
+# hold state with the outputs it holds. Returns the plan's sensitisation.
+proc cinaudit::sensitise {args} {
+    variable cells
+    set cmd sensitise
+    parse_key_args $cmd args keys {-output -switch -hold} flags {}
+    check_argc $cmd $args 2 "CELL PIN"
+    lassign $args cellname pin
+    set c [cell $cellname $cmd]
+    cell_pin $cellname $pin $cmd
+    if {$pin ni [dict get $c inputs]} {
+        error "$cmd: $cellname $pin is not an input"
+    }
+    set outs [pin_outputs $cellname $pin]
+    if {![llength $outs]} {
+        error "$cmd: $cellname $pin drives no output's function"
+    }
+    if {[info exists keys(-output)]} {
+        set out $keys(-output)
+        if {$out ni $outs} {
+            error "$cmd: -output $out: $cellname has no output that $pin drives named so (outputs: $outs)"
+        }
+    } else {
+        set out [lindex $outs 0]
+    }
+    set side [side_pins $cellname $pin]
+    set states [logic_states $side]
+    if {[info exists keys(-switch)]} {
+        set sw [full_state $cmd -switch $cellname $pin $keys(-switch)]
+        set sense [state_sense $cellname $pin $out $sw]
+        if {$sense eq ""} {
+            error "$cmd: -switch {$keys(-switch)}: $out does not follow $pin in that state"
+        }
+    } else {
+        set sw ""
+        set first ""
+        foreach st $states {
+            set s [state_sense $cellname $pin $out $st]
+            if {$s eq ""} continue
+            if {$first eq ""} { set first [list $st $s] }
+            if {$s eq "negative_unate"} { set sw $st; set sense $s; break }
+        }
+        if {$sw eq ""} {
+            if {$first eq ""} {
+                error "$cmd: $cellname $pin: no state makes $out follow $pin"
+            }
+            lassign $first sw sense
+        }
+    }
+    set reason ""
+    if {[info exists keys(-hold)]} {
+        set hold [full_state $cmd -hold $cellname $pin $keys(-hold)]
+        set held [state_held $cellname $pin $outs $hold]
+        if {![llength $held]} {
+            error "$cmd: -hold {$keys(-hold)}: no output is held in that state"
+        }
+    } else {
+        set hold ""
+        set held {}
+        foreach st $states {
+            set h [state_held $cellname $pin $outs $st]
+            if {$out in $h} { set hold $st; set held $h; break }
+        }
+        if {$hold eq ""} {
+            foreach st $states {
+                set h [state_held $cellname $pin $outs $st]
+                if {[llength $h]} { set hold $st; set held $h; break }
+            }
+        }
+        if {$hold eq ""} {
+            set reason "no state of the side pins holds any output that $pin drives"
+        }
+    }
+    if {$hold ne "" && $hold eq $sw} {
+        error "$cmd: $cellname $pin: the switching state equals the hold state ($sw)"
+    }
+    set s [dict create output $out sense $sense switch $sw hold $hold held $held hold_reason $reason]
+    set p [dict get $c plans]
+    if {[dict exists $p $pin]} {
+        set s [dict merge [dict get $p $pin] $s]
+    }
+    dict set cells($cellname) plans $pin $s
+    return $s
+}
+
+# define_pin_cap CELL PIN [-slews {s1 s2 s3}] [-load C]
+# Slews in the Liberty's time unit (they replace the corner's), load in its
+# capacitance unit (default 5 fF) on every output.
+proc cinaudit::define_pin_cap {args} {
+    variable cells
+    set cmd define_pin_cap
+    parse_key_args $cmd args keys {-slews -load} flags {}
+    check_argc $cmd $args 2 "CELL PIN"
+    lassign $args cellname pin
+    set c [cell $cellname $cmd]
+    cell_pin $cellname $pin $cmd
+    if {$pin ni [dict get $c inputs]} {
+        error "$cmd: $cellname $pin is not an input"
+    }
+    set p [plan $cellname $pin]
+    set h [liberty_header [dict get $c liberty]]
+    if {[info exists keys(-slews)]} {
+        set sl {}
+        foreach s $keys(-slews) {
+            lappend sl [expr {[check_real $cmd -slews $s 0] * [dict get $h time_s]}]
+        }
+        if {[llength $sl] != 3 || !([lindex $sl 0] < [lindex $sl 1] && [lindex $sl 1] < [lindex $sl 2])} {
+            error "$cmd: -slews needs three rising slews, got '$keys(-slews)'"
+        }
+        dict set p slews $sl
+    }
+    if {[info exists keys(-load)]} {
+        dict set p load [expr {[check_real $cmd -load $keys(-load) 0] * [dict get $h cap_f]}]
+    }
+    dict set cells($cellname) plans $pin $p
+    return $p
+}
+
+# The plan of a pin: its sensitisation (derived if not given) and options.
+proc cinaudit::plan {cellname pin} {
+    variable DEFAULT_LOAD
+    set c [cell $cellname plan]
+    if {![dict exists $c plans $pin output]} {
+        sensitise $cellname $pin
+        set c [cell $cellname plan]
+    }
+    set p [dict get $c plans $pin]
+    if {![dict exists $p load]} { dict set p load $DEFAULT_LOAD }
+    if {![dict exists $p slews]} { dict set p slews "" }
+    return $p
+}
+
+# The Miller part of a pin: switching minus hold, sign kept.
+proc cinaudit::miller {c_switch c_hold} {
+    return [expr {$c_switch - $c_hold}]
+}
+
+# Geometry of one edge at slew S (seconds, as Liberty states it): the ramp
+# length and the progress p (0..1) of the four threshold vertices in time
+# order, with the voltage share at each.
+proc cinaudit::edge_geometry {h edge slew} {
+    set lo [dict get $h lo_$edge]
+    set hi [dict get $h hi_$edge]
+    set mid [dict get $h mid_$edge]
+    set der [dict get $h slew_derate_from_library]
+    set tr [expr {$slew / $der / ($hi - $lo)}]
+    if {$edge eq "rise"} {
+        set ps [list 0.0 $lo $mid $hi 1.0]
+        set vs $ps
+    } else {
+        set ps [list 0.0 [expr {1 - $hi}] [expr {1 - $mid}] [expr {1 - $lo}] 1.0]
+        set vs [list 1.0 $hi $mid $lo 0.0]
+    }
+    return [dict create tr $tr p $ps v $vs]
+}
+
+# The timing of one point: a rise edge then a fall edge, each followed by
+# its settling time.
+proc cinaudit::point_timing {h slew load} {
+    variable SETTLE_RAMPS
+    variable SETTLE_FIXED
+    variable R_BOUND
+    variable STEP_PER_RAMP
+    set r [edge_geometry $h rise $slew]
+    set f [edge_geometry $h fall $slew]
+    set tl [expr {$SETTLE_FIXED + 5 * $R_BOUND * $load}]
+    set ta [dict get $r tr]
+    set tb [expr {$ta + [dict get $r tr] * (1 + $SETTLE_RAMPS) + $tl}]
+    set tc [expr {$tb + [dict get $f tr] * (1 + $SETTLE_RAMPS) + $tl}]
+    set rt {}
+    foreach p [dict get $r p] { lappend rt [num [expr {$ta + $p * [dict get $r tr]}]] }
+    set ft {}
+    foreach p [dict get $f p] { lappend ft [num [expr {$tb + $p * [dict get $f tr]}]] }
+    # two significant digits: with a step that divides the run exactly,
+    # ngspice was seen to stop with "timestep too small" at the stop time
+    set tmax [format %.1e [expr {$STEP_PER_RAMP * min([dict get $r tr], [dict get $f tr])}]]
+    return [dict create ta [num $ta] tb [num $tb] tc [num $tc] tstop [num [expr {$tc + $tmax}]] rise $r fall $f \
+                rise_t $rt fall_t $ft tmax [num $tmax]]
+}
+
+proc cinaudit::spice_name {pin} {
+    return [string tolower $pin]
+}
+
+# One point of a charge deck: PIN ramps (rise then fall) at SLEW while every
+# other input holds its level in STATE. KIND is switch or hold; OUTS the
+# outputs to check (the switching output, or the held ones).
+# Returns {text expect timing}.
+proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load corner_name what} {
+    set c [corner $corner_name]
+    set h [dict get $c header]
+    set vdd [dict get $c vdd]
+    set t [point_timing $h $slew $load]
+    set alters {}
+    foreach i [dict get [cell $cellname] inputs] {
+        if {$i eq $pin} {
+            set pw [list 0 0]
+            foreach tt [dict get $t rise_t] v [dict get $t rise v] {
+                lappend pw $tt [num [expr {$v * $vdd}]]
+            }
+            foreach tt [dict get $t fall_t] v [dict get $t fall v] {
+                lappend pw $tt [num [expr {$v * $vdd}]]
+            }
+        } else {
+            set lv [num [expr {[dict get $state $i] * $vdd}]]
+            set pw [list 0 $lv 1 $lv]
+        }
+        lappend alters [render $tpl alter [dict create pin [spice_name $i] pwl [join $pw " "]]]
+    }
+    set meas {}
+    set expect {}
+    foreach e {rise fall} x {r f} {
+        set ts [dict get $t ${e}_t]
+        for {set k 0} {$k < 3} {incr k} {
+            set n k${id}_${x}_q$k
+            lappend meas [render $tpl integ [dict create name $n pin [spice_name $pin] \
+                from [lindex $ts $k] to [lindex $ts [expr {$k + 1}]]]]
+            lappend expect $n
+        }
+    }
+    foreach o $outs {
+        set on [spice_name $o]
+        if {$kind eq "switch"} {
+            foreach tag {a b c} {
+                set n k${id}_${on}_$tag
+                lappend meas [render $tpl at [dict create name $n node $on at [dict get $t t$tag]]]
+                lappend expect $n
+            }
+        } else {
+            foreach b {max min} {
+                set n k${id}_${on}_$b
+                lappend meas [render $tpl $b [dict create name $n node $on from 0 to [dict get $t tc]]]
+                lappend expect $n
+            }
+        }
+    }
+    set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
+        tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] measures [join $meas \n]]]
+    return [dict create text $text expect $expect timing $t id $id pin $pin kind $kind \
+                state $state outs $outs sense $sense slew $slew]
+}
+
+# A switching output is settled within SETTLE_TOL of VDD of its rail; a held
+# output moves by no more than HOLD_TOL of VDD.
+proc cinaudit::settled_ok {v want vdd} {
+    variable SETTLE_TOL
+    return [expr {abs($v - $want) <= $SETTLE_TOL * $vdd}]
+}
+
+proc cinaudit::held_ok {moved vdd} {
+    variable HOLD_TOL
+    return [expr {$moved <= $HOLD_TOL * $vdd}]
+}
+
+# Figures of one point from its measures: per edge C (slew thresholds), C1,
+# C2 and C0_50; the state checks raise an error naming the point.
+proc cinaudit::charge_figures {pt vals corner_name where} {
+    variable HOLD_TOL
+    set c [corner $corner_name]
+    set vdd [dict get $c vdd]
+    set id [dict get $pt id]
+    set out [dict create]
+    foreach e {rise fall} x {r f} {
+        set vs [dict get $pt timing $e v]
+        set q {}
+        set dv {}
+        for {set k 0} {$k < 3} {incr k} {
+            # charge into the pin is minus the source's branch current
+            lappend q [expr {-[dict get $vals k${id}_${x}_q$k]}]
+            lappend dv [expr {([lindex $vs [expr {$k + 1}]] - [lindex $vs $k]) * $vdd}]
+        }
+        lassign $q q0 q1 q2
+        lassign $dv d0 d1 d2
+        set fig [dict create \
+            c [expr {($q1 + $q2) / ($d1 + $d2)}] \
+            c1 [expr {$q1 / $d1}] c2 [expr {$q2 / $d2}] \
+            c0_50 [expr {($q0 + $q1) / ($d0 + $d1)}] \
+            w1 [expr {abs($d1)}] w2 [expr {abs($d2)}]]
+        foreach k {c c1 c2 c0_50} {
+            if {[dict get $fig $k] <= 0} {
+                error "$where: point $id ([dict get $pt pin] $e): $k is [dict get $fig $k] F, not positive"
+            }
+        }
+        dict set out $e $fig
+    }
+    set sense [dict get $pt sense]
+    foreach o [dict get $pt outs] {
+        set on [spice_name $o]
+        if {[dict get $pt kind] eq "switch"} {
+            # before the rise, after the rise, after the fall
+            set start [expr {$sense eq "negative_unate" ? $vdd : 0.0}]
+            set want [list $start [expr {$vdd - $start}] $start]
+            foreach tag {a b c} w $want what {"before the rise" "after the rise" "after the fall"} {
+                set v [dict get $vals k${id}_${on}_$tag]
+                if {![settled_ok $v $w $vdd]} {
+                    error "$where: point $id: switching output $o is at $v V $what, not settled at $w V: it did not follow [dict get $pt pin] across 50% or has not settled"
+                }
+            }
+        } else {
+            set mv [expr {[dict get $vals k${id}_${on}_max] - [dict get $vals k${id}_${on}_min]}]
+            if {![held_ok $mv $vdd]} {
+                error "$where: point $id: held output $o moved by $mv V, more than [expr {$HOLD_TOL * 100}]% of VDD"
+            }
+        }
+    }
+    return $out
+}
+
+# The fixed part of a charge deck: supplies, drivers, instance and loads.
+proc cinaudit::deck_frame {tpl cellname corner_name drive_pin} {
+    set c [corner $corner_name]
+    set cl [cell $cellname]
+    set h [dict get $c header]
+    set vmap [dict get $h voltage_map]
+    set sup {}
+    foreach pg [dict get $cl pg_pins] {
+        set vn [dict get $pg voltage_name]
+        if {![dict exists $vmap $vn]} {
+            error "$cellname: pg_pin [dict get $pg name]: no voltage_map for $vn in [dict get $c liberty]"
+        }
+        lappend sup [render $tpl supply [dict create name [spice_name [dict get $pg name]] \
+            node [spice_name [dict get $pg name]] volts [num [dict get $vmap $vn]]]]
+    }
+    set drv {}
+    foreach i [dict get $cl inputs] {
+        lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
+    }
+    set nodes {}
+    foreach p [dict get $cl ports] { lappend nodes [spice_name $p] }
+    set inst [render $tpl instance [dict create nodes [join $nodes " "] cell $cellname]]
+    return [dict create supplies [join $sup \n] drivers [join $drv \n] instance $inst]
+}
+
+proc cinaudit::deck_loads {tpl cellname load} {
+    set ld {}
+    foreach o [dict get [cell $cellname] outputs] {
+        lappend ld [render $tpl load [dict create out [spice_name $o] node [spice_name $o] farads [num $load]]]
+    }
+    return [join $ld \n]
+}
+
+proc cinaudit::pin_slews {cellname pin corner_name} {
+    set p [plan $cellname $pin]
+    if {[llength [dict get $p slews]]} { return [dict get $p slews] }
+    return [dict get [corner $corner_name] slews]
+}
+
+proc cinaudit::run_folder {cellname corner_name} {
+    variable root
+    set cl [cell $cellname]
+    return [file join $root build run [dict get $cl netlist] $corner_name $cellname]
+}
+
+# char_pin_cap CELL PIN -corner C
+# Renders the pin's deck, runs or reuses it, and returns a dict of every figure.
+proc cinaudit::char_pin_cap {args} {
+    set cmd char_pin_cap
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 2 "CELL PIN"
+    lassign $args cellname pin
+    if {![info exists keys(-corner)]} {
+        error "$cmd: -corner is required"
+    }
+    set cn $keys(-corner)
+    set c [corner $cn $cmd]
+    set cl [cell $cellname $cmd]
+    cell_pin $cellname $pin $cmd
+    if {$pin ni [dict get $cl inputs]} {
+        error "$cmd: $cellname $pin is not an input"
+    }
+    set p [plan $cellname $pin]
+    set slews [pin_slews $cellname $pin $cn]
+    set load [dict get $p load]
+    set tpl charge.sp
+    set points {}
+    set id 0
+    foreach kind {switch hold} {
+        if {[dict get $p $kind] eq ""} continue
+        set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
+        set si 0
+        foreach s $slews {
+            incr si
+            lappend points [charge_point $tpl [incr id] $cellname $pin $kind [dict get $p $kind] \
+                $outs [dict get $p sense] $s $load $cn "$kind s$si [num $s] s"]
+        }
+    }
+    set frame [deck_frame $tpl $cellname $cn $pin]
+    set deck [render pincap.sp deck [dict merge $frame [dict create \
+        cell $cellname pin $pin corner $cn netlist [dict get $cl netlist] \
+        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
+        netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
+        loads [deck_loads $tpl $cellname $load] \
+        points [join [lmap pt $points {dict get $pt text}] \n]]]]
+    set expect {}
+    foreach pt $points { lappend expect {*}[dict get $pt expect] }
+    set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
+    set vals [run_deck $deck [dict get $cl netlist_file] $cn $expect [run_folder $cellname $cn]]
+    set runs [dict create]
+    foreach pt $points {
+        set si [expr {[lsearch -real $slews [dict get $pt slew]] + 1}]
+        dict set runs [dict get $pt kind] s$si [charge_figures $pt $vals $cn $where]
+    }
+    return [pin_result $cellname $pin $cn $p $slews $runs]
+}
+
+# The written values of section 2 from the runs of one pin.
+proc cinaudit::pin_result {cellname pin cn p slews runs} {
+    set r [dict create cell $cellname pin $pin corner $cn netlist [dict get [cell $cellname] netlist] \
+        output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
+        hold [dict get $p hold] held [dict get $p held] hold_reason [dict get $p hold_reason] \
+        slews $slews load [dict get $p load] runs $runs]
+    set mil [dict create]
+    foreach e {rise fall} {
+        set vals {}
+        foreach si {s1 s2 s3} {
+            lappend vals [dict get $runs switch $si $e c]
+            if {[dict exists $runs hold $si]} {
+                dict set mil $e $si [miller [dict get $runs switch $si $e c] [dict get $runs hold $si $e c]]
+            }
+        }
+        dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]
+        dict set r written ${e}_capacitance_range [list [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals]]
+        foreach k {c1 c2} {
+            dict set r written receiver_${k}_$e [lmap si {s1 s2 s3} {dict get $runs switch $si $e $k}]
+        }
+        dict set r written receiver_w_$e [list [dict get $runs switch s2 $e w1] [dict get $runs switch s2 $e w2]]
+        dict set r written miller_${e}_capacitance [expr {[dict exists $mil $e s2] ? [dict get $mil $e s2] : ""}]
+    }
+    dict set r written capacitance [expr {([dict get $r written rise_capacitance] + [dict get $r written fall_capacitance]) / 2.0}]
+    dict set r miller $mil
+    return $r
+}

@@ -1,0 +1,62 @@
+# Picks and order statistics used by the reports and the gates.
+
+proc cinaudit::check_numbers {cmd values} {
+    if {![llength $values]} {
+        error "$cmd: no values"
+    }
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "$cmd: '$v' is not a number"
+        }
+    }
+}
+
+# Median of a list (the mean of the two middle values for an even count).
+proc cinaudit::median {values} {
+    check_numbers median $values
+    set s [lsort -real $values]
+    set n [llength $s]
+    if {$n % 2} {
+        return [lindex $s [expr {$n / 2}]]
+    }
+    return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
+}
+
+# Quartile q (0.25, 0.5, 0.75) by linear interpolation between order
+# statistics at position q*(n-1).
+proc cinaudit::quantile {values q} {
+    check_numbers quantile $values
+    set s [lsort -real $values]
+    set pos [expr {$q * ([llength $s] - 1)}]
+    set i [expr {int(floor($pos))}]
+    set f [expr {$pos - $i}]
+    if {$i + 1 >= [llength $s]} { return [lindex $s end] }
+    return [expr {[lindex $s $i] + $f * ([lindex $s [expr {$i + 1}]] - [lindex $s $i])}]
+}
+
+# From a dict KEY -> value, the key of greatest |value| (worst) or least
+# |value| (best). Ties go to the key that sorts first, so the pick does not
+# depend on the order of the input.
+proc cinaudit::pick {which items} {
+    if {![dict size $items]} {
+        error "pick: no items"
+    }
+    set best ""
+    foreach k [lsort -dictionary [dict keys $items]] {
+        set v [dict get $items $k]
+        if {![string is double -strict $v]} {
+            error "pick: $k has no number ('$v')"
+        }
+        set a [expr {abs($v)}]
+        if {$best eq ""
+            || ($which eq "worst" && $a > $ba)
+            || ($which eq "best" && $a < $ba)} {
+            set best $k
+            set ba $a
+        }
+    }
+    if {$which ni {worst best}} {
+        error "pick: worst or best, not '$which'"
+    }
+    return $best
+}

@@ -1,0 +1,42 @@
+* Blocks shared by the charge-method decks (pincap.sp, gate.sp): supplies,
+* input drivers, output loads, and one point: the sources' levels and ramps,
+* one transient with its own stop time and maximum step, and its measures.
+* Each measure is printed as "name = value" for cinaudit to read.
+
+*@ supply
+v{name} {node} 0 {volts}
+
+*@ driver
+v{pin} {node} 0 pwl({pwl})
+
+*@ load
+c{out} {node} 0 {farads}
+
+*@ instance
+x1 {nodes} {cell}
+
+*@ point
+* point {point}: {what}
+{alters}
+tran {tstep} {tstop} 0 {tmax}
+{measures}
+destroy all
+
+*@ alter
+alter @v{pin}[pwl] = [ {pwl} ]
+
+*@ integ
+meas tran {name} integ i(v{pin}) from={from} to={to}
+print {name}
+
+*@ at
+meas tran {name} find v({node}) at={at}
+print {name}
+
+*@ max
+meas tran {name} max v({node}) from={from} to={to}
+print {name}
+
+*@ min
+meas tran {name} min v({node}) from={from} to={to}
+print {name}
