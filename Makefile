@@ -13,6 +13,8 @@ CINAUDIT := tclsh bin/cinaudit
 NETLISTS := plain
 CORNERS := tt
 CELLS := $(shell tclsh bin/cinaudit list cells)
+# the specification's six cells: make netlists cuts all of them
+SPEC_CELLS := $(addprefix sky130_fd_sc_hd__,a2111oi_1 mux4_2 fa_1 xor3_1 nand4b_4 ebufn_8)
 SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) corners.tcl cells.tcl bin/cinaudit
 SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml
 
@@ -75,7 +77,7 @@ reports-current: $(FINDINGS) gates
 check: all test gates reports-current signoff
 
 netlists:
-	$(CINAUDIT) netlist $(CELLS)
+	$(CINAUDIT) netlist $(SPEC_CELLS)
 
 samples: $(LIBS)
 	@for n in $(NETLISTS); do for c in $(CORNERS); do mkdir -p liberty/$$n; \

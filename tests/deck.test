@@ -1,0 +1,51 @@
+# Decks and the cache (DR 12, DR 14): a rendered deck names no path of the
+# project; the cache key covers the model section's include closure.
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path $root
+package require cinaudit
+namespace eval :: { namespace import cinaudit::* }
+source [file join $root corners.tcl]
+source [file join $root cells.tcl]
+
+test deck-closure-1 {the tt section's include closure holds the files that .lib tt pulls in} -body {
+    set cl [dict get [cinaudit::corner tt] closure]
+    set names [lmap f $cl {file tail $f}]
+    list [expr {[llength $cl] >= 14}] [expr {"models_fet.spice" in $names}] \
+        [expr {"parameters_fet_tt.spice" in $names}] [expr {"parameters_fet_ss.spice" in $names}]
+} -result {1 1 1 0}
+
+test deck-closure-2 {a section that the model library lacks is an error naming it} -body {
+    set k [cinaudit::kit sky130A]
+    cinaudit::model_closure [dict get $k models] nosuchsection
+} -returnCodes error -match glob -result {*no section 'nosuchsection'*}
+
+# Render the deck of one pin without running it: its text must name no
+# folder of the project, and include the netlist by its bare name.
+test deck-paths-1 {a rendered pin deck names no project path} -body {
+    set cell sky130_fd_sc_hd__a2111oi_1
+    set p [cinaudit::plan $cell A1]
+    set pt [cinaudit::charge_point charge.sp 1 $cell A1 switch [dict get $p switch] Y \
+        [dict get $p sense] 2.5e-10 5e-15 tt x]
+    set frame [cinaudit::deck_frame charge.sp $cell tt A1]
+    set deck [cinaudit::render pincap.sp deck [dict merge $frame [dict create \
+        cell $cell pin A1 corner tt netlist plain \
+        models [dict get [cinaudit::kit sky130A] models_deck] section tt \
+        netlist_file [file tail [dict get [cinaudit::cell $cell] netlist_file]] temp 25 \
+        loads [cinaudit::deck_loads charge.sp $cell 5e-15] points [dict get $pt text]]]]
+    list [expr {[string first $root $deck] < 0}] \
+        [regexp {\n\.include sky130_fd_sc_hd__a2111oi_1\.spice\n} $deck] \
+        [regexp {\n\.lib "\$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice" tt\n} $deck]
+} -result {1 1 1}
+
+test deck-spiceinit-1 {the run folder's .spiceinit has the kit's settings and one thread} -body {
+    set t [cinaudit::spiceinit_text [cinaudit::kit sky130A]]
+    list [regexp {set ngbehavior=hsa} $t] [regexp {set ng_nomodcheck} $t] [regexp {set num_threads=1} $t]
+} -result {1 1 1}
+
+test deck-render-1 {a placeholder without a value is an error} -body {
+    cinaudit::render charge.sp load {out y node y}
+} -returnCodes error -match glob -result {*no value for {farads}*}
+
+cleanupTests
