@@ -1,0 +1,117 @@
+# Shared set-up of cinaudit's test files: tcltest, the package, the
+# project's folders and a few helpers. Each *.test sources it first.
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+tcltest::configure -verbose {pass error}
+if {[llength $::argv]} { tcltest::configure {*}$::argv }
+
+set ::root [file normalize [file join [file dirname [info script]] ..]]
+set ::casedir [file join $::root tests cases]
+lappend auto_path $::root
+package require cinaudit
+namespace import ::cinaudit::*
+
+# The kit, with the same arguments as corners.tcl.
+proc define_sky130A {} {
+    define_kit sky130A \
+        -library sky130_fd_sc_hd \
+        -models libs.tech/combined/sky130.lib.spice \
+        -spiceinit libs.tech/combined/spinit \
+        -spice libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+        -lef libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+        -liberty_dir libs.ref/sky130_fd_sc_hd/lib
+}
+
+# The test cells' corner "tcase": the kit's tt models, the header of
+# tests/cases/cinaudit_test.lib, the slews of corners.tcl; netlists from
+# tests/cases/netlists, area from tests/cases/cinaudit_test.lef. Hand-check
+# decks are cached in build/tests/cache, apart from the product's cache.
+proc define_test_cells {args} {
+    define_sky130A
+    define_corner tcase -kit sky130A -liberty [file join $::casedir cinaudit_test.lib] \
+        -models tt -slews {0.02 0.25 0.5}
+    set cinaudit::netlist_root [file join $::casedir netlists]
+    set ::env(CINAUDIT_CACHE) [file join $::root build tests cache]
+    foreach cell $args {
+        define_cell $cell -lef [file join $::casedir cinaudit_test.lef]
+    }
+}
+
+# A fresh scratch folder under build/tests for this process.
+proc scratch {} {
+    set d [file join $::root build tests tmp[pid]]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+proc read_text {file} {
+    set f [open $file r]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc write_text {file text} {
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# A build output that a test reads (path relative to the project); missing,
+# it is an error that names it.
+proc need_build {rel} {
+    set f [file join $::root $rel]
+    if {![file readable $f]} {
+        error "$rel is missing: run make all first (this test reads it)"
+    }
+    return $f
+}
+
+# Runs SCRIPT, which returns a list of problems; returns them one a line,
+# each after TAG, or "" when there is none. An error of SCRIPT is a problem.
+proc tagged {tag script} {
+    if {[catch {uplevel 1 $script} res]} {
+        return "$tag: $res"
+    }
+    return [join [lmap p $res {string cat "$tag: " $p}] \n]
+}
+
+# |got - want| <= rel * |want|
+proc within {got want rel} {
+    return [expr {abs($got - $want) <= $rel * abs($want)}]
+}
+
+# A small regexp reader of Liberty text, the tests' own: the value of a
+# simple attribute ATTR in pin PIN of cell CELL ("" when absent), and the
+# capacitive load unit in farads.
+proc lib_pin_attr {text cell pin attr} {
+    set q "\"?[string map {. \\.} $cell]\"?"
+    if {![regexp -indices "\\mcell\\s*\\(\\s*$q\\s*\\)" $text m]} {
+        error "no cell $cell"
+    }
+    set body [string range $text [lindex $m 1] end]
+    if {[regexp -indices {\n\s*cell\s*\(} $body m]} {
+        set body [string range $body 0 [lindex $m 0]]
+    }
+    if {![regexp -indices "\\mpin\\s*\\(\\s*\"?$pin\"?\\s*\\)" $body m]} {
+        error "cell $cell has no pin $pin"
+    }
+    set body [string range $body [lindex $m 1] end]
+    if {[regexp -indices {\n\s*pin\s*\(} $body m]} {
+        set body [string range $body 0 [lindex $m 0]]
+    }
+    if {[regexp "\\m$attr\\s*:\\s*(\[-+0-9.eE\]+)\\s*;" $body -> v]} {
+        return $v
+    }
+    return ""
+}
+
+proc lib_cap_unit {text} {
+    if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?([a-zA-Z]+)"?\s*\)} $text -> n u]} {
+        error "no capacitive_load_unit"
+    }
+    set scale [dict create ff 1e-15 pf 1e-12 nf 1e-9]
+    return [expr {$n * [dict get $scale [string tolower $u]]}]
+}

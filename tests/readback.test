@@ -1,0 +1,70 @@
+# The findings read-back (architecture section 5; the catch of the fault
+# pf_as_ff): in reports/plain/tt/findings.txt, every rise_capacitance or
+# fall_capacitance line of a2111oi_1 and nand4b_4 has shipped_fF equal to the
+# kit's tt Liberty value x 1000 within 0.1% (read here with a regexp of the
+# test's own), and measured_fF equal to the gate deck's direct switching run
+# at s2 (0.25 ns, build/gate/plain/tt/CELL.tcl) within 2%. Every failure
+# message says "measured_fF".
+
+source [file join [file dirname [info script]] common.tcl]
+
+set ::tag "findings read-back (shipped_fF, measured_fF)"
+
+# The lines "cell pin kind shipped_fF measured_fF ..." of the two cells with
+# kind rise_capacitance or fall_capacitance.
+proc edge_lines {} {
+    set out {}
+    foreach l [split [read_text [need_build reports/plain/tt/findings.txt]] \n] {
+        if {[string index $l 0] eq "#" || [llength $l] < 6} continue
+        lassign $l cell pin kind
+        if {$cell in {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__nand4b_4}
+            && $kind in {rise_capacitance fall_capacitance}} {
+            lappend out $l
+        }
+    }
+    if {![llength $out]} { error "reports/plain/tt/findings.txt has no rise or fall line of the two cells" }
+    return $out
+}
+
+test readback-shipped {shipped_fF is the kit's Liberty value x 1000 within 0.1% (measured_fF checked next)} -body {
+    tagged $::tag {
+        set kit [read_text [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+        set cu [lib_cap_unit $kit]
+        set bad {}
+        foreach l [edge_lines] {
+            lassign $l cell pin kind shipped
+            set v [lib_pin_attr $kit $cell $pin $kind]
+            if {$v eq "" || ![string is double -strict $shipped] || ![within $shipped [expr {$v * $cu * 1e15}] 0.001]} {
+                lappend bad "$cell $pin $kind: shipped_fF $shipped, the kit's Liberty $v x [expr {$cu * 1e15}] fF"
+            }
+        }
+        set bad
+    }
+} -result {}
+
+test readback-measured {measured_fF is the gate deck's direct run at s2 within 2%} -body {
+    tagged $::tag {
+        set bad {}
+        set s2 0.25e-9
+        foreach l [edge_lines] {
+            lassign $l cell pin kind shipped measured
+            set gate [read_text [need_build build/gate/plain/tt/$cell.tcl]]
+            regsub {^#[^\n]*\n} $gate "" gate
+            set d ""
+            foreach row [dict get $gate $pin] {
+                lassign $row k slew rise fall
+                if {$k eq "switch" && abs($slew - $s2) <= 1e-6 * $s2} {
+                    set d [expr {($kind eq "rise_capacitance" ? $rise : $fall) * 1e15}]
+                }
+            }
+            if {$d eq ""} {
+                lappend bad "$cell $pin: no direct switching run at s2 in build/gate/plain/tt/$cell.tcl"
+            } elseif {![string is double -strict $measured] || ![within $measured $d 0.02]} {
+                lappend bad [format "%s %s %s: measured_fF %s, direct run at s2 %.4f fF" $cell $pin $kind $measured $d]
+            }
+        }
+        set bad
+    }
+} -result {}
+
+cleanupTests
