@@ -204,7 +204,14 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
         set f [open $meas r]
         set text [read $f]
         close $f
-        if {[catch {parse_meas_text $text "cache $meas" 1} vals]} {
+        # a whole file ends with the line that counts its measures
+        set lines [split [string trimright $text \n] \n]
+        if {[string index $text end] ne "\n"
+            || ![regexp {^# end of ([0-9]+) measures$} [lindex $lines end] -> count]
+            || $count != [llength $lines] - 1} {
+            error "cache $meas: not a whole cache file (no closing count line); delete it to run the deck again"
+        }
+        if {[catch {parse_meas_text [join [lrange $lines 0 end-1] \n] "cache $meas" 1} vals]} {
             error "$vals; delete $meas to run the deck again"
         }
         foreach n $expect {
@@ -255,6 +262,7 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     dict for {n v} $keep { lappend lines "$n = $v" }
     write_atomic [file join $cdir $key.sp] $deck
     write_atomic [file join $cdir $key.stats] "$stats\n"
+    lappend lines "# end of [dict size $keep] measures"
     write_atomic $meas "[join $lines \n]\n"
     return $keep
 }

@@ -188,13 +188,17 @@ proc cinaudit::gate_row {pin e kind s m d ok h} {
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
-# The row of greatest |error| (ties: the first in pin, edge, slew order).
+# The row of greatest |error|; a tie goes to the row whose pin, edge, kind
+# and slew sort first, whatever the order of the rows.
 proc cinaudit::gate2_worst {rows} {
     set items [dict create]
-    set i 0
-    foreach r $rows { dict set items [format %04d [incr i]] [lindex $r 7] }
-    set k [pick worst $items]
-    set r [lindex $rows [expr {[scan $k %d] - 1}]]
+    set byname [dict create]
+    foreach r $rows {
+        set k [join [lrange $r 0 3] " "]
+        dict set items $k [lindex $r 7]
+        dict set byname $k $r
+    }
+    set r [dict get $byname [pick worst $items]]
     return [list [lindex $r 0] [lindex $r 1] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lindex $r 7]]
 }
 

@@ -16,6 +16,11 @@ namespace eval cinaudit {
     variable HOLD_TOL 0.10
     # default load on every output, farads
     variable DEFAULT_LOAD 5e-15
+    # the charge integrator of each driven input: V = Q / INTEG_C, so that
+    # its node is O(1) V; INTEG_R leaks it with a time constant of 10 ms,
+    # far past any run
+    variable INTEG_C 1e-15
+    variable INTEG_R 1e13
 }
 
 # The value of an output in a state (dict of every input's 0/1): 0, 1 or z.
@@ -293,12 +298,15 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
     }
     set meas {}
     set expect {}
+    # the integrator's node at the 0%, first threshold, 50% and second
+    # threshold vertices of each edge: the charge over each window is the
+    # difference. (Integrating the source's current with meas integ loses
+    # half a time step at the 0% vertex, where the current steps.)
     foreach e {rise fall} x {r f} {
         set ts [dict get $t ${e}_t]
-        for {set k 0} {$k < 3} {incr k} {
-            set n k${id}_${x}_q$k
-            lappend meas [render $tpl integ [dict create name $n pin [spice_name $pin] \
-                from [lindex $ts $k] to [lindex $ts [expr {$k + 1}]]]]
+        for {set k 0} {$k < 4} {incr k} {
+            set n k${id}_${x}_v$k
+            lappend meas [render $tpl at [dict create name $n node chg_[spice_name $pin] at [lindex $ts $k]]]
             lappend expect $n
         }
     }
@@ -340,6 +348,7 @@ proc cinaudit::held_ok {moved vdd} {
 # C2 and C0_50; the state checks raise an error naming the point.
 proc cinaudit::charge_figures {pt vals corner_name where} {
     variable HOLD_TOL
+    variable INTEG_C
     set c [corner $corner_name]
     set vdd [dict get $c vdd]
     set id [dict get $pt id]
@@ -349,8 +358,8 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
         set q {}
         set dv {}
         for {set k 0} {$k < 3} {incr k} {
-            # charge into the pin is minus the source's branch current
-            lappend q [expr {-[dict get $vals k${id}_${x}_q$k]}]
+            # charge into the pin over window k, from the integrator's node
+            lappend q [expr {$INTEG_C * ([dict get $vals k${id}_${x}_v[expr {$k + 1}]] - [dict get $vals k${id}_${x}_v$k])}]
             lappend dv [expr {([lindex $vs [expr {$k + 1}]] - [lindex $vs $k]) * $vdd}]
         }
         lassign $q q0 q1 q2
@@ -405,9 +414,13 @@ proc cinaudit::deck_frame {tpl cellname corner_name drive_pin} {
         lappend sup [render $tpl supply [dict create name [spice_name [dict get $pg name]] \
             node [spice_name [dict get $pg name]] volts [num [dict get $vmap $vn]]]]
     }
+    variable INTEG_C
+    variable INTEG_R
     set drv {}
     foreach i [dict get $cl inputs] {
         lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
+        lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
+            farads [num $INTEG_C] ohms [num $INTEG_R]]]
     }
     set nodes {}
     foreach p [dict get $cl ports] { lappend nodes [spice_name $p] }

@@ -1,13 +1,20 @@
 * Blocks shared by the charge-method decks (pincap.sp, gate.sp): supplies,
-* input drivers, output loads, and one point: the sources' levels and ramps,
-* one transient with its own stop time and maximum step, and its measures.
-* Each measure is printed as "name = value" for cinaudit to read.
+* input drivers with their charge integrators, output loads, and one point:
+* the sources' levels and ramps, one transient with its own stop time and
+* maximum step, and its measures. Each measure is printed as "name = value"
+* for cinaudit to read.
 
 *@ supply
 v{name} {node} 0 {volts}
 
 *@ driver
 v{pin} {node} 0 pwl({pwl})
+
+*@ integrator
+* the charge into {pin}, integrated by the simulator: V(chg_{node}) = Q / {farads}
+bchg_{pin} chg_{node} 0 i = i(v{pin})
+cchg_{pin} chg_{node} 0 {farads}
+rchg_{pin} chg_{node} 0 {ohms}
 
 *@ load
 c{out} {node} 0 {farads}
@@ -25,9 +32,6 @@ destroy all
 *@ alter
 alter @v{pin}[pwl] = [ {pwl} ]
 
-*@ integ
-meas tran {name} integ i(v{pin}) from={from} to={to}
-print {name}
 
 *@ at
 meas tran {name} find v({node}) at={at}

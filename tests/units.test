@@ -435,8 +435,8 @@ test units-cache-garbled {a garbled .meas value or line fails naming the file} -
 } -result {1 1 1 1 1 1}
 
 test units-meas-nan {a nan in ngspice's output is no value} -body {
-    cinaudit::parse_meas_text "k1_r_q0 = nan" "deck d.sp" 0
-} -returnCodes error -result {deck d.sp: measure k1_r_q0 has no finite value: 'nan'}
+    cinaudit::parse_meas_text "k1_r_v0 = nan" "deck d.sp" 0
+} -returnCodes error -result {deck d.sp: measure k1_r_v0 has no finite value: 'nan'}
 
 file delete -force $::tmp
 cleanupTests
