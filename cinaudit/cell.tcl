@@ -37,15 +37,16 @@ proc cinaudit::lef_area {lef cell} {
     return [expr {$w * $h}]
 }
 
-# define_cell CELL [-netlist plain|extracted] [-lef FILE]
-# -lef names another LEF for the cell's area (default: the kit's).
+# define_cell CELL [-netlist plain|extracted] [-lef FILE] [-corner C]
+# -lef names another LEF for the cell's area (default: the kit's); -corner
+# the corner whose Liberty gives the pins (default: the first defined).
 proc cinaudit::define_cell {args} {
     variable cells
     variable cell_order
     variable corner_order
     variable current_netlist
     set cmd define_cell
-    parse_key_args $cmd args keys {-netlist -lef} flags {}
+    parse_key_args $cmd args keys {-netlist -lef -corner} flags {}
     check_argc $cmd $args 1 "a cell name"
     set cell [lindex $args 0]
     set nlkind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : $current_netlist}]
@@ -55,7 +56,7 @@ proc cinaudit::define_cell {args} {
     if {![llength $corner_order]} {
         error "$cmd: $cell: no corner defined yet; define_corner comes first (corners.tcl)"
     }
-    set c [corner [lindex $corner_order 0] $cmd]
+    set c [corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex $corner_order 0]}] $cmd]
     set lib [dict get $c liberty]
     set nlfile [netlist_file $cell $nlkind]
     if {[catch {liberty_cell $lib $cell} group]} {

@@ -193,8 +193,11 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set kit [kit [dict get $c kit] run_deck]
     set init [spiceinit_text $kit]
     set parts [list $deck [sha256_file $netlist] $init [ngspice_version]]
+    # the model files by their place in the kit and their bytes, so that the
+    # key does not depend on where the kit is installed
+    set kroot [file dirname [dict get $kit root]]
     foreach f [dict get $c closure] {
-        lappend parts "$f [sha256_file $f]"
+        lappend parts "[string range $f [string length $kroot] end] [sha256_file $f]"
     }
     set key [sha256_text [join $parts \n]]
     set cdir [cache_dir]

@@ -12,15 +12,9 @@ lappend auto_path $::root
 package require cinaudit
 namespace import ::cinaudit::*
 
-# The kit, with the same arguments as corners.tcl.
+# The kit (and the tt corner) of corners.tcl, the project's own input.
 proc define_sky130A {} {
-    define_kit sky130A \
-        -library sky130_fd_sc_hd \
-        -models libs.tech/combined/sky130.lib.spice \
-        -spiceinit libs.tech/combined/spinit \
-        -spice libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
-        -lef libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
-        -liberty_dir libs.ref/sky130_fd_sc_hd/lib
+    uplevel #0 [list source [file join $::root corners.tcl]]
 }
 
 # The test cells' corner "tcase": the kit's tt models, the header of
@@ -34,7 +28,7 @@ proc define_test_cells {args} {
     set cinaudit::netlist_root [file join $::casedir netlists]
     set ::env(CINAUDIT_CACHE) [file join $::root build tests cache]
     foreach cell $args {
-        define_cell $cell -lef [file join $::casedir cinaudit_test.lef]
+        define_cell $cell -corner tcase -lef [file join $::casedir cinaudit_test.lef]
     }
 }
 
