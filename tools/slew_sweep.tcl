@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Slew sweep: the data behind a corner's choice of s1 s2 s3 (corners.tcl).
+# For each candidate triple, every pin of the given cells is run at the
+# three slews and at the triple's held-out slews (the middle of each
+# interval and a point at 90% of the last), switching state, and the
+# receiver model built from the three slews is compared with the direct
+# runs, as gate 2 does. One deck a pin holds every slew of every candidate.
+#
+#   tclsh tools/slew_sweep.tcl -corner tt -candidates "{0.02 0.1 0.5} {0.02 0.25 0.5}" CELL ...
+#
+# Slews in the Liberty's time unit. Prints, per candidate, the worst
+# |model - direct| / direct with its pin, edge and slew.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path $root
+package require cinaudit
+namespace eval :: { namespace import cinaudit::* }
+cinaudit::parse_key_args slew_sweep argv keys {-corner -candidates} flags {}
+source [file join $root corners.tcl]
+source [file join $root cells.tcl]
+set cn $keys(-corner)
+set c [cinaudit::corner $cn]
+set h [dict get $c header]
+set tu [dict get $h time_s]
+set cands {}
+set all {}
+foreach cand $keys(-candidates) {
+    lassign [lmap x $cand {expr {$x * $tu}}] s1 s2 s3
+    set held [list [expr {($s1 + $s2) / 2}] [expr {($s2 + $s3) / 2}] [expr {$s3 - 0.1 * ($s3 - $s2)}]]
+    lappend cands [list $s1 $s2 $s3 $held]
+    lappend all $s1 $s2 $s3 {*}$held
+}
+set all [lsort -real -unique $all]
+set worst [lrepeat [llength $cands] {0 -}]
+foreach cellname $argv {
+    set cl [cinaudit::cell $cellname]
+    foreach pin [dict get $cl inputs] {
+        set p [cinaudit::plan $cellname $pin]
+        set points {}
+        set id 0
+        foreach s $all {
+            lappend points [cinaudit::charge_point charge.sp [incr id] $cellname $pin switch \
+                [dict get $p switch] [list [dict get $p output]] [dict get $p sense] $s \
+                [dict get $p load] $cn "sweep [cinaudit::num $s] s"]
+        }
+        set frame [cinaudit::deck_frame charge.sp $cellname $cn $pin]
+        set deck [cinaudit::render pincap.sp deck [dict merge $frame [dict create \
+            cell $cellname pin $pin corner $cn netlist [dict get $cl netlist] \
+            models [dict get [cinaudit::kit [dict get $c kit]] models_deck] section [dict get $c section] \
+            netlist_file [file tail [dict get $cl netlist_file]] temp [cinaudit::num [dict get $c temp]] \
+            loads [cinaudit::deck_loads charge.sp $cellname [dict get $p load]] \
+            points [join [lmap pt $points {dict get $pt text}] \n]]]]
+        set expect {}
+        foreach pt $points { lappend expect {*}[dict get $pt expect] }
+        set vals [cinaudit::run_deck $deck [dict get $cl netlist_file] $cn $expect \
+            [file join $root build sweep $cellname]]
+        set fig [dict create]
+        foreach pt $points {
+            dict set fig [dict get $pt slew] [cinaudit::charge_figures $pt $vals $cn sweep]
+        }
+        set k 0
+        foreach cand $cands {
+            lassign $cand s1 s2 s3 held
+            foreach e {rise fall} {
+                lassign [cinaudit::edge_spans $h $e] w1 w2
+                set c1 [lmap s [list $s1 $s2 $s3] {dict get $fig $s $e c1}]
+                set c2 [lmap s [list $s1 $s2 $s3] {dict get $fig $s $e c2}]
+                foreach s $held {
+                    set m [cinaudit::receiver_model [list $s1 $s2 $s3] $c1 $c2 $w1 $w2 $s]
+                    set d [dict get $fig $s $e c]
+                    set err [expr {abs($m - $d) / $d}]
+                    if {$err > [lindex $worst $k 0]} {
+                        lset worst $k [list $err "$cellname $pin $e [format %g [expr {$s / $tu}]]"]
+                    }
+                }
+            }
+            incr k
+        }
+    }
+}
+foreach cand $keys(-candidates) w $worst {
+    puts [format "slews %s: worst held-out |error| %.2f%% (%s)" $cand [expr {100 * [lindex $w 0]}] [lindex $w 1]]
+}
