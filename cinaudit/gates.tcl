@@ -68,20 +68,11 @@ proc cinaudit::char_gate {args} {
             error "$cmd: $cellname: pins with different -load need their own gate decks; not built"
         }
     }
-    set frame [deck_frame $tpl $cellname $cn ""]
-    set deck [render gate.sp deck [dict merge $frame [dict create \
-        cell $cellname pins [join [dict get $cl inputs] ,] corner $cn netlist [dict get $cl netlist] \
-        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
-        netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
-        loads [deck_loads $tpl $cellname $load] \
-        points [join [lmap pt $points {dict get $pt text}] \n]]]]
-    set expect {}
-    foreach pt $points { lappend expect {*}[dict get $pt expect] }
     set where "$cmd $cellname ($cn, [dict get $cl netlist])"
-    set vals [run_deck $deck [dict get $cl netlist_file] $cn $expect [run_folder $cellname $cn]]
+    set figs [run_charge_deck gate.sp $cellname $cn $load $points \
+        [dict create pins [join [dict get $cl inputs] ,]] $where [run_folder $cellname $cn]]
     set out [dict create]
-    foreach pt $points {
-        set f [charge_figures $pt $vals $cn $where]
+    foreach pt $points f $figs {
         dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
             [dict get $f rise c] [dict get $f fall c]]
     }
@@ -284,10 +275,12 @@ proc cinaudit::run_gates {args} {
     }
     # gate 2
     set all {}
+    set rows_of [dict create]
     foreach cellname $cell_order {
         set key "cinaudit-$nl:liberty:$cellname/$cn/present"
         if {[dict exists $present $cellname]} {
             set rows [gate2_rows $cellname $cn [dict get $present $cellname]]
+            dict set rows_of $cellname $rows
             lappend all {*}$rows
             set miss [lsearch -all -inline -index 6 $rows fail]
             if {[llength $miss]} {
@@ -318,7 +311,7 @@ proc cinaudit::run_gates {args} {
     lappend T "# rows: cell pin edge kind slew_ns model_fF direct_fF status error_pct"
     foreach cellname $cell_order {
         if {![dict exists $present $cellname]} continue
-        foreach r [gate2_rows $cellname $cn [dict get $present $cellname]] {
+        foreach r [dict get $rows_of $cellname] {
             lappend T "$cellname [join $r { }]"
         }
     }

@@ -399,8 +399,9 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
     return $out
 }
 
-# The fixed part of a charge deck: supplies, drivers, instance and loads.
-proc cinaudit::deck_frame {tpl cellname corner_name drive_pin} {
+# The fixed part of a charge deck: supplies, drivers with their integrators,
+# and the instance.
+proc cinaudit::deck_frame {tpl cellname corner_name} {
     set c [corner $corner_name]
     set cl [cell $cellname]
     set h [dict get $c header]
@@ -434,6 +435,29 @@ proc cinaudit::deck_loads {tpl cellname load} {
         lappend ld [render $tpl load [dict create out [spice_name $o] node [spice_name $o] farads [num $load]]]
     }
     return [join $ld \n]
+}
+
+# The charge deck of TEMPLATE (pincap.sp, gate.sp) for the points of one
+# cell: the frame, the loads and every point in one ngspice process. HEAD
+# fills the template's own header placeholders (pin or pins).
+proc cinaudit::charge_deck {template cellname cn load points head} {
+    set tpl charge.sp
+    set c [corner $cn]
+    set cl [cell $cellname]
+    return [render $template deck [dict merge [deck_frame $tpl $cellname $cn] $head [dict create \
+        cell $cellname corner $cn netlist [dict get $cl netlist] \
+        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
+        netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
+        loads [deck_loads $tpl $cellname $load] \
+        points [join [lmap pt $points {dict get $pt text}] \n]]]]
+}
+
+# Render, run (or reuse) and measure a charge deck: per point, its figures.
+proc cinaudit::run_charge_deck {template cellname cn load points head where rundir} {
+    set deck [charge_deck $template $cellname $cn $load $points $head]
+    set expect [concat {*}[lmap pt $points {dict get $pt expect}]]
+    set vals [run_deck $deck [dict get [cell $cellname] netlist_file] $cn $expect $rundir]
+    return [lmap pt $points {charge_figures $pt $vals $cn $where}]
 }
 
 proc cinaudit::pin_slews {cellname pin corner_name} {
@@ -481,21 +505,13 @@ proc cinaudit::char_pin_cap {args} {
                 $outs [dict get $p sense] $s $load $cn "$kind s$si [num $s] s"]
         }
     }
-    set frame [deck_frame $tpl $cellname $cn $pin]
-    set deck [render pincap.sp deck [dict merge $frame [dict create \
-        cell $cellname pin $pin corner $cn netlist [dict get $cl netlist] \
-        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
-        netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
-        loads [deck_loads $tpl $cellname $load] \
-        points [join [lmap pt $points {dict get $pt text}] \n]]]]
-    set expect {}
-    foreach pt $points { lappend expect {*}[dict get $pt expect] }
     set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
-    set vals [run_deck $deck [dict get $cl netlist_file] $cn $expect [run_folder $cellname $cn]]
+    set figs [run_charge_deck pincap.sp $cellname $cn $load $points [dict create pin $pin] \
+        $where [run_folder $cellname $cn]]
     set runs [dict create]
-    foreach pt $points {
+    foreach pt $points f $figs {
         set si [expr {[lsearch -real $slews [dict get $pt slew]] + 1}]
-        dict set runs [dict get $pt kind] s$si [charge_figures $pt $vals $cn $where]
+        dict set runs [dict get $pt kind] s$si $f
     }
     return [pin_result $cellname $pin $cn $p $slews $runs]
 }

@@ -28,12 +28,7 @@ test deck-paths-1 {a rendered pin deck names no project path} -body {
     set p [cinaudit::plan $cell A1]
     set pt [cinaudit::charge_point charge.sp 1 $cell A1 switch [dict get $p switch] Y \
         [dict get $p sense] 2.5e-10 5e-15 tt x]
-    set frame [cinaudit::deck_frame charge.sp $cell tt A1]
-    set deck [cinaudit::render pincap.sp deck [dict merge $frame [dict create \
-        cell $cell pin A1 corner tt netlist plain \
-        models [dict get [cinaudit::kit sky130A] models_deck] section tt \
-        netlist_file [file tail [dict get [cinaudit::cell $cell] netlist_file]] temp 25 \
-        loads [cinaudit::deck_loads charge.sp $cell 5e-15] points [dict get $pt text]]]]
+    set deck [cinaudit::charge_deck pincap.sp $cell tt 5e-15 [list $pt] [dict create pin A1]]
     list [expr {[string first $root $deck] < 0}] \
         [regexp {\n\.include sky130_fd_sc_hd__a2111oi_1\.spice\n} $deck] \
         [regexp {\n\.lib "\$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice" tt\n} $deck]

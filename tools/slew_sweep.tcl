@@ -43,20 +43,11 @@ foreach cellname $argv {
                 [dict get $p switch] [list [dict get $p output]] [dict get $p sense] $s \
                 [dict get $p load] $cn "sweep [cinaudit::num $s] s"]
         }
-        set frame [cinaudit::deck_frame charge.sp $cellname $cn $pin]
-        set deck [cinaudit::render pincap.sp deck [dict merge $frame [dict create \
-            cell $cellname pin $pin corner $cn netlist [dict get $cl netlist] \
-            models [dict get [cinaudit::kit [dict get $c kit]] models_deck] section [dict get $c section] \
-            netlist_file [file tail [dict get $cl netlist_file]] temp [cinaudit::num [dict get $c temp]] \
-            loads [cinaudit::deck_loads charge.sp $cellname [dict get $p load]] \
-            points [join [lmap pt $points {dict get $pt text}] \n]]]]
-        set expect {}
-        foreach pt $points { lappend expect {*}[dict get $pt expect] }
-        set vals [cinaudit::run_deck $deck [dict get $cl netlist_file] $cn $expect \
-            [file join $root build sweep $cellname]]
+        set figs [cinaudit::run_charge_deck pincap.sp $cellname $cn [dict get $p load] $points \
+            [dict create pin $pin] sweep [file join $root build sweep $cellname]]
         set fig [dict create]
-        foreach pt $points {
-            dict set fig [dict get $pt slew] [cinaudit::charge_figures $pt $vals $cn sweep]
+        foreach pt $points f $figs {
+            dict set fig [dict get $pt slew] $f
         }
         set k 0
         foreach cand $cands {
