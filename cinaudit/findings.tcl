@@ -73,7 +73,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
             set ecol n/a
             set scol n/a
         }
-        lassign [dict get $w ${kind}_range] lo hi
+        lassign [dict get $r range $e] lo hi
         set rng [expr {($hi - $lo) / $m}]
         if {$rng > $SLEW_SENSITIVE} {
             lappend out [list $cellname $pin $kind $scol [ff $m] $ecol slew_sensitive \

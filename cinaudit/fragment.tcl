@@ -104,10 +104,6 @@ proc cinaudit::write_fragment {args} {
     lappend L "            rise_capacitance : [lib_num [expr {[dict get $w rise_capacitance] / $cu}]];"
     lappend L "            fall_capacitance : [lib_num [expr {[dict get $w fall_capacitance] / $cu}]];"
     foreach e {rise fall} {
-        lassign [dict get $w ${e}_capacitance_range] lo hi
-        lappend L "            ${e}_capacitance_range ([lib_num [expr {$lo / $cu}]], [lib_num [expr {$hi / $cu}]]);"
-    }
-    foreach e {rise fall} {
         set m [dict get $w miller_${e}_capacitance]
         if {$m ne ""} {
             lappend L "            miller_${e}_capacitance : [lib_num [expr {$m / $cu}]];"
@@ -255,9 +251,9 @@ proc cinaudit::merge_library {args} {
     foreach cellname $cell_order {
         set text [cell_text $cellname $cn]
         set rows [gate2_rows $cellname $cn [liberty_parse_cell_text $text $cellname]]
-        set miss [lsearch -all -inline -index 6 $rows fail]
+        set miss [lsearch -all -inline -index 7 $rows fail]
         if {[llength $miss]} {
-            lappend left [list $cellname [gate2_worst $miss]]
+            lappend left [gate2_worst $miss]
         } else {
             lappend keep $text
         }
@@ -273,7 +269,7 @@ proc cinaudit::merge_library {args} {
     write_atomic $out "[join $L \n]\n"
     set ex [file join [file dirname $out] excluded.txt]
     set E {}
-    lappend E "# cells left out of [file tail $out] ($cn, $nl): cell, then the worst gate 2 row (pin edge slew model_fF direct_fF error_pct)"
+    lappend E "# cells left out of [file tail $out] ($cn, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
     foreach x $left { lappend E [join $x " "] }
     write_atomic $ex "[join $E \n]\n"
     return [list $out $left]

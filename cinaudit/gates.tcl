@@ -131,7 +131,7 @@ proc cinaudit::edge_spans {h edge} {
     return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]
 }
 
-# Gate 2 rows of one cell: {pin edge kind slew_ns model_fF direct_fF status error_pct}
+# Gate 2 rows of one cell: {cell pin edge kind slew_ns model_fF direct_fF status error_pct}
 # kind heldout (the receiver model) or scalar (rise/fall_capacitance at s2).
 proc cinaudit::gate2_rows {cellname cn cellgroup} {
     set c [corner $cn]
@@ -160,37 +160,41 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             foreach s [dict get $c heldout] {
                 set d [lindex [gate_direct $gr $pin switch $s] $ei]
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
-                lappend rows [gate_row $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
+                lappend rows [gate_row $cellname $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
             }
             if {![dict exists $w ${e}_capacitance]} {
                 error "gate 2: $cellname $pin has no ${e}_capacitance"
             }
             set d [lindex [gate_direct $gr $pin switch $s2] $ei]
             set m [dict get $w ${e}_capacitance]
-            lappend rows [gate_row $pin $e scalar $s2 $m $d [scalar_ok $m $d] $h]
+            lappend rows [gate_row $cellname $pin $e scalar $s2 $m $d [scalar_ok $m $d] $h]
         }
     }
     return $rows
 }
 
-proc cinaudit::gate_row {pin e kind s m d ok h} {
-    return [list $pin $e $kind [format %.4g [expr {$s / [dict get $h time_s]}]] \
+proc cinaudit::gate_row {cellname pin e kind s m d ok h} {
+    return [list $cellname $pin $e $kind [format %.4g [expr {$s / [dict get $h time_s]}]] \
         [format %.4f [expr {$m * 1e15}]] [format %.4f [expr {$d * 1e15}]] \
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
-# The row of greatest |error|; a tie goes to the row whose pin, edge, kind
-# and slew sort first, whatever the order of the rows.
+# The row of greatest |error|: {cell pin edge slew_ns model_fF direct_fF
+# error_pct}. A tie goes to the row whose cell, pin, edge, kind and slew sort
+# first, whatever the order of the rows.
 proc cinaudit::gate2_worst {rows} {
     set items [dict create]
     set byname [dict create]
     foreach r $rows {
-        set k [join [lrange $r 0 3] " "]
-        dict set items $k [lindex $r 7]
+        set k [join [lrange $r 0 4] " "]
+        if {[dict exists $items $k]} {
+            error "gate 2: two rows for $k"
+        }
+        dict set items $k [lindex $r 8]
         dict set byname $k $r
     }
     set r [dict get $byname [pick worst $items]]
-    return [list [lindex $r 0] [lindex $r 1] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lindex $r 7]]
+    return [list {*}[lrange $r 0 2] {*}[lrange $r 4 6] [lindex $r 8]]
 }
 
 # e = (measured - shipped) / shipped for each kind with a shipped value, per
@@ -282,7 +286,7 @@ proc cinaudit::run_gates {args} {
             set rows [gate2_rows $cellname $cn [dict get $present $cellname]]
             dict set rows_of $cellname $rows
             lappend all {*}$rows
-            set miss [lsearch -all -inline -index 6 $rows fail]
+            set miss [lsearch -all -inline -index 7 $rows fail]
             if {[llength $miss]} {
                 set ok 0
                 lappend R "gate 2 $cellname: FAIL, in the library with [llength $miss] misses, worst [gate2_worst $miss]"
@@ -303,7 +307,7 @@ proc cinaudit::run_gates {args} {
         }
     }
     if {[llength $all]} {
-        lappend R "worst gate 2 row (pin edge slew_ns model_fF direct_fF error_pct): [gate2_worst $all]"
+        lappend R "worst gate 2 row (cell pin edge slew_ns model_fF direct_fF error_pct): [gate2_worst $all]"
     }
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]
     puts [join $R \n]
@@ -312,7 +316,7 @@ proc cinaudit::run_gates {args} {
     foreach cellname $cell_order {
         if {![dict exists $present $cellname]} continue
         foreach r [dict get $rows_of $cellname] {
-            lappend T "$cellname [join $r { }]"
+            lappend T [join $r " "]
         }
     }
     set rep [file join $root reports $nl $cn gates.txt]

@@ -12,8 +12,6 @@ namespace eval cinaudit {
     variable STEP_PER_RAMP 0.05
     # a settled output lies within this share of VDD of its rail
     variable SETTLE_TOL 0.02
-    # a held output moves by less than this share of VDD
-    variable HOLD_TOL 0.10
     # default load on every output, farads
     variable DEFAULT_LOAD 5e-15
     # the charge integrator of each driven input: V = Q / INTEG_C, so that
@@ -319,35 +317,69 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
                 lappend expect $n
             }
         } else {
-            foreach b {max min} {
-                set n k${id}_${on}_$b
-                lappend meas [render $tpl $b [dict create name $n node $on from 0 to [dict get $t tc]]]
+            foreach tag {a b c} {
+                set n k${id}_${on}_$tag
+                lappend meas [render $tpl at [dict create name $n node $on at [dict get $t t$tag]]]
                 lappend expect $n
             }
+            foreach e {rise fall} from {ta tb} to {tb tc} {
+                foreach b {max min} {
+                    set n k${id}_${on}_${e}_$b
+                    lappend meas [render $tpl $b [dict create name $n node $on \
+                        from [dict get $t $from] to [dict get $t $to]]]
+                    lappend expect $n
+                }
+            }
         }
+    }
+    set levels [dict create]
+    foreach o $outs {
+        dict set levels $o [output_value $cellname $o [dict merge $state [list $pin 0]]]
     }
     set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
         tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] measures [join $meas \n]]]
     return [dict create text $text expect $expect timing $t id $id pin $pin kind $kind \
-                state $state outs $outs sense $sense slew $slew]
+                state $state outs $outs levels $levels sense $sense slew $slew]
 }
 
-# A switching output is settled within SETTLE_TOL of VDD of its rail; a held
-# output moves by no more than HOLD_TOL of VDD.
+# A switching output is settled within SETTLE_TOL of VDD of its rail.
 proc cinaudit::settled_ok {v want vdd} {
     variable SETTLE_TOL
     return [expr {abs($v - $want) <= $SETTLE_TOL * $vdd}]
 }
 
-proc cinaudit::held_ok {moved vdd} {
-    variable HOLD_TOL
-    return [expr {$moved <= $HOLD_TOL * $vdd}]
+# A held output at LEVEL (0 or 1) that crosses its output threshold during
+# an edge has lost its hold; MID is that threshold as a share of VDD.
+proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
+    if {$level} {
+        return [expr {$vmin < $mid * $vdd}]
+    }
+    return [expr {$vmax > $mid * $vdd}]
+}
+
+# The checks of one held output: "" or what went wrong. SAMPLES is the
+# output at the start, after the rise and after the fall; WINDOWS its
+# {min max} over each edge and its settling.
+proc cinaudit::hold_problem {level samples windows h vdd} {
+    set rail [expr {$level * $vdd}]
+    set mid [dict get $h [expr {$level ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
+    foreach e {rise fall} w $windows {
+        lassign $w vmin vmax
+        if {[hold_crossed $level $vmin $vmax [expr {$mid / 100.0}] $vdd]} {
+            return "crossed its [format %g $mid]% threshold during the $e edge (min $vmin V, max $vmax V)"
+        }
+    }
+    foreach v $samples what {"before the rise" "after the rise settled" "after the fall settled"} {
+        if {![settled_ok $v $rail $vdd]} {
+            return "is at $v V $what, not back within [format %g [expr {$cinaudit::SETTLE_TOL * 100}]]% of VDD of $rail V"
+        }
+    }
+    return ""
 }
 
 # Figures of one point from its measures: per edge C (slew thresholds), C1,
 # C2 and C0_50; the state checks raise an error naming the point.
 proc cinaudit::charge_figures {pt vals corner_name where} {
-    variable HOLD_TOL
     variable INTEG_C
     set c [corner $corner_name]
     set vdd [dict get $c vdd]
@@ -390,9 +422,19 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
                 }
             }
         } else {
-            set mv [expr {[dict get $vals k${id}_${on}_max] - [dict get $vals k${id}_${on}_min]}]
-            if {![held_ok $mv $vdd]} {
-                error "$where: point $id: held output $o moved by $mv V, more than [expr {$HOLD_TOL * 100}]% of VDD"
+            set level [dict get $pt levels $o]
+            set rail [expr {$level * $vdd}]
+            set samples [lmap tag {a b c} {dict get $vals k${id}_${on}_$tag}]
+            set windows {}
+            foreach e {rise fall} {
+                set vmin [dict get $vals k${id}_${on}_${e}_min]
+                set vmax [dict get $vals k${id}_${on}_${e}_max]
+                lappend windows [list $vmin $vmax]
+                dict set out $e peak $o [expr {max($vmax - $rail, $rail - $vmin)}]
+            }
+            set p [hold_problem $level $samples $windows [dict get $c header] $vdd]
+            if {$p ne ""} {
+                error "$where: point $id: held output $o $p: the state does not hold it"
             }
         }
     }
@@ -532,7 +574,7 @@ proc cinaudit::pin_result {cellname pin cn p slews runs} {
             }
         }
         dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]
-        dict set r written ${e}_capacitance_range [list [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals]]
+        dict set r range $e [list [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals]]
         foreach k {c1 c2} {
             dict set r written receiver_${k}_$e [lmap si {s1 s2 s3} {dict get $runs switch $si $e $k}]
         }

@@ -54,15 +54,6 @@ test units-bound-settled {a switching output is settled within SETTLE_TOL of VDD
         [list cinaudit::settled_ok [expr {-1.001 * $tol}] 0.0 1.8] 0]
 } -result {}
 
-test units-bound-held {a held output moves by no more than 10% of VDD} -body {
-    check_cases {
-        {cinaudit::held_ok 0.1799 1.8} 1
-        {cinaudit::held_ok 0.1801 1.8} 0
-        {cinaudit::held_ok 0.1599 1.6} 1
-        {cinaudit::held_ok 0.1601 1.6} 0
-    }
-} -result {}
-
 test units-bound-heldout-relative {gate 2: within 5% of the direct run where 5% is over 0.05 fF} -body {
     check_cases {
         {cinaudit::heldout_ok [expr {2e-15 * 1.0499}] 2e-15} 1
@@ -103,18 +94,17 @@ test units-bound-kit-median {gate 1: |e| median at most 25% plain, 10% extracted
 # A shipped pin and a results dict in the shape of pin_result's (SI), whose
 # figures trip no rule; SHIP and WRITTEN override entries. Returns the
 # findings as "rule kind" pairs.
-proc findings_of {ship written {netlist plain}} {
+proc findings_of {ship written {netlist plain} {range {}}} {
     set s [dict merge {capacitance 2.0e-15 rise_capacitance 2.05e-15 fall_capacitance 1.95e-15} $ship]
     set w [dict merge {
         capacitance 2.0e-15 rise_capacitance 2.04e-15 fall_capacitance 1.96e-15
-        rise_capacitance_range {2.00e-15 2.08e-15} fall_capacitance_range {1.92e-15 2.00e-15}
         receiver_c1_rise {2.0e-15 2.0e-15 2.0e-15} receiver_c2_rise {2.1e-15 2.1e-15 2.1e-15}
         receiver_c1_fall {1.9e-15 1.9e-15 1.9e-15} receiver_c2_fall {2.0e-15 2.0e-15 2.0e-15}
         receiver_w_rise {0.54 0.54} receiver_w_fall {0.54 0.54}
         miller_rise_capacitance 0.2e-15 miller_fall_capacitance 0.2e-15} $written]
     set r [dict create cell CELL pin P corner tt netlist $netlist output Y sense negative_unate \
         switch {} hold {} held Y hold_reason {} slews {2e-11 2.5e-10 5e-10} load 5e-15 runs {} \
-        written $w miller {}]
+        written $w range [dict merge {rise {2.00e-15 2.08e-15} fall {1.92e-15 2.00e-15}} $range] miller {}]
     return [lmap l [cinaudit::pin_findings CELL P $s $r $netlist] {list [lindex $l 6] [lindex $l 2]}]
 }
 
@@ -173,14 +163,15 @@ test units-findings-mean-mismatch {mean_mismatch: shipped capacitance off the me
 } -result {}
 
 test units-findings-slew-sensitive {slew_sensitive: range over s1..s3 past 10% of the value at s2, each edge} -body {
-    set cases {}
+    set bad {}
     foreach e {rise fall} {
         foreach {f want} {0.1001 1 0.0999 0} {
-            lappend cases {} [list ${e}_capacitance 2e-15 ${e}_capacitance_range \
-                [list 1.9e-15 [expr {1.9e-15 + $f * 2e-15}]]] plain slew_sensitive ${e}_capacitance $want
+            set range [list $e [list 1.9e-15 [expr {1.9e-15 + $f * 2e-15}]]]
+            set got [expr {[list slew_sensitive ${e}_capacitance] in [findings_of {} [list ${e}_capacitance 2e-15] plain $range]}]
+            if {$got != $want} { lappend bad "$e range $f of the value: [expr {$got ? "fires" : "silent"}]" }
         }
     }
-    check_rule $cases
+    set bad
 } -result {}
 
 test units-findings-miller-dominated {miller_dominated: |M| past 20% of the switching value, each edge, both signs} -body {
@@ -220,18 +211,47 @@ test units-pick-ties {a tie's pick does not depend on the order} -body {
     list [expr {$w1 eq $w2}] [expr {$b1 eq $b2}]
 } -result {1 1}
 
-# gate 2 rows: {pin edge kind slew_ns model_fF direct_fF status error_pct}
+# gate 2 rows: {cell pin edge kind slew_ns model_fF direct_fF status error_pct}
 test units-gate2-worst-unequal {the row of greatest |error|, the same in both orders} -body {
-    set rows {{A1 rise heldout 0.135 1.9000 2.0000 fail -5.00} {B1 fall scalar 0.25 2.0500 2.0000 fail +2.50}}
+    set rows {{c1 A1 rise heldout 0.135 1.9000 2.0000 fail -5.00} {c1 B1 fall scalar 0.25 2.0500 2.0000 fail +2.50}}
     list [cinaudit::gate2_worst $rows] [cinaudit::gate2_worst [lreverse $rows]]
-} -result {{A1 rise 0.135 1.9000 2.0000 -5.00} {A1 rise 0.135 1.9000 2.0000 -5.00}}
+} -result {{c1 A1 rise 0.135 1.9000 2.0000 -5.00} {c1 A1 rise 0.135 1.9000 2.0000 -5.00}}
 
 test units-gate2-worst-ties {a tie's pick does not depend on the order of the rows} -body {
-    set rows {{A1 rise heldout 0.135 2.0600 2.0000 fail +3.00} {B1 fall heldout 0.375 1.9400 2.0000 fail -3.00}}
+    set rows {{c1 A1 rise heldout 0.135 2.0600 2.0000 fail +3.00} {c1 B1 fall heldout 0.375 1.9400 2.0000 fail -3.00}}
     set a [cinaudit::gate2_worst $rows]
     set b [cinaudit::gate2_worst [lreverse $rows]]
     expr {$a eq $b ? "same" : "differs: $a / $b"}
 } -result same
+
+# the review's case: nand4b_4 B and xnor2_1 B, the same pin, edge, kind and slew
+test units-gate2-worst-shared-pin {two cells that share a pin name keep their own rows; the worst names its cell, in both orders} -body {
+    set rows {
+        {sky130_fd_sc_hd__nand4b_4 B rise heldout 0.375 8.5042 8.7206 pass -2.48}
+        {sky130_fd_sc_hd__xnor2_1 B rise heldout 0.375 2.1365 2.1871 pass -2.31}
+    }
+    list [cinaudit::gate2_worst $rows] [cinaudit::gate2_worst [lreverse $rows]]
+} -result {{sky130_fd_sc_hd__nand4b_4 B rise 0.375 8.5042 8.7206 -2.48} {sky130_fd_sc_hd__nand4b_4 B rise 0.375 8.5042 8.7206 -2.48}}
+
+test units-gate2-worst-shared-pin-reversed {the same rows with the errors exchanged pick the other cell, in both orders} -body {
+    set rows {
+        {sky130_fd_sc_hd__nand4b_4 B rise heldout 0.375 8.5042 8.7206 pass -2.31}
+        {sky130_fd_sc_hd__xnor2_1 B rise heldout 0.375 2.1365 2.1871 pass -2.48}
+    }
+    list [lindex [cinaudit::gate2_worst $rows] 0] [lindex [cinaudit::gate2_worst [lreverse $rows]] 0]
+} -result {sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__xnor2_1}
+
+test units-gate2-worst-shared-pin-tie {a tie between two cells on the same pin goes to the cell that sorts first, in both orders} -body {
+    set rows {
+        {sky130_fd_sc_hd__xnor2_1 B rise heldout 0.375 2.1365 2.1871 pass -2.48}
+        {sky130_fd_sc_hd__nand4b_4 B rise heldout 0.375 8.5042 8.7206 pass +2.48}
+    }
+    list [lindex [cinaudit::gate2_worst $rows] 0] [lindex [cinaudit::gate2_worst [lreverse $rows]] 0]
+} -result {sky130_fd_sc_hd__nand4b_4 sky130_fd_sc_hd__nand4b_4}
+
+test units-gate2-worst-duplicate {two rows with the same key are an error, not one row overwriting the other} -body {
+    cinaudit::gate2_worst {{c1 B rise heldout 0.375 1 1 pass -1.00} {c1 B rise heldout 0.375 1 1 pass -2.00}}
+} -returnCodes error -result {gate 2: two rows for c1 B rise heldout 0.375}
 
 # --- interpolation ---------------------------------------------------------
 # index 20, 250, 500 ps; C1 and C2 differ from each other at every point.
@@ -321,6 +341,13 @@ test units-sensitise-nand4b {nand4b_4 A_N: no negative-unate state, the first sw
     set s [sensitise sky130_fd_sc_hd__nand4b_4 A_N]
     list [dict get $s sense] [dict get $s switch]
 } -result {positive_unate {B 1 C 1 D 1}}
+
+test units-sensitise-mux4-s0 {mux4_2 S0: the first negative-unate state, the Liberty's pin order with the first side pin most significant} -setup {
+    define_cell sky130_fd_sc_hd__mux4_2
+} -body {
+    set s [sensitise sky130_fd_sc_hd__mux4_2 S0]
+    list [dict get $s sense] [dict get $s switch]
+} -result {negative_unate {A0 0 A1 0 A2 1 A3 0 S1 1}}
 
 test units-sensitise-switch-is-hold {an override -switch equal to the hold state fails} -body {
     set h [dict get [sensitise sky130_fd_sc_hd__a2111oi_1 A1] hold]

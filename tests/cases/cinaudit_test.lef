@@ -18,4 +18,22 @@ MACRO cinaudit_test__miller_buf
   SIZE 1.38 BY 2.72 ;
   SITE unithd ;
 END cinaudit_test__miller_buf
+MACRO cinaudit_test__held_bump
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.38 BY 2.72 ;
+  SITE unithd ;
+END cinaudit_test__held_bump
+MACRO cinaudit_test__held_slow
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.38 BY 2.72 ;
+  SITE unithd ;
+END cinaudit_test__held_slow
+MACRO cinaudit_test__lost_hold
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.38 BY 2.72 ;
+  SITE unithd ;
+END cinaudit_test__lost_hold
 END LIBRARY

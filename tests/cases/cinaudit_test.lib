@@ -1,5 +1,5 @@
 /* cinaudit's test library: hand-written test cells for the hand checks
-   (tests/charge.test, tests/miller.test). No tables. The header follows the
+   (tests/charge.test, tests/miller.test, tests/hold.test). No tables. The header follows the
    kit's tt Liberty: units, thresholds 20/50/80, tt_025C_1v80 at 1.8 V, 25 C. */
 library ("cinaudit_test_tt_025C_1v80") {
     technology ("cmos");
@@ -140,6 +140,117 @@ library ("cinaudit_test_tt_025C_1v80") {
         pin ("Y") {
             direction : "output";
             function : "A&B";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+    /* A: 2 fF to VGND and Cc = 1 fF to Y; Y pulled to !(A&B) through 10 kohm when B = 0, 1 kohm when B = 1 */
+    cell ("cinaudit_test__held_bump") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("B") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A&B)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+    /* as held_bump, but through 1 Mohm when B = 0: a held Y is not back at its rail when the edge's settling ends */
+    cell ("cinaudit_test__held_slow") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("B") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A&B)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
+    /* A: 2 fF to VGND; the netlist drives Y = !A whatever B is, so B = 0 does not hold Y */
+    cell ("cinaudit_test__lost_hold") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("B") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A&B)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
         }
