@@ -5,6 +5,7 @@
 #   make            the audit: written libraries, findings, gate reports
 #   make check      every test, the own gates and signoff run
 #   make netlists   cut the cells from the kit's SPICE into netlists/plain/
+#                   and build/netlists/plain/
 #   make samples    copy the written libraries to the committed liberty/ samples
 #   make bench      a full run of every unit on an empty cache, with its cost
 
@@ -22,7 +23,7 @@ LIBS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),build/lib/$(n)/$(c)/cinau
 FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/findings.txt))
 GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
 
-.PHONY: all check test gates signoff netlists samples bench clean test-miller test-findings reports-current
+.PHONY: all check test gates signoff netlists fresh-netlists samples bench clean test-miller test-findings reports-current
 .DELETE_ON_ERROR:
 
 all: $(LIBS) $(FINDINGS)
@@ -62,7 +63,7 @@ test-findings: $(FINDINGS)
 
 # signoff: only SIGNOFF PASS is signed off; OPEN passes here only while every
 # open item stands in signoff/pending; FAIL or ERROR fails the build
-signoff: all
+signoff: all fresh-netlists
 	@rc=0; for cfg in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$cfg > build/signoff-$$(basename $$cfg .toml).out 2>&1; s=$$?; \
 	  cat build/signoff-$$(basename $$cfg .toml).out; \
@@ -76,8 +77,12 @@ reports-current: $(FINDINGS) gates
 
 check: all test gates reports-current signoff
 
-netlists:
+netlists: fresh-netlists
 	$(CINAUDIT) netlist $(SPEC_CELLS)
+
+# a fresh cut beside the committed one, for signoff's rebuilt
+fresh-netlists:
+	$(CINAUDIT) netlist -dir build/netlists/plain $(SPEC_CELLS)
 
 samples: $(LIBS)
 	@for n in $(NETLISTS); do for c in $(CORNERS); do mkdir -p liberty/$$n; \
