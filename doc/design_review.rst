@@ -1,46 +1,299 @@
-# Review table
+Design review
+=============
 
-Each row of the design review of the plan (DR 1 to DR 15), with the test or
-run of this project that covers it now, or the part of the plan that will.
-"Open" means nothing here covers it yet; the item stands in `signoff/pending`.
-Stage: a2111oi_1 and nand4b_4 at tt on the plain netlists.
+Each row is a case found against the plan or the landed tree, with its
+severity, the fix or the reason for none, and the test or run that covers it
+now. Severity is high where a wrong or missing figure would reach a written
+library or report, medium where a check would miss or a build would stop on
+a good cell, and low for a document or a message. A case marked open has
+its item in ``signoff/pending`` or in a later repair.
 
-| DR | what the row asks | covered by | state |
-|---|---|---|---|
-| 1 | the model is the written receiver tables read back linearly in s; s1..s3 per corner; held-out points at each interval's middle and near the top of the last; a miss leaves the cell out | gate 2 in `cinaudit/gates.tcl` reads the tables back from `build/lib/plain/tt/cinaudit.lib` (`make gates`, rows in `reports/plain/tt/gates.txt`); `tests/units.test` (interpolation off the grid, last interval, outside the index); `merge_library` leaves a missing cell out and lists it in `excluded.txt`; `run_gates` fails if such a cell is not in `signoff/pending` | covered at tt, plain, two cells; the rings' slews join the held-out list with the ring issue |
-| 2 | sensitisation per (pin, output, sense), first negative-unate state, hold states naming their outputs, switching equal to hold is an error | `sensitise` in `cinaudit/pincap.tcl`; `tests/units.test` (a2111oi_1 A1, nand4b_4 A_N, overrides that must fail); every run checks its own state (`charge_figures`) | covered for the two cells; xor3_1 and fa_1 (no hold of SUM / X) come with the next issue |
-| 3 | Miller hand check +Cc at gain -1, -Cc at gain +1, through the product's Miller function; written `miller_*` of a real pin equals switch minus hold | `tests/miller.test`; the `miller_reversed` fault (`signoff run`, `[[fault]] command`) | covered; the read-back compares at s2, the slew the attribute is defined at (the plan's text says s3) |
-| 4 | `swap_rise_fall_mux4_s0` caught by gate 2's scalar read-back at s2; S0's measured split recorded | scalar read-back rows in gate 2 (`reports/plain/tt/gates.txt`, kind `scalar`) | the read-back is built; mux4_2 and the fault come with the next issue (pending `brief:fault/swap_rise_fall_mux4_s0`) |
-| 5 | findings read-back: `shipped_fF` is the Liberty value x 1000, `measured_fF` the gate's direct run at s2 | `tests/readback.test`; the `pf_as_ff` fault | covered |
-| 6 | ebufn_8 Z measured with no load on the driven pin; 2 fF hand check on the Z bench | loads go on outputs only (`deck_loads`); `tests/charge.test` is the 2 fF hand check of the pin bench | the Z bench and its hand check come with ebufn_8 (pending `brief:method/ebufn_8-z-disabled`) |
-| 7 | peer method in the pin deck's process; same-window pairs | `C0_50` is measured in every charge run now (results files) | open: the peer method is a later issue (pending `brief:method/peer`) |
-| 8 | extracted configuration with `netlist =`; cinaudit's own LVS; the fault on both netlists | — | open: a later issue (pending `brief:netlist/extracted`) |
-| 9 | one `tran` a point with its own stop time and maximum step; PWL vertices at the thresholds | `templates/charge.sp` (blocks `point`, `integrator`), `point_timing` in `cinaudit/pincap.tcl`; `tests/charge.test` (C, C1, C2 and C0_50 of 2 fF within 0.1% at every slew, both edges) | covered |
-| 10 | arc decks one `tran` a grid point | — | open: the NLDM issue |
-| 11 | about 250 model loads in a full run | one load a deck: `make bench` counts decks and loads | covered for this stage (see the bench figures in the issue's note); peer and rings later |
-| 12 | decks name no project path; faults hit the cache in a copy | `tests/deck.test` (deck-paths-1); the netlist is copied into the run folder by `run_deck` | covered |
-| 13 | unit budget (one corner and netlist, all cells, <= 8 core-min) | `make bench` (`tools/bench.tcl`) | measured for two cells at tt; the whole unit comes with all six cells |
-| 14 | the cache key covers the model section's include closure, `.spiceinit` and ngspice's version | `run_deck` in `cinaudit/deck.tcl`; `tests/deck.test` (deck-closure-1, deck-spiceinit-1); `tests/units.test` (a truncated or garbled cache file fails) | covered |
-| 15 | ring hand checks | — | open: the ring issues |
+Review of the plan (DR 1 to DR 15)
+----------------------------------
 
-## Departures from the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
 
-- `nand4b_4_b_long` (plain): the plan expected signoff's `arcs` to catch it.
-  The build refuses the patched netlist first: in B's hold run at s1 (20 ps)
-  the held output Y moves 10.9% of VDD (6.1% on the kit's netlist), past the
-  10% of section 2, so no library is written. The `[[fault]]` is therefore a
-  `command` (`make build/lib/plain/tt/cinaudit.lib`) with `says` ("held
-  output Y moved").
-- The Miller read-back compares the written `miller_*` with switch minus hold
-  at s2, the slew the attribute is defined at; the plan's text says s3.
-- The charge is integrated by the simulator: a behavioural source copies the
-  driving source's current into a 1 fF capacitor (its node is the charge in
-  fC, O(1) V), read at the 0%, threshold and 50% vertices. `meas ... integ`
-  on the source current read C0_50 of a 2 fF capacitor 0.5-1.5% low: the
-  current steps at the 0% vertex and the integral loses half a time step
-  there (found by `tests/charge.test`).
-- For a fall, `receiver_capacitance1_fall` covers the first half of the edge in
-  time (VDD to 50%), as Liberty defines it; the plan's "lower..50%" is the
-  rise's first half.
-- `define_cell` takes `-lef` (area of cells outside the kit's LEF, for the
-  test cells) and `-corner` (the corner whose Liberty gives the pins).
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 1
+     - Three slews over the kit's whole range, read in ln(s), miss a2111oi_1 A1 by 5.2% at 600 ps,
+       and OpenSTA reads receiver tables linearly in s, so the gate judged another model.
+     - high
+     - The model is the written receiver tables, read back from the Liberty linearly in s. Slews
+       are set per corner. A cell that misses is left out and listed.
+     - Gate 2 (``make gates``, ``reports/plain/tt/gates.txt``); ``units-interp1``,
+       ``units-receiver-model``, ``units-interp-outside``.
+   * - DR 2
+     - The first state makes xor3_1 A and fa_1 A to SUM non-inverting, so their rings latch, and
+       fa_1's hold state cannot hold SUM.
+     - high
+     - ``sensitise`` works per pin, output and sense. Written values and rings use the first
+       negative-unate state. A hold state names the outputs it holds.
+     - ``units-sensitise-*``; the state checks of every run (``tests/hold.test``). fa_1 and
+       xor3_1 are characterised with the six-cell issue.
+   * - DR 3
+     - The Miller hand check expected +2Cc at gain -1, and ``miller_reversed`` touched nothing
+       that a check read.
+     - medium
+     - Expect +Cc and -Cc within 1% through the product's Miller function.
+     - ``tests/miller.test``; fault ``miller_reversed``.
+   * - DR 4
+     - ``swap_rise_fall_mux4_s0`` changes only the scalars at s2, which no gate compared.
+     - medium
+     - Gate 2 compares the written scalars with the direct run at s2 within 2%.
+     - Gate 2 rows of kind ``scalar``. The fault comes with mux4_2
+       (``brief:fault/swap_rise_fall_mux4_s0``).
+   * - DR 5
+     - A value in pF in the ``measured_fF`` column passes every check.
+     - medium
+     - A read-back test compares one pin's columns with the Liberty and the direct run.
+     - ``tests/readback.test``; fault ``pf_as_ff``.
+   * - DR 6
+     - ebufn_8 Z measured with the 5 fF load on the driven node reads +51%.
+     - high
+     - The driven pin carries only its source.
+     - Loads go on outputs only (``deck_loads``). The Z bench and its 2 fF check are open
+       (``brief:method/ebufn_8-z-disabled``).
+   * - DR 7
+     - The peer resistor needs C from the same deck, and the peer and charge figures average
+       different windows.
+     - medium
+     - Charge run, ``let`` R, ``alter`` and peer run in one ``.control`` block; same-window
+       pairs.
+     - Open (``brief:method/peer``). ``C0_50`` is measured in every charge run.
+   * - DR 8
+     - The extracted configuration re-simulated signoff's own extraction, so the fault on the
+       netlist changed nothing there.
+     - high
+     - ``netlist =`` names cinaudit's extracted netlist, held to the kit by netgen LVS.
+     - Open (``brief:netlist/extracted``).
+   * - DR 9
+     - One transient a deck makes every point pay the smallest step and the longest run.
+     - medium
+     - One ``tran`` a point with its own stop time and maximum step, PWL vertices at the
+       thresholds.
+     - ``templates/charge.sp``; ``tests/charge.test`` (2 fF within 0.1% at every slew).
+   * - DR 10
+     - NLDM arc decks with all points in one transient cost about 7 core-hours.
+     - medium
+     - One ``tran`` a grid point; at most 12 x 12.
+     - Open: the ring arcs are not built.
+   * - DR 11
+     - Peer and summed-stage runs in decks of their own double the model loads.
+     - low
+     - Peer runs in the pin deck, stage runs in the ring deck.
+     - ``make bench`` counts decks and loads. Peer and rings are open.
+   * - DR 12
+     - Decks that name the project's paths miss the cache in a fault's copy.
+     - medium
+     - Decks name no project path. The netlist is copied into the run folder.
+     - ``deck-paths-1``.
+   * - DR 13
+     - CI grows with every corner and kit, and a 125 C corner has no shipped header.
+     - low
+     - A unit budget that every growth step must fit; the 125 C corner waits for a decision of
+       the specification.
+     - ``make bench``.
+   * - DR 14
+     - The cache key hashed only the model library's entry file.
+     - high
+     - The key covers the section's include closure, ``.spiceinit`` and ngspice's version.
+     - ``deck-closure-1``, ``deck-spiceinit-1``; the truncated and garbled cache tests.
+   * - DR 15
+     - The ring hand check was an identity for a uniform ring.
+     - medium
+     - Behavioural inverters must give 2N RC ln 2 within 1%.
+     - Open (``brief:ring/report``).
+
+Review at the first landing (DR 16 to DR 20)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 16
+     - o21ai_2 A2 stopped the build: its correctly held Y moved 0.208 V peak to peak at 20 ps,
+       past a 10% limit. ``nand4b_4_b_long`` was caught only by that bump.
+     - medium
+     - A held output is an error when it crosses its output threshold or is not back within 2%
+       of VDD of its rail when the edge's settling ends. Its peak move is recorded for each edge
+       and slew, and is no limit.
+     - ``hold-o21ai2-a2``, ``hold-crossing-high``, ``hold-crossing-low``, ``hold-settled``,
+       ``hold-peak-no-limit``, ``hold-lost``, ``hold-slow``, ``hold-override-switches``;
+       ``hold-peak-hand`` compares the recorded peak with an RC hand calculation.
+   * - DR 17
+     - With xnor2_1 beside nand4b_4, the worst gate 2 row read xnor2_1's B (-2.31%) and lost
+       nand4b_4's B (-2.48%), because rows were keyed without the cell.
+     - medium
+     - Rows and picks are keyed by cell and pin, and the worst row names its cell. Two rows with
+       one key are an error.
+     - ``units-gate2-worst-shared-pin``, ``-reversed``, ``-tie``, ``units-gate2-worst-duplicate``.
+   * - DR 18
+     - OpenSTA took the written capacitance ranges as the pins' min and max load
+       (a2111oi_1 A1 read as 2.080 fF, the rise at s3, against 1.858 fF written).
+     - high
+     - No capacitance range is written. The receiver tables carry the slew dependence.
+     - ``load-opensta-pin-capacitance``.
+   * - DR 19
+     - The plan's mux4_2 S0 state followed from no single pin order.
+     - low
+     - The code's rule stands (Liberty pin order, first side pin most significant).
+     - ``units-sensitise-mux4-s0``.
+   * - DR 20
+     - Pins that drive an internal inverter miss the three-point model by 5 to 9.5% near 135 ps
+       (xor3_1 B rise -9.1%, mux4_2 S1 rise -7.4%).
+     - high
+     - Grid refinement by probes in the pin's deck.
+     - Open: the grid refinement repair. Until then such a cell is left out and listed.
+
+Review of the changed plan (DR 21 to DR 25)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 21
+     - Tables written at s1, s2 and s3 only, so a refined grid never reached the library.
+     - high
+     - Tables are written at the pin's final grid.
+     - Open: the grid refinement repair.
+   * - DR 22
+     - With the hold limit gone and the plain tt library left out by gate 1, nothing would catch
+       ``nand4b_4_b_long``.
+     - high
+     - signoff's ``rebuilt`` compares the committed plain netlists with a fresh cut from the
+       kit's SPICE. ``arcs`` catches the characterised copy.
+     - Faults ``nand4b_4_b_long_rebuilt`` and ``nand4b_4_b_long_arcs`` (``signoff run
+       signoff/cinaudit-plain.toml``).
+   * - DR 23
+     - Refinement by second decks broke the model-load and unit budgets.
+     - medium
+     - Probes run in the pin's own deck.
+     - Open: the grid refinement repair.
+   * - DR 24
+     - "2.5% or 0.025 fF" read as either limit refines nearly every pin.
+     - low
+     - The trigger is max(2.5%, 0.025 fF).
+     - Open: the grid refinement repair.
+   * - DR 25
+     - The Miller read-back compared at s3, while the attribute is defined at s2.
+     - low
+     - Compare at s2.
+     - ``miller-written-real-pin``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - A stale or capacitor-less committed extracted netlist passes LVS, ``arcs`` and gates 2
+       and 3. fa_1 at -42% leaves the median near 5%, and the library would ship fa_1 low.
+     - high
+     - CI re-extracts every cell and compares every capacitor with the committed netlist. LVS
+       runs on the capacitor-free extraction.
+     - Not built yet. The rule stands in ``brief:netlist/extracted``.
+   * - R2.2
+     - OpenSTA loads the pin with the range's bounds, not the written scalar.
+     - high
+     - As DR 18.
+     - ``load-opensta-pin-capacitance``.
+   * - R2.3
+     - Three-point receiver tables miss 5% at tt, plain, for 20/100/500 ps (a2111oi_1 D1 rise)
+       and 50/200/700 ps (nand4b_4 B rise).
+     - high
+     - As DR 20. The base grid 20/250/500 ps passes both cells (worst nand4b_4 B rise -2.48%
+       at 375 ps) but not mux4_2 or xor3_1.
+     - Open: the grid refinement repair.
+
+Cases run against the landed tree
+---------------------------------
+
+Each case was run on this tree at tt on the plain netlists (20/250/500 ps,
+5 fF). The five-cell figures come from ``make all gates`` with a cell file
+of a2111oi_1, nand4b_4, mux4_2, fa_1 and xor3_1 in a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The hold check refused o21ai_2 A2. Without that refusal, no check of the design caught
+       ``nand4b_4_b_long``.
+     - medium
+     - As DR 16 and DR 22.
+     - As DR 16 and DR 22.
+   * - L2
+     - The worst gate 2 row lost rows across cells that share a pin name.
+     - medium
+     - As DR 17.
+     - As DR 17.
+   * - L3
+     - OpenSTA loaded the range, not the written scalar.
+     - high
+     - As DR 18.
+     - As DR 18.
+   * - L4
+     - The review record was kept outside ``doc/`` and as Markdown.
+     - low
+     - This file.
+     - None needed.
+   * - L5
+     - Five cells: mux4_2 is left out by gate 2 (S1 rise -7.43% at 135 ps), xor3_1 too (B rise
+       -9.06% at 135 ps), fa_1 passes (worst B rise -2.27% at 375 ps). Gate 1 reads 25.78% over
+       63 values, past the 25% bar, because the plain netlists carry no wiring. ebufn_8 stops
+       in ``sensitise`` ("no state makes Z follow TE_B").
+     - high
+     - No slew, load or state is changed to move the median. mux4_2 and xor3_1 wait for the grid
+       refinement, ebufn_8 for the ``-pull`` benches of TE_B.
+     - Gates 1 and 2 (``make gates``). The cells stand in ``brief:cell/*``.
+
+Departures from the plan
+------------------------
+
+- The charge is integrated by the simulator. A behavioural source copies the
+  driving source's current into a 1 fF capacitor, whose node is read at the
+  0%, threshold and 50% vertices. ``meas ... integ`` on the source current
+  read ``C0_50`` of a 2 fF capacitor 0.5 to 1.5% low, because the current
+  steps at the 0% vertex and the integral loses half a time step there
+  (found by ``tests/charge.test``).
+- For a fall, ``receiver_capacitance1_fall`` covers the first half of the
+  edge in time (VDD to 50%), as Liberty defines it. The plan's "lower..50%"
+  is the rise's first half.
+- ``define_cell`` takes ``-lef`` (the area of cells outside the kit's LEF,
+  for the test cells) and ``-corner`` (the corner whose Liberty gives the
+  pins).
+- The peak move of a held output is recorded per edge, as its greatest
+  distance from its rail over that edge and its settling. The figures of
+  DR 16 (o21ai_2 A2 11.5%, nand4b_4 B 6.1% of VDD) were peak to peak over
+  both edges. Per edge they are 5.8% and 3.1% at s1 (20 ps), from
+  ``hold-o21ai2-a2`` and ``make all`` on this tree.

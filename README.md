@@ -8,10 +8,11 @@ against the shipped Liberty. It writes:
 
 - a Liberty library of its own measurements that OpenSTA and Yosys load:
   `capacitance`, `rise_capacitance`, `fall_capacitance` (switching state, at
-  the reference slew s2), `rise/fall_capacitance_range` over s1..s3, pin-level
-  `receiver_capacitance` tables (C1, C2 over `input_net_transition`) and the
-  Miller parts `miller_rise/fall_capacitance` (switching minus hold, sign
-  kept) as defined attributes;
+  the reference slew s2), pin-level `receiver_capacitance` tables (C1, C2
+  over `input_net_transition`) and the Miller parts
+  `miller_rise/fall_capacitance` (switching minus hold, sign kept) as defined
+  attributes. No `rise/fall_capacitance_range` is written, because OpenSTA
+  would take the range's bounds as the pin's load in place of the scalars;
 - findings against the shipped Liberty, one line a finding;
 - the reports of its own accuracy gates.
 
@@ -48,6 +49,9 @@ OPEN means every open item stands in `signoff/pending`, which CI prints.
   `define_pin_cap`) beside it.
 - `netlists/plain/CELL.spice`: each cell's `.subckt` cut from the kit's SPICE
   by `make netlists` (committed; the first line names the generator).
+  `make netlists` and `make fresh-netlists` also write a fresh cut into
+  `build/netlists/plain/`, which signoff's `rebuilt` compares with the
+  committed copy.
 
 ## What is built (this stage)
 
@@ -61,6 +65,13 @@ specification stands in `signoff/pending`.
   `build/lib/plain/tt/excluded.txt` naming any cell left out by gate 2;
   `liberty/plain/cinaudit_tt.lib` is its committed sample (`make samples`;
   signoff's `rebuilt` compares the two).
+- `build/results/plain/tt/CELL.tcl`: every figure of every pin, a Tcl dict.
+  Each run checks its own state. A switching output must settle at the
+  opposite rail after each edge. A held output is an error when it crosses
+  its output threshold, or when it is not back within 2% of VDD of its rail
+  when the edge's settling ends. Its peak move from the rail, the Miller
+  feed-through of a correctly held node, is no limit and is kept under
+  `runs hold SLEW EDGE peak` (volts, per output).
 - `reports/plain/tt/findings.txt`: `cell pin kind shipped_fF measured_fF
   error_pct rule action`; the rules and bounds are in `cinaudit/findings.tcl`.
 - `reports/plain/tt/gates.txt`: gate 1 (kit median) and every gate 2 row
@@ -75,7 +86,7 @@ specification stands in `signoff/pending`.
     templates/       ngspice deck templates (charge.sp blocks, pincap.sp, gate.sp)
     tests/           tcltest suite (tclsh tests/all.tcl), own cases, planted faults
     signoff/         signoff configuration, locked limits, pending list
-    docs/review.md   each design-review row with the test or run that covers it
+    doc/design_review.rst  each design-review case with its fix and the test or run that covers it
 
 ## Command set
 
