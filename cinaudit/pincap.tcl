@@ -333,8 +333,10 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
         }
     }
     set levels [dict create]
-    foreach o $outs {
-        dict set levels $o [output_value $cellname $o [dict merge $state [list $pin 0]]]
+    if {$kind eq "hold"} {
+        foreach o $outs {
+            dict set levels $o [output_value $cellname $o [dict merge $state [list $pin 0]]]
+        }
     }
     set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
         tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] measures [join $meas \n]]]
