@@ -308,20 +308,16 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
             lappend expect $n
         }
     }
+    set levels [dict create]
     foreach o $outs {
         set on [spice_name $o]
-        if {$kind eq "switch"} {
-            foreach tag {a b c} {
-                set n k${id}_${on}_$tag
-                lappend meas [render $tpl at [dict create name $n node $on at [dict get $t t$tag]]]
-                lappend expect $n
-            }
-        } else {
-            foreach tag {a b c} {
-                set n k${id}_${on}_$tag
-                lappend meas [render $tpl at [dict create name $n node $on at [dict get $t t$tag]]]
-                lappend expect $n
-            }
+        foreach tag {a b c} {
+            set n k${id}_${on}_$tag
+            lappend meas [render $tpl at [dict create name $n node $on at [dict get $t t$tag]]]
+            lappend expect $n
+        }
+        if {$kind eq "hold"} {
+            dict set levels $o [output_value $cellname $o [dict merge $state [list $pin 0]]]
             foreach e {rise fall} from {ta tb} to {tb tc} {
                 foreach b {max min} {
                     set n k${id}_${on}_${e}_$b
@@ -330,12 +326,6 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
                     lappend expect $n
                 }
             }
-        }
-    }
-    set levels [dict create]
-    if {$kind eq "hold"} {
-        foreach o $outs {
-            dict set levels $o [output_value $cellname $o [dict merge $state [list $pin 0]]]
         }
     }
     set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
@@ -363,6 +353,7 @@ proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
 # output at the start, after the rise and after the fall; WINDOWS its
 # {min max} over each edge and its settling.
 proc cinaudit::hold_problem {level samples windows h vdd} {
+    variable SETTLE_TOL
     set rail [expr {$level * $vdd}]
     set mid [dict get $h [expr {$level ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
     foreach e {rise fall} w $windows {
@@ -373,7 +364,7 @@ proc cinaudit::hold_problem {level samples windows h vdd} {
     }
     foreach v $samples what {"before the rise" "after the rise settled" "after the fall settled"} {
         if {![settled_ok $v $rail $vdd]} {
-            return "is at $v V $what, not back within [format %g [expr {$cinaudit::SETTLE_TOL * 100}]]% of VDD of $rail V"
+            return "is at $v V $what, not back within [format %g [expr {$SETTLE_TOL * 100}]]% of VDD of $rail V"
         }
     }
     return ""
