@@ -31,7 +31,7 @@ all: $(LIBS) $(FINDINGS)
 define cell_rules
 build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) char -netlist $(1) -corner $(2) -cell $(3)
-build/gate/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
+build/gate/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) gate-run -netlist $(1) -corner $(2) -cell $(3)
 endef
 

@@ -123,7 +123,7 @@ proc cinaudit::write_findings {args} {
     set tu [dict get $h time_s]
     set H {}
     lappend H "# findings of cinaudit (make [file join reports $nl $cn findings.txt]): corner $cn, $nl netlists, [ngspice_version]"
-    lappend H "# shipped: [file tail [dict get $c liberty]]; slews s1 s2 s3 = [join [lmap x $s {format %g [expr {$x / $tu}]}] { }] ns (s2 the reference slew); inputs [inputs_hash $cn]"
+    lappend H "# shipped: [file tail [dict get $c liberty]]; base grid s1 s2 s3 = [join [lmap x $s {format %g [expr {$x / $tu}]}] { }] ns (s2 the reference slew; each pin's grid in gates.txt); inputs [inputs_hash $cn]"
     lappend H "# rules: over_bound |e| > [expr {round(100 * [dict get $cinaudit::OVER_BOUND $nl])}]%; edge_order sign differs and |measured split| > 2%; mean_mismatch > 1%; slew_sensitive > 10%; miller_dominated > 20%"
     lappend H "# cell pin kind shipped_fF measured_fF error_pct rule action"
     file mkdir [file dirname $file]

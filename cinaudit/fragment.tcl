@@ -118,7 +118,7 @@ proc cinaudit::write_fragment {args} {
             lappend L "            $a : \"[dict get $pd $a]\";"
         }
     }
-    set idx [join [lmap s [dict get $r slews] {lib_num [expr {$s / $tu}]}] ", "]
+    set idx [join [lmap s [dict get $w receiver_index] {lib_num [expr {$s / $tu}]}] ", "]
     lappend L "            receiver_capacitance () \{"
     foreach k {1 2} {
         foreach e {rise fall} {

@@ -52,7 +52,10 @@ proc cinaudit::char_gate {args} {
         set p [plan $cellname $pin]
         set slews [pin_slews $cellname $pin $cn]
         set s2 [lindex $slews 1]
-        foreach s [lsort -real [concat [dict get $c heldout] [list $s2]]] {
+        set r [pin_results $cellname $pin $cn]
+        set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
+            [dict get $c heldout]]
+        foreach s [lsort -real [concat $held [list $s2]]] {
             lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
                 [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] $cn "$pin switch [num $s] s"]
         }
@@ -126,11 +129,6 @@ proc cinaudit::written_pin {pingroup h} {
     return $w
 }
 
-proc cinaudit::edge_spans {h edge} {
-    set v [dict get [edge_geometry $h $edge 1.0] v]
-    return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]
-}
-
 # Gate 2 rows of one cell: {cell pin edge kind slew_ns model_fF direct_fF status error_pct}
 # kind heldout (the receiver model) or scalar (rise/fall_capacitance at s2).
 proc cinaudit::gate2_rows {cellname cn cellgroup} {
@@ -153,11 +151,14 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
                     error "gate 2: $cellname $pin has no receiver_capacitance[string index $k end-1]_$e table"
                 }
             }
-            if {[dict get $w index_1_$e] ne [dict get $w index_2_$e]} {
-                error "gate 2: $cellname $pin: receiver tables of $e have different indices"
+            if {[dict get $w index_1_$e] ne [dict get $w index_2_$e] || [dict get $w index_1_$e] ne [dict get $w index_1_rise]} {
+                error "gate 2: $cellname $pin: receiver tables have different indices"
             }
             lassign [edge_spans $h $e] w1 w2
-            foreach s [dict get $c heldout] {
+            set r [pin_results $cellname $pin $cn]
+            set held [heldout_slews [dict get $w index_1_$e] [lmap d [dict get $r probes] {dict get $d slew}] \
+                [dict get $c heldout]]
+            foreach s $held {
                 set d [lindex [gate_direct $gr $pin switch $s] $ei]
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
                 lappend rows [gate_row $cellname $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
@@ -171,6 +172,23 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         }
     }
     return $rows
+}
+
+# The receiver index of each input pin of a written cell, in the Liberty's
+# time unit: a list of {cell pin slews}.
+proc cinaudit::written_grids {cellname cn cellgroup} {
+    set h [dict get [corner $cn] header]
+    set out {}
+    foreach g [lib_groups [lindex $cellgroup 3] pin] {
+        set pin [lindex $g 2 0]
+        if {$pin ni [dict get [cell $cellname] inputs]} continue
+        set w [written_pin $g $h]
+        if {![dict exists $w index_1_rise]} {
+            error "gate 2: $cellname $pin has no receiver_capacitance1_rise table"
+        }
+        lappend out [list $cellname $pin [lmap s [dict get $w index_1_rise] {format %.4g [expr {$s / [dict get $h time_s]}]}]]
+    }
+    return $out
 }
 
 proc cinaudit::gate_row {cellname pin e kind s m d ok h} {
@@ -312,6 +330,13 @@ proc cinaudit::run_gates {args} {
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]
     puts [join $R \n]
     set T {}
+    lappend T "# grids: cell pin slews_ns (each pin's receiver index: the base slews and the probes that joined)"
+    foreach cellname $cell_order {
+        if {![dict exists $present $cellname]} continue
+        foreach g [written_grids $cellname $cn [dict get $present $cellname]] {
+            lappend T "[lrange $g 0 1] [join [lindex $g 2] /]"
+        }
+    }
     lappend T "# rows: cell pin edge kind slew_ns model_fF direct_fF status error_pct"
     foreach cellname $cell_order {
         if {![dict exists $present $cellname]} continue

@@ -61,9 +61,8 @@ proc cinaudit::kit {name {cmd kit}} {
 }
 
 # define_corner NAME -kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]
-# Slews are in the Liberty's own time unit; -heldout adds slews to the fixed
-# held-out list (the middle of each interval and a point near the top of the
-# last interval are always in it).
+# Slews are in the Liberty's own time unit; -heldout adds slews to every
+# pin's own held-out slews (0.3 and 0.8 of each interval of its grid).
 proc cinaudit::define_corner {args} {
     variable corners
     variable corner_order
@@ -100,12 +99,18 @@ proc cinaudit::define_corner {args} {
     if {!($s1 < $s2 && $s2 < $s3)} {
         error "$cmd: $name: -slews must rise: $keys(-slews)"
     }
-    set held [list [expr {($s1 + $s2) / 2}] [expr {($s2 + $s3) / 2}] [expr {$s3 - 0.1 * ($s3 - $s2)}]]
+    set held {}
     if {[info exists keys(-heldout)]} {
+        set probes [lmap pr [grid_probes $slews] {lindex $pr 1}]
         foreach s $keys(-heldout) {
             set s [expr {[check_real $cmd -heldout $s 0] * $tu}]
-            if {$s <= $s1 || $s >= $s3 || [lsearch -real $slews $s] >= 0} {
-                error "$cmd: $name: -heldout slew [expr {$s / $tu}] is not strictly inside \[s1, s3\] off the model's slews"
+            if {$s <= $s1 || $s >= $s3} {
+                error "$cmd: $name: -heldout slew [expr {$s / $tu}] is not strictly inside \[s1, s3\]"
+            }
+            foreach g [concat $slews $probes] {
+                if {abs($s - $g) <= 1e-6 * $g} {
+                    error "$cmd: $name: -heldout slew [expr {$s / $tu}] is a base slew or a probe of the grid"
+                }
             }
             lappend held $s
         }

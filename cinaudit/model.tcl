@@ -36,3 +36,9 @@ proc cinaudit::receiver_model {index c1 c2 w1 w2 s} {
     set b [interp1 $index $c2 $s]
     return [expr {($a * $w1 + $b * $w2) / double($w1 + $w2)}]
 }
+
+# The voltage spans of C1 and C2 on EDGE, as shares of the swing.
+proc cinaudit::edge_spans {h edge} {
+    set v [dict get [edge_geometry $h $edge 1.0] v]
+    return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]
+}

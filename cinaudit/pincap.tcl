@@ -331,7 +331,7 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
     set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
         tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] measures [join $meas \n]]]
     return [dict create text $text expect $expect timing $t id $id pin $pin kind $kind \
-                state $state outs $outs levels $levels sense $sense slew $slew]
+                state $state outs $outs levels $levels sense $sense slew $slew what $what]
 }
 
 # A switching output is settled within SETTLE_TOL of VDD of its rail.
@@ -411,7 +411,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
             foreach tag {a b c} w $want what {"before the rise" "after the rise" "after the fall"} {
                 set v [dict get $vals k${id}_${on}_$tag]
                 if {![settled_ok $v $w $vdd]} {
-                    error "$where: point $id: switching output $o is at $v V $what, not settled at $w V: it did not follow [dict get $pt pin] across 50% or has not settled"
+                    error "$where: point $id ([dict get $pt what]): switching output $o is at $v V $what, not settled at $w V: it did not follow [dict get $pt pin] across 50% or has not settled"
                 }
             }
         } else {
@@ -427,7 +427,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
             }
             set p [hold_problem $level $samples $windows [dict get $c header] $vdd]
             if {$p ne ""} {
-                error "$where: point $id: held output $o $p: the state does not hold it"
+                error "$where: point $id ([dict get $pt what]): held output $o $p: the state does not hold it"
             }
         }
     }
@@ -528,35 +528,51 @@ proc cinaudit::char_pin_cap {args} {
     set slews [pin_slews $cellname $pin $cn]
     set load [dict get $p load]
     set tpl charge.sp
+    # the switching runs at the base slews and the probes, the hold runs
+    # at the base slews
+    set at [dict create switch {} hold {}]
+    set si 0
+    foreach s $slews {
+        dict lappend at switch [list s[incr si] $s]
+        dict lappend at hold [list s$si $s]
+    }
+    foreach pr [grid_probes $slews] {
+        dict lappend at switch [lrange $pr 0 1]
+    }
     set points {}
+    set labels {}
     set id 0
     foreach kind {switch hold} {
         if {[dict get $p $kind] eq ""} continue
         set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
-        set si 0
-        foreach s $slews {
-            incr si
+        foreach ls [dict get $at $kind] {
+            lassign $ls label s
             lappend points [charge_point $tpl [incr id] $cellname $pin $kind [dict get $p $kind] \
-                $outs [dict get $p sense] $s $load $cn "$kind s$si [num $s] s"]
+                $outs [dict get $p sense] $s $load $cn "$kind $label [num $s] s"]
+            lappend labels $label
         }
     }
     set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
     set figs [run_charge_deck pincap.sp $cellname $cn $load $points [dict create pin $pin] \
         $where [run_folder $cellname $cn]]
     set runs [dict create]
-    foreach pt $points f $figs {
-        set si [expr {[lsearch -real $slews [dict get $pt slew]] + 1}]
-        dict set runs [dict get $pt kind] s$si $f
+    foreach pt $points f $figs label $labels {
+        dict set runs [dict get $pt kind] $label $f
     }
-    return [pin_result $cellname $pin $cn $p $slews $runs]
+    set h [dict get $c header]
+    set spans [dict create rise [edge_spans $h rise] fall [edge_spans $h fall]]
+    set grid [refine_grid $slews [dict get $runs switch] $spans]
+    return [pin_result $cellname $pin $cn $p $slews $runs $grid]
 }
 
-# The written values of section 2 from the runs of one pin.
-proc cinaudit::pin_result {cellname pin cn p slews runs} {
+# The written values from the runs of one pin: the scalars and Miller
+# parts at s2, the receiver tables at the pin's final grid.
+proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
     set r [dict create cell $cellname pin $pin corner $cn netlist [dict get [cell $cellname] netlist] \
         output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
         hold [dict get $p hold] held [dict get $p held] hold_reason [dict get $p hold_reason] \
-        slews $slews load [dict get $p load] runs $runs]
+        slews $slews load [dict get $p load] runs $runs \
+        grid [dict get $grid grid] grid_slews [dict get $grid slews] probes [dict get $grid probes]]
     set mil [dict create]
     foreach e {rise fall} {
         set vals {}
@@ -569,11 +585,12 @@ proc cinaudit::pin_result {cellname pin cn p slews runs} {
         dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]
         dict set r range $e [list [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals]]
         foreach k {c1 c2} {
-            dict set r written receiver_${k}_$e [lmap si {s1 s2 s3} {dict get $runs switch $si $e $k}]
+            dict set r written receiver_${k}_$e [lmap l [dict get $grid grid] {dict get $runs switch $l $e $k}]
         }
         dict set r written receiver_w_$e [list [dict get $runs switch s2 $e w1] [dict get $runs switch s2 $e w2]]
         dict set r written miller_${e}_capacitance [expr {[dict exists $mil $e s2] ? [dict get $mil $e s2] : ""}]
     }
+    dict set r written receiver_index [dict get $grid slews]
     dict set r written capacitance [expr {([dict get $r written rise_capacitance] + [dict get $r written fall_capacitance]) / 2.0}]
     dict set r miller $mil
     return $r

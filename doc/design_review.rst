@@ -154,8 +154,12 @@ Review at the first landing (DR 16 to DR 20)
      - Pins that drive an internal inverter miss the three-point model by 5 to 9.5% near 135 ps
        (xor3_1 B rise -9.1%, mux4_2 S1 rise -7.4%).
      - high
-     - Grid refinement by probes in the pin's deck.
-     - Open: the grid refinement repair. Until then such a cell is left out and listed.
+     - Grid refinement by probes in the pin's deck: the middle probes against the base grid,
+       then the quarter probes against the grid the middle ones made, at most seven slews.
+       Gate 2 reads 0.3 and 0.8 of each interval of the pin's written grid.
+     - ``grid-knee``, ``grid-knee-fall``, ``grid-seven``, ``grid-seven-exchanged``,
+       ``grid-seven-tie``, ``grid-all-pass``, ``charge-probes``; the five-cell and kit-draw runs
+       of case L6.
 
 Review of the changed plan (DR 21 to DR 25)
 -------------------------------------------
@@ -172,8 +176,9 @@ Review of the changed plan (DR 21 to DR 25)
    * - DR 21
      - Tables written at s1, s2 and s3 only, so a refined grid never reached the library.
      - high
-     - Tables are written at the pin's final grid.
-     - Open: the grid refinement repair.
+     - Tables are written at the pin's final grid, each with its own ``index_1``.
+     - ``grid-readback``, ``grid-refined-index-in-text``, ``grid-load-opensta``,
+       ``grid-load-yosys``, ``written-index-is-grid``, ``written-refined-cut-back``.
    * - DR 22
      - With the hold limit gone and the plain tt library left out by gate 1, nothing would catch
        ``nand4b_4_b_long``.
@@ -186,12 +191,13 @@ Review of the changed plan (DR 21 to DR 25)
      - Refinement by second decks broke the model-load and unit budgets.
      - medium
      - Probes run in the pin's own deck.
-     - Open: the grid refinement repair.
+     - ``make bench``: one deck a pin, 26 decks and 26 model loads for five cells both before and
+       after the probes; 2.20 core-min a unit of five cells, budget 10 (case L6).
    * - DR 24
      - "2.5% or 0.025 fF" read as either limit refines nearly every pin.
      - low
      - The trigger is max(2.5%, 0.025 fF).
-     - Open: the grid refinement repair.
+     - ``grid-bound-relative``, ``grid-bound-floor``, ``grid-probe-inside-outside``.
    * - DR 25
      - The Miller read-back compared at s3, while the attribute is defined at s2.
      - low
@@ -226,9 +232,9 @@ Second review of the plan
      - Three-point receiver tables miss 5% at tt, plain, for 20/100/500 ps (a2111oi_1 D1 rise)
        and 50/200/700 ps (nand4b_4 B rise).
      - high
-     - As DR 20. The base grid 20/250/500 ps passes both cells (worst nand4b_4 B rise -2.48%
-       at 375 ps) but not mux4_2 or xor3_1.
-     - Open: the grid refinement repair.
+     - As DR 20. Any number of grid slews per pin, s2 kept as the reference slew of the
+       scalars, the 5% gate kept.
+     - As DR 20.
 
 Cases run against the landed tree
 ---------------------------------
@@ -273,9 +279,20 @@ of a2111oi_1, nand4b_4, mux4_2, fa_1 and xor3_1 in a scratch copy.
        63 values, past the 25% bar, because the plain netlists carry no wiring. ebufn_8 stops
        in ``sensitise`` ("no state makes Z follow TE_B").
      - high
-     - No slew, load or state is changed to move the median. mux4_2 and xor3_1 wait for the grid
-       refinement, ebufn_8 for the ``-pull`` benches of TE_B.
+     - No slew, load or state is changed to move the median. mux4_2 and xor3_1 waited for the
+       grid refinement (case L6), ebufn_8 waits for the ``-pull`` benches of TE_B.
      - Gates 1 and 2 (``make gates``). The cells stand in ``brief:cell/*``.
+   * - L6
+     - After the grid refinement, the same five cells and the review's five kit cells (and3b_2,
+       or4b_4, and4bb_4, o21ba_1, mux2_2), each run with a cell file of its own: every pin
+       passes gate 2. The three-point readings at 135 ps repeat the review's figures to the
+       digit (xor3_1 B rise -9.06%, mux4_2 S1 -7.43%, and3b_2 A_N -9.52%, or4b_4 D_N -8.49%,
+       and4bb_4 A_N -7.04%, o21ba_1 B1_N -6.98%, mux2_2 S -5.07%), and xor3_1 C rise (-6.62%)
+       misses too. The worst gate 2 row is xor3_1 C rise -2.48% at 54.5 ps. Gate 1 still reads
+       25.78% for the five cells.
+     - high
+     - As DR 20.
+     - Gate 2 (``make gates``); the cells join ``cells.tcl`` with the six-cell issue.
 
 Departures from the plan
 ------------------------

@@ -1,7 +1,8 @@
 # Hand check of the charge method (architecture section 5): a test cell whose
 # pin A carries only a linear 2 fF capacitor to VGND (tests/cases), run
 # through char_pin_cap with the kit's tt models. Every figure is 2 fF within
-# 0.1%, on both edges, at all three slews, in the switching and the hold runs.
+# 0.1%, on both edges, at all three slews, in the switching and the hold runs,
+# and at the six probes, none of which joins the grid.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -51,6 +52,18 @@ test charge-c1-c2 {C1 (20%..50%) and C2 (50%..80%) are 2 fF within 0.1%} -body {
 test charge-c0-50 {C0_50 (0%..50%) is 2 fF within 0.1%} -body {
     off_2ff c0_50
 } -result {}
+
+test charge-probes {the six probes read 2 fF within 0.1% on both edges, none joins: three grid slews} -body {
+    set r [cap2_result]
+    set bad {}
+    foreach d [dict get $r probes] {
+        foreach e {rise fall} {
+            if {![within [dict get $d $e direct] 2e-15 0.001]} { lappend bad "[dict get $d probe] $e [dict get $d $e direct]" }
+        }
+        if {[dict get $d kept]} { lappend bad "[dict get $d probe] joined: [dict get $d why]" }
+    }
+    list [llength [dict get $r probes]] [dict get $r grid] [join $bad \n]
+} -result {6 {s1 s2 s3} {}}
 
 test charge-written {the written values of the pin are 2 fF within 0.1%, Miller part 0} -body {
     set w [dict get [cap2_result] written]

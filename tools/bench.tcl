@@ -2,8 +2,8 @@
 # make bench: a full run of the given units (NETLIST/CORNER) on an empty
 # deck cache, with every core; prints decks, model loads, the share of
 # ngspice CPU spent in transient analysis, ngspice CPU per unit against the
-# unit budget (architecture section 6: one corner and netlist, all cells,
-# <= 8 core-min), and the wall time. A benchmark, not a timed test.
+# unit budget (one corner and netlist, the pins and gates of all cells,
+# <= 10 core-min), and the wall time. A benchmark, not a timed test.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -47,5 +47,5 @@ puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]
 puts [format "ngspice time %.1f s (elapsed, one thread a run): model loading %.1f s (%.0f%%), transient analysis %.1f s (%.1f%%)" \
     $el $ld [expr {100 * $ld / $el}] $tr [expr {100 * $tr / $el}]]
-puts [format "ngspice time per unit %.2f core-min (budget 8)" [expr {$el / 60.0 / $units}]]
+puts [format "ngspice time per unit %.2f core-min (budget 10)" [expr {$el / 60.0 / $units}]]
 puts [format "wall time %.1f s on %d cores" $wall $cores]

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Slew sweep: the data behind a corner's choice of s1 s2 s3 (corners.tcl).
 # For each candidate triple, every pin of the given cells is run at the
-# three slews and at the triple's held-out slews (the middle of each
-# interval and a point at 90% of the last), switching state, and the
-# receiver model built from the three slews is compared with the direct
-# runs, as gate 2 does. One deck a pin holds every slew of every candidate.
+# three slews and at the middle of each interval and 90% of the last,
+# switching state, and the three-point receiver model (no refinement) is
+# compared with the direct runs there. One deck a pin holds every slew of
+# every candidate.
 #
 #   tclsh tools/slew_sweep.tcl -corner tt -candidates "{0.02 0.1 0.5} {0.02 0.25 0.5}" CELL ...
 #

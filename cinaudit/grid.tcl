@@ -1,0 +1,177 @@
+# The slew grid of a pin: the corner's three slews as the base grid, six
+# probes inside it, the probes that join the grid where the linear reading
+# misses them, and gate 2's held-out slews of the final grid.
+
+namespace eval cinaudit {
+    # a probe joins where the linear reading misses it by more than
+    # max(REFINE_REL of the direct run, REFINE_ABS) on either edge
+    variable REFINE_REL 0.025
+    variable REFINE_ABS 0.025e-15
+    variable GRID_MAX 7
+    # held-out slews: these shares of each interval of the final grid
+    variable HELDOUT_SHARES {0.3 0.8}
+}
+
+# Probes at a quarter, half and three quarters of each interval of BASE:
+# a list of {label slew round}, labels p1.. in slew order, round middle or
+# quarter.
+proc cinaudit::grid_probes {base} {
+    set out {}
+    set k 0
+    foreach a [lrange $base 0 end-1] b [lrange $base 1 end] {
+        foreach f {0.25 0.5 0.75} {
+            lappend out [list p[incr k] [expr {$a + $f * ($b - $a)}] [expr {$f == 0.5 ? "middle" : "quarter"}]]
+        }
+    }
+    return $out
+}
+
+proc cinaudit::refine_bound {direct} {
+    variable REFINE_REL
+    variable REFINE_ABS
+    return [expr {max($REFINE_REL * abs($direct), $REFINE_ABS)}]
+}
+
+proc cinaudit::bound_words {} {
+    variable REFINE_REL
+    variable REFINE_ABS
+    return "max([format %g [expr {100 * $REFINE_REL}]]%, [format %g [expr {$REFINE_ABS * 1e15}]] fF)"
+}
+
+proc cinaudit::refine_ok {model direct} {
+    return [expr {abs($model - $direct) <= [refine_bound $direct]}]
+}
+
+# The linear reading of a grid at each probe of one round, per edge.
+# FIGS: label -> {rise {c c1 c2 ...} fall {...}}; SPANS: edge -> {w1 w2}.
+# Returns per probe {label edge-dict score}, the score its worst miss as a
+# share of the bound (over 1: it misses).
+proc cinaudit::probe_misses {grid slew_of figs spans probes} {
+    set xs [lmap l $grid {dict get $slew_of $l}]
+    set out {}
+    foreach pr $probes {
+        lassign $pr label s
+        set ed [dict create]
+        set score 0.0
+        foreach e {rise fall} {
+            lassign [dict get $spans $e] w1 w2
+            foreach k {c1 c2} {
+                set $k [lmap l $grid {dict get $figs $l $e $k}]
+            }
+            set m [receiver_model $xs $c1 $c2 $w1 $w2 $s]
+            set d [dict get $figs $label $e c]
+            set score [expr {max($score, abs($m - $d) / [refine_bound $d])}]
+            dict set ed $e [dict create model $m direct $d error_pct [expr {100.0 * ($m - $d) / $d}] \
+                bound [refine_bound $d] ok [refine_ok $m $d]]
+        }
+        lappend out [list $label $ed $score]
+    }
+    return $out
+}
+
+# refine_grid BASE FIGS SPANS: the final grid of a pin. The middle probes
+# are read against BASE, then the quarter probes against the grid that the
+# middle ones made; a probe that either edge misses joins. Where more
+# quarter probes miss than the grid has room for (GRID_MAX), the greatest
+# misses (share of the bound, six digits) join first, the lower slew on a
+# tie. Returns {grid LABELS slews SLEWS probes {DECISION ...}}, base labels
+# s1.. and probe labels p1..; each decision names the probe, its slew,
+# round, both edges' reading, whether it joined and why.
+proc cinaudit::refine_grid {base figs spans} {
+    variable GRID_MAX
+    set slew_of [dict create]
+    set grid {}
+    set k 0
+    foreach s $base {
+        set l s[incr k]
+        dict set slew_of $l $s
+        lappend grid $l
+    }
+    set probes [grid_probes $base]
+    foreach pr $probes {
+        lassign $pr label s
+        dict set slew_of $label $s
+    }
+    foreach l [dict keys $slew_of] {
+        foreach e {rise fall} {
+            foreach c {c c1 c2} {
+                if {![dict exists $figs $l $e $c]} {
+                    error "refine_grid: no $c of $e at $l ([num [dict get $slew_of $l]] s)"
+                }
+            }
+        }
+    }
+    set decisions {}
+    foreach round {middle quarter} {
+        set these [lsearch -all -inline -index 2 $probes $round]
+        set misses {}
+        set read [probe_misses $grid $slew_of $figs $spans $these]
+        foreach r $read {
+            lassign $r label ed score
+            if {$score > 1.0} {
+                lappend misses [list $label [format %.6g $score] [dict get $slew_of $label]]
+            }
+        }
+        set room [expr {$GRID_MAX - [llength $grid]}]
+        set ranked [lsort -real -decreasing -index 1 [lsort -real -index 2 $misses]]
+        set join [lmap m [lrange $ranked 0 [expr {$room - 1}]] {lindex $m 0}]
+        set n [llength $grid]
+        foreach r $read {
+            lassign $r label ed score
+            set why ""
+            foreach e {rise fall} {
+                if {![dict get $ed $e ok]} {
+                    append why [format "%s%s reads %.4f fF against %.4f fF direct (%+.2f%%, bound %.4f fF)" \
+                        [expr {$why eq "" ? "" : "; "}] $e [expr {[dict get $ed $e model] * 1e15}] \
+                        [expr {[dict get $ed $e direct] * 1e15}] [dict get $ed $e error_pct] \
+                        [expr {[dict get $ed $e bound] * 1e15}]]
+                }
+            }
+            if {$label in $join} {
+                set kept 1
+                set why "the $n-slew grid misses it: $why"
+            } elseif {$why ne ""} {
+                set kept 0
+                set why "the $n-slew grid misses it, but the grid is full at $GRID_MAX slews: $why"
+            } else {
+                set kept 0
+                set why "the $n-slew grid reads both edges within [bound_words]"
+            }
+            lappend decisions [dict create probe $label slew [dict get $slew_of $label] round $round \
+                rise [dict get $ed rise] fall [dict get $ed fall] kept $kept why $why]
+        }
+        set grid [lsort -command [list apply {{so a b} {
+            expr {[dict get $so $a] < [dict get $so $b] ? -1 : ([dict get $so $a] > [dict get $so $b] ? 1 : 0)}
+        }} $slew_of] [concat $grid $join]]
+    }
+    return [dict create grid $grid slews [lmap l $grid {dict get $slew_of $l}] probes $decisions]
+}
+
+# Gate 2's held-out slews of a pin: HELDOUT_SHARES of each interval of its
+# final GRID and the EXTRA slews (the corner's list) inside it. A held-out
+# slew equal to a grid slew or a probe (within 1 ppm) is an error: no
+# held-out slew builds a model value or decides a refinement.
+proc cinaudit::heldout_slews {grid probes extra} {
+    variable HELDOUT_SHARES
+    set out {}
+    foreach a [lrange $grid 0 end-1] b [lrange $grid 1 end] {
+        foreach f $HELDOUT_SHARES {
+            lappend out [expr {$a + $f * ($b - $a)}]
+        }
+    }
+    foreach s $extra {
+        if {$s <= [lindex $grid 0] || $s >= [lindex $grid end]} {
+            error "held-out slew [num $s] s lies outside the grid ([num [lindex $grid 0]]..[num [lindex $grid end]] s)"
+        }
+        lappend out $s
+    }
+    set out [lsort -real -unique $out]
+    foreach s $out {
+        foreach g [concat $grid $probes] {
+            if {abs($s - $g) <= 1e-6 * $g} {
+                error "held-out slew [num $s] s equals a grid slew or a probe ([num $g] s)"
+            }
+        }
+    }
+    return $out
+}

@@ -1,0 +1,72 @@
+# Gate 2 on the written library (build/lib/plain/tt/cinaudit.lib): each
+# pin's receiver index is its grid in the results, and gate 2 takes the
+# held-out slews from the index it reads, so a refined table cut back to
+# the base slews fails naming the pin.
+
+source [file join [file dirname [info script]] common.tcl]
+
+define_sky130A
+source [file join $::root cells.tcl]
+
+proc written_library {} {
+    read_text [need_build build/lib/plain/tt/cinaudit.lib]
+}
+
+proc cell_group {text cellname} {
+    set lib [lindex [cinaudit::lib_groups [cinaudit::lib_parse $text written] library] 0]
+    foreach g [cinaudit::lib_groups [lindex $lib 3] cell] {
+        if {[lindex $g 2 0] eq $cellname} { return $g }
+    }
+    error "no cell $cellname in the written library"
+}
+
+# The refined pins of the build: {cell pin grid_ns}.
+proc refined_pins {} {
+    set out {}
+    foreach cellname $cinaudit::cell_order {
+        foreach g [cinaudit::written_grids $cellname tt [cell_group [written_library] $cellname]] {
+            if {[llength [lindex $g 2]] > 3} { lappend out $g }
+        }
+    }
+    return $out
+}
+
+test written-index-is-grid {every written pin's index is the grid of its results} -body {
+    set bad {}
+    foreach cellname $cinaudit::cell_order {
+        foreach g [cinaudit::written_grids $cellname tt [cell_group [written_library] $cellname]] {
+            lassign $g c pin idx
+            set r [cinaudit::pin_results $c $pin tt]
+            set want [lmap s [dict get $r grid_slews] {format %.4g [expr {$s * 1e9}]}]
+            if {$idx ne $want} { lappend bad "$c $pin: index $idx, grid $want" }
+        }
+    }
+    join $bad \n
+} -result {}
+
+test written-refined-cut-back {a refined pin's tables cut back to the base slews fail gate 2 naming the pin} -body {
+    set p [lindex [refined_pins] 0]
+    if {$p eq ""} { error "the build has no refined pin" }
+    lassign $p cellname pin grid
+    # drop the first probe of the pin's index and the value at it
+    set text [written_library]
+    set extra [lsearch -all -not -inline -exact $grid 0.02]
+    set extra [lsearch -all -not -inline -exact $extra 0.25]
+    set extra [lsearch -all -not -inline -exact $extra 0.5]
+    set drop [lsearch -exact $grid [lindex $extra 0]]
+    set new ""
+    set inpin 0
+    foreach l [split $text \n] {
+        if {[regexp {^\s*cell \("([^"]+)"\)} $l -> c]} { set incell [expr {$c eq $cellname}] }
+        if {[regexp {^\s*pin \("([^"]+)"\)} $l -> pn]} { set inpin [expr {$incell && $pn eq $pin}] }
+        if {$inpin && [regexp {^(\s*(index_1|values) \(")([^"]*)("\);)$} $l -> head kind list tail]} {
+            set xs [split $list ,]
+            set l "$head[string trim [join [lreplace $xs $drop $drop] ,]]$tail"
+        }
+        append new $l \n
+    }
+    catch {cinaudit::gate2_rows $cellname tt [cell_group $new $cellname]} msg
+    string match "gate runs: pin $pin has no switch run at * s" $msg
+} -result 1
+
+cleanupTests

@@ -3,13 +3,13 @@
 Input-capacitance QA for the SkyWater sky130_fd_sc_hd standard cells. cinaudit
 measures the load that each input pin of a cell presents, in ngspice, by the
 charge method (the driving source's charge over the slew thresholds of a
-ramp, rise and fall from separate edges, at three slews), and holds the result
-against the shipped Liberty. It writes:
+ramp, rise and fall from separate edges, at each pin's slew grid), and holds
+the result against the shipped Liberty. It writes:
 
 - a Liberty library of its own measurements that OpenSTA and Yosys load:
   `capacitance`, `rise_capacitance`, `fall_capacitance` (switching state, at
   the reference slew s2), pin-level `receiver_capacitance` tables (C1, C2
-  over `input_net_transition`) and the Miller parts
+  over `input_net_transition`, at the pin's own grid) and the Miller parts
   `miller_rise/fall_capacitance` (switching minus hold, sign kept) as defined
   attributes. No `rise/fall_capacitance_range` is written, because OpenSTA
   would take the range's bounds as the pin's load in place of the scalars;
@@ -59,6 +59,25 @@ sky130_fd_sc_hd__a2111oi_1 and sky130_fd_sc_hd__nand4b_4 at tt
 (tt_025C_1v80), on the kit's plain netlists. Everything else of the
 specification stands in `signoff/pending`.
 
+## Slew grid
+
+Every pin starts from its corner's three slews s1 < s2 < s3 (`corners.tcl`),
+its base grid. The pin's deck also runs six probes, at a quarter, half and
+three quarters of each base interval, in the same ngspice process.
+
+| step | probes | read against | joins the grid when |
+|---|---|---|---|
+| 1 | the two middles | the base grid | the linear reading misses the probe by more than max(2.5%, 0.025 fF) on either edge |
+| 2 | the four quarters | the grid after step 1 | the same, while the grid has fewer than seven slews; the greatest misses (share of the bound) first, the lower slew on a tie |
+
+A pin has three to seven grid slews, and each of its receiver tables carries
+its own `index_1` (the library's template `cinaudit_receiver_3` holds the
+base grid). The results file keeps every probe under `probes`: its slew,
+both edges' reading and direct run, whether it joined and why. Gate 2 runs
+each pin at 0.3 and 0.8 of each interval of its written grid, plus any
+slew the corner lists with `-heldout`; a held-out slew never equals a grid
+slew or a probe, and none is used to build a value or to refine.
+
 ## Outputs
 
 - `build/lib/plain/tt/cinaudit.lib`: the written library (make), with
@@ -74,8 +93,8 @@ specification stands in `signoff/pending`.
   `runs hold SLEW EDGE peak` (volts, per output).
 - `reports/plain/tt/findings.txt`: `cell pin kind shipped_fF measured_fF
   error_pct rule action`; the rules and bounds are in `cinaudit/findings.tcl`.
-- `reports/plain/tt/gates.txt`: gate 1 (kit median) and every gate 2 row
-  (held-out slews and the scalar read-back at s2).
+- `reports/plain/tt/gates.txt`: gate 1 (kit median), each pin's grid and
+  every gate 2 row (held-out slews and the scalar read-back at s2).
 - `make bench` prints decks, model loads, the share of ngspice time in
   transient analysis and the wall time of a full run on an empty cache.
 
