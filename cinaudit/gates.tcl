@@ -145,6 +145,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         }
         set w [written_pin $pg $h]
         set s2 [lindex [pin_slews $cellname $pin $cn] 1]
+        set probes [lmap d [dict get [pin_results $cellname $pin $cn] probes] {dict get $d slew}]
         foreach e {rise fall} ei {0 1} {
             foreach k {index_1_ index_2_ c1_ c2_} {
                 if {![dict exists $w $k$e]} {
@@ -155,9 +156,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
                 error "gate 2: $cellname $pin: receiver tables have different indices"
             }
             lassign [edge_spans $h $e] w1 w2
-            set r [pin_results $cellname $pin $cn]
-            set held [heldout_slews [dict get $w index_1_$e] [lmap d [dict get $r probes] {dict get $d slew}] \
-                [dict get $c heldout]]
+            set held [heldout_slews [dict get $w index_1_$e] $probes [dict get $c heldout]]
             foreach s $held {
                 set d [lindex [gate_direct $gr $pin switch $s] $ei]
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
