@@ -140,11 +140,18 @@ proc cinaudit::refine_grid {base figs spans} {
             lappend decisions [dict create probe $label slew [dict get $slew_of $label] round $round \
                 rise [dict get $ed rise] fall [dict get $ed fall] kept $kept why $why]
         }
-        set grid [lsort -command [list apply {{so a b} {
-            expr {[dict get $so $a] < [dict get $so $b] ? -1 : ([dict get $so $a] > [dict get $so $b] ? 1 : 0)}
-        }} $slew_of] [concat $grid $join]]
+        set ls [lmap l [concat $grid $join] {list $l [dict get $slew_of $l]}]
+        set grid [lmap p [lsort -real -index 1 $ls] {lindex $p 0}]
     }
     return [dict create grid $grid slews [lmap l $grid {dict get $slew_of $l}] probes $decisions]
+}
+
+# The slew of SLEWS that S equals within 1 ppm, or "".
+proc cinaudit::slew_among {s slews} {
+    foreach g $slews {
+        if {abs($s - $g) <= 1e-6 * $g} { return $g }
+    }
+    return ""
 }
 
 # Gate 2's held-out slews of a pin: HELDOUT_SHARES of each interval of its
@@ -167,10 +174,9 @@ proc cinaudit::heldout_slews {grid probes extra} {
     }
     set out [lsort -real -unique $out]
     foreach s $out {
-        foreach g [concat $grid $probes] {
-            if {abs($s - $g) <= 1e-6 * $g} {
-                error "held-out slew [num $s] s equals a grid slew or a probe ([num $g] s)"
-            }
+        set g [slew_among $s [concat $grid $probes]]
+        if {$g ne ""} {
+            error "held-out slew [num $s] s equals a grid slew or a probe ([num $g] s)"
         }
     }
     return $out

@@ -107,10 +107,8 @@ proc cinaudit::define_corner {args} {
             if {$s <= $s1 || $s >= $s3} {
                 error "$cmd: $name: -heldout slew [expr {$s / $tu}] is not strictly inside \[s1, s3\]"
             }
-            foreach g [concat $slews $probes] {
-                if {abs($s - $g) <= 1e-6 * $g} {
-                    error "$cmd: $name: -heldout slew [expr {$s / $tu}] is a base slew or a probe of the grid"
-                }
+            if {[slew_among $s [concat $slews $probes]] ne ""} {
+                error "$cmd: $name: -heldout slew [expr {$s / $tu}] is a base slew or a probe of the grid"
             }
             lappend held $s
         }

@@ -50,11 +50,10 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
     lassign $p cellname pin grid
     # drop the first probe of the pin's index and the value at it
     set text [written_library]
-    set extra [lsearch -all -not -inline -exact $grid 0.02]
-    set extra [lsearch -all -not -inline -exact $extra 0.25]
-    set extra [lsearch -all -not -inline -exact $extra 0.5]
-    set drop [lsearch -exact $grid [lindex $extra 0]]
+    set base [lmap s [dict get [cinaudit::corner tt] slews] {format %.4g [expr {$s * 1e9}]}]
+    set drop [lsearch -exact $grid [lindex [lmap s $grid {expr {$s in $base ? [continue] : $s}}] 0]]
     set new ""
+    set incell 0
     set inpin 0
     foreach l [split $text \n] {
         if {[regexp {^\s*cell \("([^"]+)"\)} $l -> c]} { set incell [expr {$c eq $cellname}] }
