@@ -1,0 +1,148 @@
+# The value of an output in a state (dict of every input's 0/1): 0, 1 or z.
+proc cinaudit::output_value {cell out state} {
+    set f [dict get [cell $cell] functions $out]
+    if {[dict get $f compiled_ts] ne "" && [logic_eval [dict get $f compiled_ts] $state]} {
+        return z
+    }
+    return [logic_eval [dict get $f compiled] $state]
+}
+
+# The outputs whose function or three_state reads PIN.
+proc cinaudit::pin_outputs {cell pin} {
+    set out {}
+    dict for {o f} [dict get [cell $cell] functions] {
+        if {$pin in [dict get $f support] || $pin in [dict get $f support_ts]} {
+            lappend out $o
+        }
+    }
+    return $out
+}
+
+# sense of OUT to PIN in side state SIDE: negative_unate, positive_unate,
+# or "" where the output does not switch (held, or floating).
+proc cinaudit::state_sense {cell pin out side} {
+    set v0 [output_value $cell $out [dict merge $side [list $pin 0]]]
+    set v1 [output_value $cell $out [dict merge $side [list $pin 1]]]
+    if {$v0 eq "z" || $v1 eq "z" || $v0 == $v1} { return "" }
+    return [expr {$v1 ? "positive_unate" : "negative_unate"}]
+}
+
+# The outputs among OUTS held (driven and equal) for both values of PIN.
+proc cinaudit::state_held {cell pin outs side} {
+    set held {}
+    foreach o $outs {
+        set v0 [output_value $cell $o [dict merge $side [list $pin 0]]]
+        set v1 [output_value $cell $o [dict merge $side [list $pin 1]]]
+        if {$v0 ne "z" && $v1 ne "z" && $v0 == $v1} { lappend held $o }
+    }
+    return $held
+}
+
+proc cinaudit::side_pins {cell pin} {
+    set s {}
+    foreach i [dict get [cell $cell] inputs] {
+        if {$i ne $pin} { lappend s $i }
+    }
+    return $s
+}
+
+proc cinaudit::full_state {cmd arg cell pin pairs} {
+    set side [side_pins $cell $pin]
+    check_pin_values $cmd $arg $pairs $side
+    set st [dict create]
+    foreach p $side {
+        if {![dict exists $pairs $p]} {
+            error "$cmd: $arg must give every side pin ($side); $p is missing"
+        }
+        dict set st $p [dict get $pairs $p]
+    }
+    return $st
+}
+
+# sensitise CELL PIN [-output OUT] [-switch {PIN VAL ...}] [-hold {PIN VAL ...}]
+# Derives (or takes) the switching state of (PIN, OUT) — the first
+# negative-unate state in ascending binary order of the side pins (the first
+# side pin the most significant), else the first switching state — and the
+# hold state with the outputs it holds. Returns the plan's sensitisation.
+proc cinaudit::sensitise {args} {
+    variable cells
+    set cmd sensitise
+    parse_key_args $cmd args keys {-output -switch -hold} flags {}
+    check_argc $cmd $args 2 "CELL PIN"
+    lassign $args cellname pin
+    set c [cell $cellname $cmd]
+    cell_pin $cellname $pin $cmd
+    if {$pin ni [dict get $c inputs]} {
+        error "$cmd: $cellname $pin is not an input"
+    }
+    set outs [pin_outputs $cellname $pin]
+    if {![llength $outs]} {
+        error "$cmd: $cellname $pin drives no output's function"
+    }
+    if {[info exists keys(-output)]} {
+        set out $keys(-output)
+        if {$out ni $outs} {
+            error "$cmd: -output $out: $cellname has no output that $pin drives named so (outputs: $outs)"
+        }
+    } else {
+        set out [lindex $outs 0]
+    }
+    set side [side_pins $cellname $pin]
+    set states [logic_states $side]
+    if {[info exists keys(-switch)]} {
+        set sw [full_state $cmd -switch $cellname $pin $keys(-switch)]
+        set sense [state_sense $cellname $pin $out $sw]
+        if {$sense eq ""} {
+            error "$cmd: -switch {$keys(-switch)}: $out does not follow $pin in that state"
+        }
+    } else {
+        set sw ""
+        set first ""
+        foreach st $states {
+            set s [state_sense $cellname $pin $out $st]
+            if {$s eq ""} continue
+            if {$first eq ""} { set first [list $st $s] }
+            if {$s eq "negative_unate"} { set sw $st; set sense $s; break }
+        }
+        if {$sw eq ""} {
+            if {$first eq ""} {
+                error "$cmd: $cellname $pin: no state makes $out follow $pin"
+            }
+            lassign $first sw sense
+        }
+    }
+    set reason ""
+    if {[info exists keys(-hold)]} {
+        set hold [full_state $cmd -hold $cellname $pin $keys(-hold)]
+        set held [state_held $cellname $pin $outs $hold]
+        if {![llength $held]} {
+            error "$cmd: -hold {$keys(-hold)}: no output is held in that state"
+        }
+    } else {
+        set hold ""
+        set held {}
+        foreach st $states {
+            set h [state_held $cellname $pin $outs $st]
+            if {$out in $h} { set hold $st; set held $h; break }
+        }
+        if {$hold eq ""} {
+            foreach st $states {
+                set h [state_held $cellname $pin $outs $st]
+                if {[llength $h]} { set hold $st; set held $h; break }
+            }
+        }
+        if {$hold eq ""} {
+            set reason "no state of the side pins holds any output that $pin drives"
+        }
+    }
+    if {$hold ne "" && $hold eq $sw} {
+        error "$cmd: $cellname $pin: the switching state equals the hold state ($sw)"
+    }
+    set s [dict create output $out sense $sense switch $sw hold $hold held $held hold_reason $reason]
+    set p [dict get $c plans]
+    if {[dict exists $p $pin]} {
+        set s [dict merge [dict get $p $pin] $s]
+    }
+    dict set cells($cellname) plans $pin $s
+    return $s
+}
