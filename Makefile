@@ -1,20 +1,9 @@
-# cinaudit's job control, and the only one: one target a (cell, corner,
-# netlist) runs one tclsh that characterises that cell's pins in turn;
-# make -j spreads the targets over the cores.
-#
-#   make            the audit: written libraries, findings, gate reports
-#   make check      every test, the own gates and signoff run
-#   make netlists   cut the cells from the kit's SPICE into netlists/plain/
-#                   and build/netlists/plain/
-#   make samples    copy the written libraries to the committed liberty/ samples
-#   make bench      a full run of every unit on an empty cache, with its cost
-
 SHELL := /bin/bash
 CINAUDIT := tclsh bin/cinaudit
 NETLISTS := plain
 CORNERS := tt
 CELLS := $(shell tclsh bin/cinaudit list cells)
-# the specification's six cells: make netlists cuts all of them
+# make netlists cuts all six cells, characterised or not
 SPEC_CELLS := $(addprefix sky130_fd_sc_hd__,a2111oi_1 mux4_2 fa_1 xor3_1 nand4b_4 ebufn_8)
 SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) corners.tcl cells.tcl bin/cinaudit
 SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml
@@ -47,7 +36,7 @@ endef
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(n),$(c),$(cell))))))
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(n),$(c)))))
 
-# the accuracy gates: always run, they fail the build when missed
+# accuracy gates
 gates: $(LIBS)
 	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
 	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; exit $$rc
@@ -55,14 +44,14 @@ gates: $(LIBS)
 test: all
 	tclsh tests/all.tcl
 
-# the faults' own checks (signoff [[fault]] command)
+# checks named by signoff's faults
 test-miller:
 	tclsh tests/all.tcl miller.test
 test-findings: $(FINDINGS)
 	tclsh tests/all.tcl readback.test
 
-# signoff: only SIGNOFF PASS is signed off; OPEN passes here only while every
-# open item stands in signoff/pending; FAIL or ERROR fails the build
+# pass on SIGNOFF PASS or OPEN with a zero exit, which signoff gives only
+# while every open item stands in signoff/pending
 signoff: all fresh-netlists
 	@rc=0; for cfg in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$cfg > build/signoff-$$(basename $$cfg .toml).out 2>&1; s=$$?; \
@@ -71,7 +60,7 @@ signoff: all fresh-netlists
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$s -eq 0 ] || rc=1 ;; *) rc=1 ;; esac; \
 	done; exit $$rc
 
-# committed reports must be the ones this build writes
+# committed reports match the build
 reports-current: $(FINDINGS) gates
 	@git diff --exit-code --stat -- reports || { echo "reports/ differ from the committed ones: run make and commit them"; exit 1; }
 
@@ -80,7 +69,7 @@ check: all test gates reports-current signoff
 netlists: fresh-netlists
 	$(CINAUDIT) netlist $(SPEC_CELLS)
 
-# a fresh cut beside the committed one, for signoff's rebuilt
+# fresh cut for signoff's rebuilt
 fresh-netlists:
 	$(CINAUDIT) netlist -dir build/netlists/plain $(SPEC_CELLS)
 

@@ -1,14 +1,8 @@
-# Argument parsing in the style of OpenSTA's Tcl commands: declared keys and
-# flags, keyword parsing, and errors that name the command and the argument.
-
 namespace eval cinaudit {
     variable version 0.1
 }
 
-# parse_key_args CMD ARGS_VAR KEYS_VAR KEYS FLAGS_VAR FLAGS
-# Removes every declared -key VALUE and -flag from the list in ARGS_VAR and
-# fills the arrays KEYS_VAR and FLAGS_VAR. An undeclared option, or a key
-# without its value, is an error naming the command.
+# leaves only the positional arguments in ARGS_VAR
 proc cinaudit::parse_key_args {cmd args_var keys_var keys flags_var flags} {
     upvar 1 $args_var argv $keys_var kv $flags_var fv
     array set kv {}
@@ -39,7 +33,6 @@ proc cinaudit::check_argc {cmd argv n what} {
     }
 }
 
-# A finite real number, or an error naming the command and the argument.
 proc cinaudit::check_real {cmd arg value {min ""} {max ""}} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value]
         || [string match -nocase *inf* $value]} {
@@ -54,7 +47,6 @@ proc cinaudit::check_real {cmd arg value {min ""} {max ""}} {
     return $value
 }
 
-# A list of PIN VALUE pairs with logic values 0 or 1.
 proc cinaudit::check_pin_values {cmd arg pairs pins} {
     if {[llength $pairs] % 2} {
         error "$cmd: $arg must be PIN VALUE pairs, got '$pairs'"

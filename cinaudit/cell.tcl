@@ -1,12 +1,8 @@
-# Cells: define_cell reads a cell's pins, directions, function and
-# three_state from the first corner's Liberty, its area from the kit's LEF,
-# and its port order from the netlist that will be characterised.
-
 namespace eval cinaudit {
     variable cells
     variable cell_order {}
     variable current_netlist plain
-    # where netlists/NETLIST/CELL.spice lie (tests point it at their cases)
+    # netlists/NETLIST/CELL.spice root, moved by tests to their cases
     variable netlist_root ""
     variable lef_text
     array set cells {}
@@ -37,9 +33,6 @@ proc cinaudit::lef_area {lef cell} {
     return [expr {$w * $h}]
 }
 
-# define_cell CELL [-netlist plain|extracted] [-lef FILE] [-corner C]
-# -lef names another LEF for the cell's area (default: the kit's); -corner
-# the corner whose Liberty gives the pins (default: the first defined).
 proc cinaudit::define_cell {args} {
     variable cells
     variable cell_order
@@ -53,6 +46,8 @@ proc cinaudit::define_cell {args} {
     if {$nlkind ni {plain extracted}} {
         error "$cmd: -netlist must be plain or extracted, got '$nlkind'"
     }
+
+    # Liberty, netlist and LEF
     if {![llength $corner_order]} {
         error "$cmd: $cell: no corner defined yet; define_corner comes first (corners.tcl)"
     }
@@ -73,6 +68,8 @@ proc cinaudit::define_cell {args} {
     if {[catch {lef_area $lef $cell} area]} {
         error "$cmd: $cell: $area"
     }
+
+    # pins against ports
     set pins [liberty_pins $group]
     set pg [liberty_pg_pins $group]
     set ports [dict get $nl ports]
@@ -103,7 +100,8 @@ proc cinaudit::define_cell {args} {
             error "$cmd: $cell: port $port of $nlfile is neither a pin nor a pg_pin in $lib"
         }
     }
-    # compile functions once; an unreadable function is an error here
+
+    # compile each output's functions
     set funcs {}
     foreach o $outputs {
         foreach p $pins { if {[dict get $p name] eq $o} { set pd $p } }
@@ -117,6 +115,7 @@ proc cinaudit::define_cell {args} {
             compiled_ts [expr {$t eq "" ? "" : [logic_compile $t "$cell $o three_state"]}] \
             support_ts [expr {$t eq "" ? "" : [logic_support $t "$cell $o three_state"]}]]
     }
+
     set cells($cell) [dict create name $cell netlist $nlkind netlist_file $nlfile ports $ports \
         pins $pins pg_pins $pg inputs $inputs outputs $outputs functions $funcs area $area \
         liberty $lib plans {}]

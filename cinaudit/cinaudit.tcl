@@ -1,7 +1,5 @@
-# cinaudit: input-capacitance QA for standard cells. The package's entry:
-# it loads the command set and names the project root (the folder above it).
-
 namespace eval cinaudit {
+    # project root, the folder above this one
     variable root [file normalize [file join [file dirname [info script]] ..]]
     namespace export define_kit define_corner define_cell define_pin_cap sensitise \
         char_pin_cap char_gate write_fragment merge_library write_findings

@@ -1,6 +1,3 @@
-# Decks: templates with {placeholders} in named blocks, the run folder, the
-# content-addressed cache and the ngspice run. Nothing else writes SPICE.
-
 namespace eval cinaudit {
     variable template_cache
     variable file_sha
@@ -9,7 +6,7 @@ namespace eval cinaudit {
     array set file_sha {}
 }
 
-# A template file holds blocks, each started by a line "*@ NAME".
+# blocks start at a "*@ NAME" line
 proc cinaudit::template_blocks {name} {
     variable template_cache
     variable root
@@ -32,7 +29,7 @@ proc cinaudit::template_blocks {name} {
             }
         }
         dict for {b lines} $blocks {
-            # drop trailing empty lines of each block
+            # trim trailing blank lines
             while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
                 set lines [lrange $lines 0 end-1]
             }
@@ -43,8 +40,7 @@ proc cinaudit::template_blocks {name} {
     return $template_cache($name)
 }
 
-# Fill one block. Every placeholder must be given and every value must be
-# used; a value is inserted as it is.
+# every placeholder needs a value and every value a placeholder
 proc cinaudit::render {template block values} {
     set blocks [template_blocks $template]
     if {![dict exists $blocks $block]} {
@@ -59,8 +55,9 @@ proc cinaudit::render {template block values} {
         lappend map "\{$k\}" $v
     }
     set out [string map $map $text]
-    # a placeholder is {name} with a lower-case name; a value may itself
-    # contain braces only where it was inserted, so look at the raw text
+
+    # look for unfilled placeholders in the template text, because a value
+    # may itself hold braces
     foreach ph [regexp -all -inline {\{[a-z_0-9]+\}} $text] {
         if {![dict exists $values [string range $ph 1 end-1]]} {
             error "template: $template block $block: no value for $ph"
@@ -69,8 +66,8 @@ proc cinaudit::render {template block values} {
     return $out
 }
 
-# Numbers in decks: enough digits that a vertex and a measure limit written
-# from the same value are the same number.
+# write ten significant digits, so that a vertex and a measure limit taken
+# from the same value are the same number in the deck
 proc cinaudit::num {x} {
     return [format %.10g $x]
 }
@@ -133,8 +130,8 @@ proc cinaudit::cache_dir {} {
     return $d
 }
 
-# The run folder's .spiceinit: the kit's settings (its spinit's set lines)
-# and one thread.
+# give every run folder the kit's set lines and one thread, because ngspice
+# reads the .spiceinit of the folder it runs in
 proc cinaudit::spiceinit_text {kit} {
     set f [open [dict get $kit spiceinit] r]
     set lines {}
@@ -149,6 +146,8 @@ proc cinaudit::spiceinit_text {kit} {
     return "* written by cinaudit from the kit's [file tail [dict get $kit spiceinit]], with one thread\n[join $lines \n]\n"
 }
 
+# write under a temporary name and rename, so that a killed run leaves no
+# file that looks finished
 proc cinaudit::write_atomic {file text} {
     set tmp $file.tmp[pid]
     set f [open $tmp w]
@@ -157,7 +156,7 @@ proc cinaudit::write_atomic {file text} {
     file rename -force $tmp $file
 }
 
-# Parse "name = value" lines. Any other line is an error when strict.
+# other lines are an error only when strict
 proc cinaudit::parse_meas_text {text where strict} {
     set out [dict create]
     foreach l [split $text \n] {
@@ -174,7 +173,7 @@ proc cinaudit::parse_meas_text {text where strict} {
     return $out
 }
 
-# Lines of an ngspice log that mean the run cannot be trusted.
+# log lines that void the run
 proc cinaudit::log_errors {text} {
     set bad {}
     foreach l [split $text \n] {
@@ -185,16 +184,16 @@ proc cinaudit::log_errors {text} {
     return $bad
 }
 
-# Run one deck (or reuse its cached result). DECK is the rendered text,
-# NETLIST the cell netlist to copy beside it, EXPECT the measure names the
-# plan needs. Returns a dict name -> value.
+# the EXPECT measures by name, from the cache or a fresh ngspice run
 proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
+
+    # cache key
     set init [spiceinit_text $kit]
     set parts [list $deck [sha256_file $netlist] $init [ngspice_version]]
-    # the model files by their place in the kit and their bytes, so that the
-    # key does not depend on where the kit is installed
+    # key the model files by their path below $PDK_ROOT and by their bytes,
+    # so that the key does not change with where the kit is installed
     set kroot [file dirname [dict get $kit root]]
     foreach f [dict get $c closure] {
         lappend parts "[string range $f [string length $kroot] end] [sha256_file $f]"
@@ -203,11 +202,13 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set cdir [cache_dir]
     set meas [file join $cdir $key.meas]
     set where "deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }])"
+
+    # cached result
     if {[file exists $meas]} {
         set f [open $meas r]
         set text [read $f]
         close $f
-        # a whole file ends with the line that counts its measures
+        # a whole file ends with its measure count
         set lines [split [string trimright $text \n] \n]
         if {[string index $text end] ne "\n"
             || ![regexp {^# end of ([0-9]+) measures$} [lindex $lines end] -> count]
@@ -224,6 +225,8 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
         }
         return $vals
     }
+
+    # fresh run
     require_tool ngspice
     file mkdir $rundir
     write_atomic [file join $rundir .spiceinit] $init
@@ -239,6 +242,8 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set f [open $log r]
     set text [read $f]
     close $f
+
+    # log and measures
     if {$rc} {
         error "$where: ngspice failed (log $log): [lindex [split $msg \n] 0]"
     }
@@ -254,6 +259,7 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
         }
         dict set keep $n [dict get $vals $n]
     }
+
     # cost figures for make bench
     set stats {}
     foreach {re k} {{Total elapsed time \(seconds\) = (\S+)} elapsed
@@ -261,6 +267,8 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
                     {Transient analysis time = (\S+)} tran} {
         if {[regexp $re $text -> v]} { lappend stats $k $v }
     }
+
+    # cache entry, the .meas last
     set lines {}
     dict for {n v} $keep { lappend lines "$n = $v" }
     write_atomic [file join $cdir $key.sp] $deck

@@ -1,27 +1,20 @@
-# Findings against the shipped Liberty (section 3 of the plan): one line a
-# finding, "cell pin kind shipped_fF measured_fF error_pct rule action".
-# Each rule with its bound; error_pct is always e = (measured - shipped) /
-# shipped of that line's kind, and the rule's own figure is in the action.
-
 namespace eval cinaudit {
-    # over_bound: |e| past this, per netlist
+    # over_bound |e| per netlist
     variable OVER_BOUND [dict create plain 0.25 extracted 0.10]
-    # edge_order: shipped and measured rise-minus-fall differ in sign while
-    # the measured difference is past this share of the measured capacitance
+    # edge_order split, share of capacitance
     variable EDGE_ORDER_MIN 0.02
-    # mean_mismatch: shipped capacitance off the mean of its rise and fall
+    # mean_mismatch against rise and fall mean
     variable MEAN_MISMATCH 0.01
-    # slew_sensitive: range over s1..s3 past this share of the value at s2
+    # slew_sensitive range, share of s2 value
     variable SLEW_SENSITIVE 0.10
-    # miller_dominated: |M| past this share of the switching value (at s2)
+    # miller_dominated share of switching value
     variable MILLER_DOMINATED 0.20
 }
 
 proc cinaudit::ff {x} { return [format %.4f [expr {$x * 1e15}]] }
 proc cinaudit::pct {x} { return [format %+.2f [expr {$x * 100.0}]] }
 
-# The findings of one pin: a list of lines. SHIP is the shipped pin (dict,
-# in SI), R the pin's results.
+# SHIP in SI units, R the pin's results
 proc cinaudit::pin_findings {cellname pin ship r netlist} {
     variable OVER_BOUND
     variable EDGE_ORDER_MIN
@@ -30,6 +23,8 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     variable MILLER_DOMINATED
     set w [dict get $r written]
     set out {}
+
+    # over_bound
     set bound [dict get $OVER_BOUND $netlist]
     foreach kind {capacitance rise_capacitance fall_capacitance} {
         if {![dict exists $ship $kind]} continue
@@ -41,6 +36,8 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
                 "|e| over [expr {round(100 * $bound)}]%: re-characterise the pin"]
         }
     }
+
+    # edge_order and mean_mismatch
     if {[dict exists $ship rise_capacitance] && [dict exists $ship fall_capacitance]} {
         set sr [dict get $ship rise_capacitance]
         set sf [dict get $ship fall_capacitance]
@@ -62,6 +59,8 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
             }
         }
     }
+
+    # slew_sensitive and miller_dominated
     foreach e {rise fall} {
         set kind ${e}_capacitance
         set m [dict get $w $kind]
@@ -88,7 +87,6 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     return $out
 }
 
-# write_findings FILE -corner C: findings for every characterised pin.
 proc cinaudit::write_findings {args} {
     variable cell_order
     variable current_netlist
@@ -101,6 +99,7 @@ proc cinaudit::write_findings {args} {
     set c [corner $cn $cmd]
     set h [dict get $c header]
     set nl $current_netlist
+
     set lines {}
     foreach cellname $cell_order {
         set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
@@ -119,6 +118,7 @@ proc cinaudit::write_findings {args} {
             }
         }
     }
+
     set s [dict get $c slews]
     set tu [dict get $h time_s]
     set H {}
@@ -131,8 +131,7 @@ proc cinaudit::write_findings {args} {
     return [llength $lines]
 }
 
-# A hash of what a report was made from: the results files, the shipped
-# Liberty's name, corners.tcl and cells.tcl.
+# hash of corners.tcl, cells.tcl and the results files
 proc cinaudit::inputs_hash {cn} {
     variable cell_order
     variable root

@@ -1,19 +1,13 @@
-# cinaudit's own accuracy gates (section 5 of the plan): gate 1, the kit
-# median; gate 2, held-out slews and the scalar read-back at s2. The gate
-# decks (gate.sp) are their own; their results are never read by the model.
-
 namespace eval cinaudit {
-    # gate 1: |e| median over every (pin, kind), per corner and netlist
+    # gate 1 median bar per netlist
     variable KIT_MEDIAN_BAR [dict create plain 0.25 extracted 0.10]
-    # gate 2: the written receiver model within max(5%, 0.05 fF) of a direct
-    # run at each held-out slew; the written scalars within 2% at s2
+    # gate 2 bounds
     variable HELDOUT_REL 0.05
     variable HELDOUT_ABS 0.05e-15
     variable SCALAR_REL 0.02
 }
 
-# The bounds of gate 1 and gate 2, each on its own so that tests can put a
-# case just past each limit.
+# gate bounds
 proc cinaudit::kit_median_ok {median netlist} {
     variable KIT_MEDIAN_BAR
     if {![dict exists $KIT_MEDIAN_BAR $netlist]} {
@@ -33,9 +27,6 @@ proc cinaudit::scalar_ok {written direct} {
     return [expr {abs($written - $direct) <= $SCALAR_REL * $direct}]
 }
 
-# char_gate CELL -corner C: direct charge runs of every input pin at the
-# corner's held-out slews and at s2 (switching state), and the hold state
-# at s2, in one deck; results to build/gate/NETLIST/CORNER/CELL.tcl.
 proc cinaudit::char_gate {args} {
     set cmd char_gate
     parse_key_args $cmd args keys {-corner} flags {}
@@ -46,6 +37,8 @@ proc cinaudit::char_gate {args} {
     set c [corner $cn $cmd]
     set cl [cell $cellname $cmd]
     set tpl charge.sp
+
+    # switching at held-out slews and s2, hold at s2
     set points {}
     set id 0
     foreach pin [dict get $cl inputs] {
@@ -64,13 +57,15 @@ proc cinaudit::char_gate {args} {
                 [dict get $p held] [dict get $p sense] $s2 [dict get $p load] $cn "$pin hold [num $s2] s"]
         }
     }
-    # one load value for the deck: every pin of a cell shares the default
+
+    # the deck takes one load, so every pin of the cell must share it
     set load [dict get [plan $cellname [lindex [dict get $cl inputs] 0]] load]
     foreach pin [dict get $cl inputs] {
         if {[dict get [plan $cellname $pin] load] != $load} {
             error "$cmd: $cellname: pins with different -load need their own gate decks; not built"
         }
     }
+
     set where "$cmd $cellname ($cn, [dict get $cl netlist])"
     set figs [run_charge_deck gate.sp $cellname $cn $load $points \
         [dict create pins [join [dict get $cl inputs] ,]] $where [run_folder $cellname $cn]]
@@ -89,7 +84,7 @@ proc cinaudit::gate_results {cellname cn} {
     return [read_dict_file [build_path gate $nl $cn $cellname.tcl] "gate runs of $cellname"]
 }
 
-# The direct run of PIN in KIND at slew S (seconds): {rise fall}, or an error.
+# {rise fall} of the run at slew S, matched within 1 ppm
 proc cinaudit::gate_direct {gr pin kind s} {
     if {![dict exists $gr $pin]} {
         error "gate runs: no pin $pin"
@@ -103,7 +98,7 @@ proc cinaudit::gate_direct {gr pin kind s} {
     error "gate runs: pin $pin has no $kind run at [num $s] s"
 }
 
-# A written pin's figures from its parsed Liberty group, in SI.
+# in SI units
 proc cinaudit::written_pin {pingroup h} {
     set cu [dict get $h cap_f]
     set tu [dict get $h time_s]
@@ -129,8 +124,7 @@ proc cinaudit::written_pin {pingroup h} {
     return $w
 }
 
-# Gate 2 rows of one cell: {cell pin edge kind slew_ns model_fF direct_fF status error_pct}
-# kind heldout (the receiver model) or scalar (rise/fall_capacitance at s2).
+# row: cell pin edge kind slew_ns model_fF direct_fF status error_pct
 proc cinaudit::gate2_rows {cellname cn cellgroup} {
     set c [corner $cn]
     set h [dict get $c header]
@@ -155,6 +149,8 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             if {[dict get $w index_1_$e] ne [dict get $w index_2_$e] || [dict get $w index_1_$e] ne [dict get $w index_1_rise]} {
                 error "gate 2: $cellname $pin: receiver tables have different indices"
             }
+
+            # held-out slews
             lassign [edge_spans $h $e] w1 w2
             set held [heldout_slews [dict get $w index_1_$e] $probes [dict get $c heldout]]
             foreach s $held {
@@ -162,6 +158,8 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
                 lappend rows [gate_row $cellname $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
             }
+
+            # scalar at s2
             if {![dict exists $w ${e}_capacitance]} {
                 error "gate 2: $cellname $pin has no ${e}_capacitance"
             }
@@ -173,8 +171,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
     return $rows
 }
 
-# The receiver index of each input pin of a written cell, in the Liberty's
-# time unit: a list of {cell pin slews}.
+# {cell pin slews} per input, in Liberty time units
 proc cinaudit::written_grids {cellname cn cellgroup} {
     set h [dict get [corner $cn] header]
     set out {}
@@ -196,9 +193,7 @@ proc cinaudit::gate_row {cellname pin e kind s m d ok h} {
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
-# The row of greatest |error|: {cell pin edge slew_ns model_fF direct_fF
-# error_pct}. A tie goes to the row whose cell, pin, edge, kind and slew sort
-# first, whatever the order of the rows.
+# worst row without kind and status, a tie going to the row that sorts first
 proc cinaudit::gate2_worst {rows} {
     set items [dict create]
     set byname [dict create]
@@ -214,8 +209,7 @@ proc cinaudit::gate2_worst {rows} {
     return [list {*}[lrange $r 0 2] {*}[lrange $r 4 6] [lindex $r 8]]
 }
 
-# e = (measured - shipped) / shipped for each kind with a shipped value, per
-# pin of every characterised cell: a list of {cell pin kind shipped measured e}.
+# {cell pin kind shipped measured e} per shipped value
 proc cinaudit::kit_errors {cn} {
     variable cell_order
     set c [corner $cn]
@@ -257,9 +251,6 @@ proc cinaudit::read_pending {} {
     return $rows
 }
 
-# run_gates -corner C: gate 1 and gate 2 on the written library; a cell
-# left out must stand in signoff/pending. Writes reports/NETLIST/CORNER/gates.txt
-# and returns 0 when every gate holds, else 1.
 proc cinaudit::run_gates {args} {
     variable cell_order
     variable current_netlist
@@ -279,10 +270,12 @@ proc cinaudit::run_gates {args} {
     set present [dict create]
     foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] $g }
     set pending [read_pending]
+
     set ok 1
     set R {}
     lappend R "# gates of cinaudit (make gates), corner $cn, $nl netlists, [ngspice_version]"
     lappend R "# written library: [file join build lib $nl $cn cinaudit.lib]"
+
     # gate 1
     set errs [kit_errors $cn]
     set med [median [lmap x $errs {expr {abs([lindex $x 5])}}]]
@@ -294,6 +287,7 @@ proc cinaudit::run_gates {args} {
         set ok 0
         lappend R "  the corner misses: leave its lib out of signoff/cinaudit-$nl.toml and list cinaudit-$nl:liberty:$cn/present with the median"
     }
+
     # gate 2
     set all {}
     set rows_of [dict create]
@@ -328,6 +322,8 @@ proc cinaudit::run_gates {args} {
     }
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]
     puts [join $R \n]
+
+    # report file
     set T {}
     lappend T "# grids: cell pin slews_ns (each pin's receiver index: the base slews and the probes that joined)"
     foreach cellname $cell_order {

@@ -1,20 +1,13 @@
-# The slew grid of a pin: the corner's three slews as the base grid, six
-# probes inside it, the probes that join the grid where the linear reading
-# misses them, and gate 2's held-out slews of the final grid.
-
 namespace eval cinaudit {
-    # a probe joins where the linear reading misses it by more than
-    # max(REFINE_REL of the direct run, REFINE_ABS) on either edge
+    # refinement bound and grid size
     variable REFINE_REL 0.025
     variable REFINE_ABS 0.025e-15
     variable GRID_MAX 7
-    # held-out slews: these shares of each interval of the final grid
+    # held-out shares of each interval
     variable HELDOUT_SHARES {0.3 0.8}
 }
 
-# Probes at a quarter, half and three quarters of each interval of BASE:
-# a list of {label slew round}, labels p1.. in slew order, round middle or
-# quarter.
+# {label slew round} at 1/4, 1/2 and 3/4 of each interval
 proc cinaudit::grid_probes {base} {
     set out {}
     set k 0
@@ -42,10 +35,7 @@ proc cinaudit::refine_ok {model direct} {
     return [expr {abs($model - $direct) <= [refine_bound $direct]}]
 }
 
-# The linear reading of a grid at each probe of one round, per edge.
-# FIGS: label -> {rise {c c1 c2 ...} fall {...}}; SPANS: edge -> {w1 w2}.
-# Returns per probe {label edge-dict score}, the score its worst miss as a
-# share of the bound (over 1: it misses).
+# {label edges score} per probe, the score being the worst miss over the bound
 proc cinaudit::probe_misses {grid slew_of figs spans probes} {
     set xs [lmap l $grid {dict get $slew_of $l}]
     set out {}
@@ -69,14 +59,6 @@ proc cinaudit::probe_misses {grid slew_of figs spans probes} {
     return $out
 }
 
-# refine_grid BASE FIGS SPANS: the final grid of a pin. The middle probes
-# are read against BASE, then the quarter probes against the grid that the
-# middle ones made; a probe that either edge misses joins. Where more
-# quarter probes miss than the grid has room for (GRID_MAX), the greatest
-# misses (share of the bound, six digits) join first, the lower slew on a
-# tie. Returns {grid LABELS slews SLEWS probes {DECISION ...}}, base labels
-# s1.. and probe labels p1..; each decision names the probe, its slew,
-# round, both edges' reading, whether it joined and why.
 proc cinaudit::refine_grid {base figs spans} {
     variable GRID_MAX
     set slew_of [dict create]
@@ -92,6 +74,8 @@ proc cinaudit::refine_grid {base figs spans} {
         lassign $pr label s
         dict set slew_of $label $s
     }
+
+    # every figure present
     foreach l [dict keys $slew_of] {
         foreach e {rise fall} {
             foreach c {c c1 c2} {
@@ -101,6 +85,8 @@ proc cinaudit::refine_grid {base figs spans} {
             }
         }
     }
+
+    # middle probes, then quarters against the new grid
     set decisions {}
     foreach round {middle quarter} {
         set these [lsearch -all -inline -index 2 $probes $round]
@@ -112,9 +98,13 @@ proc cinaudit::refine_grid {base figs spans} {
                 lappend misses [list $label [format %.6g $score] [dict get $slew_of $label]]
             }
         }
+
+        # greatest misses join first, the lower slew on a tie
         set room [expr {$GRID_MAX - [llength $grid]}]
         set ranked [lsort -real -decreasing -index 1 [lsort -real -index 2 $misses]]
         set join [lmap m [lrange $ranked 0 [expr {$room - 1}]] {lindex $m 0}]
+
+        # decisions
         set n [llength $grid]
         foreach r $read {
             lassign $r label ed score
@@ -140,13 +130,14 @@ proc cinaudit::refine_grid {base figs spans} {
             lappend decisions [dict create probe $label slew [dict get $slew_of $label] round $round \
                 rise [dict get $ed rise] fall [dict get $ed fall] kept $kept why $why]
         }
+
         set ls [lmap l [concat $grid $join] {list $l [dict get $slew_of $l]}]
         set grid [lmap p [lsort -real -index 1 $ls] {lindex $p 0}]
     }
     return [dict create grid $grid slews [lmap l $grid {dict get $slew_of $l}] probes $decisions]
 }
 
-# The slew of SLEWS that S equals within 1 ppm, or "".
+# match within 1 ppm
 proc cinaudit::slew_among {s slews} {
     foreach g $slews {
         if {abs($s - $g) <= 1e-6 * $g} { return $g }
@@ -154,10 +145,7 @@ proc cinaudit::slew_among {s slews} {
     return ""
 }
 
-# Gate 2's held-out slews of a pin: HELDOUT_SHARES of each interval of its
-# final GRID and the EXTRA slews (the corner's list) inside it. A held-out
-# slew equal to a grid slew or a probe (within 1 ppm) is an error: no
-# held-out slew builds a model value or decides a refinement.
+# gate 2 slews inside the final grid
 proc cinaudit::heldout_slews {grid probes extra} {
     variable HELDOUT_SHARES
     set out {}
@@ -172,6 +160,9 @@ proc cinaudit::heldout_slews {grid probes extra} {
         }
         lappend out $s
     }
+
+    # reject a held-out slew that equals a grid slew or a probe, so that no
+    # held-out slew has built a model value or decided a refinement
     set out [lsort -real -unique $out]
     foreach s $out {
         set g [slew_among $s [concat $grid $probes]]

@@ -1,7 +1,3 @@
-# Kits and corners are data: define_kit names where a kit's files lie under
-# $PDK_ROOT, define_corner names a shipped Liberty (whose header gives the
-# conditions, thresholds and units) and a model section.
-
 namespace eval cinaudit {
     variable kits
     variable corners
@@ -18,8 +14,6 @@ proc cinaudit::pdk_root {cmd} {
     return $env(PDK_ROOT)
 }
 
-# define_kit NAME -library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR
-# Paths are relative to $PDK_ROOT/NAME.
 proc cinaudit::define_kit {args} {
     variable kits
     set cmd define_kit
@@ -42,7 +36,7 @@ proc cinaudit::define_kit {args} {
                 error "$cmd: $name: $key: no such file $path"
             }
             dict set k [string range $key 1 end] $path
-            # the same path as decks write it, through $PDK_ROOT
+            # as decks write it, through $PDK_ROOT
             dict set k [string range $key 1 end]_deck "\$PDK_ROOT/$name/$v"
         } else {
             dict set k library $v
@@ -60,9 +54,6 @@ proc cinaudit::kit {name {cmd kit}} {
     return $kits($name)
 }
 
-# define_corner NAME -kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]
-# Slews are in the Liberty's own time unit; -heldout adds slews to every
-# pin's own held-out slews (0.3 and 0.8 of each interval of its grid).
 proc cinaudit::define_corner {args} {
     variable corners
     variable corner_order
@@ -75,6 +66,8 @@ proc cinaudit::define_corner {args} {
             error "$cmd: $name: $key is required"
         }
     }
+
+    # Liberty header
     set k [kit $keys(-kit) $cmd]
     set lib [file join [dict get $k liberty_dir] $keys(-liberty)]
     if {![file readable $lib]} {
@@ -83,10 +76,14 @@ proc cinaudit::define_corner {args} {
     if {[catch {liberty_header $lib} h]} {
         error "$cmd: $name: -liberty: $h"
     }
+
+    # model section
     set section $keys(-models)
     if {[catch {model_closure [dict get $k models] $section} closure]} {
         error "$cmd: $name: -models: $closure"
     }
+
+    # slews in the Liberty time unit
     set tu [dict get $h time_s]
     set slews {}
     foreach s $keys(-slews) {
@@ -99,6 +96,8 @@ proc cinaudit::define_corner {args} {
     if {!($s1 < $s2 && $s2 < $s3)} {
         error "$cmd: $name: -slews must rise: $keys(-slews)"
     }
+
+    # extra held-out slews, off the grid and its probes
     set held {}
     if {[info exists keys(-heldout)]} {
         set probes [lmap pr [grid_probes $slews] {lindex $pr 1}]
@@ -114,6 +113,7 @@ proc cinaudit::define_corner {args} {
         }
     }
     set held [lsort -real -unique $held]
+
     set c [dict create name $name kit $keys(-kit) liberty $lib header $h section $section \
                closure $closure slews $slews heldout $held \
                vdd [dict get $h oc_voltage] temp [dict get $h oc_temperature]]
@@ -130,8 +130,7 @@ proc cinaudit::corner {name {cmd corner}} {
     return $corners($name)
 }
 
-# Every file that ".lib FILE SECTION" pulls in, in reading order: the file
-# itself, then each .include and nested .lib, recursively.
+# every file that .lib FILE SECTION pulls in, in reading order
 proc cinaudit::model_closure {file section} {
     set seen {}
     model_closure_walk $file $section seen
@@ -148,10 +147,12 @@ proc cinaudit::model_closure_walk {file section seen_var} {
     set lines [split [read $f] \n]
     close $f
     set dir [file dirname $file]
+
     set inside [expr {$section eq ""}]
     set found [expr {$section eq ""}]
     foreach line $lines {
         set l [string trim $line]
+        # section bounds
         if {$section ne ""} {
             if {[regexp -nocase {^\.lib\s+(\S+)\s*$} $l -> sec]} {
                 if {[string equal -nocase $sec $section]} {
@@ -166,6 +167,8 @@ proc cinaudit::model_closure_walk {file section seen_var} {
             }
         }
         if {!$inside} continue
+
+        # includes and nested libraries
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $l -> inc]} {
             set p [file join $dir $inc]
             if {$p ni $seen} { model_closure_walk $p "" seen }

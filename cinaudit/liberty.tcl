@@ -1,8 +1,3 @@
-# Reading Liberty: the shipped library's header (conditions, thresholds,
-# units) and one cell's group at a time. A statement is one of
-#   {attr NAME VALUE}  {complex NAME ARGS}  {group NAME ARGS BODY}
-# where BODY is again a list of statements.
-
 namespace eval cinaudit {
     variable lib_text      ;# file -> contents
     variable lib_header    ;# file -> header dict
@@ -21,12 +16,12 @@ proc cinaudit::lib_read_file {file} {
     return $lib_text($file)
 }
 
-# Tokens: punctuation ( ) { } : ; , as themselves, strings with their quotes
-# removed (marked by a leading \x01 so that "1" and 1 stay distinct where it
-# matters), everything else as a word. Comments and line continuations go.
+# a quoted string keeps a leading \x01 so that "1" and 1 stay distinct
 proc cinaudit::lib_tokens {text where} {
+    # comments and continuations
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\r?\n} $text " " text
+
     set toks {}
     set n [string length $text]
     set i 0
@@ -63,7 +58,8 @@ proc cinaudit::lib_unquote {tok} {
     return $tok
 }
 
-# Parse a token list from index i up to the closing brace (or the end).
+# statements up to the closing brace or the end, each one of
+# {attr NAME VALUE}, {complex NAME ARGS} or {group NAME ARGS BODY}
 proc cinaudit::lib_parse_stmts {toks i_var where} {
     upvar 1 $i_var i
     set out {}
@@ -77,6 +73,7 @@ proc cinaudit::lib_parse_stmts {toks i_var where} {
         if {$t eq ";"} { incr i; continue }
         set name [lib_unquote $t]
         set nx [lindex $toks [expr {$i + 1}]]
+        # simple attribute
         if {$nx eq ":"} {
             set i [expr {$i + 2}]
             set vals {}
@@ -87,6 +84,7 @@ proc cinaudit::lib_parse_stmts {toks i_var where} {
             if {[lindex $toks $i] eq ";"} { incr i }
             lappend out [list attr $name [join $vals " "]]
         } elseif {$nx eq "("} {
+            # group or complex attribute
             set i [expr {$i + 2}]
             set args {}
             while {$i < $n && [lindex $toks $i] ne ")"} {
@@ -119,7 +117,7 @@ proc cinaudit::lib_parse {text where} {
     return [lib_parse_stmts $toks i $where]
 }
 
-# Accessors on a statement list.
+# statement list accessors
 proc cinaudit::lib_attr {stmts name {default \x00}} {
     foreach s $stmts {
         if {[lindex $s 0] eq "attr" && [lindex $s 1] eq $name} {
@@ -152,7 +150,6 @@ proc cinaudit::lib_complexes {stmts name} {
     return $out
 }
 
-# Index of the closing brace that matches the opening brace at index open.
 proc cinaudit::lib_match_brace {text open where} {
     set depth 0
     set i $open
@@ -173,7 +170,7 @@ proc cinaudit::lib_match_brace {text open where} {
     error "liberty: $where: group is not closed"
 }
 
-# Time, capacitance and voltage units in SI, from the header's unit attributes.
+# a unit attribute in SI
 proc cinaudit::lib_unit {value what file} {
     if {![regexp {^\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*$} $value -> num unit]} {
         error "liberty: $file: cannot read $what '$value'"
@@ -191,13 +188,13 @@ proc cinaudit::lib_unit {value what file} {
     error "liberty: $file: unknown unit in $what '$value'"
 }
 
-# The header of a Liberty file: every figure cinaudit takes from it, in SI.
-# A missing attribute is an error naming the file and the attribute.
 proc cinaudit::liberty_header {file} {
     variable lib_header
     if {[info exists lib_header($file)]} {
         return $lib_header($file)
     }
+
+    # cut before the first cell and close the library group
     set text [lib_read_file $file]
     set first [regexp -inline -indices {\n\s*cell\s*\(} $text]
     if {$first eq ""} {
@@ -212,6 +209,8 @@ proc cinaudit::liberty_header {file} {
     }
     set body [lindex $lib 3]
     set h [dict create file $file name [lindex $lib 2 0]]
+
+    # required attributes
     set need {
         time_unit voltage_unit
         slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
@@ -228,6 +227,8 @@ proc cinaudit::liberty_header {file} {
         }
         dict set h $a $v
     }
+
+    # units
     dict set h time_s [lib_unit [dict get $h time_unit] time_unit $file]
     dict set h volt_v [lib_unit [dict get $h voltage_unit] voltage_unit $file]
     set clu [lindex [lib_complexes $body capacitive_load_unit] 0]
@@ -239,6 +240,8 @@ proc cinaudit::liberty_header {file} {
     foreach a {current_unit pulling_resistance_unit leakage_power_unit} {
         dict set h $a [lib_attr $body $a ""]
     }
+
+    # default operating conditions
     set ocname [dict get $h default_operating_conditions]
     set oc ""
     foreach g [lib_groups $body operating_conditions] {
@@ -255,6 +258,8 @@ proc cinaudit::liberty_header {file} {
         dict set h oc_$a $v
     }
     dict set h oc_tree_type [lib_attr [lindex $oc 3] tree_type ""]
+
+    # voltage map
     set vmap {}
     foreach c [lib_complexes $body voltage_map] {
         lappend vmap [lindex $c 0] [lindex $c 1]
@@ -263,7 +268,8 @@ proc cinaudit::liberty_header {file} {
         error "liberty: $file: the header has no voltage_map"
     }
     dict set h voltage_map $vmap
-    # Thresholds as fractions of the swing, checked for order.
+
+    # thresholds as shares of the swing
     foreach e {rise fall} {
         set lo [expr {[dict get $h slew_lower_threshold_pct_$e] / 100.0}]
         set hi [expr {[dict get $h slew_upper_threshold_pct_$e] / 100.0}]
@@ -275,11 +281,11 @@ proc cinaudit::liberty_header {file} {
         dict set h hi_$e $hi
         dict set h mid_$e $mid
     }
+
     set lib_header($file) $h
     return $h
 }
 
-# One cell's group, parsed. An unknown cell is an error naming the file.
 proc cinaudit::liberty_cell {file cell} {
     set text [lib_read_file $file]
     set re "\n\\s*cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)\\s*\\\{"
@@ -292,8 +298,7 @@ proc cinaudit::liberty_cell {file cell} {
     return [lindex [lib_groups $stmts cell] 0]
 }
 
-# The pins of a parsed cell group, in the library's order:
-# a list of dicts {name direction function three_state capacitance rise_capacitance fall_capacitance}.
+# a dict for each pin, in the library's order
 proc cinaudit::liberty_pins {cellgroup} {
     set out {}
     foreach g [lib_groups [lindex $cellgroup 3] pin] {
@@ -318,7 +323,7 @@ proc cinaudit::liberty_pg_pins {cellgroup} {
     return $out
 }
 
-# Numbers of a Liberty table's values("..", "..") as one flat list.
+# a table's values as one flat list
 proc cinaudit::lib_numbers {args_list} {
     set out {}
     foreach a $args_list {

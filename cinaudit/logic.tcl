@@ -1,13 +1,9 @@
-# Liberty Boolean functions: parse "function" and "three_state" strings
-# (! ' & * space | + ^ parentheses, 0 and 1) and evaluate them on a dict of
-# pin values. Used by sensitise to find switching and hold states.
-
 proc cinaudit::logic_tokens {expr where} {
     set toks {}
     set s [string trim $expr]
     while {$s ne ""} {
         if {[regexp {^\s+(.*)$} $s -> rest]} {
-            # white space between two operands is an AND
+            # a space between two operands is an AND
             set s $rest
             set prev [lindex $toks end]
             if {$prev ne "" && $prev ni {( ! & | ^} && [regexp {^[A-Za-z_0-9(!]} $s]} {
@@ -26,9 +22,8 @@ proc cinaudit::logic_tokens {expr where} {
     return $toks
 }
 
-# Recursive descent to a Tcl expression over the array element v(PIN):
-# or := xor ('|' xor)* ; xor := and ('^' and)* ; and := unary ('&' unary)* ;
-# unary := '!' unary | primary "'"* ; primary := ID | 0 | 1 | '(' or ')'
+# a Tcl expression over the array v(PIN)
+# precedence rises from | through ^ and & to ! and the postfix '
 proc cinaudit::logic_compile {expr where} {
     set toks [logic_tokens $expr $where]
     set i 0
@@ -99,7 +94,6 @@ proc cinaudit::logic_unary {toks i_var expr where} {
     return $a
 }
 
-# The pins a function reads.
 proc cinaudit::logic_support {expr where} {
     set out {}
     foreach t [logic_tokens $expr $where] {
@@ -108,14 +102,12 @@ proc cinaudit::logic_support {expr where} {
     return $out
 }
 
-# Evaluate a compiled expression on a dict of pin values (0/1).
 proc cinaudit::logic_eval {compiled values} {
     array set v $values
     return [expr $compiled ? 1 : 0]
 }
 
-# The assignments of a list of pins in ascending binary order, the first pin
-# the most significant bit: a list of PIN VALUE lists.
+# ascending binary order, the first pin the most significant bit
 proc cinaudit::logic_states {pins} {
     set n [llength $pins]
     set out {}

@@ -1,9 +1,4 @@
-# The receiver model at another slew, read as OpenSTA reads the written
-# tables: C1 and C2 linear in the slew between neighbouring index points,
-# C(s) = (C1*(V50-Vlo) + C2*(Vhi-V50)) / (Vhi-Vlo). Outside the index the
-# model is not defined: an error, not a clamp.
-
-# Linear interpolation in a table XS (rising) -> YS at X inside [x0, xn].
+# raise an error outside the index rather than clamp
 proc cinaudit::interp1 {xs ys x} {
     set n [llength $xs]
     if {$n < 2 || $n != [llength $ys]} {
@@ -16,10 +11,13 @@ proc cinaudit::interp1 {xs ys x} {
     }
     set x0 [lindex $xs 0]
     set xn [lindex $xs end]
+
+    # allow rounding at the ends, up to 1e-9 of the span
     set eps [expr {1e-9 * ($xn - $x0)}]
     if {$x < $x0 - $eps || $x > $xn + $eps} {
         error "interp1: $x is outside the index \[$x0, $xn\]: the model is not defined there"
     }
+
     for {set i 1} {$i < $n - 1 && $x > [lindex $xs $i]} {incr i} {}
     set xa [lindex $xs [expr {$i - 1}]]
     set xb [lindex $xs $i]
@@ -28,16 +26,15 @@ proc cinaudit::interp1 {xs ys x} {
     return [expr {$ya + ($yb - $ya) * ($x - $xa) / double($xb - $xa)}]
 }
 
-# C(s) from the two receiver tables of one edge; W1 and W2 are the voltage
-# spans of C1 (start of the edge to the input threshold) and C2 (from there
-# to the end threshold).
+# C1 and C2 at slew S, weighted by their voltage spans W1 and W2
 proc cinaudit::receiver_model {index c1 c2 w1 w2 s} {
     set a [interp1 $index $c1 $s]
     set b [interp1 $index $c2 $s]
     return [expr {($a * $w1 + $b * $w2) / double($w1 + $w2)}]
 }
 
-# The voltage spans of C1 and C2 on EDGE, as shares of the swing.
+# C1 spans the first slew threshold to the input threshold, C2 the input
+# threshold to the second slew threshold, as shares of the swing
 proc cinaudit::edge_spans {h edge} {
     set v [dict get [edge_geometry $h $edge 1.0] v]
     return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]

@@ -1,8 +1,3 @@
-# SPICE netlists of cells: cut a cell's .subckt out of the kit's SPICE, read
-# a committed netlist's port order and devices.
-
-# The lines of ".subckt CELL ... .ends" in a SPICE file, with continuation
-# lines joined. An unknown cell is an error naming the file.
 proc cinaudit::subckt_lines {file cell} {
     if {![file readable $file]} {
         error "netlist: cannot read $file"
@@ -10,6 +5,8 @@ proc cinaudit::subckt_lines {file cell} {
     set f [open $file r]
     set text [read $f]
     close $f
+
+    # join continuation lines
     set lines {}
     foreach l [split $text \n] {
         if {[string index $l 0] eq "+" && [llength $lines]} {
@@ -18,6 +15,8 @@ proc cinaudit::subckt_lines {file cell} {
             lappend lines $l
         }
     }
+
+    # .subckt CELL to .ends
     set out {}
     set inside 0
     foreach l $lines {
@@ -36,8 +35,8 @@ proc cinaudit::subckt_lines {file cell} {
     error "netlist: no .subckt $cell in $file"
 }
 
-# A committed cell netlist: its ports in order and its devices
-# {name nets model params} (params a dict of lower-case names).
+# ports in order, and each device's name, nets, model and params
+# (params keyed in lower case)
 proc cinaudit::read_netlist {file cell} {
     set lines [subckt_lines $file $cell]
     set head [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -61,8 +60,6 @@ proc cinaudit::read_netlist {file cell} {
     return [dict create file $file cell $cell ports $ports devices $devs]
 }
 
-# Write a cell's .subckt from the kit's SPICE to FILE; the first line names
-# the generator.
 proc cinaudit::cut_netlist {kitspice cell file} {
     set lines [subckt_lines $kitspice $cell]
     set tmp $file.tmp[pid]

@@ -1,29 +1,22 @@
-# The charge method (section 2 of the plan): sensitise, define_pin_cap,
-# char_pin_cap, and the Miller function.
-
 namespace eval cinaudit {
-    # settling of each edge: SETTLE_RAMPS ramp lengths, a fixed bound, and
-    # five time constants of R_BOUND (a bound on a cell's output resistance)
-    # into the load
+    # settle time per edge
     variable SETTLE_RAMPS 3
     variable SETTLE_FIXED 0.3e-9
+    # wait five time constants of this bound on a cell's output resistance
+    # into the load
     variable R_BOUND 50e3
-    # maximum step: this fraction of the shorter ramp
+    # maximum step per shorter ramp
     variable STEP_PER_RAMP 0.05
-    # a settled output lies within this share of VDD of its rail
+    # settle tolerance, share of VDD
     variable SETTLE_TOL 0.02
-    # default load on every output, farads
+    # default output load (F)
     variable DEFAULT_LOAD 5e-15
-    # the charge integrator of each driven input: V = Q / INTEG_C, so that
-    # its node is O(1) V; INTEG_R leaks it with a time constant of 10 ms,
-    # far past any run
+    # size the input integrators so their node (Q / INTEG_C) stays near 1 V
+    # and leaks over 10 ms, far past any run
     variable INTEG_C 1e-15
     variable INTEG_R 1e13
 }
 
-# define_pin_cap CELL PIN [-slews {s1 s2 s3}] [-load C]
-# Slews in the Liberty's time unit (they replace the corner's), load in its
-# capacitance unit (default 5 fF) on every output.
 proc cinaudit::define_pin_cap {args} {
     variable cells
     set cmd define_pin_cap
@@ -54,7 +47,7 @@ proc cinaudit::define_pin_cap {args} {
     return $p
 }
 
-# The plan of a pin: its sensitisation (derived if not given) and options.
+# sensitisation and options, sensitising the pin if needed
 proc cinaudit::plan {cellname pin} {
     variable DEFAULT_LOAD
     set c [cell $cellname plan]
@@ -68,14 +61,12 @@ proc cinaudit::plan {cellname pin} {
     return $p
 }
 
-# The Miller part of a pin: switching minus hold, sign kept.
+# miller part: switching minus hold, sign kept
 proc cinaudit::miller {c_switch c_hold} {
     return [expr {$c_switch - $c_hold}]
 }
 
-# Geometry of one edge at slew S (seconds, as Liberty states it): the ramp
-# length and the progress p (0..1) of the four threshold vertices in time
-# order, with the voltage share at each.
+# full ramp at a Liberty slew, with its vertices in time order
 proc cinaudit::edge_geometry {h edge slew} {
     set lo [dict get $h lo_$edge]
     set hi [dict get $h hi_$edge]
@@ -92,8 +83,7 @@ proc cinaudit::edge_geometry {h edge slew} {
     return [dict create tr $tr p $ps v $vs]
 }
 
-# The timing of one point: a rise edge then a fall edge, each followed by
-# its settling time.
+# rise then fall, each with its settle time
 proc cinaudit::point_timing {h slew load} {
     variable SETTLE_RAMPS
     variable SETTLE_FIXED
@@ -109,8 +99,9 @@ proc cinaudit::point_timing {h slew load} {
     foreach p [dict get $r p] { lappend rt [num [expr {$ta + $p * [dict get $r tr]}]] }
     set ft {}
     foreach p [dict get $f p] { lappend ft [num [expr {$tb + $p * [dict get $f tr]}]] }
-    # two significant digits: with a step that divides the run exactly,
-    # ngspice was seen to stop with "timestep too small" at the stop time
+
+    # round the step to two digits: with a step that divides the run exactly,
+    # ngspice was seen to stop at the stop time with "timestep too small"
     set tmax [format %.1e [expr {$STEP_PER_RAMP * min([dict get $r tr], [dict get $f tr])}]]
     return [dict create ta [num $ta] tb [num $tb] tc [num $tc] tstop [num [expr {$tc + $tmax}]] rise $r fall $f \
                 rise_t $rt fall_t $ft tmax [num $tmax]]
@@ -120,15 +111,14 @@ proc cinaudit::spice_name {pin} {
     return [string tolower $pin]
 }
 
-# One point of a charge deck: PIN ramps (rise then fall) at SLEW while every
-# other input holds its level in STATE. KIND is switch or hold; OUTS the
-# outputs to check (the switching output, or the held ones).
-# Returns {text expect timing}.
+# PIN rises then falls while the other inputs hold STATE
 proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load corner_name what} {
     set c [corner $corner_name]
     set h [dict get $c header]
     set vdd [dict get $c vdd]
     set t [point_timing $h $slew $load]
+
+    # input sources
     set alters {}
     foreach i [dict get [cell $cellname] inputs] {
         if {$i eq $pin} {
@@ -145,12 +135,10 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
         }
         lappend alters [render $tpl alter [dict create pin [spice_name $i] pwl [join $pw " "]]]
     }
+
+    # integrate in the simulator: meas integ loses half a step at the 0% vertex
     set meas {}
     set expect {}
-    # the integrator's node at the 0%, first threshold, 50% and second
-    # threshold vertices of each edge: the charge over each window is the
-    # difference. (Integrating the source's current with meas integ loses
-    # half a time step at the 0% vertex, where the current steps.)
     foreach e {rise fall} x {r f} {
         set ts [dict get $t ${e}_t]
         for {set k 0} {$k < 4} {incr k} {
@@ -159,6 +147,8 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
             lappend expect $n
         }
     }
+
+    # output measures
     set levels [dict create]
     foreach o $outs {
         set on [spice_name $o]
@@ -179,20 +169,19 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
             }
         }
     }
+
     set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
         tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] measures [join $meas \n]]]
     return [dict create text $text expect $expect timing $t id $id pin $pin kind $kind \
                 state $state outs $outs levels $levels sense $sense slew $slew what $what]
 }
 
-# A switching output is settled within SETTLE_TOL of VDD of its rail.
 proc cinaudit::settled_ok {v want vdd} {
     variable SETTLE_TOL
     return [expr {abs($v - $want) <= $SETTLE_TOL * $vdd}]
 }
 
-# A held output at LEVEL (0 or 1) that crosses its output threshold during
-# an edge has lost its hold; MID is that threshold as a share of VDD.
+# mid as a share of VDD
 proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
     if {$level} {
         return [expr {$vmin < $mid * $vdd}]
@@ -200,9 +189,7 @@ proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
     return [expr {$vmax > $mid * $vdd}]
 }
 
-# The checks of one held output: "" or what went wrong. SAMPLES is the
-# output at the start, after the rise and after the fall; WINDOWS its
-# {min max} over each edge and its settling.
+# what is wrong with a held output, or empty
 proc cinaudit::hold_problem {level samples windows h vdd} {
     variable SETTLE_TOL
     set rail [expr {$level * $vdd}]
@@ -221,8 +208,7 @@ proc cinaudit::hold_problem {level samples windows h vdd} {
     return ""
 }
 
-# Figures of one point from its measures: per edge C (slew thresholds), C1,
-# C2 and C0_50; the state checks raise an error naming the point.
+# per-edge figures, with an error naming the point where the state fails
 proc cinaudit::charge_figures {pt vals corner_name where} {
     variable INTEG_C
     set c [corner $corner_name]
@@ -234,7 +220,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
         set q {}
         set dv {}
         for {set k 0} {$k < 3} {incr k} {
-            # charge into the pin over window k, from the integrator's node
+            # charge over window k
             lappend q [expr {$INTEG_C * ([dict get $vals k${id}_${x}_v[expr {$k + 1}]] - [dict get $vals k${id}_${x}_v$k])}]
             lappend dv [expr {([lindex $vs [expr {$k + 1}]] - [lindex $vs $k]) * $vdd}]
         }
@@ -252,11 +238,13 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
         }
         dict set out $e $fig
     }
+
+    # output checks
     set sense [dict get $pt sense]
     foreach o [dict get $pt outs] {
         set on [spice_name $o]
         if {[dict get $pt kind] eq "switch"} {
-            # before the rise, after the rise, after the fall
+            # wanted level at each sample
             set start [expr {$sense eq "negative_unate" ? $vdd : 0.0}]
             set want [list $start [expr {$vdd - $start}] $start]
             foreach tag {a b c} w $want what {"before the rise" "after the rise" "after the fall"} {
@@ -285,8 +273,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
     return $out
 }
 
-# The fixed part of a charge deck: supplies, drivers with their integrators,
-# and the instance.
+# supplies, drivers and instance
 proc cinaudit::deck_frame {tpl cellname corner_name} {
     set c [corner $corner_name]
     set cl [cell $cellname]
@@ -301,6 +288,7 @@ proc cinaudit::deck_frame {tpl cellname corner_name} {
         lappend sup [render $tpl supply [dict create name [spice_name [dict get $pg name]] \
             node [spice_name [dict get $pg name]] volts [num [dict get $vmap $vn]]]]
     }
+
     variable INTEG_C
     variable INTEG_R
     set drv {}
@@ -309,6 +297,7 @@ proc cinaudit::deck_frame {tpl cellname corner_name} {
         lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
             farads [num $INTEG_C] ohms [num $INTEG_R]]]
     }
+
     set nodes {}
     foreach p [dict get $cl ports] { lappend nodes [spice_name $p] }
     set inst [render $tpl instance [dict create nodes [join $nodes " "] cell $cellname]]
@@ -323,9 +312,7 @@ proc cinaudit::deck_loads {tpl cellname load} {
     return [join $ld \n]
 }
 
-# The charge deck of TEMPLATE (pincap.sp, gate.sp) for the points of one
-# cell: the frame, the loads and every point in one ngspice process. HEAD
-# fills the template's own header placeholders (pin or pins).
+# every point in one deck, HEAD filling the template's header (pin or pins)
 proc cinaudit::charge_deck {template cellname cn load points head} {
     set tpl charge.sp
     set c [corner $cn]
@@ -338,7 +325,7 @@ proc cinaudit::charge_deck {template cellname cn load points head} {
         points [join [lmap pt $points {dict get $pt text}] \n]]]]
 }
 
-# Render, run (or reuse) and measure a charge deck: per point, its figures.
+# figures of each point
 proc cinaudit::run_charge_deck {template cellname cn load points head where rundir} {
     set deck [charge_deck $template $cellname $cn $load $points $head]
     set expect [concat {*}[lmap pt $points {dict get $pt expect}]]
@@ -358,8 +345,6 @@ proc cinaudit::run_folder {cellname corner_name} {
     return [file join $root build run [dict get $cl netlist] $corner_name $cellname]
 }
 
-# char_pin_cap CELL PIN -corner C
-# Renders the pin's deck, runs or reuses it, and returns a dict of every figure.
 proc cinaudit::char_pin_cap {args} {
     set cmd char_pin_cap
     parse_key_args $cmd args keys {-corner} flags {}
@@ -379,8 +364,8 @@ proc cinaudit::char_pin_cap {args} {
     set slews [pin_slews $cellname $pin $cn]
     set load [dict get $p load]
     set tpl charge.sp
-    # the switching runs at the base slews and the probes, the hold runs
-    # at the base slews
+
+    # switch and hold slews
     set at [dict create switch {} hold {}]
     set si 0
     foreach s $slews {
@@ -390,6 +375,8 @@ proc cinaudit::char_pin_cap {args} {
     foreach pr [grid_probes $slews] {
         dict lappend at switch [lrange $pr 0 1]
     }
+
+    # points
     set points {}
     set labels {}
     set id 0
@@ -403,6 +390,7 @@ proc cinaudit::char_pin_cap {args} {
             lappend labels $label
         }
     }
+
     set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
     set figs [run_charge_deck pincap.sp $cellname $cn $load $points [dict create pin $pin] \
         $where [run_folder $cellname $cn]]
@@ -410,20 +398,22 @@ proc cinaudit::char_pin_cap {args} {
     foreach pt $points f $figs label $labels {
         dict set runs [dict get $pt kind] $label $f
     }
+
+    # final grid
     set h [dict get $c header]
     set spans [dict create rise [edge_spans $h rise] fall [edge_spans $h fall]]
     set grid [refine_grid $slews [dict get $runs switch] $spans]
     return [pin_result $cellname $pin $cn $p $slews $runs $grid]
 }
 
-# The written values from the runs of one pin: the scalars and Miller
-# parts at s2, the receiver tables at the pin's final grid.
+# scalars and Miller parts at s2, receiver tables on the final grid
 proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
     set r [dict create cell $cellname pin $pin corner $cn netlist [dict get [cell $cellname] netlist] \
         output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
         hold [dict get $p hold] held [dict get $p held] hold_reason [dict get $p hold_reason] \
         slews $slews load [dict get $p load] runs $runs \
         grid [dict get $grid grid] grid_slews [dict get $grid slews] probes [dict get $grid probes]]
+
     set mil [dict create]
     foreach e {rise fall} {
         set vals {}
@@ -441,6 +431,7 @@ proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
         dict set r written receiver_w_$e [list [dict get $runs switch s2 $e w1] [dict get $runs switch s2 $e w2]]
         dict set r written miller_${e}_capacitance [expr {[dict exists $mil $e s2] ? [dict get $mil $e s2] : ""}]
     }
+
     dict set r written receiver_index [dict get $grid slews]
     dict set r written capacitance [expr {([dict get $r written rise_capacitance] + [dict get $r written fall_capacitance]) / 2.0}]
     dict set r miller $mil

@@ -1,4 +1,4 @@
-# The value of an output in a state (dict of every input's 0/1): 0, 1 or z.
+# 0, 1 or z
 proc cinaudit::output_value {cell out state} {
     set f [dict get [cell $cell] functions $out]
     if {[dict get $f compiled_ts] ne "" && [logic_eval [dict get $f compiled_ts] $state]} {
@@ -7,7 +7,7 @@ proc cinaudit::output_value {cell out state} {
     return [logic_eval [dict get $f compiled] $state]
 }
 
-# The outputs whose function or three_state reads PIN.
+# outputs whose function or three_state reads PIN
 proc cinaudit::pin_outputs {cell pin} {
     set out {}
     dict for {o f} [dict get [cell $cell] functions] {
@@ -18,8 +18,7 @@ proc cinaudit::pin_outputs {cell pin} {
     return $out
 }
 
-# sense of OUT to PIN in side state SIDE: negative_unate, positive_unate,
-# or "" where the output does not switch (held, or floating).
+# negative_unate, positive_unate, or "" where OUT does not switch
 proc cinaudit::state_sense {cell pin out side} {
     set v0 [output_value $cell $out [dict merge $side [list $pin 0]]]
     set v1 [output_value $cell $out [dict merge $side [list $pin 1]]]
@@ -27,7 +26,7 @@ proc cinaudit::state_sense {cell pin out side} {
     return [expr {$v1 ? "positive_unate" : "negative_unate"}]
 }
 
-# The outputs among OUTS held (driven and equal) for both values of PIN.
+# outputs driven to one value for both values of PIN
 proc cinaudit::state_held {cell pin outs side} {
     set held {}
     foreach o $outs {
@@ -59,11 +58,6 @@ proc cinaudit::full_state {cmd arg cell pin pairs} {
     return $st
 }
 
-# sensitise CELL PIN [-output OUT] [-switch {PIN VAL ...}] [-hold {PIN VAL ...}]
-# Derives (or takes) the switching state of (PIN, OUT) — the first
-# negative-unate state in ascending binary order of the side pins (the first
-# side pin the most significant), else the first switching state — and the
-# hold state with the outputs it holds. Returns the plan's sensitisation.
 proc cinaudit::sensitise {args} {
     variable cells
     set cmd sensitise
@@ -75,6 +69,8 @@ proc cinaudit::sensitise {args} {
     if {$pin ni [dict get $c inputs]} {
         error "$cmd: $cellname $pin is not an input"
     }
+
+    # output
     set outs [pin_outputs $cellname $pin]
     if {![llength $outs]} {
         error "$cmd: $cellname $pin drives no output's function"
@@ -87,6 +83,8 @@ proc cinaudit::sensitise {args} {
     } else {
         set out [lindex $outs 0]
     }
+
+    # switching state
     set side [side_pins $cellname $pin]
     set states [logic_states $side]
     if {[info exists keys(-switch)]} {
@@ -96,6 +94,7 @@ proc cinaudit::sensitise {args} {
             error "$cmd: -switch {$keys(-switch)}: $out does not follow $pin in that state"
         }
     } else {
+        # first negative-unate state, else the first that switches
         set sw ""
         set first ""
         foreach st $states {
@@ -111,6 +110,8 @@ proc cinaudit::sensitise {args} {
             lassign $first sw sense
         }
     }
+
+    # hold state
     set reason ""
     if {[info exists keys(-hold)]} {
         set hold [full_state $cmd -hold $cellname $pin $keys(-hold)]
@@ -119,6 +120,7 @@ proc cinaudit::sensitise {args} {
             error "$cmd: -hold {$keys(-hold)}: no output is held in that state"
         }
     } else {
+        # first state that holds the output, else the first that holds any
         set hold ""
         set held {}
         foreach st $states {
@@ -138,6 +140,7 @@ proc cinaudit::sensitise {args} {
     if {$hold ne "" && $hold eq $sw} {
         error "$cmd: $cellname $pin: the switching state equals the hold state ($sw)"
     }
+
     set s [dict create output $out sense $sense switch $sw hold $hold held $held hold_reason $reason]
     set p [dict get $c plans]
     if {[dict exists $p $pin]} {

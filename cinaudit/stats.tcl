@@ -1,5 +1,3 @@
-# Picks and order statistics used by the reports and the gates.
-
 proc cinaudit::check_numbers {cmd values} {
     if {![llength $values]} {
         error "$cmd: no values"
@@ -11,7 +9,6 @@ proc cinaudit::check_numbers {cmd values} {
     }
 }
 
-# Median of a list (the mean of the two middle values for an even count).
 proc cinaudit::median {values} {
     check_numbers median $values
     set s [lsort -real $values]
@@ -22,8 +19,7 @@ proc cinaudit::median {values} {
     return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
 }
 
-# Quartile q (0.25, 0.5, 0.75) by linear interpolation between order
-# statistics at position q*(n-1).
+# linear interpolation at q*(n-1)
 proc cinaudit::quantile {values q} {
     check_numbers quantile $values
     set s [lsort -real $values]
@@ -34,9 +30,7 @@ proc cinaudit::quantile {values q} {
     return [expr {[lindex $s $i] + $f * ([lindex $s [expr {$i + 1}]] - [lindex $s $i])}]
 }
 
-# From a dict KEY -> value, the key of greatest |value| (worst) or least
-# |value| (best). Ties go to the key that sorts first, so the pick does not
-# depend on the order of the input.
+# key of greatest or least |value|, a tie going to the key that sorts first
 proc cinaudit::pick {which items} {
     if {![dict size $items]} {
         error "pick: no items"

@@ -1,8 +1,4 @@
-* Blocks shared by the charge-method decks (pincap.sp, gate.sp): supplies,
-* input drivers with their charge integrators, output loads, and one point:
-* the sources' levels and ramps, one transient with its own stop time and
-* maximum step, and its measures. Each measure is printed as "name = value"
-* for cinaudit to read.
+* cinaudit charge-method blocks
 
 *@ supply
 v{name} {node} 0 {volts}

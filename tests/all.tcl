@@ -1,20 +1,4 @@
 #!/usr/bin/env tclsh
-# cinaudit's test runner.
-#
-#   tclsh tests/all.tcl              every tests/*.test
-#   tclsh tests/all.tcl F.test ...   only those files (a bare name is looked
-#                                    up in tests/)
-#
-# Each file runs in its own tclsh child with tcltest at -verbose {pass error}.
-# The runner reads which tests passed ("++++ NAME PASSED") and failed
-# ("==== NAME ... FAILED" .. "==== NAME FAILED") and prints each failure with
-# its message. tests/misses.txt lists known misses, one a line
-# "TESTNAME reason": a listed test that fails is a listed miss and does not
-# fail the run; a listed test that passes is an error. A file that exits
-# non-zero, prints no tcltest summary, skips a test or whose counts do not
-# add up is a failure named after the file. The last line is
-# "N passed, M failed" (M: unlisted failures); the exit code is 0 only when
-# M is 0 and no listing is stale.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -32,13 +16,14 @@ proc read_misses {file} {
     return $m
 }
 
-# Run one file; returns a dict: passed (names), failed (name -> message),
-# seconds.
+# a dict of passed names, failure messages by name, and seconds
 proc run_file {file} {
     set t0 [clock milliseconds]
     set rc [catch {exec [info nameofexecutable] $file -verbose {pass error} 2>@1} out opts]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     regsub {\nchild process exited abnormally$} $out "" out
+
+    # read the verbose output
     set tail [file tail $file]
     set passed {}
     set failed [dict create]
@@ -61,6 +46,8 @@ proc run_file {file} {
             set summary [list $tot $np $ns $nf]
         }
     }
+
+    # failures of the file itself
     set last [join [lrange [split [string trim $out] \n] end-14 end] "\n"]
     set bad ""
     if {$cur ne ""} {
@@ -84,6 +71,7 @@ proc run_file {file} {
     return [dict create passed $passed failed $failed seconds $secs]
 }
 
+# misses and files to run
 set misses [read_misses [file join $here misses.txt]]
 if {[llength $argv]} {
     set files {}
@@ -102,6 +90,7 @@ if {[llength $argv]} {
     set files [lsort [glob -nocomplain -directory $here *.test]]
 }
 
+# run and tally
 set npass 0
 set nfail 0
 set listed {}
@@ -129,7 +118,8 @@ foreach file $files {
     }
 }
 set total [expr {([clock milliseconds] - $t0) / 1000.0}]
-# a listing that names no test is stale too, when every file ran
+
+# a listed name that no test uses is stale, checked on a full run only
 if {![llength $argv]} {
     foreach name [dict keys $misses] {
         if {$name ni $seen} {

@@ -1,14 +1,9 @@
-# Hand check of the charge method (architecture section 5): a test cell whose
-# pin A carries only a linear 2 fF capacitor to VGND (tests/cases), run
-# through char_pin_cap with the kit's tt models. Every figure is 2 fF within
-# 0.1%, on both edges, at all three slews, in the switching and the hold runs,
-# and at the six probes, none of which joins the grid.
-
 source [file join [file dirname [info script]] common.tcl]
 
+# pin A of cap2 is a linear 2 fF to VGND and nothing else
 define_test_cells cinaudit_test__cap2
 
-# The pin's results, run once (ngspice, or the test cache) for all tests.
+# run once for every test
 proc cap2_result {} {
     if {![info exists ::cap2]} {
         set ::cap2 [char_pin_cap cinaudit_test__cap2 A -corner tcase]
@@ -16,7 +11,7 @@ proc cap2_result {} {
     return $::cap2
 }
 
-# Figures KEYS of every run, edge and slew that are not 2 fF within 0.1%.
+# misses of every run, edge and slew
 proc off_2ff {keys} {
     set bad {}
     set runs [dict get [cap2_result] runs]
@@ -36,7 +31,7 @@ proc off_2ff {keys} {
     return [join $bad \n]
 }
 
-test charge-states {the plan: B = 1 switches Y (negative_unate), B = 0 holds it} -body {
+test charge-states {the sensitisation: B = 1 switches Y (negative_unate), B = 0 holds it} -body {
     set r [cap2_result]
     list [dict get $r sense] [dict get $r switch] [dict get $r hold] [dict get $r held]
 } -result {negative_unate {B 1} {B 0} Y}

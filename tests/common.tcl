@@ -1,6 +1,3 @@
-# Shared set-up of cinaudit's test files: tcltest, the package, the
-# project's folders and a few helpers. Each *.test sources it first.
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 tcltest::configure -verbose {pass error}
@@ -12,19 +9,19 @@ lappend auto_path $::root
 package require cinaudit
 namespace import ::cinaudit::*
 
-# The kit (and the tt corner) of corners.tcl, the project's own input.
+# kit and tt corner from corners.tcl
 proc define_sky130A {} {
     uplevel #0 [list source [file join $::root corners.tcl]]
 }
 
-# The test cells' corner "tcase": the kit's tt models, the header of
-# tests/cases/cinaudit_test.lib, the slews of corners.tcl; netlists from
-# tests/cases/netlists, area from tests/cases/cinaudit_test.lef. Hand-check
-# decks are cached in build/tests/cache, apart from the product's cache.
 proc define_test_cells {args} {
     define_sky130A
+
+    # keep -slews equal to the tt slews of corners.tcl
     define_corner tcase -kit sky130A -liberty [file join $::casedir cinaudit_test.lib] \
         -models tt -slews {0.02 0.25 0.5}
+
+    # test netlists and a deck cache of their own
     set cinaudit::netlist_root [file join $::casedir netlists]
     set ::env(CINAUDIT_CACHE) [file join $::root build tests cache]
     foreach cell $args {
@@ -32,7 +29,7 @@ proc define_test_cells {args} {
     }
 }
 
-# A fresh scratch folder under build/tests for this process.
+# empty folder of this process under build/tests
 proc scratch {} {
     set d [file join $::root build tests tmp[pid]]
     file delete -force $d
@@ -53,8 +50,7 @@ proc write_text {file text} {
     close $f
 }
 
-# A build output that a test reads (path relative to the project); missing,
-# it is an error that names it.
+# full path of a build output, an error when it is missing
 proc need_build {rel} {
     set f [file join $::root $rel]
     if {![file readable $f]} {
@@ -63,8 +59,7 @@ proc need_build {rel} {
     return $f
 }
 
-# Runs SCRIPT, which returns a list of problems; returns them one a line,
-# each after TAG, or "" when there is none. An error of SCRIPT is a problem.
+# the problems that script lists, one a line after tag, its error counted as one
 proc tagged {tag script} {
     if {[catch {uplevel 1 $script} res]} {
         return "$tag: $res"
@@ -77,9 +72,8 @@ proc within {got want rel} {
     return [expr {abs($got - $want) <= $rel * abs($want)}]
 }
 
-# A small regexp reader of Liberty text, the tests' own: the value of a
-# simple attribute ATTR in pin PIN of cell CELL ("" when absent), and the
-# capacitive load unit in farads.
+# the tests' own Liberty reader
+# "" when the pin has no such attribute
 proc lib_pin_attr {text cell pin attr} {
     set q "\"?[string map {. \\.} $cell]\"?"
     if {![regexp -indices "\\mcell\\s*\\(\\s*$q\\s*\\)" $text m]} {
@@ -102,6 +96,7 @@ proc lib_pin_attr {text cell pin attr} {
     return ""
 }
 
+# in farads
 proc lib_cap_unit {text} {
     if {![regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?([a-zA-Z]+)"?\s*\)} $text -> n u]} {
         error "no capacitive_load_unit"

@@ -1,5 +1,3 @@
-# Decks and the cache (DR 12, DR 14): a rendered deck names no path of the
-# project; the cache key covers the model section's include closure.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,8 +19,7 @@ test deck-closure-2 {a section that the model library lacks is an error naming i
     cinaudit::model_closure [dict get $k models] nosuchsection
 } -returnCodes error -match glob -result {*no section 'nosuchsection'*}
 
-# Render the deck of one pin without running it: its text must name no
-# folder of the project, and include the netlist by its bare name.
+# rendered only, with the netlist included by its bare name
 test deck-paths-1 {a rendered pin deck names no project path} -body {
     set cell sky130_fd_sc_hd__a2111oi_1
     set p [cinaudit::plan $cell A1]

@@ -1,19 +1,13 @@
-# The slew grid of a pin: the probes, the refinement bound, the refinement
-# on curves whose figures are given here (not simulated), gate 2's held-out
-# slews, and a refined table written, read back and loaded by OpenSTA and
-# Yosys.
-
 source [file join [file dirname [info script]] common.tcl]
 
 define_test_cells cinaudit_test__cap2
 
 set ::base {2e-11 2.5e-10 5e-10}
 set ::spans {rise {0.3 0.3} fall {0.3 0.3}}
-# the nine slews in order: base slews and probes
+# base slews and probes in slew order
 set ::order {s1 p1 p2 p3 s2 p4 p5 p6 s3}
 
-# Figures of a curve: C, C1 and C2 equal, in fF, one value a slew of
-# ::order, per edge.
+# rise and fall in fF, one value a slew of ::order, with C1 and C2 equal to C
 proc curve {rise fall} {
     set figs [dict create]
     foreach l $::order r $rise f $fall {
@@ -25,7 +19,6 @@ proc curve {rise fall} {
     return $figs
 }
 
-# The same dict with its keys in the reverse order.
 proc reversed {figs} {
     set out [dict create]
     foreach l [lreverse [dict keys $figs]] { dict set out $l [dict get $figs $l] }
@@ -74,8 +67,7 @@ test grid-all-pass {a pin whose probes all lie on its lines keeps three points (
     refined [curve {1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8} {2.0 2.075 2.15 2.225 2.3 2.275 2.25 2.225 2.2}]
 } -result {s1 s2 s3}
 
-# A knee in the first interval: C rises steeply below 135 ps, the upper
-# interval is straight.
+# a knee, steep below 135 ps and straight above s2
 set ::knee {2.0 2.4 2.5 2.55 2.6 2.625 2.65 2.675 2.7}
 set ::flat2 {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0}
 
@@ -93,8 +85,7 @@ test grid-knee-reasons {each probe's reason: the miss with its reading and bound
     lmap d [dict get $r probes] {list [dict get $d probe] [dict get $d why]}
 } -result {{p2 {the 3-slew grid misses it: rise reads 2.3000 fF against 2.5000 fF direct (-8.00%, bound 0.0625 fF)}} {p5 {the 3-slew grid reads both edges within max(2.5%, 0.025 fF)}} {p1 {the 4-slew grid misses it: rise reads 2.2500 fF against 2.4000 fF direct (-6.25%, bound 0.0600 fF)}} {p3 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}} {p4 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}} {p6 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}}}
 
-# Every probe misses: both middles join, then the two greatest quarter
-# misses (p6 by 4.8 bounds, p1 by 3.48; p4 3.33 and p3 2.0 stay out).
+# both middles join, then p6 (4.8 bounds) and p1 (3.48) ahead of p4 (3.33) and p3 (2.0)
 set ::zigzag {2.0 2.3 2.2 2.0 2.0 2.4 2.4 2.5 2.0}
 
 test grid-seven {every probe misses: the grid stops at seven points, the greatest quarter misses first, in both orders} -body {
@@ -166,8 +157,7 @@ test grid-corner-heldout-on-probe {define_corner refuses a -heldout slew on a pr
         -models tt -slews {0.02 0.25 0.5} -heldout {0.375}
 } -returnCodes error -result {define_corner: tprobe: -heldout slew 0.375 is a base slew or a probe of the grid}
 
-# A pin result with a refined grid: s1 p1 p2 s2 s3 (20, 77.5, 135, 250,
-# 500 ps), C1 and C2 unequal at every point and edge.
+# C1 and C2 lists in fF, one value a grid slew
 proc refined_result {grid c1r c2r c1f c2f} {
     set f 1e-15
     set w [dict create capacitance 2e-15 rise_capacitance 2.1e-15 fall_capacitance 1.9e-15 \
@@ -189,8 +179,8 @@ test grid-readback {a refined table written and read back: its own index, and C 
     set h [dict get [cinaudit::corner tcase] header]
     set w [cinaudit::written_pin [lindex [cinaudit::lib_groups [lindex $g 3] pin] 0] $h]
     file delete -force $dir
-    # hand: 100 ps is 0.391304 of 77.5..135 ps; 400 ps is 0.6 of 250..500 ps;
-    # C is the mean of C1 and C2 (spans 0.3 and 0.3)
+    # hand values at 100 ps (0.391304 of 77.5..135 ps) and 400 ps (0.6 of 250..500 ps),
+    # C the mean of C1 and C2 as both spans are 0.3
     set want {rise 100 1.567391 rise 400 2.27 fall 100 1.472826 fall 400 2.17}
     set bad {}
     foreach e {rise fall} {
@@ -208,8 +198,7 @@ test grid-readback {a refined table written and read back: its own index, and C 
     join $bad \n
 } -result {}
 
-# The written library of the test cell with A on a 4-point grid and B on a
-# 7-point grid under the 3-point template, loaded by OpenSTA and Yosys.
+# {dir lib} of a library with cap2 A on 4 slews and B on 7 under the 3-point template
 proc refined_library {} {
     set grid4 {2e-11 1.35e-10 2.5e-10 5e-10}
     set grid7 {2e-11 7.75e-11 1.35e-10 2.5e-10 3.75e-10 4.375e-10 5e-10}

@@ -1,13 +1,9 @@
-# The hold check: a held output is an error when it crosses its output
-# threshold or is not back at its rail when an edge's settling ends; its
-# peak move is recorded and is no limit.
-
 source [file join [file dirname [info script]] common.tcl]
 
 define_test_cells cinaudit_test__held_bump cinaudit_test__held_slow cinaudit_test__lost_hold
 set ::header [dict get [cinaudit::corner tcase] header]
 
-# predicate cases: {level samples windows vdd fails}
+# cases: {level samples windows vdd fails}
 proc hold_cases {cases} {
     set bad {}
     foreach {level samples windows vdd want} $cases {
@@ -60,8 +56,8 @@ test hold-peak-no-limit {a peak move of 45% of VDD that neither crosses nor stay
     }
 } -result {}
 
-# At s1 the held Y bumps up on one edge and down on the other; the two
-# together moved past 10% of VDD, which a peak-to-peak limit refused.
+# held Y bumps up on one edge and down on the other at s1, which a
+# peak-to-peak limit of 10% of VDD refused
 test hold-o21ai2-a2 {o21ai_2 A2 characterises at tt, its held Y moving more than 10% of VDD peak to peak at s1} -setup {
     set cinaudit::netlist_root [file join $::root tests fixtures netlists]
     define_cell sky130_fd_sc_hd__o21ai_2 -corner tt
@@ -91,9 +87,8 @@ test hold-slow {a held output that has not recovered when the settling ends fail
     char_pin_cap cinaudit_test__held_slow A -corner tcase
 } -returnCodes error -match glob -result {char_pin_cap cinaudit_test__held_slow A (tcase, plain): point 10 (hold s1 2e-11 s): held output Y is at * V after the rise settled, not back within 2% of VDD of 1.8 V: the state does not hold it}
 
-# With B = 0, Y is held at VDD through R = 10 kohm; A's ramp couples through
-# Cc = 1 fF into Cc plus the 5 fF load, so at the ramp's end Y is off VDD by
-# R*Cc*(VDD/tr)*(1 - exp(-tr/(R*(Cc + 5 fF)))), tr the whole ramp.
+# hand value R*Cc*(VDD/tr)*(1 - exp(-tr/(R*(Cc + 5 fF)))) at the ramp's end, Y held at VDD
+# through R = 10 kohm, Cc = 1 fF from A, tr the whole ramp (slew / 0.6 for 20..80%)
 test hold-peak-hand {the recorded peak move equals the RC hand calculation within 2%, both edges, every slew} -body {
     set r [char_pin_cap cinaudit_test__held_bump A -corner tcase]
     set bad {}

@@ -1,12 +1,8 @@
-# The written library loads in OpenSTA (read_liberty) and Yosys
-# (read_liberty -lib) with no line that says warning or error, and each tool
-# reports both cells.
-
 source [file join [file dirname [info script]] common.tcl]
 
 set ::cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__nand4b_4}
 
-# Lines of OUT with "warning" or "error", and the cells OUT does not name.
+# warning and error lines, and cells missing from the output
 proc load_problems {tool out} {
     set bad {}
     foreach l [split $out \n] {
@@ -33,8 +29,7 @@ test load-yosys {Yosys reads the written library with -lib and lists both cells}
     string trim "[expr {$rc ? "yosys exited non-zero\n" : ""}][load_problems yosys $out]"
 } -result {}
 
-# OpenSTA's own min and max load of each input pin, in farads, a line each:
-# "cell pin min max".
+# {cell pin min max} of every input pin as OpenSTA reads it, in farads
 proc sta_pin_caps {lib} {
     set dir [scratch]
     write_text [file join $dir caps.tcl] [string map [list @LIB@ $lib] {

@@ -1,16 +1,8 @@
-# The Miller hand check (architecture section 5; the catch of the fault
-# miller_reversed): a pin A with Cg = 2 fF to VGND and Cc = 1 fF to an output
-# Y that an ideal source drives (tests/cases). With gain -1 the Miller part
-# (the product's own, "dict get $r miller") is +Cc within 1%, with gain +1 it
-# is -Cc, on both edges at every slew. Then the written miller_*_capacitance
-# of a2111oi_1 A1 equals switch minus hold of the gate deck's direct runs at
-# s2 within 1%. Every failure message says "miller hand check".
-
 source [file join [file dirname [info script]] common.tcl]
 
 set ::tag "miller hand check"
 
-# The pin A results of a test cell, run once.
+# run once a cell
 proc pin_a {cell} {
     if {![info exists ::defined]} {
         define_test_cells cinaudit_test__miller_inv cinaudit_test__miller_buf
@@ -22,7 +14,7 @@ proc pin_a {cell} {
     return $::res($cell)
 }
 
-# The Miller parts of CELL's pin A that are not WANT within 1%.
+# misses of 1% on pin A, every edge and slew
 proc miller_off {cell want} {
     set r [pin_a $cell]
     set bad {}
@@ -42,6 +34,7 @@ proc miller_off {cell want} {
     return $bad
 }
 
+# pin A has Cg = 2 fF to VGND and Cc = 1 fF to an ideally driven Y
 test miller-gain-minus1 {miller hand check: gain -1 gives M = +Cc} -body {
     tagged $::tag { miller_off cinaudit_test__miller_inv 1e-15 }
 } -result {}
@@ -57,7 +50,7 @@ test miller-written-real-pin {miller hand check: written miller_* of a2111oi_1 A
         set gate [read_text [need_build build/gate/plain/tt/$cell.tcl]]
         regsub {^#[^\n]*\n} $gate "" gate
         set cu [lib_cap_unit $lib]
-        # s2 as corners.tcl gives it (0.25 ns)
+        # s2 of corners.tcl
         set s2 0.25e-9
         foreach row [dict get $gate A1] {
             lassign $row kind slew rise fall

@@ -1,17 +1,8 @@
-# The findings read-back (architecture section 5; the catch of the fault
-# pf_as_ff): in reports/plain/tt/findings.txt, every rise_capacitance or
-# fall_capacitance line of a2111oi_1 and nand4b_4 has shipped_fF equal to the
-# kit's tt Liberty value x 1000 within 0.1% (read here with a regexp of the
-# test's own), and measured_fF equal to the gate deck's direct switching run
-# at s2 (0.25 ns, build/gate/plain/tt/CELL.tcl) within 2%. Every failure
-# message says "measured_fF".
-
 source [file join [file dirname [info script]] common.tcl]
 
 set ::tag "findings read-back (shipped_fF, measured_fF)"
 
-# The lines "cell pin kind shipped_fF measured_fF ..." of the two cells with
-# kind rise_capacitance or fall_capacitance.
+# rise and fall lines of the two cells
 proc edge_lines {} {
     set out {}
     foreach l [split [read_text [need_build reports/plain/tt/findings.txt]] \n] {
@@ -45,6 +36,7 @@ test readback-shipped {shipped_fF is the kit's Liberty value x 1000 within 0.1% 
 test readback-measured {measured_fF is the gate deck's direct run at s2 within 2%} -body {
     tagged $::tag {
         set bad {}
+        # s2 of corners.tcl
         set s2 0.25e-9
         foreach l [edge_lines] {
             lassign $l cell pin kind shipped measured

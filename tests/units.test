@@ -1,17 +1,12 @@
-# Unit tests of cinaudit (no characterisation run): argument parsing, every
-# bound just past its limit on both sides, picks, interpolation, the Liberty
-# function parser and sensitise, and bad inputs that must fail with a message.
-# Bounds are the specification's (architecture section 5 and section 2).
-
 source [file join [file dirname [info script]] common.tcl]
 
-# the project's kit and tt corner, and its two cells
+# kit, tt corner and two cells
 source [file join $::root corners.tcl]
 define_cell sky130_fd_sc_hd__a2111oi_1
 define_cell sky130_fd_sc_hd__nand4b_4
 set ::tmp [scratch]
 
-# --- arguments -------------------------------------------------------------
+# arguments
 
 test units-args-unknown-option {an undeclared option names the command and the option} -body {
     set av {CELL -zap 1}
@@ -30,8 +25,9 @@ test units-args-through-commands {the commands report the same} -body {
     join $out \n
 } -match glob -result "define_corner: unknown option -bogus *\ndefine_pin_cap: -load needs a value"
 
-# --- bounds just past each limit -----------------------------------------
-# cases: {predicate-call expected}; a test returns the cases that disagree.
+# bounds just past each limit
+
+# the {call want} cases that disagree
 proc check_cases {cases} {
     set bad {}
     foreach {call want} $cases {
@@ -41,7 +37,7 @@ proc check_cases {cases} {
     return $bad
 }
 
-test units-bound-settled {a switching output is settled within SETTLE_TOL of VDD of its rail (the plan gives no figure: the product's)} -body {
+test units-bound-settled {a switching output is settled within SETTLE_TOL of VDD of its rail} -body {
     set tol [expr {$cinaudit::SETTLE_TOL * 1.8}]
     check_cases [list \
         [list cinaudit::settled_ok [expr {1.8 - 0.999 * $tol}] 1.8 1.8] 1 \
@@ -90,10 +86,10 @@ test units-bound-kit-median {gate 1: |e| median at most 25% plain, 10% extracted
     }
 } -result {}
 
-# --- findings rules, on a synthetic pin -----------------------------------
-# A shipped pin and a results dict in the shape of pin_result's (SI), whose
-# figures trip no rule; SHIP and WRITTEN override entries. Returns the
-# findings as "rule kind" pairs.
+# findings rules
+
+# {rule kind} findings of a synthetic pin that trips no rule until ship and
+# written override its entries (SI units)
 proc findings_of {ship written {netlist plain} {range {}}} {
     set s [dict merge {capacitance 2.0e-15 rise_capacitance 2.05e-15 fall_capacitance 1.95e-15} $ship]
     set w [dict merge {
@@ -145,7 +141,7 @@ test units-findings-edge-order {edge_order: the split's sign against the shipped
                 [list rise_capacitance [expr {2e-15 * (1 + $h)}] fall_capacitance [expr {2e-15 * (1 - $h)}]] \
                 plain edge_order rise_minus_fall $want
         }
-        # the same split with the shipped sign is no finding
+        # shipped sign, no finding
         set h [expr {-$sign * 0.05 / 2}]
         lappend cases [list rise_capacitance $sr fall_capacitance $sf] \
             [list rise_capacitance [expr {2e-15 * (1 + $h)}] fall_capacitance [expr {2e-15 * (1 - $h)}]] \
@@ -186,14 +182,14 @@ test units-findings-miller-dominated {miller_dominated: |M| past 20% of the swit
     check_rule $cases
 } -result {}
 
-# --- picks -----------------------------------------------------------------
+# picks
 
 test units-median {median of odd and even counts, in any order} -body {
     list [cinaudit::median {3 1 2}] [cinaudit::median {2 3 1}] [cinaudit::median {4 1 3 2}] [cinaudit::median {1 2 3 4}]
 } -result {2 2 2.5 2.5}
 
 test units-quantile {quartiles by linear interpolation at q*(n-1)} -body {
-    # {10 20 30 40}: q 0.25 at position 0.75 -> 17.5; q 0.75 at 2.25 -> 32.5
+    # hand values, q 0.25 at position 0.75 gives 17.5 and q 0.75 at 2.25 gives 32.5
     list [cinaudit::quantile {40 10 30 20} 0.25] [cinaudit::quantile {10 20 30 40} 0.5] \
         [cinaudit::quantile {10 20 30 40} 0.75] [cinaudit::quantile {5 1 3} 0] [cinaudit::quantile {5 1 3} 1]
 } -result {17.5 25.0 32.5 1 5}
@@ -224,7 +220,7 @@ test units-gate2-worst-ties {a tie's pick does not depend on the order of the ro
     expr {$a eq $b ? "same" : "differs: $a / $b"}
 } -result same
 
-# the review's case: nand4b_4 B and xnor2_1 B, the same pin, edge, kind and slew
+# nand4b_4 B and xnor2_1 B at the same edge, kind and slew
 test units-gate2-worst-shared-pin {two cells that share a pin name keep their own rows; the worst names its cell, in both orders} -body {
     set rows {
         {sky130_fd_sc_hd__nand4b_4 B rise heldout 0.375 8.5042 8.7206 pass -2.48}
@@ -253,22 +249,26 @@ test units-gate2-worst-duplicate {two rows with the same key are an error, not o
     cinaudit::gate2_worst {{c1 B rise heldout 0.375 1 1 pass -1.00} {c1 B rise heldout 0.375 1 1 pass -2.00}}
 } -returnCodes error -result {gate 2: two rows for c1 B rise heldout 0.375}
 
-# --- interpolation ---------------------------------------------------------
-# index 20, 250, 500 ps; C1 and C2 differ from each other at every point.
+# interpolation
+
+# index 20, 250 and 500 ps, C1 and C2 unequal at every point
 set ::idx {2e-11 2.5e-10 5e-10}
 set ::c1 {1.10e-15 1.40e-15 2.00e-15}
 set ::c2 {0.90e-15 1.70e-15 2.60e-15}
 
 test units-interp1 {linear in the first and the last interval} -body {
-    # 100 ps: 1.10 + 0.30 * 80/230 = 1.2043478261; 450 ps: 1.40 + 0.60 * 200/250 = 1.88
+    # hand values
+    # at 100 ps 1.10 + 0.30 * 80/230 = 1.2043478261
+    # at 450 ps 1.40 + 0.60 * 200/250 = 1.88
     list [within [cinaudit::interp1 $::idx $::c1 1e-10] 1.2043478261e-15 1e-9] \
          [within [cinaudit::interp1 $::idx $::c1 4.5e-10] 1.88e-15 1e-9]
 } -result {1 1}
 
 test units-receiver-model {C(s) = (C1*w1 + C2*w2)/(w1+w2), spans 0.3 and 0.5, first and last interval} -body {
-    # 100 ps: C1 1.2043478261, C2 0.90 + 0.80 * 80/230 = 1.1782608696,
+    # hand values
+    # at 100 ps C1 = 1.2043478261, C2 = 0.90 + 0.80 * 80/230 = 1.1782608696,
     #   C = (1.2043478261*0.3 + 1.1782608696*0.5)/0.8 = 1.1880434783
-    # 450 ps: C1 1.88, C2 1.70 + 0.90 * 0.8 = 2.42, C = (0.564 + 1.21)/0.8 = 2.2175
+    # at 450 ps C1 = 1.88, C2 = 1.70 + 0.90 * 0.8 = 2.42, C = (0.564 + 1.21)/0.8 = 2.2175
     list [within [cinaudit::receiver_model $::idx $::c1 $::c2 0.3 0.5 1e-10] 1.1880434783e-15 1e-9] \
          [within [cinaudit::receiver_model $::idx $::c1 $::c2 0.3 0.5 4.5e-10] 2.2175e-15 1e-9]
 } -result {1 1}
@@ -282,9 +282,9 @@ test units-interp-outside {outside the index the model is not defined} -body {
     set out
 } -result {1 1 1 1 1 1 1 1}
 
-# --- Liberty functions and sensitise ---------------------------------------
-# the six cells' functions, read from the kit's tt Liberty by the product's
-# reader, against Tcl expressions written here
+# Liberty functions and sensitise
+
+# expected functions of the six cells
 set ::want_fn {
     a2111oi_1 Y   {!(($A1 && $A2) || $B1 || $C1 || $D1)}
     mux4_2    X   {$S1 ? ($S0 ? $A3 : $A2) : ($S0 ? $A1 : $A0)}
@@ -365,7 +365,7 @@ test units-sensitise-fa-equal-states {fa_1 A to SUM with B=CIN=0, the state that
         [catch {sensitise sky130_fd_sc_hd__fa_1 A -output SUM -switch {B 0 CIN 0}} m] $m
 } -result {{B 0 CIN 1} 1 {sensitise: sky130_fd_sc_hd__fa_1 A: the switching state equals the hold state (B 0 CIN 0)}}
 
-# --- bad inputs --------------------------------------------------------------
+# bad inputs
 
 test units-bad-kit {the kit nokit fails naming it} -body {
     define_kit nokit -library sky130_fd_sc_hd -models libs.tech/combined/sky130.lib.spice \
@@ -389,7 +389,7 @@ test units-bad-header {a Liberty header without slew_lower_threshold_pct_rise fa
     define_corner nothr -kit sky130A -liberty [file join $::casedir no_slew_lower.lib] -models tt -slews {0.02 0.25 0.5}
 } -returnCodes error -match glob -result {define_corner: nothr: -liberty: liberty: */no_slew_lower.lib: the header has no slew_lower_threshold_pct_rise}
 
-# Tiny decks through run_deck, each test with its own cache under build/tests.
+# tiny decks, a cache per test
 set ::tiny_nl [file join $::casedir netlists plain cinaudit_test__cap2.spice]
 set ::deck_ok {* tiny deck: two measures
 v1 a 0 pwl(0 0 1n 1)
@@ -416,7 +416,7 @@ proc the_meas {} {
 
 test units-run-deck {a tiny deck runs and its measures are read} -setup {fresh_cache c0} -body {
     set v [run_ok]
-    # v(a) is 0.25 V at 0.25 ns; at 0.5 ns, 0.5 V across 1 kohm: i(v1) = -0.5 mA
+    # hand values v(a) = 0.25 V at 0.25 ns and i(v1) = -0.5 mA at 0.5 ns (0.5 V on 1 kohm)
     list [within [dict get $v m_a] 0.25 1e-6] [within [dict get $v m_b] -5e-4 1e-6]
 } -result {1 1}
 

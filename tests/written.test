@@ -1,8 +1,3 @@
-# Gate 2 on the written library (build/lib/plain/tt/cinaudit.lib): each
-# pin's receiver index is its grid in the results, and gate 2 takes the
-# held-out slews from the index it reads, so a refined table cut back to
-# the base slews fails naming the pin.
-
 source [file join [file dirname [info script]] common.tcl]
 
 define_sky130A
@@ -20,7 +15,7 @@ proc cell_group {text cellname} {
     error "no cell $cellname in the written library"
 }
 
-# The refined pins of the build: {cell pin grid_ns}.
+# {cell pin grid_ns} of every pin on more than three slews
 proc refined_pins {} {
     set out {}
     foreach cellname $cinaudit::cell_order {
@@ -48,7 +43,7 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
     set p [lindex [refined_pins] 0]
     if {$p eq ""} { error "the build has no refined pin" }
     lassign $p cellname pin grid
-    # drop the first probe of the pin's index and the value at it
+    # drop the first probe and its value
     set text [written_library]
     set base [lmap s [dict get [cinaudit::corner tt] slews] {format %.4g [expr {$s * 1e9}]}]
     set drop [lsearch -exact $grid [lindex [lmap s $grid {expr {$s in $base ? [continue] : $s}}] 0]]

@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# make bench: a full run of the given units (NETLIST/CORNER) on an empty
-# deck cache, with every core; prints decks, model loads, the share of
-# ngspice CPU spent in transient analysis, ngspice CPU per unit against the
-# unit budget (one corner and netlist, the pins and gates of all cells,
-# <= 10 core-min), and the wall time. A benchmark, not a timed test.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -12,6 +7,8 @@ set cache [file join $root build bench cache]
 file delete -force [file join $root build bench]
 file mkdir $cache
 set env(CINAUDIT_CACHE) $cache
+
+# full run of every unit
 set targets {}
 foreach unit $argv {
     lassign [split $unit /] nl cn
@@ -23,6 +20,8 @@ if {[catch {exec make -B -j$cores {*}$targets >@ stdout 2>@ stderr} msg]} {
     exit 1
 }
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+# sum the deck figures
 set decks 0
 set loads 0
 set el 0.0
@@ -42,6 +41,9 @@ foreach f [glob -nocomplain -directory $cache *.stats] {
     set ld [expr {$ld + [dict get $d load]}]
     set tr [expr {$tr + [dict get $d tran]}]
 }
+
+# a unit is one netlist and corner with the pins and gates of every cell,
+# and its budget is 10 core-min
 set units [llength $argv]
 puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]

@@ -1,15 +1,4 @@
 #!/usr/bin/env tclsh
-# Slew sweep: the data behind a corner's choice of s1 s2 s3 (corners.tcl).
-# For each candidate triple, every pin of the given cells is run at the
-# three slews and at the middle of each interval and 90% of the last,
-# switching state, and the three-point receiver model (no refinement) is
-# compared with the direct runs there. One deck a pin holds every slew of
-# every candidate.
-#
-#   tclsh tools/slew_sweep.tcl -corner tt -candidates "{0.02 0.1 0.5} {0.02 0.25 0.5}" CELL ...
-#
-# Slews in the Liberty's time unit. Prints, per candidate, the worst
-# |model - direct| / direct with its pin, edge and slew.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $root
@@ -22,6 +11,8 @@ set cn $keys(-corner)
 set c [cinaudit::corner $cn]
 set h [dict get $c header]
 set tu [dict get $h time_s]
+
+# candidates and their held-out slews
 set cands {}
 set all {}
 foreach cand $keys(-candidates) {
@@ -36,6 +27,8 @@ foreach cellname $argv {
     set cl [cinaudit::cell $cellname]
     foreach pin [dict get $cl inputs] {
         set p [cinaudit::plan $cellname $pin]
+
+        # one deck a pin, every slew of every candidate
         set points {}
         set id 0
         foreach s $all {
@@ -49,6 +42,8 @@ foreach cellname $argv {
         foreach pt $points f $figs {
             dict set fig [dict get $pt slew] $f
         }
+
+        # three-point model against the direct runs
         set k 0
         foreach cand $cands {
             lassign $cand s1 s2 s3 held

@@ -1,120 +1,326 @@
 # cinaudit
 
-Input-capacitance QA for the SkyWater sky130_fd_sc_hd standard cells. cinaudit
-measures the load that each input pin of a cell presents, in ngspice, by the
-charge method (the driving source's charge over the slew thresholds of a
-ramp, rise and fall from separate edges, at each pin's slew grid), and holds
-the result against the shipped Liberty. It writes:
-
-- a Liberty library of its own measurements that OpenSTA and Yosys load:
-  `capacitance`, `rise_capacitance`, `fall_capacitance` (switching state, at
-  the reference slew s2), pin-level `receiver_capacitance` tables (C1, C2
-  over `input_net_transition`, at the pin's own grid) and the Miller parts
-  `miller_rise/fall_capacitance` (switching minus hold, sign kept) as defined
-  attributes. No `rise/fall_capacitance_range` is written, because OpenSTA
-  would take the range's bounds as the pin's load in place of the scalars;
-- findings against the shipped Liberty, one line a finding;
-- the reports of its own accuracy gates.
-
-The plan is the project's architecture document; the method follows
+cinaudit measures the input capacitance of the SkyWater sky130_fd_sc_hd
+standard cells in ngspice and holds it against the shipped Liberty. Every
+input pin is driven by a ramp with the corner's own thresholds, the charge
+drawn from the driving source is integrated over the slew thresholds, and the
+capacitance is that charge divided by the voltage swing. Rise and fall come
+from separate edges. The measured values are written as a Liberty library
+that OpenSTA and Yosys load, beside findings against the shipped library and
+the reports of cinaudit's own accuracy gates. The method follows
 "Integrated Circuit Signal Delay" (Wiley Encyclopedia of Electrical and
 Electronics Engineering, 1999), Definitions 1 and 3.
 
-## The two commands
+## Method
+
+### Charge measurement
+
+Each point of a pin is one transient: the pin rises and then falls at the
+point's slew while every other input holds its level, and every output
+carries the pin's load (5 fF unless `define_pin_cap -load` says otherwise).
+The driving PWL source has vertices at 0%, at each slew threshold, at 50%
+and at 100% of the swing, and its 0 to 100% length is the slew divided by
+`slew_derate_from_library` and by the span of the slew thresholds. The
+source current is integrated by the simulator into a 1 fF capacitor, and
+that node is read at the vertices. The charge over a window is the
+difference of two readings.
+
+| figure | window of the edge | value |
+|---|---|---|
+| C | first to second slew threshold | charge over the window divided by its voltage span |
+| C1 | first slew threshold to 50% | as C, over its own window |
+| C2 | 50% to the second slew threshold | as C, over its own window |
+| C0_50 | 0% to 50% | as C, over its own window |
+
+"First" is in time, so for a fall C1 covers the upper threshold to 50%, as
+Liberty defines `receiver_capacitance1_fall`. Each edge is followed by a
+settling time of three ramp lengths plus 0.3 ns plus five time constants of
+50 kOhm into the load. The maximum step is 5% of the shorter ramp.
+
+### Switching and hold states
+
+A pin is measured in a switching state, in which an output follows it, and
+where one exists in a hold state, in which the side pins keep that output
+still. Both are derived from the shipped Liberty's `function` and
+`three_state`, and `sensitise` can set either by hand.
+
+| state | derived as |
+|---|---|
+| switching | the first negative-unate state of the side pins in ascending binary order (Liberty pin order, the first side pin most significant), else the first state in which the output follows the pin |
+| hold | the first state that holds the switching output for both values of the pin, else the first that holds any output the pin drives |
+
+Every run checks its state, and a failed check is an error that names the
+point.
+
+| run | check |
+|---|---|
+| switching | the output is within 2% of VDD of its expected rail before the rise, after the rise and after the fall |
+| hold | no held output crosses its output threshold during either edge, and each is back within 2% of VDD of its rail when the edge's settling ends |
+
+The peak move of a held output, the Miller feed-through of a correctly held
+node, is no limit. It is kept in the results file for each edge and slew.
+The Miller part of a pin is the switching value minus the hold value, with
+its sign kept.
+
+### Slew grid
+
+Every pin starts from its corner's three slews s1 < s2 < s3, its base grid.
+The pin's deck also runs six probes, at a quarter, half and three quarters of
+each base interval, in the same ngspice process. A probe joins the grid when
+the linear reading of the receiver tables misses its direct run by more than
+max(2.5%, 0.025 fF) on either edge.
+
+| step | probes | read against | joins the grid when |
+|---|---|---|---|
+| 1 | the two middles | the base grid | the reading misses the probe on either edge |
+| 2 | the four quarters | the grid after step 1 | the reading misses the probe and the grid has fewer than seven slews, the greatest miss (as a share of the bound) first and the lower slew first on a tie |
+
+A pin has three to seven grid slews. The hold runs are made at the base
+slews only. The results file keeps every probe with its slew, both edges'
+reading and direct run, whether it joined and why.
+
+The tt slews (20, 250 and 500 ps) were chosen with `tools/slew_sweep.tcl`
+on a2111oi_1 and nand4b_4 (tt, plain netlists, 5 fF, switching state, the
+three-point model without probes). 20 ps is the fastest edge a stage sees
+and 500 ps is a third of the kit's `max_transition`.
+
+| s1 / s2 / s3 (ps) | worst \|error\| at the interval middles and 90% of the last | pin |
+|---|---|---|
+| 20 / 100 / 500 | 5.64% | a2111oi_1 D1 rise at 300 ps |
+| 20 / 200 / 400 | 2.27% | |
+| 20 / 250 / 500 | 2.48% | nand4b_4 B rise at 375 ps |
+| 50 / 200 / 700 | 5.28% | |
+
+### Written library
+
+The library's header (units, thresholds, operating conditions and
+`voltage_map`) is taken from the corner's shipped header, the cells' area
+from the kit's LEF, and the pins and functions from the shipped Liberty.
+Every capacitance comes from cinaudit's own ngspice runs.
+
+| attribute | level | value |
+|---|---|---|
+| `rise_capacitance`, `fall_capacitance` | pin | C of the switching state at s2 |
+| `capacitance` | pin | the mean of the two above |
+| `receiver_capacitance1_rise`, `..._fall` | pin | C1 at every slew of the pin's grid, with its own `index_1` |
+| `receiver_capacitance2_rise`, `..._fall` | pin | C2, likewise |
+| `miller_rise_capacitance`, `miller_fall_capacitance` | pin | the Miller part at s2 (defined attribute), absent with a comment where no hold state exists |
+| `cinaudit_pin_cap_load` | pin | the load on every output during the runs (defined attribute) |
+| `cinaudit_reference_slew` | library | s2 (defined attribute) |
+| `lu_table_template (cinaudit_receiver_3)` | library | the base grid |
+
+No `rise_capacitance_range` or `fall_capacitance_range` is written, because
+OpenSTA would take the range's bounds as the pin's load in place of the
+scalars. The slew dependence is carried by the receiver tables, which
+OpenSTA reads linearly in slew. The receiver model at slew s is
+C(s) = (C1(s) w1 + C2(s) w2) / (w1 + w2), where w1 and w2 are the voltage
+spans of C1 and C2.
+
+### Accuracy gates
+
+The gates run on the written library (`make gates`), and their names never
+stand in `signoff/pending`.
+
+| gate | compares | bar |
+|---|---|---|
+| 1, kit median | the median of \|e\| over every (pin, kind) with a shipped value, e = (measured - shipped) / shipped, per corner and netlist | 25% on plain netlists, 10% on extracted |
+| 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.8 of each interval of the pin's written grid, plus the corner's `-heldout` slews | max(5%, 0.05 fF) |
+| 2, scalar read-back | `rise_capacitance` and `fall_capacitance` against a direct run at s2 | 2% |
+
+The direct runs of gate 2 come from a deck of their own (`cinaudit gate-run`)
+whose results the model never reads. A held-out slew never equals a grid
+slew or a probe.
+
+A gate 1 miss fails the build. A cell with a gate 2 miss is left out of the
+written library and listed in `excluded.txt` with its worst row. The build
+then fails unless the cell stands in `signoff/pending` as
+`cinaudit-NETLIST:liberty:CELL/CORNER/present` with its measured error, and
+it also fails when a cell in the library still stands there.
+
+### Findings
+
+Each finding is one line: `cell pin kind shipped_fF measured_fF error_pct
+rule action`. `error_pct` is (measured - shipped) / shipped of the line's
+kind, and the rule's own figure is in the action. An `edge_order` line has
+the kind `rise_minus_fall`, and its `error_pct` is the difference of the two
+splits over the magnitude of the shipped split.
+
+| rule | raised when |
+|---|---|
+| `over_bound` | \|e\| exceeds 25% on plain netlists or 10% on extracted |
+| `edge_order` | the shipped and measured rise minus fall differ in sign, and the measured split exceeds 2% of the measured capacitance |
+| `mean_mismatch` | the shipped `capacitance` is more than 1% off the mean of the shipped rise and fall |
+| `slew_sensitive` | C ranges over s1..s3 by more than 10% of its value at s2 |
+| `miller_dominated` | the Miller part at s2 exceeds 20% of the switching value |
+
+## Operation
+
+Two commands do all set-up from the files in this repository and the kit
+under `$PDK_ROOT` (`sky130A`).
 
     make          # the audit: characterise, write the libraries and reports
     make check    # every test, cinaudit's own accuracy gates, and signoff run
 
-Both set up what they need from the files in this repository and the kit
-under `$PDK_ROOT` (`sky130A`). `.ci/run` installs the Debian packages the
-project uses (tcl, make, patch, git, coreutils), checks the tools and runs
-`make check`.
+`.ci/run` installs the Debian packages the project uses (tcl, make, patch,
+git, coreutils), checks the tools and the kit, runs `make -j` on every core
+and then `make check`, and prints `signoff/pending`. It fails when a pending
+row names an accuracy gate.
 
-## Tools it needs
+| target | does |
+|---|---|
+| `make` | characterise every cell, write the libraries, findings and gate reports |
+| `make check` | `make`, the tests, the gates, the check that the committed reports match, and `signoff run` |
+| `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
+| `make gates` | the accuracy gates on the written libraries |
+| `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and `build/netlists/plain/` |
+| `make fresh-netlists` | the cut into `build/netlists/plain/` only, for signoff's `rebuilt` |
+| `make samples` | copy the written libraries to the committed samples in `liberty/` |
+| `make bench` | a full run of every unit on an empty deck cache, with its cost |
+| `make clean` | remove `build/` |
 
-ngspice (one thread a run), OpenSTA (`sta`), Yosys, Magic and Netgen (for the
-extracted netlists, not built yet), tclsh 8.6, make, and **signoff**, the
-machine's sign-off command. signoff is the project's sign-off: `make check`
-runs `signoff run signoff/cinaudit-plain.toml`, and a SIGNOFF FAIL or ERROR
-fails the build. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF
-OPEN means every open item stands in `signoff/pending`, which CI prints.
+One make target is one (netlist, corner, cell) and runs one tclsh that
+characterises the cell's pins in turn. `make -j` spreads the targets over the
+cores. Every ngspice run uses one thread.
+
+### Tools
+
+| tool | used for |
+|---|---|
+| ngspice | every measurement |
+| OpenSTA (`sta`) | the library's load test and its pin capacitance read-back |
+| Yosys | the library's load test |
+| Magic, Netgen | the extracted netlists (not built yet) |
+| tclsh 8.6, make | the package and its job control |
+| signoff | the project's sign-off |
+
+signoff is the machine's sign-off command. `make check` runs
+`signoff run signoff/cinaudit-plain.toml`, and a SIGNOFF FAIL or ERROR fails
+the build. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that every open item stands in `signoff/pending`, which CI prints.
 
 ## Inputs
 
-- `corners.tcl`: the kit (`define_kit`) and the corners (`define_corner`:
-  shipped Liberty, model section, slews s1 s2 s3 in the Liberty's time unit).
-  Voltage, temperature, thresholds and units are read from each corner's
-  shipped Liberty header, nowhere else.
-- `cells.tcl`: one `define_cell` a cell; overrides (`sensitise`,
-  `define_pin_cap`) beside it.
-- `netlists/plain/CELL.spice`: each cell's `.subckt` cut from the kit's SPICE
-  by `make netlists` (committed; the first line names the generator).
-  `make netlists` and `make fresh-netlists` also write a fresh cut into
-  `build/netlists/plain/`, which signoff's `rebuilt` compares with the
-  committed copy.
+| file | holds |
+|---|---|
+| `corners.tcl` | the kit (`define_kit`) and the corners (`define_corner`) |
+| `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it |
+| `netlists/plain/CELL.spice` | each cell's `.subckt`, cut from the kit's SPICE by `make netlists` (generated, committed, the first line names the generator) |
 
-## What is built (this stage)
+Voltage, temperature, thresholds and units are read from each corner's
+shipped Liberty header and nowhere else. Slews are given in the Liberty's
+time unit (ns) and loads in its capacitance unit (pF).
 
-sky130_fd_sc_hd__a2111oi_1 and sky130_fd_sc_hd__nand4b_4 at tt
-(tt_025C_1v80), on the kit's plain netlists. Everything else of the
-specification stands in `signoff/pending`.
+### Commands
 
-## Slew grid
+The package (`package require cinaudit`) follows OpenSTA's Tcl style:
+declared arguments, keyword options, and errors that name the command and
+the argument.
 
-Every pin starts from its corner's three slews s1 < s2 < s3 (`corners.tcl`),
-its base grid. The pin's deck also runs six probes, at a quarter, half and
-three quarters of each base interval, in the same ngspice process.
+| command | arguments |
+|---|---|
+| `define_kit NAME` | `-library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR`, paths relative to `$PDK_ROOT/NAME` |
+| `define_corner NAME` | `-kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]` |
+| `define_cell CELL` | `[-netlist plain\|extracted] [-lef FILE] [-corner CORNER]` |
+| `sensitise CELL PIN` | `[-output OUT] [-switch {PIN VALUE ...}] [-hold {PIN VALUE ...}]` |
+| `define_pin_cap CELL PIN` | `[-slews {s1 s2 s3}] [-load C]` |
+| `char_pin_cap CELL PIN` | `-corner CORNER` |
+| `char_gate CELL` | `-corner CORNER` |
+| `write_fragment CELL PIN FILE` | `-corner CORNER` |
+| `merge_library` | `-corner CORNER [-o FILE]` |
+| `write_findings FILE` | `-corner CORNER` |
 
-| step | probes | read against | joins the grid when |
-|---|---|---|---|
-| 1 | the two middles | the base grid | the linear reading misses the probe by more than max(2.5%, 0.025 fF) on either edge |
-| 2 | the four quarters | the grid after step 1 | the same, while the grid has fewer than seven slews; the greatest misses (share of the bound) first, the lower slew on a tie |
+| option | meaning |
+|---|---|
+| `define_corner -liberty` | the shipped Liberty of the corner, in the kit's `-liberty_dir` |
+| `define_corner -models` | the section of the kit's model library |
+| `define_corner -slews` | the base grid, s2 being the reference slew of the scalars |
+| `define_corner -heldout` | slews added to every pin's held-out slews, strictly inside [s1, s3] and never on a base slew or a probe |
+| `define_cell -lef` | another LEF for the cell's area (default the kit's) |
+| `define_cell -corner` | the corner whose Liberty gives the pins (default the first defined) |
+| `sensitise -output` | the output to switch (default the first output the pin drives) |
+| `sensitise -switch`, `-hold` | a side-pin state, every side pin given |
+| `define_pin_cap -slews` | three slews that replace the corner's for this pin |
+| `define_pin_cap -load` | the load on every output (default 5 fF) |
 
-A pin has three to seven grid slews, and each of its receiver tables carries
-its own `index_1` (the library's template `cinaudit_receiver_3` holds the
-base grid). The results file keeps every probe under `probes`: its slew,
-both edges' reading and direct run, whether it joined and why. Gate 2 runs
-each pin at 0.3 and 0.8 of each interval of its written grid, plus any
-slew the corner lists with `-heldout`; a held-out slew never equals a grid
-slew or a probe, and none is used to build a value or to refine.
+The command line `bin/cinaudit` is what make calls. `tclsh bin/cinaudit`
+with no arguments prints its subcommands.
 
 ## Outputs
 
-- `build/lib/plain/tt/cinaudit.lib`: the written library (make), with
-  `build/lib/plain/tt/excluded.txt` naming any cell left out by gate 2;
-  `liberty/plain/cinaudit_tt.lib` is its committed sample (`make samples`;
-  signoff's `rebuilt` compares the two).
-- `build/results/plain/tt/CELL.tcl`: every figure of every pin, a Tcl dict.
-  Each run checks its own state. A switching output must settle at the
-  opposite rail after each edge. A held output is an error when it crosses
-  its output threshold, or when it is not back within 2% of VDD of its rail
-  when the edge's settling ends. Its peak move from the rail, the Miller
-  feed-through of a correctly held node, is no limit and is kept under
-  `runs hold SLEW EDGE peak` (volts, per output).
-- `reports/plain/tt/findings.txt`: `cell pin kind shipped_fF measured_fF
-  error_pct rule action`; the rules and bounds are in `cinaudit/findings.tcl`.
-- `reports/plain/tt/gates.txt`: gate 1 (kit median), each pin's grid and
-  every gate 2 row (held-out slews and the scalar read-back at s2).
-- `make bench` prints decks, model loads, the share of ngspice time in
-  transient analysis and the wall time of a full run on an empty cache.
+| file | holds |
+|---|---|
+| `build/lib/NETLIST/CORNER/cinaudit.lib` | the written library |
+| `build/lib/NETLIST/CORNER/excluded.txt` | the cells left out by gate 2, each with its worst row |
+| `liberty/NETLIST/cinaudit_CORNER.lib` | the committed sample of the written library (`make samples`), compared with the build by signoff's `rebuilt` |
+| `build/results/NETLIST/CORNER/CELL.tcl` | every figure of every pin, as a Tcl dict |
+| `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
+| `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
+| `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid and every gate 2 row |
+
+`make bench` prints the decks, the model loads, the share of ngspice time
+spent in transient analysis and the wall time of a full run on an empty
+cache. Its budget for one unit (a corner and a netlist, the pins and gates
+of all cells) is 10 core-minutes.
+
+### Deck cache
+
+Decks are rendered from the templates in `templates/` and cached in
+`build/cache/SHA256.{sp,meas}`. The key covers the rendered deck, the
+netlist, every file of the model section's include closure (by its place in
+the kit and its bytes), the run folder's `.spiceinit` and ngspice's version.
+A deck names no path of the project, so a copy of the project reuses the
+cache. A cache file without its closing count line is an error.
+
+## Tests
+
+`make test` runs `tclsh tests/all.tcl`, which runs every `tests/*.test` in a
+tclsh of its own (`tclsh tests/all.tcl F.test ...` runs only those files).
+A file that exits non-zero, prints no tcltest summary, skips a test or whose
+counts do not add up fails under its own name. The last line is
+`N passed, M failed`, and the exit code is 0 only when M is 0.
+
+`tests/misses.txt` lists known misses, one a line as `TESTNAME reason`, the
+reason naming the product file at fault. A listed test that fails is
+printed as a listed miss and does not fail the run. A listed test that
+passes, or on a full run a line that names no test, fails the run until
+its line is removed. A miss is mended in the product, never by loosening its test.
+
+| file | covers |
+|---|---|
+| `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs |
+| `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 equals switch minus hold of the gate deck at s2 within 1% |
+| `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
+| `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
+| `grid.test` | probes, the refinement bound on both sides, refinement on given curves, held-out slews, and a refined table read back and loaded by OpenSTA and Yosys |
+| `written.test` | gate 2 on the written library, and a refined table cut back to the base slews |
+| `load.test` | the written library loads in OpenSTA and Yosys with no warning or error, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars |
+| `deck.test` | a deck names no project path, and the cache key covers the model section's include closure |
+| `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise`, bad inputs, and the deck cache |
+
+Planted faults are patches in `tests/faults/`, applied by signoff's fault run
+to a copy of the project and listed in `signoff/cinaudit-plain.toml` with the
+check that must catch each.
+
+## Scripts
+
+| script | does |
+|---|---|
+| `tools/bench.tcl NETLIST/CORNER ...` | the run behind `make bench` |
+| `tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ...` | for each candidate triple, runs every pin of the cells at the three slews, at each interval's middle and at 90% of the last interval, and prints the worst error of the three-point model |
 
 ## Layout
 
-    cinaudit/        the Tcl package (package require cinaudit)
-    bin/cinaudit     the command line that make calls
-    templates/       ngspice deck templates (charge.sp blocks, pincap.sp, gate.sp)
-    tests/           tcltest suite (tclsh tests/all.tcl), own cases, planted faults
-    signoff/         signoff configuration, locked limits, pending list
-    doc/design_review.rst  each design-review case with its fix and the test or run that covers it
+| folder | holds |
+|---|---|
+| `cinaudit/` | the Tcl package |
+| `bin/cinaudit` | the command line that make calls |
+| `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`) |
+| `tests/` | the tcltest suite, own cases in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults in `tests/faults/` |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `doc/design_review.rst` | each design-review case with its fix and the test or run that covers it |
 
-## Command set
+## Present stage
 
-Package `cinaudit`, in the style of OpenSTA's Tcl commands (declared
-arguments, keyword parsing, errors naming the command and the argument):
-`define_kit`, `define_corner`, `define_cell`, `define_pin_cap`, `sensitise`,
-`char_pin_cap`, `char_gate`, `write_fragment`, `merge_library`,
-`write_findings`. Options take the Liberty's units (ns, pF).
-
-Decks are cached in `build/cache/SHA256.{sp,meas}`; the key covers the
-rendered deck, the netlist, every file of the model section's include
-closure, the run folder's `.spiceinit` and ngspice's version.
+sky130_fd_sc_hd__a2111oi_1 and sky130_fd_sc_hd__nand4b_4 are characterised
+at tt (tt_025C_1v80) on the kit's plain netlists. Everything else of the
+specification stands in `signoff/pending`.
