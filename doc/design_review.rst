@@ -294,6 +294,43 @@ of a2111oi_1, nand4b_4, mux4_2, fa_1 and xor3_1 in a scratch copy.
      - As DR 20.
      - Gate 2 (``make gates``); the cells join ``cells.tcl`` with the six-cell issue.
 
+Cases found by reading the code
+-------------------------------
+
+These were found while the comments were brought to the house style. None
+changes a figure of sky130_fd_sc_hd today, because every shipped header has
+``slew_derate_from_library : 1.0`` and no shipped function uses ``^``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L7
+     - ``edge_geometry`` divides the Liberty slew by ``slew_derate_from_library``. Liberty
+       multiplies it to get the time between the slew thresholds, so a header with a derate d
+       below 1 would get a ramp 1/d\ :sup:`2` times too long.
+     - medium
+     - Open.
+     - ``units-ramp-derate``, a listed miss.
+   * - L8
+     - The function parser binds ``^`` looser than ``&``. The Liberty reference manual binds
+       XOR tighter than AND, so ``A^B&C`` would read as ``A^(B&C)``.
+     - medium
+     - Open.
+     - ``units-logic-xor-before-and``, a listed miss.
+   * - L9
+     - When no state holds the switching output, the fallback search for a state that holds
+       any output does not skip the switching state, so a cell with two outputs can stop with
+       "the switching state equals the hold state" while another state would hold.
+     - medium
+     - Open, with fa_1.
+     - None yet.
+
 Departures from the plan
 ------------------------
 

@@ -249,6 +249,16 @@ test units-gate2-worst-duplicate {two rows with the same key are an error, not o
     cinaudit::gate2_worst {{c1 B rise heldout 0.375 1 1 pass -1.00} {c1 B rise heldout 0.375 1 1 pass -2.00}}
 } -returnCodes error -result {gate 2: two rows for c1 B rise heldout 0.375}
 
+# driver ramp
+
+# slew 300 ps between 20% and 80%: the thresholds are 0.3 ns x derate apart
+test units-ramp-derate {the time between the slew thresholds is the Liberty slew times slew_derate_from_library} -body {
+    lmap der {1.0 0.5} {
+        set h [dict create lo_rise 0.2 hi_rise 0.8 mid_rise 0.5 slew_derate_from_library $der]
+        format %.4g [expr {[dict get [cinaudit::edge_geometry $h rise 0.3e-9] tr] * 0.6}]
+    }
+} -result {3e-10 1.5e-10}
+
 # interpolation
 
 # index 20, 250 and 500 ps, C1 and C2 unequal at every point
@@ -327,6 +337,11 @@ test units-logic-syntax {space as AND, postfix ', + and *} -body {
     }
     set out
 } -result {1 0 1 0 1}
+
+test units-logic-xor-before-and {^ binds tighter than &, the Liberty reference manual's order} -body {
+    set comp [cinaudit::logic_compile "A^B&C" t]
+    lmap st {{A 1 B 1 C 0} {A 1 B 0 C 0} {A 0 B 1 C 1}} {cinaudit::logic_eval $comp $st}
+} -result {0 0 1}
 
 test units-logic-bad {an unreadable function fails naming it} -body {
     list [catch {cinaudit::logic_compile "A &" here} m1] $m1 [catch {cinaudit::logic_compile "(A|B" here} m2] $m2

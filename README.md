@@ -20,7 +20,9 @@ point's slew while every other input holds its level, and every output
 carries the pin's load (5 fF unless `define_pin_cap -load` says otherwise).
 The driving PWL source has vertices at 0%, at each slew threshold, at 50%
 and at 100% of the swing, and its 0 to 100% length is the slew divided by
-`slew_derate_from_library` and by the span of the slew thresholds. The
+the span of the slew thresholds. Every sky130_fd_sc_hd header has
+`slew_derate_from_library` 1.0, and the ramp is wrong for any other value
+(Design review, case L7). The
 source current is integrated by the simulator into a 1 fF capacitor, and
 that node is read at the vertices. The charge over a window is the
 difference of two readings.
