@@ -138,3 +138,13 @@ proc cinaudit::cell_pin {cell pin cmd} {
     }
     error "$cmd: $cell has no pin '$pin' (pins: [lmap p [dict get $c pins] {dict get $p name}])"
 }
+
+# the cell, once PIN is known to be one of its inputs
+proc cinaudit::input_pin {cell pin cmd} {
+    set c [cell $cell $cmd]
+    cell_pin $cell $pin $cmd
+    if {$pin ni [dict get $c inputs]} {
+        error "$cmd: $cell $pin is not an input"
+    }
+    return $c
+}

@@ -23,11 +23,7 @@ proc cinaudit::define_pin_cap {args} {
     parse_key_args $cmd args keys {-slews -load} flags {}
     check_argc $cmd $args 2 "CELL PIN"
     lassign $args cellname pin
-    set c [cell $cellname $cmd]
-    cell_pin $cellname $pin $cmd
-    if {$pin ni [dict get $c inputs]} {
-        error "$cmd: $cellname $pin is not an input"
-    }
+    set c [input_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
     set h [liberty_header [dict get $c liberty]]
     if {[info exists keys(-slews)]} {
@@ -355,11 +351,7 @@ proc cinaudit::char_pin_cap {args} {
     }
     set cn $keys(-corner)
     set c [corner $cn $cmd]
-    set cl [cell $cellname $cmd]
-    cell_pin $cellname $pin $cmd
-    if {$pin ni [dict get $cl inputs]} {
-        error "$cmd: $cellname $pin is not an input"
-    }
+    set cl [input_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
     set slews [pin_slews $cellname $pin $cn]
     set load [dict get $p load]

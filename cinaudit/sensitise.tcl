@@ -64,11 +64,7 @@ proc cinaudit::sensitise {args} {
     parse_key_args $cmd args keys {-output -switch -hold} flags {}
     check_argc $cmd $args 2 "CELL PIN"
     lassign $args cellname pin
-    set c [cell $cellname $cmd]
-    cell_pin $cellname $pin $cmd
-    if {$pin ni [dict get $c inputs]} {
-        error "$cmd: $cellname $pin is not an input"
-    }
+    set c [input_pin $cellname $pin $cmd]
 
     # output
     set outs [pin_outputs $cellname $pin]

@@ -392,6 +392,19 @@ test units-bad-cell {an unknown cell fails naming it and where it looked} -body 
     define_cell sky130_fd_sc_hd__nosuch_1
 } -returnCodes error -match glob -result {define_cell: unknown cell 'sky130_fd_sc_hd__nosuch_1': not in */sky130_fd_sc_hd__tt_025C_1v80.lib, and no netlist */sky130_fd_sc_hd__nosuch_1.spice}
 
+test units-bad-pin {sensitise, define_pin_cap and char_pin_cap refuse an output and an unknown pin, naming them} -body {
+    set out {}
+    foreach call {{sensitise sky130_fd_sc_hd__a2111oi_1 Y} {define_pin_cap sky130_fd_sc_hd__a2111oi_1 Y}
+                  {char_pin_cap sky130_fd_sc_hd__a2111oi_1 Y -corner tt} {sensitise sky130_fd_sc_hd__a2111oi_1 Q}} {
+        catch $call m
+        lappend out $m
+    }
+    join $out \n
+} -result {sensitise: sky130_fd_sc_hd__a2111oi_1 Y is not an input
+define_pin_cap: sky130_fd_sc_hd__a2111oi_1 Y is not an input
+char_pin_cap: sky130_fd_sc_hd__a2111oi_1 Y is not an input
+sensitise: sky130_fd_sc_hd__a2111oi_1 has no pin 'Q' (pins: A1 A2 B1 C1 D1 Y)}
+
 test units-bad-port {a pin that is not a port of the netlist fails naming the pin} -setup {
     set cinaudit::netlist_root [file join $::casedir badport]
 } -body {

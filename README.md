@@ -44,7 +44,7 @@ settling time of three ramp lengths plus 0.3 ns plus five time constants of
 A pin is measured in a switching state, in which an output follows it, and
 where one exists in a hold state, in which the side pins keep that output
 still. Both are derived from the shipped Liberty's `function` and
-`three_state`, and `sensitise` can set either by hand.
+`three_state`, and a `sensitise` line in `cells.tcl` can give either.
 
 | state | derived as |
 |---|---|
