@@ -184,6 +184,17 @@ proc cinaudit::log_errors {text} {
     return $bad
 }
 
+# key a model file by its path below $PDK_ROOT, so that the key does not
+# change with where the kit is installed; a file elsewhere keeps its whole path
+proc cinaudit::model_key_path {kroot file} {
+    set file [path_lexical $file]
+    set kroot [path_lexical $kroot]
+    if {[string first "$kroot/" $file] == 0} {
+        return [string range $file [string length $kroot] end]
+    }
+    return $file
+}
+
 # the EXPECT measures by name, from the cache or a fresh ngspice run
 proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set c [corner $corner_name run_deck]
@@ -192,11 +203,9 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     # cache key
     set init [spiceinit_text $kit]
     set parts [list $deck [sha256_file $netlist] $init [ngspice_version]]
-    # key the model files by their path below $PDK_ROOT and by their bytes,
-    # so that the key does not change with where the kit is installed
     set kroot [file dirname [dict get $kit root]]
     foreach f [dict get $c closure] {
-        lappend parts "[string range $f [string length $kroot] end] [sha256_file $f]"
+        lappend parts "[model_key_path $kroot $f] [sha256_file $f]"
     }
     set key [sha256_text [join $parts \n]]
     set cdir [cache_dir]
@@ -260,20 +269,62 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
         dict set keep $n [dict get $vals $n]
     }
 
-    # cost figures for make bench
-    set stats {}
-    foreach {re k} {{Total elapsed time \(seconds\) = (\S+)} elapsed
-                    {Netlist loading time = (\S+)} load
-                    {Transient analysis time = (\S+)} tran} {
-        if {[regexp $re $text -> v]} { lappend stats $k $v }
-    }
-
     # cache entry, the .meas last
     set lines {}
     dict for {n v} $keep { lappend lines "$n = $v" }
     write_atomic [file join $cdir $key.sp] $deck
-    write_atomic [file join $cdir $key.stats] "$stats\n"
     lappend lines "# end of [dict size $keep] measures"
     write_atomic $meas "[join $lines \n]\n"
     return $keep
+}
+
+# cost figures of one ngspice log for make bench: elapsed, load and tran in
+# seconds and the number of netlist loads
+proc cinaudit::log_cost {text where} {
+    set circuits 0
+    set elapsed {}
+    set load {}
+    set tran {}
+    foreach l [split $text \n] {
+        if {[string match "Circuit: *" $l]} {
+            incr circuits
+        } elseif {[regexp {^Total elapsed time \(seconds\) = (\S+)\s*$} $l -> v]} {
+            lappend elapsed $v
+        } elseif {[regexp {^Netlist loading time = (\S+)\s*$} $l -> v]} {
+            lappend load $v
+        } elseif {[regexp {^Transient analysis time = (\S+)\s*$} $l -> v]} {
+            lappend tran $v
+        }
+    }
+
+    # one rusage block a load
+    set loads [llength $load]
+    if {!$loads} {
+        error "$where: no netlist load reported (no 'Netlist loading time' line)"
+    }
+    if {$circuits != $loads} {
+        error "$where: $circuits circuit(s) loaded but $loads netlist loading time(s) reported"
+    }
+    if {[llength $tran] != $loads} {
+        error "$where: $loads netlist load(s) but [llength $tran] transient analysis time(s)"
+    }
+    if {![llength $elapsed]} {
+        error "$where: no total elapsed time"
+    }
+    foreach {name values} [list "total elapsed time" $elapsed "netlist loading time" $load \
+                               "transient analysis time" $tran] {
+        foreach v $values {
+            if {![string is double -strict $v] || [string match -nocase *nan* $v]
+                || [string match -nocase *inf* $v] || $v < 0} {
+                error "$where: $name '$v' is not a time in seconds"
+            }
+        }
+    }
+
+    # take the last elapsed time, because ngspice counts it from its start and
+    # not from the load before
+    set sum [dict create elapsed [lindex $elapsed end] load 0.0 tran 0.0 loads $loads]
+    foreach v $load { dict set sum load [expr {[dict get $sum load] + $v}] }
+    foreach v $tran { dict set sum tran [expr {[dict get $sum tran] + $v}] }
+    return $sum
 }

@@ -13,6 +13,7 @@ namespace eval cinaudit {
 
 proc cinaudit::ff {x} { return [format %.4f [expr {$x * 1e15}]] }
 proc cinaudit::pct {x} { return [format %+.2f [expr {$x * 100.0}]] }
+proc cinaudit::share {x} { return "[format %g [expr {$x * 100.0}]]%" }
 
 # SHIP in SI units, R the pin's results
 proc cinaudit::pin_findings {cellname pin ship r netlist} {
@@ -33,7 +34,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
         set e [expr {($m - $s) / $s}]
         if {abs($e) > $bound} {
             lappend out [list $cellname $pin $kind [ff $s] [ff $m] [pct $e] over_bound \
-                "|e| over [expr {round(100 * $bound)}]%: re-characterise the pin"]
+                "|e| over [share $bound]: re-characterise the pin"]
         }
     }
 
@@ -87,6 +88,16 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     return $out
 }
 
+# the bounds of the rules, as pin_findings uses them
+proc cinaudit::findings_rules {netlist} {
+    variable OVER_BOUND
+    variable EDGE_ORDER_MIN
+    variable MEAN_MISMATCH
+    variable SLEW_SENSITIVE
+    variable MILLER_DOMINATED
+    return "over_bound |e| > [share [dict get $OVER_BOUND $netlist]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]"
+}
+
 proc cinaudit::write_findings {args} {
     variable cell_order
     variable current_netlist
@@ -124,7 +135,7 @@ proc cinaudit::write_findings {args} {
     set H {}
     lappend H "# findings of cinaudit (make [file join reports $nl $cn findings.txt]): corner $cn, $nl netlists, [ngspice_version]"
     lappend H "# shipped: [file tail [dict get $c liberty]]; base grid s1 s2 s3 = [join [lmap x $s {format %g [expr {$x / $tu}]}] { }] ns (s2 the reference slew; each pin's grid in gates.txt); inputs [inputs_hash $cn]"
-    lappend H "# rules: over_bound |e| > [expr {round(100 * [dict get $cinaudit::OVER_BOUND $nl])}]%; edge_order sign differs and |measured split| > 2%; mean_mismatch > 1%; slew_sensitive > 10%; miller_dominated > 20%"
+    lappend H "# rules: [findings_rules $nl]"
     lappend H "# cell pin kind shipped_fF measured_fF error_pct rule action"
     file mkdir [file dirname $file]
     write_atomic $file "[join [concat $H $lines] \n]\n"

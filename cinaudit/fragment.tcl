@@ -105,8 +105,8 @@ proc cinaudit::write_fragment {args} {
             lappend L "            miller_${e}_capacitance : [lib_num [expr {$m / $cu}]];"
         }
     }
-    if {[dict get $r hold] eq ""} {
-        lappend L "            /* no miller_*: [dict get $r hold_reason] */"
+    if {![has_hold $r]} {
+        lappend L "            /* miller_rise_capacitance, miller_fall_capacitance: n/a, [dict get $r hold_reason] */"
     }
     lappend L "            cinaudit_pin_cap_load : [lib_num [expr {[dict get $r load] / $cu}]];"
     foreach a {related_ground_pin related_power_pin} {

@@ -52,7 +52,7 @@ proc cinaudit::char_gate {args} {
             lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
                 [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] $cn "$pin switch [num $s] s"]
         }
-        if {[dict get $p hold] ne ""} {
+        if {[has_hold $p]} {
             lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
                 [dict get $p held] [dict get $p sense] $s2 [dict get $p load] $cn "$pin hold [num $s2] s"]
         }
@@ -234,6 +234,33 @@ proc cinaudit::kit_errors {cn} {
     return $out
 }
 
+# {rows problems}: a row is {number key reason line}, a problem names its line
+proc cinaudit::pending_parse {text where} {
+    set rows {}
+    set problems {}
+    set seen [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [regexp {^\s*#} $line]} continue
+        if {[regexp {^\S+$} [string trimright $line]]} {
+            lappend problems "$where:$number: row has no reason: $line"
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            lappend problems "$where:$number: cannot read the row as KEY REASON: $line"
+            continue
+        }
+        if {[dict exists $seen $key]} {
+            lappend problems "$where:$number: key $key repeats line [dict get $seen $key]: $line"
+            continue
+        }
+        dict set seen $key $number
+        lappend rows [list $number $key [string trim $reason] $line]
+    }
+    return [list $rows $problems]
+}
+
 proc cinaudit::read_pending {} {
     variable root
     set file [file join $root signoff pending]
@@ -241,14 +268,17 @@ proc cinaudit::read_pending {} {
         error "no signoff/pending"
     }
     set f [open $file r]
-    set rows [dict create]
-    foreach l [split [read $f] \n] {
-        if {[regexp {^\s*#} $l] || [string trim $l] eq ""} continue
-        set k [lindex [regexp -inline {^\S+} $l] 0]
-        dict set rows $k [string trim [string range $l [string length $k] end]]
-    }
+    set text [read $f]
     close $f
-    return $rows
+    lassign [pending_parse $text signoff/pending] rows problems
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    set out [dict create]
+    foreach row $rows {
+        dict set out [lindex $row 1] [lindex $row 2]
+    }
+    return $out
 }
 
 proc cinaudit::run_gates {args} {

@@ -133,12 +133,41 @@ proc cinaudit::corner {name {cmd corner}} {
 # every file that .lib FILE SECTION pulls in, in reading order
 proc cinaudit::model_closure {file section} {
     set seen {}
-    model_closure_walk $file $section seen
+    set walked {}
+    model_closure_walk [path_lexical $file] $section {} seen walked
     return $seen
 }
 
-proc cinaudit::model_closure_walk {file section seen_var} {
-    upvar 1 $seen_var seen
+# . and .. taken out without reading the file system
+proc cinaudit::path_lexical {path} {
+    set out {}
+    foreach part [file split $path] {
+        if {$part eq "."} continue
+        set last [lindex $out end]
+        if {$part ne ".." || $last eq "" || $last eq ".."} {
+            lappend out $part
+        } elseif {[file pathtype $last] ne "absolute"} {
+            set out [lrange $out 0 end-1]
+        }
+    }
+    if {![llength $out]} { return . }
+    return [file join {*}$out]
+}
+
+# STACK holds the {file section} pairs being read, to name a cycle
+proc cinaudit::model_closure_walk {file section stack seen_var walked_var} {
+    upvar 1 $seen_var seen $walked_var walked
+    set me [list $file [string tolower $section]]
+    if {$me in $stack} {
+        set from [lsearch -exact $stack $me]
+        set names [lmap e [concat [lrange $stack $from end] [list $me]] {
+            string trim "[lindex $e 0] [lindex $e 1]"
+        }]
+        error "model library: include cycle: [join $names { -> }]"
+    }
+    if {$me in $walked} return
+    lappend walked $me
+    lappend stack $me
     if {![file readable $file]} {
         error "model library: cannot read $file"
     }
@@ -170,10 +199,9 @@ proc cinaudit::model_closure_walk {file section seen_var} {
 
         # includes and nested libraries
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $l -> inc]} {
-            set p [file join $dir $inc]
-            if {$p ni $seen} { model_closure_walk $p "" seen }
+            model_closure_walk [path_lexical [file join $dir $inc]] "" $stack seen walked
         } elseif {[regexp -nocase {^\.lib\s+"?([^"\s]+)"?\s+(\S+)} $l -> lf sec]} {
-            model_closure_walk [file join $dir $lf] $sec seen
+            model_closure_walk [path_lexical [file join $dir $lf]] $sec $stack seen walked
         }
     }
     if {!$found} {

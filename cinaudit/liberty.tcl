@@ -150,21 +150,32 @@ proc cinaudit::lib_complexes {stmts name} {
     return $out
 }
 
+# braces in quoted strings and comments do not count
 proc cinaudit::lib_match_brace {text open where} {
     set depth 0
     set i $open
-    set n [string length $text]
-    while {$i < $n} {
-        set a [string first "\{" $text $i]
-        set b [string first "\}" $text $i]
-        if {$b < 0} { break }
-        if {$a >= 0 && $a < $b} {
-            incr depth
-            set i [expr {$a + 1}]
-        } else {
-            incr depth -1
-            if {$depth == 0} { return $b }
-            set i [expr {$b + 1}]
+    while {[regexp -start $i -indices {[{}"]|/\*} $text m]} {
+        set at [lindex $m 0]
+        switch -- [string range $text $at [lindex $m 1]] {
+            "\{" {
+                incr depth
+                set i [expr {$at + 1}]
+            }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} { return $at }
+                set i [expr {$at + 1}]
+            }
+            "\"" {
+                set j [string first "\"" $text [expr {$at + 1}]]
+                if {$j < 0} { error "liberty: $where: unterminated string" }
+                set i [expr {$j + 1}]
+            }
+            default {
+                set j [string first "*/" $text [expr {$at + 2}]]
+                if {$j < 0} { error "liberty: $where: unterminated comment" }
+                set i [expr {$j + 2}]
+            }
         }
     }
     error "liberty: $where: group is not closed"

@@ -22,8 +22,8 @@ proc cinaudit::logic_tokens {expr where} {
     return $toks
 }
 
-# a Tcl expression over the array v(PIN)
-# precedence rises from | through ^ and & to ! and the postfix '
+# a Tcl expression over the array v, one element a pin
+# precedence rises from | through & and ^ to ! and the postfix '
 proc cinaudit::logic_compile {expr where} {
     set toks [logic_tokens $expr $where]
     set i 0
@@ -36,30 +36,30 @@ proc cinaudit::logic_compile {expr where} {
 
 proc cinaudit::logic_or {toks i_var expr where} {
     upvar 1 $i_var i
-    set a [logic_xor $toks i $expr $where]
+    set a [logic_and $toks i $expr $where]
     while {[lindex $toks $i] eq "|"} {
         incr i
-        set a "($a || [logic_xor $toks i $expr $where])"
-    }
-    return $a
-}
-
-proc cinaudit::logic_xor {toks i_var expr where} {
-    upvar 1 $i_var i
-    set a [logic_and $toks i $expr $where]
-    while {[lindex $toks $i] eq "^"} {
-        incr i
-        set a "(($a) != ([logic_and $toks i $expr $where]))"
+        set a "($a || [logic_and $toks i $expr $where])"
     }
     return $a
 }
 
 proc cinaudit::logic_and {toks i_var expr where} {
     upvar 1 $i_var i
-    set a [logic_unary $toks i $expr $where]
+    set a [logic_xor $toks i $expr $where]
     while {[lindex $toks $i] eq "&"} {
         incr i
-        set a "($a && [logic_unary $toks i $expr $where])"
+        set a "($a && [logic_xor $toks i $expr $where])"
+    }
+    return $a
+}
+
+proc cinaudit::logic_xor {toks i_var expr where} {
+    upvar 1 $i_var i
+    set a [logic_unary $toks i $expr $where]
+    while {[lindex $toks $i] eq "^"} {
+        incr i
+        set a "(($a) != ([logic_unary $toks i $expr $where]))"
     }
     return $a
 }
@@ -83,7 +83,7 @@ proc cinaudit::logic_unary {toks i_var expr where} {
         set a $t
     } elseif {[regexp {^[A-Za-z_]} $t]} {
         incr i
-        set a "\$v($t)"
+        set a "\$v([logic_key $t])"
     } else {
         error "logic: unexpected '$t' in $where '$expr'"
     }
@@ -102,8 +102,13 @@ proc cinaudit::logic_support {expr where} {
     return $out
 }
 
+# brackets of a bus bit would run as a command inside an array index
+proc cinaudit::logic_key {pin} {
+    return [string map {[ < ] >} $pin]
+}
+
 proc cinaudit::logic_eval {compiled values} {
-    array set v $values
+    foreach {pin x} $values { set v([logic_key $pin]) $x }
     return [expr $compiled ? 1 : 0]
 }
 

@@ -68,7 +68,7 @@ proc cinaudit::edge_geometry {h edge slew} {
     set hi [dict get $h hi_$edge]
     set mid [dict get $h mid_$edge]
     set der [dict get $h slew_derate_from_library]
-    set tr [expr {$slew / $der / ($hi - $lo)}]
+    set tr [expr {$slew * $der / ($hi - $lo)}]
     if {$edge eq "rise"} {
         set ps [list 0.0 $lo $mid $hi 1.0]
         set vs $ps
@@ -372,8 +372,8 @@ proc cinaudit::char_pin_cap {args} {
     set points {}
     set labels {}
     set id 0
-    foreach kind {switch hold} {
-        if {[dict get $p $kind] eq ""} continue
+    set kinds [expr {[has_hold $p] ? {switch hold} : {switch}}]
+    foreach kind $kinds {
         set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
         foreach ls [dict get $at $kind] {
             lassign $ls label s

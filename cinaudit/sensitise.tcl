@@ -37,6 +37,11 @@ proc cinaudit::state_held {cell pin outs side} {
     return $held
 }
 
+# a plan or result with a hold state; a single-input cell's states are empty
+proc cinaudit::has_hold {p} {
+    return [expr {[llength [dict get $p held]] > 0}]
+}
+
 proc cinaudit::side_pins {cell pin} {
     set s {}
     foreach i [dict get [cell $cell] inputs] {
@@ -123,17 +128,21 @@ proc cinaudit::sensitise {args} {
             set h [state_held $cellname $pin $outs $st]
             if {$out in $h} { set hold $st; set held $h; break }
         }
-        if {$hold eq ""} {
+        if {![llength $held]} {
             foreach st $states {
                 set h [state_held $cellname $pin $outs $st]
                 if {[llength $h]} { set hold $st; set held $h; break }
             }
         }
-        if {$hold eq ""} {
-            set reason "no state of the side pins holds any output that $pin drives"
+        if {![llength $held]} {
+            if {![llength $side]} {
+                set reason "$pin is the only input, so no side pin can hold an output"
+            } else {
+                set reason "no state of the side pins holds any output that $pin drives"
+            }
         }
     }
-    if {$hold ne "" && $hold eq $sw} {
+    if {[llength $held] && $hold eq $sw} {
         error "$cmd: $cellname $pin: the switching state equals the hold state ($sw)"
     }
 

@@ -297,9 +297,11 @@ of a2111oi_1, nand4b_4, mux4_2, fa_1 and xor3_1 in a scratch copy.
 Cases found by reading the code
 -------------------------------
 
-These were found while the comments were brought to the house style. None
-changes a figure of sky130_fd_sc_hd today, because every shipped header has
-``slew_derate_from_library : 1.0`` and no shipped function uses ``^``.
+L7 to L9 were found while the comments were brought to the house style, and
+L10 to L17 were named then without a case. None changes a figure of
+sky130_fd_sc_hd today, because every shipped header has
+``slew_derate_from_library : 1.0``, no shipped function uses ``^`` and no
+cell has a bus pin.
 
 .. list-table::
    :header-rows: 1
@@ -315,14 +317,14 @@ changes a figure of sky130_fd_sc_hd today, because every shipped header has
        multiplies it to get the time between the slew thresholds, so a header with a derate d
        below 1 would get a ramp 1/d\ :sup:`2` times too long.
      - medium
-     - Open.
-     - ``units-ramp-derate``, a listed miss.
+     - The ramp's threshold-to-threshold time is the slew times the derate.
+     - ``units-ramp-derate`` (0.5 gives a ramp half as long as 1.0).
    * - L8
      - The function parser binds ``^`` looser than ``&``. The Liberty reference manual binds
        XOR tighter than AND, so ``A^B&C`` would read as ``A^(B&C)``.
      - medium
-     - Open.
-     - ``units-logic-xor-before-and``, a listed miss.
+     - ``^`` binds tighter than ``&``, and ``&`` tighter than ``|``.
+     - ``units-logic-xor-before-and``.
    * - L9
      - When no state holds the switching output, the fallback search for a state that holds
        any output does not skip the switching state, so a cell with two outputs can stop with
@@ -330,6 +332,83 @@ changes a figure of sky130_fd_sc_hd today, because every shipped header has
      - medium
      - Open, with fa_1.
      - None yet.
+   * - L10
+     - ``logic_eval`` substituted a pin name into an array index, so a bus bit such as ``A[0]``
+       ran ``0`` as a Tcl command, and ``A[cmd]`` would run ``cmd``.
+     - medium
+     - A pin's brackets are mapped out of the array key; the pin evaluates as itself.
+     - ``units-logic-bus-bit``.
+   * - L11
+     - ``lib_match_brace`` counted braces inside quoted strings and comments, so a cell with
+       ``"}"`` in an attribute closed early.
+     - medium
+     - Strings and comments are stepped over.
+     - ``units-liberty-brace-in-string``, ``units-liberty-unclosed``.
+   * - L12
+     - A ``.lib`` cycle in the model closure recursed without end, stopping at Tcl's nesting
+       limit or at a path too long to read, and an ``.include`` cycle passed unnoticed.
+     - low
+     - Either cycle is an error that names its files and sections. Paths are taken lexically
+       out of ``.`` and ``..`` first, so one file reached by two routes is one entry.
+     - ``deck-closure-lib-cycle``, ``deck-closure-include-cycle``, ``deck-closure-diamond``,
+       ``deck-path-lexical``.
+   * - L13
+     - The cache key cut every model path at the length of ``$PDK_ROOT``, so a model file
+       elsewhere got a garbled name in the key.
+     - low
+     - A file below ``$PDK_ROOT`` is keyed by its path there, any other by its whole path.
+     - ``deck-key-path``.
+   * - L14
+     - The findings header typed the rule bounds (2%, 1%, 10%, 20%) instead of reading the
+       variables that the rules use.
+     - low
+     - The header line is built from those variables.
+     - ``units-findings-rules-header``, ``units-findings-rules-written``.
+   * - L15
+     - ``tools/bench.tcl`` with no unit ran a full build and then divided by zero, and it
+       counted one model load a deck instead of reading the logs. ``tools/slew_sweep.tcl``
+       stopped with a Tcl error on a missing key.
+     - low
+     - Both scripts refuse a missing argument with their usage. Bench counts the netlist
+       loads that each ngspice log reports.
+     - ``tests/tools.test``.
+   * - L16
+     - The tests typed the tt slews (20, 250 and 500 ps) for the test corner and for s2.
+     - low
+     - They read them from ``corners.tcl``.
+     - ``charge.test``, ``hold.test``, ``miller.test``, ``readback.test``.
+   * - L17
+     - The pending check in ``.ci/run`` searched whole rows for gate words, so a left-out
+       corner could not stand in ``signoff/pending`` with its measured median in the reason.
+     - medium
+     - The check reads each row's key. A key that names an accuracy gate fails CI, and a
+       reason may give a measured error.
+     - ``tests/tools.test``.
+
+Review at the third landing (DR 26)
+-----------------------------------
+
+These cases were found by running the landed tree on a seeded draw of twelve
+kit cells at tt on the plain netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 26
+     - inv_12 and buf_2 stopped with "incomplete or empty netlist". A cell with one input has
+       an empty side state, and the pin runner skipped a kind whose state was the empty
+       string, so the deck held no point. Every inverter and buffer of the kit was affected.
+     - high
+     - A hold state is absent only where no state holds an output, and the reason is kept. A
+       single-input cell gets its switching runs, no hold run, and ``miller_*`` written as
+       n/a with the reason.
+     - ``single.test`` (inv_1 and buf_2 cut from the kit).
 
 Departures from the plan
 ------------------------

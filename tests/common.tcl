@@ -14,12 +14,23 @@ proc define_sky130A {} {
     uplevel #0 [list source [file join $::root corners.tcl]]
 }
 
+# a corner's slews in its Liberty time unit
+proc corner_slews {cn} {
+    set c [cinaudit::corner $cn]
+    set tu [dict get $c header time_s]
+    return [lmap s [dict get $c slews] {format %.12g [expr {$s / $tu}]}]
+}
+
+# s2 of a corner, in seconds
+proc corner_s2 {cn} {
+    return [lindex [dict get [cinaudit::corner $cn] slews] 1]
+}
+
 proc define_test_cells {args} {
     define_sky130A
 
-    # keep -slews equal to the tt slews of corners.tcl
     define_corner tcase -kit sky130A -liberty [file join $::casedir cinaudit_test.lib] \
-        -models tt -slews {0.02 0.25 0.5}
+        -models tt -slews [corner_slews tt]
 
     # test netlists and a deck cache of their own
     set cinaudit::netlist_root [file join $::casedir netlists]

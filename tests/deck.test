@@ -19,6 +19,32 @@ test deck-closure-2 {a section that the model library lacks is an error naming i
     cinaudit::model_closure [dict get $k models] nosuchsection
 } -returnCodes error -match glob -result {*no section 'nosuchsection'*}
 
+set ::models [file join $root tests cases models]
+
+test deck-closure-lib-cycle {a .lib cycle is an error that names the cycle} -body {
+    cinaudit::model_closure [file join $::models lib_a.spice] tt
+} -returnCodes error -result "model library: include cycle: $::models/lib_a.spice tt -> $::models/lib_b.spice x -> $::models/lib_a.spice tt"
+
+test deck-closure-include-cycle {an .include cycle is an error that names the cycle} -body {
+    cinaudit::model_closure [file join $::models inc_a.spice] ""
+} -returnCodes error -result "model library: include cycle: $::models/inc_a.spice -> $::models/inc_b.spice -> $::models/inc_a.spice"
+
+test deck-closure-diamond {a file that two sections include is read once and is no cycle} -body {
+    lmap f [cinaudit::model_closure [file join $::models diamond.spice] tt] {file tail $f}
+} -result {diamond.spice common.spice}
+
+test deck-path-lexical {. and .. are taken out of a path by its text, never past the root} -body {
+    lmap p {/a/b/../c /../a a/../../b ./a/./b a/.. ../../x} {cinaudit::path_lexical $p}
+} -result {/a/c /a ../b a/b . ../../x}
+
+test deck-key-path {a model file is keyed by its path below the kit root, a file elsewhere by its whole path} -body {
+    list [cinaudit::model_key_path /kits /kits/sky130A/models/a.spice] \
+        [cinaudit::model_key_path /kits /kits/sky130A/x/../models/a.spice] \
+        [cinaudit::model_key_path /kits /elsewhere/m.spice] \
+        [cinaudit::model_key_path /kits /kitsextra/m.spice] \
+        [cinaudit::model_key_path /kits/ /kits/sky130A/a.spice]
+} -result {/sky130A/models/a.spice /sky130A/models/a.spice /elsewhere/m.spice /kitsextra/m.spice /sky130A/a.spice}
+
 # rendered only, with the netlist included by its bare name
 test deck-paths-1 {a rendered pin deck names no project path} -body {
     set cell sky130_fd_sc_hd__a2111oi_1

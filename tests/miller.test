@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+define_sky130A
 
 set ::tag "miller hand check"
 
@@ -50,8 +51,7 @@ test miller-written-real-pin {miller hand check: written miller_* of a2111oi_1 A
         set gate [read_text [need_build build/gate/plain/tt/$cell.tcl]]
         regsub {^#[^\n]*\n} $gate "" gate
         set cu [lib_cap_unit $lib]
-        # s2 of corners.tcl
-        set s2 0.25e-9
+        set s2 [corner_s2 tt]
         foreach row [dict get $gate A1] {
             lassign $row kind slew rise fall
             if {abs($slew - $s2) <= 1e-6 * $s2} { set d($kind) [list $rise $fall] }

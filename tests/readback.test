@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
+define_sky130A
 
 set ::tag "findings read-back (shipped_fF, measured_fF)"
 
@@ -36,8 +37,7 @@ test readback-shipped {shipped_fF is the kit's Liberty value x 1000 within 0.1% 
 test readback-measured {measured_fF is the gate deck's direct run at s2 within 2%} -body {
     tagged $::tag {
         set bad {}
-        # s2 of corners.tcl
-        set s2 0.25e-9
+        set s2 [corner_s2 tt]
         foreach l [edge_lines] {
             lassign $l cell pin kind shipped measured
             set gate [read_text [need_build build/gate/plain/tt/$cell.tcl]]

@@ -182,6 +182,26 @@ test units-findings-miller-dominated {miller_dominated: |M| past 20% of the swit
     check_rule $cases
 } -result {}
 
+test units-findings-rules-header {the findings header gives the bounds that the rules use} -setup {
+    set saved [lmap v {OVER_BOUND EDGE_ORDER_MIN MEAN_MISMATCH SLEW_SENSITIVE MILLER_DOMINATED} {set cinaudit::$v}]
+} -body {
+    set cinaudit::OVER_BOUND {plain 0.3 extracted 0.12}
+    set cinaudit::EDGE_ORDER_MIN 0.03
+    set cinaudit::MEAN_MISMATCH 0.015
+    set cinaudit::SLEW_SENSITIVE 0.11
+    set cinaudit::MILLER_DOMINATED 0.25
+    cinaudit::findings_rules extracted
+} -cleanup {
+    foreach v {OVER_BOUND EDGE_ORDER_MIN MEAN_MISMATCH SLEW_SENSITIVE MILLER_DOMINATED} x $saved {
+        set cinaudit::$v $x
+    }
+} -result {over_bound |e| > 12%; edge_order sign differs and |measured split| > 3%; mean_mismatch > 1.5%; slew_sensitive > 11%; miller_dominated > 25%}
+
+test units-findings-rules-written {the committed findings carry the rules line of the current bounds} -body {
+    set text [read_text [need_build reports/plain/tt/findings.txt]]
+    expr {[string first "\n# rules: [cinaudit::findings_rules plain]\n" $text] >= 0}
+} -result 1
+
 # picks
 
 test units-median {median of odd and even counts, in any order} -body {
@@ -343,6 +363,16 @@ test units-logic-xor-before-and {^ binds tighter than &, the Liberty reference m
     lmap st {{A 1 B 1 C 0} {A 1 B 0 C 0} {A 0 B 1 C 1}} {cinaudit::logic_eval $comp $st}
 } -result {0 0 1}
 
+# a pin named as a bus bit, and one whose brackets would run a command
+proc ::logic_probe {} { set ::logic_probe_ran 1; return 0 }
+test units-logic-bus-bit {a pin with brackets evaluates as that pin, never as a Tcl command} -body {
+    set comp [cinaudit::logic_compile "A\[0\] & B" t]
+    set probe [cinaudit::logic_compile "A\[logic_probe\]" t]
+    list [lmap st {{A[0] 1 B 1} {A[0] 0 B 1} {A[0] 1 B 0}} {cinaudit::logic_eval $comp $st}] \
+        [cinaudit::logic_eval $probe {A[logic_probe] 1}] [info exists ::logic_probe_ran] \
+        [cinaudit::logic_support "A\[0\] & B" t]
+} -result {{1 0 0} 1 0 {{A[0]} B}}
+
 test units-logic-bad {an unreadable function fails naming it} -body {
     list [catch {cinaudit::logic_compile "A &" here} m1] $m1 [catch {cinaudit::logic_compile "(A|B" here} m2] $m2
 } -result {1 {logic: unexpected '' in here 'A &'} 1 {logic: missing ')' in here '(A|B'}}
@@ -416,6 +446,19 @@ test units-bad-port {a pin that is not a port of the netlist fails naming the pi
 test units-bad-header {a Liberty header without slew_lower_threshold_pct_rise fails naming it} -body {
     define_corner nothr -kit sky130A -liberty [file join $::casedir no_slew_lower.lib] -models tt -slews {0.02 0.25 0.5}
 } -returnCodes error -match glob -result {define_corner: nothr: -liberty: liberty: */no_slew_lower.lib: the header has no slew_lower_threshold_pct_rise}
+
+test units-liberty-brace-in-string {braces in a quoted string or a comment do not close the cell} -body {
+    set lib [file join $::casedir braces.lib]
+    list [lmap p [cinaudit::liberty_pins [cinaudit::liberty_cell $lib c1]] {dict get $p name}] \
+        [lmap p [cinaudit::liberty_pins [cinaudit::liberty_cell $lib c2]] {dict get $p name}]
+} -result {{A Y} B}
+
+test units-liberty-unclosed {a cell whose group is not closed fails naming it} -setup {
+    set f [file join $::tmp unclosed.lib]
+    write_text $f "library (u) \{\n  cell (c1) \{\n    area : 1.0;\n    comment : \"\}\";\n"
+} -body {
+    cinaudit::liberty_cell $f c1
+} -returnCodes error -match glob -result {liberty: */unclosed.lib cell c1: group is not closed}
 
 # tiny decks, a cache per test
 set ::tiny_nl [file join $::casedir netlists plain cinaudit_test__cap2.spice]

@@ -2,6 +2,26 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+
+# units, checked before the bench folder is cleared
+set usage "usage: tclsh tools/bench.tcl NETLIST/CORNER ..."
+if {![llength $argv]} {
+    puts stderr "bench: no unit given\n$usage"
+    exit 2
+}
+foreach unit $argv {
+    if {![regexp {^[^/\s]+/[^/\s]+$} $unit]} {
+        puts stderr "bench: unit '$unit' is not NETLIST/CORNER\n$usage"
+        exit 2
+    }
+}
+if {[llength [lsort -unique $argv]] != [llength $argv]} {
+    puts stderr "bench: a unit is given twice: $argv"
+    exit 2
+}
+
+lappend auto_path $root
+package require cinaudit
 set cores [string trim [exec nproc]]
 set cache [file join $root build bench cache]
 file delete -force [file join $root build bench]
@@ -21,25 +41,40 @@ if {[catch {exec make -B -j$cores {*}$targets >@ stdout 2>@ stderr} msg]} {
 }
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# sum the deck figures
+# sum the ngspice logs of the decks in the cache
 set decks 0
 set loads 0
-set el 0.0
-set ld 0.0
-set tr 0.0
-foreach f [glob -nocomplain -directory $cache *.stats] {
-    set fh [open $f]
-    set d [string trim [read $fh]]
-    close $fh
-    incr decks
-    if {![dict exists $d elapsed] || ![dict exists $d load] || ![dict exists $d tran]} {
-        puts stderr "bench: $f lacks a figure: '$d'"
+set elapsed 0.0
+set load 0.0
+set tran 0.0
+foreach meas [lsort [glob -nocomplain -directory $cache *.meas]] {
+    set key [file rootname [file tail $meas]]
+    set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log]
+    if {[llength $logs] != 1} {
+        puts stderr "bench: deck $key has [llength $logs] logs under build/run, not one: $logs"
         exit 1
     }
-    incr loads
-    set el [expr {$el + [dict get $d elapsed]}]
-    set ld [expr {$ld + [dict get $d load]}]
-    set tr [expr {$tr + [dict get $d tran]}]
+    set log [lindex $logs 0]
+    if {[file mtime $log] < $t0 / 1000} {
+        puts stderr "bench: deck $key: its log $log is older than this run"
+        exit 1
+    }
+    set f [open $log r]
+    set text [read $f]
+    close $f
+    if {[catch {cinaudit::log_cost $text "deck $key (log $log)"} cost]} {
+        puts stderr "bench: $cost"
+        exit 1
+    }
+    incr decks
+    incr loads [dict get $cost loads]
+    set elapsed [expr {$elapsed + [dict get $cost elapsed]}]
+    set load [expr {$load + [dict get $cost load]}]
+    set tran [expr {$tran + [dict get $cost tran]}]
+}
+if {!$decks || $elapsed <= 0} {
+    puts stderr "bench: no deck ran into $cache ($decks decks, $elapsed s of ngspice time)"
+    exit 1
 }
 
 # a unit is one netlist and corner with the pins and gates of every cell,
@@ -48,6 +83,6 @@ set units [llength $argv]
 puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]
 puts [format "ngspice time %.1f s (elapsed, one thread a run): model loading %.1f s (%.0f%%), transient analysis %.1f s (%.1f%%)" \
-    $el $ld [expr {100 * $ld / $el}] $tr [expr {100 * $tr / $el}]]
-puts [format "ngspice time per unit %.2f core-min (budget 10)" [expr {$el / 60.0 / $units}]]
+    $elapsed $load [expr {100 * $load / $elapsed}] $tran [expr {100 * $tran / $elapsed}]]
+puts [format "ngspice time per unit %.2f core-min (budget 10)" [expr {$elapsed / 60.0 / $units}]]
 puts [format "wall time %.1f s on %d cores" $wall $cores]

@@ -4,10 +4,55 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $root
 package require cinaudit
 namespace eval :: { namespace import cinaudit::* }
-cinaudit::parse_key_args slew_sweep argv keys {-corner -candidates} flags {}
+
+# arguments
+set usage "usage: tclsh tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ..."
+proc fail {message} {
+    puts stderr "slew_sweep: $message\n$::usage"
+    exit 2
+}
+
+# three finite slews above 0, rising
+proc rising_triple {cand} {
+    if {[catch {llength $cand} n] || $n != 3} { return 0 }
+    foreach s $cand {
+        if {![string is double -strict $s] || [string match -nocase *nan* $s]
+            || [string match -nocase *inf* $s]} {
+            return 0
+        }
+    }
+    lassign $cand s1 s2 s3
+    return [expr {0 < $s1 && $s1 < $s2 && $s2 < $s3}]
+}
+
+if {[catch {cinaudit::parse_key_args slew_sweep argv keys {-corner -candidates} flags {}} message]} {
+    puts stderr "$message\n$usage"
+    exit 2
+}
+foreach key {-corner -candidates} {
+    if {![info exists keys($key)]} { fail "$key is required" }
+}
+if {![llength $argv]} { fail "no cell given" }
+if {[catch {llength $keys(-candidates)} count] || !$count} {
+    fail "-candidates is not a list of slew triples: '$keys(-candidates)'"
+}
+foreach cand $keys(-candidates) {
+    if {![rising_triple $cand]} {
+        fail "candidate '$cand' is not three rising slews above 0"
+    }
+}
+
+# corner and cells
 source [file join $root corners.tcl]
 source [file join $root cells.tcl]
 set cn $keys(-corner)
+foreach lookup [concat [list [list cinaudit::corner $cn slew_sweep]] \
+                    [lmap cellname $argv {list cinaudit::cell $cellname slew_sweep}]] {
+    if {[catch $lookup message]} {
+        puts stderr $message
+        exit 1
+    }
+}
 set c [cinaudit::corner $cn]
 set h [dict get $c header]
 set tu [dict get $h time_s]

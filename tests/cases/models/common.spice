@@ -1,0 +1,2 @@
+* a file that two sections include
+.param common_width = 1

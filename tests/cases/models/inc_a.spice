@@ -1,0 +1,2 @@
+* first file of an .include cycle
+.include inc_b.spice

@@ -1,0 +1,2 @@
+* second file of an .include cycle
+.include inc_a.spice

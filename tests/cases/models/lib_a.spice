@@ -1,0 +1,4 @@
+* first library of a .lib cycle
+.lib tt
+.lib lib_b.spice x
+.endl

@@ -1,0 +1,192 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set ::tmp [scratch]
+set ::pending [file join $::casedir pending]
+
+# exit code and output (stdout and stderr) of a script in tools/
+proc run_tool {script args} {
+    set rc [catch {exec [info nameofexecutable] [file join $::root tools $script] {*}$args 2>@1} out opts]
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} {
+            error "$script did not run: $out"
+        }
+        set code [lindex $ec 2]
+    }
+    regsub {\nchild process exited abnormally$} $out "" out
+    return [list $code $out]
+}
+
+# pending check
+
+test tools-pending-gate-word-in-reason {a gate word in a reason passes, and the rows are printed} -body {
+    run_tool pending_check.tcl [file join $::pending gate_word_in_reason.txt]
+} -result [list 0 [join [lrange [split [read_text [file join $::pending gate_word_in_reason.txt]] \n] 2 4] \n]]
+
+test tools-pending-gate-word-in-key {a gate word in a key fails, naming the row} -body {
+    set file [file join $::pending gate_word_in_key.txt]
+    lassign [run_tool pending_check.tcl $file] code out
+    list $code [lindex [split $out \n] end]
+} -result [list 1 "pending_check: [file join $::pending gate_word_in_key.txt]:3: key brief:median/plain names an accuracy gate (median), and a gate fails CI instead of standing here: brief:median/plain                                |e| median 28.9% against 25%"]
+
+test tools-pending-each-gate-word {every gate word in a key fails alone, in any case} -body {
+    set keys {
+        cinaudit-plain:median/tt brief:held-out/slews brief:held_out/slews brief:heldout/slews
+        brief:unseen/slews brief:timed/a2111oi_1 brief:ring/a2111oi_1-period brief:gate/2
+        brief:MEDIAN/tt brief:Gate/2
+    }
+    set passed {}
+    foreach key $keys {
+        set file [file join $::tmp gate.txt]
+        write_text $file "brief:cell/sky130_fd_sc_hd__fa_1  not characterised yet\n$key  not built yet\n"
+        lassign [run_tool pending_check.tcl $file] code out
+        if {$code != 1 || ![string match "*:2: key $key names an accuracy gate*" $out]} {
+            lappend passed $key
+        }
+    }
+    set passed
+} -result {}
+
+test tools-pending-ring-without-period {a ring key without period in it passes} -body {
+    set file [file join $::tmp ring.txt]
+    write_text $file "brief:ring/sky130_fd_sc_hd__a2111oi_1  ring period not measured yet\n"
+    lindex [run_tool pending_check.tcl $file] 0
+} -result 0
+
+test tools-pending-no-reason {a row with a key and no reason fails, naming its line} -body {
+    lassign [run_tool pending_check.tcl [file join $::pending no_reason.txt]] code out
+    list $code [lindex [split $out \n] end]
+} -result [list 1 "pending_check: [file join $::pending no_reason.txt]:3: row has no reason: brief:corner/ss"]
+
+test tools-pending-unreadable {an indented row is not read, and its line is named} -body {
+    lassign [run_tool pending_check.tcl [file join $::pending indented.txt]] code out
+    list $code [lindex [split $out \n] end]
+} -result [list 1 "pending_check: [file join $::pending indented.txt]:2: cannot read the row as KEY REASON:   brief:corner/ss                                 ss_100C_1v60 not characterised yet"]
+
+test tools-pending-repeated-key {a key on two rows fails, naming both lines} -body {
+    lassign [run_tool pending_check.tcl [file join $::pending repeated_key.txt]] code out
+    list $code [lindex [split $out \n] end]
+} -match glob -result [list 1 "pending_check: *repeated_key.txt:3: key brief:corner/ss repeats line 1: *"]
+
+test tools-pending-missing-file {a missing file fails} -body {
+    run_tool pending_check.tcl [file join $::tmp nofile.txt]
+} -result [list 1 "pending_check: no readable file [file join $::tmp nofile.txt]"]
+
+test tools-pending-no-file-argument {no file argument fails with the usage} -body {
+    run_tool pending_check.tcl
+} -result [list 2 "pending_check: expected one file\nusage: tclsh tools/pending_check.tcl FILE"]
+
+# the pending step of .ci/run on a copy, with make left out
+proc ci_pending_step {pending_text} {
+    set text [read_text [file join $::root .ci run]]
+    set at [string first "echo \"== signoff/pending\"" $text]
+    if {$at < 0} { error ".ci/run has no signoff/pending step" }
+    set dir [file join $::tmp ci]
+    file delete -force $dir
+    file mkdir [file join $dir tools] [file join $dir signoff]
+    file copy [file join $::root tools pending_check.tcl] [file join $dir tools]
+    file copy [file join $::root cinaudit] $dir
+    write_text [file join $dir signoff pending] $pending_text
+    write_text [file join $dir step] "set -euo pipefail\nrc=0\n[string range $text $at end]"
+    set rc [catch {exec bash -c "cd [list $dir] && bash step" 2>@1} out opts]
+    return [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+}
+
+test tools-pending-ci-run {the .ci/run step fails on a gate key and passes on a gate word in a reason} -body {
+    list [ci_pending_step "brief:median/plain  |e| 28.9%\n"] \
+        [ci_pending_step "brief:corner/ss  plain |e| median 28.9% against 25%\n"]
+} -result {1 0}
+
+# bench
+
+# build/bench as it stands, to see that a refused run leaves it alone
+proc bench_folder_state {} {
+    set d [file join $::root build bench]
+    if {![file exists $d]} { return none }
+    return [file mtime $d]
+}
+
+test tools-bench-no-unit {bench with no unit fails with its usage before it clears anything} -body {
+    set before [bench_folder_state]
+    set r [run_tool bench.tcl]
+    list {*}$r [expr {[bench_folder_state] eq $before}]
+} -result [list 2 "bench: no unit given\nusage: tclsh tools/bench.tcl NETLIST/CORNER ..." 1]
+
+test tools-bench-bad-unit {a unit that is not NETLIST/CORNER fails with the usage} -body {
+    set out {}
+    foreach unit {plain plain/tt/extra /tt plain/} {
+        lappend out [run_tool bench.tcl plain/tt $unit]
+    }
+    join $out \n
+} -result [join [lmap unit {plain plain/tt/extra /tt plain/} {
+    list 2 "bench: unit '$unit' is not NETLIST/CORNER\nusage: tclsh tools/bench.tcl NETLIST/CORNER ..."
+}] \n]
+
+test tools-bench-repeated-unit {a unit given twice fails before the run} -body {
+    run_tool bench.tcl plain/tt plain/tt
+} -result {2 {bench: a unit is given twice: plain/tt plain/tt}}
+
+# ngspice log cost
+
+set ::two_loads [read_text [file join $::casedir ngspice_two_loads.txt]]
+
+test tools-cost-two-loads {two netlist loads: loads 2, their load and tran times summed, the last elapsed time} -body {
+    set c [cinaudit::log_cost $::two_loads case]
+    list [dict get $c loads] [dict get $c elapsed] \
+        [within [dict get $c load] [expr {9.13775 + 32.1122}] 1e-12] \
+        [within [dict get $c tran] [expr {2.97514 + 0.740311}] 1e-12]
+} -result {2 45.281 1 1}
+
+test tools-cost-no-load {a log with no netlist load fails, naming where} -body {
+    cinaudit::log_cost [read_text [file join $::casedir ngspice_no_load.txt]] "deck K (log L)"
+} -returnCodes error -result {deck K (log L): no netlist load reported (no 'Netlist loading time' line)}
+
+test tools-cost-load-without-figures {a second circuit whose load time is missing fails} -body {
+    set at [string last "Netlist loading time =" $::two_loads]
+    set end [string first \n $::two_loads $at]
+    cinaudit::log_cost [string replace $::two_loads $at $end] case
+} -returnCodes error -result {case: 2 circuit(s) loaded but 1 netlist loading time(s) reported}
+
+test tools-cost-no-tran {a load without its transient analysis time fails} -body {
+    regsub {\nTransient analysis time = [^\n]*} $::two_loads "" text
+    cinaudit::log_cost $text case
+} -returnCodes error -result {case: 2 netlist load(s) but 1 transient analysis time(s)}
+
+test tools-cost-no-elapsed {a log without a total elapsed time fails} -body {
+    regsub -all {\nTotal elapsed time \(seconds\) = [^\n]*} $::two_loads "" text
+    cinaudit::log_cost $text case
+} -returnCodes error -result {case: no total elapsed time}
+
+test tools-cost-garbled-figure {a figure that is not a number fails} -body {
+    cinaudit::log_cost [string map {"Netlist loading time = 32.1122" "Netlist loading time = nan"} $::two_loads] case
+} -returnCodes error -result {case: netlist loading time 'nan' is not a time in seconds}
+
+# slew sweep
+
+set ::sweep_usage "usage: tclsh tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ..."
+
+test tools-sweep-no-corner {slew_sweep without -corner names it and gives its usage} -body {
+    run_tool slew_sweep.tcl -candidates {{0.02 0.25 0.5}} sky130_fd_sc_hd__nand4b_4
+} -result [list 2 "slew_sweep: -corner is required\n$::sweep_usage"]
+
+test tools-sweep-no-candidates {slew_sweep without -candidates names it and gives its usage} -body {
+    run_tool slew_sweep.tcl -corner tt sky130_fd_sc_hd__nand4b_4
+} -result [list 2 "slew_sweep: -candidates is required\n$::sweep_usage"]
+
+test tools-sweep-no-cell {slew_sweep without a cell fails with its usage} -body {
+    run_tool slew_sweep.tcl -corner tt -candidates {{0.02 0.25 0.5}}
+} -result [list 2 "slew_sweep: no cell given\n$::sweep_usage"]
+
+test tools-sweep-bad-candidate {a candidate that is not three rising numbers above 0 fails} -body {
+    set out {}
+    foreach cand {{0.02 0.25} {0.02 0.5 0.25} {0.02 0.25 0.25} {0 0.25 0.5} {0.02 x 0.5} {0.02 0.25 0.5 1}} {
+        lappend out [run_tool slew_sweep.tcl -corner tt -candidates [list {0.02 0.25 0.5} $cand] \
+            sky130_fd_sc_hd__nand4b_4]
+    }
+    join $out \n
+} -result [join [lmap cand {{0.02 0.25} {0.02 0.5 0.25} {0.02 0.25 0.25} {0 0.25 0.5} {0.02 x 0.5} {0.02 0.25 0.5 1}} {
+    list 2 "slew_sweep: candidate '$cand' is not three rising slews above 0\n$::sweep_usage"
+}] \n]
+
+cleanupTests

@@ -62,7 +62,9 @@ point.
 The peak move of a held output, the Miller feed-through of a correctly held
 node, is no limit. It is kept in the results file for each edge and slew.
 The Miller part of a pin is the switching value minus the hold value, with
-its sign kept.
+its sign kept. A pin with no hold state, such as the input of an inverter or
+a buffer, which has no side pins, gets its switching runs only, and its
+Miller part is n/a with the reason.
 
 ### Slew grid
 
@@ -106,7 +108,7 @@ Every capacitance comes from cinaudit's own ngspice runs.
 | `capacitance` | pin | the mean of the two above |
 | `receiver_capacitance1_rise`, `..._fall` | pin | C1 at every slew of the pin's grid, with its own `index_1` |
 | `receiver_capacitance2_rise`, `..._fall` | pin | C2, likewise |
-| `miller_rise_capacitance`, `miller_fall_capacitance` | pin | the Miller part at s2 (defined attribute), absent with a comment where no hold state exists |
+| `miller_rise_capacitance`, `miller_fall_capacitance` | pin | the Miller part at s2 (defined attribute); where no hold state exists, a comment gives n/a and the reason |
 | `cinaudit_pin_cap_load` | pin | the load on every output during the runs (defined attribute) |
 | `cinaudit_reference_slew` | library | s2 (defined attribute) |
 | `lu_table_template (cinaudit_receiver_3)` | library | the base grid |
@@ -165,8 +167,10 @@ under `$PDK_ROOT` (`sky130A`).
 
 `.ci/run` installs the Debian packages the project uses (tcl, make, patch,
 git, coreutils), checks the tools and the kit, runs `make -j` on every core
-and then `make check`, and prints `signoff/pending`. It fails when a pending
-row names an accuracy gate.
+and then `make check`, and prints `signoff/pending` through
+`tools/pending_check.tcl`. It fails when a pending row's key names an
+accuracy gate or a row cannot be read. A reason may quote a measured error,
+such as a left-out corner's median.
 
 | target | does |
 |---|---|
@@ -259,19 +263,26 @@ with no arguments prints its subcommands.
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid and every gate 2 row |
 
-`make bench` prints the decks, the model loads, the share of ngspice time
-spent in transient analysis and the wall time of a full run on an empty
-cache. Its budget for one unit (a corner and a netlist, the pins and gates
-of all cells) is 10 core-minutes.
+`make bench` runs every unit on an empty deck cache (`build/bench/cache`)
+and prints the decks, the model loads, the ngspice time split into model
+loading and transient analysis, the ngspice time per unit and the wall time.
+The figures are read from the ngspice log of each deck under `build/run`,
+which holds a `rusage everything` block for every netlist load, and one model
+load is counted for each `Netlist loading time` line. A deck without its log,
+or a log with a load that lacks these figures, fails the bench. The budget
+for one unit (a corner and a netlist, the pins and gates of all cells) is 10
+core-minutes.
 
 ### Deck cache
 
 Decks are rendered from the templates in `templates/` and cached in
 `build/cache/SHA256.{sp,meas}`. The key covers the rendered deck, the
-netlist, every file of the model section's include closure (by its place in
-the kit and its bytes), the run folder's `.spiceinit` and ngspice's version.
-A deck names no path of the project, so a copy of the project reuses the
-cache. A cache file without its closing count line is an error.
+netlist, every file of the model section's include closure (by its path
+below `$PDK_ROOT`, or its whole path when it lies elsewhere, and its
+bytes), the run folder's `.spiceinit` and ngspice's version. A deck names
+no path of the project, so a copy of the project reuses the cache. A cache
+file without its closing count line is an error, and so is a cycle of
+`.lib` or `.include` lines in the closure.
 
 ## Tests
 
@@ -292,11 +303,13 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs |
 | `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 equals switch minus hold of the gate deck at s2 within 1% |
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
+| `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | probes, the refinement bound on both sides, refinement on given curves, held-out slews, and a refined table read back and loaded by OpenSTA and Yosys |
 | `written.test` | gate 2 on the written library, and a refined table cut back to the base slews |
 | `load.test` | the written library loads in OpenSTA and Yosys with no warning or error, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars |
-| `deck.test` | a deck names no project path, and the cache key covers the model section's include closure |
+| `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, and a model file's key path |
+| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`; the cost figures read from ngspice logs |
 | `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise`, bad inputs, and the deck cache |
 
 Planted faults are patches in `tests/faults/`, applied by signoff's fault run
@@ -307,8 +320,9 @@ check that must catch each.
 
 | script | does |
 |---|---|
-| `tools/bench.tcl NETLIST/CORNER ...` | the run behind `make bench` |
-| `tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ...` | for each candidate triple, runs every pin of the cells at the three slews, at each interval's middle and at 90% of the last interval, and prints the worst error of the three-point model |
+| `tools/bench.tcl NETLIST/CORNER ...` | the run behind `make bench`, which needs at least one unit |
+| `tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ...` | for each candidate triple of rising slews, runs every pin of the cells at the three slews, at each interval's middle and at 90% of the last interval, and prints the worst error of the three-point model |
+| `tools/pending_check.tcl FILE` | prints the rows of a pending list and fails when a row is not `KEY REASON`, repeats a key, or has a key that names an accuracy gate (`median`, `held-out`, `held_out`, `heldout`, `unseen`, `timed`, `ring.*period`, `gate`). `.ci/run` runs it on `signoff/pending` |
 
 ## Layout
 
