@@ -314,8 +314,7 @@ proc cinaudit::log_cost {text where} {
     foreach {name values} [list "total elapsed time" $elapsed "netlist loading time" $load \
                                "transient analysis time" $tran] {
         foreach v $values {
-            if {![string is double -strict $v] || [string match -nocase *nan* $v]
-                || [string match -nocase *inf* $v] || $v < 0} {
+            if {[catch {check_real log_cost $name $v 0}]} {
                 error "$where: $name '$v' is not a time in seconds"
             }
         }

@@ -16,10 +16,7 @@ proc fail {message} {
 proc rising_triple {cand} {
     if {[catch {llength $cand} n] || $n != 3} { return 0 }
     foreach s $cand {
-        if {![string is double -strict $s] || [string match -nocase *nan* $s]
-            || [string match -nocase *inf* $s]} {
-            return 0
-        }
+        if {[catch {cinaudit::check_real slew_sweep -candidates $s}]} { return 0 }
     }
     lassign $cand s1 s2 s3
     return [expr {0 < $s1 && $s1 < $s2 && $s2 < $s3}]
@@ -46,12 +43,12 @@ foreach cand $keys(-candidates) {
 source [file join $root corners.tcl]
 source [file join $root cells.tcl]
 set cn $keys(-corner)
-foreach lookup [concat [list [list cinaudit::corner $cn slew_sweep]] \
-                    [lmap cellname $argv {list cinaudit::cell $cellname slew_sweep}]] {
-    if {[catch $lookup message]} {
-        puts stderr $message
-        exit 1
-    }
+if {[catch {
+    cinaudit::corner $cn slew_sweep
+    foreach cellname $argv { cinaudit::cell $cellname slew_sweep }
+} message]} {
+    puts stderr $message
+    exit 1
 }
 set c [cinaudit::corner $cn]
 set h [dict get $c header]
