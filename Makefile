@@ -1,21 +1,24 @@
 SHELL := /bin/bash
 CINAUDIT := tclsh bin/cinaudit
 NETLISTS := plain
-CORNERS := tt
+CORNERS := tt ss ff
 CELLS := $(shell tclsh bin/cinaudit list cells)
 # make netlists cuts all six cells, characterised or not
 SPEC_CELLS := $(addprefix sky130_fd_sc_hd__,a2111oi_1 mux4_2 fa_1 xor3_1 nand4b_4 ebufn_8)
 SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) corners.tcl cells.tcl bin/cinaudit
 SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml
 
-LIBS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),build/lib/$(n)/$(c)/cinaudit.lib))
+# excluded.txt records the merge: the corner written or left out by gate 1,
+# and the cells left out by gate 2
+MERGES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),build/lib/$(n)/$(c)/excluded.txt))
 FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/findings.txt))
+HISTOGRAMS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/histogram.txt))
 GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
 
 .PHONY: all check test gates signoff netlists fresh-netlists samples bench clean test-miller test-findings reports-current
 .DELETE_ON_ERROR:
 
-all: $(LIBS) $(FINDINGS)
+all: $(MERGES) $(FINDINGS) $(HISTOGRAMS)
 
 define cell_rules
 build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
@@ -25,11 +28,17 @@ build/gate/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(
 endef
 
 define corner_rules
-build/lib/$(1)/$(2)/cinaudit.lib: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl)
+build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl)
 	$(CINAUDIT) merge -netlist $(1) -corner $(2)
+# the merge writes the library after excluded.txt, and none where gate 1
+# leaves the corner out
+build/lib/$(1)/$(2)/cinaudit.lib: build/lib/$(1)/$(2)/excluded.txt
+	@test -f $$@ || { head -n 1 $$<; echo "$$@: not written, the corner is left out by gate 1"; exit 1; }
 reports/$(1)/$(2)/findings.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl)
 	$(CINAUDIT) findings -netlist $(1) -corner $(2) -o $$@
-reports/$(1)/$(2)/gates.txt: build/lib/$(1)/$(2)/cinaudit.lib signoff/pending
+reports/$(1)/$(2)/histogram.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl)
+	$(CINAUDIT) histogram -netlist $(1) -corner $(2) -o $$@
+reports/$(1)/$(2)/gates.txt: build/lib/$(1)/$(2)/excluded.txt signoff/pending signoff/cinaudit-$(1).toml
 	$(CINAUDIT) gates -netlist $(1) -corner $(2)
 endef
 
@@ -37,7 +46,7 @@ $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(n),$(c)))))
 
 # accuracy gates
-gates: $(LIBS)
+gates: $(MERGES)
 	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
 	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; exit $$rc
 
@@ -61,7 +70,7 @@ signoff: all fresh-netlists
 	done; exit $$rc
 
 # committed reports match the build
-reports-current: $(FINDINGS) gates
+reports-current: $(FINDINGS) $(HISTOGRAMS) gates
 	@git diff --exit-code --stat -- reports || { echo "reports/ differ from the committed ones: run make and commit them"; exit 1; }
 
 check: all test gates reports-current signoff
@@ -73,9 +82,12 @@ netlists: fresh-netlists
 fresh-netlists:
 	$(CINAUDIT) netlist -dir build/netlists/plain $(SPEC_CELLS)
 
-samples: $(LIBS)
+# a corner left out by gate 1 has no sample
+samples: $(MERGES)
 	@for n in $(NETLISTS); do for c in $(CORNERS); do mkdir -p liberty/$$n; \
-	  cp build/lib/$$n/$$c/cinaudit.lib liberty/$$n/cinaudit_$$c.lib; echo "liberty/$$n/cinaudit_$$c.lib"; done; done
+	  if [ -f build/lib/$$n/$$c/cinaudit.lib ]; then cp build/lib/$$n/$$c/cinaudit.lib liberty/$$n/cinaudit_$$c.lib; \
+	  echo "liberty/$$n/cinaudit_$$c.lib"; else rm -f liberty/$$n/cinaudit_$$c.lib; \
+	  echo "liberty/$$n/cinaudit_$$c.lib: none, $$(head -n 1 build/lib/$$n/$$c/excluded.txt | sed 's/^# //')"; fi; done; done
 
 bench:
 	tclsh tools/bench.tcl $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(n)/$(c)))

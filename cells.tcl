@@ -1,2 +1,6 @@
 define_cell sky130_fd_sc_hd__a2111oi_1
+define_cell sky130_fd_sc_hd__mux4_2
+define_cell sky130_fd_sc_hd__fa_1
+define_cell sky130_fd_sc_hd__xor3_1
 define_cell sky130_fd_sc_hd__nand4b_4
+define_cell sky130_fd_sc_hd__ebufn_8

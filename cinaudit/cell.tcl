@@ -116,8 +116,12 @@ proc cinaudit::define_cell {args} {
             support_ts [expr {$t eq "" ? "" : [logic_support $t "$cell $o three_state"]}]]
     }
 
+    set tristate {}
+    dict for {o f} $funcs {
+        if {[dict get $f three_state] ne ""} { lappend tristate $o }
+    }
     set cells($cell) [dict create name $cell netlist $nlkind netlist_file $nlfile ports $ports \
-        pins $pins pg_pins $pg inputs $inputs outputs $outputs functions $funcs area $area \
+        pins $pins pg_pins $pg inputs $inputs outputs $outputs tristate $tristate functions $funcs area $area \
         liberty $lib plans {}]
     if {$cell ni $cell_order} { lappend cell_order $cell }
     return $cell

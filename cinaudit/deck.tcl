@@ -327,3 +327,24 @@ proc cinaudit::log_cost {text where} {
     foreach v $tran { dict set sum tran [expr {[dict get $sum tran] + $v}] }
     return $sum
 }
+
+# CPU seconds of a shell's children (user and system), from the second
+# line of bash's times, for make bench
+proc cinaudit::times_cpu {text} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] != 2} {
+        error "cannot read times output: '$text'"
+    }
+    set sum 0.0
+    set fields [lindex $lines 1]
+    if {[llength $fields] != 2} {
+        error "cannot read times line: '[lindex $lines 1]'"
+    }
+    foreach f $fields {
+        if {![regexp {^([0-9]+)m([0-9]+(\.[0-9]+)?)s$} $f -> m sec]} {
+            error "cannot read time '$f' in '[lindex $lines 1]'"
+        }
+        set sum [expr {$sum + 60 * $m + $sec}]
+    }
+    return $sum
+}

@@ -64,7 +64,8 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     # slew_sensitive and miller_dominated
     foreach e {rise fall} {
         set kind ${e}_capacitance
-        set m [dict get $w $kind]
+        # a disabled driver's pin has the mean of its levels per edge
+        set m [expr {[dict exists $w $kind] ? [dict get $w $kind] : [dict get $r runs switch s2 $e c]}]
         if {[dict exists $ship $kind]} {
             set s [dict get $ship $kind]
             set ecol [pct [expr {($m - $s) / $s}]]
@@ -79,7 +80,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
             lappend out [list $cellname $pin $kind $scol [ff $m] $ecol slew_sensitive \
                 "range over s1..s3 is [pct $rng]% of the value at s2: use the receiver tables"]
         }
-        set mil [dict get $w miller_${e}_capacitance]
+        set mil [expr {[dict exists $w miller_${e}_capacitance] ? [dict get $w miller_${e}_capacitance] : ""}]
         if {$mil ne "" && abs($mil) > $MILLER_DOMINATED * $m} {
             lappend out [list $cellname $pin $kind $scol [ff $m] $ecol miller_dominated \
                 "Miller part [ff $mil] fF is [pct [expr {$mil / $m}]]% of the switching value: the load depends on the output's activity"]
@@ -114,7 +115,7 @@ proc cinaudit::write_findings {args} {
     set lines {}
     foreach cellname $cell_order {
         set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
-        foreach pin [dict get [cell $cellname $cmd] inputs] {
+        foreach pin [measured_pins $cellname] {
             set sp [dict create]
             foreach p $ship {
                 if {[dict get $p name] ne $pin} continue

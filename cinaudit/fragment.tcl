@@ -46,12 +46,12 @@ proc cinaudit::char_cell {args} {
     set nl [dict get $cl netlist]
 
     set all [dict create]
-    foreach pin [dict get $cl inputs] {
+    foreach pin [measured_pins $cellname] {
         set r [char_pin_cap $cellname $pin -corner $cn]
         set results($cellname,$pin,$cn) $r
         dict set all $pin $r
     }
-    foreach pin [dict get $cl inputs] {
+    foreach pin [measured_pins $cellname] {
         set ff [build_path frag $nl $cn $cellname $pin.lib]
         file mkdir [file dirname $ff]
         write_fragment $cellname $pin $ff -corner $cn
@@ -95,20 +95,32 @@ proc cinaudit::write_fragment {args} {
 
     set L {}
     lappend L "        pin (\"$pin\") \{"
-    lappend L "            direction : \"input\";"
-    lappend L "            capacitance : [lib_num [expr {[dict get $w capacitance] / $cu}]];"
-    lappend L "            rise_capacitance : [lib_num [expr {[dict get $w rise_capacitance] / $cu}]];"
-    lappend L "            fall_capacitance : [lib_num [expr {[dict get $w fall_capacitance] / $cu}]];"
-    foreach e {rise fall} {
-        set m [dict get $w miller_${e}_capacitance]
-        if {$m ne ""} {
-            lappend L "            miller_${e}_capacitance : [lib_num [expr {$m / $cu}]];"
+    if {[dict get $r bench] eq "disabled"} {
+        # a three-state output keeps its function; its capacitance is the
+        # mean of both edges at every level with the driver disabled
+        lappend L "            direction : \"[dict get $pd direction]\";"
+        lappend L "            function : \"[dict get $pd function]\";"
+        lappend L "            three_state : \"[dict get $pd three_state]\";"
+        lappend L "            capacitance : [lib_num [expr {[dict get $w capacitance] / $cu}]];"
+        lappend L "            /* capacitance and receiver tables: the mean over [join [dict keys [dict get $r levels]] { and }], driver disabled by [dict get $pd three_state], no load on $pin */"
+    } else {
+        lappend L "            direction : \"input\";"
+        lappend L "            capacitance : [lib_num [expr {[dict get $w capacitance] / $cu}]];"
+        lappend L "            rise_capacitance : [lib_num [expr {[dict get $w rise_capacitance] / $cu}]];"
+        lappend L "            fall_capacitance : [lib_num [expr {[dict get $w fall_capacitance] / $cu}]];"
+        foreach e {rise fall} {
+            set m [dict get $w miller_${e}_capacitance]
+            if {$m ne ""} {
+                lappend L "            miller_${e}_capacitance : [lib_num [expr {$m / $cu}]];"
+            }
         }
+        if {![has_hold $r]} {
+            lappend L "            /* miller_rise_capacitance, miller_fall_capacitance: n/a, [dict get $r hold_reason] */"
+        } elseif {[dict get $r output] ni [dict get $r held]} {
+            lappend L "            /* miller_rise_capacitance, miller_fall_capacitance: against [join [dict get $r held] ,], because no state holds [dict get $r output] */"
+        }
+        lappend L "            cinaudit_pin_cap_load : [lib_num [expr {[dict get $r load] / $cu}]];"
     }
-    if {![has_hold $r]} {
-        lappend L "            /* miller_rise_capacitance, miller_fall_capacitance: n/a, [dict get $r hold_reason] */"
-    }
-    lappend L "            cinaudit_pin_cap_load : [lib_num [expr {[dict get $r load] / $cu}]];"
     foreach a {related_ground_pin related_power_pin} {
         if {[dict get $pd $a] ne ""} {
             lappend L "            $a : \"[dict get $pd $a]\";"
@@ -206,7 +218,7 @@ proc cinaudit::cell_text {cellname cn} {
     }
     foreach p [dict get $cl pins] {
         set n [dict get $p name]
-        if {$n in [dict get $cl inputs]} {
+        if {$n in [measured_pins $cellname]} {
             set ff [build_path frag $nl $cn $cellname $n.lib]
             if {![file readable $ff]} {
                 error "merge_library: no fragment $ff"
@@ -244,6 +256,7 @@ proc cinaudit::merge_library {args} {
     corner $cn $cmd
     set nl $current_netlist
     set out [expr {[info exists keys(-o)] ? $keys(-o) : [build_path lib $nl $cn cinaudit.lib]}]
+    set ex [file join [file dirname $out] excluded.txt]
 
     # cells that pass gate 2
     set keep {}
@@ -259,6 +272,23 @@ proc cinaudit::merge_library {args} {
         }
     }
 
+    # a corner that misses gate 1 has no library
+    lassign [gate1 $cn $nl] med count bar g1
+    set E {}
+    if {$g1} {
+        lappend E "# corner $cn, $nl netlists: written, gate 1 kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
+    } else {
+        lappend E "# corner $cn, $nl netlists: left out by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
+    }
+    lappend E "# cells left out of [file tail $out] ($cn, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
+    foreach x $left { lappend E [join $x " "] }
+    file mkdir [file dirname $out]
+    write_atomic $ex "[join $E \n]\n"
+    if {!$g1} {
+        file delete $out
+        return [list "" $left]
+    }
+
     set L {}
     lappend L "/* generated by cinaudit merge_library (make [file join build lib $nl $cn cinaudit.lib]): do not edit."
     lappend L "   corner $cn, $nl netlists, [ngspice_version]; every figure from cinaudit's own ngspice runs;"
@@ -266,15 +296,7 @@ proc cinaudit::merge_library {args} {
     lappend L [library_header $cn $nl]
     foreach t $keep { lappend L $t }
     lappend L "\}"
-    file mkdir [file dirname $out]
     write_atomic $out "[join $L \n]\n"
-
-    # cells left out
-    set ex [file join [file dirname $out] excluded.txt]
-    set E {}
-    lappend E "# cells left out of [file tail $out] ($cn, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
-    foreach x $left { lappend E [join $x " "] }
-    write_atomic $ex "[join $E \n]\n"
     return [list $out $left]
 }
 

@@ -38,44 +38,68 @@ proc cinaudit::char_gate {args} {
     set cl [cell $cellname $cmd]
     set tpl charge.sp
 
-    # switching at held-out slews and s2, hold at s2
-    set points {}
-    set id 0
-    foreach pin [dict get $cl inputs] {
-        set p [plan $cellname $pin]
-        set slews [pin_slews $cellname $pin $cn]
-        set s2 [lindex $slews 1]
-        set r [pin_results $cellname $pin $cn]
-        set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
-            [dict get $c heldout]]
-        foreach s [lsort -real [concat $held [list $s2]]] {
-            lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
-                [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] $cn "$pin switch [num $s] s"]
-        }
-        if {[has_hold $p]} {
-            lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
-                [dict get $p held] [dict get $p sense] $s2 [dict get $p load] $cn "$pin hold [num $s2] s"]
-        }
-    }
+    # one deck for the inputs, one for each disabled driver's pin
+    set decks {}
+    set inputs [dict get $cl inputs]
+    if {[llength $inputs]} { lappend decks $inputs }
+    foreach pin [dict get $cl tristate] { lappend decks [list $pin] }
 
-    # the deck takes one load, so every pin of the cell must share it
-    set load [dict get [plan $cellname [lindex [dict get $cl inputs] 0]] load]
-    foreach pin [dict get $cl inputs] {
-        if {[dict get [plan $cellname $pin] load] != $load} {
-            error "$cmd: $cellname: pins with different -load need their own gate decks; not built"
-        }
-    }
-
-    set where "$cmd $cellname ($cn, [dict get $cl netlist])"
-    set figs [run_charge_deck gate.sp $cellname $cn $load $points \
-        [dict create pins [join [dict get $cl inputs] ,]] $where [run_folder $cellname $cn]]
     set out [dict create]
-    foreach pt $points f $figs {
-        dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
-            [dict get $f rise c] [dict get $f fall c]]
+    foreach pins $decks {
+        # switching at held-out slews and s2, hold at s2; every level of a
+        # disabled driver at held-out slews and s2
+        set points {}
+        set id 0
+        foreach pin $pins {
+            set p [plan $cellname $pin]
+            set slews [pin_slews $cellname $pin $cn]
+            set s2 [lindex $slews 1]
+            set r [pin_results $cellname $pin $cn]
+            set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
+                [dict get $c heldout]]
+            set at [lsort -real [concat $held [list $s2]]]
+            if {[dict get $p bench] eq "disabled"} {
+                dict for {level state} [dict get $p levels] {
+                    foreach s $at {
+                        lappend points [charge_point $tpl [incr id] $cellname $pin $level $state {} "" \
+                            $s [dict get $p load] [dict get $p pull] $cn "$pin $level [num $s] s"]
+                    }
+                }
+                continue
+            }
+            foreach s $at {
+                lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
+                    [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] [dict get $p pull] \
+                    $cn "$pin switch [num $s] s"]
+            }
+            if {[has_hold $p]} {
+                lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
+                    [dict get $p held] [dict get $p sense] $s2 [dict get $p load] [dict get $p pull] \
+                    $cn "$pin hold [num $s2] s"]
+            }
+        }
+
+        # a deck takes one load and one pull, so its pins must share them
+        set first [plan $cellname [lindex $pins 0]]
+        foreach pin $pins {
+            foreach k {load pull} {
+                if {[dict get [plan $cellname $pin] $k] != [dict get $first $k]} {
+                    error "$cmd: $cellname: pins with different -$k need their own gate decks; not built"
+                }
+            }
+        }
+
+        set where "$cmd $cellname ($cn, [dict get $cl netlist])"
+        set bench [deck_bench $cellname [lindex $pins 0] [dict get $first load] [dict get $first pull]]
+        set figs [run_charge_deck gate.sp $cellname $cn $bench $points \
+            [dict create pins [join $pins ,]] $where [run_folder $cellname $cn]]
+        foreach pt $points f $figs {
+            dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
+                [dict get $f rise c] [dict get $f fall c]]
+        }
     }
     write_dict_file [build_path gate [dict get $cl netlist] $cn $cellname.tcl] $out \
-        "gate 2 direct runs of $cellname at $cn, [dict get $cl netlist] netlist: pin -> {kind slew_s rise_F fall_F}"
+        "gate 2 direct runs of $cellname at $cn, [dict get $cl netlist] netlist: pin -> {kind slew_s rise_F fall_F}, kind switch, hold or a disabled driver's level"
     return $out
 }
 
@@ -96,6 +120,19 @@ proc cinaudit::gate_direct {gr pin kind s} {
         }
     }
     error "gate runs: pin $pin has no $kind run at [num $s] s"
+}
+
+# {rise fall} of a disabled driver's pin at slew S, the mean over its levels
+proc cinaudit::gate_direct_levels {gr pin levels s} {
+    set r 0.0
+    set f 0.0
+    foreach level $levels {
+        lassign [gate_direct $gr $pin $level $s] a b
+        set r [expr {$r + $a}]
+        set f [expr {$f + $b}]
+    }
+    set n [llength $levels]
+    return [list [expr {$r / $n}] [expr {$f / $n}]]
 }
 
 # in SI units
@@ -131,7 +168,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
     set gr [gate_results $cellname $cn]
     set rows {}
     set pins [lib_groups [lindex $cellgroup 3] pin]
-    foreach pin [dict get [cell $cellname] inputs] {
+    foreach pin [measured_pins $cellname] {
         set pg ""
         foreach g $pins { if {[lindex $g 2 0] eq $pin} { set pg $g } }
         if {$pg eq ""} {
@@ -139,7 +176,16 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         }
         set w [written_pin $pg $h]
         set s2 [lindex [pin_slews $cellname $pin $cn] 1]
-        set probes [lmap d [dict get [pin_results $cellname $pin $cn] probes] {dict get $d slew}]
+        set r [pin_results $cellname $pin $cn]
+        set probes [lmap d [dict get $r probes] {dict get $d slew}]
+
+        # a disabled driver's pin is held to the mean of its levels
+        if {[dict get $r bench] eq "disabled"} {
+            set levels [dict keys [dict get $r levels]]
+            set direct [list gate_direct_levels $gr $pin $levels]
+        } else {
+            set direct [list gate_direct $gr $pin switch]
+        }
         foreach e {rise fall} ei {0 1} {
             foreach k {index_1_ index_2_ c1_ c2_} {
                 if {![dict exists $w $k$e]} {
@@ -154,18 +200,35 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             lassign [edge_spans $h $e] w1 w2
             set held [heldout_slews [dict get $w index_1_$e] $probes [dict get $c heldout]]
             foreach s $held {
-                set d [lindex [gate_direct $gr $pin switch $s] $ei]
+                set d [lindex [{*}$direct $s] $ei]
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
                 lappend rows [gate_row $cellname $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
             }
 
             # scalar at s2
+            if {[dict get $r bench] eq "disabled"} continue
             if {![dict exists $w ${e}_capacitance]} {
                 error "gate 2: $cellname $pin has no ${e}_capacitance"
             }
-            set d [lindex [gate_direct $gr $pin switch $s2] $ei]
+            set d [lindex [{*}$direct $s2] $ei]
             set m [dict get $w ${e}_capacitance]
             lappend rows [gate_row $cellname $pin $e scalar $s2 $m $d [scalar_ok $m $d] $h]
+        }
+
+        # capacitance at s2 where the pin has no rise or fall value
+        if {[dict get $r bench] eq "disabled"} {
+            foreach k {rise_capacitance fall_capacitance} {
+                if {[dict exists $w $k]} {
+                    error "gate 2: $cellname $pin has $k, which a disabled driver's pin does not get"
+                }
+            }
+            if {![dict exists $w capacitance]} {
+                error "gate 2: $cellname $pin has no capacitance"
+            }
+            lassign [{*}$direct $s2] dr df
+            set d [expr {($dr + $df) / 2.0}]
+            set m [dict get $w capacitance]
+            lappend rows [gate_row $cellname $pin mean scalar $s2 $m $d [scalar_ok $m $d] $h]
         }
     }
     return $rows
@@ -177,7 +240,7 @@ proc cinaudit::written_grids {cellname cn cellgroup} {
     set out {}
     foreach g [lib_groups [lindex $cellgroup 3] pin] {
         set pin [lindex $g 2 0]
-        if {$pin ni [dict get [cell $cellname] inputs]} continue
+        if {$pin ni [measured_pins $cellname]} continue
         set w [written_pin $g $h]
         if {![dict exists $w index_1_rise]} {
             error "gate 2: $cellname $pin has no receiver_capacitance1_rise table"
@@ -217,7 +280,7 @@ proc cinaudit::kit_errors {cn} {
     set out {}
     foreach cellname $cell_order {
         set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
-        foreach pin [dict get [cell $cellname] inputs] {
+        foreach pin [measured_pins $cellname] {
             set w [dict get [pin_results $cellname $pin $cn] written]
             foreach sp $ship {
                 if {[dict get $sp name] ne $pin} continue
@@ -232,6 +295,14 @@ proc cinaudit::kit_errors {cn} {
         }
     }
     return $out
+}
+
+# gate 1: {median count bar ok} over every (pin, kind) with a shipped value
+proc cinaudit::gate1 {cn netlist} {
+    variable KIT_MEDIAN_BAR
+    set errs [kit_errors $cn]
+    set med [median [lmap x $errs {expr {abs([lindex $x 5])}}]]
+    return [list $med [llength $errs] [dict get $KIT_MEDIAN_BAR $netlist] [kit_median_ok $med $netlist]]
 }
 
 # {rows problems}: a row is {number key reason line}, a problem names its line
@@ -284,7 +355,6 @@ proc cinaudit::read_pending {} {
 proc cinaudit::run_gates {args} {
     variable cell_order
     variable current_netlist
-    variable KIT_MEDIAN_BAR
     variable root
     set cmd run_gates
     parse_key_args $cmd args keys {-corner} flags {}
@@ -293,29 +363,46 @@ proc cinaudit::run_gates {args} {
     set c [corner $cn $cmd]
     set nl $current_netlist
     set libfile [build_path lib $nl $cn cinaudit.lib]
-    if {![file readable $libfile]} {
-        error "$cmd: no written library $libfile"
-    }
-    set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
-    set present [dict create]
-    foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] $g }
+    set libname [file join build lib $nl $cn cinaudit.lib]
     set pending [read_pending]
 
     set ok 1
     set R {}
     lappend R "# gates of cinaudit (make gates), corner $cn, $nl netlists, [ngspice_version]"
-    lappend R "# written library: [file join build lib $nl $cn cinaudit.lib]"
 
-    # gate 1
-    set errs [kit_errors $cn]
-    set med [median [lmap x $errs {expr {abs([lindex $x 5])}}]]
-    set bar [dict get $KIT_MEDIAN_BAR $nl]
-    set g1 [kit_median_ok $med $nl]
+    # gate 1 writes the corner or leaves it out
+    lassign [gate1 $cn $nl] med count bar g1
+    set present [dict create]
+    if {$g1} {
+        if {![file readable $libfile]} {
+            error "$cmd: no written library $libfile"
+        }
+        lappend R "# written library: $libname"
+        set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
+        foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] $g }
+    } else {
+        lappend R "# no written library: gate 1 leaves the corner out; gate 2 reads each cell's fragments"
+        if {[file exists $libfile]} {
+            set ok 0
+            lappend R "  $libname exists although gate 1 leaves the corner out: run the merge again"
+        }
+        foreach cellname $cell_order {
+            set g [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]
+            if {![llength [lsearch -all -inline -index 7 [gate2_rows $cellname $cn $g] fail]]} {
+                dict set present $cellname $g
+            }
+        }
+    }
     lappend R [format "gate 1 kit median: |e| median %.2f%% over %d (pin, kind), bar %.0f%%: %s" \
-        [expr {100 * $med}] [llength $errs] [expr {100 * $bar}] [expr {$g1 ? "pass" : "FAIL"}]]
-    if {!$g1} {
+        [expr {100 * $med}] $count [expr {100 * $bar}] [expr {$g1 ? "pass, corner written" : "miss, corner left out"}]]
+
+    # the corner in signoff/pending and the signoff configuration
+    set status [dict create $cn [list [expr {$g1 ? "written" : "left_out"}] $med]]
+    set toml [file join $root signoff cinaudit-$nl.toml]
+    set problems [corner_rule_problems $nl $status $pending [signoff_corner_libs_file $toml]]
+    foreach pr $problems {
         set ok 0
-        lappend R "  the corner misses: leave its lib out of signoff/cinaudit-$nl.toml and list cinaudit-$nl:liberty:$cn/present with the median"
+        lappend R "  FAIL: $pr"
     }
 
     # gate 2
@@ -339,11 +426,19 @@ proc cinaudit::run_gates {args} {
                 lappend R "  $key stands in signoff/pending but the cell is in the library: remove the row"
             }
         } else {
+            # rows from the cell's fragments
+            set rows [gate2_rows $cellname $cn [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]]
+            dict set rows_of $cellname $rows
+            set misses [lsearch -all -inline -index 7 $rows fail]
+            set miss [gate2_worst $misses]
             if {[dict exists $pending $key]} {
-                lappend R "gate 2 $cellname: left out of the library, listed: [dict get $pending $key]"
+                lappend R "gate 2 $cellname: left out of the library (worst miss $miss), listed: [dict get $pending $key]"
             } else {
                 set ok 0
-                lappend R "gate 2 $cellname: FAIL, left out of the library and not listed as $key in signoff/pending"
+                lappend R "gate 2 $cellname: FAIL, left out of the library (worst miss $miss) and not listed as $key in signoff/pending"
+            }
+            foreach m $misses {
+                lappend R "  miss ([lindex $m 3]): [join [lreplace [lreplace $m 7 7] 3 3] { }]"
             }
         }
     }
@@ -364,7 +459,6 @@ proc cinaudit::run_gates {args} {
     }
     lappend T "# rows: cell pin edge kind slew_ns model_fF direct_fF status error_pct"
     foreach cellname $cell_order {
-        if {![dict exists $present $cellname]} continue
         foreach r [dict get $rows_of $cellname] {
             lappend T [join $r " "]
         }

@@ -11,6 +11,11 @@ namespace eval cinaudit {
     variable SETTLE_TOL 0.02
     # default output load (F)
     variable DEFAULT_LOAD 5e-15
+    # a three-state output's pull to VGND (ohm), weak against the enabled driver
+    variable PULL_DEFAULT 100e3
+    # a pulled output settles in five time constants of the pull into its
+    # load plus this
+    variable PULL_CAP 20e-15
     # size the input integrators so their node (Q / INTEG_C) stays near 1 V
     # and leaks over 10 ms, far past any run
     variable INTEG_C 1e-15
@@ -20,10 +25,10 @@ namespace eval cinaudit {
 proc cinaudit::define_pin_cap {args} {
     variable cells
     set cmd define_pin_cap
-    parse_key_args $cmd args keys {-slews -load} flags {}
+    parse_key_args $cmd args keys {-slews -load -pull} flags {}
     check_argc $cmd $args 2 "CELL PIN"
     lassign $args cellname pin
-    set c [input_pin $cellname $pin $cmd]
+    set c [measured_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
     set h [liberty_header [dict get $c liberty]]
     if {[info exists keys(-slews)]} {
@@ -39,21 +44,114 @@ proc cinaudit::define_pin_cap {args} {
     if {[info exists keys(-load)]} {
         dict set p load [expr {[check_real $cmd -load $keys(-load) 0] * [dict get $h cap_f]}]
     }
+    if {[info exists keys(-pull)]} {
+        if {![pulled_pin $cellname $pin]} {
+            error "$cmd: -pull: $cellname $pin drives no three-state output"
+        }
+        if {[dict get $h pulling_resistance_unit] eq ""} {
+            error "$cmd: -pull: [dict get $c liberty] has no pulling_resistance_unit"
+        }
+        set ru [lib_unit [dict get $h pulling_resistance_unit] pulling_resistance_unit [dict get $c liberty]]
+        set r [check_real $cmd -pull $keys(-pull)]
+        if {$r <= 0} {
+            error "$cmd: -pull must be above 0, got $keys(-pull)"
+        }
+        dict set p pull [expr {$r * $ru}]
+    }
     dict set cells($cellname) plans $pin $p
     return $p
+}
+
+# an input, or a three-state output measured with its driver disabled
+proc cinaudit::measured_pin {cell pin cmd} {
+    set c [cell $cell $cmd]
+    cell_pin $cell $pin $cmd
+    if {$pin ni [dict get $c inputs] && $pin ni [dict get $c tristate]} {
+        error "$cmd: $cell $pin is neither an input nor a three-state output"
+    }
+    return $c
+}
+
+# inputs and three-state outputs, in Liberty pin order
+proc cinaudit::measured_pins {cellname} {
+    set c [cell $cellname]
+    set out {}
+    foreach p [dict get $c pins] {
+        set n [dict get $p name]
+        if {$n in [dict get $c inputs] || $n in [dict get $c tristate]} { lappend out $n }
+    }
+    return $out
+}
+
+proc cinaudit::pulled_pin {cellname pin} {
+    foreach o [pin_outputs $cellname $pin] {
+        if {$o in [dict get [cell $cellname] tristate]} { return 1 }
+    }
+    return 0
+}
+
+# the pins with a source: the inputs, and a driven three-state output
+proc cinaudit::driven_pins {cellname pin} {
+    set d [dict get [cell $cellname] inputs]
+    if {$pin ni $d} { lappend d $pin }
+    return $d
+}
+
+# every level of the data pins with the enable pins at their first disabling state
+proc cinaudit::disabled_levels {cellname pin} {
+    set f [dict get [cell $cellname] functions $pin]
+    set enable [dict get $f support_ts]
+    set data {}
+    foreach i [dict get $f support] {
+        if {$i ni $enable} { lappend data $i }
+    }
+    set off ""
+    foreach st [logic_states $enable] {
+        if {[logic_eval [dict get $f compiled_ts] $st]} { set off $st; break }
+    }
+    if {$off eq ""} {
+        error "$cellname $pin: no state of [join $enable ,] disables the driver"
+    }
+
+    # other inputs low
+    set levels [dict create]
+    foreach st [logic_states $data] {
+        set full [dict create]
+        foreach i [dict get [cell $cellname] inputs] { dict set full $i 0 }
+        set full [dict merge $full $off $st]
+        if {![logic_eval [dict get $f compiled_ts] $full]} {
+            error "$cellname $pin: the driver is not disabled in state $full"
+        }
+        dict set levels [join [lmap {k v} $st {string cat $k = $v}] ,] $full
+    }
+    return $levels
 }
 
 # sensitisation and options, sensitising the pin if needed
 proc cinaudit::plan {cellname pin} {
     variable DEFAULT_LOAD
+    variable PULL_DEFAULT
     set c [cell $cellname plan]
-    if {![dict exists $c plans $pin output]} {
+    if {$pin in [dict get $c tristate]} {
+        if {![dict exists $c plans $pin levels]} {
+            set z [dict create bench disabled levels [disabled_levels $cellname $pin] \
+                output "" sense "" switch "" hold "" held {} \
+                hold_reason "$pin is measured with its driver disabled, so no output switches"]
+            if {[dict exists $c plans $pin]} { set z [dict merge [dict get $c plans $pin] $z] }
+            dict set ::cinaudit::cells($cellname) plans $pin $z
+            set c [cell $cellname plan]
+        }
+    } elseif {![dict exists $c plans $pin output]} {
         sensitise $cellname $pin
         set c [cell $cellname plan]
     }
     set p [dict get $c plans $pin]
+    if {![dict exists $p bench]} { dict set p bench input }
     if {![dict exists $p load]} { dict set p load $DEFAULT_LOAD }
     if {![dict exists $p slews]} { dict set p slews "" }
+    if {![dict exists $p pull]} {
+        dict set p pull [expr {[dict get $p bench] eq "input" && [pulled_pin $cellname $pin] ? $PULL_DEFAULT : 0}]
+    }
     return $p
 }
 
@@ -80,14 +178,18 @@ proc cinaudit::edge_geometry {h edge slew} {
 }
 
 # rise then fall, each with its settle time
-proc cinaudit::point_timing {h slew load} {
+proc cinaudit::point_timing {h slew load {pull 0}} {
     variable SETTLE_RAMPS
     variable SETTLE_FIXED
     variable R_BOUND
     variable STEP_PER_RAMP
+    variable PULL_CAP
     set r [edge_geometry $h rise $slew]
     set f [edge_geometry $h fall $slew]
     set tl [expr {$SETTLE_FIXED + 5 * $R_BOUND * $load}]
+    if {$pull > 0} {
+        set tl [expr {$tl + 5 * $pull * ($load + $PULL_CAP)}]
+    }
     set ta [dict get $r tr]
     set tb [expr {$ta + [dict get $r tr] * (1 + $SETTLE_RAMPS) + $tl}]
     set tc [expr {$tb + [dict get $f tr] * (1 + $SETTLE_RAMPS) + $tl}]
@@ -108,15 +210,15 @@ proc cinaudit::spice_name {pin} {
 }
 
 # PIN rises then falls while the other inputs hold STATE
-proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load corner_name what} {
+proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load pull corner_name what} {
     set c [corner $corner_name]
     set h [dict get $c header]
     set vdd [dict get $c vdd]
-    set t [point_timing $h $slew $load]
+    set t [point_timing $h $slew $load $pull]
 
-    # input sources
+    # sources
     set alters {}
-    foreach i [dict get [cell $cellname] inputs] {
+    foreach i [driven_pins $cellname $pin] {
         if {$i eq $pin} {
             set pw [list 0 0]
             foreach tt [dict get $t rise_t] v [dict get $t rise v] {
@@ -154,7 +256,7 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
             lappend expect $n
         }
         if {$kind eq "hold"} {
-            dict set levels $o [output_value $cellname $o [dict merge $state [list $pin 0]]]
+            dict set levels $o [pulled_value $cellname $o [dict merge $state [list $pin 0]]]
             foreach e {rise fall} from {ta tb} to {tb tc} {
                 foreach b {max min} {
                     set n k${id}_${on}_${e}_$b
@@ -243,10 +345,12 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
             # wanted level at each sample
             set start [expr {$sense eq "negative_unate" ? $vdd : 0.0}]
             set want [list $start [expr {$vdd - $start}] $start]
+            dict set out rise output [list [dict get $vals k${id}_${on}_a] [dict get $vals k${id}_${on}_b]]
+            dict set out fall output [list [dict get $vals k${id}_${on}_b] [dict get $vals k${id}_${on}_c]]
             foreach tag {a b c} w $want what {"before the rise" "after the rise" "after the fall"} {
                 set v [dict get $vals k${id}_${on}_$tag]
                 if {![settled_ok $v $w $vdd]} {
-                    error "$where: point $id ([dict get $pt what]): switching output $o is at $v V $what, not settled at $w V: it did not follow [dict get $pt pin] across 50% or has not settled"
+                    error "$where: point $id ([dict get $pt what]): switching output $o is at $v V $what, not within [format %g [expr {$::cinaudit::SETTLE_TOL * 100}]]% of VDD of its rail at $w V: it did not follow [dict get $pt pin] across 50% or has not settled"
                 }
             }
         } else {
@@ -270,7 +374,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
 }
 
 # supplies, drivers and instance
-proc cinaudit::deck_frame {tpl cellname corner_name} {
+proc cinaudit::deck_frame {tpl cellname corner_name driven} {
     set c [corner $corner_name]
     set cl [cell $cellname]
     set h [dict get $c header]
@@ -288,7 +392,7 @@ proc cinaudit::deck_frame {tpl cellname corner_name} {
     variable INTEG_C
     variable INTEG_R
     set drv {}
-    foreach i [dict get $cl inputs] {
+    foreach i $driven {
         lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
         lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
             farads [num $INTEG_C] ohms [num $INTEG_R]]]
@@ -300,30 +404,51 @@ proc cinaudit::deck_frame {tpl cellname corner_name} {
     return [dict create supplies [join $sup \n] drivers [join $drv \n] instance $inst]
 }
 
-proc cinaudit::deck_loads {tpl cellname load} {
+# a driven output carries only its source; a three-state one is pulled
+# to the cell's ground when PULL is above 0
+proc cinaudit::deck_loads {tpl cellname load pull driven} {
+    set cl [cell $cellname]
+    set ground ""
+    foreach pg [dict get $cl pg_pins] {
+        if {[dict get $pg pg_type] eq "primary_ground"} { set ground [spice_name [dict get $pg name]] }
+    }
     set ld {}
-    foreach o [dict get [cell $cellname] outputs] {
+    foreach o [dict get $cl outputs] {
+        if {$o in $driven} continue
         lappend ld [render $tpl load [dict create out [spice_name $o] node [spice_name $o] farads [num $load]]]
+        if {$pull > 0 && $o in [dict get $cl tristate]} {
+            if {$ground eq ""} {
+                error "$cellname: no primary_ground pg_pin for the pull on $o"
+            }
+            lappend ld [render $tpl pull [dict create out [spice_name $o] node [spice_name $o] \
+                ground $ground ohms [num $pull]]]
+        }
     }
     return [join $ld \n]
 }
 
+# what a deck's points share: the load, the pull and the driven pins
+proc cinaudit::deck_bench {cellname pin load pull} {
+    return [dict create load $load pull $pull driven [driven_pins $cellname $pin]]
+}
+
 # every point in one deck, HEAD filling the template's header (pin or pins)
-proc cinaudit::charge_deck {template cellname cn load points head} {
+proc cinaudit::charge_deck {template cellname cn bench points head} {
     set tpl charge.sp
     set c [corner $cn]
     set cl [cell $cellname]
-    return [render $template deck [dict merge [deck_frame $tpl $cellname $cn] $head [dict create \
+    set driven [dict get $bench driven]
+    return [render $template deck [dict merge [deck_frame $tpl $cellname $cn $driven] $head [dict create \
         cell $cellname corner $cn netlist [dict get $cl netlist] \
         models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
         netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
-        loads [deck_loads $tpl $cellname $load] \
+        loads [deck_loads $tpl $cellname [dict get $bench load] [dict get $bench pull] $driven] \
         points [join [lmap pt $points {dict get $pt text}] \n]]]]
 }
 
 # figures of each point
-proc cinaudit::run_charge_deck {template cellname cn load points head where rundir} {
-    set deck [charge_deck $template $cellname $cn $load $points $head]
+proc cinaudit::run_charge_deck {template cellname cn bench points head where rundir} {
+    set deck [charge_deck $template $cellname $cn $bench $points $head]
     set expect [concat {*}[lmap pt $points {dict get $pt expect}]]
     set vals [run_deck $deck [dict get [cell $cellname] netlist_file] $cn $expect $rundir]
     return [lmap pt $points {charge_figures $pt $vals $cn $where}]
@@ -351,44 +476,60 @@ proc cinaudit::char_pin_cap {args} {
     }
     set cn $keys(-corner)
     set c [corner $cn $cmd]
-    set cl [input_pin $cellname $pin $cmd]
+    set cl [measured_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
     set slews [pin_slews $cellname $pin $cn]
     set load [dict get $p load]
+    set pull [dict get $p pull]
     set tpl charge.sp
 
-    # switch and hold slews
-    set at [dict create switch {} hold {}]
+    # base slews and probes
+    set at {}
     set si 0
-    foreach s $slews {
-        dict lappend at switch [list s[incr si] $s]
-        dict lappend at hold [list s$si $s]
-    }
-    foreach pr [grid_probes $slews] {
-        dict lappend at switch [lrange $pr 0 1]
-    }
+    foreach s $slews { lappend at [list s[incr si] $s] }
+    set probes [lmap pr [grid_probes $slews] {lrange $pr 0 1}]
 
-    # points
+    # points: switch at every slew and probe, hold at the base slews; a
+    # disabled driver's pin at every slew and probe of each level
     set points {}
     set labels {}
     set id 0
-    set kinds [expr {[has_hold $p] ? {switch hold} : {switch}}]
-    foreach kind $kinds {
-        set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
-        foreach ls [dict get $at $kind] {
-            lassign $ls label s
-            lappend points [charge_point $tpl [incr id] $cellname $pin $kind [dict get $p $kind] \
-                $outs [dict get $p sense] $s $load $cn "$kind $label [num $s] s"]
-            lappend labels $label
+    if {[dict get $p bench] eq "disabled"} {
+        dict for {level state} [dict get $p levels] {
+            foreach ls [concat $at $probes] {
+                lassign $ls label s
+                lappend points [charge_point $tpl [incr id] $cellname $pin $level $state {} "" \
+                    $s $load $pull $cn "$level $label [num $s] s"]
+                lappend labels $label
+            }
+        }
+    } else {
+        foreach kind [expr {[has_hold $p] ? {switch hold} : {switch}}] {
+            set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
+            foreach ls [expr {$kind eq "switch" ? [concat $at $probes] : $at}] {
+                lassign $ls label s
+                lappend points [charge_point $tpl [incr id] $cellname $pin $kind [dict get $p $kind] \
+                    $outs [dict get $p sense] $s $load $pull $cn "$kind $label [num $s] s"]
+                lappend labels $label
+            }
         }
     }
 
     set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
-    set figs [run_charge_deck pincap.sp $cellname $cn $load $points [dict create pin $pin] \
-        $where [run_folder $cellname $cn]]
+    set figs [run_charge_deck pincap.sp $cellname $cn [deck_bench $cellname $pin $load $pull] $points \
+        [dict create pin $pin] $where [run_folder $cellname $cn]]
     set runs [dict create]
     foreach pt $points f $figs label $labels {
         dict set runs [dict get $pt kind] $label $f
+    }
+
+    # the levels of a disabled driver's pin, and their mean as its switching run
+    if {[dict get $p bench] eq "disabled"} {
+        set levels [dict create]
+        foreach level [dict keys [dict get $p levels]] {
+            dict set levels $level [dict get $runs $level]
+        }
+        set runs [dict create switch [mean_runs $levels] levels $levels]
     }
 
     # final grid
@@ -398,13 +539,38 @@ proc cinaudit::char_pin_cap {args} {
     return [pin_result $cellname $pin $cn $p $slews $runs $grid]
 }
 
-# scalars and Miller parts at s2, receiver tables on the final grid
+# label -> edge -> figure, the mean over the levels of each figure
+proc cinaudit::mean_runs {levels} {
+    set names [dict keys $levels]
+    set first [dict get $levels [lindex $names 0]]
+    set out [dict create]
+    dict for {label edges} $first {
+        foreach e {rise fall} {
+            foreach k {c c1 c2 c0_50} {
+                set sum 0.0
+                foreach l $names {
+                    if {![dict exists $levels $l $label $e $k]} {
+                        error "mean_runs: level $l has no $k of $e at $label"
+                    }
+                    set sum [expr {$sum + [dict get $levels $l $label $e $k]}]
+                }
+                dict set out $label $e $k [expr {$sum / [llength $names]}]
+            }
+            foreach k {w1 w2} { dict set out $label $e $k [dict get $edges $e $k] }
+        }
+    }
+    return $out
+}
+
+# scalars and Miller parts at s2, receiver tables on the final grid; a
+# disabled driver's pin gets capacitance only
 proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
     set r [dict create cell $cellname pin $pin corner $cn netlist [dict get [cell $cellname] netlist] \
-        output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
+        bench [dict get $p bench] output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
         hold [dict get $p hold] held [dict get $p held] hold_reason [dict get $p hold_reason] \
-        slews $slews load [dict get $p load] runs $runs \
+        slews $slews load [dict get $p load] pull [dict get $p pull] runs $runs \
         grid [dict get $grid grid] grid_slews [dict get $grid slews] probes [dict get $grid probes]]
+    if {[dict exists $p levels]} { dict set r levels [dict get $p levels] }
 
     set mil [dict create]
     foreach e {rise fall} {
@@ -415,17 +581,19 @@ proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
                 dict set mil $e $si [miller [dict get $runs switch $si $e c] [dict get $runs hold $si $e c]]
             }
         }
-        dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]
+        if {[dict get $p bench] eq "input"} {
+            dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]
+            dict set r written miller_${e}_capacitance [expr {[dict exists $mil $e s2] ? [dict get $mil $e s2] : ""}]
+        }
         dict set r range $e [list [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals]]
         foreach k {c1 c2} {
             dict set r written receiver_${k}_$e [lmap l [dict get $grid grid] {dict get $runs switch $l $e $k}]
         }
         dict set r written receiver_w_$e [list [dict get $runs switch s2 $e w1] [dict get $runs switch s2 $e w2]]
-        dict set r written miller_${e}_capacitance [expr {[dict exists $mil $e s2] ? [dict get $mil $e s2] : ""}]
     }
 
     dict set r written receiver_index [dict get $grid slews]
-    dict set r written capacitance [expr {([dict get $r written rise_capacitance] + [dict get $r written fall_capacitance]) / 2.0}]
+    dict set r written capacitance [expr {([dict get $runs switch s2 rise c] + [dict get $runs switch s2 fall c]) / 2.0}]
     dict set r miller $mil
     return $r
 }

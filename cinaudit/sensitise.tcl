@@ -18,11 +18,17 @@ proc cinaudit::pin_outputs {cell pin} {
     return $out
 }
 
+# a three-state output is pulled to VGND in every pin run, so z reads 0
+proc cinaudit::pulled_value {cell out state} {
+    set v [output_value $cell $out $state]
+    return [expr {$v eq "z" ? 0 : $v}]
+}
+
 # negative_unate, positive_unate, or "" where OUT does not switch
 proc cinaudit::state_sense {cell pin out side} {
-    set v0 [output_value $cell $out [dict merge $side [list $pin 0]]]
-    set v1 [output_value $cell $out [dict merge $side [list $pin 1]]]
-    if {$v0 eq "z" || $v1 eq "z" || $v0 == $v1} { return "" }
+    set v0 [pulled_value $cell $out [dict merge $side [list $pin 0]]]
+    set v1 [pulled_value $cell $out [dict merge $side [list $pin 1]]]
+    if {$v0 == $v1} { return "" }
     return [expr {$v1 ? "positive_unate" : "negative_unate"}]
 }
 
@@ -30,9 +36,9 @@ proc cinaudit::state_sense {cell pin out side} {
 proc cinaudit::state_held {cell pin outs side} {
     set held {}
     foreach o $outs {
-        set v0 [output_value $cell $o [dict merge $side [list $pin 0]]]
-        set v1 [output_value $cell $o [dict merge $side [list $pin 1]]]
-        if {$v0 ne "z" && $v1 ne "z" && $v0 == $v1} { lappend held $o }
+        set v0 [pulled_value $cell $o [dict merge $side [list $pin 0]]]
+        set v1 [pulled_value $cell $o [dict merge $side [list $pin 1]]]
+        if {$v0 == $v1} { lappend held $o }
     }
     return $held
 }
@@ -63,6 +69,20 @@ proc cinaudit::full_state {cmd arg cell pin pairs} {
     return $st
 }
 
+# the first output with a negative-unate state, else the first that switches,
+# because a ring stage and the written values share that state
+proc cinaudit::first_output {cell pin outs states} {
+    set any ""
+    foreach o $outs {
+        foreach st $states {
+            set s [state_sense $cell $pin $o $st]
+            if {$s eq "negative_unate"} { return $o }
+            if {$s ne "" && $any eq ""} { set any $o }
+        }
+    }
+    return [expr {$any eq "" ? [lindex $outs 0] : $any}]
+}
+
 proc cinaudit::sensitise {args} {
     variable cells
     set cmd sensitise
@@ -76,18 +96,18 @@ proc cinaudit::sensitise {args} {
     if {![llength $outs]} {
         error "$cmd: $cellname $pin drives no output's function"
     }
+    set side [side_pins $cellname $pin]
+    set states [logic_states $side]
     if {[info exists keys(-output)]} {
         set out $keys(-output)
         if {$out ni $outs} {
             error "$cmd: -output $out: $cellname has no output that $pin drives named so (outputs: $outs)"
         }
     } else {
-        set out [lindex $outs 0]
+        set out [first_output $cellname $pin $outs $states]
     }
 
     # switching state
-    set side [side_pins $cellname $pin]
-    set states [logic_states $side]
     if {[info exists keys(-switch)]} {
         set sw [full_state $cmd -switch $cellname $pin $keys(-switch)]
         set sense [state_sense $cellname $pin $out $sw]
@@ -130,6 +150,7 @@ proc cinaudit::sensitise {args} {
         }
         if {![llength $held]} {
             foreach st $states {
+                if {$st eq $sw} continue
                 set h [state_held $cellname $pin $outs $st]
                 if {[llength $h]} { set hold $st; set held $h; break }
             }

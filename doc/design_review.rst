@@ -330,8 +330,9 @@ cell has a bus pin.
        any output does not skip the switching state, so a cell with two outputs can stop with
        "the switching state equals the hold state" while another state would hold.
      - medium
-     - Open, with fa_1.
-     - None yet.
+     - The fallback search skips the switching state. fa_1 A switched at B = CIN = 0 now
+       holds COUT at B = CIN = 1, and the same state given as ``-hold`` still fails.
+     - ``units-sensitise-fa-equal-states``.
    * - L10
      - ``logic_eval`` substituted a pin name into an array index, so a bus bit such as ``A[0]``
        ran ``0`` as a Tcl command, and ``A[cmd]`` would run ``cmd``.
@@ -385,8 +386,8 @@ cell has a bus pin.
        reason may give a measured error.
      - ``tests/tools.test``.
 
-Review at the third landing (DR 26)
------------------------------------
+Review at the third landing (DR 26 to DR 28)
+--------------------------------------------
 
 These cases were found by running the landed tree on a seeded draw of twelve
 kit cells at tt on the plain netlists.
@@ -409,6 +410,85 @@ kit cells at tt on the plain netlists.
        single-input cell gets its switching runs, no hold run, and ``miller_*`` written as
        n/a with the reason.
      - ``single.test`` (inv_1 and buf_2 cut from the kit).
+   * - DR 27
+     - ebufn_8 Z with the driver disabled: on the edge toward the held data level the charge
+       at 20 ps is about half that at 250 ps, so a scalar-only Z misses gate 2 by up to 45% at
+       fast held-out slews and ebufn_8 would be left out of every library.
+     - high
+     - Z carries ``receiver_capacitance1/2_rise/fall`` on its own refined grid, each edge the
+       mean of the A = 0 and A = 1 runs, beside ``capacitance``, the mean of the four runs at
+       s2. The results file keeps both levels. ``make all`` at tt reads A = 1 Z rise 5.64 and
+       12.02 fF at 20 and 250 ps, A = 0 Z fall 5.87 and 10.08 fF, and Z's grid gains 77.5
+       and 135 ps. Z passes gate 2 at every corner (worst -4.56%, tt, fall at 37.25 ps).
+     - ``charge-z-bench``, ``charge-z-written``, ``charge-z-deck`` (2 fF in place of the
+       cell), ``load-z-group`` (OpenSTA and Yosys at every corner, no warning),
+       ``load-opensta-pin-capacitance``.
+   * - DR 28
+     - The TE_B switching run with Z pulled to VGND by 20 kohm: the enabled driver leaves Z
+       5.4% below VDD at tt and 7.3% at ss, past the 2% rail check, so TE_B stopped at every
+       corner.
+     - medium
+     - The pull defaults to 100 kohm (``define_pin_cap -pull`` in the Liberty's
+       ``pulling_resistance_unit``). A pulled output's settle time adds five time constants of
+       the pull into its load plus 20 fF. A pin whose output is three-state reads a disabled
+       output as 0 when its states are derived.
+     - ``pull-20k-rail`` (ebufn_1 cut from the kit stops at the rail check), ``pull-settle``
+       (hand calculation), ``pull-deck``, ``units-pull-option``.
+
+Review of the changed plan (DR 29 to DR 33)
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 29
+     - OpenSTA adds the driver pin's own ``capacitance`` (ebufn_8 Z, about 11 fF) to its
+       net's load, while an arc deck indexed by its external capacitor already holds Z's
+       capacitance in the netlist, so the mixed ring's ebufn_8 stage would be timed at the
+       external load plus twice Z.
+     - high
+     - The arc's load index includes the written Z capacitance, and its first point is that
+       capacitance plus 0.5 fF.
+     - Open, with the ring arcs (issue 6) and the STA hand check of an ebufn_8 stage.
+   * - DR 30
+     - With s2 at the rings' slews every plain corner may miss gate 1, so
+       ``ring_positive_unate`` declared in the plain configuration would have no library to
+       judge.
+     - medium
+     - The fault is declared in the extracted configuration, and in the plain one only for a
+       written plain corner.
+     - Open, with the STA ring periods (issue 8). ``brief:fault/ring_positive_unate``
+       stands in ``signoff/pending``.
+   * - DR 31
+     - A plain corner that passes gate 1 but has no ``lib`` in the signoff configuration, or
+       still stands in ``signoff/pending``, is never read by signoff, and CI stays green.
+     - high
+     - ``make gates`` fails when a written corner stands in ``signoff/pending`` or has no
+       ``lib``, and when a corner left out does not stand there with its median. With the
+       six cells, tt (21.47%) and ff (17.73%) are written and ss (27.77%) is left out. The
+       review's five-cell figures were 28.87% (ss) and 23.26% (ff).
+     - ``corner-gates-written-pending``, ``corner-gates-written-no-lib``,
+       ``corner-gates-left-out-not-pending``, ``corner_rule.test``.
+   * - DR 32
+     - Recounted from the cost model, pins and gates would cost 12.7 core-min a unit, and
+       CI 151 core-min.
+     - medium
+     - Pins and gates are held to 6 core-min a unit of ngspice time, and a whole CI run to
+       120 core-min. ``make bench`` prints both from measurement.
+     - ``make bench``; the figures are in the README.
+   * - DR 33
+     - Z has no rise or fall value, so gate 2's read-back at s2 skipped it, and Z written at
+       s1 passed every gate and signoff's factor of 1.35.
+     - high
+     - Where a pin has no rise or fall value, gate 2 holds its ``capacitance`` to the mean of
+       its four direct runs at s2 within 2%.
+     - ``written-z-at-s1``.
 
 Departures from the plan
 ------------------------
@@ -430,3 +510,13 @@ Departures from the plan
   DR 16 (o21ai_2 A2 11.5%, nand4b_4 B 6.1% of VDD) were peak to peak over
   both edges. Per edge they are 5.8% and 3.1% at s1 (20 ps), from
   ``hold-o21ai2-a2`` and ``make all`` on this tree.
+- ``signoff/cinaudit-plain.toml`` gives a ``lib`` only to the corners that
+  gate 1 writes (tt and ff). The left-out ss stands in ``signoff/pending``
+  with its median, as the corner rule of DR 31 requires.
+- The unit budget is the plan's 6 core-min of ngspice time for the pins
+  and gates of one corner and netlist. It replaces the earlier 10 and 8
+  core-min figures.
+- ``build/lib/NETLIST/CORNER/excluded.txt`` is the merge's make target,
+  because a corner left out by gate 1 has no ``cinaudit.lib``.
+- Gate 2 runs for a corner left out by gate 1 too, on the cells'
+  fragments, so that every pin of every corner is judged.

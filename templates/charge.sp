@@ -15,6 +15,9 @@ rchg_{pin} chg_{node} 0 {ohms}
 *@ load
 c{out} {node} 0 {farads}
 
+*@ pull
+rpull_{out} {node} {ground} {ohms}
+
 *@ instance
 x1 {nodes} {cell}
 

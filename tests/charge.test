@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# pin A of cap2 is a linear 2 fF to VGND and nothing else
-define_test_cells cinaudit_test__cap2
+# pin A of cap2 is a linear 2 fF to VGND and nothing else; so is Z of
+# zcap2, on the bench of a disabled three-state driver
+define_test_cells cinaudit_test__cap2 cinaudit_test__zcap2
 
 # run once for every test
 proc cap2_result {} {
@@ -71,5 +72,62 @@ test charge-written {the written values of the pin are 2 fF within 0.1%, Miller 
     }
     join $bad \n
 } -result {}
+
+# the Z bench: Z driven, A at 0 and at 1, TE_B = 1, no load on Z
+proc zcap2_result {} {
+    if {![info exists ::zcap2]} {
+        set ::zcap2 [char_pin_cap cinaudit_test__zcap2 Z -corner tcase]
+    }
+    return $::zcap2
+}
+
+test charge-z-bench {the Z bench with a 2 fF capacitor in place of the cell reads 2 fF within 0.1% in every figure, both edges, both A levels, every slew and probe} -body {
+    set r [zcap2_result]
+    set bad {}
+    set labels [concat {s1 s2 s3} [lmap p [cinaudit::grid_probes [dict get $r slews]] {lindex $p 0}]]
+    foreach level {A=0 A=1} {
+        foreach label $labels {
+            foreach e {rise fall} {
+                foreach k {c c1 c2 c0_50} {
+                    if {![dict exists $r runs levels $level $label $e $k]} {
+                        lappend bad "no $k at $level $label $e"
+                        continue
+                    }
+                    set v [dict get $r runs levels $level $label $e $k]
+                    if {![within $v 2e-15 0.001]} {
+                        lappend bad [format "%s %s %s %s = %.5f fF" $level $label $e $k [expr {$v * 1e15}]]
+                    }
+                }
+            }
+        }
+    }
+    join $bad \n
+} -result {}
+
+test charge-z-written {the Z bench writes capacitance 2 fF within 0.1% (the mean of four at s2), no rise or fall value, and tables of 2 fF} -body {
+    set w [dict get [zcap2_result] written]
+    set bad {}
+    if {![within [dict get $w capacitance] 2e-15 0.001]} { lappend bad "capacitance [dict get $w capacitance]" }
+    foreach k {rise_capacitance fall_capacitance} {
+        if {[dict exists $w $k]} { lappend bad "$k written" }
+    }
+    foreach k {receiver_c1_rise receiver_c2_rise receiver_c1_fall receiver_c2_fall} {
+        foreach v [dict get $w $k] {
+            if {![within $v 2e-15 0.001]} { lappend bad "$k $v" }
+        }
+    }
+    join $bad \n
+} -result {}
+
+test charge-z-deck {the Z deck drives Z, holds TE_B at VDD and A at 0 or at VDD, and puts no load or pull on Z} -body {
+    set p [cinaudit::plan cinaudit_test__zcap2 Z]
+    set pt [cinaudit::charge_point charge.sp 1 cinaudit_test__zcap2 Z A=1 [dict get $p levels A=1] {} "" \
+        [corner_s2 tcase] [dict get $p load] [dict get $p pull] tcase "A=1 s2"]
+    set deck [cinaudit::charge_deck pincap.sp cinaudit_test__zcap2 tcase \
+        [cinaudit::deck_bench cinaudit_test__zcap2 Z [dict get $p load] [dict get $p pull]] [list $pt] [dict create pin Z]]
+    list [regexp -line {^vz z 0 pwl} $deck] [regexp -line {^bchg_z } $deck] [regexp -line {^cz } $deck] \
+        [regexp -line {^rpull_} $deck] [regexp -line {^alter @vte_b\[pwl\] = \[ 0 1\.8 1 1\.8 \]} $deck] \
+        [regexp -line {^alter @va\[pwl\] = \[ 0 1\.8 1 1\.8 \]} $deck]
+} -result {1 1 0 0 1 1}
 
 cleanupTests

@@ -165,7 +165,7 @@ proc refined_result {grid c1r c2r c1f c2f} {
     foreach k {c1r c2r c1f c2f} n {receiver_c1_rise receiver_c2_rise receiver_c1_fall receiver_c2_fall} {
         dict set w $n [lmap v [set $k] {expr {$v * $f}}]
     }
-    return [dict create hold {B 0} held Y hold_reason "" load 5e-15 written $w]
+    return [dict create bench input output Y hold {B 0} held Y hold_reason "" load 5e-15 written $w]
 }
 
 set ::grid5 {2e-11 7.75e-11 1.35e-10 2.5e-10 5e-10}

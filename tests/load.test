@@ -1,6 +1,19 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set ::cells {sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__nand4b_4}
+define_sky130A
+source [file join $::root cells.tcl]
+set ::cells $cinaudit::cell_order
+
+# every written library; a corner left out by gate 1 has none
+proc written_libs {} {
+    set libs {}
+    foreach cn $cinaudit::corner_order {
+        set f [file join $::root build lib plain $cn cinaudit.lib]
+        if {[file exists $f]} { lappend libs $f }
+    }
+    if {![llength $libs]} { error "no written library under build/lib/plain: run make all first" }
+    return $libs
+}
 
 # warning and error lines, and cells missing from the output
 proc load_problems {tool out} {
@@ -14,19 +27,48 @@ proc load_problems {tool out} {
     return [join $bad \n]
 }
 
-test load-opensta {OpenSTA reads the written library and lists both cells} -body {
-    set lib [need_build build/lib/plain/tt/cinaudit.lib]
+proc sta_load {lib} {
     set dir [scratch]
     write_text [file join $dir load.tcl] "read_liberty {$lib}\nforeach c \[get_lib_cells */*\] { puts \"cell \[get_full_name \$c\]\" }\n"
     set rc [catch {exec sta -no_init -no_splash -exit [file join $dir load.tcl] 2>@1} out]
     file delete -force $dir
     string trim "[expr {$rc ? "sta exited non-zero\n" : ""}][load_problems sta $out]"
-} -result {}
+}
 
-test load-yosys {Yosys reads the written library with -lib and lists both cells} -body {
-    set lib [need_build build/lib/plain/tt/cinaudit.lib]
+proc yosys_load {lib} {
     set rc [catch {exec yosys -p "read_liberty -lib $lib; ls =*" 2>@1} out]
     string trim "[expr {$rc ? "yosys exited non-zero\n" : ""}][load_problems yosys $out]"
+}
+
+test load-opensta {OpenSTA reads every written library and lists all six cells} -body {
+    join [lmap lib [written_libs] {expr {[set p [sta_load $lib]] eq "" ? [continue] : $p}}] \n
+} -result {}
+
+test load-yosys {Yosys reads every written library with -lib and lists all six cells} -body {
+    join [lmap lib [written_libs] {expr {[set p [yosys_load $lib]] eq "" ? [continue] : $p}}] \n
+} -result {}
+
+test load-z-group {ebufn_8 from its fragments at every corner, left out or not (Z a three-state output with capacitance and receiver tables): OpenSTA and Yosys read it with no warning} -body {
+    set bad {}
+    set keep $::cells
+    set ::cells sky130_fd_sc_hd__ebufn_8
+    foreach cn $cinaudit::corner_order {
+        need_build build/frag/plain/$cn/sky130_fd_sc_hd__ebufn_8/Z.lib
+        # not scratch, which sta_load empties
+        set dir [file join $::root build tests zgroup[pid]]
+        file mkdir $dir
+        set lib [file join $dir ebufn_8_$cn.lib]
+        set text "[cinaudit::library_header $cn plain]\n[cinaudit::cell_text sky130_fd_sc_hd__ebufn_8 $cn]\n\}\n"
+        if {![regexp {pin \("Z"\) \{[^\}]*receiver_capacitance \(\)} $text]} { lappend bad "$cn: Z has no receiver_capacitance group" }
+        write_text $lib $text
+        foreach tool {sta_load yosys_load} {
+            set p [$tool $lib]
+            if {$p ne ""} { lappend bad "$cn: $p" }
+        }
+        file delete -force $dir
+    }
+    set ::cells $keep
+    join $bad \n
 } -result {}
 
 # {cell pin min max} of every input pin as OpenSTA reads it, in farads
@@ -37,7 +79,7 @@ read_liberty {@LIB@}
 set scene [sta::cmd_scene]
 foreach c [get_lib_cells */*] {
     foreach p [get_lib_pins -of_objects $c] {
-        if {[get_property $p direction] ne "input"} continue
+        if {[get_property $p direction] ni {input tristate}} continue
         puts "pincap [get_name $c] [get_name $p] [$p capacitance $scene min] [$p capacitance $scene max]"
     }
 }
@@ -48,15 +90,23 @@ foreach c [get_lib_cells */*] {
     return [lmap l [split $out \n] {expr {[string match "pincap *" $l] ? [lrange $l 1 end] : [continue]}}]
 }
 
-test load-opensta-pin-capacitance {OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars} -body {
-    set lib [need_build build/lib/plain/tt/cinaudit.lib]
+test load-opensta-pin-capacitance {OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars, and of Z its written capacitance, in every written library} -body {
+    set bad {}
+    foreach lib [written_libs] {
     set text [read_text $lib]
     set cu [lib_cap_unit $text]
     set rows [sta_pin_caps $lib]
-    set bad {}
-    if {[llength $rows] < 9} { lappend bad "sta listed [llength $rows] input pins" }
+    if {[llength $rows] != 24} { lappend bad "sta listed [llength $rows] input and three-state pins, not 24" }
     foreach row $rows {
         lassign $row cell pin lo hi
+        if {$pin eq "Z"} {
+            set c [expr {[lib_pin_attr $text $cell $pin capacitance] * $cu}]
+            if {![within $lo $c 1e-6] || ![within $hi $c 1e-6]} {
+                lappend bad [format "%s %s: OpenSTA %.6g..%.6g fF, written %.6g fF" $cell $pin \
+                    [expr {$lo * 1e15}] [expr {$hi * 1e15}] [expr {$c * 1e15}]]
+            }
+            continue
+        }
         set r [lib_pin_attr $text $cell $pin rise_capacitance]
         set f [lib_pin_attr $text $cell $pin fall_capacitance]
         if {$r eq "" || $f eq ""} { lappend bad "$cell $pin: no written rise or fall scalar"; continue }
@@ -66,6 +116,7 @@ test load-opensta-pin-capacitance {OpenSTA's min and max capacitance of every in
             lappend bad [format "%s %s: OpenSTA %.6g..%.6g fF, written rise %.6g fall %.6g fF" \
                 $cell $pin [expr {$lo * 1e15}] [expr {$hi * 1e15}] [expr {$r * $cu * 1e15}] [expr {$f * $cu * 1e15}]]
         }
+    }
     }
     join $bad \n
 } -result {}

@@ -189,4 +189,17 @@ test tools-sweep-bad-candidate {a candidate that is not three rising numbers abo
     list 2 "slew_sweep: candidate '$cand' is not three rising slews above 0\n$::sweep_usage"
 }] \n]
 
+test tools-times-cpu {the CPU time of a run is read from bash's times: the children's user plus system time} -body {
+    list [cinaudit::times_cpu "0m0.010s 0m0.002s\n12m3.500s 1m0.250s\n"] \
+        [catch {cinaudit::times_cpu "0m0.010s 0m0.002s"} m] $m \
+        [catch {cinaudit::times_cpu "0m0.010s 0m0.002s\n12m3.500s"} m] $m \
+        [catch {cinaudit::times_cpu "0m0.010s 0m0.002s\n12m3,5s 1m0s"} m] $m
+} -result {783.75 1 {cannot read times output: '0m0.010s 0m0.002s'} 1 {cannot read times line: '12m3.500s'} 1 {cannot read time '12m3,5s' in '12m3,5s 1m0s'}}
+
+test tools-times-cpu-real {a child that counts to 200000 in bash shows its CPU time through times, and a child that sleeps shows almost none} -body {
+    set busy [cinaudit::times_cpu [exec bash -c {bash -c 'i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done'; times}]]
+    set idle [cinaudit::times_cpu [exec bash -c {sleep 0.2; times}]]
+    list [expr {$busy > 0.05}] [expr {$idle < 0.05}]
+} -result {1 1}
+
 cleanupTests

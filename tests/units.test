@@ -403,12 +403,55 @@ test units-sensitise-not-following {an override in which the output does not fol
     sensitise sky130_fd_sc_hd__nand4b_4 A_N -switch {B 0 C 1 D 1}
 } -returnCodes error -result {sensitise: -switch {B 0 C 1 D 1}: Y does not follow A_N in that state}
 
-test units-sensitise-fa-equal-states {fa_1 A to SUM with B=CIN=0, the state that holds COUT, fails} -setup {
+test units-sensitise-fa-equal-states {fa_1 A to SUM switched at B=CIN=0, which holds COUT: the hold search skips it and takes B=CIN=1 (L9); the same state given as -hold fails} -setup {
     define_cell sky130_fd_sc_hd__fa_1
 } -body {
+    set s [sensitise sky130_fd_sc_hd__fa_1 A -output SUM -switch {B 0 CIN 0}]
     list [dict get [sensitise sky130_fd_sc_hd__fa_1 A -output SUM] switch] \
-        [catch {sensitise sky130_fd_sc_hd__fa_1 A -output SUM -switch {B 0 CIN 0}} m] $m
-} -result {{B 0 CIN 1} 1 {sensitise: sky130_fd_sc_hd__fa_1 A: the switching state equals the hold state (B 0 CIN 0)}}
+        [dict get $s switch] [dict get $s hold] [dict get $s held] \
+        [catch {sensitise sky130_fd_sc_hd__fa_1 A -output SUM -switch {B 0 CIN 0} -hold {B 0 CIN 0}} m] $m
+} -result {{B 0 CIN 1} {B 0 CIN 0} {B 1 CIN 1} COUT 1 {sensitise: sky130_fd_sc_hd__fa_1 A: the switching state equals the hold state (B 0 CIN 0)}}
+
+test units-sensitise-fa-sum {fa_1: every pin switches SUM (negative_unate, the first state that inverts), and the hold state names COUT only, SUM having none} -setup {
+    define_cell sky130_fd_sc_hd__fa_1
+} -body {
+    lmap pin {A B CIN} {
+        set s [sensitise sky130_fd_sc_hd__fa_1 $pin]
+        list $pin [dict get $s output] [dict get $s sense] [dict get $s switch] [dict get $s hold] [dict get $s held]
+    }
+} -result {{A SUM negative_unate {B 0 CIN 1} {B 0 CIN 0} COUT} {B SUM negative_unate {A 0 CIN 1} {A 0 CIN 0} COUT} {CIN SUM negative_unate {A 0 B 1} {A 0 B 0} COUT}}
+
+test units-sensitise-xor3-no-hold {xor3_1: no state holds X, so no pin has a hold state and the reason says so} -setup {
+    define_cell sky130_fd_sc_hd__xor3_1
+} -body {
+    lmap pin {A B C} {
+        set s [sensitise sky130_fd_sc_hd__xor3_1 $pin]
+        list $pin [dict get $s switch] [dict get $s held] [dict get $s hold_reason]
+    }
+} -result {{A {B 0 C 1} {} {no state of the side pins holds any output that A drives}} {B {A 0 C 1} {} {no state of the side pins holds any output that B drives}} {C {A 0 B 1} {} {no state of the side pins holds any output that C drives}}}
+
+test units-sensitise-ebufn {ebufn_8 with Z pulled to VGND: TE_B switches Z at A=1 (negative_unate) and A=0 holds it; A switches Z at TE_B=0 and TE_B=1 holds it; Z is measured at A=0 and A=1 with TE_B=1} -setup {
+    define_cell sky130_fd_sc_hd__ebufn_8
+} -body {
+    set out {}
+    foreach pin {A TE_B} {
+        set p [cinaudit::plan sky130_fd_sc_hd__ebufn_8 $pin]
+        lappend out [list $pin [dict get $p sense] [dict get $p switch] [dict get $p hold] [dict get $p held] [dict get $p pull]]
+    }
+    set z [cinaudit::plan sky130_fd_sc_hd__ebufn_8 Z]
+    lappend out [list Z [dict get $z bench] [dict get $z levels] [dict get $z pull]]
+} -result {{A positive_unate {TE_B 0} {TE_B 1} Z 100000.0} {TE_B negative_unate {A 1} {A 0} Z 100000.0} {Z disabled {A=0 {A 0 TE_B 1} A=1 {A 1 TE_B 1}} 0}}
+
+test units-pull-option {-pull is read in the Liberty pulling_resistance_unit (1kohm), refused on a pin that drives no three-state output and at 0} -setup {
+    define_cell sky130_fd_sc_hd__ebufn_8
+    define_cell sky130_fd_sc_hd__a2111oi_1
+} -body {
+    set p [define_pin_cap sky130_fd_sc_hd__ebufn_8 TE_B -pull 20]
+    list [dict get $p pull] \
+        [catch {define_pin_cap sky130_fd_sc_hd__a2111oi_1 A1 -pull 100} m] $m \
+        [catch {define_pin_cap sky130_fd_sc_hd__ebufn_8 A -pull 0} m] $m \
+        [catch {define_pin_cap sky130_fd_sc_hd__ebufn_8 A -pull x} m] $m
+} -result {20000.0 1 {define_pin_cap: -pull: sky130_fd_sc_hd__a2111oi_1 A1 drives no three-state output} 1 {define_pin_cap: -pull must be above 0, got 0} 1 {define_pin_cap: -pull must be a number, got 'x'}}
 
 # bad inputs
 
@@ -431,8 +474,8 @@ test units-bad-pin {sensitise, define_pin_cap and char_pin_cap refuse an output 
     }
     join $out \n
 } -result {sensitise: sky130_fd_sc_hd__a2111oi_1 Y is not an input
-define_pin_cap: sky130_fd_sc_hd__a2111oi_1 Y is not an input
-char_pin_cap: sky130_fd_sc_hd__a2111oi_1 Y is not an input
+define_pin_cap: sky130_fd_sc_hd__a2111oi_1 Y is neither an input nor a three-state output
+char_pin_cap: sky130_fd_sc_hd__a2111oi_1 Y is neither an input nor a three-state output
 sensitise: sky130_fd_sc_hd__a2111oi_1 has no pin 'Q' (pins: A1 A2 B1 C1 D1 Y)}
 
 test units-bad-port {a pin that is not a port of the netlist fails naming the pin} -setup {

@@ -63,4 +63,30 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
     string match "gate runs: pin $pin has no switch run at * s" $msg
 } -result 1
 
+test written-z-at-s1 {Z's capacitance written at s1 (the mean of its four runs there) fails gate 2's read-back at s2 as a mean scalar row; as written it passes} -body {
+    set cellname sky130_fd_sc_hd__ebufn_8
+    set text [written_library]
+    set r [cinaudit::pin_results $cellname Z tt]
+    set sum 0.0
+    foreach level [dict keys [dict get $r levels]] {
+        foreach e {rise fall} { set sum [expr {$sum + [dict get $r runs levels $level s1 $e c]}] }
+    }
+    set at_s1 [format %.7g [expr {$sum / 4 / 1e-12}]]
+    set new ""
+    set incell 0
+    set inpin 0
+    foreach l [split $text \n] {
+        if {[regexp {^\s*cell \("([^"]+)"\)} $l -> c]} { set incell [expr {$c eq $cellname}] }
+        if {[regexp {^\s*pin \("([^"]+)"\)} $l -> pn]} { set inpin [expr {$incell && $pn eq "Z"}] }
+        if {$inpin} { regsub {^(\s*capacitance : )[^;]+;$} $l "\\1$at_s1;" l }
+        append new $l \n
+    }
+    set status {}
+    foreach t [list $text $new] {
+        set rows [cinaudit::gate2_rows $cellname tt [cell_group $t $cellname]]
+        lappend status [lmap row $rows {expr {[lindex $row 1] eq "Z" && [lindex $row 3] eq "scalar" ? [lindex $row 7] : [continue]}}]
+    }
+    list [expr {$at_s1 < 1e-2}] $status
+} -result {1 {pass fail}}
+
 cleanupTests

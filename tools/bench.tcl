@@ -22,6 +22,14 @@ if {[llength [lsort -unique $argv]] != [llength $argv]} {
 
 lappend auto_path $root
 package require cinaudit
+
+# run a shell command, its output passed through, and return the CPU time
+# of its processes
+proc cpu_run {command} {
+    set out [exec bash -c "$command 1>&2 || exit \$?; times" 2>@ stderr]
+    return [cinaudit::times_cpu $out]
+}
+
 set cores [string trim [exec nproc]]
 set cache [file join $root build bench cache]
 file delete -force [file join $root build bench]
@@ -32,11 +40,11 @@ set env(CINAUDIT_CACHE) $cache
 set targets {}
 foreach unit $argv {
     lassign [split $unit /] nl cn
-    lappend targets build/lib/$nl/$cn/cinaudit.lib reports/$nl/$cn/findings.txt
+    lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt
 }
 set t0 [clock milliseconds]
-if {[catch {exec make -B -j$cores {*}$targets >@ stdout 2>@ stderr} msg]} {
-    puts stderr "bench: the run failed: $msg"
+if {[catch {cpu_run "make -B -j$cores [join $targets { }]"} cpu_all]} {
+    puts stderr "bench: the run failed: $cpu_all"
     exit 1
 }
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -77,12 +85,22 @@ if {!$decks || $elapsed <= 0} {
     exit 1
 }
 
-# a unit is one netlist and corner with the pins and gates of every cell,
-# and its budget is 10 core-min
+# the rest of a CI run on the same cache: tests, gates, reports and both
+# signoff runs with their faults
+set t1 [clock milliseconds]
+if {[catch {cpu_run "make check"} cpu_check]} {
+    puts stderr "bench: make check failed: $cpu_check"
+    exit 1
+}
+set wall_check [expr {([clock milliseconds] - $t1) / 1000.0}]
+
+# a unit is one netlist and corner with the pins and gates of every cell
 set units [llength $argv]
 puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]
 puts [format "ngspice time %.1f s (elapsed, one thread a run): model loading %.1f s (%.0f%%), transient analysis %.1f s (%.1f%%)" \
     $elapsed $load [expr {100 * $load / $elapsed}] $tran [expr {100 * $tran / $elapsed}]]
-puts [format "ngspice time per unit %.2f core-min (budget 10)" [expr {$elapsed / 60.0 / $units}]]
+puts [format "ngspice time per unit %.2f core-min (budget 6 for pins and gates)" [expr {$elapsed / 60.0 / $units}]]
 puts [format "wall time %.1f s on %d cores" $wall $cores]
+puts [format "CPU time: the units %.1f core-min, make check %.1f core-min (%.1f s wall), in all %.1f core-min (budget 120 for a whole CI run; the package install is not counted)" \
+    [expr {$cpu_all / 60.0}] [expr {$cpu_check / 60.0}] $wall_check [expr {($cpu_all + $cpu_check) / 60.0}]]

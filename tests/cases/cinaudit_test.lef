@@ -36,4 +36,10 @@ MACRO cinaudit_test__lost_hold
   SIZE 1.38 BY 2.72 ;
   SITE unithd ;
 END cinaudit_test__lost_hold
+MACRO cinaudit_test__zcap2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.38 BY 2.72 ;
+  SITE unithd ;
+END cinaudit_test__zcap2
 END LIBRARY

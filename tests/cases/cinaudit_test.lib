@@ -255,4 +255,42 @@ library ("cinaudit_test_tt_025C_1v80") {
             related_power_pin : "VPWR";
         }
     }
+    /* Z: a linear 2 fF capacitor to VGND only, in place of a three-state buffer; A and TE_B are open */
+    cell ("cinaudit_test__zcap2") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("TE_B") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
 }

@@ -1,0 +1,276 @@
+# {kind text number} per token of a line from index start, kind str open close comma eq or bare
+proc cinaudit::toml_tokens {line where number {start 0}} {
+    set tokens {}
+    set n [string length $line]
+    set i $start
+    while {$i < $n} {
+        set ch [string index $line $i]
+        if {[string is space $ch]} {
+            incr i
+        } elseif {$ch eq "#"} {
+            break
+        } elseif {$ch eq "\""} {
+            set value ""
+            incr i
+            while 1 {
+                if {$i >= $n} {
+                    error "$where:$number: unterminated string: $line"
+                }
+                set ch [string index $line $i]
+                if {$ch eq "\""} break
+                if {$ch eq "\\"} {
+                    incr i
+                    set e [string index $line $i]
+                    if {$e in {u U}} {
+                        set width [expr {$e eq "u" ? 4 : 8}]
+                        set hex [string range $line [expr {$i + 1}] [expr {$i + $width}]]
+                        if {![regexp "^\[0-9A-Fa-f\]{$width}\$" $hex]} {
+                            error "$where:$number: bad escape \\$e in string: $line"
+                        }
+                        append value [format %c [scan $hex %x]]
+                        incr i $width
+                    } elseif {[dict exists {\\ \\ \" \" b \b t \t n \n f \f r \r} $e]} {
+                        append value [dict get {\\ \\ \" \" b \b t \t n \n f \f r \r} $e]
+                    } elseif {$e eq ""} {
+                        error "$where:$number: unterminated string: $line"
+                    } else {
+                        error "$where:$number: bad escape \\$e in string: $line"
+                    }
+                } else {
+                    append value $ch
+                }
+                incr i
+            }
+            incr i
+            lappend tokens [list str $value $number]
+        } elseif {$ch eq "'"} {
+            set end [string first ' $line [expr {$i + 1}]]
+            if {$end < 0} {
+                error "$where:$number: unterminated string: $line"
+            }
+            lappend tokens [list str [string range $line [expr {$i + 1}] [expr {$end - 1}]] $number]
+            set i [expr {$end + 1}]
+        } elseif {$ch in {[ \{}} {
+            lappend tokens [list open $ch $number]
+            incr i
+        } elseif {$ch in {] \}}} {
+            lappend tokens [list close $ch $number]
+            incr i
+        } elseif {$ch eq ","} {
+            lappend tokens [list comma $ch $number]
+            incr i
+        } elseif {$ch eq "="} {
+            lappend tokens [list eq $ch $number]
+            incr i
+        } else {
+            regexp -start $i {[^\s\[\]{},=#"']+} $line word
+            lappend tokens [list bare $word $number]
+            incr i [string length $word]
+        }
+    }
+    return $tokens
+}
+
+# {tokens next}: the value that starts on line index first, and the index of the line after it
+proc cinaudit::toml_value {lines first rest where} {
+    set number [expr {$first + 1}]
+    set line [lindex $lines $first]
+    set tokens [toml_tokens $line $where $number [expr {[string length $line] - [string length $rest]}]]
+    if {![llength $tokens]} {
+        error "$where:$number: no value: $line"
+    }
+
+    # a bracket opened on this line pulls in the lines below it until it closes
+    set value {}
+    set stack {}
+    set next [expr {$first + 1}]
+    while 1 {
+        foreach t $tokens {
+            lassign $t kind text
+            if {[llength $value] && ![llength $stack]} {
+                error "$where:[lindex $t 2]: text after the value: [lindex $lines [expr {[lindex $t 2] - 1}]]"
+            }
+            lappend value $t
+            if {$kind eq "open"} {
+                lappend stack $text
+            } elseif {$kind eq "close"} {
+                if {[dict get {] [ \} \{} $text] ne [lindex $stack end]} {
+                    error "$where:[lindex $t 2]: unbalanced $text: [lindex $lines [expr {[lindex $t 2] - 1}]]"
+                }
+                set stack [lrange $stack 0 end-1]
+            } elseif {$kind eq "eq" && [lindex $stack end] eq "\["} {
+                error "$where:$number: unterminated array: $line"
+            }
+        }
+        if {![llength $stack]} break
+        if {$next >= [llength $lines]} {
+            error "$where:$number: unterminated array: $line"
+        }
+        set tokens [toml_tokens [lindex $lines $next] $where [expr {$next + 1}]]
+        incr next
+    }
+    return [list $value $next]
+}
+
+# the quoted strings of a lib array
+proc cinaudit::toml_lib_strings {value where lines number} {
+    set line [lindex $lines [expr {$number - 1}]]
+    if {[lindex $value 0 1] ne "\["} {
+        error "$where:$number: lib is not an array of quoted strings: $line"
+    }
+    set out {}
+    set want value
+    foreach t [lrange $value 1 end-1] {
+        lassign $t kind text at
+        if {$kind eq "str"} {
+            if {$want ne "value"} {
+                error "$where:$at: lib values need a comma between them: [lindex $lines [expr {$at - 1}]]"
+            }
+            lappend out $text
+            set want comma
+        } elseif {$kind eq "comma"} {
+            if {$want ne "comma"} {
+                error "$where:$at: lib has an empty value: [lindex $lines [expr {$at - 1}]]"
+            }
+            set want value
+        } else {
+            error "$where:$at: lib value $text is not a quoted string: [lindex $lines [expr {$at - 1}]]"
+        }
+    }
+    return $out
+}
+
+# corner name -> lib paths, from the [[corner]] tables of a signoff configuration
+proc cinaudit::signoff_corner_libs {text where} {
+    set lines [split $text \n]
+    set out [dict create]
+    set seen [dict create]
+    set table ""
+    set header 0
+    set i 0
+    while 1 {
+        if {$i < [llength $lines]} {
+            set number [expr {$i + 1}]
+            set line [lindex $lines $i]
+            set trimmed [string trim $line]
+        } else {
+            set trimmed "\[end\]"
+        }
+
+        # close the corner on the next header or at the end
+        if {[string index $trimmed 0] eq "\[" && $table eq "corner"} {
+            if {![info exists name]} {
+                error "$where:$header: \[\[corner\]\] has no name"
+            }
+            if {[dict exists $seen $name]} {
+                error "$where:$name_line: corner $name repeats line [dict get $seen $name]"
+            }
+            dict set seen $name $name_line
+            dict set out $name $corner_libs
+        }
+        if {$i >= [llength $lines]} break
+        incr i
+
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+
+        # table headers
+        if {[string index $trimmed 0] eq "\["} {
+            if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $trimmed -> t]} {
+                set table [expr {$t eq "corner" ? "corner" : "other"}]
+            } elseif {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\](\s*#.*)?$} $trimmed]} {
+                set table other
+            } else {
+                error "$where:$number: cannot read the table header: $line"
+            }
+            set header $number
+            unset -nocomplain name
+            set corner_libs {}
+            set keys [dict create]
+            continue
+        }
+
+        if {![regexp {^\s*([A-Za-z0-9_.-]+)\s*=(.*)$} $line -> key rest]} {
+            error "$where:$number: cannot read the line as key = value: $line"
+        }
+        lassign [toml_value $lines [expr {$i - 1}] $rest $where] value i
+        if {$table ne "corner"} continue
+
+        if {[dict exists $keys $key]} {
+            error "$where:$number: key $key repeats line [dict get $keys $key] in this \[\[corner\]\]"
+        }
+        dict set keys $key $number
+        if {$key eq "name"} {
+            if {[llength $value] != 1 || [lindex $value 0 0] ne "str"} {
+                error "$where:$number: name is not a quoted string: $line"
+            }
+            set name [lindex $value 0 1]
+            set name_line $number
+        } elseif {$key eq "lib"} {
+            set corner_libs [toml_lib_strings $value $where $lines $number]
+        }
+    }
+    return $out
+}
+
+proc cinaudit::signoff_corner_libs_file {file} {
+    if {![file isfile $file] || ![file readable $file]} {
+        error "no signoff configuration $file"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    return [signoff_corner_libs $text $file]
+}
+
+# status: corner -> {written|left_out MEDIAN}, pending: key -> reason, libs: corner -> lib paths
+proc cinaudit::corner_rule_problems {netlist status pending libs} {
+    variable KIT_MEDIAN_BAR
+    if {![dict exists $KIT_MEDIAN_BAR $netlist]} {
+        error "corner rule: no netlist '$netlist' (plain or extracted)"
+    }
+    set config signoff/cinaudit-$netlist.toml
+    set problems {}
+    dict for {cn s} $status {
+        if {[llength $s] != 2} {
+            error "corner rule: $cn ($netlist): status '$s' is not {written|left_out MEDIAN}"
+        }
+        lassign $s state median
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $median]} {
+            error "corner rule: $cn ($netlist): median '$median' is not a number"
+        }
+        if {$median < 0} {
+            error "corner rule: $cn ($netlist): median '$median' is below zero"
+        }
+        set key cinaudit-$netlist:liberty:$cn/present
+        set lib build/lib/$netlist/$cn/cinaudit.lib
+        set printed [format %.2f%% [expr {100 * $median}]]
+        set has [expr {[dict exists $libs $cn] ? [dict get $libs $cn] : {}}]
+        set at "$cn ($netlist netlist)"
+        switch -- $state {
+            written {
+                if {[dict exists $pending $key]} {
+                    lappend problems "$at is written but $key stands in signoff/pending: remove the row"
+                }
+                if {![llength $has]} {
+                    lappend problems "$at is written but its \[\[corner\]\] in $config has no lib: give it lib = \[\"$lib\"\]"
+                } elseif {$lib ni $has} {
+                    lappend problems "$at is written but its lib in $config does not hold $lib: [join $has {, }]"
+                }
+            }
+            left_out {
+                if {![dict exists $pending $key]} {
+                    lappend problems "$at is left out by gate 1 but $key does not stand in signoff/pending: list it with the median $printed"
+                } elseif {![regexp "(^|\[^0-9.\])[string map {. \\.} $printed]" [dict get $pending $key]]} {
+                    lappend problems "$at is left out by gate 1 but the row $key in signoff/pending does not quote the median $printed: [dict get $pending $key]"
+                }
+                if {[llength $has]} {
+                    lappend problems "$at is left out by gate 1 but its \[\[corner\]\] in $config has a lib: remove [join $has {, }]"
+                }
+            }
+            default {
+                error "corner rule: $cn ($netlist): status '$state' is neither written nor left_out"
+            }
+        }
+    }
+    return $problems
+}

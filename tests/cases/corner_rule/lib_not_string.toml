@@ -1,0 +1,6 @@
+[[corner]]
+name = "tt"
+lib = [
+  "build/lib/plain/tt/cinaudit.lib",
+  build/lib/plain/tt/other.lib,
+]

@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt"
+lib = ["build/lib/plain/tt/cinaudit.lib]

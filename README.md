@@ -37,7 +37,9 @@ difference of two readings.
 "First" is in time, so for a fall C1 covers the upper threshold to 50%, as
 Liberty defines `receiver_capacitance1_fall`. Each edge is followed by a
 settling time of three ramp lengths plus 0.3 ns plus five time constants of
-50 kOhm into the load. The maximum step is 5% of the shorter ramp.
+50 kOhm into the load. Where a three-state output is pulled (see Three-state
+pins), five time constants of the pull into the load plus 20 fF are added.
+The maximum step is 5% of the shorter ramp.
 
 ### Switching and hold states
 
@@ -48,8 +50,15 @@ still. Both are derived from the shipped Liberty's `function` and
 
 | state | derived as |
 |---|---|
+| output | the first output, in Liberty pin order, that has a negative-unate state, else the first that follows the pin in some state |
 | switching | the first negative-unate state of the side pins in ascending binary order (Liberty pin order, the first side pin most significant), else the first state in which the output follows the pin |
-| hold | the first state that holds the switching output for both values of the pin, else the first that holds any output the pin drives |
+| hold | the first state that holds the switching output for both values of the pin, else the first state other than the switching state that holds any output the pin drives |
+
+The written values use this state, and so will the rings. For fa_1 every pin
+switches SUM (A at B = 0, CIN = 1). No state holds SUM, so the hold state
+holds COUT only, and the Miller part is read against COUT. The fragment
+says so in a comment. No state holds xor3_1's X, so its pins have no hold
+run and their Miller part is n/a with that reason.
 
 Every run checks its state, and a failed check is an error that names the
 point.
@@ -60,11 +69,37 @@ point.
 | hold | no held output crosses its output threshold during either edge, and each is back within 2% of VDD of its rail when the edge's settling ends |
 
 The peak move of a held output, the Miller feed-through of a correctly held
-node, is no limit. It is kept in the results file for each edge and slew.
+node, is no limit. It is kept in the results file for each edge and slew,
+and so is the switching output's level before and after each edge.
 The Miller part of a pin is the switching value minus the hold value, with
 its sign kept. A pin with no hold state, such as the input of an inverter or
 a buffer, which has no side pins, gets its switching runs only, and its
 Miller part is n/a with the reason.
+
+### Three-state pins
+
+Every run of a pin that drives a three-state output pulls that output to
+the cell's ground through a resistor, 100 kOhm unless `define_pin_cap -pull`
+gives another value (in the Liberty's `pulling_resistance_unit`). A
+disabled output then reads 0, and the states are derived as above.
+
+| pin of ebufn_8 | switching run | hold run |
+|---|---|---|
+| A | TE_B = 0, Z follows A (positive unate) | TE_B = 1, Z held low by the pull |
+| TE_B | A = 1, Z falls through the pull when TE_B rises and is driven high when TE_B falls (negative unate) | A = 0, Z stays low |
+
+The pull divides against the enabled driver's pull-up, so it must be weak.
+The enabled Z level with A = 1 and the 100 kOhm pull is in the results
+file of TE_B (the switching output's level before the rise), and the rail
+check of the switching run stops a pull that leaves Z more than 2% of VDD
+below its rail (`pull.test`, 20 kOhm on ebufn_1).
+
+A three-state output is also measured as an input, with its driver
+disabled. Z is driven by the ramp source with no load, TE_B = 1, and A at 0
+and at 1 in turn, at every base slew and probe. Each figure of Z is the
+mean of the two A levels, because a pin-level receiver model has no
+condition. The results file keeps both levels. The grid is refined on the
+mean, as for an input.
 
 ### Slew grid
 
@@ -95,6 +130,19 @@ and 500 ps is a third of the kit's `max_transition`.
 | 20 / 250 / 500 | 2.48% | nand4b_4 B rise at 375 ps |
 | 50 / 200 / 700 | 5.28% | |
 
+Every corner's `max_transition` is 1.5 ns, and s1 and s3 stay at 20 and
+500 ps, which lie in each corner's own index (0.01 to 5 ns at ss, 0.01 to
+1.5 ns at ff). s2 was chosen by the same sweep at each corner.
+
+| s1 / s2 / s3 (ps) | ss worst | ff worst |
+|---|---|---|
+| 20 / 150 / 500 | 3.69% (nand4b_4 B rise at 85 ps) | 5.13% |
+| 20 / 200 / 500 | 4.32% | 4.60% (a2111oi_1 A1 rise at 350 ps) |
+| 20 / 250 / 500 | 4.31% | 5.00% |
+| 20 / 300 / 500 | 4.11% | 7.78% |
+
+ss takes 20/150/500 ps and ff 20/200/500 ps.
+
 ### Written library
 
 The library's header (units, thresholds, operating conditions and
@@ -109,6 +157,7 @@ Every capacitance comes from cinaudit's own ngspice runs.
 | `receiver_capacitance1_rise`, `..._fall` | pin | C1 at every slew of the pin's grid, with its own `index_1` |
 | `receiver_capacitance2_rise`, `..._fall` | pin | C2, likewise |
 | `miller_rise_capacitance`, `miller_fall_capacitance` | pin | the Miller part at s2 (defined attribute); where no hold state exists, a comment gives n/a and the reason |
+| `capacitance`, `receiver_capacitance...` of a three-state output | pin | the mean over the data levels with the driver disabled, at s2 and on the pin's grid; no rise or fall value |
 | `cinaudit_pin_cap_load` | pin | the load on every output during the runs (defined attribute) |
 | `cinaudit_reference_slew` | library | s2 (defined attribute) |
 | `lu_table_template (cinaudit_receiver_3)` | library | the base grid |
@@ -130,16 +179,25 @@ stand in `signoff/pending`.
 | 1, kit median | the median of \|e\| over every (pin, kind) with a shipped value, e = (measured - shipped) / shipped, per corner and netlist | 25% on plain netlists, 10% on extracted |
 | 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.8 of each interval of the pin's written grid, plus the corner's `-heldout` slews | max(5%, 0.05 fF) |
 | 2, scalar read-back | `rise_capacitance` and `fall_capacitance` against a direct run at s2 | 2% |
+| 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), and its tables against the mean of the two levels of each edge | 2%, and as held-out slews |
 
 The direct runs of gate 2 come from a deck of their own (`cinaudit gate-run`)
 whose results the model never reads. A held-out slew never equals a grid
 slew or a probe.
 
-A gate 1 miss fails the build. A cell with a gate 2 miss is left out of the
-written library and listed in `excluded.txt` with its worst row. The build
-then fails unless the cell stands in `signoff/pending` as
-`cinaudit-NETLIST:liberty:CELL/CORNER/present` with its measured error, and
-it also fails when a cell in the library still stands there.
+Gate 1 writes a corner or leaves it out. A corner that misses has no
+written library and no committed sample, and `excluded.txt` says so with
+its median. `make gates` fails when a written corner stands in
+`signoff/pending` or has no `lib` in the signoff configuration, and when a
+corner left out does not stand there as `cinaudit-NETLIST:liberty:CORNER/present`
+with its median (two decimals, as `make gates` prints it).
+
+A cell with a gate 2 miss is left out of the written library and listed in
+`excluded.txt` with its worst row. The build then fails unless the cell
+stands in `signoff/pending` as `cinaudit-NETLIST:liberty:CELL/CORNER/present`
+with its measured error, and it also fails when a cell in the library still
+stands there. Gate 2 runs at every corner, a corner left out included, and
+reads a left-out corner's cells from their fragments.
 
 ### Findings
 
@@ -174,14 +232,14 @@ such as a left-out corner's median.
 
 | target | does |
 |---|---|
-| `make` | characterise every cell, write the libraries, findings and gate reports |
+| `make` | characterise every cell at every corner, write the libraries, findings and histograms |
 | `make check` | `make`, the tests, the gates, the check that the committed reports match, and `signoff run` |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
 | `make gates` | the accuracy gates on the written libraries |
 | `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and `build/netlists/plain/` |
 | `make fresh-netlists` | the cut into `build/netlists/plain/` only, for signoff's `rebuilt` |
-| `make samples` | copy the written libraries to the committed samples in `liberty/` |
-| `make bench` | a full run of every unit on an empty deck cache, with its cost |
+| `make samples` | copy the written libraries to the committed samples in `liberty/`, and remove the sample of a corner left out |
+| `make bench` | a full run of every unit on an empty deck cache, then `make check`, with their cost |
 | `make clean` | remove `build/` |
 
 One make target is one (netlist, corner, cell) and runs one tclsh that
@@ -228,12 +286,13 @@ the argument.
 | `define_corner NAME` | `-kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]` |
 | `define_cell CELL` | `[-netlist plain\|extracted] [-lef FILE] [-corner CORNER]` |
 | `sensitise CELL PIN` | `[-output OUT] [-switch {PIN VALUE ...}] [-hold {PIN VALUE ...}]` |
-| `define_pin_cap CELL PIN` | `[-slews {s1 s2 s3}] [-load C]` |
+| `define_pin_cap CELL PIN` | `[-slews {s1 s2 s3}] [-load C] [-pull R]` |
 | `char_pin_cap CELL PIN` | `-corner CORNER` |
 | `char_gate CELL` | `-corner CORNER` |
 | `write_fragment CELL PIN FILE` | `-corner CORNER` |
 | `merge_library` | `-corner CORNER [-o FILE]` |
 | `write_findings FILE` | `-corner CORNER` |
+| `write_histogram FILE` | `-corner CORNER` |
 
 | option | meaning |
 |---|---|
@@ -247,6 +306,7 @@ the argument.
 | `sensitise -switch`, `-hold` | a side-pin state, every side pin given |
 | `define_pin_cap -slews` | three slews that replace the corner's for this pin |
 | `define_pin_cap -load` | the load on every output (default 5 fF) |
+| `define_pin_cap -pull` | the pull of a three-state output to ground, in the Liberty's `pulling_resistance_unit` (default 100 kOhm) |
 
 The command line `bin/cinaudit` is what make calls. `tclsh bin/cinaudit`
 with no arguments prints its subcommands.
@@ -255,13 +315,18 @@ with no arguments prints its subcommands.
 
 | file | holds |
 |---|---|
-| `build/lib/NETLIST/CORNER/cinaudit.lib` | the written library |
-| `build/lib/NETLIST/CORNER/excluded.txt` | the cells left out by gate 2, each with its worst row |
-| `liberty/NETLIST/cinaudit_CORNER.lib` | the committed sample of the written library (`make samples`), compared with the build by signoff's `rebuilt` |
+| `build/lib/NETLIST/CORNER/cinaudit.lib` | the written library, where gate 1 writes the corner |
+| `build/lib/NETLIST/CORNER/excluded.txt` | the corner written or left out by gate 1 with its median, and the cells left out by gate 2, each with its worst row |
+| `liberty/NETLIST/cinaudit_CORNER.lib` | the committed sample of a written library (`make samples`), compared with the build by signoff's `rebuilt` |
 | `build/results/NETLIST/CORNER/CELL.tcl` | every figure of every pin, as a Tcl dict |
 | `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
+| `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
 | `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid and every gate 2 row |
+
+A pin's error in the closing worst and best lines is its greatest \|e\|
+over its kinds. Every pick is keyed by cell and pin, and a tie goes to the
+one that sorts first.
 
 `make bench` runs every unit on an empty deck cache (`build/bench/cache`)
 and prints the decks, the model loads, the ngspice time split into model
@@ -269,9 +334,15 @@ loading and transient analysis, the ngspice time per unit and the wall time.
 The figures are read from the ngspice log of each deck under `build/run`,
 which holds a `rusage everything` block for every netlist load, and one model
 load is counted for each `Netlist loading time` line. A deck without its log,
-or a log with a load that lacks these figures, fails the bench. The budget
-for one unit (a corner and a netlist, the pins and gates of all cells) is 10
-core-minutes.
+or a log with a load that lacks these figures, fails the bench. The bench
+then runs `make check` on the same cache and prints the CPU time of both
+steps, read from bash's `times`, as the cost of a whole CI run without the
+package install.
+
+| budget | bound |
+|---|---|
+| one unit (a corner and a netlist, the pins and gates of all cells), ngspice time | 6 core-minutes |
+| a whole CI run (every unit, the tests, the gates, both signoff runs and their faults) | 120 core-minutes |
 
 ### Deck cache
 
@@ -300,17 +371,22 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 
 | file | covers |
 |---|---|
-| `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs |
+| `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs; the same on the Z bench (both A levels, no load on Z) |
 | `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 equals switch minus hold of the gate deck at s2 within 1% |
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
+| `pull.test` | ebufn_1 (cut from the kit): the default pull, the pull's settle time against a hand calculation, the pull in the deck, and a 20 kOhm pull that stops at the rail check |
+| `swap.test` | mux4_2 S0's measured rise and fall split at tt, ss and ff, large enough that the exchanged scalars miss gate 2's read-back |
+| `histogram.test` | the bins just past each edge, the worst and best picks with unequal values in both orders and ties over cells that share pin names, median and quartiles, and garbled rows |
+| `corner_rule.test` | the signoff configuration's `lib` reader and the corner rule of `make gates`, with garbled configurations |
+| `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, and a left-out corner not pending |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | probes, the refinement bound on both sides, refinement on given curves, held-out slews, and a refined table read back and loaded by OpenSTA and Yosys |
-| `written.test` | gate 2 on the written library, and a refined table cut back to the base slews |
-| `load.test` | the written library loads in OpenSTA and Yosys with no warning or error, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars |
+| `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
+| `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, and a model file's key path |
-| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`; the cost figures read from ngspice logs |
-| `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise`, bad inputs, and the deck cache |
+| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`; the cost figures read from ngspice logs and bash's `times` |
+| `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise` (fa_1, xor3_1, ebufn_8 and the hold search that skips the switching state), `-pull`, bad inputs, and the deck cache |
 
 Planted faults are patches in `tests/faults/`, applied by signoff's fault run
 to a copy of the project and listed in `signoff/cinaudit-plain.toml` with the
@@ -337,6 +413,16 @@ check that must catch each.
 
 ## Present stage
 
-sky130_fd_sc_hd__a2111oi_1 and sky130_fd_sc_hd__nand4b_4 are characterised
-at tt (tt_025C_1v80) on the kit's plain netlists. Everything else of the
-specification stands in `signoff/pending`.
+The six cells (a2111oi_1, mux4_2, fa_1, xor3_1, nand4b_4, ebufn_8) are
+characterised at tt, ss and ff on the kit's plain netlists. Every cell
+passes gate 2 at every corner. Gate 1 writes tt and ff and leaves ss out.
+
+| corner | s1 / s2 / s3 (ps) | kit median of \|e\| | quartiles of e | library |
+|---|---|---|---|---|
+| tt | 20 / 250 / 500 | 21.47% | -30.39% / -13.29% | written |
+| ss | 20 / 150 / 500 | 27.77% | -33.73% / -20.35% | left out, listed in `signoff/pending` |
+| ff | 20 / 200 / 500 | 17.73% | -30.33% / -9.69% | written |
+
+The figures are from `make all` on this tree (reports/plain/CORNER). The
+extracted netlists, the peer method, the ring arcs and the rings stand in
+`signoff/pending`.
