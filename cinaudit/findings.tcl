@@ -64,9 +64,16 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     # slew_sensitive and miller_dominated
     foreach e {rise fall} {
         set kind ${e}_capacitance
-        # a disabled driver's pin has the mean of its levels per edge
-        set m [expr {[dict exists $w $kind] ? [dict get $w $kind] : [dict get $r runs switch s2 $e c]}]
-        if {[dict exists $ship $kind]} {
+        set edge ""
+        if {[dict exists $w $kind]} {
+            set m [dict get $w $kind]
+        } else {
+            # a disabled driver's pin has capacitance only, so the edge is named
+            set kind capacitance
+            set edge "$e edge, the mean of its levels: "
+            set m [dict get $r runs switch s2 $e c]
+        }
+        if {$edge eq "" && [dict exists $ship $kind]} {
             set s [dict get $ship $kind]
             set ecol [pct [expr {($m - $s) / $s}]]
             set scol [ff $s]
@@ -78,7 +85,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
         set rng [expr {($hi - $lo) / $m}]
         if {$rng > $SLEW_SENSITIVE} {
             lappend out [list $cellname $pin $kind $scol [ff $m] $ecol slew_sensitive \
-                "range over s1..s3 is [pct $rng]% of the value at s2: use the receiver tables"]
+                "${edge}range over s1..s3 is [pct $rng]% of the value at s2: use the receiver tables"]
         }
         set mil [expr {[dict exists $w miller_${e}_capacitance] ? [dict get $w miller_${e}_capacitance] : ""}]
         if {$mil ne "" && abs($mil) > $MILLER_DOMINATED * $m} {

@@ -481,7 +481,8 @@ Review of the changed plan (DR 29 to DR 33)
      - medium
      - Pins and gates are held to 6 core-min a unit of ngspice time, and a whole CI run to
        120 core-min. ``make bench`` prints both from measurement.
-     - ``make bench``; the figures are in the README.
+     - ``make bench``: 5.59 core-min a unit of ngspice time for the six cells, and 25.2
+       core-min for the three plain units and ``make check`` (8 cores, this tree).
    * - DR 33
      - Z has no rise or fall value, so gate 2's read-back at s2 skipped it, and Z written at
        s1 passed every gate and signoff's factor of 1.35.

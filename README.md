@@ -205,7 +205,10 @@ Each finding is one line: `cell pin kind shipped_fF measured_fF error_pct
 rule action`. `error_pct` is (measured - shipped) / shipped of the line's
 kind, and the rule's own figure is in the action. An `edge_order` line has
 the kind `rise_minus_fall`, and its `error_pct` is the difference of the two
-splits over the magnitude of the shipped split.
+splits over the magnitude of the shipped split. A `slew_sensitive` line of
+a three-state output has the kind `capacitance`, no shipped value or error,
+and names its edge in the action, because such a pin has no rise or fall
+value.
 
 | rule | raised when |
 |---|---|
@@ -423,6 +426,10 @@ passes gate 2 at every corner. Gate 1 writes tt and ff and leaves ss out.
 | ss | 20 / 150 / 500 | 27.77% | -33.73% / -20.35% | left out, listed in `signoff/pending` |
 | ff | 20 / 200 / 500 | 17.73% | -30.33% / -9.69% | written |
 
-The figures are from `make all` on this tree (reports/plain/CORNER). The
-extracted netlists, the peer method, the ring arcs and the rings stand in
-`signoff/pending`.
+The figures are from `make all` on this tree (reports/plain/CORNER). `make
+bench` on this tree, 8 cores, ran 93 decks with 93 model loads. Their
+ngspice time was 5.59 core-minutes a unit, against the budget of 6, and
+model loading took 66% of it. The units and `make check` (the tests, the
+gates and the plain signoff run with its five faults) took 25.2
+core-minutes of CPU time, against 120. The extracted netlists, the peer
+method, the ring arcs and the rings stand in `signoff/pending`.
