@@ -106,16 +106,28 @@ proc cinaudit::findings_rules {netlist} {
     return "over_bound |e| > [share [dict get $OVER_BOUND $netlist]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]"
 }
 
+# {file corner} of a report writer's FILE -corner CORNER
+proc cinaudit::report_args {cmd argv} {
+    parse_key_args $cmd argv keys {-corner} flags {}
+    check_argc $cmd $argv 1 FILE
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    corner $keys(-corner) $cmd
+    return [list [lindex $argv 0] $keys(-corner)]
+}
+
+# the corner's base slews in the Liberty time unit, for report headers
+proc cinaudit::base_grid_words {cn} {
+    set c [corner $cn]
+    set tu [dict get $c header time_s]
+    return "base grid s1 s2 s3 = [join [lmap x [dict get $c slews] {format %g [expr {$x / $tu}]}] { }] ns"
+}
+
 proc cinaudit::write_findings {args} {
     variable cell_order
     variable current_netlist
     set cmd write_findings
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 1 FILE
-    set file [lindex $args 0]
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
+    lassign [report_args $cmd $args] file cn
+    set c [corner $cn]
     set h [dict get $c header]
     set nl $current_netlist
 
@@ -138,11 +150,9 @@ proc cinaudit::write_findings {args} {
         }
     }
 
-    set s [dict get $c slews]
-    set tu [dict get $h time_s]
     set H {}
     lappend H "# findings of cinaudit (make [file join reports $nl $cn findings.txt]): corner $cn, $nl netlists, [ngspice_version]"
-    lappend H "# shipped: [file tail [dict get $c liberty]]; base grid s1 s2 s3 = [join [lmap x $s {format %g [expr {$x / $tu}]}] { }] ns (s2 the reference slew; each pin's grid in gates.txt); inputs [inputs_hash $cn]"
+    lappend H "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $cn] (s2 the reference slew; each pin's grid in gates.txt); inputs [inputs_hash $cn]"
     lappend H "# rules: [findings_rules $nl]"
     lappend H "# cell pin kind shipped_fF measured_fF error_pct rule action"
     file mkdir [file dirname $file]

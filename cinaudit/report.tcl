@@ -149,23 +149,16 @@ proc cinaudit::histogram_body {rows} {
 proc cinaudit::write_histogram {args} {
     variable current_netlist
     set cmd write_histogram
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 1 FILE
-    set file [lindex $args 0]
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
-    set h [dict get $c header]
+    lassign [report_args $cmd $args] file cn
+    set c [corner $cn]
     set nl $current_netlist
 
     set rows [kit_errors $cn]
     set body [histogram_body $rows]
 
-    set s [dict get $c slews]
-    set tu [dict get $h time_s]
     set H {}
     lappend H "# histogram of cinaudit (make [file join reports $nl $cn histogram.txt]): corner $cn, $nl netlists, [ngspice_version]"
-    lappend H "# shipped: [file tail [dict get $c liberty]]; base grid s1 s2 s3 = [join [lmap x $s {format %g [expr {$x / $tu}]}] { }] ns; inputs [inputs_hash $cn]"
+    lappend H "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $cn]; inputs [inputs_hash $cn]"
     lappend H "# e = (measured - shipped) / shipped per (pin, kind), measured at s2; bins of 5% from -50% to +50% with under- and overflow"
     file mkdir [file dirname $file]
     write_atomic $file "[join $H \n]\n$body\n"
