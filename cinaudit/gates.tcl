@@ -373,6 +373,7 @@ proc cinaudit::run_gates {args} {
     # gate 1 writes the corner or leaves it out
     lassign [gate1 $cn $nl] med count bar g1
     set present [dict create]
+    set rows_of [dict create]
     if {$g1} {
         if {![file readable $libfile]} {
             error "$cmd: no written library $libfile"
@@ -388,7 +389,9 @@ proc cinaudit::run_gates {args} {
         }
         foreach cellname $cell_order {
             set g [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]
-            if {![llength [lsearch -all -inline -index 7 [gate2_rows $cellname $cn $g] fail]]} {
+            set rows [gate2_rows $cellname $cn $g]
+            dict set rows_of $cellname $rows
+            if {![llength [lsearch -all -inline -index 7 $rows fail]]} {
                 dict set present $cellname $g
             }
         }
@@ -407,12 +410,19 @@ proc cinaudit::run_gates {args} {
 
     # gate 2
     set all {}
-    set rows_of [dict create]
     foreach cellname $cell_order {
         set key "cinaudit-$nl:liberty:$cellname/$cn/present"
+        if {![dict exists $rows_of $cellname]} {
+            # rows from the written library, else from the cell's fragments
+            if {[dict exists $present $cellname]} {
+                set g [dict get $present $cellname]
+            } else {
+                set g [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]
+            }
+            dict set rows_of $cellname [gate2_rows $cellname $cn $g]
+        }
+        set rows [dict get $rows_of $cellname]
         if {[dict exists $present $cellname]} {
-            set rows [gate2_rows $cellname $cn [dict get $present $cellname]]
-            dict set rows_of $cellname $rows
             lappend all {*}$rows
             set miss [lsearch -all -inline -index 7 $rows fail]
             if {[llength $miss]} {
@@ -426,9 +436,6 @@ proc cinaudit::run_gates {args} {
                 lappend R "  $key stands in signoff/pending but the cell is in the library: remove the row"
             }
         } else {
-            # rows from the cell's fragments
-            set rows [gate2_rows $cellname $cn [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]]
-            dict set rows_of $cellname $rows
             set misses [lsearch -all -inline -index 7 $rows fail]
             set miss [gate2_worst $misses]
             if {[dict exists $pending $key]} {
