@@ -275,11 +275,7 @@ proc cinaudit::merge_library {args} {
     # a corner that misses gate 1 has no library
     lassign [gate1 $cn $nl] med count bar g1
     set E {}
-    if {$g1} {
-        lappend E "# corner $cn, $nl netlists: written, gate 1 kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
-    } else {
-        lappend E "# corner $cn, $nl netlists: left out by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
-    }
+    lappend E "# corner $cn, $nl netlists: [expr {$g1 ? "written" : "left out"}] by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
     lappend E "# cells left out of [file tail $out] ($cn, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
     foreach x $left { lappend E [join $x " "] }
     file mkdir [file dirname $out]
