@@ -1,12 +1,12 @@
 SHELL := /bin/bash
 CINAUDIT := tclsh bin/cinaudit
-NETLISTS := plain
+NETLISTS := plain extracted
 CORNERS := tt ss ff
 CELLS := $(shell tclsh bin/cinaudit list cells)
 # make netlists cuts all six cells, characterised or not
 SPEC_CELLS := $(addprefix sky130_fd_sc_hd__,a2111oi_1 mux4_2 fa_1 xor3_1 nand4b_4 ebufn_8)
 SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) corners.tcl cells.tcl bin/cinaudit
-SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml
+SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml signoff/cinaudit-extracted.toml
 
 # excluded.txt records the merge: the corner written or left out by gate 1,
 # and the cells left out by gate 2
@@ -15,10 +15,12 @@ FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/fin
 HISTOGRAMS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/histogram.txt))
 GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
 
-.PHONY: all check test gates signoff netlists fresh-netlists samples bench clean test-miller test-findings reports-current
+.PHONY: all check test gates signoff netlists fresh-netlists lvs samples bench clean test-miller test-findings reports-current
 .DELETE_ON_ERROR:
 
-all: $(MERGES) $(FINDINGS) $(HISTOGRAMS)
+SIDE := reports/netlists.txt
+
+all: $(MERGES) $(FINDINGS) $(HISTOGRAMS) $(SIDE)
 
 define cell_rules
 build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
@@ -45,6 +47,10 @@ endef
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(n),$(c),$(cell))))))
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(n),$(c)))))
 
+# plain and extracted side by side, with the wiring hand check
+$(SIDE): $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),build/results/$(n)/$(c)/$(cell).tcl))) $(foreach cell,$(CELLS),netlists/extracted/$(cell).spice)
+	$(CINAUDIT) side-by-side -o $@
+
 # accuracy gates
 gates: $(MERGES)
 	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
@@ -70,17 +76,23 @@ signoff: all fresh-netlists
 	done; exit $$rc
 
 # committed reports match the build
-reports-current: $(FINDINGS) $(HISTOGRAMS) gates
+reports-current: $(FINDINGS) $(HISTOGRAMS) $(SIDE) gates
 	@git diff --exit-code --stat -- reports || { echo "reports/ differ from the committed ones: run make and commit them"; exit 1; }
 
-check: all test gates reports-current signoff
+check: all lvs test gates reports-current signoff
 
 netlists: fresh-netlists
-	$(CINAUDIT) netlist $(SPEC_CELLS)
+	$(CINAUDIT) netlist -netlist plain $(SPEC_CELLS)
+	$(CINAUDIT) netlist -netlist extracted $(SPEC_CELLS)
 
-# fresh cut for signoff's rebuilt
+# fresh cut and extraction for signoff's rebuilt
 fresh-netlists:
-	$(CINAUDIT) netlist -dir build/netlists/plain $(SPEC_CELLS)
+	$(CINAUDIT) netlist -netlist plain -dir build/netlists/plain $(SPEC_CELLS)
+	$(CINAUDIT) netlist -netlist extracted -dir build/netlists/extracted $(SPEC_CELLS)
+
+# netgen LVS of the committed extracted netlists against the kit's SPICE
+lvs:
+	$(CINAUDIT) lvs $(SPEC_CELLS)
 
 # a corner left out by gate 1 has no sample
 samples: $(MERGES)

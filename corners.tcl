@@ -4,7 +4,10 @@ define_kit sky130A \
     -spiceinit libs.tech/combined/spinit \
     -spice libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
     -lef libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
-    -liberty_dir libs.ref/sky130_fd_sc_hd/lib
+    -liberty_dir libs.ref/sky130_fd_sc_hd/lib \
+    -mag libs.ref/sky130_fd_sc_hd/mag \
+    -magicrc libs.tech/magic/sky130A.magicrc \
+    -netgen libs.tech/netgen/sky130A_setup.tcl
 
 # tt slews: 20 ps for the fastest edge a stage sees, 500 ps a third of the
 # kit's max_transition, 250 ps where tools/slew_sweep.tcl found the least

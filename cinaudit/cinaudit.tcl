@@ -5,7 +5,7 @@ namespace eval cinaudit {
         char_pin_cap char_gate write_fragment merge_library write_findings
 }
 
-foreach f {args liberty logic sensitise kit netlist cell deck pincap model grid stats fragment findings report gates release} {
+foreach f {args liberty logic sensitise kit netlist extract cell deck pincap model grid stats fragment findings report gates release} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 

@@ -195,19 +195,76 @@ proc cinaudit::model_key_path {kroot file} {
     return $file
 }
 
-# the EXPECT measures by name, from the cache or a fresh ngspice run
-proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
+namespace eval cinaudit {
+    # a deck that ngspice stops with 'Timestep too small' runs once more with
+    # every step and maximum step scaled by this
+    variable RETRY_STEP 0.8
+}
+
+# the cache key of a deck: its text, the netlist's bytes, the .spiceinit,
+# ngspice's version and the model section's include closure
+proc cinaudit::deck_key {deck netlist corner_name} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
-
-    # cache key
-    set init [spiceinit_text $kit]
-    set parts [list $deck [sha256_file $netlist] $init [ngspice_version]]
+    set parts [list $deck [sha256_file $netlist] [spiceinit_text $kit] [ngspice_version]]
     set kroot [file dirname [dict get $kit root]]
     foreach f [dict get $c closure] {
         lappend parts "[model_key_path $kroot $f] [sha256_file $f]"
     }
-    set key [sha256_text [join $parts \n]]
+    return [sha256_text [join $parts \n]]
+}
+
+# DECK with every tran's step and maximum step x RETRY_STEP, and a third
+# line that says why
+proc cinaudit::retry_deck {deck why} {
+    variable RETRY_STEP
+    set out {}
+    set n 0
+    foreach l [split $deck \n] {
+        if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $l -> ts stop tmax]} {
+            set l "tran [format %.10g [expr {$ts * $RETRY_STEP}]] $stop 0 [format %.10g [expr {$tmax * $RETRY_STEP}]]"
+            incr n
+        }
+        lappend out $l
+    }
+    if {!$n} {
+        error "retry_deck: the deck has no 'tran TSTEP TSTOP 0 TMAX' line"
+    }
+    set out [linsert $out 2 "* run again with every step and maximum step x $RETRY_STEP: ngspice stopped the deck as first rendered with '$why'"]
+    return [join $out \n]
+}
+
+# The EXPECT measures by name, from the cache or a fresh ngspice run. A deck
+# that ngspice stops with 'Timestep too small' (a Newton failure at one time
+# point, which a slightly different step avoids) runs once more as
+# retry_deck writes it; the stop is kept in the cache as KEY.stop, so later
+# runs go to the second deck at once. Any other failure, or a second stop,
+# is an error.
+proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
+    set key [deck_key $deck $netlist $corner_name]
+    set stop [file join [cache_dir] $key.stop]
+    set why "Timestep too small"
+    if {![file exists $stop]} {
+        if {![catch {run_deck_once $deck $netlist $corner_name $expect $rundir} vals opts]} {
+            return $vals
+        }
+        if {[string first "ngspice reported: " $vals] < 0 || [string first $why $vals] < 0} {
+            return -options $opts $vals
+        }
+        file mkdir [cache_dir]
+        write_atomic $stop "$vals\n"
+    }
+    set again [retry_deck $deck $why]
+    puts "note: deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }]): ngspice stopped it with '$why'; run again as [deck_key $again $netlist $corner_name].sp with every step x [set cinaudit::RETRY_STEP]"
+    return [run_deck_once $again $netlist $corner_name $expect $rundir]
+}
+
+# one deck from the cache or ngspice
+proc cinaudit::run_deck_once {deck netlist corner_name expect rundir} {
+    set c [corner $corner_name run_deck]
+    set kit [kit [dict get $c kit] run_deck]
+    set init [spiceinit_text $kit]
+    set key [deck_key $deck $netlist $corner_name]
     set cdir [cache_dir]
     set meas [file join $cdir $key.meas]
     set where "deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }])"
@@ -253,10 +310,13 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     close $f
 
     # log and measures
-    if {$rc} {
-        error "$where: ngspice failed (log $log): [lindex [split $msg \n] 0]"
-    }
+    # a stop of the transient is named first, for run_deck's one retry
     set bad [log_errors $text]
+    set stops [lsearch -all -inline $bad {*Timestep too small*}]
+    set bad [concat $stops [lsearch -all -inline -not $bad {*Timestep too small*}]]
+    if {$rc} {
+        error "$where: ngspice failed (log $log): [lindex [split $msg \n] 0][expr {[llength $bad] ? "; ngspice reported: [lindex $bad 0]" : ""}]"
+    }
     if {[llength $bad]} {
         error "$where: ngspice reported: [lindex $bad 0] (log $log)"
     }

@@ -17,7 +17,7 @@ proc cinaudit::pdk_root {cmd} {
 proc cinaudit::define_kit {args} {
     variable kits
     set cmd define_kit
-    parse_key_args $cmd args keys {-library -models -spiceinit -spice -lef -liberty_dir} flags {}
+    parse_key_args $cmd args keys {-library -models -spiceinit -spice -lef -liberty_dir -mag -magicrc -netgen} flags {}
     check_argc $cmd $args 1 "a kit name"
     set name [lindex $args 0]
     set root [file join [pdk_root $cmd] $name]
@@ -25,7 +25,7 @@ proc cinaudit::define_kit {args} {
         error "$cmd: no kit '$name': $root is not a directory (PDK_ROOT=[pdk_root $cmd])"
     }
     set k [dict create name $name root $root]
-    foreach key {-library -models -spiceinit -spice -lef -liberty_dir} {
+    foreach key {-library -models -spiceinit -spice -lef -liberty_dir -mag -magicrc -netgen} {
         if {![info exists keys($key)]} {
             error "$cmd: $name: $key is required"
         }

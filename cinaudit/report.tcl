@@ -164,3 +164,185 @@ proc cinaudit::write_histogram {args} {
     write_atomic $file "[join $H \n]\n$body\n"
     return [llength $rows]
 }
+
+# reports/netlists.txt: plain and extracted side by side
+
+namespace eval cinaudit {
+    # the wiring hand check's tolerance, farads
+    variable WIRING_TOL 0.05e-15
+}
+
+# The capacitors of a netlist TEXT on NET, by the far node: {fixed F moving M
+# diffusion D}, F the sum to the nodes in FIXED (held still while the pin is
+# measured), M the sum to every other node, D 1 when a device's source or
+# drain is on NET. Names compare case-blind, as SPICE reads them.
+proc cinaudit::net_wiring {text net fixed} {
+    set net [string tolower $net]
+    set fixed [lmap n $fixed {string tolower $n}]
+    set f 0.0
+    set m 0.0
+    foreach c [capacitor_lines $text] {
+        lassign $c name a b v
+        set a [string tolower $a]
+        set b [string tolower $b]
+        if {$a eq $net && $b eq $net} continue
+        if {$a eq $net} { set far $b } elseif {$b eq $net} { set far $a } else continue
+        if {$far in $fixed} { set f [expr {$f + $v}] } else { set m [expr {$m + $v}] }
+    }
+    set diff 0
+    foreach l [device_lines "*\n$text"] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![string match {[xXmM]*} [lindex $w 0]]} continue
+        # X d g s b model: the source and the drain
+        foreach t [list [lindex $w 1] [lindex $w 3]] {
+            if {[string tolower $t] eq $net} { set diff 1 }
+        }
+    }
+    return [dict create fixed $f moving $m diffusion $diff]
+}
+
+# The hand check of a wiring share W (extracted minus plain, farads) against
+# the pin net's capacitors: a capacitor to a fixed node adds its value; one
+# to a node that moves by dV while the pin moves by the measuring window
+# WINDOW x VDD adds Cc (1 - dV / (WINDOW x VDD)), between (1 - 1/WINDOW) Cc
+# and (1 + 1/WINDOW) Cc for a node that stays within the rails. Returns
+# {holds lo hi}.
+proc cinaudit::wiring_check {w fixed moving window} {
+    variable WIRING_TOL
+    foreach {n v} [list share $w fixed $fixed moving $moving window $window] {
+        check_real wiring_check $n $v
+    }
+    if {$window <= 0 || $window > 1} {
+        error "wiring_check: the window is a share of the swing in (0, 1], not $window"
+    }
+    set lo [expr {$fixed + (1 - 1 / $window) * $moving - $WIRING_TOL}]
+    set hi [expr {$fixed + (1 + 1 / $window) * $moving + $WIRING_TOL}]
+    return [list [expr {$w >= $lo && $w <= $hi}] $lo $hi]
+}
+
+# the measuring window of a kind, a share of the swing: the header's slew
+# thresholds of that edge, the narrower edge for capacitance
+proc cinaudit::kind_window {h kind} {
+    set ws {}
+    foreach e {rise fall} {
+        lappend ws [expr {([dict get $h slew_upper_threshold_pct_$e] - [dict get $h slew_lower_threshold_pct_$e]) / 100.0}]
+    }
+    switch -- $kind {
+        rise_capacitance { return [lindex $ws 0] }
+        fall_capacitance { return [lindex $ws 1] }
+        capacitance { return [tcl::mathfunc::min {*}$ws] }
+    }
+    error "kind_window: no kind '$kind'"
+}
+
+# rows {cell pin kind corner shipped plain extracted wiring fixed moving
+# diffusion holds lo hi} of every characterised pin and shipped kind, the
+# cells as defined (plain), the extracted results read beside them
+proc cinaudit::netlists_rows {} {
+    variable cell_order
+    variable corner_order
+    set rows {}
+    foreach cellname $cell_order {
+        set cl [cell $cellname]
+        set xfile [netlist_file $cellname extracted]
+        if {![file readable $xfile]} {
+            error "netlists report: $cellname: no extracted netlist $xfile (make netlists writes it)"
+        }
+        set text [read_file_text $xfile]
+        set fixed {}
+        foreach p [dict get $cl pg_pins] { lappend fixed [dict get $p name] }
+        foreach pin [measured_pins $cellname] {
+            set wire [net_wiring $text $pin [concat $fixed [lsearch -all -inline -not -exact [dict get $cl inputs] $pin]]]
+            foreach cn $corner_order {
+                set c [corner $cn]
+                set h [dict get $c header]
+                set pr [dict get [read_dict_file [build_path results plain $cn $cellname.tcl] "plain results of $cellname"] $pin written]
+                set xall [read_dict_file [build_path results extracted $cn $cellname.tcl] "extracted results of $cellname"]
+                if {![dict exists $xall $pin]} {
+                    error "extracted results of $cellname at $cn: no pin $pin"
+                }
+                set xr [dict get $xall $pin written]
+                foreach sp [liberty_pins [liberty_cell [dict get $c liberty] $cellname]] {
+                    if {[dict get $sp name] ne $pin} continue
+                    foreach kind {capacitance rise_capacitance fall_capacitance} {
+                        set sv [dict get $sp $kind]
+                        if {$sv eq ""} continue
+                        set sv [expr {$sv * [dict get $h cap_f]}]
+                        set p [dict get $pr $kind]
+                        set x [dict get $xr $kind]
+                        set w [expr {$x - $p}]
+                        lassign [wiring_check $w [dict get $wire fixed] [dict get $wire moving] [kind_window $h $kind]] ok lo hi
+                        lappend rows [list $cellname $pin $kind $cn $sv $p $x $w \
+                            [dict get $wire fixed] [dict get $wire moving] [dict get $wire diffusion] $ok $lo $hi]
+                    }
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc cinaudit::write_netlists_report {args} {
+    variable corner_order
+    variable cell_order
+    variable root
+    variable WIRING_TOL
+    set cmd write_netlists_report
+    check_argc $cmd $args 1 FILE
+    set file [lindex $args 0]
+    set rows [netlists_rows]
+
+    set L {}
+    set outside {}
+    set na {}
+    foreach r $rows {
+        lassign $r cellname pin kind cn sv p x w fixed moving diff ok lo hi
+        if {$diff} {
+            set hand "n/a (source or drain on the net)"
+            lappend na "$cellname $pin"
+        } elseif {$ok} {
+            set hand holds
+        } else {
+            set hand "outside \[[ff $lo], [ff $hi]\]"
+            lappend outside "$cellname $pin $kind $cn: wiring [ff $w] fF, fixed [ff $fixed] fF, moving [ff $moving] fF"
+        }
+        lappend L [join [list $cellname $pin $kind $cn [ff $sv] [ff $p] [pct [expr {($p - $sv) / $sv}]] \
+                              [ff $x] [pct [expr {($x - $sv) / $sv}]] [ff $w] [ff $fixed] [ff $moving] $hand] " "]
+    }
+
+    # medians of |e| by netlist and corner
+    set S {}
+    foreach cn $corner_order {
+        set sel [lsearch -all -inline -exact -index 3 $rows $cn]
+        set mp [median [lmap r $sel {expr {abs(([lindex $r 5] - [lindex $r 4]) / [lindex $r 4])}}]]
+        set mx [median [lmap r $sel {expr {abs(([lindex $r 6] - [lindex $r 4]) / [lindex $r 4])}}]]
+        set mw [median [lmap r $sel {lindex $r 7}]]
+        lappend S "# $cn: median |e| plain [format %.2f [expr {100 * $mp}]]%, extracted [format %.2f [expr {100 * $mx}]]% over [llength $sel] (pin, kind); median wiring share [ff $mw] fF"
+    }
+    set held [expr {[llength $rows] - [llength $outside] - [llength $na]}]
+
+    set parts {}
+    foreach f [list [file join $root corners.tcl] [file join $root cells.tcl]] { lappend parts [sha256_file $f] }
+    foreach cellname $cell_order {
+        lappend parts [sha256_file [netlist_file $cellname extracted]]
+        foreach cn $corner_order {
+            foreach nl {plain extracted} { lappend parts [sha256_file [build_path results $nl $cn $cellname.tcl]] }
+        }
+    }
+
+    set H {}
+    lappend H "# plain and extracted side by side, cinaudit (make reports/netlists.txt): corners [join $corner_order { }], [ngspice_version]; inputs [string range [sha256_text [join $parts \n]] 0 15]"
+    lappend H "# e = (measured - shipped) / shipped, measured at each corner's s2; wiring = extracted - plain"
+    lappend H "# fixed: the extracted netlist's capacitors from the pin's net to the rails, the wells and the other inputs (held still while the pin is measured);"
+    lappend H "# moving: those to every other node. Hand check: a capacitor to a node that moves by dV while the pin moves through the measuring window"
+    lappend H "# W x VDD adds Cc (1 - dV / (W VDD)), so the wiring share lies in \[fixed + (1 - 1/W) moving, fixed + (1 + 1/W) moving\] within [ff $WIRING_TOL] fF"
+    set ws [lsort -unique [lmap cn $corner_order {format %g [kind_window [dict get [corner $cn] header] capacitance]}]]
+    lappend H "# (W from the header's slew thresholds: [join $ws {, }]); a net with a source or drain on it is n/a, its junction areas being in the extracted netlist only."
+    lappend H {*}$S
+    lappend H "# hand check: holds on $held of [llength $rows] rows, outside on [llength $outside], n/a on [llength $na] ([join [lsort -unique $na] {, }])"
+    foreach o $outside { lappend H "#   outside: $o" }
+    lappend H "# cell pin kind corner shipped_fF plain_fF plain_e_pct extracted_fF extracted_e_pct wiring_fF fixed_fF moving_fF hand_check"
+    file mkdir [file dirname $file]
+    write_atomic $file "[join [concat $H $L] \n]\n"
+    return [llength $rows]
+}

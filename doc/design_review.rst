@@ -491,6 +491,71 @@ Review of the changed plan (DR 29 to DR 33)
        its four direct runs at s2 within 2%.
      - ``written-z-at-s1``.
 
+Review at the extracted netlists (DR 34 to DR 38)
+-------------------------------------------------
+
+These cases were found while the extracted netlists were built, by running
+``make netlists``, ``make lvs``, ``make all`` and ``signoff run`` on this
+tree, and by the LVS tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 34
+     - Magic 8.3.629 writes an extraction's capacitors in an order that changes from run to
+       run (three extractions of a2111oi_1 gave three files with the same capacitors), so
+       signoff's ``rebuilt`` failed on all six extracted netlists.
+     - high
+     - The edit sorts the capacitors by their two nodes, each pair in order, and numbers them
+       again. Three extractions now give the same bytes.
+     - signoff ``rebuilt`` of ``netlists/extracted/*.spice``; ``extract-edit``.
+   * - DR 35
+     - netgen matches pins by name, so a ``.subckt`` line with two ports exchanged passes
+       netgen, while the decks and signoff connect the ports by position.
+     - high
+     - ``make lvs`` first holds the port order to the kit's ``.subckt``.
+     - ``lvs-ports-order``; the nets of two ports exchanged fail netgen's pin matching
+       (``lvs-ports-nets``).
+   * - DR 36
+     - The kit's SPICE has no ``ad``, ``as``, ``pd`` or ``ps``, so netgen passes a committed
+       netlist whose drain area was changed, and the characterised netlist would differ from
+       what LVS judged.
+     - medium
+     - ``make lvs`` also holds the netlist, without its first line and its capacitors, line
+       for line to a fresh capacitor-free extraction.
+     - ``lvs-ad-changed``.
+   * - DR 37
+     - ngspice-45 stops the gate deck of ebufn_8 Z at ss on the extracted netlist (A = 1,
+       held-out slew 29.75 ps) with 'Timestep too small' at the vertex that starts the fall:
+       the step is cut there below ngspice's least step. A maximum step of 2.4 or 2.6 ps
+       instead of 2.5 ps runs through. ``.option method=gear`` also runs through, but at the
+       decks' own step it reads xor3_1 C fall (ff, plain, s2) 1.19% below a run at a tenth of
+       the step, where trapezoidal integration is 0.35% below. ``reltol=1e-4`` runs through
+       too, at a tighter tolerance for every deck; ``trtol``, ``itl4``, ``abstol``, ``gmin``
+       and a linear current-controlled integrator did not help.
+     - high
+     - A deck that ngspice stops with 'Timestep too small' runs once more with every step and
+       maximum step times 0.8, and says so on its third line; the stop is kept in the cache
+       and make prints a note. A second stop, or any other failure, is an error.
+     - ``deck-retry-real`` (the point on the netlist it stopped on), ``deck-retry-text``,
+       ``deck-retry-other-failure``.
+   * - DR 38
+     - The plan's cost model says the charge integral is unchanged within 0.05% from 0.1 ps
+       to 100 ps of maximum step. On xor3_1 C at ff (plain, s2 = 200 ps, 17 ps maximum step)
+       the fall reads 0.35% below a run at a tenth of the step, and 0.01% below at a fifth.
+     - low
+     - None: gate 2's bars are 2% and 5%, and a fifth of the step costs about 40% more
+       ngspice time a deck, past the unit budget. The figure stands here so that a tighter
+       bar is not set on the present step.
+     - The runs of DR 37 on this tree (9 points of the deck, trapezoidal and Gear, at 1, 1/5
+       and 1/10 of the step).
+
 Departures from the plan
 ------------------------
 
@@ -521,3 +586,15 @@ Departures from the plan
   because a corner left out by gate 1 has no ``cinaudit.lib``.
 - Gate 2 runs for a corner left out by gate 1 too, on the cells'
   fragments, so that every pin of every corner is judged.
+- The issue of the extracted netlists names ``docs/review.md``; this
+  project keeps the review in ``doc/design_review.rst``, and the rows are
+  here.
+- LVS runs on the committed netlist without its capacitor lines, and that
+  text must equal a fresh capacitor-free extraction line for line (the
+  plan's "the characterised netlist must equal it line for line once its
+  capacitor lines are dropped"). The comparison of every capacitor with a
+  fresh extraction is signoff's ``rebuilt``, not a check of cinaudit's.
+- ``reports/netlists.txt`` bounds the wiring share by the capacitors to
+  fixed nodes and to moving ones, with the factor 1 - dV / (W VDD) of a
+  capacitor to a node that moves by dV, because a plain sum of the
+  capacitors on the net ignores the Miller effect of the moving ones.

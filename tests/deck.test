@@ -66,4 +66,49 @@ test deck-render-1 {a placeholder without a value is an error} -body {
     cinaudit::render charge.sp load {out y node y}
 } -returnCodes error -match glob -result {*no value for {farads}*}
 
+# the retry of a deck that ngspice stops with 'Timestep too small'
+
+test deck-retry-text {the retried deck scales every step and maximum step and says why on its third line} -body {
+    set d "* cinaudit deck: x\n* generated\n.control\ntran 2.5e-12 3.5e-09 0 2.5e-12\ntran 1e-11 2e-09 0 1e-11\n.endc"
+    split [cinaudit::retry_deck $d "Timestep too small"] \n
+} -result {{* cinaudit deck: x} {* generated} {* run again with every step and maximum step x 0.8: ngspice stopped the deck as first rendered with 'Timestep too small'} .control {tran 2e-12 3.5e-09 0 2e-12} {tran 8e-12 2e-09 0 8e-12} .endc}
+
+test deck-retry-no-tran {a deck with no tran line cannot be retried} -body {
+    cinaudit::retry_deck "* cinaudit deck: x\n.control\n.endc" "Timestep too small"
+} -returnCodes error -result {retry_deck: the deck has no 'tran TSTEP TSTOP 0 TMAX' line}
+
+test deck-retry-real {a real stop (ebufn_8 Z, ss, extracted) runs again once, is kept as KEY.stop, and later runs go to the second deck} -setup {
+    set ::env(CINAUDIT_CACHE) [file join $root build tests cache_retry]
+    file delete -force $::env(CINAUDIT_CACHE)
+} -body {
+    set f [open [file join $root tests cases retry ebufn_8_z_ss.sp]]
+    set deck [read $f]
+    close $f
+    set nl [file join $root tests cases retry sky130_fd_sc_hd__ebufn_8.spice]
+    set expect {}
+    foreach e {r f} { foreach i {0 1 2 3} { lappend expect k12_${e}_v$i } }
+    set rundir [file join $root build tests run_retry]
+    set first [catch {cinaudit::run_deck_once $deck $nl ss $expect $rundir} msg]
+    set vals [cinaudit::run_deck $deck $nl ss $expect $rundir]
+    set stop [file exists [file join $::env(CINAUDIT_CACHE) [cinaudit::deck_key $deck $nl ss].stop]]
+    set again [cinaudit::run_deck $deck $nl ss $expect $rundir]
+    list $first [string match {*ngspice reported: *Timestep too small*} $msg] $stop [dict size $vals] [expr {$vals eq $again}]
+} -cleanup {
+    unset ::env(CINAUDIT_CACHE)
+} -result {1 1 1 8 1}
+
+test deck-retry-other-failure {a failure other than 'Timestep too small' is not retried} -setup {
+    set ::env(CINAUDIT_CACHE) [file join $root build tests cache_retry2]
+    file delete -force $::env(CINAUDIT_CACHE)
+} -body {
+    set f [open [file join $root tests cases retry ebufn_8_z_ss.sp]]
+    set deck [string map {{find v(chg_z) at=4.958333333e-11} {find v(nosuchnode) at=4.958333333e-11}} [read $f]]
+    close $f
+    set nl [file join $root tests cases retry sky130_fd_sc_hd__ebufn_8.spice]
+    list [catch {cinaudit::run_deck [string map {{ 0 2.5e-12} { 0 2.4e-12}} $deck] $nl ss {k12_r_v0} [file join $root build tests run_retry2]} msg] \
+        [string match {*Timestep too small*} $msg] [string match {*ngspice reported:*} $msg]
+} -cleanup {
+    unset ::env(CINAUDIT_CACHE)
+} -result {1 0 1}
+
 cleanupTests

@@ -4,14 +4,18 @@ define_sky130A
 source [file join $::root cells.tcl]
 set ::cells $cinaudit::cell_order
 
-# every written library; a corner left out by gate 1 has none
+# every written library of both netlists; a corner left out by gate 1 has
+# none, and each netlist has at least one
 proc written_libs {} {
     set libs {}
-    foreach cn $cinaudit::corner_order {
-        set f [file join $::root build lib plain $cn cinaudit.lib]
-        if {[file exists $f]} { lappend libs $f }
+    foreach nl {plain extracted} {
+        set n 0
+        foreach cn $cinaudit::corner_order {
+            set f [file join $::root build lib $nl $cn cinaudit.lib]
+            if {[file exists $f]} { lappend libs $f; incr n }
+        }
+        if {!$n} { error "no written library under build/lib/$nl: run make all first" }
     }
-    if {![llength $libs]} { error "no written library under build/lib/plain: run make all first" }
     return $libs
 }
 

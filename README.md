@@ -1,7 +1,9 @@
 # cinaudit
 
 cinaudit measures the input capacitance of the SkyWater sky130_fd_sc_hd
-standard cells in ngspice and holds it against the shipped Liberty. Every
+standard cells in ngspice and holds it against the shipped Liberty, on the
+kit's plain netlists and on netlists re-extracted from the kit's layout with
+Magic 8.3. Every
 input pin is driven by a ramp with the corner's own thresholds, the charge
 drawn from the driving source is integrated over the slew thresholds, and the
 capacitance is that charge divided by the voltage swing. Rise and fall come
@@ -218,6 +220,57 @@ value.
 | `slew_sensitive` | C ranges over s1..s3 by more than 10% of its value at s2 |
 | `miller_dominated` | the Miller part at s2 exceeds 20% of the switching value |
 
+### Extracted netlists
+
+`make netlists` extracts each cell with Magic 8.3 (`extract/extract.tcl`)
+from a copy of the kit's `.mag` in `build/extract/`, with the kit's
+`sky130A.magicrc`, so that nothing is written under `$PDK_ROOT`. The view
+that cinaudit characterises is C-only with coupling: Magic's default
+extractor options, `ext2spice lvs` and `ext2spice cthresh 0`, so every
+capacitor is kept, zero-valued ones included, and every device keeps its
+`ad`, `as`, `pd` and `ps`. cinaudit then edits Magic's SPICE:
+
+- the first line names the generator and Magic's version;
+- the `.subckt` ports stand in the plain netlist's (the kit's) order;
+- `#` in node names becomes `_n` (ngspice's control language reads `#` as
+  a comment), and a renamed node that meets a name Magic gave is an error;
+- the capacitors are sorted by their two nodes and numbered again, because
+  Magic writes them in an order that changes from run to run.
+
+`make lvs` holds each committed extracted netlist to the kit's SPICE of
+that cell, and fails with the cell and the first difference:
+
+1. the ports must stand in the kit's order, which netgen does not compare;
+2. netgen (`netgen -batch lvs`, the kit's `sky130A_setup.tcl`) compares the
+   netlist without its capacitor lines with the kit's `.subckt`: devices,
+   sizes and nets. Anything but `Circuits match uniquely.` with nothing
+   after it is a mismatch, property errors included. The capacitors are
+   dropped because netgen counts them as devices, and with them a cell fails
+   pin matching against the kit's SPICE;
+3. the netlist without its first line and its capacitors must equal, line
+   for line, a fresh capacitor-free extraction (`extract no capacitance`,
+   `extract no coupling`), so that netgen judged what Magic gives. This
+   catches a size netgen does not compare, such as a drain area, which the
+   kit's SPICE does not carry.
+
+signoff's `rebuilt` compares every line of the committed extracted
+netlists, the capacitors included, with a fresh extraction into
+`build/netlists/extracted/` (`make fresh-netlists`).
+
+`reports/netlists.txt` sets the two netlists side by side for every pin,
+kind and corner: the shipped value, the plain and the extracted value with
+their errors, and the wiring share (extracted minus plain). Beside it stand
+the extracted netlist's capacitors on the pin's net, split into *fixed*
+(to the rails, the wells and the other inputs, which hold still while the
+pin is measured) and *moving* (to every other node). The hand check: a
+capacitor Cc to a node that moves by dV while the pin moves through the
+measuring window W x VDD adds Cc (1 - dV / (W VDD)), so for nodes that stay
+within the rails the wiring share lies in
+[fixed + (1 - 1/W) moving, fixed + (1 + 1/W) moving], within 0.05 fF, W
+being 0.6 from the header's slew thresholds. A net with a source or drain
+on it (ebufn_8's Z) is n/a: its junction areas are in the extracted
+netlist only, so the difference is not wiring alone.
+
 ## Operation
 
 Two commands do all set-up from the files in this repository and the kit
@@ -235,12 +288,13 @@ such as a left-out corner's median.
 
 | target | does |
 |---|---|
-| `make` | characterise every cell at every corner, write the libraries, findings and histograms |
-| `make check` | `make`, the tests, the gates, the check that the committed reports match, and `signoff run` |
+| `make` | characterise every cell at every corner on both netlists, write the libraries, findings, histograms and `reports/netlists.txt` |
+| `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of both configurations |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
 | `make gates` | the accuracy gates on the written libraries |
-| `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and `build/netlists/plain/` |
-| `make fresh-netlists` | the cut into `build/netlists/plain/` only, for signoff's `rebuilt` |
+| `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and extract them into `netlists/extracted/`, and the same into `build/netlists/` |
+| `make fresh-netlists` | the cut and the extraction into `build/netlists/plain/` and `build/netlists/extracted/` only, for signoff's `rebuilt` |
+| `make lvs` | hold the committed extracted netlists to the kit's SPICE (port order, netgen, a fresh capacitor-free extraction) |
 | `make samples` | copy the written libraries to the committed samples in `liberty/`, and remove the sample of a corner left out |
 | `make bench` | a full run of every unit on an empty deck cache, then `make check`, with their cost |
 | `make clean` | remove `build/` |
@@ -256,13 +310,17 @@ cores. Every ngspice run uses one thread.
 | ngspice | every measurement |
 | OpenSTA (`sta`) | the library's load test and its pin capacitance read-back |
 | Yosys | the library's load test |
-| Magic, Netgen | the extracted netlists (not built yet) |
+| Magic 8.3, netgen | the extracted netlists and their LVS |
 | tclsh 8.6, make | the package and its job control |
 | signoff | the project's sign-off |
 
 signoff is the machine's sign-off command. `make check` runs
-`signoff run signoff/cinaudit-plain.toml`, and a SIGNOFF FAIL or ERROR fails
-the build. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+`signoff run signoff/cinaudit-plain.toml` and
+`signoff run signoff/cinaudit-extracted.toml`, and a SIGNOFF FAIL or ERROR
+of either fails the build. The plain configuration simulates the kit's own
+SPICE, which equals `netlists/plain/`. The extracted one simulates
+`netlists/extracted/CELL.spice` as it is, the netlist that cinaudit
+characterises. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that every open item stands in `signoff/pending`, which CI prints.
 
 ## Inputs
@@ -272,6 +330,7 @@ means that every open item stands in `signoff/pending`, which CI prints.
 | `corners.tcl` | the kit (`define_kit`) and the corners (`define_corner`) |
 | `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it |
 | `netlists/plain/CELL.spice` | each cell's `.subckt`, cut from the kit's SPICE by `make netlists` (generated, committed, the first line names the generator) |
+| `netlists/extracted/CELL.spice` | each cell extracted from the kit's layout by `make netlists` (see Extracted netlists; generated, committed, the first line names the generator) |
 
 Voltage, temperature, thresholds and units are read from each corner's
 shipped Liberty header and nowhere else. Slews are given in the Liberty's
@@ -285,7 +344,7 @@ the argument.
 
 | command | arguments |
 |---|---|
-| `define_kit NAME` | `-library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR`, paths relative to `$PDK_ROOT/NAME` |
+| `define_kit NAME` | `-library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR -mag DIR -magicrc FILE -netgen FILE`, paths relative to `$PDK_ROOT/NAME` |
 | `define_corner NAME` | `-kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]` |
 | `define_cell CELL` | `[-netlist plain\|extracted] [-lef FILE] [-corner CORNER]` |
 | `sensitise CELL PIN` | `[-output OUT] [-switch {PIN VALUE ...}] [-hold {PIN VALUE ...}]` |
@@ -326,6 +385,7 @@ with no arguments prints its subcommands.
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
 | `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid and every gate 2 row |
+| `reports/netlists.txt` | plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
 
 A pin's error in the closing worst and best lines is its greatest \|e\|
 over its kinds. Every pick is keyed by cell and pin, and a tie goes to the
@@ -358,6 +418,15 @@ no path of the project, so a copy of the project reuses the cache. A cache
 file without its closing count line is an error, and so is a cycle of
 `.lib` or `.include` lines in the closure.
 
+A deck that ngspice stops with `Timestep too small` runs once more, in a
+process of its own, with every step and maximum step times 0.8; its third
+line says why. The stop is kept as `SHA256.stop`, so later runs go to the
+second deck at once, and make prints a note. A second stop, or any other
+failure, is an error. On this tree one deck stops: the gate deck of
+ebufn_8 Z at ss on the extracted netlist, at A = 1 and the held-out slew of
+29.75 ps, where Newton fails at the vertex that starts the fall. A maximum
+step of 2.4 or 2.6 ps instead of 2.5 ps runs through.
+
 ## Tests
 
 `make test` runs `tclsh tests/all.tcl`, which runs every `tests/*.test` in a
@@ -387,13 +456,17 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `grid.test` | probes, the refinement bound on both sides, refinement on given curves, held-out slews, and a refined table read back and loaded by OpenSTA and Yosys |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
 | `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
-| `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, and a model file's key path |
+| `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
+| `lvs.test` | `make lvs` on the committed a2111oi_1 and on its changed copies in `tests/cases/lvs/`: one device's L changed, two ports exchanged in the `.subckt` order, the nets of two ports exchanged, a drain area changed; netgen's reports read back (a match, a property error, a pin mismatch, a truncated and an empty report); Magic's SPICE edited (ports, `#`, a name clash, a continuation line, no `.ends`, no first line), a cell with no layout, and capacitor values |
+| `netlists.test` | the capacitors on a pin's net split by the far node against a hand sum, a source or drain on the net, the wiring hand check just past both limits and its bounds by hand, a garbled value, a missing extracted netlist, and one row of `reports/netlists.txt` read back against the written samples and the netlist's lines |
 | `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`; the cost figures read from ngspice logs and bash's `times` |
 | `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise` (fa_1, xor3_1, ebufn_8 and the hold search that skips the switching state), `-pull`, bad inputs, and the deck cache |
 
 Planted faults are patches in `tests/faults/`, applied by signoff's fault run
-to a copy of the project and listed in `signoff/cinaudit-plain.toml` with the
-check that must catch each.
+to a copy of the project and listed in `signoff/cinaudit-plain.toml` and
+`signoff/cinaudit-extracted.toml` with the check that must catch each.
+`nand4b_4_b_long` patches both committed netlists: the plain configuration
+catches it by `rebuilt` and `arcs`, the extracted one by `make lvs`.
 
 ## Scripts
 
@@ -410,8 +483,10 @@ check that must catch each.
 | `cinaudit/` | the Tcl package |
 | `bin/cinaudit` | the command line that make calls |
 | `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`) |
+| `extract/` | the Magic script of the extraction |
+| `netlists/` | the committed plain and extracted netlists |
 | `tests/` | the tcltest suite, own cases in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults in `tests/faults/` |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `signoff/` | the two signoff configurations, the locked limits and the pending list |
 | `doc/design_review.rst` | each design-review case with its fix and the test or run that covers it |
 
 ## Present stage
