@@ -49,13 +49,16 @@ if {[catch {cpu_run "make -B -j$cores [join $targets { }]"} cpu_all]} {
 }
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# sum the ngspice logs of the decks in the cache
+# sum the ngspice logs of the decks in the cache: each finished deck
+# (KEY.meas) and each deck that ngspice stopped and run_deck ran again
+# (KEY.stop), per unit as well
 set decks 0
 set loads 0
 set elapsed 0.0
 set load 0.0
 set tran 0.0
-foreach meas [lsort [glob -nocomplain -directory $cache *.meas]] {
+set per_unit [dict create]
+foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     set key [file rootname [file tail $meas]]
     set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log]
     if {[llength $logs] != 1} {
@@ -75,6 +78,10 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas]] {
         exit 1
     }
     incr decks
+    # build/run/NETLIST/CORNER/CELL/KEY.log
+    set unit [join [lrange [file split $log] end-3 end-2] /]
+    if {![dict exists $per_unit $unit]} { dict set per_unit $unit 0.0 }
+    dict set per_unit $unit [expr {[dict get $per_unit $unit] + [dict get $cost elapsed]}]
     incr loads [dict get $cost loads]
     set elapsed [expr {$elapsed + [dict get $cost elapsed]}]
     set load [expr {$load + [dict get $cost load]}]
@@ -101,6 +108,14 @@ puts [format "decks %d, model loads %d" $decks $loads]
 puts [format "ngspice time %.1f s (elapsed, one thread a run): model loading %.1f s (%.0f%%), transient analysis %.1f s (%.1f%%)" \
     $elapsed $load [expr {100 * $load / $elapsed}] $tran [expr {100 * $tran / $elapsed}]]
 puts [format "ngspice time per unit %.2f core-min (budget 6 for pins and gates)" [expr {$elapsed / 60.0 / $units}]]
+foreach unit $argv {
+    if {![dict exists $per_unit $unit]} {
+        puts stderr "bench: no deck of unit $unit ran"
+        exit 1
+    }
+    set m [expr {[dict get $per_unit $unit] / 60.0}]
+    puts [format "  unit %s: ngspice time %.2f core-min, %s" $unit $m [expr {$m <= 6 ? "within 6" : "OVER the budget of 6"}]]
+}
 puts [format "wall time %.1f s on %d cores" $wall $cores]
 puts [format "CPU time: the units %.1f core-min, make check %.1f core-min (%.1f s wall), in all %.1f core-min (budget 120 for a whole CI run; the package install is not counted)" \
     [expr {$cpu_all / 60.0}] [expr {$cpu_check / 60.0}] $wall_check [expr {($cpu_all + $cpu_check) / 60.0}]]
