@@ -1,16 +1,6 @@
-# The extracted netlist: Magic 8.3 on a copy of the kit's layout
-# (extract/extract.tcl), and netgen LVS of the result against the kit's SPICE.
-#
-# Two views of a cell come out of Magic: "c" (C-only with coupling, every
-# capacitor kept) is the netlist cinaudit characterises; "lvs" (no
-# capacitance, no coupling) is what netgen compares, because with the kit's
-# netgen setup a netlist with capacitors fails pin matching (cinaudit
-# architecture, Inputs). Both views pass through the same edit: ports in the
-# plain netlist's order, and '#' in node names made SPICE-safe.
-
 namespace eval cinaudit {
-    # '#' in Magic's generated node names becomes this; ngspice's control
-    # language reads '#' as the start of a comment
+    # replaces '#' in Magic's node names, which ngspice's control language
+    # reads as the start of a comment
     variable HASH_SUB _n
 }
 

@@ -5,8 +5,11 @@ namespace eval cinaudit {
     # wait five time constants of this bound on a cell's output resistance
     # into the load
     variable R_BOUND 50e3
-    # maximum step per shorter ramp
-    variable STEP_PER_RAMP 0.05
+    # PWL vertex spacing and maximum step, per ramp: the vertices hold the
+    # step within the ramp, where the charge is read, so the settle can run
+    # at the larger step
+    variable VERTEX_PER_RAMP 0.05
+    variable STEP_PER_RAMP 0.25
     # settle tolerance, share of VDD
     variable SETTLE_TOL 0.02
     # default output load (F)
@@ -205,6 +208,36 @@ proc cinaudit::point_timing {h slew load {pull 0}} {
                 rise_t $rt fall_t $ft tmax [num $tmax]]
 }
 
+# time and voltage pairs of one ramp through the vertices TIMES and VOLTS,
+# with vertices added so that none is more than VERTEX_PER_RAMP of the ramp
+# from the next; the given vertices stay as they are
+proc cinaudit::ramp_pwl {times volts} {
+    variable VERTEX_PER_RAMP
+    if {[llength $times] != [llength $volts] || [llength $times] < 2} {
+        error "ramp_pwl: [llength $times] times and [llength $volts] voltages"
+    }
+    set gap [expr {$VERTEX_PER_RAMP * ([lindex $times end] - [lindex $times 0])}]
+    if {$gap <= 0} {
+        error "ramp_pwl: the ramp does not run forward in time: $times"
+    }
+    set out [list [lindex $times 0] [num [lindex $volts 0]]]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        set v0 [lindex $volts [expr {$i - 1}]]
+        set v1 [lindex $volts $i]
+        if {$t1 <= $t0} {
+            error "ramp_pwl: the ramp does not run forward in time: $times"
+        }
+        set n [expr {max(1, int(ceil(($t1 - $t0) / $gap - 1e-9)))}]
+        for {set k 1} {$k < $n} {incr k} {
+            lappend out [num [expr {$t0 + ($t1 - $t0) * $k / $n}]] [num [expr {$v0 + ($v1 - $v0) * $k / double($n)}]]
+        }
+        lappend out $t1 [num $v1]
+    }
+    return $out
+}
+
 proc cinaudit::spice_name {pin} {
     return [string tolower $pin]
 }
@@ -221,11 +254,8 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
     foreach i [driven_pins $cellname $pin] {
         if {$i eq $pin} {
             set pw [list 0 0]
-            foreach tt [dict get $t rise_t] v [dict get $t rise v] {
-                lappend pw $tt [num [expr {$v * $vdd}]]
-            }
-            foreach tt [dict get $t fall_t] v [dict get $t fall v] {
-                lappend pw $tt [num [expr {$v * $vdd}]]
+            foreach e {rise fall} {
+                lappend pw {*}[ramp_pwl [dict get $t ${e}_t] [lmap v [dict get $t $e v] {expr {$v * $vdd}}]]
             }
         } else {
             set lv [num [expr {[dict get $state $i] * $vdd}]]

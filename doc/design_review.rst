@@ -535,7 +535,7 @@ tree, and by the LVS tests.
        held-out slew 29.75 ps) with 'Timestep too small' at the vertex that starts the fall:
        the step is cut there below ngspice's least step. A maximum step of 2.4 or 2.6 ps
        instead of 2.5 ps runs through. ``.option method=gear`` also runs through, but at the
-       decks' own step it reads xor3_1 C fall (ff, plain, s2) 1.19% below a run at a tenth of
+       decks' step of the time (5% of the ramp) it reads xor3_1 C fall (ff, plain, s2) 1.19% below a run at a tenth of
        the step, where trapezoidal integration is 0.35% below. ``reltol=1e-4`` runs through
        too, at a tighter tolerance for every deck; ``trtol``, ``itl4``, ``abstol``, ``gmin``
        and a linear current-controlled integrator did not help.
@@ -547,14 +547,19 @@ tree, and by the LVS tests.
        ``deck-retry-other-failure``.
    * - DR 38
      - The plan's cost model says the charge integral is unchanged within 0.05% from 0.1 ps
-       to 100 ps of maximum step. On xor3_1 C at ff (plain, s2 = 200 ps, 17 ps maximum step)
-       the fall reads 0.35% below a run at a tenth of the step, and 0.01% below at a fifth.
-     - low
-     - None: gate 2's bars are 2% and 5%, and a fifth of the step costs about 40% more
-       ngspice time a deck, past the unit budget. The figure stands here so that a tighter
-       bar is not set on the present step.
-     - The runs of DR 37 on this tree (9 points of the deck, trapezoidal and Gear, at 1, 1/5
-       and 1/10 of the step).
+       to 100 ps of maximum step. With a maximum step of 5% of the ramp and vertices only at
+       0%, the thresholds, 50% and 100%, xor3_1 C at ff (plain, s2 = 200 ps) read its fall
+       0.35% below a run at a tenth of the step, and a half-window 0.67% below. The same step
+       held through the settling made ebufn_8 A (extracted, tt, Z pulled by 100 kohm) spend
+       17.9 s in transient analysis, and ``make bench`` put every unit at 6.1 to 6.9
+       core-min, past the budget of 6.
+     - medium
+     - The driver's ramp gets a vertex at least every 5% of its length and the maximum step
+       is 25% of the ramp. Against the tenth-step runs, xor3_1 C's worst window is now 0.17%
+       low and ebufn_8 A's 0.09% (transient analysis 0.70 s and 4.9 s), and the peak of a
+       held or pulled output moves by 2.5 mV at most.
+     - ``charge-ramp-vertices``; the charge hand check (``charge.test``); ``make bench``
+       (README, Present stage).
 
 Departures from the plan
 ------------------------

@@ -1,15 +1,6 @@
-# cinaudit's extraction of one cell, a Magic 8.3 script. cinaudit::extract_cell
-# runs it in a folder under build/extract/ that holds a copy of the kit's
-# CELL.mag, with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile .../sky130A.magicrc extract.tcl
-# The environment names the cell and the view:
-#   CINAUDIT_CELL  the cell
-#   CINAUDIT_VIEW  c    C-only with coupling: Magic's default extractor options,
-#                       every capacitor kept (cthresh 0)
-#                  lvs  no capacitance and no coupling, the view netgen compares
-# Magic writes CELL.ext beside the copy it loads and ext2spice writes
-# CELL.spice there; cinaudit orders the ports and renames the nodes after.
-# The last line printed is "cinaudit extract: done" only when every step ran.
+# Magic writes CELL.ext beside the cell it loads, so cinaudit::extract_cell
+# runs this on a copy of the kit's CELL.mag, with CINAUDIT_CELL and
+# CINAUDIT_VIEW (c: C-only with coupling, lvs: no capacitance) set.
 
 if {[catch {
     set cell $env(CINAUDIT_CELL)

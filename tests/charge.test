@@ -130,4 +130,26 @@ test charge-z-deck {the Z deck drives Z, holds TE_B at VDD and A at 0 or at VDD,
         [regexp -line {^alter @va\[pwl\] = \[ 0 1\.8 1 1\.8 \]} $deck]
 } -result {1 1 0 0 1 1}
 
+# the driver's ramp vertices
+
+test charge-ramp-vertices {a 20/50/80 ramp gets 20 pieces of 5%, keeps its own vertices, and stays on one line} -body {
+    set times {1e-10 1.1e-10 1.25e-10 1.4e-10 1.5e-10}
+    set volts {0 0.36 0.9 1.44 1.8}
+    set pw [cinaudit::ramp_pwl $times $volts]
+    set ts [lmap {t v} $pw {set t}]
+    set bad {}
+    foreach t $times { if {$t ni $ts} { lappend bad "vertex $t lost" } }
+    foreach {t v} $pw {
+        if {abs($v - 1.8 * ($t - 1e-10) / 5e-11) > 1e-9} { lappend bad "($t, $v) off the ramp" }
+    }
+    foreach a [lrange $ts 0 end-1] b [lrange $ts 1 end] {
+        if {$b - $a > 0.05 * 5e-11 * (1 + 1e-9)} { lappend bad "gap $a to $b" }
+    }
+    list [expr {[llength $ts] - 1}] $bad
+} -result {20 {}}
+
+test charge-ramp-backward {a ramp whose times do not rise fails} -body {
+    cinaudit::ramp_pwl {1e-10 0.9e-10 1.5e-10} {0 0.9 1.8}
+} -returnCodes error -result {ramp_pwl: the ramp does not run forward in time: 1e-10 0.9e-10 1.5e-10}
+
 cleanupTests

@@ -22,7 +22,8 @@ point's slew while every other input holds its level, and every output
 carries the pin's load (5 fF unless `define_pin_cap -load` says otherwise).
 The driving PWL source has vertices at 0%, at each slew threshold, at 50%
 and at 100% of the swing, and its 0 to 100% length is the slew divided by
-the span of the slew thresholds. Every sky130_fd_sc_hd header has
+the span of the slew thresholds. More vertices on the same line are added
+between these, so that none is more than 5% of the ramp from the next. Every sky130_fd_sc_hd header has
 `slew_derate_from_library` 1.0, and the ramp is wrong for any other value
 (Design review, case L7). The
 source current is integrated by the simulator into a 1 fF capacitor, and
@@ -41,7 +42,9 @@ Liberty defines `receiver_capacitance1_fall`. Each edge is followed by a
 settling time of three ramp lengths plus 0.3 ns plus five time constants of
 50 kOhm into the load. Where a three-state output is pulled (see Three-state
 pins), five time constants of the pull into the load plus 20 fF are added.
-The maximum step is 5% of the shorter ramp.
+The maximum step is 25% of the shorter ramp. The vertices bound the step
+within the ramp, where the charge is read, and the settling runs at the
+larger step.
 
 ### Switching and hold states
 
