@@ -234,12 +234,11 @@ proc cinaudit::retry_deck {deck why} {
     return [join $out \n]
 }
 
-# The EXPECT measures by name, from the cache or a fresh ngspice run. A deck
-# that ngspice stops with 'Timestep too small' (a Newton failure at one time
-# point, which a slightly different step avoids) runs once more as
-# retry_deck writes it; the stop is kept in the cache as KEY.stop, so later
-# runs go to the second deck at once. Any other failure, or a second stop,
-# is an error.
+# The EXPECT measures by name, from the cache or a fresh ngspice run. Run a
+# deck that ngspice stops with 'Timestep too small' once more as retry_deck
+# writes it, because such a stop was seen at one ramp vertex that a slightly
+# different step runs through. KEY.stop keeps the stop, so later runs go to
+# the second deck at once. Any other failure, or a second stop, is an error.
 proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set key [deck_key $deck $netlist $corner_name]
     set stop [file join [cache_dir] $key.stop]

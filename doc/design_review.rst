@@ -471,8 +471,9 @@ Review of the changed plan (DR 29 to DR 33)
      - high
      - ``make gates`` fails when a written corner stands in ``signoff/pending`` or has no
        ``lib``, and when a corner left out does not stand there with its median. With the
-       six cells, tt (21.47%) and ff (17.73%) are written and ss (27.77%) is left out. The
-       review's five-cell figures were 28.87% (ss) and 23.26% (ff).
+       six cells, tt (21.45%) and ff (17.66%) are written and ss (27.77%) is left out on the
+       plain netlists, and every extracted corner is written. The review's five-cell figures
+       were 28.87% (ss) and 23.26% (ff).
      - ``corner-gates-written-pending``, ``corner-gates-written-no-lib``,
        ``corner-gates-left-out-not-pending``, ``corner_rule.test``.
    * - DR 32
@@ -481,8 +482,8 @@ Review of the changed plan (DR 29 to DR 33)
      - medium
      - Pins and gates are held to 6 core-min a unit of ngspice time, and a whole CI run to
        120 core-min. ``make bench`` prints both from measurement.
-     - ``make bench``: 5.59 core-min a unit of ngspice time for the six cells, and 25.2
-       core-min for the three plain units and ``make check`` (8 cores, this tree).
+     - ``make bench``: 4.42 to 5.18 core-min a unit of ngspice time for the six cells, and
+       45.0 core-min for the six units and ``make check`` (8 cores, this tree).
    * - DR 33
      - Z has no rise or fall value, so gate 2's read-back at s2 skipped it, and Z written at
        s1 passed every gate and signoff's factor of 1.35.

@@ -4,9 +4,9 @@ define_sky130A
 source [file join $::root cells.tcl]
 
 # mux4_2 S0 at s2, plain netlists (make all), split = (rise - fall) / capacitance:
-#   tt 250 ps: rise 2.7328 fF, fall 2.6705 fF, split +2.31%
-#   ss 150 ps: rise 2.6136 fF, fall 2.3902 fF, split +8.93%
-#   ff 200 ps: rise 2.7621 fF, fall 2.6820 fF, split +2.94%
+#   tt 250 ps: rise 2.7322 fF, fall 2.6740 fF, split +2.15%
+#   ss 150 ps: rise 2.6136 fF, fall 2.3900 fF, split +8.93%
+#   ff 200 ps: rise 2.7618 fF, fall 2.6859 fF, split +2.79%
 # tests/faults/swap_rise_fall_mux4_s0.patch exchanges the two written
 # scalars, and gate 2's read-back at s2 must miss both at every corner
 
@@ -30,7 +30,7 @@ test swap-s0-split {mux4_2 S0's written rise and fall, exchanged, miss the direc
 } -result {{tt 1 1 0 0} {ss 1 1 0 0} {ff 1 1 0 0}}
 
 test swap-s0-split-recorded {the split of each corner is the one recorded above, within 0.5% of each value} -body {
-    set want {tt {2.7328 2.6705} ss {2.6136 2.3902} ff {2.7621 2.6820}}
+    set want {tt {2.7322 2.6740} ss {2.6136 2.3900} ff {2.7618 2.6859}}
     set bad {}
     foreach cn {tt ss ff} {
         lassign [s0_split $cn] r f

@@ -425,10 +425,12 @@ A deck that ngspice stops with `Timestep too small` runs once more, in a
 process of its own, with every step and maximum step times 0.8; its third
 line says why. The stop is kept as `SHA256.stop`, so later runs go to the
 second deck at once, and make prints a note. A second stop, or any other
-failure, is an error. On this tree one deck stops: the gate deck of
-ebufn_8 Z at ss on the extracted netlist, at A = 1 and the held-out slew of
-29.75 ps, where Newton fails at the vertex that starts the fall. A maximum
-step of 2.4 or 2.6 ps instead of 2.5 ps runs through.
+failure, is an error. No deck of `make all` on this tree stops. Under the
+earlier step rule (a maximum step of 5% of the ramp, no added vertices) the
+gate deck of ebufn_8 Z at ss on the extracted netlist stopped at A = 1 and
+the held-out slew of 29.75 ps, at the vertex that starts the fall, and ran
+through with a maximum step of 2.4 or 2.6 ps instead of 2.5 ps. That point
+is the retry's test case.
 
 ## Tests
 
@@ -495,19 +497,31 @@ catches it by `rebuilt` and `arcs`, the extracted one by `make lvs`.
 ## Present stage
 
 The six cells (a2111oi_1, mux4_2, fa_1, xor3_1, nand4b_4, ebufn_8) are
-characterised at tt, ss and ff on the kit's plain netlists. Every cell
-passes gate 2 at every corner. Gate 1 writes tt and ff and leaves ss out.
+characterised at tt, ss and ff on the kit's plain netlists and on the
+extracted ones. All six extracted netlists pass `make lvs`. Every cell
+passes gate 2 at every corner on both netlists. Gate 1 writes every
+extracted corner and the plain tt and ff, and leaves the plain ss out.
 
-| corner | s1 / s2 / s3 (ps) | kit median of \|e\| | quartiles of e | library |
-|---|---|---|---|---|
-| tt | 20 / 250 / 500 | 21.47% | -30.39% / -13.29% | written |
-| ss | 20 / 150 / 500 | 27.77% | -33.73% / -20.35% | left out, listed in `signoff/pending` |
-| ff | 20 / 200 / 500 | 17.73% | -30.33% / -9.69% | written |
+| netlist | corner | s1 / s2 / s3 (ps) | kit median of \|e\| | quartiles of e | worst pin | library |
+|---|---|---|---|---|---|---|
+| plain | tt | 20 / 250 / 500 | 21.45% | -30.35% / -13.30% | mux4_2 S0 rise -52.62% | written |
+| plain | ss | 20 / 150 / 500 | 27.77% | -33.72% / -20.36% | mux4_2 S0 fall -52.80% | left out, listed in `signoff/pending` |
+| plain | ff | 20 / 200 / 500 | 17.66% | -30.32% / -9.59% | mux4_2 S0 rise -54.45% | written |
+| extracted | tt | 20 / 250 / 500 | 4.13% | +0.49% / +7.16% | ebufn_8 Z +68.98% | written |
+| extracted | ss | 20 / 150 / 500 | 4.89% | -6.93% / -0.73% | ebufn_8 Z +62.62% | written |
+| extracted | ff | 20 / 200 / 500 | 6.35% | +2.64% / +10.64% | ebufn_8 Z +64.60% | written |
 
-The figures are from `make all` on this tree (reports/plain/CORNER). `make
-bench` on this tree, 8 cores, ran 93 decks with 93 model loads. Their
-ngspice time was 5.59 core-minutes a unit, against the budget of 6, and
-model loading took 66% of it. The units and `make check` (the tests, the
-gates and the plain signoff run with its five faults) took 25.2
-core-minutes of CPU time, against 120. The extracted netlists, the peer
-method, the ring arcs and the rings stand in `signoff/pending`.
+The figures are from `make all` on this tree (reports/NETLIST/CORNER). The
+extracted Z carries the junction areas of its eight drivers' drains, which
+the plain netlist lacks, so it stands 63% to 69% above the shipped value
+(9.75 fF at tt).
+In `reports/netlists.txt` the wiring hand check holds on 207 of 210 rows,
+and the other three are Z's (n/a).
+
+`make bench` on this tree, 8 cores, ran 186 decks with 186 model loads.
+Their ngspice time was 4.42 to 5.18 core-minutes a unit (4.64 at tt, 4.42
+at ss and 4.78 at ff on the extracted netlists), against the budget of 6,
+and model loading took 80% of it. The six units and `make check` (the
+tests, `make lvs`, the gates and both signoff runs with their six faults)
+took 45.0 core-minutes of CPU time, against 120. The peer method, the ring
+arcs and the rings stand in `signoff/pending`.
