@@ -128,22 +128,12 @@ proc cinaudit::write_findings {args} {
     set cmd write_findings
     lassign [report_args $cmd $args] file cn
     set c [corner $cn]
-    set h [dict get $c header]
     set nl $current_netlist
 
     set lines {}
     foreach cellname $cell_order {
-        set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
         foreach pin [measured_pins $cellname] {
-            set sp [dict create]
-            foreach p $ship {
-                if {[dict get $p name] ne $pin} continue
-                foreach kind {capacitance rise_capacitance fall_capacitance} {
-                    if {[dict get $p $kind] ne ""} {
-                        dict set sp $kind [expr {[dict get $p $kind] * [dict get $h cap_f]}]
-                    }
-                }
-            }
+            set sp [shipped_caps $cn $cellname $pin]
             foreach l [pin_findings $cellname $pin $sp [pin_results $cellname $pin $cn] $nl] {
                 lappend lines [join $l " "]
             }

@@ -273,24 +273,30 @@ proc cinaudit::gate2_worst {rows} {
 }
 
 # {cell pin kind shipped measured e} per shipped value
+# the shipped capacitance kinds of a pin at corner CN, kind -> farads
+proc cinaudit::shipped_caps {cn cellname pin} {
+    set c [corner $cn]
+    set out [dict create]
+    foreach sp [liberty_pins [liberty_cell [dict get $c liberty] $cellname]] {
+        if {[dict get $sp name] ne $pin} continue
+        foreach kind {capacitance rise_capacitance fall_capacitance} {
+            if {[dict get $sp $kind] ne ""} {
+                dict set out $kind [expr {[dict get $sp $kind] * [dict get $c header cap_f]}]
+            }
+        }
+    }
+    return $out
+}
+
 proc cinaudit::kit_errors {cn} {
     variable cell_order
-    set c [corner $cn]
-    set h [dict get $c header]
     set out {}
     foreach cellname $cell_order {
-        set ship [liberty_pins [liberty_cell [dict get $c liberty] $cellname]]
         foreach pin [measured_pins $cellname] {
             set w [dict get [pin_results $cellname $pin $cn] written]
-            foreach sp $ship {
-                if {[dict get $sp name] ne $pin} continue
-                foreach kind {capacitance rise_capacitance fall_capacitance} {
-                    set sv [dict get $sp $kind]
-                    if {$sv eq ""} continue
-                    set sv [expr {$sv * [dict get $h cap_f]}]
-                    set mv [dict get $w $kind]
-                    lappend out [list $cellname $pin $kind $sv $mv [expr {($mv - $sv) / $sv}]]
-                }
+            dict for {kind sv} [shipped_caps $cn $cellname $pin] {
+                set mv [dict get $w $kind]
+                lappend out [list $cellname $pin $kind $sv $mv [expr {($mv - $sv) / $sv}]]
             }
         }
     }

@@ -244,6 +244,9 @@ proc cinaudit::netlists_rows {} {
     set rows {}
     foreach cellname $cell_order {
         set cl [cell $cellname]
+        if {[dict get $cl netlist] ne "plain"} {
+            error "netlists report: $cellname is defined on the [dict get $cl netlist] netlist; the report reads the cells as plain"
+        }
         set xfile [netlist_file $cellname extracted]
         if {![file readable $xfile]} {
             error "netlists report: $cellname: no extracted netlist $xfile (make netlists writes it)"
@@ -251,30 +254,26 @@ proc cinaudit::netlists_rows {} {
         set text [read_file_text $xfile]
         set fixed {}
         foreach p [dict get $cl pg_pins] { lappend fixed [dict get $p name] }
+        set xall [dict create]
+        foreach cn $corner_order {
+            dict set xall $cn [read_dict_file [build_path results extracted $cn $cellname.tcl] "extracted results of $cellname"]
+        }
         foreach pin [measured_pins $cellname] {
             set wire [net_wiring $text $pin [concat $fixed [lsearch -all -inline -not -exact [dict get $cl inputs] $pin]]]
             foreach cn $corner_order {
-                set c [corner $cn]
-                set h [dict get $c header]
-                set pr [dict get [read_dict_file [build_path results plain $cn $cellname.tcl] "plain results of $cellname"] $pin written]
-                set xall [read_dict_file [build_path results extracted $cn $cellname.tcl] "extracted results of $cellname"]
-                if {![dict exists $xall $pin]} {
+                set h [dict get [corner $cn] header]
+                set pr [dict get [pin_results $cellname $pin $cn] written]
+                if {![dict exists $xall $cn $pin]} {
                     error "extracted results of $cellname at $cn: no pin $pin"
                 }
-                set xr [dict get $xall $pin written]
-                foreach sp [liberty_pins [liberty_cell [dict get $c liberty] $cellname]] {
-                    if {[dict get $sp name] ne $pin} continue
-                    foreach kind {capacitance rise_capacitance fall_capacitance} {
-                        set sv [dict get $sp $kind]
-                        if {$sv eq ""} continue
-                        set sv [expr {$sv * [dict get $h cap_f]}]
-                        set p [dict get $pr $kind]
-                        set x [dict get $xr $kind]
-                        set w [expr {$x - $p}]
-                        lassign [wiring_check $w [dict get $wire fixed] [dict get $wire moving] [kind_window $h $kind]] ok lo hi
-                        lappend rows [list $cellname $pin $kind $cn $sv $p $x $w \
-                            [dict get $wire fixed] [dict get $wire moving] [dict get $wire diffusion] $ok $lo $hi]
-                    }
+                set xr [dict get $xall $cn $pin written]
+                dict for {kind sv} [shipped_caps $cn $cellname $pin] {
+                    set p [dict get $pr $kind]
+                    set x [dict get $xr $kind]
+                    set w [expr {$x - $p}]
+                    lassign [wiring_check $w [dict get $wire fixed] [dict get $wire moving] [kind_window $h $kind]] ok lo hi
+                    lappend rows [list $cellname $pin $kind $cn $sv $p $x $w \
+                        [dict get $wire fixed] [dict get $wire moving] [dict get $wire diffusion] $ok $lo $hi]
                 }
             }
         }

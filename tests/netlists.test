@@ -66,6 +66,12 @@ test netlists-no-extracted {a cell with no extracted netlist fails naming the fi
     set cinaudit::netlist_root ""
 } -returnCodes error -match glob -result {netlists report: cinaudit_test__cap2: no extracted netlist *cinaudit_test__cap2.spice (make netlists writes it)}
 
+test netlists-cells-extracted {the report reads the cells as plain, and a cell defined on the extracted netlist fails} -body {
+    set cinaudit::cell_order {}
+    define_cell sky130_fd_sc_hd__a2111oi_1 -netlist extracted
+    cinaudit::netlists_rows
+} -returnCodes error -result {netlists report: sky130_fd_sc_hd__a2111oi_1 is defined on the extracted netlist; the report reads the cells as plain}
+
 # the committed report, read back at one row
 
 proc report_row {cell pin kind cn} {
