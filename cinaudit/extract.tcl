@@ -212,14 +212,13 @@ proc cinaudit::spice_number {v} {
 }
 
 # netgen LVS of NETLIST (CELL's .subckt, capacitors dropped) against the
-# kit's SPICE of CELL, in DIR. The ports must also stand in the kit's order,
-# which netgen does not compare. Returns "" on a unique match with no
-# property or pin error, else the first difference.
-proc cinaudit::lvs_check {kit cell netlist dir} {
+# kit's SPICE of CELL, in DIR. The ports must also stand in the kit's order
+# KITPORTS, which netgen does not compare. Returns "" on a unique match with
+# no property or pin error, else the first difference.
+proc cinaudit::lvs_check {kit cell kitports netlist dir} {
     require_tool netgen
     file delete -force $dir
     file mkdir $dir
-    set kitports [dict get [read_netlist [dict get $kit spice] $cell] ports]
     set ours [read_netlist $netlist $cell]
     set ports [dict get $ours ports]
     if {$ports ne $kitports} {
@@ -284,11 +283,11 @@ proc cinaudit::lvs_cell {kit cell file} {
     if {![file readable $file]} {
         error "lvs: $cell: no netlist $file (make netlists writes it)"
     }
-    set why [lvs_check $kit $cell $file [file join $root build lvs $cell]]
+    set ports [dict get [read_netlist [dict get $kit spice] $cell] ports]
+    set why [lvs_check $kit $cell $ports $file [file join $root build lvs $cell]]
     if {$why ne ""} {
         return $why
     }
-    set ports [dict get [read_netlist [dict get $kit spice] $cell] ports]
     set fresh [extract_cell $kit $cell $ports lvs [file join $root build netlists lvs $cell.spice]]
     set a [device_lines [read_file_text $file]]
     set b [device_lines [read_file_text $fresh]]
