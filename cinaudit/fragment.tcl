@@ -50,6 +50,9 @@ proc cinaudit::char_cell {args} {
         set r [char_pin_cap $cellname $pin -corner $cn]
         set results($cellname,$pin,$cn) $r
         dict set all $pin $r
+        if {[dict get $r unmet] ne ""} {
+            puts "note: $cellname $pin ($cn, $nl), probe [dict get $r unmet probe] at [num [dict get $r unmet slew]] s: [dict get $r unmet why]"
+        }
     }
     foreach pin [measured_pins $cellname] {
         set ff [build_path frag $nl $cn $cellname $pin.lib]

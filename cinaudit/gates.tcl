@@ -4,7 +4,7 @@ namespace eval cinaudit {
     # gate 2 bounds
     variable HELDOUT_REL 0.05
     variable HELDOUT_ABS 0.05e-15
-    variable SCALAR_REL 0.02
+    variable SCALAR_REL 0.001
 }
 
 # gate bounds
@@ -256,6 +256,21 @@ proc cinaudit::gate_row {cellname pin e kind s m d ok h} {
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
+# pins whose worst probe still misses at the full grid
+proc cinaudit::unmet_probes {cn h} {
+    variable cell_order
+    set out {}
+    foreach cellname $cell_order {
+        foreach pin [measured_pins $cellname] {
+            set u [dict get [pin_results $cellname $pin $cn] unmet]
+            if {$u eq ""} continue
+            lappend out [format "%s %s %s %.4g %s" $cellname $pin [dict get $u probe] \
+                [expr {[dict get $u slew] / [dict get $h time_s]}] [dict get $u why]]
+        }
+    }
+    return $out
+}
+
 # worst row without kind and status, a tie going to the row that sorts first
 proc cinaudit::gate2_worst {rows} {
     set items [dict create]
@@ -458,6 +473,8 @@ proc cinaudit::run_gates {args} {
     if {[llength $all]} {
         lappend R "worst gate 2 row (cell pin edge slew_ns model_fF direct_fF error_pct): [gate2_worst $all]"
     }
+    set unmet [unmet_probes $cn [dict get $c header]]
+    lappend R "refinement: [llength $unmet] pins with a probe outside [bound_words] at the full grid"
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]
     puts [join $R \n]
 
@@ -470,6 +487,9 @@ proc cinaudit::run_gates {args} {
             lappend T "[lrange $g 0 1] [join [lindex $g 2] /]"
         }
     }
+    lappend T "# probes outside [bound_words] at the full grid: cell pin probe slew_ns reason"
+    if {![llength $unmet]} { lappend T "none" }
+    foreach u $unmet { lappend T $u }
     lappend T "# rows: cell pin edge kind slew_ns model_fF direct_fF status error_pct"
     foreach cellname $cell_order {
         foreach r [dict get $rows_of $cellname] {

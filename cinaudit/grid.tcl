@@ -2,18 +2,22 @@ namespace eval cinaudit {
     # refinement bound and grid size
     variable REFINE_REL 0.025
     variable REFINE_ABS 0.025e-15
-    variable GRID_MAX 7
-    # held-out shares of each interval
-    variable HELDOUT_SHARES {0.3 0.8}
+    variable GRID_MAX 9
+    # probes at every eighth of each base interval
+    variable PROBE_PARTS 8
+    # held-out shares of each interval: 0.3 and 0.7 of one to eight eighths
+    # never land on an eighth, where 0.8 of five would
+    variable HELDOUT_SHARES {0.3 0.7}
 }
 
-# {label slew round} at 1/4, 1/2 and 3/4 of each interval
+# {label slew share} at every eighth of each interval
 proc cinaudit::grid_probes {base} {
+    variable PROBE_PARTS
     set out {}
     set k 0
     foreach a [lrange $base 0 end-1] b [lrange $base 1 end] {
-        foreach f {0.25 0.5 0.75} {
-            lappend out [list p[incr k] [expr {$a + $f * ($b - $a)}] [expr {$f == 0.5 ? "middle" : "quarter"}]]
+        for {set i 1} {$i < $PROBE_PARTS} {incr i} {
+            lappend out [list p[incr k] [expr {$a + $i * ($b - $a) / double($PROBE_PARTS)}] $i/$PROBE_PARTS]
         }
     }
     return $out
@@ -59,6 +63,20 @@ proc cinaudit::probe_misses {grid slew_of figs spans probes} {
     return $out
 }
 
+# the edges a probe misses
+proc cinaudit::probe_why {ed} {
+    set why ""
+    foreach e {rise fall} {
+        if {![dict get $ed $e ok]} {
+            append why [format "%s%s reads %.4f fF against %.4f fF direct (%+.2f%%, bound %.4f fF)" \
+                [expr {$why eq "" ? "" : "; "}] $e [expr {[dict get $ed $e model] * 1e15}] \
+                [expr {[dict get $ed $e direct] * 1e15}] [dict get $ed $e error_pct] \
+                [expr {[dict get $ed $e bound] * 1e15}]]
+        }
+    }
+    return $why
+}
+
 proc cinaudit::refine_grid {base figs spans} {
     variable GRID_MAX
     set slew_of [dict create]
@@ -70,9 +88,11 @@ proc cinaudit::refine_grid {base figs spans} {
         lappend grid $l
     }
     set probes [grid_probes $base]
+    set share_of [dict create]
     foreach pr $probes {
-        lassign $pr label s
+        lassign $pr label s share
         dict set slew_of $label $s
+        dict set share_of $label $share
     }
 
     # every figure present
@@ -86,55 +106,59 @@ proc cinaudit::refine_grid {base figs spans} {
         }
     }
 
-    # middle probes, then quarters against the new grid
-    set decisions {}
-    foreach round {middle quarter} {
-        set these [lsearch -all -inline -index 2 $probes $round]
+    # the greatest miss joins, the lower slew on a tie, and the rest are
+    # read again against the grown grid
+    set left $probes
+    set decided [dict create]
+    set step 0
+    while {1} {
+        set read [probe_misses $grid $slew_of $figs $spans $left]
         set misses {}
-        set read [probe_misses $grid $slew_of $figs $spans $these]
         foreach r $read {
             lassign $r label ed score
             if {$score > 1.0} {
-                lappend misses [list $label [format %.6g $score] [dict get $slew_of $label]]
+                lappend misses [list $label [format %.6g $score] [dict get $slew_of $label] $ed]
             }
         }
+        if {![llength $misses] || [llength $grid] >= $GRID_MAX} break
 
-        # greatest misses join first, the lower slew on a tie
-        set room [expr {$GRID_MAX - [llength $grid]}]
-        set ranked [lsort -real -decreasing -index 1 [lsort -real -index 2 $misses]]
-        set join [lmap m [lrange $ranked 0 [expr {$room - 1}]] {lindex $m 0}]
-
-        # decisions
-        set n [llength $grid]
-        foreach r $read {
-            lassign $r label ed score
-            set why ""
-            foreach e {rise fall} {
-                if {![dict get $ed $e ok]} {
-                    append why [format "%s%s reads %.4f fF against %.4f fF direct (%+.2f%%, bound %.4f fF)" \
-                        [expr {$why eq "" ? "" : "; "}] $e [expr {[dict get $ed $e model] * 1e15}] \
-                        [expr {[dict get $ed $e direct] * 1e15}] [dict get $ed $e error_pct] \
-                        [expr {[dict get $ed $e bound] * 1e15}]]
-                }
-            }
-            if {$label in $join} {
-                set kept 1
-                set why "the $n-slew grid misses it: $why"
-            } elseif {$why ne ""} {
-                set kept 0
-                set why "the $n-slew grid misses it, but the grid is full at $GRID_MAX slews: $why"
-            } else {
-                set kept 0
-                set why "the $n-slew grid reads both edges within [bound_words]"
-            }
-            lappend decisions [dict create probe $label slew [dict get $slew_of $label] round $round \
-                rise [dict get $ed rise] fall [dict get $ed fall] kept $kept why $why]
-        }
-
-        set ls [lmap l [concat $grid $join] {list $l [dict get $slew_of $l]}]
+        lassign [lindex [lsort -real -decreasing -index 1 [lsort -real -index 2 $misses]] 0] label score s ed
+        dict set decided $label [dict create kept 1 step [incr step] \
+            rise [dict get $ed rise] fall [dict get $ed fall] \
+            why "the [llength $grid]-slew grid misses it: [probe_why $ed]"]
+        set ls [lmap l [concat $grid [list $label]] {list $l [dict get $slew_of $l]}]
         set grid [lmap p [lsort -real -index 1 $ls] {lindex $p 0}]
+        set left [lsearch -all -inline -not -exact -index 0 $left $label]
     }
-    return [dict create grid $grid slews [lmap l $grid {dict get $slew_of $l}] probes $decisions]
+
+    # probes left out, read against the final grid
+    set n [llength $grid]
+    set worst ""
+    foreach r $read {
+        lassign $r label ed score
+        set why [probe_why $ed]
+        if {$why eq ""} {
+            set why "the $n-slew grid reads both edges within [bound_words]"
+        } else {
+            set why "the $n-slew grid misses it, but the grid is full at $GRID_MAX slews: $why"
+            if {$worst eq "" || $score > [dict get $worst score]} {
+                set worst [dict create probe $label slew [dict get $slew_of $label] score $score \
+                    rise [dict get $ed rise] fall [dict get $ed fall] why $why]
+            }
+        }
+        dict set decided $label [dict create kept 0 step 0 rise [dict get $ed rise] fall [dict get $ed fall] why $why]
+    }
+
+    # decisions in slew order
+    set decisions {}
+    foreach pr $probes {
+        set label [lindex $pr 0]
+        set d [dict get $decided $label]
+        lappend decisions [dict create probe $label slew [dict get $slew_of $label] share [dict get $share_of $label] \
+            rise [dict get $d rise] fall [dict get $d fall] kept [dict get $d kept] step [dict get $d step] \
+            why [dict get $d why]]
+    }
+    return [dict create grid $grid slews [lmap l $grid {dict get $slew_of $l}] probes $decisions unmet $worst]
 }
 
 # match within 1 ppm

@@ -599,7 +599,8 @@ proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
         bench [dict get $p bench] output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
         hold [dict get $p hold] held [dict get $p held] hold_reason [dict get $p hold_reason] \
         slews $slews load [dict get $p load] pull [dict get $p pull] runs $runs \
-        grid [dict get $grid grid] grid_slews [dict get $grid slews] probes [dict get $grid probes]]
+        grid [dict get $grid grid] grid_slews [dict get $grid slews] probes [dict get $grid probes] \
+        unmet [dict get $grid unmet]]
     if {[dict exists $p levels]} { dict set r levels [dict get $p levels] }
 
     set mil [dict create]

@@ -492,8 +492,8 @@ Review of the changed plan (DR 29 to DR 33)
        its four direct runs at s2 within 2%.
      - ``written-z-at-s1``.
 
-Review at the extracted netlists (DR 34 to DR 38)
--------------------------------------------------
+Cases found while the extracted netlists were built (X1 to X5)
+--------------------------------------------------------------
 
 These cases were found while the extracted netlists were built, by running
 ``make netlists``, ``make lvs``, ``make all`` and ``signoff run`` on this
@@ -508,7 +508,7 @@ tree, and by the LVS tests.
      - Severity
      - Fix
      - Covered by
-   * - DR 34
+   * - X1
      - Magic 8.3.629 writes an extraction's capacitors in an order that changes from run to
        run (three extractions of a2111oi_1 gave three files with the same capacitors), so
        signoff's ``rebuilt`` failed on all six extracted netlists.
@@ -516,14 +516,14 @@ tree, and by the LVS tests.
      - The edit sorts the capacitors by their two nodes, each pair in order, and numbers them
        again. Three extractions now give the same bytes.
      - signoff ``rebuilt`` of ``netlists/extracted/*.spice``; ``extract-edit``.
-   * - DR 35
+   * - X2
      - netgen matches pins by name, so a ``.subckt`` line with two ports exchanged passes
        netgen, while the decks and signoff connect the ports by position.
      - high
      - ``make lvs`` first holds the port order to the kit's ``.subckt``.
      - ``lvs-ports-order``; the nets of two ports exchanged fail netgen's pin matching
        (``lvs-ports-nets``).
-   * - DR 36
+   * - X3
      - The kit's SPICE has no ``ad``, ``as``, ``pd`` or ``ps``, so netgen passes a committed
        netlist whose drain area was changed, and the characterised netlist would differ from
        what LVS judged.
@@ -531,7 +531,7 @@ tree, and by the LVS tests.
      - ``make lvs`` also holds the netlist, without its first line and its capacitors, line
        for line to a fresh capacitor-free extraction.
      - ``lvs-ad-changed``.
-   * - DR 37
+   * - X4
      - ngspice-45 stops the gate deck of ebufn_8 Z at ss on the extracted netlist (A = 1,
        held-out slew 29.75 ps) with 'Timestep too small' at the vertex that starts the fall:
        the step is cut there below ngspice's least step. A maximum step of 2.4 or 2.6 ps
@@ -546,7 +546,7 @@ tree, and by the LVS tests.
        and make prints a note. A second stop, or any other failure, is an error.
      - ``deck-retry-real`` (the point on the netlist it stopped on), ``deck-retry-text``,
        ``deck-retry-other-failure``.
-   * - DR 38
+   * - X5
      - The plan's cost model says the charge integral is unchanged within 0.05% from 0.1 ps
        to 100 ps of maximum step. With a maximum step of 5% of the ramp and vertices only at
        0%, the thresholds, 50% and 100%, xor3_1 C at ff (plain, s2 = 200 ps) read its fall

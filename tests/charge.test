@@ -49,7 +49,7 @@ test charge-c0-50 {C0_50 (0%..50%) is 2 fF within 0.1%} -body {
     off_2ff c0_50
 } -result {}
 
-test charge-probes {the six probes read 2 fF within 0.1% on both edges, none joins: three grid slews} -body {
+test charge-probes {the fourteen probes read 2 fF within 0.1% on both edges, none joins: three grid slews} -body {
     set r [cap2_result]
     set bad {}
     foreach d [dict get $r probes] {
@@ -59,7 +59,7 @@ test charge-probes {the six probes read 2 fF within 0.1% on both edges, none joi
         if {[dict get $d kept]} { lappend bad "[dict get $d probe] joined: [dict get $d why]" }
     }
     list [llength [dict get $r probes]] [dict get $r grid] [join $bad \n]
-} -result {6 {s1 s2 s3} {}}
+} -result {14 {s1 s2 s3} {}}
 
 test charge-written {the written values of the pin are 2 fF within 0.1%, Miller part 0} -body {
     set w [dict get [cap2_result] written]

@@ -5,7 +5,7 @@ define_test_cells cinaudit_test__cap2
 set ::base {2e-11 2.5e-10 5e-10}
 set ::spans {rise {0.3 0.3} fall {0.3 0.3}}
 # base slews and probes in slew order
-set ::order {s1 p1 p2 p3 s2 p4 p5 p6 s3}
+set ::order {s1 p1 p2 p3 p4 p5 p6 p7 s2 p8 p9 p10 p11 p12 p13 p14 s3}
 
 # rise and fall in fF, one value a slew of ::order, with C1 and C2 equal to C
 proc curve {rise fall} {
@@ -19,6 +19,26 @@ proc curve {rise fall} {
     return $figs
 }
 
+# a flat 2 fF curve with VALUE at each LABEL
+proc spikes {args} {
+    set out {}
+    foreach l $::order {
+        set v 2.0
+        foreach {label value} $args { if {$l eq $label} { set v $value } }
+        lappend out $v
+    }
+    return $out
+}
+
+# straight in each base interval, through the three base values
+proc lines {v1 v2 v3} {
+    set out {}
+    foreach {a b} [list $v1 $v2 $v2 $v3] k {0 1} {
+        for {set i 0} {$i < 8} {incr i} { lappend out [expr {$a + ($b - $a) * $i / 8.0}] }
+    }
+    lappend out $v3
+}
+
 proc reversed {figs} {
     set out [dict create]
     foreach l [lreverse [dict keys $figs]] { dict set out $l [dict get $figs $l] }
@@ -29,9 +49,47 @@ proc refined {figs} {
     dict get [cinaudit::refine_grid $::base $figs $::spans] grid
 }
 
-test grid-probes {a quarter, half and three quarters of each base interval, in slew order} -body {
-    lmap p [cinaudit::grid_probes $::base] {list [lindex $p 0] [format %.4g [expr {[lindex $p 1] * 1e12}]] [lindex $p 2]}
-} -result {{p1 77.5 quarter} {p2 135 middle} {p3 192.5 quarter} {p4 312.5 quarter} {p5 375 middle} {p6 437.5 quarter}}
+proc slew_of {} {
+    set out [dict create s1 [lindex $::base 0] s2 [lindex $::base 1] s3 [lindex $::base 2]]
+    foreach p [cinaudit::grid_probes $::base] { dict set out [lindex $p 0] [lindex $p 1] }
+    return $out
+}
+
+# {label score} of PROBES read against GRID
+proc scores {figs grid probes} {
+    set so [slew_of]
+    set prs [lmap l $probes {list $l [dict get $so $l]}]
+    lmap r [cinaudit::probe_misses $grid $so $figs $::spans $prs] {list [lindex $r 0] [lindex $r 2]}
+}
+
+# the former rule, for comparison: middles against the base grid, then
+# the quarters against the grown grid
+proc quarter_rule {figs} {
+    set grid {s1 s2 s3}
+    foreach round {{p4 p11} {p2 p6 p9 p13}} {
+        set join {}
+        foreach r [scores $figs $grid $round] {
+            if {[lindex $r 1] > 1.0} { lappend join [lindex $r 0] }
+        }
+        set so [slew_of]
+        set grid [lmap p [lsort -real -index 1 [lmap l [concat $grid $join] {list $l [dict get $so $l]}]] {lindex $p 0}]
+    }
+    return $grid
+}
+
+# {probe step} of every probe that joined, in the order they joined
+proc joined {figs} {
+    set r [cinaudit::refine_grid $::base $figs $::spans]
+    set out {}
+    foreach d [dict get $r probes] {
+        if {[dict get $d kept]} { lappend out [list [dict get $d probe] [dict get $d step]] }
+    }
+    lsort -integer -index 1 $out
+}
+
+test grid-probes {every eighth of each base interval, fourteen in slew order} -body {
+    lmap p [cinaudit::grid_probes $::base] {list [lindex $p 0] [format %.6g [expr {[lindex $p 1] * 1e12}]] [lindex $p 2]}
+} -result {{p1 48.75 1/8} {p2 77.5 2/8} {p3 106.25 3/8} {p4 135 4/8} {p5 163.75 5/8} {p6 192.5 6/8} {p7 221.25 7/8} {p8 281.25 1/8} {p9 312.5 2/8} {p10 343.75 3/8} {p11 375 4/8} {p12 406.25 5/8} {p13 437.5 6/8} {p14 468.75 7/8}}
 
 test grid-bound-relative {a probe joins past 2.5% of the direct run, where that is over 0.025 fF, both signs} -body {
     set cases {
@@ -53,96 +111,137 @@ test grid-bound-floor {a probe joins past 0.025 fF, where 2.5% is under it, both
     lmap {call want} $cases {expr {[eval $call] == $want ? [continue] : "$call: not $want"}}
 } -result {}
 
-test grid-probe-inside-outside {a middle probe 2.49% off the line stays out, 2.51% off joins} -body {
-    set flat {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0}
+test grid-probe-inside-outside {a probe 2.49% off the line stays out and 2.51% off joins, above and below it} -body {
     set out {}
-    foreach x {0.0249 0.0251} {
-        set r [lreplace $flat 2 2 [expr {2.0 / (1 - $x)}]]
-        lappend out [refined [curve $r $flat]]
+    foreach x {0.0249 0.0251 -0.0249 -0.0251} {
+        lappend out [refined [curve [spikes p5 [expr {2.0 / (1 - $x)}]] [spikes]]]
     }
     set out
-} -result {{s1 s2 s3} {s1 p2 s2 s3}}
+} -result {{s1 s2 s3} {s1 p5 s2 s3} {s1 s2 s3} {s1 p5 s2 s3}}
 
 test grid-all-pass {a pin whose probes all lie on its lines keeps three points (unequal edges and slopes)} -body {
-    refined [curve {1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8} {2.0 2.075 2.15 2.225 2.3 2.275 2.25 2.225 2.2}]
+    refined [curve [lines 1.0 1.4 1.8] [lines 2.0 2.3 2.2]]
 } -result {s1 s2 s3}
 
-# a knee, steep below 135 ps and straight above s2
-set ::knee {2.0 2.4 2.5 2.55 2.6 2.625 2.65 2.675 2.7}
-set ::flat2 {2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0 2.0}
+# a knee at 48.75 ps, steep below it and straight from 77.5 ps up
+set ::knee {1.6 2.2 2.3 2.35 2.4 2.45 2.5 2.55 2.6 2.63125 2.6625 2.69375 2.725 2.75625 2.7875 2.81875 2.85}
 
-test grid-knee {the knee refines the first interval only: its middle, then its lower quarter} -body {
-    set r [cinaudit::refine_grid $::base [curve $::knee $::flat2] $::spans]
-    list [dict get $r grid] [lmap d [dict get $r probes] {list [dict get $d probe] [dict get $d kept]}]
-} -result {{s1 p1 p2 s2 s3} {{p2 1} {p5 0} {p1 1} {p3 0} {p4 0} {p6 0}}}
+test grid-knee-quarters {the knee lies in an interval that a quarter probe split: the quarter rule stops with the 1/8 probe missed} -body {
+    set f [curve $::knee [spikes]]
+    set q [quarter_rule $f]
+    list $q [lmap r [scores $f $q {p1}] {expr {[lindex $r 1] > 1.0}}]
+} -result {{s1 p2 p4 s2 s3} 1}
+
+test grid-knee-eighths {the eighth rule takes the knee's own probe first, and then the first interval reads within the bound} -body {
+    set r [cinaudit::refine_grid $::base [curve $::knee [spikes]] $::spans]
+    list [dict get $r grid] [dict get $r unmet] \
+        [lmap d [dict get $r probes] {expr {[dict get $d kept] ? [list [dict get $d probe] [dict get $d step]] : [continue]}}]
+} -result {{s1 p1 s2 s3} {} {{p1 1}}}
 
 test grid-knee-fall {the same knee on the fall edge alone refines alike} -body {
-    refined [curve $::flat2 $::knee]
-} -result {s1 p1 p2 s2 s3}
+    refined [curve [spikes] $::knee]
+} -result {s1 p1 s2 s3}
 
-test grid-knee-reasons {each probe's reason: the miss with its reading and bound, or within the bound} -body {
-    set r [cinaudit::refine_grid $::base [curve $::knee $::flat2] $::spans]
-    lmap d [dict get $r probes] {list [dict get $d probe] [dict get $d why]}
-} -result {{p2 {the 3-slew grid misses it: rise reads 2.3000 fF against 2.5000 fF direct (-8.00%, bound 0.0625 fF)}} {p5 {the 3-slew grid reads both edges within max(2.5%, 0.025 fF)}} {p1 {the 4-slew grid misses it: rise reads 2.2500 fF against 2.4000 fF direct (-6.25%, bound 0.0600 fF)}} {p3 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}} {p4 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}} {p6 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}}}
+test grid-knee-reasons {a joined probe gives its miss against the grid it joined, the others their reading against the final grid} -body {
+    set r [cinaudit::refine_grid $::base [curve $::knee [spikes]] $::spans]
+    lmap d [lrange [dict get $r probes] 0 1] {list [dict get $d probe] [dict get $d why]}
+} -result {{p1 {the 3-slew grid misses it: rise reads 1.7250 fF against 2.2000 fF direct (-21.59%, bound 0.0550 fF)}} {p2 {the 4-slew grid reads both edges within max(2.5%, 0.025 fF)}}}
 
-# both middles join, then p6 (4.8 bounds) and p1 (3.48) ahead of p4 (3.33) and p3 (2.0)
-set ::zigzag {2.0 2.3 2.2 2.0 2.0 2.4 2.4 2.5 2.0}
+test grid-greatest-first {of two unequal misses the greater joins first, in both orders of the values and of the figures} -body {
+    set out {}
+    foreach pair {{2.3 2.4} {2.4 2.3}} {
+        lassign $pair a b
+        set f [curve [spikes p2 $a p10 $b] [spikes]]
+        lappend out [lindex [joined $f] 0 0] [lindex [joined [reversed $f]] 0 0]
+    }
+    set out
+} -result {p10 p10 p2 p2}
 
-test grid-seven {every probe misses: the grid stops at seven points, the greatest quarter misses first, in both orders} -body {
-    set f [curve $::zigzag $::flat2]
-    list [refined $f] [refined [reversed $f]]
-} -result {{s1 p1 p2 s2 p5 p6 s3} {s1 p1 p2 s2 p5 p6 s3}}
+test grid-tie {two probes that miss by the same share: the lower slew joins first, in both orders} -body {
+    set f [curve [spikes p2 2.3 p10 2.3] [spikes]]
+    list [lrange [joined $f] 0 1] [lrange [joined [reversed $f]] 0 1]
+} -result {{{p2 1} {p10 2}} {{p2 1} {p10 2}}}
 
-test grid-seven-exchanged {p1 and p4 exchange rank (p1 1.82 bounds): p4 joins, in both orders} -body {
-    set f [curve [lreplace $::zigzag 1 1 2.2] $::flat2]
-    list [refined $f] [refined [reversed $f]]
-} -result {{s1 p2 s2 p4 p5 p6 s3} {s1 p2 s2 p4 p5 p6 s3}}
+# every probe off its neighbours' line, more than six joins could mend
+set ::zigzag {2.0 2.5 2.0 2.6 2.0 2.4 2.0 2.7 2.0 2.45 2.0 2.55 2.0 2.35 2.0 2.65 2.0}
 
-test grid-seven-full-reason {a probe that misses a full grid says so} -body {
-    set r [cinaudit::refine_grid $::base [curve $::zigzag $::flat2] $::spans]
-    set d [lsearch -inline -index 1 [dict get $r probes] p4]
-    list [dict get $d kept] [string match "*the grid is full at 7 slews: rise reads*" [dict get $d why]]
-} -result {0 1}
+test grid-nine {the grid stops at nine slews, each probe joining as the greatest miss of the grid before it, the same in both orders} -body {
+    set f [curve $::zigzag [spikes]]
+    set r [cinaudit::refine_grid $::base $f $::spans]
+    set bad {}
+    set grid {s1 s2 s3}
+    set so [slew_of]
+    set left [lrange [lmap l $::order {expr {$l in {s1 s2 s3} ? [continue] : $l}}] 0 end]
+    foreach j [joined $f] {
+        lassign $j label step
+        set best [lindex [lsort -real -decreasing -index 1 [scores $f $grid $left]] 0]
+        if {[lindex $best 0] ne $label && [format %.6g [lindex $best 1]] ne [format %.6g [lindex [lsearch -inline -index 0 [scores $f $grid $left] $label] 1]]} {
+            lappend bad "step $step: $label joined, $best misses more"
+        }
+        set left [lsearch -all -inline -not -exact $left $label]
+        set grid [lmap p [lsort -real -index 1 [lmap l [concat $grid [list $label]] {list $l [dict get $so $l]}]] {lindex $p 0}]
+    }
+    if {$grid ne [dict get $r grid]} { lappend bad "replayed grid $grid, refined [dict get $r grid]" }
+    list [llength [dict get $r grid]] [expr {[dict get $r grid] eq [refined [reversed $f]]}] [join $bad \n]
+} -result {9 1 {}}
 
-test grid-seven-tie {p1 and p4 miss by the same share: the lower slew joins, in both orders} -body {
-    set f [curve {2.0 2.3 2.2 2.0 2.0 2.3 2.2 2.5 2.0} $::flat2]
-    list [refined $f] [refined [reversed $f]]
-} -result {{s1 p1 p2 s2 p5 p6 s3} {s1 p1 p2 s2 p5 p6 s3}}
+test grid-nine-unmet {a pin still outside the bound at nine slews reports its worst probe against the final grid} -body {
+    set f [curve $::zigzag [spikes]]
+    set r [cinaudit::refine_grid $::base $f $::spans]
+    set left [lmap d [dict get $r probes] {expr {[dict get $d kept] ? [continue] : [dict get $d probe]}}]
+    set worst [lindex [lsort -real -decreasing -index 1 [scores $f [dict get $r grid] $left]] 0]
+    set u [dict get $r unmet]
+    list [expr {[dict get $u probe] eq [lindex $worst 0]}] [expr {[lindex $worst 1] > 1.0}] \
+        [string match "the 9-slew grid misses it, but the grid is full at 9 slews: rise reads *" [dict get $u why]] \
+        [string equal [dict get $u probe] [dict get [cinaudit::refine_grid $::base [reversed $f] $::spans] unmet probe]]
+} -result {1 1 1 1}
 
 test grid-missing-figure {a probe without its figures fails naming it} -body {
-    cinaudit::refine_grid $::base [dict remove [curve $::knee $::flat2] p4] $::spans
-} -returnCodes error -result {refine_grid: no c of rise at p4 (3.125e-10 s)}
+    cinaudit::refine_grid $::base [dict remove [curve $::knee [spikes]] p4] $::spans
+} -returnCodes error -result {refine_grid: no c of rise at p4 (1.35e-10 s)}
 
-test grid-heldout-never-on-grid {for each of the 64 sets of joined probes: 0.3 and 0.8 of each interval, none on a grid slew or a probe} -body {
-    set probes [cinaudit::grid_probes $::base]
-    set ps [lmap p $probes {lindex $p 1}]
+test grid-heldout-every-interval {for every final interval of one to eight eighths in both base intervals of every corner: 0.3 and 0.7 of it, none on a grid slew or a probe} -body {
     set bad {}
-    for {set m 0} {$m < 64} {incr m} {
-        set grid $::base
-        for {set k 0} {$k < 6} {incr k} {
-            if {$m & (1 << $k)} { lappend grid [lindex $ps $k] }
-        }
-        set grid [lsort -real $grid]
-        if {[catch {cinaudit::heldout_slews $grid $ps {}} held]} {
-            lappend bad "grid $grid: $held"
-            continue
-        }
-        if {[llength $held] != 2 * ([llength $grid] - 1)} {
-            lappend bad "grid $grid: [llength $held] held-out slews"
-        }
-        foreach s $held {
-            foreach g [concat $grid $ps] {
-                if {abs($s - $g) <= 1e-3 * $g} { lappend bad "grid $grid: held-out $s near $g" }
+    set n 0
+    foreach cn {tt ss ff} {
+        set corner_base [dict get [cinaudit::corner $cn] slews]
+        set points [concat $corner_base [lmap p [cinaudit::grid_probes $corner_base] {lindex $p 1}]]
+        foreach a [lrange $corner_base 0 end-1] b [lrange $corner_base 1 end] {
+            for {set i 0} {$i < 8} {incr i} {
+                for {set j [expr {$i + 1}]} {$j <= 8} {incr j} {
+                    set lo [expr {$a + $i * ($b - $a) / 8.0}]
+                    set hi [expr {$a + $j * ($b - $a) / 8.0}]
+                    incr n
+                    if {[catch {cinaudit::heldout_slews [list $lo $hi] $points {}} held]} {
+                        lappend bad "$cn $i/8..$j/8 of [list $a $b]: $held"
+                        continue
+                    }
+                    foreach s $held {
+                        foreach g $points {
+                            if {abs($s - $g) <= 1e-3 * $g} { lappend bad "$cn $i/8..$j/8 of [list $a $b]: held-out $s near $g" }
+                        }
+                    }
+                }
             }
         }
     }
-    join $bad \n
-} -result {}
+    list $n [join $bad \n]
+} -result {216 {}}
 
-test grid-heldout-values {0.3 and 0.8 of each interval of a refined grid, with a listed slew} -body {
+test grid-heldout-five-eighths {the interval 106.25..250 ps (xor3_1 C rise, tt): 0.8 of it is the 7/8 probe, 0.3 and 0.7 are not} -body {
+    set probes [lmap p [cinaudit::grid_probes $::base] {lindex $p 1}]
+    set grid {2e-11 1.0625e-10 2.5e-10 5e-10}
+    set old $cinaudit::HELDOUT_SHARES
+    set cinaudit::HELDOUT_SHARES {0.3 0.8}
+    set rc [catch {cinaudit::heldout_slews $grid $probes {}} msg]
+    set cinaudit::HELDOUT_SHARES $old
+    list $rc $msg [lmap s [cinaudit::heldout_slews $grid $probes {}] {format %.6g [expr {$s * 1e12}]}]
+} -result {1 {held-out slew 2.2125e-10 s equals a grid slew or a probe (2.2125e-10 s)} {45.875 80.375 149.375 206.875 325 425}}
+
+test grid-heldout-values {0.3 and 0.7 of each interval of a refined grid, with a listed slew} -body {
     set held [cinaudit::heldout_slews {2e-11 1.35e-10 2.5e-10 5e-10} {} {4e-10}]
     lmap s $held {format %.5g [expr {$s * 1e12}]}
-} -result {54.5 112 169.5 227 325 400 450}
+} -result {54.5 100.5 169.5 215.5 325 400 425}
 
 test grid-heldout-on-probe {a listed slew on a probe fails} -body {
     cinaudit::heldout_slews $::base [lmap p [cinaudit::grid_probes $::base] {lindex $p 1}] {1.35e-10}
@@ -154,8 +253,8 @@ test grid-heldout-outside {a listed slew outside the grid fails} -body {
 
 test grid-corner-heldout-on-probe {define_corner refuses a -heldout slew on a probe} -body {
     define_corner tprobe -kit sky130A -liberty [file join $::casedir cinaudit_test.lib] \
-        -models tt -slews {0.02 0.25 0.5} -heldout {0.375}
-} -returnCodes error -result {define_corner: tprobe: -heldout slew 0.375 is a base slew or a probe of the grid}
+        -models tt -slews {0.02 0.25 0.5} -heldout {0.34375}
+} -returnCodes error -result {define_corner: tprobe: -heldout slew 0.34375 is a base slew or a probe of the grid}
 
 # C1 and C2 lists in fF, one value a grid slew
 proc refined_result {grid c1r c2r c1f c2f} {

@@ -68,12 +68,12 @@ test units-bound-heldout-floor {gate 2: within 0.05 fF where 5% is under it} -bo
     }
 } -result {}
 
-test units-bound-scalar {gate 2: the written scalar within 2% of the direct run at s2} -body {
+test units-bound-scalar {gate 2: the written scalar within 0.1% of the direct run at s2} -body {
     check_cases {
-        {cinaudit::scalar_ok [expr {2e-15 * 1.0199}] 2e-15} 1
-        {cinaudit::scalar_ok [expr {2e-15 * 1.0201}] 2e-15} 0
-        {cinaudit::scalar_ok [expr {2e-15 * 0.9801}] 2e-15} 1
-        {cinaudit::scalar_ok [expr {2e-15 * 0.9799}] 2e-15} 0
+        {cinaudit::scalar_ok [expr {2e-15 * 1.00099}] 2e-15} 1
+        {cinaudit::scalar_ok [expr {2e-15 * 1.00101}] 2e-15} 0
+        {cinaudit::scalar_ok [expr {2e-15 * 0.99901}] 2e-15} 1
+        {cinaudit::scalar_ok [expr {2e-15 * 0.99899}] 2e-15} 0
     }
 } -result {}
 

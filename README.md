@@ -109,19 +109,30 @@ mean, as for an input.
 ### Slew grid
 
 Every pin starts from its corner's three slews s1 < s2 < s3, its base grid.
-The pin's deck also runs six probes, at a quarter, half and three quarters of
-each base interval, in the same ngspice process. A probe joins the grid when
-the linear reading of the receiver tables misses its direct run by more than
-max(2.5%, 0.025 fF) on either edge.
+The pin's deck also runs fourteen probes, at every eighth of each base
+interval, in the same ngspice process. The grid then grows one probe at a
+time. Each probe is read against the linear receiver model of the current
+grid on both edges, and the probe that misses its direct run by the most,
+as a share of max(2.5%, 0.025 fF), joins the grid. On a tie the lower slew
+joins. The remaining probes are read again against the grown grid, and the
+growth stops when every probe is within the bound or the grid has nine
+slews.
 
-| step | probes | read against | joins the grid when |
-|---|---|---|---|
-| 1 | the two middles | the base grid | the reading misses the probe on either edge |
-| 2 | the four quarters | the grid after step 1 | the reading misses the probe and the grid has fewer than seven slews, the greatest miss (as a share of the bound) first and the lower slew first on a tie |
+A pin has three to nine grid slews. The hold runs are made at the base
+slews only. The results file keeps every probe with its slew, its share of
+the base interval, both edges' reading and direct run, whether it joined,
+at which step and why. A joined probe's reading is the one against the
+grid it joined. Every other probe's reading is against the final grid. A
+pin whose probes are not all within the bound at nine slews is no error,
+because gate 2 judges the pin. Its worst probe is kept in the results file
+(`unmet`), printed by `make` as a note, and listed in `gates.txt`.
 
-A pin has three to seven grid slews. The hold runs are made at the base
-slews only. The results file keeps every probe with its slew, both edges'
-reading and direct run, whether it joined and why.
+Probes finer than quarters are needed because a probe that joins splits
+its interval, and a quarter rule never looks inside the halves it leaves.
+With probes at a quarter, half and three quarters only, ebufn_8 Z fall
+(tt, plain) joined 77.5 and 135 ps, and a direct run at 42 to 44 ps read
+4.92% above the written model, where no probe had looked (Design review,
+case 34).
 
 The tt slews (20, 250 and 500 ps) were chosen with `tools/slew_sweep.tcl`
 on a2111oi_1 and nand4b_4 (tt, plain netlists, 5 fF, switching state, the
@@ -182,13 +193,19 @@ stand in `signoff/pending`.
 | gate | compares | bar |
 |---|---|---|
 | 1, kit median | the median of \|e\| over every (pin, kind) with a shipped value, e = (measured - shipped) / shipped, per corner and netlist | 25% on plain netlists, 10% on extracted |
-| 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.8 of each interval of the pin's written grid, plus the corner's `-heldout` slews | max(5%, 0.05 fF) |
-| 2, scalar read-back | `rise_capacitance` and `fall_capacitance` against a direct run at s2 | 2% |
-| 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), and its tables against the mean of the two levels of each edge | 2%, and as held-out slews |
+| 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.7 of each interval of the pin's written grid, plus the corner's `-heldout` slews | max(5%, 0.05 fF) |
+| 2, scalar read-back | `rise_capacitance` and `fall_capacitance` against a direct run at s2 | 0.1% |
+| 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), and its tables against the mean of the two levels of each edge | 0.1%, and as held-out slews |
 
 The direct runs of gate 2 come from a deck of their own (`cinaudit gate-run`)
 whose results the model never reads. A held-out slew never equals a grid
-slew or a probe.
+slew or a probe. Every final interval spans one to eight eighths of its
+base interval, and 0.3 or 0.7 of a whole number of eighths below nine is
+never a whole number of eighths, so no held-out slew can fall on a probe.
+The direct run at s2 repeats the pin deck's own run, so a written scalar
+reads equal to it to the written value's rounding. The read-back's 0.1%
+is that rounding with margin, and it shows an exchanged rise and fall
+wherever the two differ by more than 0.1%.
 
 Gate 1 writes a corner or leaves it out. A corner that misses has no
 written library and no committed sample, and `excluded.txt` says so with
