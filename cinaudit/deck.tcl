@@ -185,7 +185,7 @@ proc cinaudit::log_errors {text} {
 }
 
 # key a model file by its path below $PDK_ROOT, so that the key does not
-# change with where the kit is installed; a file elsewhere keeps its whole path
+# change with where the kit is installed
 proc cinaudit::model_key_path {kroot file} {
     set file [path_lexical $file]
     set kroot [path_lexical $kroot]
@@ -196,13 +196,11 @@ proc cinaudit::model_key_path {kroot file} {
 }
 
 namespace eval cinaudit {
-    # a deck that ngspice stops with 'Timestep too small' runs once more with
-    # every step and maximum step scaled by this
+    # scale every step and maximum step by this on the one rerun of a deck
+    # that ngspice stops with 'Timestep too small'
     variable RETRY_STEP 0.8
 }
 
-# the cache key of a deck: its text, the netlist's bytes, the .spiceinit,
-# ngspice's version and the model section's include closure
 proc cinaudit::deck_key {deck netlist corner_name} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
@@ -214,8 +212,6 @@ proc cinaudit::deck_key {deck netlist corner_name} {
     return [sha256_text [join $parts \n]]
 }
 
-# DECK with every tran's step and maximum step x RETRY_STEP, and a third
-# line that says why
 proc cinaudit::retry_deck {deck why} {
     variable RETRY_STEP
     set out {}
@@ -234,11 +230,10 @@ proc cinaudit::retry_deck {deck why} {
     return [join $out \n]
 }
 
-# The EXPECT measures by name, from the cache or a fresh ngspice run. Run a
-# deck that ngspice stops with 'Timestep too small' once more as retry_deck
-# writes it, because such a stop was seen at one ramp vertex that a slightly
-# different step runs through. KEY.stop keeps the stop, so later runs go to
-# the second deck at once. Any other failure, or a second stop, is an error.
+# run a deck that ngspice stops with 'Timestep too small' once more with a
+# smaller step, because such a stop was seen at one ramp vertex that a
+# slightly different step runs through. KEY.stop records the stop so that
+# later runs go straight to the second deck.
 proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
     set key [deck_key $deck $netlist $corner_name]
     set stop [file join [cache_dir] $key.stop]
@@ -309,7 +304,7 @@ proc cinaudit::run_deck_once {deck netlist corner_name expect rundir} {
     close $f
 
     # log and measures
-    # a stop of the transient is named first, for run_deck's one retry
+    # name a transient stop first, because run_deck retries on it
     set bad [log_errors $text]
     set stops [lsearch -all -inline $bad {*Timestep too small*}]
     set bad [concat $stops [lsearch -all -inline -not $bad {*Timestep too small*}]]
@@ -337,8 +332,7 @@ proc cinaudit::run_deck_once {deck netlist corner_name expect rundir} {
     return $keep
 }
 
-# cost figures of one ngspice log for make bench: elapsed, load and tran in
-# seconds and the number of netlist loads
+# ngspice cost for make bench
 proc cinaudit::log_cost {text where} {
     set circuits 0
     set elapsed {}
@@ -387,8 +381,7 @@ proc cinaudit::log_cost {text where} {
     return $sum
 }
 
-# CPU seconds of a shell's children (user and system), from the second
-# line of bash's times, for make bench
+# children's cpu seconds from bash times
 proc cinaudit::times_cpu {text} {
     set lines [split [string trim $text] \n]
     if {[llength $lines] != 2} {

@@ -1,6 +1,6 @@
 namespace eval cinaudit {
-    # replaces '#' in Magic's node names, which ngspice's control language
-    # reads as the start of a comment
+    # replace '#' in Magic's node names by this, because ngspice's control
+    # language reads '#' as the start of a comment
     variable HASH_SUB _n
 }
 
@@ -19,8 +19,7 @@ proc cinaudit::magic_version {} {
     return $magic_version
 }
 
-# Magic on a copy of CELL.mag in DIR; returns Magic's raw SPICE of VIEW
-# (c or lvs) as text. DIR is emptied first.
+# magic on a copy of the layout
 proc cinaudit::extract_raw {kit cell view dir} {
     variable root
     global env
@@ -62,9 +61,7 @@ proc cinaudit::read_file_text {file} {
     return $t
 }
 
-# Magic's SPICE of CELL edited for cinaudit: a first line naming the
-# generator, the .subckt ports in the order PORTS, '#' in every node name
-# replaced. Returns the text; any surprise is an error.
+# generator line, port order, node names
 proc cinaudit::extracted_text {raw cell ports view} {
     variable HASH_SUB
     set lines [split [string trimright $raw \n] \n]
@@ -97,9 +94,8 @@ proc cinaudit::extracted_text {raw cell ports view} {
         }
         if {$key eq ".ends"} {
             set seen_ends 1
-            # Magic writes the capacitors in an order of its own that
-            # changes from run to run: they go out sorted by their nodes
-            # (each pair in order) and numbered again
+            # sort the capacitors by their nodes and number them again,
+            # because Magic writes them in an order that changes between runs
             set i 0
             foreach c [lsort -index 0 [lsort -index 1 [lsort -dictionary -index 2 $caps]]] {
                 lappend out "C$i [join $c]"
@@ -131,7 +127,8 @@ proc cinaudit::extracted_text {raw cell ports view} {
     if {!$seen_subckt || !$seen_ends} {
         error "extract: $cell: Magic's SPICE has no .subckt $cell ... .ends"
     }
-    # a renamed node must not meet a name Magic gave (SPICE is case-blind)
+    # refuse a renamed node that meets a name Magic gave, ignoring case as
+    # SPICE does
     set plainnames {}
     foreach l [split $raw \n] {
         foreach t [regexp -all -inline {\S+} $l] {
@@ -150,8 +147,6 @@ proc cinaudit::extracted_text {raw cell ports view} {
     return "$head\n[join $out \n]\n"
 }
 
-# extract CELL's VIEW into FILE: Magic in build/extract/VIEW/CELL, the edit,
-# a write to a temporary name and a rename
 proc cinaudit::extract_cell {kit cell ports view file} {
     variable root
     set dir [file join $root build extract $view $cell]
@@ -165,8 +160,7 @@ proc cinaudit::extract_cell {kit cell ports view file} {
     return $file
 }
 
-# the lines of a netlist's text that are not capacitors, nor the first
-# (generator) line, continuation lines joined
+# continuations joined, generator line dropped
 proc cinaudit::device_lines {text} {
     set out {}
     foreach l [lrange [split [string trimright $text \n] \n] 1 end] {
@@ -179,7 +173,7 @@ proc cinaudit::device_lines {text} {
     return [lsearch -all -inline -not -regexp $out {^\s*[cC]}]
 }
 
-# the capacitors of a netlist's text: {name a b value_F} each
+# {name a b farads} each
 proc cinaudit::capacitor_lines {text} {
     set out {}
     foreach l [split $text \n] {
@@ -197,7 +191,7 @@ proc cinaudit::capacitor_lines {text} {
     return $out
 }
 
-# a SPICE number with an optional scale suffix, in SI
+# scale suffix to SI
 proc cinaudit::spice_number {v} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
     if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-z]*)$} $v -> num suf]} {
@@ -211,14 +205,11 @@ proc cinaudit::spice_number {v} {
     error "not a SPICE number: $v"
 }
 
-# netgen LVS of NETLIST (CELL's .subckt, capacitors dropped) against the
-# kit's SPICE of CELL, in DIR. The ports must also stand in the kit's order
-# KITPORTS, which netgen does not compare. Returns "" on a unique match with
-# no property or pin error, else the first difference.
 proc cinaudit::lvs_check {kit cell kitports netlist dir} {
     require_tool netgen
     file delete -force $dir
     file mkdir $dir
+    # check the port order here, because netgen does not compare it
     set ours [read_netlist $netlist $cell]
     set ports [dict get $ours ports]
     if {$ports ne $kitports} {
@@ -243,8 +234,7 @@ proc cinaudit::lvs_check {kit cell kitports netlist dir} {
     return [expr {$why eq "" ? "" : "netgen: $why"}]
 }
 
-# netgen's report: "" for "Final result: Circuits match uniquely." and
-# nothing after it, else the first difference it names
+# first difference in netgen's report
 proc cinaudit::lvs_difference {report} {
     set lines [split $report \n]
     set fin [lsearch -all $lines {Final result:*}]
@@ -256,8 +246,7 @@ proc cinaudit::lvs_difference {report} {
     if {[string trim [lindex $tail 0]] eq "Final result: Circuits match uniquely." && ![llength $rest]} {
         return ""
     }
-    # netgen's verdict, then the first line that names a difference after
-    # the top cell's summary (a property line with the devices it compares)
+    # verdict and first difference
     set verdict [join [lmap l [concat [lindex $tail 0] [lrange $rest 0 0]] {string trim $l}] { }]
     set start [lindex [lsearch -all $lines {Subcircuit summary:*}] end]
     if {$start eq ""} { set start 0 }
@@ -265,6 +254,7 @@ proc cinaudit::lvs_difference {report} {
         set l [lindex $lines $i]
         if {[regexp {\*\*Mismatch\*\*|delta=|do not match|has no match|no matching} $l]} {
             set what [regsub -all {\s+} [string trim $l] { }]
+            # a property line's devices stand on the line above
             if {[string match *delta=* $l]} {
                 set what "[string trim [lindex $lines [expr {$i - 1}]]] $what"
             }
@@ -274,10 +264,6 @@ proc cinaudit::lvs_difference {report} {
     return $verdict
 }
 
-# LVS of a committed extracted netlist FILE of CELL: netgen against the
-# kit's SPICE, then its devices line for line against a fresh capacitor-free
-# extraction (build/netlists/lvs/CELL.spice), so that what netgen judged is
-# what Magic gives. Returns "" or the first difference.
 proc cinaudit::lvs_cell {kit cell file} {
     variable root
     if {![file readable $file]} {
@@ -288,6 +274,8 @@ proc cinaudit::lvs_cell {kit cell file} {
     if {$why ne ""} {
         return $why
     }
+    # compare the devices line for line with a fresh capacitor-free
+    # extraction as well, to show that netgen passed what Magic writes
     set fresh [extract_cell $kit $cell $ports lvs [file join $root build netlists lvs $cell.spice]]
     set a [device_lines [read_file_text $file]]
     set b [device_lines [read_file_text $fresh]]

@@ -15,7 +15,7 @@ proc cinaudit::ff {x} { return [format %.4f [expr {$x * 1e15}]] }
 proc cinaudit::pct {x} { return [format %+.2f [expr {$x * 100.0}]] }
 proc cinaudit::share {x} { return "[format %g [expr {$x * 100.0}]]%" }
 
-# SHIP in SI units, R the pin's results
+# shipped values in SI units
 proc cinaudit::pin_findings {cellname pin ship r netlist} {
     variable OVER_BOUND
     variable EDGE_ORDER_MIN
@@ -68,7 +68,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
         if {[dict exists $w $kind]} {
             set m [dict get $w $kind]
         } else {
-            # a disabled driver's pin has capacitance only, so the edge is named
+            # disabled driver, capacitance only
             set kind capacitance
             set edge "$e edge, the mean of its levels: "
             set m [dict get $r runs switch s2 $e c]
@@ -96,7 +96,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     return $out
 }
 
-# the bounds of the rules, as pin_findings uses them
+# rule bounds for the header
 proc cinaudit::findings_rules {netlist} {
     variable OVER_BOUND
     variable EDGE_ORDER_MIN
@@ -106,7 +106,6 @@ proc cinaudit::findings_rules {netlist} {
     return "over_bound |e| > [share [dict get $OVER_BOUND $netlist]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]"
 }
 
-# {file corner} of a report writer's FILE -corner CORNER
 proc cinaudit::report_args {cmd argv} {
     parse_key_args $cmd argv keys {-corner} flags {}
     check_argc $cmd $argv 1 FILE
@@ -115,7 +114,7 @@ proc cinaudit::report_args {cmd argv} {
     return [list [lindex $argv 0] $keys(-corner)]
 }
 
-# the corner's base slews in the Liberty time unit, for report headers
+# base slews for report headers
 proc cinaudit::base_grid_words {cn} {
     set c [corner $cn]
     set tu [dict get $c header time_s]

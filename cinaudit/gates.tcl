@@ -38,7 +38,7 @@ proc cinaudit::char_gate {args} {
     set cl [cell $cellname $cmd]
     set tpl charge.sp
 
-    # one deck for the inputs, one for each disabled driver's pin
+    # input deck, disabled driver decks
     set decks {}
     set inputs [dict get $cl inputs]
     if {[llength $inputs]} { lappend decks $inputs }
@@ -46,8 +46,7 @@ proc cinaudit::char_gate {args} {
 
     set out [dict create]
     foreach pins $decks {
-        # switching at held-out slews and s2, hold at s2; every level of a
-        # disabled driver at held-out slews and s2
+        # points at held-out slews and s2
         set points {}
         set id 0
         foreach pin $pins {
@@ -79,7 +78,8 @@ proc cinaudit::char_gate {args} {
             }
         }
 
-        # a deck takes one load and one pull, so its pins must share them
+        # refuse pins that differ in load or pull, because a deck takes one
+        # of each
         set first [plan $cellname [lindex $pins 0]]
         foreach pin $pins {
             foreach k {load pull} {
@@ -108,7 +108,7 @@ proc cinaudit::gate_results {cellname cn} {
     return [read_dict_file [build_path gate $nl $cn $cellname.tcl] "gate runs of $cellname"]
 }
 
-# {rise fall} of the run at slew S, matched within 1 ppm
+# slew matched within 1 ppm
 proc cinaudit::gate_direct {gr pin kind s} {
     if {![dict exists $gr $pin]} {
         error "gate runs: no pin $pin"
@@ -122,7 +122,7 @@ proc cinaudit::gate_direct {gr pin kind s} {
     error "gate runs: pin $pin has no $kind run at [num $s] s"
 }
 
-# {rise fall} of a disabled driver's pin at slew S, the mean over its levels
+# mean over the levels
 proc cinaudit::gate_direct_levels {gr pin levels s} {
     set r 0.0
     set f 0.0
@@ -179,7 +179,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         set r [pin_results $cellname $pin $cn]
         set probes [lmap d [dict get $r probes] {dict get $d slew}]
 
-        # a disabled driver's pin is held to the mean of its levels
+        # disabled driver, mean of levels
         if {[dict get $r bench] eq "disabled"} {
             set levels [dict keys [dict get $r levels]]
             set direct [list gate_direct_levels $gr $pin $levels]
@@ -215,7 +215,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             lappend rows [gate_row $cellname $pin $e scalar $s2 $m $d [scalar_ok $m $d] $h]
         }
 
-        # capacitance at s2 where the pin has no rise or fall value
+        # disabled driver, capacitance at s2
         if {[dict get $r bench] eq "disabled"} {
             foreach k {rise_capacitance fall_capacitance} {
                 if {[dict exists $w $k]} {
@@ -234,7 +234,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
     return $rows
 }
 
-# {cell pin slews} per input, in Liberty time units
+# slews in Liberty time units
 proc cinaudit::written_grids {cellname cn cellgroup} {
     set h [dict get [corner $cn] header]
     set out {}
@@ -256,7 +256,7 @@ proc cinaudit::gate_row {cellname pin e kind s m d ok h} {
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
-# worst row without kind and status, a tie going to the row that sorts first
+# worst row, ties to the first in order
 proc cinaudit::gate2_worst {rows} {
     set items [dict create]
     set byname [dict create]
@@ -272,8 +272,7 @@ proc cinaudit::gate2_worst {rows} {
     return [list {*}[lrange $r 0 2] {*}[lrange $r 4 6] [lindex $r 8]]
 }
 
-# {cell pin kind shipped measured e} per shipped value
-# the shipped capacitance kinds of a pin at corner CN, kind -> farads
+# kind -> farads
 proc cinaudit::shipped_caps {cn cellname pin} {
     set c [corner $cn]
     set out [dict create]
@@ -303,7 +302,7 @@ proc cinaudit::kit_errors {cn} {
     return $out
 }
 
-# gate 1: {median count bar ok} over every (pin, kind) with a shipped value
+# gate 1 kit median
 proc cinaudit::gate1 {cn netlist} {
     variable KIT_MEDIAN_BAR
     set errs [kit_errors $cn]
@@ -311,7 +310,7 @@ proc cinaudit::gate1 {cn netlist} {
     return [list $med [llength $errs] [dict get $KIT_MEDIAN_BAR $netlist] [kit_median_ok $med $netlist]]
 }
 
-# {rows problems}: a row is {number key reason line}, a problem names its line
+# signoff/pending rows
 proc cinaudit::pending_parse {text where} {
     set rows {}
     set problems {}
@@ -376,7 +375,7 @@ proc cinaudit::run_gates {args} {
     set R {}
     lappend R "# gates of cinaudit (make gates), corner $cn, $nl netlists, [ngspice_version]"
 
-    # gate 1 writes the corner or leaves it out
+    # gate 1, corner written or left out
     lassign [gate1 $cn $nl] med count bar g1
     set present [dict create]
     set rows_of [dict create]
@@ -405,7 +404,7 @@ proc cinaudit::run_gates {args} {
     lappend R [format "gate 1 kit median: |e| median %.2f%% over %d (pin, kind), bar %.0f%%: %s" \
         [expr {100 * $med}] $count [expr {100 * $bar}] [expr {$g1 ? "pass, corner written" : "miss, corner left out"}]]
 
-    # the corner in signoff/pending and the signoff configuration
+    # corner rule
     set status [dict create $cn [list [expr {$g1 ? "written" : "left_out"}] $med]]
     set toml [file join $root signoff cinaudit-$nl.toml]
     set problems [corner_rule_problems $nl $status $pending [signoff_corner_libs_file $toml]]
@@ -419,7 +418,7 @@ proc cinaudit::run_gates {args} {
     foreach cellname $cell_order {
         set key "cinaudit-$nl:liberty:$cellname/$cn/present"
         if {![dict exists $rows_of $cellname]} {
-            # rows from the written library, else from the cell's fragments
+            # written library, else fragments
             if {[dict exists $present $cellname]} {
                 set g [dict get $present $cellname]
             } else {

@@ -5,9 +5,9 @@ namespace eval cinaudit {
     # wait five time constants of this bound on a cell's output resistance
     # into the load
     variable R_BOUND 50e3
-    # PWL vertex spacing and maximum step, per ramp: the vertices hold the
-    # step within the ramp, where the charge is read, so the settle can run
-    # at the larger step
+    # space the PWL vertices and cap the step as shares of the ramp, because
+    # the vertices keep the step fine within the ramp, where the charge is
+    # read, while the settle runs at the larger step
     variable VERTEX_PER_RAMP 0.05
     variable STEP_PER_RAMP 0.25
     # settle tolerance, share of VDD
@@ -65,7 +65,7 @@ proc cinaudit::define_pin_cap {args} {
     return $p
 }
 
-# an input, or a three-state output measured with its driver disabled
+# input or disabled three-state output
 proc cinaudit::measured_pin {cell pin cmd} {
     set c [cell $cell $cmd]
     cell_pin $cell $pin $cmd
@@ -75,7 +75,7 @@ proc cinaudit::measured_pin {cell pin cmd} {
     return $c
 }
 
-# inputs and three-state outputs, in Liberty pin order
+# in Liberty pin order
 proc cinaudit::measured_pins {cellname} {
     set c [cell $cellname]
     set out {}
@@ -93,14 +93,14 @@ proc cinaudit::pulled_pin {cellname pin} {
     return 0
 }
 
-# the pins with a source: the inputs, and a driven three-state output
+# pins with a source
 proc cinaudit::driven_pins {cellname pin} {
     set d [dict get [cell $cellname] inputs]
     if {$pin ni $d} { lappend d $pin }
     return $d
 }
 
-# every level of the data pins with the enable pins at their first disabling state
+# data levels, driver disabled
 proc cinaudit::disabled_levels {cellname pin} {
     set f [dict get [cell $cellname] functions $pin]
     set enable [dict get $f support_ts]
@@ -201,16 +201,14 @@ proc cinaudit::point_timing {h slew load {pull 0}} {
     set ft {}
     foreach p [dict get $f p] { lappend ft [num [expr {$tb + $p * [dict get $f tr]}]] }
 
-    # round the step to two digits: with a step that divides the run exactly,
-    # ngspice was seen to stop at the stop time with "timestep too small"
+    # round the step to two digits, because ngspice was seen to stop at the
+    # stop time with "timestep too small" when the step divides the run exactly
     set tmax [format %.1e [expr {$STEP_PER_RAMP * min([dict get $r tr], [dict get $f tr])}]]
     return [dict create ta [num $ta] tb [num $tb] tc [num $tc] tstop [num [expr {$tc + $tmax}]] rise $r fall $f \
                 rise_t $rt fall_t $ft tmax [num $tmax]]
 }
 
-# time and voltage pairs of one ramp through the vertices TIMES and VOLTS,
-# with vertices added so that none is more than VERTEX_PER_RAMP of the ramp
-# from the next; the given vertices stay as they are
+# vertices added at most VERTEX_PER_RAMP apart
 proc cinaudit::ramp_pwl {times volts} {
     variable VERTEX_PER_RAMP
     if {[llength $times] != [llength $volts] || [llength $times] < 2} {
@@ -242,7 +240,7 @@ proc cinaudit::spice_name {pin} {
     return [string tolower $pin]
 }
 
-# PIN rises then falls while the other inputs hold STATE
+# pin rises, then falls
 proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load pull corner_name what} {
     set c [corner $corner_name]
     set h [dict get $c header]
@@ -317,7 +315,6 @@ proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
     return [expr {$vmax > $mid * $vdd}]
 }
 
-# what is wrong with a held output, or empty
 proc cinaudit::hold_problem {level samples windows h vdd} {
     variable SETTLE_TOL
     set rail [expr {$level * $vdd}]
@@ -336,7 +333,7 @@ proc cinaudit::hold_problem {level samples windows h vdd} {
     return ""
 }
 
-# per-edge figures, with an error naming the point where the state fails
+# per-edge figures
 proc cinaudit::charge_figures {pt vals corner_name where} {
     variable INTEG_C
     set c [corner $corner_name]
@@ -434,8 +431,7 @@ proc cinaudit::deck_frame {tpl cellname corner_name driven} {
     return [dict create supplies [join $sup \n] drivers [join $drv \n] instance $inst]
 }
 
-# a driven output carries only its source; a three-state one is pulled
-# to the cell's ground when PULL is above 0
+# loads and three-state pulls
 proc cinaudit::deck_loads {tpl cellname load pull driven} {
     set cl [cell $cellname]
     set ground ""
@@ -457,12 +453,12 @@ proc cinaudit::deck_loads {tpl cellname load pull driven} {
     return [join $ld \n]
 }
 
-# what a deck's points share: the load, the pull and the driven pins
+# shared by a deck's points
 proc cinaudit::deck_bench {cellname pin load pull} {
     return [dict create load $load pull $pull driven [driven_pins $cellname $pin]]
 }
 
-# every point in one deck, HEAD filling the template's header (pin or pins)
+# every point in one deck
 proc cinaudit::charge_deck {template cellname cn bench points head} {
     set tpl charge.sp
     set c [corner $cn]
@@ -519,8 +515,7 @@ proc cinaudit::char_pin_cap {args} {
     foreach s $slews { lappend at [list s[incr si] $s] }
     set probes [lmap pr [grid_probes $slews] {lrange $pr 0 1}]
 
-    # points: switch at every slew and probe, hold at the base slews; a
-    # disabled driver's pin at every slew and probe of each level
+    # points, hold at the base slews only
     set points {}
     set labels {}
     set id 0
@@ -553,7 +548,7 @@ proc cinaudit::char_pin_cap {args} {
         dict set runs [dict get $pt kind] $label $f
     }
 
-    # the levels of a disabled driver's pin, and their mean as its switching run
+    # disabled driver, mean of levels
     if {[dict get $p bench] eq "disabled"} {
         set levels [dict create]
         foreach level [dict keys [dict get $p levels]] {
@@ -569,7 +564,6 @@ proc cinaudit::char_pin_cap {args} {
     return [pin_result $cellname $pin $cn $p $slews $runs $grid]
 }
 
-# label -> edge -> figure, the mean over the levels of each figure
 proc cinaudit::mean_runs {levels} {
     set names [dict keys $levels]
     set first [dict get $levels [lindex $names 0]]
@@ -592,8 +586,7 @@ proc cinaudit::mean_runs {levels} {
     return $out
 }
 
-# scalars and Miller parts at s2, receiver tables on the final grid; a
-# disabled driver's pin gets capacitance only
+# scalars at s2, tables on the final grid
 proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
     set r [dict create cell $cellname pin $pin corner $cn netlist [dict get [cell $cellname] netlist] \
         bench [dict get $p bench] output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \

@@ -1,4 +1,3 @@
-# {kind text number} per token of a line from index start, kind str open close comma eq or bare
 proc cinaudit::toml_tokens {line where number {start 0}} {
     set tokens {}
     set n [string length $line]
@@ -71,7 +70,7 @@ proc cinaudit::toml_tokens {line where number {start 0}} {
     return $tokens
 }
 
-# {tokens next}: the value that starts on line index first, and the index of the line after it
+# one value, which may span lines
 proc cinaudit::toml_value {lines first rest where} {
     set number [expr {$first + 1}]
     set line [lindex $lines $first]
@@ -80,7 +79,7 @@ proc cinaudit::toml_value {lines first rest where} {
         error "$where:$number: no value: $line"
     }
 
-    # a bracket opened on this line pulls in the lines below it until it closes
+    # arrays across lines
     set value {}
     set stack {}
     set next [expr {$first + 1}]
@@ -112,7 +111,6 @@ proc cinaudit::toml_value {lines first rest where} {
     return [list $value $next]
 }
 
-# the quoted strings of a lib array
 proc cinaudit::toml_lib_strings {value where lines number} {
     set line [lindex $lines [expr {$number - 1}]]
     if {[lindex $value 0 1] ne "\["} {
@@ -140,7 +138,7 @@ proc cinaudit::toml_lib_strings {value where lines number} {
     return $out
 }
 
-# corner name -> lib paths, from the [[corner]] tables of a signoff configuration
+# [[corner]] tables only
 proc cinaudit::signoff_corner_libs {text where} {
     set lines [split $text \n]
     set out [dict create]
@@ -222,7 +220,7 @@ proc cinaudit::signoff_corner_libs_file {file} {
     return [signoff_corner_libs $text $file]
 }
 
-# status: corner -> {written|left_out MEDIAN}, pending: key -> reason, libs: corner -> lib paths
+# gate 1's corner rule
 proc cinaudit::corner_rule_problems {netlist status pending libs} {
     variable KIT_MEDIAN_BAR
     if {![dict exists $KIT_MEDIAN_BAR $netlist]} {

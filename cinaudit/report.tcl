@@ -12,7 +12,8 @@ proc cinaudit::histogram_labels {} {
     return $out
 }
 
-# round e*100 to 1e-9 before comparing, so an edge computed a few ulp off (-25.000000000000007 for -0.25) stays in its bin
+# round e*100 to 1e-9 before binning, because an edge computed a few ulp
+# off (-25.000000000000007 for -0.25) would fall into the next bin down
 proc cinaudit::histogram_bin {e} {
     check_real histogram_bin e $e
     set p [expr {round($e * 100.0 * 1e9) / 1e9}]
@@ -46,11 +47,11 @@ proc cinaudit::check_error_rows {cmd rows} {
     }
 }
 
-# {cell pin kind e} of the pin whose largest |e| over its kinds is greatest (worst) or least (best)
+# pins judged by their largest |e|
 proc cinaudit::pin_worst_best {rows} {
     check_error_rows pin_worst_best $rows
 
-    # each pin's largest |e|, a tie going to the kind that sorts first
+    # largest |e| per pin, ties to the first kind
     set of [dict create]
     foreach r [lsort -dictionary -index 2 $rows] {
         lassign $r cellname pin kind
@@ -67,7 +68,6 @@ proc cinaudit::pin_worst_best {rows} {
         best [dict get $of [pick best $items]]]
 }
 
-# KIND is one of the kinds, or all
 proc cinaudit::histogram_block {kind rows} {
     variable error_kinds
     set cmd histogram_block
@@ -165,17 +165,14 @@ proc cinaudit::write_histogram {args} {
     return [llength $rows]
 }
 
-# reports/netlists.txt: plain and extracted side by side
+# side-by-side netlists report
 
 namespace eval cinaudit {
-    # the wiring hand check's tolerance, farads
+    # wiring hand check tolerance (F)
     variable WIRING_TOL 0.05e-15
 }
 
-# The capacitors of a netlist TEXT on NET, by the far node: {fixed F moving M
-# diffusion D}, F the sum to the nodes in FIXED (held still while the pin is
-# measured), M the sum to every other node, D 1 when a device's source or
-# drain is on NET. Names compare case-blind, as SPICE reads them.
+# capacitors on a net by far node, names compared without case as in SPICE
 proc cinaudit::net_wiring {text net fixed} {
     set net [string tolower $net]
     set fixed [lmap n $fixed {string tolower $n}]
@@ -201,12 +198,10 @@ proc cinaudit::net_wiring {text net fixed} {
     return [dict create fixed $f moving $m diffusion $diff]
 }
 
-# The hand check of a wiring share W (extracted minus plain, farads) against
-# the pin net's capacitors: a capacitor to a fixed node adds its value; one
-# to a node that moves by dV while the pin moves by the measuring window
-# WINDOW x VDD adds Cc (1 - dV / (WINDOW x VDD)), between (1 - 1/WINDOW) Cc
-# and (1 + 1/WINDOW) Cc for a node that stays within the rails. Returns
-# {holds lo hi}.
+# bound the wiring share by fixed + (1 - 1/WINDOW) moving and
+# fixed + (1 + 1/WINDOW) moving, because a capacitor to a node that moves by
+# dV while the pin moves by WINDOW x VDD adds Cc (1 - dV / (WINDOW x VDD)),
+# and |dV| is at most VDD within the rails
 proc cinaudit::wiring_check {w fixed moving window} {
     variable WIRING_TOL
     foreach {n v} [list share $w fixed $fixed moving $moving window $window] {
@@ -220,8 +215,7 @@ proc cinaudit::wiring_check {w fixed moving window} {
     return [list [expr {$w >= $lo && $w <= $hi}] $lo $hi]
 }
 
-# the measuring window of a kind, a share of the swing: the header's slew
-# thresholds of that edge, the narrower edge for capacitance
+# slew thresholds, narrower edge for capacitance
 proc cinaudit::kind_window {h kind} {
     set ws {}
     foreach e {rise fall} {
@@ -235,9 +229,7 @@ proc cinaudit::kind_window {h kind} {
     error "kind_window: no kind '$kind'"
 }
 
-# rows {cell pin kind corner shipped plain extracted wiring fixed moving
-# diffusion holds lo hi} of every characterised pin and shipped kind, the
-# cells as defined (plain), the extracted results read beside them
+# one row per pin, shipped kind and corner
 proc cinaudit::netlists_rows {} {
     variable cell_order
     variable corner_order

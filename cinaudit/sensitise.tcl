@@ -18,7 +18,7 @@ proc cinaudit::pin_outputs {cell pin} {
     return $out
 }
 
-# a three-state output is pulled to VGND in every pin run, so z reads 0
+# read z as 0, because every pin run pulls a three-state output to VGND
 proc cinaudit::pulled_value {cell out state} {
     set v [output_value $cell $out $state]
     return [expr {$v eq "z" ? 0 : $v}]
@@ -43,7 +43,7 @@ proc cinaudit::state_held {cell pin outs side} {
     return $held
 }
 
-# a plan or result with a hold state; a single-input cell's states are empty
+# a single-input cell has none
 proc cinaudit::has_hold {p} {
     return [expr {[llength [dict get $p held]] > 0}]
 }
@@ -69,8 +69,8 @@ proc cinaudit::full_state {cmd arg cell pin pairs} {
     return $st
 }
 
-# the first output with a negative-unate state, else the first that switches,
-# because a ring stage and the written values share that state
+# prefer an output with a negative-unate state, else the first that
+# switches, because a ring stage and the written values share that state
 proc cinaudit::first_output {cell pin outs states} {
     set any ""
     foreach o $outs {

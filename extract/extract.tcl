@@ -1,7 +1,3 @@
-# Magic writes CELL.ext beside the cell it loads, so cinaudit::extract_cell
-# runs this on a copy of the kit's CELL.mag, with CINAUDIT_CELL and
-# CINAUDIT_VIEW (c: C-only with coupling, lvs: no capacitance) set.
-
 if {[catch {
     set cell $env(CINAUDIT_CELL)
     set view $env(CINAUDIT_VIEW)
@@ -11,7 +7,8 @@ if {[catch {
     if {![file exists [file join [pwd] $cell.mag]]} {
         error "no $cell.mag in [pwd]"
     }
-    # the copy in this folder, never the kit's own by the search path
+    # load the copy in this folder, never the kit's own through the search
+    # path, because Magic writes CELL.ext beside the cell it loads
     load [file join [pwd] $cell]
     select top cell
     if {$view eq "lvs"} {

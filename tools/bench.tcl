@@ -3,7 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-# units, checked before the bench folder is cleared
+# units, checked before clearing
 set usage "usage: tclsh tools/bench.tcl NETLIST/CORNER ..."
 if {![llength $argv]} {
     puts stderr "bench: no unit given\n$usage"
@@ -23,8 +23,7 @@ if {[llength [lsort -unique $argv]] != [llength $argv]} {
 lappend auto_path $root
 package require cinaudit
 
-# run a shell command, its output passed through, and return the CPU time
-# of its processes
+# cpu seconds of a shell command
 proc cpu_run {command} {
     set out [exec bash -c "$command 1>&2 || exit \$?; times" 2>@ stderr]
     return [cinaudit::times_cpu $out]
@@ -49,9 +48,8 @@ if {[catch {cpu_run "make -B -j$cores [join $targets { }]"} cpu_all]} {
 }
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# sum the ngspice logs of the decks in the cache: each finished deck
-# (KEY.meas) and each deck that ngspice stopped and run_deck ran again
-# (KEY.stop), per unit as well
+# count each deck that ngspice stopped (KEY.stop) as well as each finished
+# one (KEY.meas), because run_deck ran the stopped deck again
 set decks 0
 set loads 0
 set elapsed 0.0
@@ -92,8 +90,7 @@ if {!$decks || $elapsed <= 0} {
     exit 1
 }
 
-# the rest of a CI run on the same cache: tests, gates, reports and both
-# signoff runs with their faults
+# rest of a CI run, same cache
 set t1 [clock milliseconds]
 if {[catch {cpu_run "make check"} cpu_check]} {
     puts stderr "bench: make check failed: $cpu_check"
@@ -101,7 +98,7 @@ if {[catch {cpu_run "make check"} cpu_check]} {
 }
 set wall_check [expr {([clock milliseconds] - $t1) / 1000.0}]
 
-# a unit is one netlist and corner with the pins and gates of every cell
+# one unit per netlist and corner
 set units [llength $argv]
 puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]

@@ -14,8 +14,8 @@ set f [open $file r]
 set text [read $f]
 close $f
 
-# accuracy gates, matched against the key only because a reason may quote a
-# measured median or held-out error
+# match the accuracy-gate words against the key only, because a reason may
+# quote a measured median or held-out error
 set gate_words {median held-out held_out heldout unseen timed ring.*period gate}
 set gate_re "([join $gate_words |])"
 

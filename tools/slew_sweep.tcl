@@ -12,7 +12,6 @@ proc fail {message} {
     exit 2
 }
 
-# three finite slews above 0, rising
 proc rising_triple {cand} {
     if {[catch {llength $cand} n] || $n != 3} { return 0 }
     foreach s $cand {
@@ -70,7 +69,7 @@ foreach cellname $argv {
     foreach pin [dict get $cl inputs] {
         set p [cinaudit::plan $cellname $pin]
 
-        # one deck a pin, every slew of every candidate
+        # one deck per pin, all slews
         set points {}
         set id 0
         foreach s $all {
@@ -85,7 +84,7 @@ foreach cellname $argv {
             dict set fig [dict get $pt slew] $f
         }
 
-        # three-point model against the direct runs
+        # model against direct runs
         set k 0
         foreach cand $cands {
             lassign $cand s1 s2 s3 held
