@@ -256,6 +256,18 @@ test grid-corner-heldout-on-probe {define_corner refuses a -heldout slew on a pr
         -models tt -slews {0.02 0.25 0.5} -heldout {0.34375}
 } -returnCodes error -result {define_corner: tprobe: -heldout slew 0.34375 is a base slew or a probe of the grid}
 
+test grid-unmet-listed {gates.txt lists a pin whose worst probe misses at nine slews, with its probe, slew and reason, and no other pin} -body {
+    set figs [curve $::zigzag [spikes]]
+    set r [cinaudit::refine_grid $::base $figs $::spans]
+    set cinaudit::results(cinaudit_test__cap2,A,tcase) [dict create unmet [dict get $r unmet]]
+    set cinaudit::results(cinaudit_test__cap2,B,tcase) [dict create unmet ""]
+    set lines [cinaudit::unmet_probes tcase [dict get [cinaudit::corner tcase] header]]
+    unset cinaudit::results(cinaudit_test__cap2,A,tcase) cinaudit::results(cinaudit_test__cap2,B,tcase)
+    set u [dict get $r unmet]
+    list [llength $lines] [string equal [lindex $lines 0] \
+        "cinaudit_test__cap2 A [dict get $u probe] [format %.4g [expr {[dict get $u slew] * 1e9}]] [dict get $u why]"]
+} -result {1 1}
+
 # C1 and C2 lists in fF, one value a grid slew
 proc refined_result {grid c1r c2r c1f c2f} {
     set f 1e-15

@@ -404,7 +404,7 @@ with no arguments prints its subcommands.
 | `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
-| `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid and every gate 2 row |
+| `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
 | `reports/netlists.txt` | plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
 
 A pin's error in the closing worst and best lines is its greatest \|e\|
@@ -470,12 +470,12 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
 | `pull.test` | ebufn_1 (cut from the kit): the default pull, the pull's settle time against a hand calculation, the pull in the deck, and a 20 kOhm pull that stops at the rail check |
-| `swap.test` | mux4_2 S0's measured rise and fall split at tt, ss and ff, large enough that the exchanged scalars miss gate 2's read-back |
+| `swap.test` | mux4_2 S0's measured rise and fall split at every corner of both netlists, large enough that the exchanged scalars miss gate 2's 0.1% read-back |
 | `histogram.test` | the bins just past each edge, the worst and best picks with unequal values in both orders and ties over cells that share pin names, median and quartiles, and garbled rows |
 | `corner_rule.test` | the signoff configuration's `lib` reader and the corner rule of `make gates`, with garbled configurations |
 | `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, and a left-out corner not pending |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
-| `grid.test` | probes, the refinement bound on both sides, refinement on given curves, held-out slews, and a refined table read back and loaded by OpenSTA and Yosys |
+| `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
 | `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
