@@ -45,9 +45,10 @@ Review of the plan (DR 1 to DR 15)
    * - DR 4
      - ``swap_rise_fall_mux4_s0`` changes only the scalars at s2, which no gate compared.
      - medium
-     - Gate 2 compares the written scalars with the direct run at s2 within 2%.
-     - Gate 2 rows of kind ``scalar``. The fault comes with mux4_2
-       (``brief:fault/swap_rise_fall_mux4_s0``).
+     - Gate 2 compares the written scalars with the direct run at s2, within 2% at first and
+       within 0.1% since DR 35.
+     - Gate 2 rows of kind ``scalar``; ``swap.test``; the signoff fault
+       ``swap_rise_fall_mux4_s0``.
    * - DR 5
      - A value in pF in the ``measured_fF`` column passes every check.
      - medium
@@ -154,12 +155,13 @@ Review at the first landing (DR 16 to DR 20)
      - Pins that drive an internal inverter miss the three-point model by 5 to 9.5% near 135 ps
        (xor3_1 B rise -9.1%, mux4_2 S1 rise -7.4%).
      - high
-     - Grid refinement by probes in the pin's deck: the middle probes against the base grid,
-       then the quarter probes against the grid the middle ones made, at most seven slews.
-       Gate 2 reads 0.3 and 0.8 of each interval of the pin's written grid.
-     - ``grid-knee``, ``grid-knee-fall``, ``grid-seven``, ``grid-seven-exchanged``,
-       ``grid-seven-tie``, ``grid-all-pass``, ``charge-probes``; the five-cell and kit-draw runs
-       of case L6.
+     - Grid refinement by probes in the pin's deck. The first rule (the middle probes, then the
+       quarters, at most seven slews, held-out slews at 0.3 and 0.8) gave way to probes at
+       every eighth, a greedy growth to nine slews and held-out slews at 0.3 and 0.7 (DR 34,
+       DR 37).
+     - ``grid-knee-eighths``, ``grid-knee-fall``, ``grid-nine``, ``grid-greatest-first``,
+       ``grid-tie``, ``grid-all-pass``, ``charge-probes``; the five-cell and kit-draw runs of
+       case L6 were made under the first rule.
 
 Review of the changed plan (DR 21 to DR 25)
 -------------------------------------------
@@ -483,13 +485,16 @@ Review of the changed plan (DR 29 to DR 33)
      - Pins and gates are held to 6 core-min a unit of ngspice time, and a whole CI run to
        120 core-min. ``make bench`` prints both from measurement.
      - ``make bench``: 4.42 to 5.18 core-min a unit of ngspice time for the six cells, and
-       45.0 core-min for the six units and ``make check`` (8 cores, this tree).
+       45.0 core-min for the six units and ``make check`` (8 cores, the tree of that review).
+       With the eighth probes of DR 34, on a machine whose model loads take about 9.9 s,
+       6.50 to 7.00 core-min a unit (6.08 to 6.44 before the probes on the same machine),
+       over the 6 of the budget, and 61.5 core-min in all.
    * - DR 33
      - Z has no rise or fall value, so gate 2's read-back at s2 skipped it, and Z written at
        s1 passed every gate and signoff's factor of 1.35.
      - high
      - Where a pin has no rise or fall value, gate 2 holds its ``capacitance`` to the mean of
-       its four direct runs at s2 within 2%.
+       its four direct runs at s2, within 2% at first and within 0.1% since DR 35.
      - ``written-z-at-s1``.
 
 Cases found while the extracted netlists were built (X1 to X5)
@@ -562,6 +567,83 @@ tree, and by the LVS tests.
      - ``charge-ramp-vertices``; the charge hand check (``charge.test``); ``make bench``
        (README, Present stage).
 
+Review after the extracted netlists landed (DR 34 to DR 39)
+-----------------------------------------------------------
+
+These cases were found by running the landed tree from a clean clone and
+probing it with direct runs at slews of the review's choice. DR 36, DR 38 and
+DR 39 are open and belong to the issues that build the ring arcs and the
+rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 34
+     - Probes at the quarters and middles of the base intervals only. Once a probe has split an
+       interval, nothing looks inside the parts. ebufn_8 Z fall (tt, plain, mean of both A
+       levels) joined 77.5 and 135 ps, and the written model read 4.78% below a direct run at
+       43 ps, inside gate 2's 5% by a thin margin (extracted ff 4.29% below at 36 ps).
+     - medium
+     - Fourteen probes a pin, at every eighth of each base interval, in the pin's own deck. The
+       probe that misses most, as a share of max(2.5%, 0.025 fF), joins, the lower slew on a
+       tie, and the rest are read again, until every probe is within the bound or the grid
+       has nine slews. A pin still outside at nine is listed with its worst probe in
+       ``gates.txt`` and the results file. Z's plain tt grid is now 20, 48.75, 77.5, 135, 250
+       and 500 ps, and the model reads 1.12% below the direct run at 43 ps (extracted ff 1.30%
+       at 36 ps). No pin of the six units is outside the bound at its final grid.
+     - ``grid-knee-quarters``, ``grid-knee-eighths``, ``grid-probe-inside-outside``,
+       ``grid-greatest-first``, ``grid-tie``, ``grid-nine``, ``grid-nine-unmet``,
+       ``grid-unmet-listed``; ``make gates`` on every unit.
+   * - DR 35
+     - Gate 2's scalar read-back allowed 2%, while every scalar row equals its direct run to
+       four digits, so ``swap_rise_fall_mux4_s0`` was caught by 0.15% of margin (mux4_2 S0
+       split +2.15% at tt, plain).
+     - medium
+     - The read-back bound is 0.1%, the written value's rounding with margin. Over the 282
+       scalar rows of the six units the largest difference between the written value and its
+       direct run is 4.2e-7 of the direct run (mux4_2 A3 fall, tt, plain), before and after
+       the change. The smallest S0 split is +2.15% (tt, plain).
+     - ``units-bound-scalar``; ``swap-s0-split`` and ``swap-s0-split-recorded`` at every
+       corner of both netlists; the signoff fault ``swap_rise_fall_mux4_s0``.
+   * - DR 36
+     - A ring arc's ``when`` that leaves a side pin free is timed by signoff ``arcs`` at the
+       slowest state it allows, and an arc that misses ``arcs`` or a ``reference`` median
+       would leave out its whole cell.
+     - high
+     - Open. ``when`` and ``sdf_cond`` name every side pin. An arc that misses is left out and
+       listed as ``arc:NETLIST/CORNER/CELL/PIN-OUT``, and the pins' capacitances stay.
+     - Open, for the ring arcs (issues 6 and 26).
+   * - DR 37
+     - With eighth probes, 0.8 of a final interval of five eighths is a probe (106.25 to 250 ps
+       puts it on 221.25 ps), and the held-out check stops the build on a good cell.
+     - medium
+     - Held-out slews at 0.3 and 0.7 of each final interval. Neither share of one to eight
+       eighths is a whole number of eighths.
+     - ``grid-heldout-every-interval`` (all 36 intervals of each base interval at every
+       corner), ``grid-heldout-five-eighths``, ``grid-heldout-values``.
+   * - DR 38
+     - A written corner with one ring arc left out has a ring with no STA period, and gate 3
+       would fail CI though every rule was followed. ``ring_positive_unate`` may find no
+       written arc to patch.
+     - medium
+     - Open. Gate 3 judges every ring of a written corner whose arcs are all written, and the
+       fault is declared only where its arc is written.
+     - Open, for the rings and their STA periods (issues 7, 8 and 27).
+   * - DR 39
+     - The review's arc probe, scaled by devices, put the ring arcs at 23 core-min a unit and
+       CI at 187 core-min. In one process an arc costs about 7 s of model load and 31 s of
+       transients, so a unit's arcs take about 9 core-min.
+     - medium
+     - Open. One process an arc, and ``make bench`` measures the largest arcs (nand4b_4 B,
+       ebufn_8 A) before every unit is built.
+     - Open, for the ring arcs (issues 6 and 26).
+
 Departures from the plan
 ------------------------
 
@@ -604,3 +686,6 @@ Departures from the plan
   fixed nodes and to moving ones, with the factor 1 - dV / (W VDD) of a
   capacitor to a node that moves by dV, because a plain sum of the
   capacitors on the net ignores the Miller effect of the moving ones.
+- The cases found while the extracted netlists were built were numbered
+  DR 34 to DR 38 here until the plan's review after that landing took
+  those numbers. They are X1 to X5 now.

@@ -535,10 +535,27 @@ the plain netlist lacks, so it stands 63% to 69% above the shipped value
 In `reports/netlists.txt` the wiring hand check holds on 207 of 210 rows,
 and the other three are Z's (n/a).
 
+`make all` and `make gates` on this tree leave no pin of the six units
+with a probe outside the refinement bound at its final grid. Each pin's
+grid and gate 2's worst row are in reports/NETLIST/CORNER/gates.txt.
+
+| netlist | corner | pins on 3 / 4 / 5 / 6 / 7 slews | gate 2's worst row |
+|---|---|---|---|
+| plain | tt | 15 / 6 / 2 / 1 / 0 | xor3_1 C rise at 54.5 ps, -2.49% |
+| plain | ss | 11 / 12 / 1 / 0 / 0 | ebufn_8 Z fall at 34.63 ps, -2.44% |
+| plain | ff | 15 / 5 / 1 / 2 / 1 | a2111oi_1 A2 rise at 290 ps, -2.36% |
+| extracted | tt | 17 / 5 / 2 / 0 / 0 | ebufn_8 TE_B fall at 89 ps, -2.13% |
+| extracted | ss | 18 / 5 / 1 / 0 / 0 | mux4_2 A0 rise at 59 ps, -2.41% |
+| extracted | ff | 12 / 10 / 1 / 1 / 0 | a2111oi_1 A1 rise at 410 ps, -2.19% |
+
 `make bench` on this tree, 8 cores, ran 186 decks with 186 model loads.
-Their ngspice time was 4.42 to 5.18 core-minutes a unit (4.64 at tt, 4.42
-at ss and 4.78 at ff on the extracted netlists), against the budget of 6,
-and model loading took 80% of it. The six units and `make check` (the
-tests, `make lvs`, the gates and both signoff runs with their six faults)
-took 45.0 core-minutes of CPU time, against 120. The peer method, the ring
-arcs and the rings stand in `signoff/pending`.
+Their ngspice time was 6.50 to 7.00 core-minutes a unit (6.50 at tt, 7.00
+at ss and 6.99 at ff on the plain netlists), over the budget of 6, and
+model loading took 75% of it. A model load took about 9.9 s in these runs,
+where the earlier figures of 4.42 to 5.18 core-minutes were read with
+loads of about 7 s. `make bench` on the tree before the eighth probes
+(commit d02ed1d) read 6.08 to 6.44 core-minutes on the same machine, so
+the probes add about 0.45 core-minutes a unit of transient analysis. The six units and `make check`
+(the tests, `make lvs`, the gates and both signoff runs with their six
+faults) took 61.5 core-minutes of CPU time, against 120. The peer method,
+the ring arcs and the rings stand in `signoff/pending`.
