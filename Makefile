@@ -13,14 +13,15 @@ SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml signoff/cinaudit-extracted.toml
 MERGES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),build/lib/$(n)/$(c)/excluded.txt))
 FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/findings.txt))
 HISTOGRAMS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/histogram.txt))
+METHODS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/methods.txt))
 GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
 
-.PHONY: all check test gates signoff netlists fresh-netlists lvs samples bench clean test-miller test-findings reports-current
+.PHONY: all check test gates signoff netlists fresh-netlists lvs samples bench clean test-miller test-findings test-peer reports-current
 .DELETE_ON_ERROR:
 
 SIDE := reports/netlists.txt
 
-all: $(MERGES) $(FINDINGS) $(HISTOGRAMS) $(SIDE)
+all: $(MERGES) $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(SIDE)
 
 define cell_rules
 build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
@@ -40,6 +41,8 @@ reports/$(1)/$(2)/findings.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/
 	$(CINAUDIT) findings -netlist $(1) -corner $(2) -o $$@
 reports/$(1)/$(2)/histogram.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl)
 	$(CINAUDIT) histogram -netlist $(1) -corner $(2) -o $$@
+reports/$(1)/$(2)/methods.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl)
+	$(CINAUDIT) methods -netlist $(1) -corner $(2) -o $$@
 reports/$(1)/$(2)/gates.txt: build/lib/$(1)/$(2)/excluded.txt signoff/pending signoff/cinaudit-$(1).toml
 	$(CINAUDIT) gates -netlist $(1) -corner $(2)
 endef
@@ -64,6 +67,8 @@ test-miller:
 	tclsh tests/all.tcl miller.test
 test-findings: $(FINDINGS)
 	tclsh tests/all.tcl readback.test
+test-peer:
+	tclsh tests/all.tcl peer.test
 
 # pass on SIGNOFF PASS or OPEN with a zero exit, which signoff gives only
 # while every open item stands in signoff/pending
@@ -76,7 +81,7 @@ signoff: all fresh-netlists
 	done; exit $$rc
 
 # committed reports match the build
-reports-current: $(FINDINGS) $(HISTOGRAMS) $(SIDE) gates
+reports-current: $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(SIDE) gates
 	@git diff --exit-code --stat -- reports || { echo "reports/ differ from the committed ones: run make and commit them"; exit 1; }
 
 check: all lvs test gates reports-current signoff

@@ -93,6 +93,30 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
                 "Miller part [ff $mil] fF is [pct [expr {$mil / $m}]]% of the switching value: the load depends on the output's activity"]
         }
     }
+
+    # methods_disagree, the same window
+    foreach row [methods_rows $cellname $pin $r] {
+        if {![methods_disagree [dict get $row d]]} continue
+        set e [dict get $row edge]
+        set m [dict get $row c_edge]
+        if {[dict get $row state] eq "switch"} {
+            set kind ${e}_capacitance
+            set edge ""
+        } else {
+            set kind capacitance
+            set edge "$e edge at [dict get $row state]: "
+        }
+        if {$edge eq "" && [dict exists $ship $kind]} {
+            set s [dict get $ship $kind]
+            set ecol [pct [expr {($m - $s) / $s}]]
+            set scol [ff $s]
+        } else {
+            set ecol n/a
+            set scol n/a
+        }
+        lappend out [list $cellname $pin $kind $scol [ff $m] $ecol methods_disagree \
+            "${edge}C_peer [ff [dict get $row c_peer]] fF is [pct [dict get $row d]]% off C0_50 [ff [dict get $row c0_50]] fF over the same window: the load depends on the edge's shape, use the receiver tables"]
+    }
     return $out
 }
 
@@ -103,7 +127,8 @@ proc cinaudit::findings_rules {netlist} {
     variable MEAN_MISMATCH
     variable SLEW_SENSITIVE
     variable MILLER_DOMINATED
-    return "over_bound |e| > [share [dict get $OVER_BOUND $netlist]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]"
+    variable METHODS_DISAGREE
+    return "over_bound |e| > [share [dict get $OVER_BOUND $netlist]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]; methods_disagree |C_peer - C0_50| > [share $METHODS_DISAGREE] of C0_50"
 }
 
 proc cinaudit::report_args {cmd argv} {

@@ -23,6 +23,16 @@ namespace eval cinaudit {
     # and leaks over 10 ms, far past any run
     variable INTEG_C 1e-15
     variable INTEG_R 1e13
+    # peer method: an ideal step of this length through R, run this many RC
+    # past the step at a maximum step of this share of RC
+    variable PEER_STEP 1e-12
+    variable PEER_RCS 6
+    variable PEER_STEP_PER_RC 0.02
+    # the measured pin's series resistor under the ramps (ohm)
+    variable RDRV_RAMP 1e-3
+    # the deck hands R to alter as a six-digit string, so the R it ran with
+    # may differ from the computed one by this share
+    variable PEER_R_TOL 1e-4
 }
 
 proc cinaudit::define_pin_cap {args} {
@@ -240,27 +250,34 @@ proc cinaudit::spice_name {pin} {
     return [string tolower $pin]
 }
 
-# pin rises, then falls
-proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load pull corner_name what} {
-    set c [corner $corner_name]
-    set h [dict get $c header]
-    set vdd [dict get $c vdd]
-    set t [point_timing $h $slew $load $pull]
-
-    # sources
+# the pin's own waveform, the other driven pins at their levels
+proc cinaudit::source_alters {tpl cellname pin state pin_pwl vdd} {
     set alters {}
     foreach i [driven_pins $cellname $pin] {
         if {$i eq $pin} {
-            set pw [list 0 0]
-            foreach e {rise fall} {
-                lappend pw {*}[ramp_pwl [dict get $t ${e}_t] [lmap v [dict get $t $e v] {expr {$v * $vdd}}]]
-            }
+            set pw $pin_pwl
         } else {
             set lv [num [expr {[dict get $state $i] * $vdd}]]
             set pw [list 0 $lv 1 $lv]
         }
         lappend alters [render $tpl alter [dict create pin [spice_name $i] pwl [join $pw " "]]]
     }
+    return $alters
+}
+
+# pin rises, then falls; extra lines run after the measures
+proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load pull corner_name what {extra {}}} {
+    set c [corner $corner_name]
+    set h [dict get $c header]
+    set vdd [dict get $c vdd]
+    set t [point_timing $h $slew $load $pull]
+
+    # sources
+    set pw [list 0 0]
+    foreach e {rise fall} {
+        lappend pw {*}[ramp_pwl [dict get $t ${e}_t] [lmap v [dict get $t $e v] {expr {$v * $vdd}}]]
+    }
+    set alters [source_alters $tpl $cellname $pin $state $pw $vdd]
 
     # integrate in the simulator: meas integ loses half a step at the 0% vertex
     set meas {}
@@ -297,9 +314,157 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
     }
 
     set text [render $tpl point [dict create point $id what $what alters [join $alters \n] \
-        tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] measures [join $meas \n]]]
+        tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] \
+        measures [join [concat $meas $extra] \n]]]
     return [dict create text $text expect $expect timing $t id $id pin $pin kind $kind \
                 state $state outs $outs levels $levels sense $sense slew $slew what $what]
+}
+
+# t/RC at which 1 - exp(-t/RC) reaches a share of the swing
+proc cinaudit::rc_time {share} {
+    check_real rc_time share $share
+    if {!($share > 0 && $share < 1)} {
+        error "rc_time: share $share is not between 0 and 1"
+    }
+    return [expr {-log(1.0 - $share)}]
+}
+
+# an edge's thresholds as shares of its swing
+proc cinaudit::edge_shares {h edge} {
+    set lo [dict get $h lo_$edge]
+    set mid [dict get $h mid_$edge]
+    set hi [dict get $h hi_$edge]
+    if {$edge eq "rise"} {
+        return [list $lo $mid $hi]
+    }
+    return [list [expr {1 - $hi}] [expr {1 - $mid}] [expr {1 - $lo}]]
+}
+
+# ln_slew: the exponential's threshold-to-threshold time over RC (ln 4 at
+# 20% and 80%); ln_mid: its time to the input threshold over RC (ln 2 at 50%)
+proc cinaudit::peer_factors {h edge} {
+    lassign [edge_shares $h $edge] lo mid hi
+    return [dict create ln_slew [expr {[rc_time $hi] - [rc_time $lo]}] ln_mid [rc_time $mid] mid $mid]
+}
+
+proc cinaudit::peer_c {t50 r ln_mid} {
+    return [expr {$t50 / ($r * $ln_mid)}]
+}
+
+# one edge: RC from the slew, the step at t0
+proc cinaudit::peer_timing {h edge slew load pull} {
+    variable PEER_STEP
+    variable PEER_RCS
+    variable PEER_STEP_PER_RC
+    variable SETTLE_FIXED
+    variable R_BOUND
+    variable PULL_CAP
+    set f [peer_factors $h $edge]
+    set rc [expr {$slew * [dict get $h slew_derate_from_library] / [dict get $f ln_slew]}]
+    set tl [expr {$SETTLE_FIXED + 5 * $R_BOUND * $load}]
+    if {$pull > 0} {
+        set tl [expr {$tl + 5 * $pull * ($load + $PULL_CAP)}]
+    }
+    set t0 $PEER_STEP
+    set tend [expr {$t0 + $PEER_STEP + $PEER_RCS * $rc + $tl}]
+    set tmax [format %.1e [expr {$PEER_STEP_PER_RC * $rc}]]
+    return [dict merge $f [dict create rc $rc t0 [num $t0] t1 [num [expr {$t0 + $PEER_STEP}]] \
+        tend [num $tend] tmax [num $tmax] tstop [num [expr {$tend + $tmax}]]]]
+}
+
+# let lines for the s2 point: R of each edge from that point's charge
+proc cinaudit::peer_r_lines {tpl pt corner_name} {
+    variable INTEG_C
+    set c [corner $corner_name]
+    set h [dict get $c header]
+    set vdd [dict get $c vdd]
+    set s [expr {[dict get $pt slew] * [dict get $h slew_derate_from_library]}]
+    set out {}
+    foreach e {rise fall} x {r f} {
+        set vs [dict get $pt timing $e v]
+        set dv [expr {([lindex $vs 3] - [lindex $vs 1]) * $vdd}]
+        set ln [dict get [peer_factors $h $e] ln_slew]
+        lappend out [render $tpl peer_r [dict create edge $e point [dict get $pt id] x $x \
+            ln_slew [format %.6f $ln] slew [num $s] factor [num [expr {$s * $dv / ($INTEG_C * $ln)}]]]]
+    }
+    return $out
+}
+
+# an ideal step through R into the pin, the R that point rpoint set
+proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint slew load pull corner_name what} {
+    set c [corner $corner_name]
+    set h [dict get $c header]
+    set vdd [dict get $c vdd]
+    set t [peer_timing $h $edge $slew $load $pull]
+    set x [string index $edge 0]
+    set v0 [expr {$edge eq "rise" ? 0 : $vdd}]
+    set pw [list 0 [num $v0] [dict get $t t0] [num $v0] [dict get $t t1] [num [expr {$vdd - $v0}]]]
+    set alters [source_alters $tpl $cellname $pin $state $pw $vdd]
+
+    # crossing, the pin's end and the outputs
+    set pn [spice_name $pin]
+    set vmid [expr {[dict get $h mid_$edge] * $vdd}]
+    set meas [list [render $tpl when [dict create name k${id}_x node $pn volts [num $vmid] edge $edge]]]
+    lappend meas [render $tpl at [dict create name k${id}_pin node $pn at [dict get $t tend]]]
+    set expect [list k${id}_r k${id}_x k${id}_pin]
+    foreach o $outs {
+        set on [spice_name $o]
+        foreach tag {a b} at [list [dict get $t t0] [dict get $t tend]] {
+            lappend meas [render $tpl at [dict create name k${id}_${on}_$tag node $on at $at]]
+            lappend expect k${id}_${on}_$tag
+        }
+    }
+
+    set text [render $tpl peer [dict create point $id what $what pin $pn var rpeer${rpoint}_$x \
+        alters [join $alters \n] tstep [dict get $t tmax] tstop [dict get $t tstop] tmax [dict get $t tmax] \
+        measures [join $meas \n]]]
+    return [dict create text $text expect $expect timing $t id $id pin $pin kind $kind edge $edge \
+                state $state outs $outs sense $sense slew $slew what $what]
+}
+
+# R, t50 and C_peer of a peer point; c_edge is C over the slew thresholds
+# at the same slew, which set R
+proc cinaudit::peer_figures {pt vals c_edge corner_name where} {
+    variable PEER_R_TOL
+    variable PEER_STEP
+    set c [corner $corner_name]
+    set h [dict get $c header]
+    set vdd [dict get $c vdd]
+    set id [dict get $pt id]
+    set t [dict get $pt timing]
+    set e [dict get $pt edge]
+    set what "$where: point $id ([dict get $pt what])"
+
+    set r [dict get $vals k${id}_r]
+    set want [expr {[dict get $pt slew] * [dict get $h slew_derate_from_library] / ($c_edge * [dict get $t ln_slew])}]
+    if {!($r > 0) || abs($r - $want) > $PEER_R_TOL * $want} {
+        error "$what: the step ran through $r ohm, not the $want ohm that C = $c_edge F gives"
+    }
+    set t50 [expr {[dict get $vals k${id}_x] - ([dict get $t t0] + [dict get $t mid] * $PEER_STEP)}]
+    if {$t50 <= 0} {
+        error "$what: the pin crossed its threshold [dict get $vals k${id}_x] s, before the step's own crossing"
+    }
+    set rail [expr {$e eq "rise" ? $vdd : 0.0}]
+    if {![settled_ok [dict get $vals k${id}_pin] $rail $vdd]} {
+        error "$what: the pin is at [dict get $vals k${id}_pin] V at the end, not within [format %g [expr {$::cinaudit::SETTLE_TOL * 100}]]% of VDD of $rail V"
+    }
+
+    # output before and after, as on the ramp
+    if {[dict get $pt kind] eq "switch"} {
+        set neg [expr {[dict get $pt sense] eq "negative_unate"}]
+        set start [expr {($neg == ($e eq "rise")) ? $vdd : 0.0}]
+        foreach o [dict get $pt outs] {
+            set on [spice_name $o]
+            foreach tag {a b} want [list $start [expr {$vdd - $start}]] when {"before the step" "at the end"} {
+                set v [dict get $vals k${id}_${on}_$tag]
+                if {![settled_ok $v $want $vdd]} {
+                    error "$what: switching output $o is at $v V $when, not within [format %g [expr {$::cinaudit::SETTLE_TOL * 100}]]% of VDD of $want V"
+                }
+            }
+        }
+    }
+    set cp [peer_c $t50 $r [dict get $t ln_mid]]
+    return [dict create r $r t50 $t50 c $cp]
 }
 
 proc cinaudit::settled_ok {v want vdd} {
@@ -401,7 +566,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
 }
 
 # supplies, drivers and instance
-proc cinaudit::deck_frame {tpl cellname corner_name driven} {
+proc cinaudit::deck_frame {tpl cellname corner_name driven {series ""}} {
     set c [corner $corner_name]
     set cl [cell $cellname]
     set h [dict get $c header]
@@ -418,9 +583,15 @@ proc cinaudit::deck_frame {tpl cellname corner_name driven} {
 
     variable INTEG_C
     variable INTEG_R
+    variable RDRV_RAMP
     set drv {}
     foreach i $driven {
-        lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
+        if {$i eq $series} {
+            lappend drv [render $tpl series [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0" \
+                ohms [num $RDRV_RAMP]]]
+        } else {
+            lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
+        }
         lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
             farads [num $INTEG_C] ohms [num $INTEG_R]]]
     }
@@ -453,9 +624,9 @@ proc cinaudit::deck_loads {tpl cellname load pull driven} {
     return [join $ld \n]
 }
 
-# shared by a deck's points
-proc cinaudit::deck_bench {cellname pin load pull} {
-    return [dict create load $load pull $pull driven [driven_pins $cellname $pin]]
+# shared by a deck's points; series names the pin driven through rdrv
+proc cinaudit::deck_bench {cellname pin load pull {series ""}} {
+    return [dict create load $load pull $pull driven [driven_pins $cellname $pin] series $series]
 }
 
 # every point in one deck
@@ -464,7 +635,8 @@ proc cinaudit::charge_deck {template cellname cn bench points head} {
     set c [corner $cn]
     set cl [cell $cellname]
     set driven [dict get $bench driven]
-    return [render $template deck [dict merge [deck_frame $tpl $cellname $cn $driven] $head [dict create \
+    set series [expr {[dict exists $bench series] ? [dict get $bench series] : ""}]
+    return [render $template deck [dict merge [deck_frame $tpl $cellname $cn $driven $series] $head [dict create \
         cell $cellname corner $cn netlist [dict get $cl netlist] \
         models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
         netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
@@ -492,6 +664,74 @@ proc cinaudit::run_folder {cellname corner_name} {
     return [file join $root build run [dict get $cl netlist] $corner_name $cellname]
 }
 
+# one deck a pin: charge points at every slew, then the peer steps
+proc cinaudit::pin_deck {cellname pin cn} {
+    set p [plan $cellname $pin]
+    set slews [pin_slews $cellname $pin $cn]
+    set load [dict get $p load]
+    set pull [dict get $p pull]
+    set tpl charge.sp
+
+    # base slews and probes
+    set at {}
+    set si 0
+    foreach s $slews { lappend at [list s[incr si] $s] }
+    set probes [lmap pr [grid_probes $slews] {lrange $pr 0 1}]
+
+    # points, hold at the base slews only; the s2 point of each switching
+    # state sets R of its peer steps
+    set points {}
+    set labels {}
+    set peer_from {}
+    set id 0
+    if {[dict get $p bench] eq "disabled"} {
+        set kinds [dict keys [dict get $p levels]]
+    } else {
+        set kinds [expr {[has_hold $p] ? {switch hold} : {switch}}]
+    }
+    foreach kind $kinds {
+        if {[dict get $p bench] eq "disabled"} {
+            set state [dict get $p levels $kind]
+            set outs {}
+            set sense ""
+            set slews_here [concat $at $probes]
+        } else {
+            set state [dict get $p $kind]
+            set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
+            set sense [dict get $p sense]
+            set slews_here [expr {$kind eq "switch" ? [concat $at $probes] : $at}]
+        }
+        foreach ls $slews_here {
+            lassign $ls label s
+            set pt [charge_point $tpl [incr id] $cellname $pin $kind $state $outs $sense \
+                $s $load $pull $cn "$kind $label [num $s] s"]
+            if {$label eq "s2" && $kind ne "hold"} {
+                set pt [charge_point $tpl $id $cellname $pin $kind $state $outs $sense \
+                    $s $load $pull $cn "$kind $label [num $s] s" [peer_r_lines $tpl $pt $cn]]
+                lappend peer_from [list $kind $state $outs $sense $s [llength $points]]
+            }
+            lappend points $pt
+            lappend labels $label
+        }
+    }
+
+    # peer steps last, each edge on its own
+    set peers {}
+    foreach pf $peer_from {
+        lassign $pf kind state outs sense s at_point
+        foreach e {rise fall} {
+            lappend peers [peer_point $tpl [incr id] $cellname $pin $kind $state $outs $sense $e \
+                [dict get [lindex $points $at_point] id] $s $load $pull $cn "peer $kind $e [num $s] s"]
+        }
+    }
+
+    set all [concat $points $peers]
+    set deck [charge_deck pincap.sp $cellname $cn [deck_bench $cellname $pin $load $pull $pin] \
+        $all [dict create pin $pin]]
+    return [dict create deck $deck points $points labels $labels peers $peers \
+        expect [concat {*}[lmap pt $all {dict get $pt expect}]]]
+}
+
 proc cinaudit::char_pin_cap {args} {
     set cmd char_pin_cap
     parse_key_args $cmd args keys {-corner} flags {}
@@ -505,47 +745,22 @@ proc cinaudit::char_pin_cap {args} {
     set cl [measured_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
     set slews [pin_slews $cellname $pin $cn]
-    set load [dict get $p load]
-    set pull [dict get $p pull]
-    set tpl charge.sp
-
-    # base slews and probes
-    set at {}
-    set si 0
-    foreach s $slews { lappend at [list s[incr si] $s] }
-    set probes [lmap pr [grid_probes $slews] {lrange $pr 0 1}]
-
-    # points, hold at the base slews only
-    set points {}
-    set labels {}
-    set id 0
-    if {[dict get $p bench] eq "disabled"} {
-        dict for {level state} [dict get $p levels] {
-            foreach ls [concat $at $probes] {
-                lassign $ls label s
-                lappend points [charge_point $tpl [incr id] $cellname $pin $level $state {} "" \
-                    $s $load $pull $cn "$level $label [num $s] s"]
-                lappend labels $label
-            }
-        }
-    } else {
-        foreach kind [expr {[has_hold $p] ? {switch hold} : {switch}}] {
-            set outs [expr {$kind eq "switch" ? [list [dict get $p output]] : [dict get $p held]}]
-            foreach ls [expr {$kind eq "switch" ? [concat $at $probes] : $at}] {
-                lassign $ls label s
-                lappend points [charge_point $tpl [incr id] $cellname $pin $kind [dict get $p $kind] \
-                    $outs [dict get $p sense] $s $load $pull $cn "$kind $label [num $s] s"]
-                lappend labels $label
-            }
-        }
-    }
-
     set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
-    set figs [run_charge_deck pincap.sp $cellname $cn [deck_bench $cellname $pin $load $pull] $points \
-        [dict create pin $pin] $where [run_folder $cellname $cn]]
+    set d [pin_deck $cellname $pin $cn]
+    set points [dict get $d points]
+    set labels [dict get $d labels]
+    set peers [dict get $d peers]
+    set vals [run_deck [dict get $d deck] [dict get $cl netlist_file] $cn [dict get $d expect] [run_folder $cellname $cn]]
+    set figs [lmap pt $points {charge_figures $pt $vals $cn $where}]
     set runs [dict create]
     foreach pt $points f $figs label $labels {
         dict set runs [dict get $pt kind] $label $f
+    }
+    set peer [dict create]
+    foreach pt $peers {
+        set kind [dict get $pt kind]
+        set e [dict get $pt edge]
+        dict set peer $kind $e [peer_figures $pt $vals [dict get $runs $kind s2 $e c] $cn $where]
     }
 
     # disabled driver, mean of levels
@@ -561,7 +776,9 @@ proc cinaudit::char_pin_cap {args} {
     set h [dict get $c header]
     set spans [dict create rise [edge_spans $h rise] fall [edge_spans $h fall]]
     set grid [refine_grid $slews [dict get $runs switch] $spans]
-    return [pin_result $cellname $pin $cn $p $slews $runs $grid]
+    set r [pin_result $cellname $pin $cn $p $slews $runs $grid]
+    dict set r peer $peer
+    return $r
 }
 
 proc cinaudit::mean_runs {levels} {

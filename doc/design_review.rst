@@ -65,8 +65,12 @@ Review of the plan (DR 1 to DR 15)
        different windows.
      - medium
      - Charge run, ``let`` R, ``alter`` and peer run in one ``.control`` block; same-window
-       pairs.
-     - Open (``brief:method/peer``). ``C0_50`` is measured in every charge run.
+       pairs. The peer steps run at the end of the pin deck, R from the s2 switching point's
+       charge, and ``methods.txt`` compares C_peer with ``C0_50`` (0 to 50%) and names each
+       figure's window.
+     - ``peer-deck``, ``peer-cap2``, ``peer-cap2-07``, ``peer-zcap2``, ``peer-cvar`` (rise and
+       fall differ by hand), ``methods-report``; the signoff fault ``peer_factor_07``; the
+       model loads of ``make bench`` (one a pin deck).
    * - DR 8
      - The extracted configuration re-simulated signoff's own extraction, so the fault on the
        netlist changed nothing there.
@@ -686,6 +690,18 @@ Departures from the plan
   fixed nodes and to moving ones, with the factor 1 - dV / (W VDD) of a
   capacitor to a node that moves by dV, because a plain sum of the
   capacitors on the net ignores the Miller effect of the moving ones.
+- The measured pin's source drives it through a series resistor ``rdrv``,
+  1 mOhm under the ramps and R under the peer steps, because ``alter``
+  cannot put a resistor into a source's path. Against the committed
+  samples before the change, no written value moved by more than
+  1.1e-4 fF (an ebufn_8 Z receiver value of 15.896 fF, extracted, ss).
+- R reaches ``alter`` through a ``set`` variable, because ``destroy all``
+  after each point clears the vectors, and ngspice writes that variable
+  with six digits. The R of each peer step is read back from the device,
+  used in C_peer, and must lie within 0.01% of the computed one.
+- Z of ebufn_8 has a pair of peer steps at each A level, and each level's
+  rows are judged on their own, because each level has its own R.
+- The peer issue names ``docs/review.md``; the rows are here.
 - The cases found while the extracted netlists were built were numbered
   DR 34 to DR 38 here until the plan's review after that landing took
   those numbers. They are X1 to X5 now.

@@ -99,7 +99,9 @@ proc findings_of {ship written {netlist plain} {range {}}} {
         receiver_w_rise {0.54 0.54} receiver_w_fall {0.54 0.54}
         miller_rise_capacitance 0.2e-15 miller_fall_capacitance 0.2e-15} $written]
     set r [dict create cell CELL pin P corner tt netlist $netlist output Y sense negative_unate \
-        switch {} hold {} held Y hold_reason {} slews {2e-11 2.5e-10 5e-10} load 5e-15 runs {} \
+        switch {} hold {} held Y hold_reason {} slews {2e-11 2.5e-10 5e-10} load 5e-15 \
+        runs {switch {s2 {rise {c 2.04e-15 c0_50 2.0e-15} fall {c 1.96e-15 c0_50 1.9e-15}}}} \
+        peer {switch {rise {r 1e5 t50 1e-10 c 2.0e-15} fall {r 1e5 t50 1e-10 c 1.9e-15}}} \
         written $w range [dict merge {rise {2.00e-15 2.08e-15} fall {1.92e-15 2.00e-15}} $range] miller {}]
     return [lmap l [cinaudit::pin_findings CELL P $s $r $netlist] {list [lindex $l 6] [lindex $l 2]}]
 }
@@ -183,19 +185,20 @@ test units-findings-miller-dominated {miller_dominated: |M| past 20% of the swit
 } -result {}
 
 test units-findings-rules-header {the findings header gives the bounds that the rules use} -setup {
-    set saved [lmap v {OVER_BOUND EDGE_ORDER_MIN MEAN_MISMATCH SLEW_SENSITIVE MILLER_DOMINATED} {set cinaudit::$v}]
+    set saved [lmap v {OVER_BOUND EDGE_ORDER_MIN MEAN_MISMATCH SLEW_SENSITIVE MILLER_DOMINATED METHODS_DISAGREE} {set cinaudit::$v}]
 } -body {
     set cinaudit::OVER_BOUND {plain 0.3 extracted 0.12}
     set cinaudit::EDGE_ORDER_MIN 0.03
     set cinaudit::MEAN_MISMATCH 0.015
     set cinaudit::SLEW_SENSITIVE 0.11
     set cinaudit::MILLER_DOMINATED 0.25
+    set cinaudit::METHODS_DISAGREE 0.06
     cinaudit::findings_rules extracted
 } -cleanup {
-    foreach v {OVER_BOUND EDGE_ORDER_MIN MEAN_MISMATCH SLEW_SENSITIVE MILLER_DOMINATED} x $saved {
+    foreach v {OVER_BOUND EDGE_ORDER_MIN MEAN_MISMATCH SLEW_SENSITIVE MILLER_DOMINATED METHODS_DISAGREE} x $saved {
         set cinaudit::$v $x
     }
-} -result {over_bound |e| > 12%; edge_order sign differs and |measured split| > 3%; mean_mismatch > 1.5%; slew_sensitive > 11%; miller_dominated > 25%}
+} -result {over_bound |e| > 12%; edge_order sign differs and |measured split| > 3%; mean_mismatch > 1.5%; slew_sensitive > 11%; miller_dominated > 25%; methods_disagree |C_peer - C0_50| > 6% of C0_50}
 
 test units-findings-rules-written {the committed findings carry the rules line of the current bounds} -body {
     set text [read_text [need_build reports/plain/tt/findings.txt]]

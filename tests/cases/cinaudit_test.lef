@@ -6,6 +6,12 @@ MACRO cinaudit_test__cap2
   SIZE 1.38 BY 2.72 ;
   SITE unithd ;
 END cinaudit_test__cap2
+MACRO cinaudit_test__cvar
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.38 BY 2.72 ;
+  SITE unithd ;
+END cinaudit_test__cvar
 MACRO cinaudit_test__miller_inv
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -70,6 +70,43 @@ library ("cinaudit_test_tt_025C_1v80") {
             related_power_pin : "VPWR";
         }
     }
+    /* A: a capacitor to VGND of 2 fF (1 + V / 1.8 V); Y = !(A&B) from an ideal source */
+    cell ("cinaudit_test__cvar") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("B") {
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!(A&B)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+    }
     /* A: Cg = 2 fF to VGND, Cc = 1 fF to Y; Y = 1.8 - V(A) when B = 1 (gain -1), 1.8 when B = 0 */
     cell ("cinaudit_test__miller_inv") {
         pg_pin ("VGND") {

@@ -9,7 +9,9 @@ drawn from the driving source is integrated over the slew thresholds, and the
 capacitance is that charge divided by the voltage swing. Rise and fall come
 from separate edges. The measured values are written as a Liberty library
 that OpenSTA and Yosys load, beside findings against the shipped library and
-the reports of cinaudit's own accuracy gates. The method follows
+the reports of cinaudit's own accuracy gates. A second method times each
+pin through a resistor, and `methods.txt` sets the two side by side. The
+method follows
 "Integrated Circuit Signal Delay" (Wiley Encyclopedia of Electrical and
 Electronics Engineering, 1999), Definitions 1 and 3.
 
@@ -105,6 +107,42 @@ and at 1 in turn, at every base slew and probe. Each figure of Z is the
 mean of the two A levels, because a pin-level receiver model has no
 condition. The results file keeps both levels. The grid is refined on the
 mean, as for an input.
+
+### Peer method
+
+The peer method times the pin instead of weighing its charge. An ideal
+step of 1 ps drives the pin through a resistor R, with the other inputs in
+the switching state and the outputs loaded as on the ramp. `t50` runs from
+the step's crossing of the input threshold (50%) to the pin's, and
+
+    C_peer = t50 / (R ln 2)
+
+The factor is the t/RC at which 1 - exp(-t/RC) reaches the input threshold,
+computed from the header (`rc_time`). The rounded 0.7 of the reference's
+table is 0.99% off, past the 0.3% of the hand check. R is chosen per pin
+and edge so that the exponential's 20% to 80% time, RC ln 4, equals s2,
+with C the edge's C at s2 from the same deck.
+
+The peer steps run at the end of the pin's own deck, so they add no model
+load. The s2 switching point computes R with `let` after its measures, and
+each step sets it with `alter` on the pin's series resistor `rdrv`, which
+is 1 mOhm under the ramps. R passes to `alter` through a `set` variable,
+because `destroy all` clears the vectors, and that variable holds six
+digits. The R that the step ran with is therefore read back from the
+device, and it must lie within 0.01% of the computed one. Rise and fall are
+separate transients, each from the operating point of its starting level,
+run for six RC plus the output's settling time at a maximum step of 2% of
+RC. The switching output must be at its starting rail before the step and
+at the other rail at the end, and the pin within 2% of VDD of its rail. Z
+of ebufn_8 gets a pair of steps at each A level.
+
+C_peer weighs the pin's C(V) over 0% to 50% of an exponential, and C over
+20% to 80% of a ramp, so a pin whose C depends on its voltage or on the
+output's activity reads differently by definition. C_peer is compared with
+C0_50 of the s2 ramp, which covers the same part of the swing, as d =
+(C_peer - C0_50) / C0_50. For C(V) = C0 (1 + V/VDD) by hand, C_peer is
+C0 (2 - 1/(2 ln 2)) rising and C0 (1 + 1/(2 ln 2)) falling, and C0_50 is
+1.25 C0 and 1.75 C0, so d is +2.29% and -1.64% (`peer-cvar`).
 
 ### Slew grid
 
@@ -230,7 +268,9 @@ the kind `rise_minus_fall`, and its `error_pct` is the difference of the two
 splits over the magnitude of the shipped split. A `slew_sensitive` line of
 a three-state output has the kind `capacitance`, no shipped value or error,
 and names its edge in the action, because such a pin has no rise or fall
-value.
+value. A `methods_disagree` line gives the edge's C (the written rise or
+fall value) as `measured_fF` and both peer and charge figures in the
+action, and on Z it names the A level too.
 
 | rule | raised when |
 |---|---|
@@ -239,6 +279,7 @@ value.
 | `mean_mismatch` | the shipped `capacitance` is more than 1% off the mean of the shipped rise and fall |
 | `slew_sensitive` | C ranges over s1..s3 by more than 10% of its value at s2 |
 | `miller_dominated` | the Miller part at s2 exceeds 20% of the switching value |
+| `methods_disagree` | C_peer and C0_50 of an edge differ by more than 5% of C0_50 |
 
 ### Extracted netlists
 
@@ -308,7 +349,7 @@ such as a left-out corner's median.
 
 | target | does |
 |---|---|
-| `make` | characterise every cell at every corner on both netlists, write the libraries, findings, histograms and `reports/netlists.txt` |
+| `make` | characterise every cell at every corner on both netlists, write the libraries, findings, histograms, methods reports and `reports/netlists.txt` |
 | `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of both configurations |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
 | `make gates` | the accuracy gates on the written libraries |
@@ -375,6 +416,7 @@ the argument.
 | `merge_library` | `-corner CORNER [-o FILE]` |
 | `write_findings FILE` | `-corner CORNER` |
 | `write_histogram FILE` | `-corner CORNER` |
+| `write_methods FILE` | `-corner CORNER` |
 
 | option | meaning |
 |---|---|
@@ -404,6 +446,7 @@ with no arguments prints its subcommands.
 | `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
+| `reports/NETLIST/CORNER/methods.txt` | per pin, state and edge: R, t50, C_peer, C0_50, their difference d, C and the Miller part at s2, with the rows where \|d\| exceeds 5% listed first, largest first (with the reason where a pin has no Miller part) |
 | `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
 | `reports/netlists.txt` | plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
 
@@ -466,6 +509,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | file | covers |
 |---|---|
 | `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs; the same on the Z bench (both A levels, no load on Z) |
+| `peer.test` | hand check: a linear 2 fF through R reads 2 fF within 0.3% on both edges (with 0.7 in place of ln 2 it misses), so does Z's bench at both A levels, and C(V) = 2 fF (1 + V/VDD) reads its hand values on each edge; the peer steps in the pin's deck; the R read-back, pin and output checks just past their limits; `methods_disagree` just past 5% on both sides; the listing order with unequal values in both orders; garbled results; one pin of `reports/plain/ff/methods.txt` read back |
 | `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 equals switch minus hold of the gate deck at s2 within 1% |
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
