@@ -118,8 +118,10 @@ the step's crossing of the input threshold (50%) to the pin's, and
     C_peer = t50 / (R ln 2)
 
 The factor is the t/RC at which 1 - exp(-t/RC) reaches the input threshold,
-computed from the header (`rc_time`). The rounded 0.7 of the reference's
-table is 0.99% off, past the 0.3% of the hand check. R is chosen per pin
+computed from the header (`rc_time`). The rounded 0.7RC that "Integrated
+Circuit Signal Delay" gives for 0% to 50% of a lumped RC (Table 2, under
+The Importance of Interconnections) is 0.99% off, past the 0.3% of the hand
+check. R is chosen per pin
 and edge so that the exponential's 20% to 80% time, RC ln 4, equals s2,
 with C the edge's C at s2 from the same deck.
 
@@ -592,14 +594,31 @@ grid and gate 2's worst row are in reports/NETLIST/CORNER/gates.txt.
 | extracted | ss | 18 / 5 / 1 / 0 / 0 | mux4_2 A0 rise at 59 ps, -2.41% |
 | extracted | ff | 12 / 10 / 1 / 1 / 0 | a2111oi_1 A1 rise at 410 ps, -2.19% |
 
-`make bench` on this tree, 8 cores, ran 186 decks with 186 model loads.
-Their ngspice time was 6.50 to 7.00 core-minutes a unit (6.50 at tt, 7.00
-at ss and 6.99 at ff on the plain netlists), over the budget of 6, and
-model loading took 75% of it. A model load took about 9.9 s in these runs,
-where the earlier figures of 4.42 to 5.18 core-minutes were read with
-loads of about 7 s. `make bench` on the tree before the eighth probes
-(commit d02ed1d) read 6.08 to 6.44 core-minutes on the same machine, so
-the probes add about 0.45 core-minutes a unit of transient analysis. The six units and `make check`
-(the tests, `make lvs`, the gates and both signoff runs with their six
-faults) took 61.5 core-minutes of CPU time, against 120. The peer method,
-the ring arcs and the rings stand in `signoff/pending`.
+The peer method agrees with the charge method within 5% over the same
+window on every row but one. The largest difference of each unit, from
+`make all` on this tree (reports/NETLIST/CORNER/methods.txt), is below.
+
+| netlist | corner | rows past 5% | largest \|d\| |
+|---|---|---|---|
+| plain | tt | 0 of 50 | mux4_2 A2 rise +3.49% |
+| plain | ss | 0 of 50 | ebufn_8 Z fall at A = 1, -2.45% |
+| plain | ff | 1 of 50 | xor3_1 B rise +5.28% |
+| extracted | tt | 0 of 50 | ebufn_8 Z fall at A = 1, -2.65% |
+| extracted | ss | 0 of 50 | ebufn_8 Z fall at A = 1, -1.85% |
+| extracted | ff | 0 of 50 | ebufn_8 TE_B fall +3.40% |
+
+xor3_1 B has no hold state, so its Miller part is not known. Its C_peer
+reads 5.2200 fF at a maximum step of 2% of RC and at 0.5% of RC alike.
+
+`make bench` on this tree, 8 cores, ran 186 decks with 186 model loads,
+the peer steps running in the pin decks. Their ngspice time was 5.55 to
+6.37 core-minutes a unit (plain ss 6.37 and plain ff 6.23, over the budget
+of 6), and model loading took 71% of it. The same bench on the tree before
+the peer method (commit 66c9999), on the same machine and day, read 5.82 to
+6.28 core-minutes with the same 186 loads. Transient analysis took 571.9 s
+in all against 495.1 s before, so the peer steps add about 0.21
+core-minutes a unit. Model loading moved from 1642.5 s to 1518.8 s between
+the two runs with no change to the loads, which is more than the peer steps
+add. The six units and `make check` (the tests, `make lvs`, the gates and
+both signoff runs with their seven faults) took 56.2 core-minutes of CPU
+time, against 120. The ring arcs and the rings stand in `signoff/pending`.
