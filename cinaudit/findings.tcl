@@ -15,6 +15,15 @@ proc cinaudit::ff {x} { return [format %.4f [expr {$x * 1e15}]] }
 proc cinaudit::pct {x} { return [format %+.2f [expr {$x * 100.0}]] }
 proc cinaudit::share {x} { return "[format %g [expr {$x * 100.0}]]%" }
 
+# shipped_fF and error_pct of a line; n/a where the value is not the kind's
+proc cinaudit::shipped_columns {ship kind m own} {
+    if {!$own || ![dict exists $ship $kind]} {
+        return {n/a n/a}
+    }
+    set s [dict get $ship $kind]
+    return [list [ff $s] [pct [expr {($m - $s) / $s}]]]
+}
+
 # shipped values in SI units
 proc cinaudit::pin_findings {cellname pin ship r netlist} {
     variable OVER_BOUND
@@ -73,14 +82,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
             set edge "$e edge, the mean of its levels: "
             set m [dict get $r runs switch s2 $e c]
         }
-        if {$edge eq "" && [dict exists $ship $kind]} {
-            set s [dict get $ship $kind]
-            set ecol [pct [expr {($m - $s) / $s}]]
-            set scol [ff $s]
-        } else {
-            set ecol n/a
-            set scol n/a
-        }
+        lassign [shipped_columns $ship $kind $m [expr {$edge eq ""}]] scol ecol
         lassign [dict get $r range $e] lo hi
         set rng [expr {($hi - $lo) / $m}]
         if {$rng > $SLEW_SENSITIVE} {
@@ -106,14 +108,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
             set kind capacitance
             set edge "$e edge at [dict get $row state]: "
         }
-        if {$edge eq "" && [dict exists $ship $kind]} {
-            set s [dict get $ship $kind]
-            set ecol [pct [expr {($m - $s) / $s}]]
-            set scol [ff $s]
-        } else {
-            set ecol n/a
-            set scol n/a
-        }
+        lassign [shipped_columns $ship $kind $m [expr {$edge eq ""}]] scol ecol
         lappend out [list $cellname $pin $kind $scol [ff $m] $ecol methods_disagree \
             "${edge}C_peer [ff [dict get $row c_peer]] fF is [pct [dict get $row d]]% off C0_50 [ff [dict get $row c0_50]] fF over the same window: the load depends on the edge's shape, use the receiver tables"]
     }

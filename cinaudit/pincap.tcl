@@ -373,18 +373,18 @@ proc cinaudit::peer_timing {h edge slew load pull} {
 }
 
 # let lines for the s2 point: R of each edge from that point's charge
-proc cinaudit::peer_r_lines {tpl pt corner_name} {
+proc cinaudit::peer_r_lines {tpl id slew corner_name} {
     variable INTEG_C
     set c [corner $corner_name]
     set h [dict get $c header]
     set vdd [dict get $c vdd]
-    set s [expr {[dict get $pt slew] * [dict get $h slew_derate_from_library]}]
+    set s [expr {$slew * [dict get $h slew_derate_from_library]}]
     set out {}
     foreach e {rise fall} x {r f} {
-        set vs [dict get $pt timing $e v]
+        set vs [dict get [edge_geometry $h $e $slew] v]
         set dv [expr {([lindex $vs 3] - [lindex $vs 1]) * $vdd}]
         set ln [dict get [peer_factors $h $e] ln_slew]
-        lappend out [render $tpl peer_r [dict create edge $e point [dict get $pt id] x $x \
+        lappend out [render $tpl peer_r [dict create edge $e point $id x $x \
             ln_slew [format %.6f $ln] slew [num $s] factor [num [expr {$s * $dv / ($INTEG_C * $ln)}]]]]
     }
     return $out
@@ -703,14 +703,14 @@ proc cinaudit::pin_deck {cellname pin cn} {
         }
         foreach ls $slews_here {
             lassign $ls label s
-            set pt [charge_point $tpl [incr id] $cellname $pin $kind $state $outs $sense \
-                $s $load $pull $cn "$kind $label [num $s] s"]
+            incr id
+            set extra {}
             if {$label eq "s2" && $kind ne "hold"} {
-                set pt [charge_point $tpl $id $cellname $pin $kind $state $outs $sense \
-                    $s $load $pull $cn "$kind $label [num $s] s" [peer_r_lines $tpl $pt $cn]]
-                lappend peer_from [list $kind $state $outs $sense $s [llength $points]]
+                set extra [peer_r_lines $tpl $id $s $cn]
+                lappend peer_from [list $kind $state $outs $sense $s $id]
             }
-            lappend points $pt
+            lappend points [charge_point $tpl $id $cellname $pin $kind $state $outs $sense \
+                $s $load $pull $cn "$kind $label [num $s] s" $extra]
             lappend labels $label
         }
     }
@@ -718,10 +718,10 @@ proc cinaudit::pin_deck {cellname pin cn} {
     # peer steps last, each edge on its own
     set peers {}
     foreach pf $peer_from {
-        lassign $pf kind state outs sense s at_point
+        lassign $pf kind state outs sense s rpoint
         foreach e {rise fall} {
             lappend peers [peer_point $tpl [incr id] $cellname $pin $kind $state $outs $sense $e \
-                [dict get [lindex $points $at_point] id] $s $load $pull $cn "peer $kind $e [num $s] s"]
+                $rpoint $s $load $pull $cn "peer $kind $e [num $s] s"]
         }
     }
 
