@@ -28,10 +28,15 @@ build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) char -netlist $(1) -corner $(2) -cell $(3)
 build/gate/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) gate-run -netlist $(1) -corner $(2) -cell $(3)
+# after the pins, because an arc into a three-state output indexes its load
+# from the output's written capacitance
+build/arcs/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
+	$(CINAUDIT) arcs -netlist $(1) -corner $(2) -cell $(3)
 endef
 
 define corner_rules
-build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl)
+# signoff/pending names the ring arcs that are left out
+build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl build/arcs/$(1)/$(2)/$(cell).tcl) signoff/pending
 	$(CINAUDIT) merge -netlist $(1) -corner $(2)
 # the merge writes the library after excluded.txt, and none where gate 1
 # leaves the corner out

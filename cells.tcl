@@ -4,3 +4,11 @@ define_cell sky130_fd_sc_hd__fa_1
 define_cell sky130_fd_sc_hd__xor3_1
 define_cell sky130_fd_sc_hd__nand4b_4
 define_cell sky130_fd_sc_hd__ebufn_8
+
+# ring arcs, each under the state that its pin's written capacitances use
+define_arc sky130_fd_sc_hd__a2111oi_1 A1 Y
+define_arc sky130_fd_sc_hd__mux4_2 S0 X
+define_arc sky130_fd_sc_hd__fa_1 A SUM
+define_arc sky130_fd_sc_hd__xor3_1 A X
+define_arc sky130_fd_sc_hd__nand4b_4 B Y
+define_arc sky130_fd_sc_hd__ebufn_8 A Z

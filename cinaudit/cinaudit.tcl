@@ -2,10 +2,11 @@ namespace eval cinaudit {
     # project root, the folder above this one
     variable root [file normalize [file join [file dirname [info script]] ..]]
     namespace export define_kit define_corner define_cell define_pin_cap sensitise \
-        char_pin_cap char_gate write_fragment merge_library write_findings write_methods
+        char_pin_cap char_gate write_fragment merge_library write_findings write_methods \
+        define_arc char_arc
 }
 
-foreach f {args liberty logic sensitise kit netlist extract cell deck pincap model grid stats fragment methods findings report gates release} {
+foreach f {args liberty logic sensitise kit netlist extract cell deck pincap arc model grid stats fragment methods findings report gates release} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 

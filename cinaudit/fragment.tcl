@@ -151,7 +151,7 @@ proc cinaudit::write_fragment {args} {
 }
 
 # units, thresholds and conditions from the shipped header
-proc cinaudit::library_header {cn netlist} {
+proc cinaudit::library_header {cn netlist {arc_grids {}}} {
     variable defined_attributes
     set c [corner $cn]
     set h [dict get $c header]
@@ -200,11 +200,28 @@ proc cinaudit::library_header {cn netlist} {
     lappend L "        variable_1 : input_net_transition;"
     lappend L "        index_1 (\"[join [lmap s [dict get $c slews] {lib_num [expr {$s / [dict get $h time_s]}]}] ", "]\");"
     lappend L "    \}"
+    foreach g [lsort -unique $arc_grids] {
+        lassign $g n1 n2
+        lappend L "    lu_table_template (\"[arc_template_name $n1 $n2]\") \{"
+        lappend L "        variable_1 : input_net_transition;"
+        lappend L "        variable_2 : total_output_net_capacitance;"
+        lappend L "        index_1 (\"[template_points $n1]\");"
+        lappend L "        index_2 (\"[template_points $n2]\");"
+        lappend L "    \}"
+    }
     return [join $L \n]
 }
 
+# 1, 2, ..., N
+proc cinaudit::template_points {n} {
+    set out {}
+    for {set i 1} {$i <= $n} {incr i} { lappend out $i }
+    return [join $out ", "]
+}
+
 # cell group around the pin fragments, area from the LEF
-proc cinaudit::cell_text {cellname cn} {
+# ARCS maps an output pin to the timing groups written into it
+proc cinaudit::cell_text {cellname cn {arcs {}}} {
     set cl [cell $cellname]
     set nl [dict get $cl netlist]
     set L {}
@@ -227,8 +244,14 @@ proc cinaudit::cell_text {cellname cn} {
                 error "merge_library: no fragment $ff"
             }
             set f [open $ff r]
-            lappend L [string trimright [read $f]]
+            set text [string trimright [read $f]]
             close $f
+            if {[dict exists $arcs $n]} {
+                # before the pin's closing brace
+                set lines [split $text \n]
+                set text [join [concat [lrange $lines 0 end-1] [dict get $arcs $n] [lrange $lines end end]] \n]
+            }
+            lappend L $text
         } else {
             lappend L "        pin (\"$n\") \{"
             lappend L "            direction : \"[dict get $p direction]\";"
@@ -240,6 +263,9 @@ proc cinaudit::cell_text {cellname cn} {
                 if {[dict get $p $a] ne ""} {
                     lappend L "            $a : \"[dict get $p $a]\";"
                 }
+            }
+            if {[dict exists $arcs $n]} {
+                lappend L {*}[dict get $arcs $n]
             }
             lappend L "        \}"
         }
@@ -261,18 +287,35 @@ proc cinaudit::merge_library {args} {
     set out [expr {[info exists keys(-o)] ? $keys(-o) : [build_path lib $nl $cn cinaudit.lib]}]
     set ex [file join [file dirname $out] excluded.txt]
 
-    # cells that pass gate 2
+    # cells that pass gate 2, with their ring arcs but those listed
+    set pending [read_pending]
     set keep {}
     set left {}
+    set arcs_out {}
+    set grids {}
     foreach cellname $cell_order {
         set text [cell_text $cellname $cn]
         set rows [gate2_rows $cellname $cn [liberty_parse_cell_text $text $cellname]]
         set miss [lsearch -all -inline -index 7 $rows fail]
         if {[llength $miss]} {
             lappend left [gate2_worst $miss]
-        } else {
-            lappend keep $text
+            continue
         }
+        set groups [dict create]
+        if {[llength [cell_arcs $cellname]]} {
+            set ar [arc_results $cellname $cn]
+            foreach arc [cell_arcs $cellname] {
+                set key [arc_key $nl $cn $cellname $arc]
+                if {[dict exists $pending $key]} {
+                    lappend arcs_out "$cellname $arc: [dict get $pending $key]"
+                    continue
+                }
+                set r [dict get $ar $arc]
+                dict lappend groups [dict get $r out] [arc_timing_text $r [dict get [corner $cn] header]]
+                lappend grids [list [llength [dict get $r index_1]] [llength [dict get $r index_2]]]
+            }
+        }
+        lappend keep [cell_text $cellname $cn $groups]
     }
 
     # a corner that misses gate 1 has no library
@@ -281,6 +324,8 @@ proc cinaudit::merge_library {args} {
     lappend E "# corner $cn, $nl netlists: [expr {$g1 ? "written" : "left out"}] by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
     lappend E "# cells left out of [file tail $out] ($cn, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
     foreach x $left { lappend E [join $x " "] }
+    lappend E "# ring arcs left out of [file tail $out] ($cn, $nl), each with its row in signoff/pending"
+    foreach x $arcs_out { lappend E $x }
     file mkdir [file dirname $out]
     write_atomic $ex "[join $E \n]\n"
     if {!$g1} {
@@ -292,7 +337,7 @@ proc cinaudit::merge_library {args} {
     lappend L "/* generated by cinaudit merge_library (make [file join build lib $nl $cn cinaudit.lib]): do not edit."
     lappend L "   corner $cn, $nl netlists, [ngspice_version]; every figure from cinaudit's own ngspice runs;"
     lappend L "   units, thresholds and conditions from the shipped header of [file tail [dict get [corner $cn] liberty]]. */"
-    lappend L [library_header $cn $nl]
+    lappend L [library_header $cn $nl $grids]
     foreach t $keep { lappend L $t }
     lappend L "\}"
     write_atomic $out "[join $L \n]\n"

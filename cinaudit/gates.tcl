@@ -472,6 +472,20 @@ proc cinaudit::run_gates {args} {
     if {[llength $all]} {
         lappend R "worst gate 2 row (cell pin edge slew_ns model_fF direct_fF error_pct): [gate2_worst $all]"
     }
+
+    # ring arcs against signoff/pending
+    lassign [arc_rule_problems $nl $cn $g1 $present $pending] problems lines
+    foreach l $lines { lappend R "ring arc $l" }
+    foreach cellname $cell_order {
+        if {![llength [cell_arcs $cellname]]} continue
+        dict for {arc r} [arc_results $cellname $cn] {
+            lappend R [arc_grid_line $r [dict get $c header]]
+        }
+    }
+    foreach pr $problems {
+        set ok 0
+        lappend R "ring arc FAIL: $pr"
+    }
     set unmet [unmet_probes $cn [dict get $c header]]
     lappend R "refinement: [llength $unmet] pins with a probe outside [bound_words] at the full grid"
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]

@@ -566,7 +566,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
 }
 
 # supplies, drivers and instance
-proc cinaudit::deck_frame {tpl cellname corner_name driven {series ""}} {
+proc cinaudit::deck_frame {tpl cellname corner_name driven {series ""} {integrate 1}} {
     set c [corner $corner_name]
     set cl [cell $cellname]
     set h [dict get $c header]
@@ -592,8 +592,10 @@ proc cinaudit::deck_frame {tpl cellname corner_name driven {series ""}} {
         } else {
             lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
         }
-        lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
-            farads [num $INTEG_C] ohms [num $INTEG_R]]]
+        if {$integrate} {
+            lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
+                farads [num $INTEG_C] ohms [num $INTEG_R]]]
+        }
     }
 
     set nodes {}

@@ -86,8 +86,10 @@ Review of the plan (DR 1 to DR 15)
    * - DR 10
      - NLDM arc decks with all points in one transient cost about 7 core-hours.
      - medium
-     - One ``tran`` a grid point; at most 12 x 12.
-     - Open: the ring arcs are not built.
+     - One process an arc, corner and netlist; each grid point runs its own ``tran`` for each
+       input edge, stopped once the output is near its far rail; at most 12 x 12.
+     - ``templates/arc.sp``; ``arc-point-runs``, ``arc-unfinished-run``; ``make bench`` prints
+       each arc's core-minutes.
    * - DR 11
      - Peer and summed-stage runs in decks of their own double the model loads.
      - low
@@ -113,7 +115,9 @@ Review of the plan (DR 1 to DR 15)
      - The ring hand check was an identity for a uniform ring.
      - medium
      - Behavioural inverters must give 2N RC ln 2 within 1%.
-     - Open (``brief:ring/report``).
+     - The STA half: ``stage-ebufn-opensta`` and ``stage-nand4b-opensta`` (OpenSTA's delay of
+       one stage at a table point against an isolated ngspice stage). The ring half is open
+       (``brief:ring/report``).
 
 Review at the first landing (DR 16 to DR 20)
 --------------------------------------------
@@ -460,8 +464,12 @@ Review of the changed plan (DR 29 to DR 33)
        external load plus twice Z.
      - high
      - The arc's load index includes the written Z capacitance, and its first point is that
-       capacitance plus 0.5 fF.
-     - Open, with the ring arcs (issue 6) and the STA hand check of an ebufn_8 stage.
+       capacitance plus 0.5 fF. The deck's capacitor is the index point less that capacitance.
+       signoff ``arcs`` loads Z with the whole index point, so its ebufn_8 A to Z items stand
+       in ``signoff/pending`` under a ``tool:`` row, and ``tests/stage.test`` stands in.
+     - ``arc-index-own-cap``, ``arc-written-ebufn-index``; ``stage-ebufn-opensta`` (extracted
+       tt, 41.85 ps and 26.57 fF: OpenSTA 114.16 ps rise and 146.28 ps fall against the isolated
+       ngspice stage's 114.16 and 146.28 ps) and ``stage-ebufn-every-unit``.
    * - DR 30
      - With s2 at the rings' slews every plain corner may miss gate 1, so
        ``ring_positive_unate`` declared in the plain configuration would have no library to
@@ -575,9 +583,8 @@ Review after the extracted netlists landed (DR 34 to DR 39)
 -----------------------------------------------------------
 
 These cases were found by running the landed tree from a clean clone and
-probing it with direct runs at slews of the review's choice. DR 36, DR 38 and
-DR 39 are open and belong to the issues that build the ring arcs and the
-rings.
+probing it with direct runs at slews of the review's choice. DR 38 is open
+and belongs to the issues that build the rings.
 
 .. list-table::
    :header-rows: 1
@@ -620,9 +627,13 @@ rings.
        slowest state it allows, and an arc that misses ``arcs`` or a ``reference`` median
        would leave out its whole cell.
      - high
-     - Open. ``when`` and ``sdf_cond`` name every side pin. An arc that misses is left out and
-       listed as ``arc:NETLIST/CORNER/CELL/PIN-OUT``, and the pins' capacitances stay.
-     - Open, for the ring arcs (issues 6 and 26).
+     - ``when`` and ``sdf_cond`` name every side pin. An arc that misses ``arcs`` at 12 x 12,
+       and every ring arc of a unit whose ``reference`` median misses, is left out and listed
+       as ``brief:arc:CELL/PIN-OUT/CORNER/NETLIST``, and the pins' capacitances stay.
+     - ``arc-when-mux4``, ``arc-written-when`` (every written arc read back), ``arc-rule-*``
+       and ``make gates``. signoff ``reference``: plain tt 23.89% and ff 17.99% (bar 25%),
+       extracted tt 7.41% (bar 10%), written; extracted ss 13.91% and ff 17.80%, left out and
+       listed.
    * - DR 37
      - With eighth probes, 0.8 of a final interval of five eighths is a probe (106.25 to 250 ps
        puts it on 221.25 ps), and the held-out check stops the build on a good cell.
@@ -644,9 +655,9 @@ rings.
        CI at 187 core-min. In one process an arc costs about 7 s of model load and 31 s of
        transients, so a unit's arcs take about 9 core-min.
      - medium
-     - Open. One process an arc, and ``make bench`` measures the largest arcs (nand4b_4 B,
+     - One process an arc, and ``make bench`` measures the largest arcs (nand4b_4 B,
        ebufn_8 A) before every unit is built.
-     - Open, for the ring arcs (issues 6 and 26).
+     - ``make bench`` (figures in the README, Ring arcs).
 
 Departures from the plan
 ------------------------
@@ -702,6 +713,18 @@ Departures from the plan
 - Z of ebufn_8 has a pair of peer steps at each A level, and each level's
   rows are judged on their own, because each level has its own R.
 - The peer issue names ``docs/review.md``; the rows are here.
+- A left-out ring arc stands in ``signoff/pending`` as
+  ``brief:arc:CELL/PIN-OUT/CORNER/NETLIST``, not as the plan's
+  ``arc:NETLIST/CORNER/CELL/PIN-OUT``, because the locked pending list
+  admits arc rows only under ``brief:arc:*`` and ``signoff lock`` fails the
+  other form.
+- Each grid point of an arc runs two ``tran`` analyses, one for each input
+  edge, each from its own operating point and stopped by ``stop when`` once
+  the output is within 1% of VDD of its far rail. With a fixed window for
+  each edge (1 ns and five output time constants past the ramp) ebufn_8 A
+  to Z took 53 s at plain tt, and with the stop 24.6 s. Both read within
+  0.5% of a reference run whose maximum step at the smallest load was
+  0.05 ps against their 0.4 ps.
 - The cases found while the extracted netlists were built were numbered
   DR 34 to DR 38 here until the plan's review after that landing took
   those numbers. They are X1 to X5 now.

@@ -8,7 +8,7 @@ proc gates_copy {} {
     foreach f {bin cinaudit templates netlists signoff corners.tcl cells.tcl} {
         file copy [file join $::root $f] $dir
     }
-    foreach kind {results gate frag lib} {
+    foreach kind {results gate frag lib arcs} {
         need_build build/$kind/plain
         file mkdir [file join $dir build $kind]
         file copy [file join $::root build $kind plain] [file join $dir build $kind]
@@ -54,5 +54,28 @@ test corner-gates-left-out-not-pending {a corner left out by gate 1 (ss) that do
     lassign [run_gates_in $dir ss] rc lines
     list $rc [llength $lines] [string match "FAIL: ss (plain netlist) is left out by gate 1 but cinaudit-plain:liberty:ss/present does not stand in signoff/pending: list it with the median *%" [lindex $lines 0]]
 } -result {1 2 1}
+
+test corner-gates-arc-written-pending {a written ring arc (mux4_2 S0 to X, tt) that stands in signoff/pending fails make gates} -body {
+    set dir [gates_copy]
+    set f [open [file join $dir signoff pending] a]
+    puts $f "brief:arc:sky130_fd_sc_hd__mux4_2/S0-X/tt/plain    a stale row"
+    close $f
+    run_gates_in $dir tt
+} -result {1 {{ring arc FAIL: brief:arc:sky130_fd_sc_hd__mux4_2/S0-X/tt/plain stands in signoff/pending but the arc is in the library: remove the row or leave the arc out} {GATES FAIL}}}
+
+test corner-gates-arc-left-out-not-listed {a ring arc missing from the written library (its timing group cut from a copy) and not listed fails make gates} -body {
+    set dir [gates_copy]
+    set lib [file join $dir build lib plain tt cinaudit.lib]
+    set text [read_text $lib]
+    set at [string first {related_pin : "S0";} $text]
+    set open [string last "timing ()" $text $at]
+    set depth 0
+    for {set i [string first "\{" $text $open]} {$i < [string length $text]} {incr i} {
+        set ch [string index $text $i]
+        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {!$depth} break }
+    }
+    write_text $lib "[string range $text 0 [expr {$open - 1}]][string range $text [expr {$i + 1}] end]"
+    run_gates_in $dir tt
+} -result {1 {{ring arc FAIL: sky130_fd_sc_hd__mux4_2 S0-X is left out of the library and not listed as brief:arc:sky130_fd_sc_hd__mux4_2/S0-X/tt/plain in signoff/pending} {GATES FAIL}}}
 
 cleanupTests

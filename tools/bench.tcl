@@ -35,17 +35,29 @@ file delete -force [file join $root build bench]
 file mkdir $cache
 set env(CINAUDIT_CACHE) $cache
 
-# full run of every unit
+# the largest ring arcs first, at the first unit, with their cells' pins
+set t0 [clock milliseconds]
+lassign [split [lindex $argv 0] /] nl cn
+set first {}
+foreach cell {sky130_fd_sc_hd__nand4b_4 sky130_fd_sc_hd__ebufn_8} {
+    lappend first build/arcs/$nl/$cn/$cell.tcl
+}
+if {[catch {cpu_run "make -B -j$cores [join $first { }]"} cpu_first]} {
+    puts stderr "bench: the largest arcs failed: $cpu_first"
+    exit 1
+}
+
+# full run of every unit, the same cache
 set targets {}
 foreach unit $argv {
     lassign [split $unit /] nl cn
     lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt
 }
-set t0 [clock milliseconds]
-if {[catch {cpu_run "make -B -j$cores [join $targets { }]"} cpu_all]} {
+if {[catch {cpu_run "make -j$cores [join $targets { }]"} cpu_all]} {
     puts stderr "bench: the run failed: $cpu_all"
     exit 1
 }
+set cpu_all [expr {$cpu_all + $cpu_first}]
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # count each deck that ngspice stopped (KEY.stop) as well as each finished
@@ -56,6 +68,8 @@ set elapsed 0.0
 set load 0.0
 set tran 0.0
 set per_unit [dict create]
+set per_arc [dict create]
+set unit_arcs [dict create]
 foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     set key [file rootname [file tail $meas]]
     set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log]
@@ -78,6 +92,14 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     incr decks
     # build/run/NETLIST/CORNER/CELL/KEY.log
     set unit [join [lrange [file split $log] end-3 end-2] /]
+    set f [open [file rootname $log].sp r]
+    set title [gets $f]
+    close $f
+    if {[regexp {^\* cinaudit deck: cell (\S+) arc (\S+) } $title -> cell arc]} {
+        dict set per_arc "$unit [string map {sky130_fd_sc_hd__ ""} $cell] $arc" [dict get $cost elapsed]
+        dict incr unit_arcs $unit 0
+        dict set unit_arcs $unit [expr {[dict get $unit_arcs $unit] + [dict get $cost elapsed]}]
+    }
     if {![dict exists $per_unit $unit]} { dict set per_unit $unit 0.0 }
     dict set per_unit $unit [expr {[dict get $per_unit $unit] + [dict get $cost elapsed]}]
     incr loads [dict get $cost loads]
@@ -104,14 +126,21 @@ puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]
 puts [format "ngspice time %.1f s (elapsed, one thread a run): model loading %.1f s (%.0f%%), transient analysis %.1f s (%.1f%%)" \
     $elapsed $load [expr {100 * $load / $elapsed}] $tran [expr {100 * $tran / $elapsed}]]
-puts [format "ngspice time per unit %.2f core-min (budget 6 for pins and gates)" [expr {$elapsed / 60.0 / $units}]]
+puts [format "ngspice time per unit %.2f core-min (budget 6 for pins and gates, 10 more for arcs and rings)" [expr {$elapsed / 60.0 / $units}]]
 foreach unit $argv {
     if {![dict exists $per_unit $unit]} {
         puts stderr "bench: no deck of unit $unit ran"
         exit 1
     }
-    set m [expr {[dict get $per_unit $unit] / 60.0}]
-    puts [format "  unit %s: ngspice time %.2f core-min, %s" $unit $m [expr {$m <= 6 ? "within 6" : "OVER the budget of 6"}]]
+    set a [expr {[dict exists $unit_arcs $unit] ? [dict get $unit_arcs $unit] / 60.0 : 0.0}]
+    set m [expr {[dict get $per_unit $unit] / 60.0 - $a}]
+    puts [format "  unit %s: pins and gates %.2f core-min, %s; ring arcs %.2f core-min, %s" $unit \
+        $m [expr {$m <= 6 ? "within 6" : "OVER the budget of 6"}] \
+        $a [expr {$a <= 10 ? "within 10" : "OVER the budget of 10"}]]
+}
+puts "ring arcs (ngspice time of each arc's one process; the first two ran before every unit was built):"
+foreach key [lsort [dict keys $per_arc]] {
+    puts [format "  %s: %.2f core-min" $key [expr {[dict get $per_arc $key] / 60.0}]]
 }
 puts [format "wall time %.1f s on %d cores" $wall $cores]
 puts [format "CPU time: the units %.1f core-min, make check %.1f core-min (%.1f s wall), in all %.1f core-min (budget 120 for a whole CI run; the package install is not counted)" \

@@ -9,7 +9,9 @@ drawn from the driving source is integrated over the slew thresholds, and the
 capacitance is that charge divided by the voltage swing. Rise and fall come
 from separate edges. The measured values are written as a Liberty library
 that OpenSTA and Yosys load, beside findings against the shipped library and
-the reports of cinaudit's own accuracy gates. A second method times each
+the reports of cinaudit's own accuracy gates. The library also carries NLDM
+delay and transition tables of the ring arcs, the arcs through which the
+shuttle team's ring oscillators run. A second method times each
 pin through a resistor, and `methods.txt` sets the two side by side. The
 method follows
 "Integrated Circuit Signal Delay" (Wiley Encyclopedia of Electrical and
@@ -225,6 +227,74 @@ OpenSTA reads linearly in slew. The receiver model at slew s is
 C(s) = (C1(s) w1 + C2(s) w2) / (w1 + w2), where w1 and w2 are the voltage
 spans of C1 and C2.
 
+### Ring arcs
+
+Each ring stage is a cell driven at one pin with its side pins held at the
+pin's switching state, the state that its written capacitances use. The
+arc from that pin to the output carries `cell_rise`, `cell_fall`,
+`rise_transition` and `fall_transition` over `input_net_transition` and
+`total_output_net_capacitance`, measured by cinaudit's own ngspice runs.
+
+| cell | arc | `when` and `sdf_cond` | `timing_sense` |
+|---|---|---|---|
+| a2111oi_1 | A1 to Y | `A2&!B1&!C1&!D1` | negative_unate |
+| mux4_2 | S0 to X | `!A0&!A1&A2&!A3&S1` | negative_unate |
+| fa_1 | A to SUM | `!B&CIN` | negative_unate |
+| xor3_1 | A to X | `!B&C` | negative_unate |
+| nand4b_4 | B to Y | `!A_N&C&D` | negative_unate |
+| ebufn_8 | A to Z | `!TE_B` | positive_unate |
+
+`define_arc CELL PIN OUT` in `cells.tcl` names each arc, and the pin's
+switching state must drive that output. `when` names every side pin, so
+the table is the delay of exactly one state, and `timing_sense` comes from
+the cofactors of the output's function in that state. Each index has eight
+points spaced evenly in log from the first to the last point of the
+shipped table of the same arc and sense at that corner (10 ps to 1.5 ns at
+tt and ff, 10 ps to 5 ns at ss). `define_arc -points N` and
+`-points_at {NETLIST/CORNER N}` set another count, at most 12. OpenSTA adds
+an output pin's own `capacitance` to its net, so the load index of ebufn_8
+A to Z counts Z's written capacitance. Its first point is that capacitance
+plus 0.5 fF, and the deck's capacitor on Z is the index point less that
+capacitance.
+
+`templates/arc.sp` is one ngspice process an arc, corner and netlist. Every
+grid point runs a `tran` for the input's rise and another for its fall,
+each from its own operating point and with its own maximum step and stop
+time. A `stop when` ends each run once the output is within 1% of VDD of
+its far rail. A run that does not get there within the ramp, 10 ns and 20
+output time constants lacks that measure and is an error. The delay runs
+from the input ramp's 50% vertex to the output's 50% crossing (Definition 1
+of the reference), and the transition between the output's 20% and 80%
+crossings divided by `slew_derate_from_library` (Definition 3). The input
+is the header's straight ramp. The output time constant is estimated from
+the shipped index (its last slew over its last load) and sets the maximum
+step, 2% of 20 ps plus that constant and no less than 0.2% of the ramp,
+because a slow input still gives a fast output. On ebufn_8 A to Z at plain
+tt these tables lie within 0.5% of a run with a maximum step of 0.05 ps at
+the smallest load.
+
+`cinaudit::interp2` reads a table as OpenSTA does, linearly in each index
+between its neighbouring points. A point outside the index is an error,
+never a clamp.
+
+An arc goes into the written library with its cell, unless it stands in
+`signoff/pending` as `brief:arc:CELL/PIN-OUT/CORNER/NETLIST` with its
+measured error. An arc whose table misses signoff's `arcs` at 12 x 12, and
+every ring arc of a corner and netlist whose signoff `reference` median
+misses its bar (10% extracted, 25% plain), is left out so. The pins'
+capacitances stay, because gates 1 and 2 judged them. `make gates` fails
+when a written arc stands in the list, when a ring arc left out of a
+written cell does not, and when an arc row names no ring arc or a cell or
+corner that has no library.
+
+signoff's `arcs` decks load Z of ebufn_8 with the whole index point, while
+OpenSTA and the table add Z's own capacitance to the set load, so signoff
+times each ebufn_8 point 11 to 17 fF heavier than the table means. Its
+ebufn_8 A to Z items stand in `signoff/pending` under a `tool:` row, and
+`tests/stage.test` stands in: OpenSTA on the written library against an
+isolated ngspice stage written by the test, at a grid point and between
+points, in every unit that writes the arc, within 5% or 2 ps.
+
 ### Accuracy gates
 
 The gates run on the written library (`make gates`), and their names never
@@ -351,7 +421,7 @@ such as a left-out corner's median.
 
 | target | does |
 |---|---|
-| `make` | characterise every cell at every corner on both netlists, write the libraries, findings, histograms, methods reports and `reports/netlists.txt` |
+| `make` | characterise every cell and ring arc at every corner on both netlists, write the libraries, findings, histograms, methods reports and `reports/netlists.txt` |
 | `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of both configurations |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
 | `make gates` | the accuracy gates on the written libraries |
@@ -363,7 +433,9 @@ such as a left-out corner's median.
 | `make clean` | remove `build/` |
 
 One make target is one (netlist, corner, cell) and runs one tclsh that
-characterises the cell's pins in turn. `make -j` spreads the targets over the
+characterises the cell's pins in turn. The cell's ring arcs are a target of
+their own, after its pins, because ebufn_8's load index needs Z's written
+capacitance. `make -j` spreads the targets over the
 cores. Every ngspice run uses one thread.
 
 ### Tools
@@ -371,7 +443,7 @@ cores. Every ngspice run uses one thread.
 | tool | used for |
 |---|---|
 | ngspice | every measurement |
-| OpenSTA (`sta`) | the library's load test and its pin capacitance read-back |
+| OpenSTA (`sta`) | the library's load test, its pin capacitance read-back, the table lookup test and the stage hand check |
 | Yosys | the library's load test |
 | Magic 8.3, netgen | the extracted netlists and their LVS |
 | tclsh 8.6, make | the package and its job control |
@@ -391,7 +463,7 @@ means that every open item stands in `signoff/pending`, which CI prints.
 | file | holds |
 |---|---|
 | `corners.tcl` | the kit (`define_kit`) and the corners (`define_corner`) |
-| `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it |
+| `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it, then one `define_arc` a ring arc |
 | `netlists/plain/CELL.spice` | each cell's `.subckt`, cut from the kit's SPICE by `make netlists` (generated, committed, the first line names the generator) |
 | `netlists/extracted/CELL.spice` | each cell extracted from the kit's layout by `make netlists` (see Extracted netlists; generated, committed, the first line names the generator) |
 
@@ -414,6 +486,8 @@ the argument.
 | `define_pin_cap CELL PIN` | `[-slews {s1 s2 s3}] [-load C] [-pull R]` |
 | `char_pin_cap CELL PIN` | `-corner CORNER` |
 | `char_gate CELL` | `-corner CORNER` |
+| `define_arc CELL PIN OUT` | `[-points N] [-points_at {NETLIST/CORNER N ...}]` |
+| `char_arc CELL PIN OUT` | `-corner CORNER` |
 | `write_fragment CELL PIN FILE` | `-corner CORNER` |
 | `merge_library` | `-corner CORNER [-o FILE]` |
 | `write_findings FILE` | `-corner CORNER` |
@@ -442,23 +516,26 @@ with no arguments prints its subcommands.
 | file | holds |
 |---|---|
 | `build/lib/NETLIST/CORNER/cinaudit.lib` | the written library, where gate 1 writes the corner |
-| `build/lib/NETLIST/CORNER/excluded.txt` | the corner written or left out by gate 1 with its median, and the cells left out by gate 2, each with its worst row |
+| `build/lib/NETLIST/CORNER/excluded.txt` | the corner written or left out by gate 1 with its median, the cells left out by gate 2, each with its worst row, and the ring arcs left out with their rows |
 | `liberty/NETLIST/cinaudit_CORNER.lib` | the committed sample of a written library (`make samples`), compared with the build by signoff's `rebuilt` |
 | `build/results/NETLIST/CORNER/CELL.tcl` | every figure of every pin, as a Tcl dict |
 | `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
+| `build/arcs/NETLIST/CORNER/CELL.tcl` | the ring arcs' index, state and tables, as a Tcl dict |
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
 | `reports/NETLIST/CORNER/methods.txt` | per pin, state and edge: R, t50, C_peer, C0_50, their difference d, C and the Miller part at s2, with the rows where \|d\| exceeds 5% listed first, largest first (with the reason where a pin has no Miller part) |
-| `reports/NETLIST/CORNER/gates.txt` | gate 1, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
+| `reports/NETLIST/CORNER/gates.txt` | gate 1, each ring arc written or left out with its grid, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
 | `reports/netlists.txt` | plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
 
 A pin's error in the closing worst and best lines is its greatest \|e\|
 over its kinds. Every pick is keyed by cell and pin, and a tie goes to the
 one that sorts first.
 
-`make bench` runs every unit on an empty deck cache (`build/bench/cache`)
-and prints the decks, the model loads, the ngspice time split into model
-loading and transient analysis, the ngspice time per unit and the wall time.
+`make bench` runs every unit on an empty deck cache (`build/bench/cache`).
+It first builds the two largest ring arcs (nand4b_4 B to Y, 34 devices, and
+ebufn_8 A to Z, 38) at the first unit, then every unit, and prints the decks, the model loads, the ngspice time split into model
+loading and transient analysis, the ngspice time per unit split into pins and gates and ring arcs, the
+ngspice time of each arc's process, and the wall time.
 The figures are read from the ngspice log of each deck under `build/run`,
 which holds a `rusage everything` block for every netlist load, and one model
 load is counted for each `Netlist loading time` line. A deck without its log,
@@ -470,6 +547,7 @@ package install.
 | budget | bound |
 |---|---|
 | one unit (a corner and a netlist, the pins and gates of all cells), ngspice time | 6 core-minutes |
+| one unit, its ring arcs (and later its rings), ngspice time | 10 core-minutes |
 | a whole CI run (every unit, the tests, the gates, both signoff runs and their faults) | 120 core-minutes |
 
 ### Deck cache
@@ -522,6 +600,9 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, and a left-out corner not pending |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
+| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back |
+| `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
+| `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
 | `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
@@ -550,7 +631,7 @@ catches it by `rebuilt` and `arcs`, the extracted one by `make lvs`.
 |---|---|
 | `cinaudit/` | the Tcl package |
 | `bin/cinaudit` | the command line that make calls |
-| `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`) |
+| `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`, `arc.sp`) |
 | `extract/` | the Magic script of the extraction |
 | `netlists/` | the committed plain and extracted netlists |
 | `tests/` | the tcltest suite, own cases in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults in `tests/faults/` |
