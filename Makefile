@@ -59,10 +59,12 @@ $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(n),$
 $(SIDE): $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),build/results/$(n)/$(c)/$(cell).tcl))) $(foreach cell,$(CELLS),netlists/extracted/$(cell).spice)
 	$(CINAUDIT) side-by-side -o $@
 
-# accuracy gates
+# accuracy gates, of every unit or of one (make gates/plain/tt)
 gates: $(MERGES)
 	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
 	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; exit $$rc
+gates/%: build/lib/%/excluded.txt
+	$(CINAUDIT) gates -netlist $(word 1,$(subst /, ,$*)) -corner $(word 2,$(subst /, ,$*))
 
 test: all
 	tclsh tests/all.tcl

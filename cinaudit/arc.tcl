@@ -22,7 +22,6 @@ namespace eval cinaudit {
     variable ARC_STEP_SHARE 0.02
     variable ARC_STEP_TIME 20e-12
     variable ARC_STEP_RAMP 0.002
-    variable ARC_OPTIONS ""
 }
 
 proc cinaudit::define_arc {args} {
@@ -172,6 +171,8 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
     }
     set i1 [log_points $s0 $s1 $n]
     set i2 [log_points $c0 $c1 $n]
+    # the output's time constant at a load, for the run's step and limit:
+    # the kit's last slew over its last load
     return [dict create cell $cellname arc $arc pin $pin out $out state $state sense $sense \
         when [state_when $cellname $state] points $n \
         index_1 [lmap s $i1 {expr {$s * $tu}}] index_2 [lmap c $i2 {expr {$c * $cu}}] \
@@ -317,9 +318,7 @@ proc cinaudit::arc_deck {cellname arc cn} {
         lappend side [render $tpl level [dict create pin [spice_name $p] node [spice_name $p] volts [num [expr {$v * $vdd}]]]]
     }
     set on [spice_name [dict get $ap out]]
-    variable ARC_OPTIONS
     set deck [render $tpl deck [dict create cell $cellname arc $arc corner $cn netlist [dict get $cl netlist] \
-        options $ARC_OPTIONS \
         models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
         netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
         supplies [dict get $frame supplies] drivers [join [concat [list [dict get $frame drivers]] $side] \n] \

@@ -97,7 +97,7 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     close $f
     if {[regexp {^\* cinaudit deck: cell (\S+) arc (\S+) } $title -> cell arc]} {
         dict set per_arc "$unit [string map {sky130_fd_sc_hd__ ""} $cell] $arc" [dict get $cost elapsed]
-        dict incr unit_arcs $unit 0
+        if {![dict exists $unit_arcs $unit]} { dict set unit_arcs $unit 0.0 }
         dict set unit_arcs $unit [expr {[dict get $unit_arcs $unit] + [dict get $cost elapsed]}]
     }
     if {![dict exists $per_unit $unit]} { dict set per_unit $unit 0.0 }

@@ -425,6 +425,7 @@ such as a left-out corner's median.
 | `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of both configurations |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
 | `make gates` | the accuracy gates on the written libraries |
+| `make gates/NETLIST/CORNER` | the accuracy gates of one unit, after its merge only |
 | `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and extract them into `netlists/extracted/`, and the same into `build/netlists/` |
 | `make fresh-netlists` | the cut and the extraction into `build/netlists/plain/` and `build/netlists/extracted/` only, for signoff's `rebuilt` |
 | `make lvs` | hold the committed extracted netlists to the kit's SPICE (port order, netgen, a fresh capacitor-free extraction) |
