@@ -657,7 +657,9 @@ and belongs to the issues that build the rings.
      - medium
      - One process an arc, and ``make bench`` measures the largest arcs (nand4b_4 B,
        ebufn_8 A) before every unit is built.
-     - ``make bench`` (figures in the README, Ring arcs).
+     - ``make bench`` on commit 18f795b: the two largest arcs first (nand4b_4 B 0.59 and
+       ebufn_8 A 0.47 core-min at plain tt), the six arcs of a unit 2.88 to 3.63 core-min, and
+       the whole run with ``make check`` 89.8 core-min against 120.
 
 Departures from the plan
 ------------------------

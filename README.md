@@ -692,15 +692,45 @@ window on every row but one. The largest difference of each unit, from
 xor3_1 B has no hold state, so its Miller part is not known. Its C_peer
 reads 5.2200 fF at a maximum step of 2% of RC and at 0.5% of RC alike.
 
-`make bench` on this tree, 8 cores, ran 186 decks with 186 model loads,
-the peer steps running in the pin decks. Their ngspice time was 5.55 to
-6.37 core-minutes a unit (plain ss 6.37 and plain ff 6.23, over the budget
-of 6), and model loading took 71% of it. The same bench on the tree before
-the peer method (commit 66c9999), on the same machine and day, read 5.82 to
-6.28 core-minutes with the same 186 loads. Transient analysis took 571.9 s
-in all against 495.1 s before, so the peer steps add about 0.21
-core-minutes a unit. Model loading moved from 1642.5 s to 1518.8 s between
-the two runs with no change to the loads, which is more than the peer steps
-add. The six units and `make check` (the tests, `make lvs`, the gates and
-both signoff runs with their seven faults) took 56.2 core-minutes of CPU
-time, against 120. The ring arcs and the rings stand in `signoff/pending`.
+`make bench` on commit 18f795b, 8 cores, ran 222 decks with 222 model
+loads: 186 pin and gate decks and 36 ring arc decks. The pin decks are
+those of the peer method's landing, and each model load took 11.6 s on
+average, against 8.2 s in that landing's bench (commit a462489), so the
+pins and gates read 8.01 to 8.76 core-minutes a unit, over the budget of 6.
+One model load of an a2111oi_1 pin deck, run alone on the idle machine
+after the bench, took 11.2 s. The ring arcs took 2.88 to 3.63
+core-minutes a unit, within their 10, and 0.26 (a2111oi_1 A1 to Y, plain
+tt) to 0.83 core-minutes an arc (mux4_2 S0 to X, extracted ss). The two
+largest arcs, built first at plain tt, took 0.59 (nand4b_4 B to Y) and 0.47
+core-minutes (ebufn_8 A to Z). Model loading was 61% of the ngspice time.
+The six units took 72.5 core-minutes of CPU time and `make check` (the
+tests, `make lvs`, the gates and both signoff runs with their seven faults)
+17.3, 89.8 in all against 120. The units ran in 692 s and `make check` in
+699 s on the 8 cores.
+
+The rings stand in `signoff/pending`.
+
+Every ring arc is characterised at every unit on 8 x 8 points, and no arc
+of a written unit misses signoff's `arcs` at that grid but ebufn_8 A to Z,
+whose items stand under the `tool:` row (see Ring arcs). The figures below
+are from `signoff run` of both configurations on the libraries of commit
+5c382f5 with every ring arc of a written corner in them. Where the
+`reference` median misses its bar, the unit's six ring arcs stand in
+`signoff/pending` as `brief:arc` rows with that median.
+
+| netlist | corner | `reference` median (bar) | ring arcs | largest `arcs` difference, ebufn_8 aside |
+|---|---|---|---|---|
+| plain | tt | 23.89% (25%) | written | nand4b_4 B to Y, delay fall between points, -2.42% (96.1 against 98.5 ps) |
+| plain | ss | no library (gate 1) | not written | |
+| plain | ff | 17.99% (25%) | written | a2111oi_1 A1 to Y, delay fall between points, -2.90% (57.5 against 59.2 ps) |
+| extracted | tt | 7.41% (10%) | written | fa_1 A to SUM, delay rise, +2.08% (1046.4 against 1025.0 ps) |
+| extracted | ss | 13.91% (10%) | left out, listed | nand4b_4 B to Y, delay fall between points, -3.83% (703.9 against 731.9 ps) |
+| extracted | ff | 17.80% (10%) | left out, listed | a2111oi_1 A1 to Y, delay fall between points, -2.48% (77.1 against 79.0 ps) |
+
+By signoff's `models/reference.CORNER.csv`, a2111oi_1 A1 to Y lies 14.93%
+from the kit's tables at tt on the plain netlist (median of \|e\|, cell_rise
+-20.7%, cell_fall -8.9%) and 5.34% on the extracted one (cell_fall +9.1%,
+cell_rise +1.6%). xor3_1 (31.90%) and ebufn_8 (30.83%) lie furthest at
+plain tt. ebufn_8's tables read against signoff's heavier load 11.81% to
+21.71% apart, and `tests/stage.test` reads them against its own
+isolated stage at every written unit (within 0.6%).
