@@ -15,8 +15,9 @@ FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/fin
 HISTOGRAMS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/histogram.txt))
 METHODS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/methods.txt))
 GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
+GATE_UNITS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),gates/$(n)/$(c)))
 
-.PHONY: all check test gates signoff netlists fresh-netlists lvs samples bench clean test-miller test-findings test-peer reports-current
+.PHONY: all check test gates $(GATE_UNITS) signoff netlists fresh-netlists lvs samples bench clean test-miller test-findings test-peer reports-current
 .DELETE_ON_ERROR:
 
 SIDE := reports/netlists.txt
@@ -63,7 +64,7 @@ $(SIDE): $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),
 gates: $(MERGES)
 	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
 	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; exit $$rc
-gates/%: build/lib/%/excluded.txt
+$(GATE_UNITS): gates/%: build/lib/%/excluded.txt
 	$(CINAUDIT) gates -netlist $(word 1,$(subst /, ,$*)) -corner $(word 2,$(subst /, ,$*))
 
 test: all

@@ -715,6 +715,8 @@ Departures from the plan
 - Z of ebufn_8 has a pair of peer steps at each A level, and each level's
   rows are judged on their own, because each level has its own R.
 - The peer issue names ``docs/review.md``; the rows are here.
+- The ring-arc issues name ``docs/review.md`` too; DR 10, DR 15, DR 29, DR 36
+  and DR 39 are updated here.
 - A left-out ring arc stands in ``signoff/pending`` as
   ``brief:arc:CELL/PIN-OUT/CORNER/NETLIST``, not as the plan's
   ``arc:NETLIST/CORNER/CELL/PIN-OUT``, because the locked pending list

@@ -598,7 +598,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `swap.test` | mux4_2 S0's measured rise and fall split at every corner of both netlists, large enough that the exchanged scalars miss gate 2's 0.1% read-back |
 | `histogram.test` | the bins just past each edge, the worst and best picks with unequal values in both orders and ties over cells that share pin names, median and quartiles, and garbled rows |
 | `corner_rule.test` | the signoff configuration's `lib` reader and the corner rule of `make gates`, with garbled configurations |
-| `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, and a left-out corner not pending |
+| `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, a left-out corner not pending, a written ring arc that stands in the list, and a ring arc cut from the library and not listed |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
 | `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back |
