@@ -294,28 +294,34 @@ proc cinaudit::merge_library {args} {
     set arcs_out {}
     set grids {}
     foreach cellname $cell_order {
-        set text [cell_text $cellname $cn]
+        set groups [dict create]
+        set out_here {}
+        set grids_here {}
+        if {[llength [cell_arcs $cellname]]} {
+            set ar [arc_results $cellname $cn]
+            foreach arc [cell_arcs $cellname] {
+                set key [arc_key $nl $cn $cellname $arc]
+                if {[dict exists $pending $key]} {
+                    lappend out_here "$cellname $arc: [dict get $pending $key]"
+                    continue
+                }
+                set r [dict get $ar $arc]
+                dict lappend groups [dict get $r out] [arc_timing_text $r [dict get [corner $cn] header]]
+                lappend grids_here [list [llength [dict get $r index_1]] [llength [dict get $r index_2]]]
+            }
+        }
+
+        # gate 2 reads the pins, so the arcs ride along in the same text
+        set text [cell_text $cellname $cn $groups]
         set rows [gate2_rows $cellname $cn [liberty_parse_cell_text $text $cellname]]
         set miss [lsearch -all -inline -index 7 $rows fail]
         if {[llength $miss]} {
             lappend left [gate2_worst $miss]
             continue
         }
-        set groups [dict create]
-        if {[llength [cell_arcs $cellname]]} {
-            set ar [arc_results $cellname $cn]
-            foreach arc [cell_arcs $cellname] {
-                set key [arc_key $nl $cn $cellname $arc]
-                if {[dict exists $pending $key]} {
-                    lappend arcs_out "$cellname $arc: [dict get $pending $key]"
-                    continue
-                }
-                set r [dict get $ar $arc]
-                dict lappend groups [dict get $r out] [arc_timing_text $r [dict get [corner $cn] header]]
-                lappend grids [list [llength [dict get $r index_1]] [llength [dict get $r index_2]]]
-            }
-        }
-        lappend keep [cell_text $cellname $cn $groups]
+        lappend keep $text
+        lappend arcs_out {*}$out_here
+        lappend grids {*}$grids_here
     }
 
     # a corner that misses gate 1 has no library
