@@ -3,9 +3,10 @@ CINAUDIT := tclsh bin/cinaudit
 NETLISTS := plain extracted
 CORNERS := tt ss ff
 CELLS := $(shell tclsh bin/cinaudit list cells)
+RINGS := $(shell tclsh bin/cinaudit list rings)
 # make netlists cuts all six cells, characterised or not
 SPEC_CELLS := $(addprefix sky130_fd_sc_hd__,a2111oi_1 mux4_2 fa_1 xor3_1 nand4b_4 ebufn_8)
-SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) corners.tcl cells.tcl bin/cinaudit
+SRC := $(wildcard cinaudit/*.tcl) $(wildcard templates/*.sp) $(wildcard sta/*.tcl) corners.tcl cells.tcl rings.tcl bin/cinaudit
 SIGNOFF_CONFIGS := signoff/cinaudit-plain.toml signoff/cinaudit-extracted.toml
 
 # excluded.txt records the merge: the corner written or left out by gate 1,
@@ -15,6 +16,8 @@ FINDINGS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/fin
 HISTOGRAMS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/histogram.txt))
 METHODS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/methods.txt))
 GATES := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/gates.txt))
+RING_REPORTS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),reports/$(n)/$(c)/ring.txt))
+STA := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),build/sta/$(n)/$(c)/rings.tcl))
 GATE_UNITS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),gates/$(n)/$(c)))
 
 .PHONY: all check test gates $(GATE_UNITS) signoff netlists fresh-netlists lvs samples bench clean test-miller test-findings test-peer reports-current
@@ -22,17 +25,24 @@ GATE_UNITS := $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),gates/$(n)/$(c)))
 
 SIDE := reports/netlists.txt
 
-all: $(MERGES) $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(SIDE)
+all: $(MERGES) $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(RING_REPORTS) $(SIDE)
 
 define cell_rules
 build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) char -netlist $(1) -corner $(2) -cell $(3)
-build/gate/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
+# after the rings, whose slews are held-out slews of the pins they use
+build/gate/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(foreach r,$(RINGS),build/rings/$(1)/$(2)/$(r).tcl) $(SRC)
 	$(CINAUDIT) gate-run -netlist $(1) -corner $(2) -cell $(3)
 # after the pins, because an arc into a three-state output indexes its load
 # from the output's written capacitance
 build/arcs/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) arcs -netlist $(1) -corner $(2) -cell $(3)
+endef
+
+# the ring's run length comes from the unit's arc tables and pin capacitances
+define ring_rules
+build/rings/$(1)/$(2)/$(3).tcl: $(foreach cell,$(CELLS),netlists/$(1)/$(cell).spice build/results/$(1)/$(2)/$(cell).tcl build/arcs/$(1)/$(2)/$(cell).tcl) $(SRC)
+	$(CINAUDIT) ring -netlist $(1) -corner $(2) -ring $(3)
 endef
 
 define corner_rules
@@ -49,11 +59,17 @@ reports/$(1)/$(2)/histogram.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)
 	$(CINAUDIT) histogram -netlist $(1) -corner $(2) -o $$@
 reports/$(1)/$(2)/methods.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl)
 	$(CINAUDIT) methods -netlist $(1) -corner $(2) -o $$@
-reports/$(1)/$(2)/gates.txt: build/lib/$(1)/$(2)/excluded.txt signoff/pending signoff/cinaudit-$(1).toml
+build/sta/$(1)/$(2)/rings.tcl: build/lib/$(1)/$(2)/excluded.txt $(foreach r,$(RINGS),build/rings/$(1)/$(2)/$(r).tcl)
+	$(CINAUDIT) sta -netlist $(1) -corner $(2)
+reports/$(1)/$(2)/ring.txt: build/sta/$(1)/$(2)/rings.tcl
+	$(CINAUDIT) ring-report -netlist $(1) -corner $(2) -o $$@
+# s2 follows the rings of both netlists
+reports/$(1)/$(2)/gates.txt: build/lib/$(1)/$(2)/excluded.txt build/sta/$(1)/$(2)/rings.tcl $(foreach n,$(NETLISTS),$(foreach r,$(RINGS),build/rings/$(n)/$(2)/$(r).tcl)) signoff/pending signoff/cinaudit-$(1).toml
 	$(CINAUDIT) gates -netlist $(1) -corner $(2)
 endef
 
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(n),$(c),$(cell))))))
+$(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach r,$(RINGS),$(eval $(call ring_rules,$(n),$(c),$(r))))))
 $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(n),$(c)))))
 
 # plain and extracted side by side, with the wiring hand check
@@ -61,10 +77,11 @@ $(SIDE): $(foreach n,$(NETLISTS),$(foreach c,$(CORNERS),$(foreach cell,$(CELLS),
 	$(CINAUDIT) side-by-side -o $@
 
 # accuracy gates, of every unit or of one (make gates/plain/tt)
-gates: $(MERGES)
+gates: $(MERGES) $(STA)
 	@rc=0; for n in $(NETLISTS); do for c in $(CORNERS); do \
-	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; exit $$rc
-$(GATE_UNITS): gates/%: build/lib/%/excluded.txt
+	  $(CINAUDIT) gates -netlist $$n -corner $$c || rc=1; done; done; \
+	  $(CINAUDIT) ring-fault || rc=1; exit $$rc
+$(GATE_UNITS): gates/%: build/lib/%/excluded.txt build/sta/%/rings.tcl
 	$(CINAUDIT) gates -netlist $(word 1,$(subst /, ,$*)) -corner $(word 2,$(subst /, ,$*))
 
 test: all
@@ -89,7 +106,7 @@ signoff: all fresh-netlists
 	done; exit $$rc
 
 # committed reports match the build
-reports-current: $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(SIDE) gates
+reports-current: $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(RING_REPORTS) $(SIDE) gates
 	@git diff --exit-code --stat -- reports || { echo "reports/ differ from the committed ones: run make and commit them"; exit 1; }
 
 check: all lvs test gates reports-current signoff

@@ -9,16 +9,18 @@ define_kit sky130A \
     -magicrc libs.tech/magic/sky130A.magicrc \
     -netgen libs.tech/netgen/sky130A_setup.tcl
 
-# tt slews: 20 ps for the fastest edge a stage sees, 500 ps a third of the
-# kit's max_transition, 250 ps where tools/slew_sweep.tcl found the least
-# three-point error (cinaudit manual, Slew grid)
+# s2 is the median input slew of the corner's ring stages over the rings of
+# both netlists, rounded to 10 ps (make gates checks it against build/rings);
+# s1 and s3 hold every ring slew of the corner with margin, inside the kit's
+# own index (0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss)
+# tt: median 64.71 ps over 164 stage edges, ring slews 20.5 to 479.1 ps
 define_corner tt -kit sky130A -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -models tt \
-    -slews {0.02 0.25 0.5}
+    -slews {0.015 0.06 0.55}
 
-# ss and ff keep s1 and s3 of tt, because every corner's max_transition is
-# 1.5 ns and its own index (0.01 to 5 ns at ss, 0.01 to 1.5 ns at ff) holds
-# them; s2 is the slew_sweep choice (cinaudit manual, Slew grid)
+# ss: median 93.40 ps, ring slews 29.2 to 716.7 ps
 define_corner ss -kit sky130A -liberty sky130_fd_sc_hd__ss_100C_1v60.lib -models ss \
-    -slews {0.02 0.15 0.5}
+    -slews {0.02 0.09 0.8}
+
+# ff: median 49.18 ps, ring slews 17.4 to 372.6 ps
 define_corner ff -kit sky130A -liberty sky130_fd_sc_hd__ff_n40C_1v95.lib -models ff \
-    -slews {0.02 0.2 0.5}
+    -slews {0.015 0.05 0.5}

@@ -201,10 +201,10 @@ namespace eval cinaudit {
     variable RETRY_STEP 0.8
 }
 
-proc cinaudit::deck_key {deck netlist corner_name} {
+proc cinaudit::deck_key {deck netlists corner_name} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
-    set parts [list $deck [sha256_file $netlist] [spiceinit_text $kit] [ngspice_version]]
+    set parts [list $deck {*}[lmap f $netlists {sha256_file $f}] [spiceinit_text $kit] [ngspice_version]]
     set kroot [file dirname [dict get $kit root]]
     foreach f [dict get $c closure] {
         lappend parts "[model_key_path $kroot $f] [sha256_file $f]"
@@ -234,12 +234,12 @@ proc cinaudit::retry_deck {deck why} {
 # smaller step, because such a stop was seen at one ramp vertex that a
 # slightly different step runs through. KEY.stop records the stop so that
 # later runs go straight to the second deck.
-proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
-    set key [deck_key $deck $netlist $corner_name]
+proc cinaudit::run_deck {deck netlists corner_name expect rundir} {
+    set key [deck_key $deck $netlists $corner_name]
     set stop [file join [cache_dir] $key.stop]
     set why "Timestep too small"
     if {![file exists $stop]} {
-        if {![catch {run_deck_once $deck $netlist $corner_name $expect $rundir} vals opts]} {
+        if {![catch {run_deck_once $deck $netlists $corner_name $expect $rundir} vals opts]} {
             return $vals
         }
         if {[string first "ngspice reported: " $vals] < 0 || [string first $why $vals] < 0} {
@@ -249,16 +249,16 @@ proc cinaudit::run_deck {deck netlist corner_name expect rundir} {
         write_atomic $stop "$vals\n"
     }
     set again [retry_deck $deck $why]
-    puts "note: deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }]): ngspice stopped it with '$why'; run again as [deck_key $again $netlist $corner_name].sp with every step x [set cinaudit::RETRY_STEP]"
-    return [run_deck_once $again $netlist $corner_name $expect $rundir]
+    puts "note: deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }]): ngspice stopped it with '$why'; run again as [deck_key $again $netlists $corner_name].sp with every step x [set cinaudit::RETRY_STEP]"
+    return [run_deck_once $again $netlists $corner_name $expect $rundir]
 }
 
 # one deck from the cache or ngspice
-proc cinaudit::run_deck_once {deck netlist corner_name expect rundir} {
+proc cinaudit::run_deck_once {deck netlists corner_name expect rundir} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
     set init [spiceinit_text $kit]
-    set key [deck_key $deck $netlist $corner_name]
+    set key [deck_key $deck $netlists $corner_name]
     set cdir [cache_dir]
     set meas [file join $cdir $key.meas]
     set where "deck $key.sp ([string trimleft [lindex [split $deck \n] 0] {* }])"
@@ -290,8 +290,9 @@ proc cinaudit::run_deck_once {deck netlist corner_name expect rundir} {
     require_tool ngspice
     file mkdir $rundir
     write_atomic [file join $rundir .spiceinit] $init
-    set nl [file join $rundir [file tail $netlist]]
-    file copy -force $netlist $nl
+    foreach f $netlists {
+        file copy -force $f [file join $rundir [file tail $f]]
+    }
     set dfile [file join $rundir $key.sp]
     set log [file join $rundir $key.log]
     write_atomic $dfile $deck

@@ -55,7 +55,7 @@ proc cinaudit::char_gate {args} {
             set s2 [lindex $slews 1]
             set r [pin_results $cellname $pin $cn]
             set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
-                [dict get $c heldout]]
+                [concat [dict get $c heldout] [ring_heldout $cellname $pin $cn]]]
             set at [lsort -real [concat $held [list $s2]]]
             if {[dict get $p bench] eq "disabled"} {
                 dict for {level state} [dict get $p levels] {
@@ -198,11 +198,13 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
 
             # held-out slews
             lassign [edge_spans $h $e] w1 w2
-            set held [heldout_slews [dict get $w index_1_$e] $probes [dict get $c heldout]]
+            set rings [ring_heldout $cellname $pin $cn]
+            set held [heldout_slews [dict get $w index_1_$e] $probes [concat [dict get $c heldout] $rings]]
             foreach s $held {
                 set d [lindex [{*}$direct $s] $ei]
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
-                lappend rows [gate_row $cellname $pin $e heldout $s $m $d [heldout_ok $m $d] $h]
+                set kind [expr {[slew_among $s $rings] ne "" ? "ring" : "heldout"}]
+                lappend rows [gate_row $cellname $pin $e $kind $s $m $d [heldout_ok $m $d] $h]
             }
 
             # scalar at s2
@@ -486,6 +488,14 @@ proc cinaudit::run_gates {args} {
         set ok 0
         lappend R "ring arc FAIL: $pr"
     }
+    # gate 3, and s2 by the rings' rule
+    lassign [gate3 $nl $cn $pending] g3 lines
+    if {!$g3} { set ok 0 }
+    lappend R {*}$lines
+    lassign [s2_rule $cn] s2ok line
+    if {!$s2ok} { set ok 0 }
+    lappend R $line
+
     set unmet [unmet_probes $cn [dict get $c header]]
     lappend R "refinement: [llength $unmet] pins with a probe outside [bound_words] at the full grid"
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]

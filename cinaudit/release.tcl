@@ -272,3 +272,45 @@ proc cinaudit::corner_rule_problems {netlist status pending libs} {
     }
     return $problems
 }
+
+# [[NAME]] tables of a configuration: a dict per table of its string keys
+proc cinaudit::signoff_tables {text where name} {
+    set lines [split $text \n]
+    set out {}
+    set table ""
+    set i 0
+    while {$i < [llength $lines]} {
+        set number [expr {$i + 1}]
+        set line [lindex $lines $i]
+        set trimmed [string trim $line]
+        incr i
+        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
+        if {[string index $trimmed 0] eq "\["} {
+            if {$table eq "mine"} { lappend out $cur }
+            if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $trimmed -> t]} {
+                set table [expr {$t eq $name ? "mine" : "other"}]
+            } elseif {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\](\s*#.*)?$} $trimmed]} {
+                set table other
+            } else {
+                error "$where:$number: cannot read the table header: $line"
+            }
+            set cur [dict create]
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z0-9_.-]+)\s*=(.*)$} $line -> key rest]} {
+            error "$where:$number: cannot read the line as key = value: $line"
+        }
+        lassign [toml_value $lines [expr {$i - 1}] $rest $where] value i
+        if {$table ne "mine"} continue
+        if {[dict exists $cur $key]} {
+            error "$where:$number: key $key repeats in this \[\[$name\]\]"
+        }
+        if {[llength $value] == 1 && [lindex $value 0 0] eq "str"} {
+            dict set cur $key [lindex $value 0 1]
+        } else {
+            dict set cur $key [lmap t $value {lindex $t 1}]
+        }
+    }
+    if {$table eq "mine"} { lappend out $cur }
+    return $out
+}

@@ -34,8 +34,10 @@ Review of the plan (DR 1 to DR 15)
      - high
      - ``sensitise`` works per pin, output and sense. Written values and rings use the first
        negative-unate state. A hold state names the outputs it holds.
-     - ``units-sensitise-*``; the state checks of every run (``tests/hold.test``). fa_1 and
-       xor3_1 are characterised with the six-cell issue.
+     - ``units-sensitise-*``; the state checks of every run (``tests/hold.test``). The rings of
+       xor3_1 and fa_1 oscillate under that state at every corner of both netlists
+       (``reports/NETLIST/CORNER/ring.txt``), and a ring stage that does not follow its arc's
+       sense is an error (``ring-figures-wrong-sense``).
    * - DR 3
      - The Miller hand check expected +2Cc at gain -1, and ``miller_reversed`` touched nothing
        that a check read.
@@ -94,7 +96,8 @@ Review of the plan (DR 1 to DR 15)
      - Peer and summed-stage runs in decks of their own double the model loads.
      - low
      - Peer runs in the pin deck, stage runs in the ring deck.
-     - ``make bench`` counts decks and loads. Peer and rings are open.
+     - ``make bench`` counts decks and loads; each ring's stage runs follow the whole ring in
+       its one process (``templates/ring.sp``, ``templates/stages.sp``).
    * - DR 12
      - Decks that name the project's paths miss the cache in a fault's copy.
      - medium
@@ -115,9 +118,10 @@ Review of the plan (DR 1 to DR 15)
      - The ring hand check was an identity for a uniform ring.
      - medium
      - Behavioural inverters must give 2N RC ln 2 within 1%.
-     - The STA half: ``stage-ebufn-opensta`` and ``stage-nand4b-opensta`` (OpenSTA's delay of
-       one stage at a table point against an isolated ngspice stage). The ring half is open
-       (``brief:ring/report``).
+     - ``ring-hand-check`` (eleven behavioural inverters: 1524.78 ps against 2N RC ln 2 =
+       1524.92 ps), ``ring-hand-check-stage``, ``ring-hand-check-factor-two``;
+       ``stage-ebufn-opensta`` and ``stage-nand4b-opensta`` (OpenSTA's delay of one stage at a
+       table point against an isolated ngspice stage).
 
 Review at the first landing (DR 16 to DR 20)
 --------------------------------------------
@@ -477,17 +481,20 @@ Review of the changed plan (DR 29 to DR 33)
      - medium
      - The fault is declared in the extracted configuration, and in the plain one only for a
        written plain corner.
-     - Open, with the STA ring periods (issue 8). ``brief:fault/ring_positive_unate``
-       stands in ``signoff/pending``.
+     - ``ring_positive_unate`` in ``signoff/cinaudit-extracted.toml`` at tt and in
+       ``signoff/cinaudit-plain.toml`` at ff, the written corners whose ring arcs are written,
+       caught by signoff ``liberty`` and gate 3; ``make gates`` checks that corner
+       (``ring-fault-*``).
    * - DR 31
      - A plain corner that passes gate 1 but has no ``lib`` in the signoff configuration, or
        still stands in ``signoff/pending``, is never read by signoff, and CI stays green.
      - high
      - ``make gates`` fails when a written corner stands in ``signoff/pending`` or has no
-       ``lib``, and when a corner left out does not stand there with its median. With the
-       six cells, tt (21.45%) and ff (17.66%) are written and ss (27.77%) is left out on the
-       plain netlists, and every extracted corner is written. The review's five-cell figures
-       were 28.87% (ss) and 23.26% (ff).
+       ``lib``, and when a corner left out does not stand there with its median. With s2 from
+       the rings, ff (24.67%) is written and tt (26.49%) and ss (29.28%) are left out on the
+       plain netlists, and every extracted corner is written (tt 4.00%, ss 5.43%, ff 3.07%).
+       Before the rings, at 250, 150 and 200 ps, tt (21.45%) and ff (17.66%) were written and
+       ss (27.77%) left out.
      - ``corner-gates-written-pending``, ``corner-gates-written-no-lib``,
        ``corner-gates-left-out-not-pending``, ``corner_rule.test``.
    * - DR 32
@@ -647,9 +654,12 @@ and belongs to the issues that build the rings.
        would fail CI though every rule was followed. ``ring_positive_unate`` may find no
        written arc to patch.
      - medium
-     - Open. Gate 3 judges every ring of a written corner whose arcs are all written, and the
+     - Gate 3 judges every ring of a written corner whose arcs are all written, and a ring
+       with no STA period must be named by the row of its left-out corner, cell or arc. The
        fault is declared only where its arc is written.
-     - Open, for the rings and their STA periods (issues 7, 8 and 27).
+     - ``gate3-no-period``, ``gate3-arc-left-out``, ``corner-gates-arc-left-out-not-listed``,
+       ``corner-gates-arc-left-out-listed``, ``corner-gates-left-out-ring-not-named``;
+       ``ring-fault-*``.
    * - DR 39
      - The review's arc probe, scaled by devices, put the ring arcs at 23 core-min a unit and
        CI at 187 core-min. In one process an arc costs about 7 s of model load and 31 s of
@@ -660,6 +670,79 @@ and belongs to the issues that build the rings.
      - ``make bench`` on commit 18f795b: the two largest arcs first (nand4b_4 B 0.59 and
        ebufn_8 A 0.47 core-min at plain tt), the six arcs of a unit 2.88 to 3.63 core-min, and
        the whole run with ``make check`` 89.8 core-min against 120.
+
+Cases found while the rings were built (R1 to R7)
+-------------------------------------------------
+
+These cases were found while the rings and their STA periods were built, by
+running the ring decks, ``make all``, ``make gates`` and ``signoff run`` on
+this tree, by the ring and STA tests, and by a patched copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The operating point of xor3_1's ring (and of mux4_2's and fa_1's on the extracted
+       netlists) fails ngspice's dynamic gmin stepping from the default guess, and the
+       warning voids the run, although true gmin stepping then converges.
+     - medium
+     - The ring deck starts the operating point from the levels that n0 held at 0 V gives
+       the ring (``.nodeset``). The figures of the xor3_1 ring are unchanged by it.
+     - Every ring deck of ``make all``; ``ring-deck-levels``.
+   * - R2
+     - Seven behavioural inverters read 68.5 ps a stage against RC ln 2 = 69.3 ps (-1.1%),
+       because half a period (4.9 RC) leaves each node 0.8% short of its rail when it
+       switches back, and 2N RC ln 2 assumes a settled node.
+     - low
+     - The hand check runs eleven stages (7.6 RC a half period).
+     - ``ring-hand-check``, ``ring-hand-check-stage``.
+   * - R3
+     - A check that the stage delays of one period add up to it within 0.5% cannot be tested
+       just past its bound: the delays, each taken within half a period of its input, add up
+       to a whole number of periods, and only several edges in flight give another number.
+     - low
+     - The check asks for exactly one period, to the measures' rounding, and names the count.
+     - ``ring-figures-three-waves``.
+   * - R4
+     - The rings' slews leave the former base grid: 17.4 ps (plain ff, the mixed ring) below
+       s1 = 20 ps and 716.7 ps (extracted ss, the mixed ring) above s3 = 500 ps, where gate 2
+       cannot read the model.
+     - medium
+     - s1 and s3 hold every ring slew with margin: 15 / 550 ps at tt, 20 / 800 ps at ss,
+       15 / 500 ps at ff.
+     - Gate 2's ``ring`` rows; ``heldout_slews`` fails a held-out slew outside the grid.
+   * - R5
+     - OpenSTA 3.1 evaluates a cell's function under the tied side pins and drops an arc
+       whose ``timing_sense`` contradicts it, so ``ring_positive_unate`` gives no path through
+       the patched stage rather than an edge of the other sense.
+     - medium
+     - Gate 3 reads a stage that OpenSTA carries no edge through as edges that differ, naming
+       the stage.
+     - ``gate3-sta-no-edge``, ``sta-sense-against-function``; the signoff faults
+       ``ring_positive_unate_gate3``.
+   * - R6
+     - With the shipped capacitances, the mixed ring's ebufn_8 stage (extracted tt) loads Z
+       with 12.1 fF, below its arc's index, which starts at the written Z capacitance plus
+       0.5 fF (15.03 fF), so OpenSTA extrapolates that stage's table.
+     - low
+     - ``ring.txt`` lists every stage whose load with the shipped capacitances lies outside
+       its arc's index.
+     - ``ring-shipped-outside``.
+   * - R7
+     - ``nand4b_4_b_long`` planted in a copy lifts plain ff's kit median from 24.67% to 26.60%,
+       so gate 1 leaves ff out as it leaves tt and ss, and signoff ``arcs`` has no plain
+       library in which to find B's capacitance.
+     - medium
+     - None within the rules: no corner is written to catch a fault. The miss stands in
+       ``signoff/pending`` (``brief:fault/nand4b_4_b_long``), and ``rebuilt`` (plain) and
+       ``make lvs`` (extracted) still catch the patch.
+     - The signoff faults ``nand4b_4_b_long_rebuilt`` and ``nand4b_4_b_long_lvs``.
 
 Departures from the plan
 ------------------------
@@ -682,8 +765,8 @@ Departures from the plan
   both edges. Per edge they are 5.8% and 3.1% at s1 (20 ps), from
   ``hold-o21ai2-a2`` and ``make all`` on this tree.
 - ``signoff/cinaudit-plain.toml`` gives a ``lib`` only to the corners that
-  gate 1 writes (tt and ff). The left-out ss stands in ``signoff/pending``
-  with its median, as the corner rule of DR 31 requires.
+  gate 1 writes (ff). The left-out tt and ss stand in ``signoff/pending``
+  with their medians, as the corner rule of DR 31 requires.
 - The unit budget is the plan's 6 core-min of ngspice time for the pins
   and gates of one corner and netlist. It replaces the earlier 10 and 8
   core-min figures.
@@ -732,3 +815,28 @@ Departures from the plan
 - The cases found while the extracted netlists were built were numbered
   DR 34 to DR 38 here until the plan's review after that landing took
   those numbers. They are X1 to X5 now.
+- The ring issues name ``docs/review.md`` too; DR 2, DR 11, DR 15, DR 30,
+  DR 31 and DR 38 are updated here, and R1 to R7 are new.
+- The rings are defined in ``rings.tcl`` (the plan names that file for the
+  measured periods), and the mixed ring is ``sky130_fd_sc_hd__ebufn_8_mixed``.
+- A stage run alone is driven at its input node inside the ring, through
+  1 mOhm, so the rest of the ring is its load: the next stage's pin is the
+  real gate, loaded in turn as in the ring, and no second copy of the cells
+  sits in the deck. Extra benches would have been simulated in every step
+  of the whole ring.
+- The whole ring starts from n0 held at 0 V by a behavioural source that a
+  PWL switches off at 1 ps, not from ``.ic``, because ``.ic`` would hold
+  the ring's nodes in the operating point of every stage run after it.
+- The run length and maximum step come from the period that the unit's
+  own arc tables give, so a ring runs after its unit's arcs. The count of
+  periods (two discarded, three timed) is fixed.
+- A ring's held-out slews for gate 2 are the mean input slew of the pin's
+  stages in that ring, one for each edge, rounded to four digits in ns, so
+  a ring of seven equal stages adds two slews and not fourteen.
+- ``swap_rise_fall_mux4_s0`` is declared at plain ff, the written plain
+  corner; at tt and ss, which gate 1 leaves out, gate 2 still reads the
+  fragments and ``swap.test`` records the split at every corner.
+- ``nand4b_4_b_long_arcs`` is no longer declared (R7).
+- The shipped-capacitance copy of the library is made by editing the lines
+  that ``merge_library`` writes, and it is never committed.
+

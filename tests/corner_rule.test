@@ -8,9 +8,9 @@ proc case_libs {name} {
 
 # signoff configuration reader
 
-test corner-rule-toml-plain {the committed plain configuration gives tt its written library} -body {
-    dict get [cinaudit::signoff_corner_libs_file [file join $::root signoff cinaudit-plain.toml]] tt
-} -result {build/lib/plain/tt/cinaudit.lib}
+test corner-rule-toml-plain {the committed plain configuration gives ff its written library, and tt and ss none} -body {
+    cinaudit::signoff_corner_libs_file [file join $::root signoff cinaudit-plain.toml]
+} -result {ff build/lib/plain/ff/cinaudit.lib}
 
 test corner-rule-toml-single-line {lib arrays on one line, among include, comments and other tables} -body {
     case_libs single_line.toml
@@ -20,9 +20,9 @@ test corner-rule-toml-multi-line {a lib array over several lines with comments, 
     case_libs multi_line.toml
 } -result {tt {build/lib/extracted/tt/cinaudit.lib build/lib/extracted/tt/other.lib} ss {} ff build/lib/extracted/ff/cinaudit.lib}
 
-test corner-rule-toml-limits {the locked limits file: three corners, none with a lib} -body {
+test corner-rule-toml-limits {the locked limits file: four corners, none with a lib} -body {
     cinaudit::signoff_corner_libs_file [file join $::root signoff cinaudit-plain.limits.toml]
-} -result {tt {} ss {} ff {}}
+} -result {tt {} ss {} ff {} ss_n40C {}}
 
 test corner-rule-toml-strings {literal strings, escapes and an empty array} -body {
     cinaudit::signoff_corner_libs "\[\[corner\]\]\nname = 'tt'\nlib = \['a\\b', \"c\\\"d\", \"\\u0065\"\]\n\[\[ corner \]\]\nname = \"ss\"\nlib = \[\]\n" inline

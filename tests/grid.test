@@ -345,13 +345,13 @@ test grid-load-yosys {Yosys reads tables of 4 and 7 points under a 3-point templ
     list $rc [noisy_lines $out] [regexp {cinaudit_test__cap2} $out]
 } -result {0 {} 1}
 
-test grid-refined-index-in-text {the written fragment carries each pin's own index_1} -body {
+test grid-refined-index-in-text {the written fragment carries each pin's own index_1, and the library's template the corner's base grid} -body {
     lassign [refined_library] dir lib
     set t [read_text $lib]
     file delete -force $dir
     list [regexp -all {index_1 \("0\.02, 0\.135, 0\.25, 0\.5"\)} $t] \
         [regexp -all {index_1 \("0\.02, 0\.0775, 0\.135, 0\.25, 0\.375, 0\.4375, 0\.5"\)} $t] \
-        [regexp -all {index_1 \("0\.02, 0\.25, 0\.5"\)} $t]
+        [regexp -all "index_1 \\(\"[string map {. \\.} [join [corner_slews tt] {, }]]\"\\)" $t]
 } -result {4 4 1}
 
 cleanupTests

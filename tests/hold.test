@@ -81,11 +81,11 @@ test hold-override-switches {a -hold override in which the output switches fails
 
 test hold-lost {a netlist whose output follows the pin in the hold state fails the run} -body {
     char_pin_cap cinaudit_test__lost_hold A -corner tcase
-} -returnCodes error -match glob -result {char_pin_cap cinaudit_test__lost_hold A (tcase, plain): point 18 (hold s1 2e-11 s): held output Y crossed its 50% threshold during the rise edge *: the state does not hold it}
+} -returnCodes error -match glob -result {char_pin_cap cinaudit_test__lost_hold A (tcase, plain): point 18 (hold s1 1.5e-11 s): held output Y crossed its 50% threshold during the rise edge *: the state does not hold it}
 
 test hold-slow {a held output that has not recovered when the settling ends fails the run} -body {
     char_pin_cap cinaudit_test__held_slow A -corner tcase
-} -returnCodes error -match glob -result {char_pin_cap cinaudit_test__held_slow A (tcase, plain): point 18 (hold s1 2e-11 s): held output Y is at * V after the rise settled, not back within 2% of VDD of 1.8 V: the state does not hold it}
+} -returnCodes error -match glob -result {char_pin_cap cinaudit_test__held_slow A (tcase, plain): point 18 (hold s1 1.5e-11 s): held output Y is at * V after the rise settled, not back within 2% of VDD of 1.8 V: the state does not hold it}
 
 # hand value R*Cc*(VDD/tr)*(1 - exp(-tr/(R*(Cc + 5 fF)))) at the ramp's end, Y held at VDD
 # through R = 10 kohm, Cc = 1 fF from A, tr the whole ramp (slew / 0.6 for 20..80%)

@@ -44,14 +44,14 @@ test miller-gain-plus1 {miller hand check: gain +1 gives M = -Cc} -body {
     tagged $::tag { miller_off cinaudit_test__miller_buf -1e-15 }
 } -result {}
 
-test miller-written-real-pin {miller hand check: written miller_* of a2111oi_1 A1 is switch minus hold at s2} -body {
+test miller-written-real-pin {miller hand check: written miller_* of a2111oi_1 A1 (plain ff, a written corner) is switch minus hold at s2} -body {
     tagged $::tag {
         set cell sky130_fd_sc_hd__a2111oi_1
-        set lib [read_text [need_build build/lib/plain/tt/cinaudit.lib]]
-        set gate [read_text [need_build build/gate/plain/tt/$cell.tcl]]
+        set lib [read_text [need_build build/lib/plain/ff/cinaudit.lib]]
+        set gate [read_text [need_build build/gate/plain/ff/$cell.tcl]]
         regsub {^#[^\n]*\n} $gate "" gate
         set cu [lib_cap_unit $lib]
-        set s2 [corner_s2 tt]
+        set s2 [corner_s2 ff]
         foreach row [dict get $gate A1] {
             lassign $row kind slew rise fall
             if {abs($slew - $s2) <= 1e-6 * $s2} { set d($kind) [list $rise $fall] }

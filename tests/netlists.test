@@ -82,13 +82,13 @@ proc report_row {cell pin kind cn} {
     error "reports/netlists.txt has no row $cell $pin $kind $cn"
 }
 
-test netlists-readback {one row: plain and extracted equal the written samples, wiring their difference, the capacitor sums a plain sum of the netlist's lines} -body {
+test netlists-readback {one row (ff, written on both netlists): plain and extracted equal the written samples, wiring their difference, the capacitor sums a plain sum of the netlist's lines} -body {
     set cell sky130_fd_sc_hd__a2111oi_1
-    set row [report_row $cell A1 rise_capacitance tt]
+    set row [report_row $cell A1 rise_capacitance ff]
     lassign $row - - - - ship plain - extr - wire fixed moving
     set bad {}
     foreach {nl v} [list plain $plain extracted $extr] {
-        set lib [read_text [file join $::root liberty $nl cinaudit_tt.lib]]
+        set lib [read_text [file join $::root liberty $nl cinaudit_ff.lib]]
         set lv [expr {[lib_pin_attr $lib $cell A1 rise_capacitance] * [lib_cap_unit $lib] * 1e15}]
         if {![within $v $lv 0.001]} { lappend bad "$nl $v fF, the written sample $lv fF" }
     }

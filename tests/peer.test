@@ -72,7 +72,7 @@ test peer-deck {the peer steps run last in the pin deck's own process, through r
         [regexp -line {^let rpeer2_r = \S+ / \(k2_r_v3 - k2_r_v1\)$} $deck] \
         [regexp -line {^let rpeer2_f = \S+ / \(k2_f_v3 - k2_f_v1\)$} $deck] \
         [regexp -all -line {^alter rdrv_a = \$rpeer2_[rf]$} $deck] $last
-} -result {1 1 22 20 2 {rdrv_a drv_a a 0.001} {va drv_a 0 pwl(0 0)} 1 1 2 {{* point 21: peer switch rise 2.5e-10 s} {* point 22: peer switch fall 2.5e-10 s}}}
+} -result {1 1 22 20 2 {rdrv_a drv_a a 0.001} {va drv_a 0 pwl(0 0)} 1 1 2 {{* point 21: peer switch rise 6e-11 s} {* point 22: peer switch fall 6e-11 s}}}
 
 # linear capacitor
 

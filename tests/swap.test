@@ -3,18 +3,18 @@ source [file join [file dirname [info script]] common.tcl]
 define_sky130A
 
 # mux4_2 S0 at s2 (make all), split = (rise - fall) / capacitance:
-#   plain      tt 250 ps: rise 2.7322 fF, fall 2.6740 fF, split +2.15%
-#   plain      ss 150 ps: rise 2.6136 fF, fall 2.3900 fF, split +8.94%
-#   plain      ff 200 ps: rise 2.7618 fF, fall 2.6859 fF, split +2.79%
-#   extracted  tt 250 ps: rise 6.9197 fF, fall 5.6189 fF, split +20.75%
-#   extracted  ss 150 ps: rise 5.4504 fF, fall 5.0352 fF, split +7.92%
-#   extracted  ff 200 ps: rise 7.4981 fF, fall 5.8965 fF, split +23.91%
+#   plain      tt 60 ps: rise 2.7418 fF, fall 2.4513 fF, split +11.19%
+#   plain      ss 90 ps: rise 2.5286 fF, fall 2.3371 fF, split +7.87%
+#   plain      ff 50 ps: rise 2.9361 fF, fall 2.5712 fF, split +13.25%
+#   extracted  tt 60 ps: rise 5.4908 fF, fall 5.0588 fF, split +8.19%
+#   extracted  ss 90 ps: rise 5.1867 fF, fall 4.9120 fF, split +5.44%
+#   extracted  ff 50 ps: rise 5.8770 fF, fall 5.2226 fF, split +11.79%
 # tests/faults/swap_rise_fall_mux4_s0.patch exchanges the two written
 # scalars, and gate 2's read-back at s2 (0.1%) must miss both wherever the
 # split is over 0.1%
 set ::recorded {
-    plain tt {2.7322 2.6740} plain ss {2.6136 2.3900} plain ff {2.7618 2.6859}
-    extracted tt {6.9197 5.6189} extracted ss {5.4504 5.0352} extracted ff {7.4981 5.8965}
+    plain tt {2.7418 2.4513} plain ss {2.5286 2.3371} plain ff {2.9361 2.5712}
+    extracted tt {5.4908 5.0588} extracted ss {5.1867 4.9120} extracted ff {5.8770 5.2226}
 }
 
 # written rise and fall, and the gate deck's direct runs at s2

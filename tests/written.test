@@ -3,8 +3,11 @@ source [file join [file dirname [info script]] common.tcl]
 define_sky130A
 source [file join $::root cells.tcl]
 
+# ff, the plain corner that gate 1 writes
+set ::cn ff
+
 proc written_library {} {
-    read_text [need_build build/lib/plain/tt/cinaudit.lib]
+    read_text [need_build build/lib/plain/$::cn/cinaudit.lib]
 }
 
 proc cell_group {text cellname} {
@@ -19,21 +22,29 @@ proc cell_group {text cellname} {
 proc refined_pins {} {
     set out {}
     foreach cellname $cinaudit::cell_order {
-        foreach g [cinaudit::written_grids $cellname tt [cell_group [written_library] $cellname]] {
+        foreach g [cinaudit::written_grids $cellname $::cn [cell_group [written_library] $cellname]] {
             if {[llength [lindex $g 2]] > 3} { lappend out $g }
         }
     }
     return $out
 }
 
-test written-index-is-grid {every written pin's index is the grid of its results} -body {
+test written-index-is-grid {every written pin's index is the grid of its results, to the written digits} -body {
     set bad {}
+    set h [dict get [cinaudit::corner $::cn] header]
     foreach cellname $cinaudit::cell_order {
-        foreach g [cinaudit::written_grids $cellname tt [cell_group [written_library] $cellname]] {
-            lassign $g c pin idx
-            set r [cinaudit::pin_results $c $pin tt]
-            set want [lmap s [dict get $r grid_slews] {format %.4g [expr {$s * 1e9}]}]
-            if {$idx ne $want} { lappend bad "$c $pin: index $idx, grid $want" }
+        foreach g [cinaudit::lib_groups [lindex [cell_group [written_library] $cellname] 3] pin] {
+            set pin [lindex $g 2 0]
+            if {$pin ni [cinaudit::measured_pins $cellname]} continue
+            set idx [dict get [cinaudit::written_pin $g $h] index_1_rise]
+            set want [dict get [cinaudit::pin_results $cellname $pin $::cn] grid_slews]
+            if {[llength $idx] != [llength $want]} {
+                lappend bad "$cellname $pin: index $idx, grid $want"
+                continue
+            }
+            foreach a $idx b $want {
+                if {![within $a $b 1e-6]} { lappend bad "$cellname $pin: index $idx, grid $want" ; break }
+            }
         }
     }
     join $bad \n
@@ -45,7 +56,7 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
     lassign $p cellname pin grid
     # drop the first probe and its value
     set text [written_library]
-    set base [lmap s [dict get [cinaudit::corner tt] slews] {format %.4g [expr {$s * 1e9}]}]
+    set base [lmap s [dict get [cinaudit::corner $::cn] slews] {format %.4g [expr {$s * 1e9}]}]
     set drop [lsearch -exact $grid [lindex [lmap s $grid {expr {$s in $base ? [continue] : $s}}] 0]]
     set new ""
     set incell 0
@@ -59,14 +70,14 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
         }
         append new $l \n
     }
-    catch {cinaudit::gate2_rows $cellname tt [cell_group $new $cellname]} msg
+    catch {cinaudit::gate2_rows $cellname $::cn [cell_group $new $cellname]} msg
     string match "gate runs: pin $pin has no switch run at * s" $msg
 } -result 1
 
 test written-z-at-s1 {Z's capacitance written at s1 (the mean of its four runs there) fails gate 2's read-back at s2 as a mean scalar row; as written it passes} -body {
     set cellname sky130_fd_sc_hd__ebufn_8
     set text [written_library]
-    set r [cinaudit::pin_results $cellname Z tt]
+    set r [cinaudit::pin_results $cellname Z $::cn]
     set sum 0.0
     foreach level [dict keys [dict get $r levels]] {
         foreach e {rise fall} { set sum [expr {$sum + [dict get $r runs levels $level s1 $e c]}] }
@@ -83,7 +94,7 @@ test written-z-at-s1 {Z's capacitance written at s1 (the mean of its four runs t
     }
     set status {}
     foreach t [list $text $new] {
-        set rows [cinaudit::gate2_rows $cellname tt [cell_group $t $cellname]]
+        set rows [cinaudit::gate2_rows $cellname $::cn [cell_group $t $cellname]]
         lappend status [lmap row $rows {expr {[lindex $row 1] eq "Z" && [lindex $row 3] eq "scalar" ? [lindex $row 7] : [continue]}}]
     }
     list [expr {$at_s1 < 1e-2}] $status

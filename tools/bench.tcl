@@ -51,7 +51,8 @@ if {[catch {cpu_run "make -B -j$cores [join $first { }]"} cpu_first]} {
 set targets {}
 foreach unit $argv {
     lassign [split $unit /] nl cn
-    lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt
+    lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt \
+        reports/$nl/$cn/ring.txt
 }
 if {[catch {cpu_run "make -j$cores [join $targets { }]"} cpu_all]} {
     puts stderr "bench: the run failed: $cpu_all"
@@ -70,9 +71,11 @@ set tran 0.0
 set per_unit [dict create]
 set per_arc [dict create]
 set unit_arcs [dict create]
+set per_ring [dict create]
+set unit_rings [dict create]
 foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     set key [file rootname [file tail $meas]]
-    set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log]
+    set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log */*/rings/*/$key.log]
     if {[llength $logs] != 1} {
         puts stderr "bench: deck $key has [llength $logs] logs under build/run, not one: $logs"
         exit 1
@@ -90,8 +93,9 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
         exit 1
     }
     incr decks
-    # build/run/NETLIST/CORNER/CELL/KEY.log
-    set unit [join [lrange [file split $log] end-3 end-2] /]
+    # build/run/NETLIST/CORNER/CELL/KEY.log or build/run/NETLIST/CORNER/rings/RING/KEY.log
+    set parts [file split $log]
+    set unit [join [expr {[lindex $parts end-2] eq "rings" ? [lrange $parts end-4 end-3] : [lrange $parts end-3 end-2]}] /]
     set f [open [file rootname $log].sp r]
     set title [gets $f]
     close $f
@@ -99,6 +103,10 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
         dict set per_arc "$unit [string map {sky130_fd_sc_hd__ ""} $cell] $arc" [dict get $cost elapsed]
         if {![dict exists $unit_arcs $unit]} { dict set unit_arcs $unit 0.0 }
         dict set unit_arcs $unit [expr {[dict get $unit_arcs $unit] + [dict get $cost elapsed]}]
+    } elseif {[regexp {^\* cinaudit deck: ring (\S+) } $title -> ring]} {
+        dict set per_ring "$unit [string map {sky130_fd_sc_hd__ ""} $ring]" [dict get $cost elapsed]
+        if {![dict exists $unit_rings $unit]} { dict set unit_rings $unit 0.0 }
+        dict set unit_rings $unit [expr {[dict get $unit_rings $unit] + [dict get $cost elapsed]}]
     }
     if {![dict exists $per_unit $unit]} { dict set per_unit $unit 0.0 }
     dict set per_unit $unit [expr {[dict get $per_unit $unit] + [dict get $cost elapsed]}]
@@ -133,10 +141,15 @@ foreach unit $argv {
         exit 1
     }
     set a [expr {[dict exists $unit_arcs $unit] ? [dict get $unit_arcs $unit] / 60.0 : 0.0}]
-    set m [expr {[dict get $per_unit $unit] / 60.0 - $a}]
-    puts [format "  unit %s: pins and gates %.2f core-min, %s; ring arcs %.2f core-min, %s" $unit \
+    set r [expr {[dict exists $unit_rings $unit] ? [dict get $unit_rings $unit] / 60.0 : 0.0}]
+    set m [expr {[dict get $per_unit $unit] / 60.0 - $a - $r}]
+    puts [format "  unit %s: pins and gates %.2f core-min, %s; ring arcs %.2f and rings %.2f core-min, %s" $unit \
         $m [expr {$m <= 6 ? "within 6" : "OVER the budget of 6"}] \
-        $a [expr {$a <= 10 ? "within 10" : "OVER the budget of 10"}]]
+        $a $r [expr {$a + $r <= 10 ? "within 10" : "OVER the budget of 10"}]]
+}
+puts "rings (ngspice time of each ring's one process, the whole ring and each stage alone):"
+foreach key [lsort [dict keys $per_ring]] {
+    puts [format "  %s: %.2f core-min" $key [expr {[dict get $per_ring $key] / 60.0}]]
 }
 puts "ring arcs (ngspice time of each arc's one process; the first two ran before every unit was built):"
 foreach key [lsort [dict keys $per_arc]] {

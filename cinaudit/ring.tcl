@@ -1,0 +1,552 @@
+namespace eval cinaudit {
+    # NAME -> {stages {{cell C pin P out O} ...}}
+    variable rings
+    variable ring_order {}
+    array set rings {}
+    variable RING_STAGES 7
+    # periods discarded as start-up, then timed
+    variable RING_SKIP 2
+    variable RING_COUNT 3
+    # the run's length is this many times the estimated time of its last
+    # timed crossing, so a ring that runs slower than the arc tables say
+    # still finishes its count
+    variable RING_MARGIN 1.5
+    # maximum step, as a share of the estimated mean stage delay
+    variable RING_STEP_SHARE 0.02
+    # the start: n0 held through this resistance until this time
+    variable RING_KICK_OHMS 1.0
+    variable RING_RELEASE 1e-12
+    # a stage's own runs drive its input through rdrv: on, and open in the
+    # ring run
+    variable RING_DRIVE_ON 1e-3
+    variable RING_DRIVE_OFF 1e15
+    # a stage's own ramp starts here, and the run may last this many
+    # estimated periods
+    variable RING_RAMP_START 20e-12
+    variable RING_STAGE_PERIODS 2
+    # the stage delays of one period add up to it to the measures' rounding
+    variable RING_SUM_TOL 1e-4
+}
+
+proc cinaudit::define_ring {args} {
+    variable rings
+    variable ring_order
+    variable RING_STAGES
+    set cmd define_ring
+    parse_key_args $cmd args keys {-stages -n} flags {}
+    check_argc $cmd $args 1 "a ring name"
+    set name [lindex $args 0]
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+        error "$cmd: ring name '$name' may hold letters, digits and _ only"
+    }
+    if {![info exists keys(-stages)]} { error "$cmd: $name: -stages is required" }
+    set pairs $keys(-stages)
+    if {![llength $pairs] || [llength $pairs] % 2} {
+        error "$cmd: $name: -stages needs CELL PIN pairs, got '$pairs'"
+    }
+
+    # one pair is repeated -n times (default 7), several pairs are the ring
+    set n [expr {[llength $pairs] / 2}]
+    if {[info exists keys(-n)]} {
+        set want $keys(-n)
+        if {![string is integer -strict $want] || $want < 3} {
+            error "$cmd: $name: -n must be a whole number of 3 or more, got '$want'"
+        }
+        if {$n == 1} {
+            set pairs [lrepeat $want {*}$pairs]
+        } elseif {$want != $n} {
+            error "$cmd: $name: -n $want but -stages gives $n stages"
+        }
+    } elseif {$n == 1} {
+        set pairs [lrepeat $RING_STAGES {*}$pairs]
+    }
+    set n [expr {[llength $pairs] / 2}]
+    if {$n < 3} {
+        error "$cmd: $name: a ring needs 3 or more stages, got $n"
+    }
+
+    # each stage is its cell's ring arc, under the pin's switching state
+    set stages {}
+    set inverting 0
+    foreach {cellname pin} $pairs {
+        input_pin $cellname $pin $cmd
+        set out ""
+        foreach arc [cell_arcs $cellname] {
+            if {[dict get [arc_def $cellname $arc] pin] eq $pin} { set out [dict get [arc_def $cellname $arc] out] }
+        }
+        if {$out eq ""} {
+            error "$cmd: $name: $cellname $pin has no ring arc (define_arc $cellname $pin OUT comes first)"
+        }
+        set sense [state_sense $cellname $pin $out [dict get [plan $cellname $pin] switch]]
+        if {$sense eq "negative_unate"} { incr inverting }
+        lappend stages [dict create cell $cellname pin $pin out $out sense $sense]
+    }
+    if {$inverting % 2 == 0} {
+        error "$cmd: $name: $inverting inverting stages of $n; a ring needs an odd count, else it latches"
+    }
+    set rings($name) [dict create name $name stages $stages]
+    if {$name ni $ring_order} { lappend ring_order $name }
+    return $name
+}
+
+proc cinaudit::ring {name {cmd ring}} {
+    variable rings
+    if {![info exists rings($name)]} {
+        error "$cmd: no ring '$name' defined (defined: [lsort [array names rings]])"
+    }
+    return $rings($name)
+}
+
+proc cinaudit::ring_cells {name} {
+    return [lsort -unique [lmap s [dict get [ring $name] stages] {dict get $s cell}]]
+}
+
+# the input edge of each stage for the input edge of stage 1, in stage order
+proc cinaudit::ring_edges {senses edge} {
+    set out {}
+    foreach s $senses {
+        lappend out $edge
+        set edge [out_edge $s $edge]
+    }
+    return $out
+}
+
+# a stage's arc tables and the loads its output sees, in SI: the next
+# stage's written rise and fall capacitance, and the output's own written
+# capacitance, which the load index counts
+proc cinaudit::ring_stage_arcs {name cn} {
+    set stages [dict get [ring $name] stages]
+    set n [llength $stages]
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        set s [lindex $stages $k]
+        set next [lindex $stages [expr {($k + 1) % $n}]]
+        set r [dict get [arc_results [dict get $s cell] $cn] [dict get $s pin]-[dict get $s out]]
+        set w [dict get [pin_results [dict get $next cell] [dict get $next pin] $cn] written]
+        lappend out [dict create sense [dict get $s sense] index_1 [dict get $r index_1] \
+            index_2 [dict get $r index_2] tables [dict get $r tables] own [dict get $r own_cap] \
+            load_rise [dict get $w rise_capacitance] load_fall [dict get $w fall_capacitance] \
+            stage $s next $next]
+    }
+    return $out
+}
+
+# the open ring timed through the arc tables as OpenSTA does, each stage
+# loaded by its own capacitance and the next stage's pin, the slew at stage
+# 1 followed round the ring until it settles; returns the period and each
+# stage's delays by output edge
+proc cinaudit::ring_chain {stages slew} {
+    set n [llength $stages]
+    set at [dict create rise $slew fall $slew]
+    set last ""
+    for {set loop 0} {$loop < 50} {incr loop} {
+        set rows {}
+        set total 0.0
+        foreach st $stages {
+            set next [dict create]
+            set row [dict create]
+            foreach ie {rise fall} {
+                set oe [out_edge [dict get $st sense] $ie]
+                set load [expr {[dict get $st own] + [dict get $st load_$oe]}]
+                set s [dict get $at $ie]
+                set i1 [dict get $st index_1]
+                set i2 [dict get $st index_2]
+                if {[catch {
+                    set d [interp2 $i1 $i2 [dict get $st tables cell_$oe] $s $load]
+                    set t [interp2 $i1 $i2 [dict get $st tables ${oe}_transition] $s $load]
+                } msg]} {
+                    error "ring_chain: stage [expr {[llength $rows] + 1}], input $ie at [num $s] s into [num $load] F: $msg"
+                }
+                dict set row delay_$oe $d
+                dict set row slew_in_$ie $s
+                dict set next $oe $t
+                set total [expr {$total + $d}]
+            }
+            lappend rows $row
+            set at $next
+        }
+        set change [expr {$last eq "" ? 1.0 : max(abs([dict get $at rise] - [dict get $last rise]), abs([dict get $at fall] - [dict get $last fall]))}]
+        set last $at
+        if {$change < 1e-16} {
+            return [dict create period $total stages $rows]
+        }
+    }
+    error "ring_chain: the slew at stage 1 has not settled in 50 rounds"
+}
+
+# what the ring's deck needs beside its cells: stage count, senses,
+# thresholds and the run lengths from the estimated period
+proc cinaudit::ring_plan {senses h vdd period} {
+    variable RING_SKIP
+    variable RING_COUNT
+    variable RING_MARGIN
+    variable RING_STEP_SHARE
+    variable RING_RELEASE
+    variable RING_RAMP_START
+    variable RING_STAGE_PERIODS
+    set n [llength $senses]
+    foreach e {rise fall} {
+        if {[dict get $h mid_$e] != [output_share $h $e]} {
+            error "ring: input_threshold_pct_$e and output_threshold_pct_$e differ; every ring node is an input and an output"
+        }
+    }
+    if {!($period > 0)} {
+        error "ring: estimated period '$period' is not above 0"
+    }
+    set first [expr {$RING_SKIP + 1}]
+    set last [expr {$first + $RING_COUNT}]
+    set step [format %.1e [expr {$RING_STEP_SHARE * $period / (2.0 * $n)}]]
+    set tstop [format %.2g [expr {$RING_RELEASE + $RING_MARGIN * $last * $period}]]
+    set stage_stop [format %.2g [expr {$RING_RAMP_START + $RING_STAGE_PERIODS * $period}]]
+    return [dict create n $n senses $senses header $h vdd $vdd period $period first $first last $last \
+        count $RING_COUNT skip $RING_SKIP tmax $step tstop $tstop stage_stop $stage_stop]
+}
+
+# the control part of a ring deck: the whole ring, then each stage alone
+proc cinaudit::ring_control {rp} {
+    variable RING_DRIVE_ON
+    variable RING_DRIVE_OFF
+    variable RING_RAMP_START
+    variable ARC_DONE
+    set n [dict get $rp n]
+    set h [dict get $rp header]
+    set vdd [dict get $rp vdd]
+    set step [dict get $rp tmax]
+    set expect {ring_a ring_b}
+
+    # each node's edges in the first timed period
+    set nodes {}
+    for {set j 0} {$j < $n} {incr j} {
+        foreach e {rise fall} x {r f} {
+            set name r$j$x
+            lappend nodes [render ring.sp node [dict create node $j edge $e name $name \
+                mid [num [expr {[dict get $h mid_$e] * $vdd}]] \
+                lo [num [expr {[dict get $h lo_$e] * $vdd}]] hi [num [expr {[dict get $h hi_$e] * $vdd}]]]]
+            lappend expect ${name}_mid ${name}_lo ${name}_hi
+        }
+    }
+
+    # each stage's ramps, from its input node's slews
+    set ramps {}
+    set runs {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set in [expr {$k - 1}]
+        set out [expr {$k % $n}]
+        set sense [lindex [dict get $rp senses] [expr {$k - 1}]]
+        foreach ie {rise fall} x {r f} {
+            set name s$k$x
+            set g [edge_geometry $h $ie 1.0]
+            set span [expr {[dict get $h hi_$ie] - [dict get $h lo_$ie]}]
+            set vertices {}
+            set pwl {}
+            set i 0
+            foreach p [dict get $g p] v [dict get $g v] {
+                lappend vertices [render stages.sp vertex [dict create name $name k $i \
+                    start [num $RING_RAMP_START] share [num $p]]]
+                if {$i == 0} { lappend pwl 0 [num [expr {$v * $vdd}]] }
+                lappend pwl \$${name}_t$i [num [expr {$v * $vdd}]]
+                incr i
+            }
+            lappend ramps [render stages.sp ramp [dict create stage $k edge $ie node $in x $x name $name \
+                span [num $span] vertices [join $vertices \n]]]
+            lappend expect ${name}_tr
+
+            set oe [out_edge $sense $ie]
+            set done [expr {$oe eq "rise" ? (1 - $ARC_DONE) * $vdd : $ARC_DONE * $vdd}]
+            lappend runs [render stages.sp run [dict create stage $k edge $ie name $name in $in out $out \
+                on [num $RING_DRIVE_ON] off [num $RING_DRIVE_OFF] pwl [join $pwl " "] \
+                op [expr {$oe eq "rise" ? ">" : "<"}] done [num $done] out_edge $oe \
+                tstep $step tstop [dict get $rp stage_stop] tmax $step \
+                mid_in [num [expr {[dict get $h mid_$ie] * $vdd}]] start [num $RING_RAMP_START] \
+                mid_out [num [expr {[output_share $h $oe] * $vdd}]]]]
+            lappend expect ${name}_in ${name}_start ${name}_out ${name}_done
+        }
+    }
+    set ring [render ring.sp ring_run [dict create count [dict get $rp count] skip [dict get $rp skip] \
+        tstep $step tstop [dict get $rp tstop] tmax $step volts [num [expr {[dict get $h mid_rise] * $vdd}]] \
+        first [dict get $rp first] last [dict get $rp last] halves [expr {2 * [dict get $rp count]}] \
+        nodes [join $nodes \n] ramps [join $ramps \n]]]
+    return [dict create ring_run $ring stage_runs [join $runs \n] expect $expect]
+}
+
+# the kick and the stages' drives
+proc cinaudit::ring_sources {senses vdd} {
+    variable RING_KICK_OHMS
+    variable RING_RELEASE
+    variable RING_DRIVE_OFF
+    set n [llength $senses]
+    set levels {}
+    set v 0
+    foreach s [lrange $senses 0 end-1] {
+        lappend levels "v(n[llength $levels])=[num [expr {$v * $vdd}]]"
+        if {$s eq "negative_unate"} { set v [expr {1 - $v}] }
+    }
+    lappend levels "v(n[llength $levels])=[num [expr {$v * $vdd}]]"
+    set drives {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lappend drives [render ring.sp drive [dict create stage $k node n[expr {$k - 1}] ohms [num $RING_DRIVE_OFF]]]
+    }
+    return [dict create kick [render ring.sp kick [dict create release [num $RING_RELEASE] ohms [num $RING_KICK_OHMS] \
+        levels [join $levels " "]]] \
+        drives [join $drives \n]]
+}
+
+# t - t0 taken into (-T/2, T/2]
+proc cinaudit::ring_wrap {d period} {
+    set d [expr {$d - $period * round($d / $period)}]
+    if {$d <= -$period / 2.0} { set d [expr {$d + $period}] }
+    return $d
+}
+
+# period, each stage's delays and input slews in the ring, and each stage alone
+proc cinaudit::ring_figures {rp vals where} {
+    variable RING_SUM_TOL
+    variable SETTLE_TOL
+    set n [dict get $rp n]
+    set h [dict get $rp header]
+    set vdd [dict get $rp vdd]
+    set der [dict get $h slew_derate_from_library]
+    set period [expr {([dict get $vals ring_b] - [dict get $vals ring_a]) / double([dict get $rp count])}]
+    if {!($period > 0)} {
+        error "$where: ring period [num $period] s is not above 0"
+    }
+
+    # node edges
+    set mid [dict create]
+    set slew [dict create]
+    for {set j 0} {$j < $n} {incr j} {
+        foreach e {rise fall} x {r f} {
+            set lo [dict get $vals r$j${x}_lo]
+            set m [dict get $vals r$j${x}_mid]
+            set hi [dict get $vals r$j${x}_hi]
+            set ok [expr {$e eq "rise" ? ($lo < $m && $m < $hi) : ($hi < $m && $m < $lo)}]
+            if {!$ok} {
+                error "$where: n$j $e crosses its thresholds out of order in the ring (lower $lo s, 50% $m s, upper $hi s)"
+            }
+            dict set mid $j $e $m
+            dict set slew $j $e [expr {abs($hi - $lo) / $der}]
+        }
+    }
+
+    # each stage in the ring: the output edge nearest after each input edge
+    set stages {}
+    set sum 0.0
+    set summed 0.0
+    for {set k 1} {$k <= $n} {incr k} {
+        set in [expr {$k - 1}]
+        set out [expr {$k % $n}]
+        set sense [lindex [dict get $rp senses] [expr {$k - 1}]]
+        set st [dict create stage $k sense $sense]
+        foreach ie {rise fall} x {r f} {
+            set d [dict create]
+            foreach oe {rise fall} {
+                dict set d $oe [ring_wrap [expr {[dict get $mid $out $oe] - [dict get $mid $in $ie]}] $period]
+            }
+            set seen [expr {abs([dict get $d rise]) < abs([dict get $d fall]) ? "rise" : "fall"}]
+            set want [out_edge $sense $ie]
+            if {$seen ne $want} {
+                error "$where: stage $k: its output [expr {$seen eq "rise" ? "rises" : "falls"}] after its input's $ie in the ring, where its arc ($sense) says it [expr {$want eq "rise" ? "rises" : "falls"}]"
+            }
+            set tp [expr {$want eq "rise" ? "tplh" : "tphl"}]
+            dict set st $tp [dict get $d $want]
+            dict set st slew_in_$ie [dict get $slew $in $ie]
+            dict set st edge_after_$ie $want
+            set sum [expr {$sum + [dict get $d $want]}]
+
+            # the stage alone
+            set name s$k$x
+            set start [expr {$want eq "fall" ? $vdd : 0.0}]
+            set v [dict get $vals ${name}_start]
+            if {![settled_ok $v $start $vdd]} {
+                error "$where: stage $k alone, input $ie: n$out is at $v V as the ramp starts, not within [format %g [expr {$SETTLE_TOL * 100}]]% of VDD of $start V"
+            }
+            set t_out [dict get $vals ${name}_out]
+            set t_done [dict get $vals ${name}_done]
+            if {!($t_out < $t_done)} {
+                error "$where: stage $k alone, input $ie: n$out crosses 50% at $t_out s, after it is near its rail at $t_done s"
+            }
+            set alone [expr {$t_out - [dict get $vals ${name}_in]}]
+            dict set st alone_$tp $alone
+            dict set st ramp_$ie [dict get $vals ${name}_tr]
+            set summed [expr {$summed + $alone}]
+        }
+        lappend stages $st
+    }
+
+    # the delays add up to a whole number of periods, one for one edge
+    # running round the ring
+    set waves [expr {round($sum / $period)}]
+    if {$waves != 1 || abs($sum - $period) > $RING_SUM_TOL * $period} {
+        error "$where: the stage delays in the ring add up to [num $sum] s, [expr {$waves == 1 ? "not to" : "$waves periods of"}] [num $period] s: more than one edge runs round the ring"
+    }
+    return [dict create period $period summed $summed additivity [expr {$summed - $period}] \
+        stage_sum $sum stages $stages]
+}
+
+proc cinaudit::ring_run_folder {name cn} {
+    variable root
+    variable current_netlist
+    return [file join $root build run $current_netlist $cn rings $name]
+}
+
+# the ring's deck, its cells from their netlists and the side pins at the
+# ring's levels
+proc cinaudit::ring_deck {name cn} {
+    set tpl ring.sp
+    set c [corner $cn]
+    set h [dict get $c header]
+    set vdd [dict get $c vdd]
+    set stages [dict get [ring $name] stages]
+    set n [llength $stages]
+
+    # estimated period from the unit's own arc tables
+    set est [ring_chain [ring_stage_arcs $name $cn] [lindex [dict get $c slews] 1]]
+    set rp [ring_plan [lmap s $stages {dict get $s sense}] $h $vdd [dict get $est period]]
+
+    # supplies, levels and stages
+    set supplies [dict create]
+    set files {}
+    set lines {}
+    set netlist ""
+    set k 0
+    foreach s $stages {
+        incr k
+        set cl [cell [dict get $s cell]]
+        set netlist [dict get $cl netlist]
+        if {[dict get $cl netlist_file] ni $files} { lappend files [dict get $cl netlist_file] }
+        set vmap [dict get $h voltage_map]
+        foreach pg [dict get $cl pg_pins] {
+            set vn [dict get $pg voltage_name]
+            if {![dict exists $vmap $vn]} {
+                error "ring $name: [dict get $s cell]: pg_pin [dict get $pg name]: no voltage_map for $vn in [dict get $c liberty]"
+            }
+            set node [spice_name [dict get $pg name]]
+            if {[dict exists $supplies $node] && [dict get $supplies $node] != [dict get $vmap $vn]} {
+                error "ring $name: supply $node is at [dict get $supplies $node] V in one cell and [dict get $vmap $vn] V in another"
+            }
+            dict set supplies $node [dict get $vmap $vn]
+        }
+        set state [dict get [plan [dict get $s cell] [dict get $s pin]] switch]
+        set nodes {}
+        foreach p [dict get $cl ports] {
+            if {$p eq [dict get $s pin]} {
+                lappend nodes n[expr {$k - 1}]
+            } elseif {$p eq [dict get $s out]} {
+                lappend nodes n[expr {$k % $n}]
+            } elseif {[dict exists $state $p]} {
+                lappend nodes [expr {[dict get $state $p] ? "high" : "low"}]
+            } elseif {$p in [dict get $cl outputs]} {
+                lappend nodes x${k}_[spice_name $p]
+            } else {
+                lappend nodes [spice_name $p]
+            }
+        }
+        lappend lines [render $tpl stage [dict create stage $k nodes [join $nodes " "] cell [dict get $s cell]]]
+    }
+    set sup {}
+    dict for {node v} $supplies {
+        lappend sup [render $tpl supply [dict create name $node node $node volts [num $v]]]
+    }
+    set levels [list [render $tpl level [dict create name high node high volts [num $vdd]]] \
+        [render $tpl level [dict create name low node low volts 0]]]
+    set models [list [render $tpl models [dict create models [dict get [kit [dict get $c kit]] models_deck] \
+        section [dict get $c section]]]]
+    foreach f $files {
+        lappend models [render $tpl include [dict create netlist_file [file tail $f]]]
+    }
+
+    set ctl [ring_control $rp]
+    set src [ring_sources [dict get $rp senses] $vdd]
+    set deck [render $tpl deck [dict create ring $name corner $cn netlist $netlist \
+        models [join $models \n] temp [num [dict get $c temp]] supplies [join $sup \n] \
+        levels [join $levels \n] stages [join $lines \n] kick [dict get $src kick] drives [dict get $src drives] \
+        ring_run [dict get $ctl ring_run] stage_runs [dict get $ctl stage_runs]]]
+    return [dict create deck $deck plan $rp files $files expect [dict get $ctl expect] estimate $est netlist $netlist]
+}
+
+proc cinaudit::char_ring {args} {
+    set cmd char_ring
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 1 NAME
+    set name [lindex $args 0]
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    corner $cn $cmd
+    ring $name $cmd
+    set d [ring_deck $name $cn]
+    set rp [dict get $d plan]
+    set nl [dict get $d netlist]
+    set where "$cmd $name ($cn, $nl)"
+    if {[catch {run_deck [dict get $d deck] [dict get $d files] $cn [dict get $d expect] [ring_run_folder $name $cn]} vals opts]} {
+        if {[regexp {ring_[ab]} $vals]} {
+            error "$where: the ring has not made [dict get $rp last] rising edges at n0 in [dict get $rp tstop] s, $::cinaudit::RING_MARGIN times the time the unit's arc tables give them (period [num [dict get $rp period]] s): $vals"
+        }
+        return -options $opts $vals
+    }
+    set f [ring_figures $rp $vals $where]
+    set stages [dict get [ring $name] stages]
+    set r [dict create ring $name corner $cn netlist $nl n [dict get $rp n] \
+        skip [dict get $rp skip] count [dict get $rp count] tstop [dict get $rp tstop] tmax [dict get $rp tmax] \
+        estimate [dict get $d estimate period] cells [lmap s $stages {dict get $s cell}] \
+        pins [lmap s $stages {dict get $s pin}] outs [lmap s $stages {dict get $s out}]]
+    return [dict merge $r $f]
+}
+
+proc cinaudit::ring_results {name cn {netlist ""}} {
+    variable current_netlist
+    if {$netlist eq ""} { set netlist $current_netlist }
+    set r [read_dict_file [build_path rings $netlist $cn $name.tcl] "ring $name at $cn ($netlist)"]
+    foreach k {period summed stages cells pins} {
+        if {![dict exists $r $k]} {
+            error "ring $name at $cn ($netlist): no $k in [build_path rings $netlist $cn $name.tcl]"
+        }
+    }
+    return $r
+}
+
+# the slews each ring gave a pin's input, one a ring and edge (the mean over
+# the ring's stages of that pin), rounded to four digits in the Liberty's unit
+proc cinaudit::ring_heldout {cellname pin cn} {
+    variable ring_order
+    set tu [dict get [corner $cn] header time_s]
+    set out {}
+    foreach name $ring_order {
+        set here {}
+        set k 0
+        foreach s [dict get [ring $name] stages] {
+            if {[dict get $s cell] eq $cellname && [dict get $s pin] eq $pin} { lappend here $k }
+            incr k
+        }
+        if {![llength $here]} continue
+        set stages [dict get [ring_results $name $cn] stages]
+        foreach e {rise fall} {
+            set sum 0.0
+            foreach k $here { set sum [expr {$sum + [dict get [lindex $stages $k] slew_in_$e]}] }
+            lappend out [expr {[format %.4g [expr {$sum / [llength $here] / $tu}]] * $tu}]
+        }
+    }
+    return [lsort -real -unique $out]
+}
+
+# s2 by the rings' rule: the median input slew of the corner's ring stages
+# over both netlists, rounded to 10 ps
+proc cinaudit::ring_s2 {cn} {
+    variable ring_order
+    set slews {}
+    foreach nl {plain extracted} {
+        foreach name $ring_order {
+            foreach st [dict get [ring_results $name $cn $nl] stages] {
+                lappend slews [dict get $st slew_in_rise] [dict get $st slew_in_fall]
+            }
+        }
+    }
+    if {![llength $slews]} {
+        error "ring_s2: no ring is defined (rings.tcl)"
+    }
+    return [s2_of_slews $slews]
+}
+
+proc cinaudit::s2_of_slews {slews} {
+    set m [median $slews]
+    return [dict create median $m s2 [expr {round($m / 10e-12) * 10e-12}] count [llength $slews]]
+}

@@ -11,11 +11,13 @@ from separate edges. The measured values are written as a Liberty library
 that OpenSTA and Yosys load, beside findings against the shipped library and
 the reports of cinaudit's own accuracy gates. The library also carries NLDM
 delay and transition tables of the ring arcs, the arcs through which the
-shuttle team's ring oscillators run. A second method times each
-pin through a resistor, and `methods.txt` sets the two side by side. The
-method follows
-"Integrated Circuit Signal Delay" (Wiley Encyclopedia of Electrical and
-Electronics Engineering, 1999), Definitions 1 and 3.
+shuttle team's ring oscillators run. The rings themselves are run whole in
+ngspice, each stage is run alone, and OpenSTA times them on the written
+library and with the shipped capacitances (`ring.txt`). A second method
+times each pin through a resistor, and `methods.txt` sets the two side by
+side. The method follows "Integrated Circuit Signal Delay" (Wiley
+Encyclopedia of Electrical and Electronics Engineering, 1999), Definitions
+1 and 3.
 
 ## Method
 
@@ -176,30 +178,28 @@ With probes at a quarter, half and three quarters only, ebufn_8 Z fall
 4.92% above the written model, where no probe had looked (Design review,
 case 34).
 
-The tt slews (20, 250 and 500 ps) were chosen with `tools/slew_sweep.tcl`
-on a2111oi_1 and nand4b_4 (tt, plain netlists, 5 fF, switching state, the
-three-point model without probes). 20 ps is the fastest edge a stage sees
-and 500 ps is a third of the kit's `max_transition`.
+Each corner's s2 is the median input slew of that corner's ring stages
+over the rings of both netlists (see Rings), rounded to 10 ps, because
+OpenSTA loads a driver with the scalar capacitances, which are written at
+s2. The rule does not change with what gate 1 then reads. s1 and s3 hold
+every ring slew of the corner with margin, inside the corner's own index
+(0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss). `make gates` holds s2
+to the rings of the build on every run and fails when the rounded median
+differs.
 
-| s1 / s2 / s3 (ps) | worst \|error\| at the interval middles and 90% of the last | pin |
-|---|---|---|
-| 20 / 100 / 500 | 5.64% | a2111oi_1 D1 rise at 300 ps |
-| 20 / 200 / 400 | 2.27% | |
-| 20 / 250 / 500 | 2.48% | nand4b_4 B rise at 375 ps |
-| 50 / 200 / 700 | 5.28% | |
+| corner | s1 / s2 / s3 (ps) | median ring slew (164 stage edges) | ring slews |
+|---|---|---|---|
+| tt | 15 / 60 / 550 | 64.71 ps | 20.5 to 479.1 ps |
+| ss | 20 / 90 / 800 | 93.40 ps | 29.2 to 716.7 ps |
+| ff | 15 / 50 / 500 | 49.18 ps | 17.4 to 372.6 ps |
 
-Every corner's `max_transition` is 1.5 ns, and s1 and s3 stay at 20 and
-500 ps, which lie in each corner's own index (0.01 to 5 ns at ss, 0.01 to
-1.5 ns at ff). s2 was chosen by the same sweep at each corner.
-
-| s1 / s2 / s3 (ps) | ss worst | ff worst |
-|---|---|---|
-| 20 / 150 / 500 | 3.69% (nand4b_4 B rise at 85 ps) | 5.13% |
-| 20 / 200 / 500 | 4.32% | 4.60% (a2111oi_1 A1 rise at 350 ps) |
-| 20 / 250 / 500 | 4.31% | 5.00% |
-| 20 / 300 / 500 | 4.11% | 7.78% |
-
-ss takes 20/150/500 ps and ff 20/200/500 ps.
+The medians are from the rings of `make all` on this tree
+(`reports/NETLIST/CORNER/ring.txt`, the stage table's input slews). Before
+the rings ran, s2 was 250, 150 and 200 ps at tt, ss and ff, chosen with
+`tools/slew_sweep.tcl` for the least three-point error, and s1 and s3 were
+20 and 500 ps. The largest ring slew (716.7 ps, extracted ss, the mixed
+ring) lay past the former s3, and the smallest (17.4 ps, plain ff, the
+mixed ring) below the former s1.
 
 ### Written library
 
@@ -295,6 +295,92 @@ ebufn_8 A to Z items stand in `signoff/pending` under a `tool:` row, and
 isolated ngspice stage written by the test, at a grid point and between
 points, in every unit that writes the arc, within 5% or 2 ps.
 
+### Rings
+
+`rings.tcl` defines the rings, one `define_ring` line each. Every stage is
+a cell's ring arc under its pin's switching state, so a stage drives the
+next stage's pin through the arc whose tables the library carries, with
+the side pins at the levels that the written capacitances use. Other
+outputs (fa_1's COUT) are left open. The count of inverting stages must be
+odd.
+
+| ring | stages |
+|---|---|
+| `sky130_fd_sc_hd__a2111oi_1` | 7 x a2111oi_1 A1 to Y |
+| `sky130_fd_sc_hd__mux4_2` | 7 x mux4_2 S0 to X |
+| `sky130_fd_sc_hd__fa_1` | 7 x fa_1 A to SUM |
+| `sky130_fd_sc_hd__xor3_1` | 7 x xor3_1 A to X |
+| `sky130_fd_sc_hd__nand4b_4` | 7 x nand4b_4 B to Y |
+| `sky130_fd_sc_hd__ebufn_8_mixed` | ebufn_8 A to Z, a2111oi_1 A1 to Y, mux4_2 S0 to X, fa_1 A to SUM, xor3_1 A to X, nand4b_4 B to Y |
+
+ebufn_8 A to Z does not invert, so it runs in the mixed ring with the five
+inverting arcs. Stage k drives node nk (n0 is stage 1's input, and the last
+stage drives n0).
+
+One ngspice process a ring, corner and netlist (`templates/ring.sp` and
+`templates/stages.sp`) runs the whole ring and then each stage alone.
+
+1. The whole ring. n0 is held at 0 V through 1 Ohm until 1 ps and then let
+   go, so one edge runs round the ring from the start. The operating point
+   starts from the levels that n0 at 0 V gives every node (`.nodeset`),
+   because xor3_1's ring fails ngspice's dynamic gmin stepping from the
+   default guess. The first two periods are discarded, and T_ngspice is
+   the mean of the next three, between n0's third and sixth rising 50%
+   crossings. The run lasts 1.5 times the time at which the estimated
+   period puts n0's sixth rising edge. A ring that has not made it by then
+   has not oscillated, which is an error that names the estimate.
+2. The stage figures come from the first timed period. Each stage's tpLH
+   and tpHL run from its input's 50% crossing to its output's (Definition
+   1 of the reference), and each node's slew is the time between the
+   header's slew thresholds over `slew_derate_from_library`. The output
+   edge nearest each input edge must be the one the arc's sense gives. The
+   delays of one period add up to a whole number of periods, one when a
+   single edge runs round the ring, and anything else is an error.
+3. Each stage alone. Its input node is driven through 1 mOhm by a straight
+   ramp of the slew that node had in the ring on that edge, which breaks
+   the ring there, and the rest of the ring is its load: the next stage's
+   pin is the real gate, loaded in turn as in the ring. The ramp's times are
+   computed with `let` from the ring run's measures and passed to `alter`,
+   in the same process. Each input edge is a transient from its own
+   operating point, stopped once the output is within 1% of VDD of its far
+   rail. T_summed is the sum of every stage's tpLH and tpHL alone.
+
+T_summed - T_ngspice is the error of adding 50%-to-50% delays that
+"Integrated Circuit Signal Delay" warns of (Delay Metrics, after
+Definition 1). A stage alone sees a straight ramp, and in the ring it sees
+the previous stage's real edge and loads it back through its own
+input.
+
+The run length and the maximum step (2% of the mean stage delay) come from
+an estimated period, the unit's own arc tables walked round the ring
+(`cinaudit::ring_chain`): each stage loaded by the next stage's written
+rise or fall capacitance and, for ebufn_8's Z, its own, with the slew at
+stage 1 followed round until it settles. The estimate sets nothing else.
+A ring's figures are in `build/rings/NETLIST/CORNER/RING.tcl`.
+
+OpenSTA times the same rings (`sta/ring_period.tcl`, through
+`cinaudit::sta_ring`). Each ring is opened at stage 1 as a Verilog
+netlist, with port `in` on stage 1's pin, port `out` on the last stage's
+output and the side pins tied to constants. `out` is loaded with stage 1's
+rise and fall capacitance read from the loaded library (`set_load -rise`
+and `-fall`). The input slew follows the slew at `out`, a round at a time,
+until the two differ by less than 0.1 ps (at most 30 rounds, else an
+error). T_STA is the arrival at `out` after a rise at `in` plus the
+arrival after a fall. The edge at every stage pin along both paths is
+recorded. T_STA,shipped is the same on a copy of the written library whose
+pin capacitances are the shipped ones and which has no receiver tables
+(`build/sta/NETLIST/CORNER/shipped_caps.lib`, never committed and never a
+cinaudit library). OpenSTA 3.1 evaluates a cell's function under the tied
+pins and drops an arc whose `timing_sense` contradicts it, so such a stage
+carries no edge at all. The periods are in
+`build/sta/NETLIST/CORNER/rings.tcl`.
+
+A ring has no STA period when its corner is left out by gate 1, when one of
+its cells is left out by gate 2, or when one of its arcs is left out. It
+then stands in `signoff/pending` under that corner's, cell's or arc's row,
+whose reason names it, and `ring.txt` gives its ngspice and summed periods
+and says why the STA columns are empty.
+
 ### Accuracy gates
 
 The gates run on the written library (`make gates`), and their names never
@@ -303,9 +389,10 @@ stand in `signoff/pending`.
 | gate | compares | bar |
 |---|---|---|
 | 1, kit median | the median of \|e\| over every (pin, kind) with a shipped value, e = (measured - shipped) / shipped, per corner and netlist | 25% on plain netlists, 10% on extracted |
-| 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.7 of each interval of the pin's written grid, plus the corner's `-heldout` slews | max(5%, 0.05 fF) |
+| 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.7 of each interval of the pin's written grid, plus the corner's `-heldout` slews, plus, on a pin that a ring drives, the ring's input slews (rows of kind `ring`) | max(5%, 0.05 fF) |
 | 2, scalar read-back | `rise_capacitance` and `fall_capacitance` against a direct run at s2 | 0.1% |
 | 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), and its tables against the mean of the two levels of each edge | 0.1%, and as held-out slews |
+| 3, timed rings | T_STA against T_ngspice, for every ring of a written corner whose arcs are all in the library; and each stage's output edge after each input edge in OpenSTA against the ring's | 10% of T_ngspice; the edges equal |
 
 The direct runs of gate 2 come from a deck of their own (`cinaudit gate-run`)
 whose results the model never reads. A held-out slew never equals a grid
@@ -323,6 +410,20 @@ its median. `make gates` fails when a written corner stands in
 `signoff/pending` or has no `lib` in the signoff configuration, and when a
 corner left out does not stand there as `cinaudit-NETLIST:liberty:CORNER/present`
 with its median (two decimals, as `make gates` prints it).
+
+A ring's held-out slews are the mean input slew of the pin's stages in that
+ring, one for each edge, rounded to four digits in the Liberty's time unit.
+They are read from the rings of the same corner and netlist, so the gate
+decks run after the rings. They build no model value and decide no
+refinement.
+
+Gate 3 fails when a ring of a written corner with every arc in the library
+has no STA period, OpenSTA having failed on it or carried no edge through
+one of its stages (reported as edges that differ, with the stage). A ring
+with no STA period for a listed reason must be named by the reason of each
+row it stands under. `make gates` also holds s2 to the rings' rule (Slew
+grid), and `make gates` of every unit checks the ring fault's corner (see
+Tests).
 
 A cell with a gate 2 miss is left out of the written library and listed in
 `excluded.txt` with its worst row. The build then fails unless the cell
@@ -421,11 +522,11 @@ such as a left-out corner's median.
 
 | target | does |
 |---|---|
-| `make` | characterise every cell and ring arc at every corner on both netlists, write the libraries, findings, histograms, methods reports and `reports/netlists.txt` |
+| `make` | characterise every cell and ring arc at every corner on both netlists, run the rings, write the libraries, findings, histograms, methods and ring reports and `reports/netlists.txt` |
 | `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of both configurations |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
-| `make gates` | the accuracy gates on the written libraries |
-| `make gates/NETLIST/CORNER` | the accuracy gates of one unit, after its merge only |
+| `make gates` | the accuracy gates on the written libraries, and the corner of the ring fault in both signoff configurations |
+| `make gates/NETLIST/CORNER` | the accuracy gates of one unit, after its merge, its STA periods and the rings of its corner |
 | `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and extract them into `netlists/extracted/`, and the same into `build/netlists/` |
 | `make fresh-netlists` | the cut and the extraction into `build/netlists/plain/` and `build/netlists/extracted/` only, for signoff's `rebuilt` |
 | `make lvs` | hold the committed extracted netlists to the kit's SPICE (port order, netgen, a fresh capacitor-free extraction) |
@@ -436,15 +537,18 @@ such as a left-out corner's median.
 One make target is one (netlist, corner, cell) and runs one tclsh that
 characterises the cell's pins in turn. The cell's ring arcs are a target of
 their own, after its pins, because ebufn_8's load index needs Z's written
-capacitance. `make -j` spreads the targets over the
-cores. Every ngspice run uses one thread.
+capacitance. Each ring is a target of its own (netlist, corner, ring),
+after the unit's arcs, whose tables give its run length. The gate decks
+follow the unit's rings, whose slews they run, and the STA periods follow
+the merge. `make -j` spreads the targets over the cores. Every ngspice run
+uses one thread.
 
 ### Tools
 
 | tool | used for |
 |---|---|
 | ngspice | every measurement |
-| OpenSTA (`sta`) | the library's load test, its pin capacitance read-back, the table lookup test and the stage hand check |
+| OpenSTA (`sta`) | the rings' STA periods, the library's load test, its pin capacitance read-back, the table lookup test and the stage hand check |
 | Yosys | the library's load test |
 | Magic 8.3, netgen | the extracted netlists and their LVS |
 | tclsh 8.6, make | the package and its job control |
@@ -465,6 +569,7 @@ means that every open item stands in `signoff/pending`, which CI prints.
 |---|---|
 | `corners.tcl` | the kit (`define_kit`) and the corners (`define_corner`) |
 | `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it, then one `define_arc` a ring arc |
+| `rings.tcl` | one `define_ring` a ring |
 | `netlists/plain/CELL.spice` | each cell's `.subckt`, cut from the kit's SPICE by `make netlists` (generated, committed, the first line names the generator) |
 | `netlists/extracted/CELL.spice` | each cell extracted from the kit's layout by `make netlists` (see Extracted netlists; generated, committed, the first line names the generator) |
 
@@ -489,6 +594,8 @@ the argument.
 | `char_gate CELL` | `-corner CORNER` |
 | `define_arc CELL PIN OUT` | `[-points N] [-points_at {NETLIST/CORNER N ...}]` |
 | `char_arc CELL PIN OUT` | `-corner CORNER` |
+| `define_ring NAME` | `-stages {CELL PIN ...} [-n N]` |
+| `char_ring NAME` | `-corner CORNER` |
 | `write_fragment CELL PIN FILE` | `-corner CORNER` |
 | `merge_library` | `-corner CORNER [-o FILE]` |
 | `write_findings FILE` | `-corner CORNER` |
@@ -508,6 +615,8 @@ the argument.
 | `define_pin_cap -slews` | three slews that replace the corner's for this pin |
 | `define_pin_cap -load` | the load on every output (default 5 fF) |
 | `define_pin_cap -pull` | the pull of a three-state output to ground, in the Liberty's `pulling_resistance_unit` (default 100 kOhm) |
+| `define_ring -stages` | the stages' cells and pins, each pin with a ring arc; one pair is repeated N times |
+| `define_ring -n` | the count of stages of a ring of one cell (default 7) |
 
 The command line `bin/cinaudit` is what make calls. `tclsh bin/cinaudit`
 with no arguments prints its subcommands.
@@ -522,10 +631,13 @@ with no arguments prints its subcommands.
 | `build/results/NETLIST/CORNER/CELL.tcl` | every figure of every pin, as a Tcl dict |
 | `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
 | `build/arcs/NETLIST/CORNER/CELL.tcl` | the ring arcs' index, state and tables, as a Tcl dict |
+| `build/rings/NETLIST/CORNER/RING.tcl` | the ring's period, each stage's delays and input slews in the ring and its delays alone, and the estimate that set the run |
+| `build/sta/NETLIST/CORNER/rings.tcl` | each ring's STA periods and stage edges on the written library and on the shipped-capacitance copy, or why it has none |
+| `reports/NETLIST/CORNER/ring.txt` | per ring: T_ngspice, T_summed and their difference, T_STA and T_STA,shipped with their errors against T_ngspice, why an STA column is empty, the stage that contributes most to each difference, then every stage's delays, input slews and edges |
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
 | `reports/NETLIST/CORNER/methods.txt` | per pin, state and edge: R, t50, C_peer, C0_50, their difference d, C and the Miller part at s2, with the rows where \|d\| exceeds 5% listed first, largest first (with the reason where a pin has no Miller part) |
-| `reports/NETLIST/CORNER/gates.txt` | gate 1, each ring arc written or left out with its grid, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
+| `reports/NETLIST/CORNER/gates.txt` | gate 1, each ring arc written or left out with its grid, gate 3 for each ring, the s2 rule, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
 | `reports/netlists.txt` | plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
 
 A pin's error in the closing worst and best lines is its greatest \|e\|
@@ -534,9 +646,11 @@ one that sorts first.
 
 `make bench` runs every unit on an empty deck cache (`build/bench/cache`).
 It first builds the two largest ring arcs (nand4b_4 B to Y, 34 devices, and
-ebufn_8 A to Z, 38) at the first unit, then every unit, and prints the decks, the model loads, the ngspice time split into model
-loading and transient analysis, the ngspice time per unit split into pins and gates and ring arcs, the
-ngspice time of each arc's process, and the wall time.
+ebufn_8 A to Z, 38) at the first unit, then every unit with its rings, and
+prints the decks, the model loads, the ngspice time split into model
+loading and transient analysis, the ngspice time per unit split into pins
+and gates, ring arcs and rings, the ngspice time of each arc's and each
+ring's process, and the wall time.
 The figures are read from the ngspice log of each deck under `build/run`,
 which holds a `rusage everything` block for every netlist load, and one model
 load is counted for each `Netlist loading time` line. A deck without its log,
@@ -548,7 +662,7 @@ package install.
 | budget | bound |
 |---|---|
 | one unit (a corner and a netlist, the pins and gates of all cells), ngspice time | 6 core-minutes |
-| one unit, its ring arcs (and later its rings), ngspice time | 10 core-minutes |
+| one unit, its ring arcs and rings, ngspice time | 10 core-minutes |
 | a whole CI run (every unit, the tests, the gates, both signoff runs and their faults) | 120 core-minutes |
 
 ### Deck cache
@@ -591,19 +705,22 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 |---|---|
 | `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs; the same on the Z bench (both A levels, no load on Z) |
 | `peer.test` | hand check: a linear 2 fF through R reads 2 fF within 0.3% on both edges (with 0.7 in place of ln 2 it misses), so does Z's bench at both A levels, and C(V) = 2 fF (1 + V/VDD) reads its hand values on each edge; the peer steps in the pin's deck; the R read-back, pin and output checks just past their limits; `methods_disagree` just past 5% on both sides; the listing order with unequal values in both orders; garbled results; one pin of `reports/plain/ff/methods.txt` read back |
-| `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 equals switch minus hold of the gate deck at s2 within 1% |
+| `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 (plain ff) equals switch minus hold of the gate deck at s2 within 1% |
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
 | `pull.test` | ebufn_1 (cut from the kit): the default pull, the pull's settle time against a hand calculation, the pull in the deck, and a 20 kOhm pull that stops at the rail check |
 | `swap.test` | mux4_2 S0's measured rise and fall split at every corner of both netlists, large enough that the exchanged scalars miss gate 2's 0.1% read-back |
 | `histogram.test` | the bins just past each edge, the worst and best picks with unequal values in both orders and ties over cells that share pin names, median and quartiles, and garbled rows |
 | `corner_rule.test` | the signoff configuration's `lib` reader and the corner rule of `make gates`, with garbled configurations |
-| `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, a left-out corner not pending, a written ring arc that stands in the list, and a ring arc cut from the library and not listed |
+| `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, a left-out corner not pending (and its six rings with it), a left-out corner's row that does not name one of its rings, a written ring arc that stands in the list, a ring arc cut from the library and not listed (and the two rings that use it), and the same arc listed under a row that names its rings |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
 | `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back |
 | `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
 | `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps) |
+| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring and alone, its input slew RC ln 4, and half the capacitance half the period; the ring figures on given measures (a three-stage ring by hand, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail, a missing measure); `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
+| `sta.test` | hand check: T_STA of the nand4b_4 ring and of the mixed ring equals `ring_chain` on the tables and capacitances read back from the same written library within 0.5%, and on the shipped-capacitance copy likewise; every stage's STA edges against its sense; a library with a stage's sense or function changed; the shipped-capacitance copy (a shipped value within 0.1%, no receiver tables, OpenSTA and Yosys load it); a missing library, a ring arc cut, and garbled OpenSTA output |
+| `period.test` | gate 3 just past 10% on both sides, an edge that differs, a stage that OpenSTA does not carry, the worst ring and the stage that contributes most with unequal values in both orders, a ring with no STA period at a written corner, a left-out arc's row that names its ring or does not; s2 by the rings' rule; the ring fault's corner (no unit in its build, no configuration, a unit of the other netlist, a patch that names no cell, a garbled configuration) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
 | `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
@@ -616,7 +733,16 @@ Planted faults are patches in `tests/faults/`, applied by signoff's fault run
 to a copy of the project and listed in `signoff/cinaudit-plain.toml` and
 `signoff/cinaudit-extracted.toml` with the check that must catch each.
 `nand4b_4_b_long` patches both committed netlists: the plain configuration
-catches it by `rebuilt` and `arcs`, the extracted one by `make lvs`.
+catches it by `rebuilt`, the extracted one by `make lvs`. Its second catch
+in the plain configuration, `arcs` on B's capacitance, has no library to
+judge: on a patched copy B's larger capacitance lifts plain ff's kit median
+from 24.67% to 26.60%, so gate 1 leaves ff out as it leaves tt and ss, and
+`signoff/pending` lists that miss. `ring_positive_unate` writes
+a2111oi_1's ring arc `positive_unate`. It is declared at extracted tt and
+at plain ff, the written corners whose ring arcs are written, and signoff's
+`liberty` check and gate 3 catch it there. `make gates` fails when the
+build of such a fault does not remake a unit whose library holds the
+patched arc, or when no configuration declares one.
 
 ## Scripts
 
@@ -632,105 +758,138 @@ catches it by `rebuilt` and `arcs`, the extracted one by `make lvs`.
 |---|---|
 | `cinaudit/` | the Tcl package |
 | `bin/cinaudit` | the command line that make calls |
-| `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`, `arc.sp`) |
+| `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`, `arc.sp`, `ring.sp`, `stages.sp`) |
+| `sta/` | the OpenSTA script of the rings' periods |
 | `extract/` | the Magic script of the extraction |
 | `netlists/` | the committed plain and extracted netlists |
 | `tests/` | the tcltest suite, own cases in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults in `tests/faults/` |
-| `signoff/` | the two signoff configurations, the locked limits and the pending list |
+| `signoff/` | the two signoff configurations, the locked limits files (the SG13G2 ones for the next release) and the pending list |
 | `doc/design_review.rst` | each design-review case with its fix and the test or run that covers it |
 
 ## Present stage
 
 The six cells (a2111oi_1, mux4_2, fa_1, xor3_1, nand4b_4, ebufn_8) are
 characterised at tt, ss and ff on the kit's plain netlists and on the
-extracted ones. All six extracted netlists pass `make lvs`. Every cell
-passes gate 2 at every corner on both netlists. Gate 1 writes every
-extracted corner and the plain tt and ff, and leaves the plain ss out.
+extracted ones, with s2 from the rings. All six extracted netlists pass
+`make lvs`. Every cell passes gate 2 at every corner on both netlists.
+Gate 1 writes every extracted corner and the plain ff, and leaves the
+plain tt and ss out.
 
 | netlist | corner | s1 / s2 / s3 (ps) | kit median of \|e\| | quartiles of e | worst pin | library |
 |---|---|---|---|---|---|---|
-| plain | tt | 20 / 250 / 500 | 21.45% | -30.35% / -13.30% | mux4_2 S0 rise -52.62% | written |
-| plain | ss | 20 / 150 / 500 | 27.77% | -33.72% / -20.36% | mux4_2 S0 fall -52.80% | left out, listed in `signoff/pending` |
-| plain | ff | 20 / 200 / 500 | 17.66% | -30.32% / -9.59% | mux4_2 S0 rise -54.45% | written |
-| extracted | tt | 20 / 250 / 500 | 4.13% | +0.49% / +7.16% | ebufn_8 Z +68.98% | written |
-| extracted | ss | 20 / 150 / 500 | 4.89% | -6.93% / -0.73% | ebufn_8 Z +62.62% | written |
-| extracted | ff | 20 / 200 / 500 | 6.35% | +2.64% / +10.64% | ebufn_8 Z +64.60% | written |
+| plain | tt | 15 / 60 / 550 | 26.49% | -32.20% / -18.28% | mux4_2 S0 rise -52.45% | left out, listed in `signoff/pending` |
+| plain | ss | 20 / 90 / 800 | 29.28% | -34.61% / -21.68% | mux4_2 S0 rise -54.10% | left out, listed in `signoff/pending` |
+| plain | ff | 15 / 50 / 500 | 24.67% | -31.30% / -15.47% | mux4_2 S0 fall -55.87% | written |
+| extracted | tt | 15 / 60 / 550 | 4.00% | -4.88% / +0.11% | ebufn_8 Z +49.06% | written |
+| extracted | ss | 20 / 90 / 800 | 5.43% | -8.09% / -2.56% | ebufn_8 Z +53.83% | written |
+| extracted | ff | 15 / 50 / 500 | 3.07% | -3.92% / +1.43% | ebufn_8 Z +48.58% | written |
 
-The figures are from `make all` on this tree (reports/NETLIST/CORNER). The
-extracted Z carries the junction areas of its eight drivers' drains, which
-the plain netlist lacks, so it stands 63% to 69% above the shipped value
-(9.75 fF at tt).
-In `reports/netlists.txt` the wiring hand check holds on 207 of 210 rows,
-and the other three are Z's (n/a).
+The figures are from `make all` on this tree (reports/NETLIST/CORNER).
+Before s2 followed the rings (250, 150 and 200 ps) the medians were
+21.45%, 27.77% and 17.66% on the plain netlists and 4.13%, 4.89% and 6.35%
+on the extracted ones, with plain tt written. The plain scalars at the
+rings' faster slews read lower against the shipped values. The extracted Z
+carries the junction areas of its eight drivers' drains, which the plain
+netlist lacks, so it stands 49% to 54% above the shipped value (9.75 fF
+at tt).
 
 `make all` and `make gates` on this tree leave no pin of the six units
 with a probe outside the refinement bound at its final grid. Each pin's
 grid and gate 2's worst row are in reports/NETLIST/CORNER/gates.txt.
 
-| netlist | corner | pins on 3 / 4 / 5 / 6 / 7 slews | gate 2's worst row |
+| netlist | corner | pins on 3 / 4 / 5 / 6 slews | gate 2's worst row |
 |---|---|---|---|
-| plain | tt | 15 / 6 / 2 / 1 / 0 | xor3_1 C rise at 54.5 ps, -2.49% |
-| plain | ss | 11 / 12 / 1 / 0 / 0 | ebufn_8 Z fall at 34.63 ps, -2.44% |
-| plain | ff | 15 / 5 / 1 / 2 / 1 | a2111oi_1 A2 rise at 290 ps, -2.36% |
-| extracted | tt | 17 / 5 / 2 / 0 / 0 | ebufn_8 TE_B fall at 89 ps, -2.13% |
-| extracted | ss | 18 / 5 / 1 / 0 / 0 | mux4_2 A0 rise at 59 ps, -2.41% |
-| extracted | ff | 12 / 10 / 1 / 1 / 0 | a2111oi_1 A1 rise at 410 ps, -2.19% |
+| plain | tt | 8 / 10 / 4 / 2 | nand4b_4 B rise at 28.5 ps, -2.07% |
+| plain | ss | 10 / 9 / 4 / 1 | a2111oi_1 A2 rise at 41 ps, -2.46% |
+| plain | ff | 6 / 14 / 2 / 2 | mux4_2 S0 rise at 83.75 ps, -2.85% |
+| extracted | tt | 13 / 9 / 1 / 1 | ebufn_8 Z fall at 115.1 ps, -2.49% |
+| extracted | ss | 18 / 5 / 0 / 1 | nand4b_4 A_N rise at 303 ps, -2.21% |
+| extracted | ff | 5 / 13 / 6 / 0 | ebufn_8 Z rise at 83.75 ps, -2.19% |
 
 The peer method agrees with the charge method within 5% over the same
-window on every row but one. The largest difference of each unit, from
-`make all` on this tree (reports/NETLIST/CORNER/methods.txt), is below.
+window on every row. The largest difference of each unit, from `make all`
+on this tree (reports/NETLIST/CORNER/methods.txt), is ebufn_8 TE_B fall:
++2.72%, +2.06% and +3.94% on the plain netlists at tt, ss and ff, and
++2.20%, +1.69% and +3.13% on the extracted ones.
 
-| netlist | corner | rows past 5% | largest \|d\| |
-|---|---|---|---|
-| plain | tt | 0 of 50 | mux4_2 A2 rise +3.49% |
-| plain | ss | 0 of 50 | ebufn_8 Z fall at A = 1, -2.45% |
-| plain | ff | 1 of 50 | xor3_1 B rise +5.28% |
-| extracted | tt | 0 of 50 | ebufn_8 Z fall at A = 1, -2.65% |
-| extracted | ss | 0 of 50 | ebufn_8 Z fall at A = 1, -1.85% |
-| extracted | ff | 0 of 50 | ebufn_8 TE_B fall +3.40% |
+### Rings
 
-xor3_1 B has no hold state, so its Miller part is not known. Its C_peer
-reads 5.2200 fF at a maximum step of 2% of RC and at 0.5% of RC alike.
+The periods below are from `make all` on this tree
+(reports/NETLIST/CORNER/ring.txt), in ps. T_STA is OpenSTA on the written
+library and T_STA,shipped the same with the shipped pin capacitances, each
+with its error against T_ngspice. A dash is a period that the unit has no
+library for: gate 1 leaves the plain tt and ss out, and the extracted ss
+and ff ring arcs are left out by signoff's `reference` median (13.89% and
+17.69% against 10%, read with every ring arc of the corner written).
 
-`make bench` on commit 18f795b, 8 cores, ran 222 decks with 222 model
-loads: 186 pin and gate decks and 36 ring arc decks. The pin decks are
-those of the peer method's landing, and each model load took 11.6 s on
-average, against 8.2 s in that landing's bench (commit a462489), so the
-pins and gates read 8.01 to 8.76 core-minutes a unit, over the budget of 6.
-One model load of an a2111oi_1 pin deck, run alone on the idle machine
-after the bench, took 11.2 s. The ring arcs took 2.88 to 3.63
-core-minutes a unit, within their 10, and 0.26 (a2111oi_1 A1 to Y, plain
-tt) to 0.83 core-minutes an arc (mux4_2 S0 to X, extracted ss). The two
-largest arcs, built first at plain tt, took 0.59 (nand4b_4 B to Y) and 0.47
-core-minutes (ebufn_8 A to Z). Model loading was 61% of the ngspice time.
-The six units took 72.5 core-minutes of CPU time and `make check` (the
-tests, `make lvs`, the gates and both signoff runs with their seven faults)
-17.3, 89.8 in all against 120. The units ran in 692 s and `make check` in
-699 s on the 8 cores.
+| netlist | corner | ring | T_ngspice | T_summed (summed - ngspice) | T_STA | T_STA,shipped |
+|---|---|---|---|---|---|---|
+| plain | tt | a2111oi_1 | 1964.9 | 2097.1 (+6.73%) | - | - |
+| plain | tt | mux4_2 | 3495.7 | 3523.7 (+0.80%) | - | - |
+| plain | tt | fa_1 | 4537.0 | 4548.8 (+0.26%) | - | - |
+| plain | tt | xor3_1 | 2782.9 | 2758.8 (-0.87%) | - | - |
+| plain | tt | nand4b_4 | 933.8 | 875.1 (-6.29%) | - | - |
+| plain | tt | ebufn_8_mixed | 2226.4 | 2214.6 (-0.53%) | - | - |
+| plain | ss | a2111oi_1 | 3100.3 | 3301.2 (+6.48%) | - | - |
+| plain | ss | mux4_2 | 6074.0 | 6125.5 (+0.85%) | - | - |
+| plain | ss | fa_1 | 7735.9 | 7757.3 (+0.28%) | - | - |
+| plain | ss | xor3_1 | 4529.2 | 4474.6 (-1.20%) | - | - |
+| plain | ss | nand4b_4 | 1534.6 | 1440.4 (-6.14%) | - | - |
+| plain | ss | ebufn_8_mixed | 3691.9 | 3673.4 (-0.50%) | - | - |
+| plain | ff | a2111oi_1 | 1412.2 | 1509.4 (+6.88%) | 1458.9 (+3.31%) | 1611.4 (+14.10%) |
+| plain | ff | mux4_2 | 2314.6 | 2331.3 (+0.73%) | 2341.7 (+1.17%) | 2586.3 (+11.74%) |
+| plain | ff | fa_1 | 3123.2 | 3131.3 (+0.26%) | 3143.0 (+0.63%) | 3436.7 (+10.04%) |
+| plain | ff | xor3_1 | 1954.1 | 1942.9 (-0.57%) | 1948.2 (-0.30%) | 2027.1 (+3.74%) |
+| plain | ff | nand4b_4 | 651.3 | 616.1 (-5.40%) | 621.6 (-4.56%) | 651.8 (+0.08%) |
+| plain | ff | ebufn_8_mixed | 1556.9 | 1552.3 (-0.30%) | 1557.5 (+0.04%) | 1714.8 (+10.14%) |
+| extracted | tt | a2111oi_1 | 3072.2 | 3281.9 (+6.83%) | 3186.7 (+3.73%) | 3273.7 (+6.56%) |
+| extracted | tt | mux4_2 | 6580.7 | 6592.2 (+0.17%) | 6586.8 (+0.09%) | 6606.2 (+0.39%) |
+| extracted | tt | fa_1 | 7607.1 | 7622.0 (+0.20%) | 7627.6 (+0.27%) | 7602.8 (-0.06%) |
+| extracted | tt | xor3_1 | 5206.3 | 5183.7 (-0.43%) | 5185.2 (-0.41%) | 5232.7 (+0.51%) |
+| extracted | tt | nand4b_4 | 1295.9 | 1224.1 (-5.54%) | 1212.7 (-6.43%) | 1221.7 (-5.73%) |
+| extracted | tt | ebufn_8_mixed | 3827.0 | 3800.1 (-0.70%) | 3787.1 (-1.04%) | 3783.3 (-1.14%) |
+| extracted | ss | a2111oi_1 | 5000.2 | 5326.6 (+6.53%) | - | - |
+| extracted | ss | mux4_2 | 11634.8 | 11644.4 (+0.08%) | - | - |
+| extracted | ss | fa_1 | 13271.2 | 13294.7 (+0.18%) | - | - |
+| extracted | ss | xor3_1 | 8712.0 | 8642.9 (-0.79%) | - | - |
+| extracted | ss | nand4b_4 | 2156.9 | 2042.0 (-5.33%) | - | - |
+| extracted | ss | ebufn_8_mixed | 6516.0 | 6472.5 (-0.67%) | - | - |
+| extracted | ff | a2111oi_1 | 2143.8 | 2291.4 (+6.88%) | - | - |
+| extracted | ff | mux4_2 | 4306.6 | 4309.0 (+0.05%) | - | - |
+| extracted | ff | fa_1 | 5149.1 | 5156.9 (+0.15%) | - | - |
+| extracted | ff | xor3_1 | 3566.4 | 3549.8 (-0.47%) | - | - |
+| extracted | ff | nand4b_4 | 894.2 | 850.8 (-4.86%) | - | - |
+| extracted | ff | ebufn_8_mixed | 2616.8 | 2602.3 (-0.55%) | - | - |
 
-The rings stand in `signoff/pending`.
+Gate 3 passes on every timed ring, the worst being nand4b_4 at -4.56%
+(plain ff) and -6.43% (extracted tt). The additivity error is largest in
+the a2111oi_1 ring (+6.5% to +6.9%) and the nand4b_4 ring (-4.9% to
+-6.3%), and in both it sits in one edge. A lone a2111oi_1 stage driven by
+a ramp takes 215.9 ps to rise where the ring's stage takes 196.8 ps
+(plain tt), and a lone nand4b_4 stage 60.1 ps where the ring's takes
+69.8 ps, while the other edge agrees within 2.5%. The shipped capacitances
+lengthen the plain ff periods by up to 14%, where the plain netlists read
+the pins 15% to 31% below the shipped values (the quartiles of e). On the
+extracted tt netlist they move them by -5.7% to +6.6%. With the shipped
+capacitances the mixed ring's ebufn_8 stage at extracted tt loads Z below
+its arc's index (12.1 against 15.03 fF), where OpenSTA extrapolates the
+table, and `ring.txt` says so.
 
 Every ring arc is characterised at every unit on 8 x 8 points, and no arc
 of a written unit misses signoff's `arcs` at that grid but ebufn_8 A to Z,
 whose items stand under the `tool:` row (see Ring arcs). The figures below
-are from `signoff run` of both configurations on the libraries of commit
-5c382f5 with every ring arc of a written corner in them. Where the
-`reference` median misses its bar, the unit's six ring arcs stand in
-`signoff/pending` as `brief:arc` rows with that median.
+are from `signoff run` of both configurations on this tree. The extracted
+ss and ff medians were read with every ring arc of the corner written, and
+the unit's six ring arcs stand in `signoff/pending` as `brief:arc` rows
+with that median.
 
 | netlist | corner | `reference` median (bar) | ring arcs | largest `arcs` difference, ebufn_8 aside |
 |---|---|---|---|---|
-| plain | tt | 23.89% (25%) | written | nand4b_4 B to Y, delay fall between points, -2.42% (96.1 against 98.5 ps) |
+| plain | tt | no library (gate 1) | not written | |
 | plain | ss | no library (gate 1) | not written | |
-| plain | ff | 17.99% (25%) | written | a2111oi_1 A1 to Y, delay fall between points, -2.90% (57.5 against 59.2 ps) |
+| plain | ff | 17.94% (25%) | written | a2111oi_1 A1 to Y, delay fall between points, -2.90% (57.5 against 59.2 ps) |
 | extracted | tt | 7.41% (10%) | written | fa_1 A to SUM, delay rise, +2.08% (1046.4 against 1025.0 ps) |
-| extracted | ss | 13.91% (10%) | left out, listed | nand4b_4 B to Y, delay fall between points, -3.83% (703.9 against 731.9 ps) |
-| extracted | ff | 17.80% (10%) | left out, listed | a2111oi_1 A1 to Y, delay fall between points, -2.48% (77.1 against 79.0 ps) |
+| extracted | ss | 13.89% (10%) | left out, listed | |
+| extracted | ff | 17.69% (10%) | left out, listed | |
 
-By signoff's `models/reference.CORNER.csv`, a2111oi_1 A1 to Y lies 14.93%
-from the kit's tables at tt on the plain netlist (median of \|e\|, cell_rise
--20.7%, cell_fall -8.9%) and 5.34% on the extracted one (cell_fall +9.1%,
-cell_rise +1.6%). xor3_1 (31.90%) and ebufn_8 (30.83%) lie furthest at
-plain tt. ebufn_8's tables read against signoff's heavier load 11.81% to
-21.71% apart, and `tests/stage.test` reads them against its own
-isolated stage at every written unit (within 0.6%).
+BENCH_PLACEHOLDER
