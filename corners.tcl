@@ -13,6 +13,7 @@ define_kit sky130A \
 # both netlists, rounded to 10 ps (make gates checks it against build/rings);
 # s1 and s3 hold every ring slew of the corner with margin, inside the kit's
 # own index (0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss)
+# the ring run that set s2: make all at commit 6c5bf1b (reports/*/CORNER/ring.txt)
 # tt: median 64.71 ps over 164 stage edges, ring slews 20.5 to 479.1 ps
 define_corner tt -kit sky130A -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -models tt \
     -slews {0.015 0.06 0.55}

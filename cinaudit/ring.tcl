@@ -464,6 +464,19 @@ proc cinaudit::ring_deck {name cn} {
     return [dict create deck $deck plan $rp files $files expect [dict get $ctl expect] estimate $est netlist $netlist]
 }
 
+# the deck's measures; a ring whose n0 has not made its count of rising
+# edges by the end of the run has not oscillated
+proc cinaudit::ring_run {deck files cn expect rundir rp where} {
+    variable RING_MARGIN
+    if {[catch {run_deck $deck $files $cn $expect $rundir} vals opts]} {
+        if {[regexp {ring_[ab]} $vals]} {
+            error "$where: the ring has not oscillated: n0 has not made [dict get $rp last] rising edges in [dict get $rp tstop] s, $RING_MARGIN times the time an estimated period of [num [dict get $rp period]] s gives them: $vals"
+        }
+        return -options $opts $vals
+    }
+    return $vals
+}
+
 proc cinaudit::char_ring {args} {
     set cmd char_ring
     parse_key_args $cmd args keys {-corner} flags {}
@@ -477,12 +490,7 @@ proc cinaudit::char_ring {args} {
     set rp [dict get $d plan]
     set nl [dict get $d netlist]
     set where "$cmd $name ($cn, $nl)"
-    if {[catch {run_deck [dict get $d deck] [dict get $d files] $cn [dict get $d expect] [ring_run_folder $name $cn]} vals opts]} {
-        if {[regexp {ring_[ab]} $vals]} {
-            error "$where: the ring has not made [dict get $rp last] rising edges at n0 in [dict get $rp tstop] s, $::cinaudit::RING_MARGIN times the time the unit's arc tables give them (period [num [dict get $rp period]] s): $vals"
-        }
-        return -options $opts $vals
-    }
+    set vals [ring_run [dict get $d deck] [dict get $d files] $cn [dict get $d expect] [ring_run_folder $name $cn] $rp $where]
     set f [ring_figures $rp $vals $where]
     set stages [dict get [ring $name] stages]
     set r [dict create ring $name corner $cn netlist $nl n [dict get $rp n] \

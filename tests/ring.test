@@ -8,12 +8,13 @@ set ::env(CINAUDIT_CACHE) [file join $::root build tests cache]
 set ::a2111 sky130_fd_sc_hd__a2111oi_1
 set ::ebufn sky130_fd_sc_hd__ebufn_8
 
-# a ring of N behavioural inverters: an ideal switch at VDD/2 into R and C
-proc behavioural_ring {n r c} {
+# a ring of N behavioural inverters: an ideal switch at VDD/2 into R and C,
+# run for the count of periods that an estimate of scale times 2N RC ln 2 gives
+proc behavioural_ring {n r c {scale 1.0}} {
     set h [dict get [cinaudit::corner tt] header]
     set vdd [dict get [cinaudit::corner tt] vdd]
     set senses [lrepeat $n negative_unate]
-    set rp [cinaudit::ring_plan $senses $h $vdd [expr {2 * $n * $r * $c * log(2)}]]
+    set rp [cinaudit::ring_plan $senses $h $vdd [expr {$scale * 2 * $n * $r * $c * log(2)}]]
     set half [expr {$vdd / 2.0}]
     set sub [join [list ".subckt binv in out" \
         "bsw x 0 v = $half * (1 - tanh(50 * (v(in) - $half)))" \
@@ -28,7 +29,7 @@ proc behavioural_ring {n r c} {
         models $sub temp 25 supplies "" levels "" stages [join $stages \n] \
         kick [dict get $src kick] drives [dict get $src drives] \
         ring_run [dict get $ctl ring_run] stage_runs [dict get $ctl stage_runs]]]
-    set vals [cinaudit::run_deck $deck {} tt [dict get $ctl expect] [file join $::root build tests run_ring]]
+    set vals [cinaudit::ring_run $deck {} tt [dict get $ctl expect] [file join $::root build tests run_ring] $rp "behavioural ring"]
     return [cinaudit::ring_figures $rp $vals "behavioural ring"]
 }
 
@@ -61,6 +62,10 @@ test ring-hand-check-factor-two {RC ln 2 a stage, not 2 RC ln 2: a ring with hal
     set b [dict get [behavioural_ring 11 10e3 5e-15] period]
     within [expr {$a / $b}] 2.0 0.01
 } -result 1
+
+test ring-not-oscillating {a ring run too short for its count of periods (an estimate of half the true period) has not oscillated, which is an error} -body {
+    behavioural_ring 11 10e3 10e-15 0.5
+} -returnCodes error -match glob -result {behavioural ring: the ring has not oscillated: n0 has not made 6 rising edges in * s, 1.5 times the time an estimated period of 7.624618986e-10 s gives them: *}
 
 # the figures from measures
 

@@ -193,8 +193,9 @@ differs.
 | ss | 20 / 90 / 800 | 93.40 ps | 29.2 to 716.7 ps |
 | ff | 15 / 50 / 500 | 49.18 ps | 17.4 to 372.6 ps |
 
-The medians are from the rings of `make all` on this tree
-(`reports/NETLIST/CORNER/ring.txt`, the stage table's input slews). Before
+The ring run that set each s2 is `make all` at commit 6c5bf1b, the first
+with the rings (`reports/NETLIST/CORNER/ring.txt`, the stage table's input
+slews), and `make all` on this tree reads the same medians. Before
 the rings ran, s2 was 250, 150 and 200 ps at tt, ss and ff, chosen with
 `tools/slew_sweep.tcl` for the least three-point error, and s1 and s3 were
 20 and 500 ps. The largest ring slew (716.7 ps, extracted ss, the mixed
@@ -718,7 +719,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back |
 | `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
 | `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps) |
-| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring and alone, its input slew RC ln 4, and half the capacitance half the period; the ring figures on given measures (a three-stage ring by hand, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail, a missing measure); `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
+| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring and alone, its input slew RC ln 4, and half the capacitance half the period; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail, a missing measure); `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
 | `sta.test` | hand check: T_STA of the nand4b_4 ring and of the mixed ring equals `ring_chain` on the tables and capacitances read back from the same written library within 0.5%, and on the shipped-capacitance copy likewise; every stage's STA edges against its sense; a library with a stage's sense or function changed; the shipped-capacitance copy (a shipped value within 0.1%, no receiver tables, OpenSTA and Yosys load it); a missing library, a ring arc cut, and garbled OpenSTA output |
 | `period.test` | gate 3 just past 10% on both sides, an edge that differs, a stage that OpenSTA does not carry, the worst ring and the stage that contributes most with unequal values in both orders, a ring with no STA period at a written corner, a left-out arc's row that names its ring or does not; s2 by the rings' rule; the ring fault's corner (no unit in its build, no configuration, a unit of the other netlist, a patch that names no cell, a garbled configuration) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
