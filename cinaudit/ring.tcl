@@ -97,20 +97,6 @@ proc cinaudit::ring {name {cmd ring}} {
     return $rings($name)
 }
 
-proc cinaudit::ring_cells {name} {
-    return [lsort -unique [lmap s [dict get [ring $name] stages] {dict get $s cell}]]
-}
-
-# the input edge of each stage for the input edge of stage 1, in stage order
-proc cinaudit::ring_edges {senses edge} {
-    set out {}
-    foreach s $senses {
-        lappend out $edge
-        set edge [out_edge $s $edge]
-    }
-    return $out
-}
-
 # a stage's arc tables and the loads its output sees, in SI: the next
 # stage's written rise and fall capacitance, and the output's own written
 # capacitance, which the load index counts
