@@ -646,6 +646,9 @@ over its kinds. Every pick is keyed by cell and pin, and a tie goes to the
 one that sorts first.
 
 `make bench` runs every unit on an empty deck cache (`build/bench/cache`).
+It needs a tree with no build of the units (a clean clone, or after
+`make clean`), because make leaves a built target alone, and it fails when
+a unit ran no deck.
 It first builds the two largest ring arcs (nand4b_4 B to Y, 34 devices, and
 ebufn_8 A to Z, 38) at the first unit, then every unit with its rings, and
 prints the decks, the model loads, the ngspice time split into model
@@ -893,4 +896,14 @@ with that median.
 | extracted | ss | 13.89% (10%) | left out, listed | |
 | extracted | ff | 17.69% (10%) | left out, listed | |
 
-BENCH_PLACEHOLDER
+`make bench` on a clean clone of commit d5ce2e5, 8 cores, ran 258 decks
+with 258 model loads: 186 pin and gate decks, 36 ring arc decks and 36
+ring decks. A model load took 6.2 s on average (11.6 s in the bench of
+commit 18f795b), and loading was 45% of the 3580.7 s of ngspice time. Pins
+and gates took 4.45 to 6.17 core-minutes a unit against the budget of 6,
+and extracted ff (6.17) is over it. Ring arcs took 1.85 to 2.39 and rings
+2.33 to 2.71 core-minutes a unit, 4.2 to 5.0 together against 10. One ring's process took 0.23 (a2111oi_1, plain ff) to
+0.64 core-minutes (nand4b_4, extracted ff). The six units took 66.0
+core-minutes of CPU time and `make check` (the tests, `make lvs`, the gates
+and both signoff runs with their ten faults) 16.1, 82.0 in all against
+120. The units ran in 581 s and `make check` in 592 s on the 8 cores.
