@@ -186,6 +186,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         } else {
             set direct [list gate_direct $gr $pin switch]
         }
+        set rings [ring_heldout $cellname $pin $cn]
         foreach e {rise fall} ei {0 1} {
             foreach k {index_1_ index_2_ c1_ c2_} {
                 if {![dict exists $w $k$e]} {
@@ -198,7 +199,6 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
 
             # held-out slews
             lassign [edge_spans $h $e] w1 w2
-            set rings [ring_heldout $cellname $pin $cn]
             set held [heldout_slews [dict get $w index_1_$e] $probes [concat [dict get $c heldout] $rings]]
             foreach s $held {
                 set d [lindex [{*}$direct $s] $ei]
@@ -489,7 +489,9 @@ proc cinaudit::run_gates {args} {
         lappend R "ring arc FAIL: $pr"
     }
     # gate 3, and s2 by the rings' rule
-    lassign [gate3 $nl $cn $pending] g3 lines
+    set arcs [dict create]
+    dict for {cellname g} $present { dict set arcs $cellname [written_arcs $g] }
+    lassign [gate3 $nl $cn $pending [ring_status $nl $cn $g1 $med $arcs]] g3 lines
     if {!$g3} { set ok 0 }
     lappend R {*}$lines
     lassign [s2_rule $cn] s2ok line

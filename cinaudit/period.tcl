@@ -11,7 +11,6 @@ proc cinaudit::timed_ok {sta ngspice} {
 # each ring of the unit: timed (every arc in the written library), or why
 # not and the signoff/pending rows that must name it
 proc cinaudit::ring_unit_status {netlist cn} {
-    variable ring_order
     lassign [gate1 $cn $netlist] med count bar g1
     set present [dict create]
     if {$g1} {
@@ -22,6 +21,12 @@ proc cinaudit::ring_unit_status {netlist cn} {
         set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
         foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] [written_arcs $g] }
     }
+    return [ring_status $netlist $cn $g1 $med $present]
+}
+
+# PRESENT maps each cell in the written library to its written arcs
+proc cinaudit::ring_status {netlist cn g1 med present} {
+    variable ring_order
     set out [dict create]
     foreach name $ring_order {
         if {!$g1} {
@@ -129,13 +134,13 @@ proc cinaudit::ring_named {name reason} {
 }
 
 # gate 3 of one unit, and the ring rows of signoff/pending
-proc cinaudit::gate3 {netlist cn pending} {
+proc cinaudit::gate3 {netlist cn pending status} {
     variable ring_order
     set rings [dict create]
     foreach name $ring_order {
         dict set rings $name [ring_results $name $cn $netlist]
     }
-    return [gate3_lines [ring_unit_status $netlist $cn] $rings [sta_results $netlist $cn] $pending]
+    return [gate3_lines $status $rings [sta_results $netlist $cn] $pending]
 }
 
 # STATUS, RINGS and STA map each ring to its status, ngspice results and STA

@@ -138,51 +138,31 @@ proc cinaudit::toml_lib_strings {value where lines number} {
     return $out
 }
 
-# [[corner]] tables only
-proc cinaudit::signoff_corner_libs {text where} {
+# [[NAME]] tables of a configuration, in file order: each {HEADER_LINE KEYS
+# LINES}, KEYS mapping a key to {TOKENS LINE}
+proc cinaudit::signoff_table_walk {text where name} {
     set lines [split $text \n]
-    set out [dict create]
-    set seen [dict create]
+    set out {}
     set table ""
-    set header 0
     set i 0
-    while 1 {
-        if {$i < [llength $lines]} {
-            set number [expr {$i + 1}]
-            set line [lindex $lines $i]
-            set trimmed [string trim $line]
-        } else {
-            set trimmed "\[end\]"
-        }
-
-        # close the corner on the next header or at the end
-        if {[string index $trimmed 0] eq "\[" && $table eq "corner"} {
-            if {![info exists name]} {
-                error "$where:$header: \[\[corner\]\] has no name"
-            }
-            if {[dict exists $seen $name]} {
-                error "$where:$name_line: corner $name repeats line [dict get $seen $name]"
-            }
-            dict set seen $name $name_line
-            dict set out $name $corner_libs
-        }
-        if {$i >= [llength $lines]} break
+    while {$i < [llength $lines]} {
+        set number [expr {$i + 1}]
+        set line [lindex $lines $i]
+        set trimmed [string trim $line]
         incr i
-
         if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
 
         # table headers
         if {[string index $trimmed 0] eq "\["} {
+            if {$table eq "mine"} { lappend out [list $header $keys] }
             if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $trimmed -> t]} {
-                set table [expr {$t eq "corner" ? "corner" : "other"}]
+                set table [expr {$t eq $name ? "mine" : "other"}]
             } elseif {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\](\s*#.*)?$} $trimmed]} {
                 set table other
             } else {
                 error "$where:$number: cannot read the table header: $line"
             }
             set header $number
-            unset -nocomplain name
-            set corner_libs {}
             set keys [dict create]
             continue
         }
@@ -191,21 +171,41 @@ proc cinaudit::signoff_corner_libs {text where} {
             error "$where:$number: cannot read the line as key = value: $line"
         }
         lassign [toml_value $lines [expr {$i - 1}] $rest $where] value i
-        if {$table ne "corner"} continue
-
+        if {$table ne "mine"} continue
         if {[dict exists $keys $key]} {
-            error "$where:$number: key $key repeats line [dict get $keys $key] in this \[\[corner\]\]"
+            error "$where:$number: key $key repeats line [lindex [dict get $keys $key] 1] in this \[\[$name\]\]"
         }
-        dict set keys $key $number
-        if {$key eq "name"} {
-            if {[llength $value] != 1 || [lindex $value 0 0] ne "str"} {
-                error "$where:$number: name is not a quoted string: $line"
-            }
-            set name [lindex $value 0 1]
-            set name_line $number
-        } elseif {$key eq "lib"} {
-            set corner_libs [toml_lib_strings $value $where $lines $number]
+        dict set keys $key [list $value $number]
+    }
+    if {$table eq "mine"} { lappend out [list $header $keys] }
+    return [list $out $lines]
+}
+
+# [[corner]] tables only
+proc cinaudit::signoff_corner_libs {text where} {
+    lassign [signoff_table_walk $text $where corner] tables lines
+    set out [dict create]
+    set seen [dict create]
+    foreach t $tables {
+        lassign $t header keys
+        if {![dict exists $keys name]} {
+            error "$where:$header: \[\[corner\]\] has no name"
         }
+        lassign [dict get $keys name] value number
+        if {[llength $value] != 1 || [lindex $value 0 0] ne "str"} {
+            error "$where:$number: name is not a quoted string: [lindex $lines [expr {$number - 1}]]"
+        }
+        set name [lindex $value 0 1]
+        if {[dict exists $seen $name]} {
+            error "$where:$number: corner $name repeats line [dict get $seen $name]"
+        }
+        dict set seen $name $number
+        set libs {}
+        if {[dict exists $keys lib]} {
+            lassign [dict get $keys lib] value at
+            set libs [toml_lib_strings $value $where $lines $at]
+        }
+        dict set out $name $libs
     }
     return $out
 }
@@ -273,44 +273,21 @@ proc cinaudit::corner_rule_problems {netlist status pending libs} {
     return $problems
 }
 
-# [[NAME]] tables of a configuration: a dict per table of its string keys
+# [[NAME]] tables of a configuration: a dict per table of its keys, a
+# quoted string as its text and an array as the list of its tokens' texts
 proc cinaudit::signoff_tables {text where name} {
-    set lines [split $text \n]
     set out {}
-    set table ""
-    set i 0
-    while {$i < [llength $lines]} {
-        set number [expr {$i + 1}]
-        set line [lindex $lines $i]
-        set trimmed [string trim $line]
-        incr i
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
-        if {[string index $trimmed 0] eq "\["} {
-            if {$table eq "mine"} { lappend out $cur }
-            if {[regexp {^\[\[\s*([A-Za-z0-9_.-]+)\s*\]\]\s*(#.*)?$} $trimmed -> t]} {
-                set table [expr {$t eq $name ? "mine" : "other"}]
-            } elseif {[regexp {^\[\s*([A-Za-z0-9_.-]+)\s*\](\s*#.*)?$} $trimmed]} {
-                set table other
+    foreach t [lindex [signoff_table_walk $text $where $name] 0] {
+        set d [dict create]
+        dict for {key v} [lindex $t 1] {
+            set value [lindex $v 0]
+            if {[llength $value] == 1 && [lindex $value 0 0] eq "str"} {
+                dict set d $key [lindex $value 0 1]
             } else {
-                error "$where:$number: cannot read the table header: $line"
+                dict set d $key [lmap tok $value {lindex $tok 1}]
             }
-            set cur [dict create]
-            continue
         }
-        if {![regexp {^\s*([A-Za-z0-9_.-]+)\s*=(.*)$} $line -> key rest]} {
-            error "$where:$number: cannot read the line as key = value: $line"
-        }
-        lassign [toml_value $lines [expr {$i - 1}] $rest $where] value i
-        if {$table ne "mine"} continue
-        if {[dict exists $cur $key]} {
-            error "$where:$number: key $key repeats in this \[\[$name\]\]"
-        }
-        if {[llength $value] == 1 && [lindex $value 0 0] eq "str"} {
-            dict set cur $key [lindex $value 0 1]
-        } else {
-            dict set cur $key [lmap t $value {lindex $t 1}]
-        }
+        lappend out $d
     }
-    if {$table eq "mine"} { lappend out $cur }
     return $out
 }
