@@ -28,15 +28,17 @@ SIDE := reports/netlists.txt
 all: $(MERGES) $(FINDINGS) $(HISTOGRAMS) $(METHODS) $(RING_REPORTS) $(SIDE)
 
 define cell_rules
+# a cell's pins in one ngspice process
 build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) char -netlist $(1) -corner $(2) -cell $(3)
-# after the rings, whose slews are held-out slews of the pins they use
-build/gate/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(foreach r,$(RINGS),build/rings/$(1)/$(2)/$(r).tcl) $(SRC)
+# the second process, after the pins: gate 2's direct runs at the final
+# grids' held-out slews and s2, and the ring arcs, because an arc into a
+# three-state output indexes its load from the output's written capacitance
+build/gate/$(1)/$(2)/$(3).tcl build/arcs/$(1)/$(2)/$(3).tcl &: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) gate-run -netlist $(1) -corner $(2) -cell $(3)
-# after the pins, because an arc into a three-state output indexes its load
-# from the output's written capacitance
-build/arcs/$(1)/$(2)/$(3).tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
-	$(CINAUDIT) arcs -netlist $(1) -corner $(2) -cell $(3)
+# after the rings, whose slews are held-out slews of the pins they use
+build/gate/$(1)/$(2)/$(3).rings.tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(foreach r,$(RINGS),build/rings/$(1)/$(2)/$(r).tcl) $(SRC)
+	$(CINAUDIT) ring-gate-run -netlist $(1) -corner $(2) -cell $(3)
 endef
 
 # the ring's run length comes from the unit's arc tables and pin capacitances
@@ -47,7 +49,7 @@ endef
 
 define corner_rules
 # signoff/pending names the ring arcs that are left out
-build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl build/arcs/$(1)/$(2)/$(cell).tcl) signoff/pending
+build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).rings.tcl build/arcs/$(1)/$(2)/$(cell).tcl) signoff/pending
 	$(CINAUDIT) merge -netlist $(1) -corner $(2)
 # the merge writes the library after excluded.txt, and none where gate 1
 # leaves the corner out

@@ -206,6 +206,22 @@ proc cinaudit::out_edge {sense in_edge} {
     return [expr {$in_edge eq "rise" ? "fall" : "rise"}]
 }
 
+# an arc point's bench on the cell's: every input driven, the pin by its
+# ramp and the others at the ring's levels; the arc's output loaded and
+# every other output unloaded; no pull; the integrators shunted, because
+# their capacitors in the step control moved a delay at the largest load by
+# 0.2% (xor3_1 A-X, plain ss) against the arc's deck of its own
+proc cinaudit::arc_bench {ap load} {
+    set cellname [dict get $ap cell]
+    set driven [concat [list [dict get $ap pin]] [dict keys [dict get $ap state]]]
+    foreach i [dict get [cell $cellname] inputs] {
+        if {$i ni $driven} {
+            error "arc $cellname [dict get $ap arc]: the ring's state gives $i no level"
+        }
+    }
+    return [dict create driven $driven loads [dict create [dict get $ap out] $load] pulls {} integrate 0]
+}
+
 # each input edge in a run of its own, stopped once the output has switched
 proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
     variable ARC_DONE
@@ -227,8 +243,12 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
         set oe [out_edge [dict get $ap sense] $ie]
         set v0 [lindex [dict get $t edge v] 0]
         set pw [list 0 [num [expr {$v0 * $vdd}]] {*}[ramp_pwl [dict get $t times] [lmap v [dict get $t edge v] {expr {$v * $vdd}}]]]
-        set alters [list [render $tpl alter [dict create pin $pin pwl [join $pw " "]]] \
-            [render $tpl alter_load [dict create out $on farads [num $load]]]]
+        set alters [concat [bench_alters charge.sp [dict get $ap cell] [arc_bench $ap $load]] \
+            [list [render charge.sp alter [dict create pin $pin pwl [join $pw " "]]]]]
+        dict for {p v} [dict get $ap state] {
+            set lv [num [expr {$v * $vdd}]]
+            lappend alters [render charge.sp alter [dict create pin [spice_name $p] pwl "0 $lv 1 $lv"]]
+        }
 
         # crossings, the level before the edge and the output's arrival near its far rail
         set meas {}
@@ -297,63 +317,26 @@ proc cinaudit::arc_figures {ap pt vals corner_name where} {
     return $out
 }
 
-proc cinaudit::arc_deck {cellname arc cn} {
-    set tpl arc.sp
+# an arc's points on the cell's bench; their ids follow the variable idvar
+proc cinaudit::arc_part {cellname arc cn idvar} {
+    upvar 1 $idvar id
     set ap [arc_plan $cellname $arc $cn]
-    set c [corner $cn]
-    set cl [cell $cellname]
-    set vdd [dict get $c vdd]
     set points {}
-    set id 0
     foreach s [dict get $ap index_1] {
         foreach cap [dict get $ap index_2] {
-            lappend points [arc_point $tpl $ap [incr id] $s $cap $cn]
+            lappend points [arc_point arc.sp $ap [incr id] $s $cap $cn]
         }
     }
-
-    # side pins at the ring's levels, the pin from its source
-    set frame [deck_frame $tpl $cellname $cn [list [dict get $ap pin]] "" 0]
-    set side {}
-    dict for {p v} [dict get $ap state] {
-        lappend side [render $tpl level [dict create pin [spice_name $p] node [spice_name $p] volts [num [expr {$v * $vdd}]]]]
-    }
-    set on [spice_name [dict get $ap out]]
-    set deck [render $tpl deck [dict create cell $cellname arc $arc corner $cn netlist [dict get $cl netlist] \
-        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
-        netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
-        supplies [dict get $frame supplies] drivers [join [concat [list [dict get $frame drivers]] $side] \n] \
-        instance [dict get $frame instance] \
-        loads [render $tpl load [dict create out $on node $on farads [num [lindex [dict get $ap index_2] 0]]]] \
-        points [join [lmap pt $points {dict get $pt text}] \n]]]
-    return [dict create deck $deck plan $ap points $points expect [concat {*}[lmap pt $points {dict get $pt expect}]]]
+    return [dict create plan $ap points $points]
 }
 
-# beside the pin decks' folder, because the arc target may run at the same time
-proc cinaudit::arc_run_folder {cellname corner_name} {
-    return "[run_folder $cellname $corner_name].arcs"
-}
-
-proc cinaudit::char_arc {args} {
-    set cmd char_arc
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 3 "CELL PIN OUT"
-    lassign $args cellname pin out
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    corner $cn $cmd
-    set arc $pin-$out
-    set cl [cell $cellname $cmd]
-    set where "$cmd $cellname $arc ($cn, [dict get $cl netlist])"
-    set d [arc_deck $cellname $arc $cn]
-    set vals [run_deck [dict get $d deck] [dict get $cl netlist_file] $cn [dict get $d expect] \
-        [arc_run_folder $cellname $cn]]
-    set ap [dict get $d plan]
-
-    # rows by slew, columns by load
+# an arc's tables from its points' measures: rows by slew, columns by load
+proc cinaudit::arc_tables {part vals cn where} {
+    set ap [dict get $part plan]
     set tables [dict create]
     set n [llength [dict get $ap index_2]]
     set row {}
-    foreach pt [dict get $d points] {
+    foreach pt [dict get $part points] {
         set f [arc_figures $ap $pt $vals $cn $where]
         dict for {k v} $f { dict lappend row $k $v }
         if {[llength [dict get $row cell_rise]] == $n} {
@@ -361,26 +344,7 @@ proc cinaudit::char_arc {args} {
             set row {}
         }
     }
-    return [dict merge $ap [dict create netlist [dict get $cl netlist] corner $cn tables $tables]]
-}
-
-# every arc of a cell into its results file
-proc cinaudit::char_cell_arcs {args} {
-    set cmd char_cell_arcs
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 1 CELL
-    set cellname [lindex $args 0]
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set nl [dict get [cell $cellname $cmd] netlist]
-    set all [dict create]
-    foreach arc [cell_arcs $cellname] {
-        set d [arc_def $cellname $arc]
-        dict set all $arc [char_arc $cellname [dict get $d pin] [dict get $d out] -corner $cn]
-    }
-    write_dict_file [build_path arcs $nl $cn $cellname.tcl] $all \
-        "ring arcs of $cellname at $cn, $nl netlist"
-    return $all
+    return [dict merge $ap [dict create netlist [dict get [cell [dict get $ap cell]] netlist] corner $cn tables $tables]]
 }
 
 proc cinaudit::arc_results {cellname cn {file ""}} {

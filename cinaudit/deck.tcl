@@ -382,6 +382,36 @@ proc cinaudit::log_cost {text where} {
     return $sum
 }
 
+# a deck's kind from its title line, for make bench: this tree's pins
+# process, gate runs with the ring arcs, gate runs at the ring slews and
+# rings, and the kinds of a tree with one deck a pin, gate runs alone and
+# an arc alone, so that a bench of such a tree reads its decks too
+proc cinaudit::deck_kind {title} {
+    if {![regexp {^\* cinaudit deck: (.*) template (\S+)$} $title -> body tpl]} {
+        error "not a cinaudit deck title: '$title'"
+    }
+    switch -- $tpl {
+        pincap.sp {
+            if {[regexp {^cell \S+ pins \S+ corner } $body]} { return pins }
+            if {[regexp {^cell \S+ pin \S+ corner } $body]} { return "pins, one deck a pin" }
+        }
+        gate.sp {
+            if {[regexp {^cell \S+ gate runs at the ring slews corner } $body]} { return "gate runs at the ring slews" }
+            if {[regexp {^cell \S+ gate runs at the held-out slews and s2(, ring arcs \S+)? corner } $body]} {
+                return "gate runs and ring arcs"
+            }
+            if {[regexp {^cell \S+ pins \S+ corner } $body]} { return "gate runs" }
+        }
+        arc.sp {
+            if {[regexp {^cell \S+ arc \S+ corner } $body]} { return "ring arcs" }
+        }
+        ring.sp {
+            if {[regexp {^ring \S+ corner } $body]} { return rings }
+        }
+    }
+    error "a deck title of no known kind: '$title'"
+}
+
 # children's cpu seconds from bash times
 proc cinaudit::times_cpu {text} {
     set lines [split [string trim $text] \n]

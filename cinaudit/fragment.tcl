@@ -45,11 +45,10 @@ proc cinaudit::char_cell {args} {
     set cl [cell $cellname $cmd]
     set nl [dict get $cl netlist]
 
-    set all [dict create]
-    foreach pin [measured_pins $cellname] {
-        set r [char_pin_cap $cellname $pin -corner $cn]
+    # every pin in one ngspice process
+    set all [char_pins $cellname [measured_pins $cellname] $cn $cmd]
+    dict for {pin r} $all {
         set results($cellname,$pin,$cn) $r
-        dict set all $pin $r
         if {[dict get $r unmet] ne ""} {
             puts "note: $cellname $pin ($cn, $nl), probe [dict get $r unmet probe] at [num [dict get $r unmet slew]] s: [dict get $r unmet why]"
         }

@@ -27,6 +27,50 @@ proc cinaudit::scalar_ok {written direct} {
     return [expr {abs($written - $direct) <= $SCALAR_REL * $direct}]
 }
 
+# gate 2's direct runs of a pin at the slews, on the pin's own bench: each
+# level of a disabled driver, or the switching state and, with s2hold, the
+# hold state at s2; their ids follow the variable idvar
+proc cinaudit::gate_points {cellname pin cn slews s2hold idvar} {
+    upvar 1 $idvar id
+    set tpl charge.sp
+    set p [plan $cellname $pin]
+    set s2 [lindex [pin_slews $cellname $pin $cn] 1]
+    set points {}
+    if {[dict get $p bench] eq "disabled"} {
+        dict for {level state} [dict get $p levels] {
+            foreach s $slews {
+                lappend points [charge_point $tpl [incr id] $cellname $pin $level $state {} "" \
+                    $s [dict get $p load] [dict get $p pull] $cn "$pin $level [num $s] s"]
+            }
+        }
+        return $points
+    }
+    foreach s $slews {
+        lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
+            [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] [dict get $p pull] \
+            $cn "$pin switch [num $s] s"]
+    }
+    if {$s2hold && [has_hold $p]} {
+        lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
+            [dict get $p held] [dict get $p sense] $s2 [dict get $p load] [dict get $p pull] \
+            $cn "$pin hold [num $s2] s"]
+    }
+    return $points
+}
+
+# pin -> {kind slew_s rise_F fall_F} of each point
+proc cinaudit::gate_rows_of {points vals cn where} {
+    set out [dict create]
+    foreach pt $points {
+        set f [charge_figures $pt $vals $cn $where]
+        dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
+            [dict get $f rise c] [dict get $f fall c]]
+    }
+    return $out
+}
+
+# the cell's second process, after its pins: gate 2's direct runs at the
+# held-out slews of the final grids and at s2, and the cell's ring arcs
 proc cinaudit::char_gate {args} {
     set cmd char_gate
     parse_key_args $cmd args keys {-corner} flags {}
@@ -36,76 +80,96 @@ proc cinaudit::char_gate {args} {
     set cn $keys(-corner)
     set c [corner $cn $cmd]
     set cl [cell $cellname $cmd]
-    set tpl charge.sp
+    set nl [dict get $cl netlist]
 
-    # input deck, disabled driver decks
-    set decks {}
-    set inputs [dict get $cl inputs]
-    if {[llength $inputs]} { lappend decks $inputs }
-    foreach pin [dict get $cl tristate] { lappend decks [list $pin] }
+    set id 0
+    set points {}
+    foreach pin [measured_pins $cellname] {
+        set r [pin_results $cellname $pin $cn]
+        set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
+            [dict get $c heldout]]
+        set s2 [lindex [pin_slews $cellname $pin $cn] 1]
+        lappend points {*}[gate_points $cellname $pin $cn [lsort -real [concat $held [list $s2]]] 1 id]
+    }
+    set aid 0
+    set parts [lmap arc [cell_arcs $cellname] {arc_part $cellname $arc $cn aid}]
 
-    set out [dict create]
-    foreach pins $decks {
-        # points at held-out slews and s2
-        set points {}
-        set id 0
-        foreach pin $pins {
-            set p [plan $cellname $pin]
-            set slews [pin_slews $cellname $pin $cn]
-            set s2 [lindex $slews 1]
-            set r [pin_results $cellname $pin $cn]
-            set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
-                [concat [dict get $c heldout] [ring_heldout $cellname $pin $cn]]]
-            set at [lsort -real [concat $held [list $s2]]]
-            if {[dict get $p bench] eq "disabled"} {
-                dict for {level state} [dict get $p levels] {
-                    foreach s $at {
-                        lappend points [charge_point $tpl [incr id] $cellname $pin $level $state {} "" \
-                            $s [dict get $p load] [dict get $p pull] $cn "$pin $level [num $s] s"]
-                    }
-                }
-                continue
-            }
-            foreach s $at {
-                lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
-                    [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] [dict get $p pull] \
-                    $cn "$pin switch [num $s] s"]
-            }
-            if {[has_hold $p]} {
-                lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
-                    [dict get $p held] [dict get $p sense] $s2 [dict get $p load] [dict get $p pull] \
-                    $cn "$pin hold [num $s2] s"]
-            }
-        }
-
-        # refuse pins that differ in load or pull, because a deck takes one
-        # of each
-        set first [plan $cellname [lindex $pins 0]]
-        foreach pin $pins {
-            foreach k {load pull} {
-                if {[dict get [plan $cellname $pin] $k] != [dict get $first $k]} {
-                    error "$cmd: $cellname: pins with different -$k need their own gate decks; not built"
-                }
-            }
-        }
-
-        set where "$cmd $cellname ($cn, [dict get $cl netlist])"
-        set bench [deck_bench $cellname [lindex $pins 0] [dict get $first load] [dict get $first pull]]
-        set figs [run_charge_deck gate.sp $cellname $cn $bench $points \
-            [dict create pins [join $pins ,]] $where [run_folder $cellname $cn]]
-        foreach pt $points f $figs {
-            dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
-                [dict get $f rise c] [dict get $f fall c]]
+    set texts [lmap pt $points {dict get $pt text}]
+    set expect [concat {*}[lmap pt $points {dict get $pt expect}]]
+    foreach part $parts {
+        foreach pt [dict get $part points] {
+            lappend texts [dict get $pt text]
+            lappend expect {*}[dict get $pt expect]
         }
     }
-    write_dict_file [build_path gate [dict get $cl netlist] $cn $cellname.tcl] $out \
-        "gate 2 direct runs of $cellname at $cn, [dict get $cl netlist] netlist: pin -> {kind slew_s rise_F fall_F}, kind switch, hold or a disabled driver's level"
+    set arcs [join [lmap part $parts {dict get $part plan arc}] ,]
+    set deck [charge_deck gate.sp $cellname $cn $texts [dict create generator char_gate \
+        what "gate runs at the held-out slews and s2[expr {$arcs eq "" ? "" : ", ring arcs $arcs"}]"]]
+    set vals [run_deck $deck [dict get $cl netlist_file] $cn $expect [run_folder $cellname $cn]]
+
+    set where "$cmd $cellname ($cn, $nl)"
+    set out [gate_rows_of $points $vals $cn $where]
+    set all [dict create]
+    foreach part $parts {
+        set ap [dict get $part plan]
+        dict set all [dict get $ap arc] [arc_tables $part $vals $cn "$where, arc [dict get $ap arc]"]
+    }
+    write_dict_file [build_path arcs $nl $cn $cellname.tcl] $all \
+        "ring arcs of $cellname at $cn, $nl netlist"
+    write_dict_file [build_path gate $nl $cn $cellname.tcl] $out \
+        "gate 2 direct runs of $cellname at $cn, $nl netlist, at the held-out slews and s2: pin -> {kind slew_s rise_F fall_F}, kind switch, hold or a disabled driver's level"
     return $out
 }
 
+# after the rings: gate 2's direct runs at the slews the rings gave the
+# cell's pins, in a process of their own; no deck where no ring uses the cell
+proc cinaudit::char_ring_gate {args} {
+    set cmd char_ring_gate
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 1 CELL
+    set cellname [lindex $args 0]
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set cn $keys(-corner)
+    set c [corner $cn $cmd]
+    set cl [cell $cellname $cmd]
+    set nl [dict get $cl netlist]
+
+    set id 0
+    set points {}
+    foreach pin [measured_pins $cellname] {
+        set rings [ring_heldout $cellname $pin $cn]
+        if {![llength $rings]} continue
+        set r [pin_results $cellname $pin $cn]
+        set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
+            [concat [dict get $c heldout] $rings]]
+        set at {}
+        foreach s $held {
+            if {[slew_among $s $rings] ne ""} { lappend at $s }
+        }
+        lappend points {*}[gate_points $cellname $pin $cn $at 0 id]
+    }
+    set out [dict create]
+    if {[llength $points]} {
+        set deck [charge_deck gate.sp $cellname $cn [lmap pt $points {dict get $pt text}] \
+            [dict create generator char_ring_gate what "gate runs at the ring slews"]]
+        set vals [run_deck $deck [dict get $cl netlist_file] $cn [concat {*}[lmap pt $points {dict get $pt expect}]] \
+            [run_folder $cellname $cn]]
+        set out [gate_rows_of $points $vals $cn "$cmd $cellname ($cn, $nl)"]
+    }
+    write_dict_file [build_path gate $nl $cn $cellname.rings.tcl] $out \
+        "gate 2 direct runs of $cellname at $cn, $nl netlist, at the ring slews: pin -> {kind slew_s rise_F fall_F}"
+    return $out
+}
+
+# both processes' runs
 proc cinaudit::gate_results {cellname cn} {
     set nl [dict get [cell $cellname] netlist]
-    return [read_dict_file [build_path gate $nl $cn $cellname.tcl] "gate runs of $cellname"]
+    set out [read_dict_file [build_path gate $nl $cn $cellname.tcl] "gate runs of $cellname"]
+    set rings [read_dict_file [build_path gate $nl $cn $cellname.rings.tcl] "gate runs of $cellname at the ring slews"]
+    dict for {pin rows} $rings {
+        foreach row $rows { dict lappend out $pin $row }
+    }
+    return $out
 }
 
 # slew matched within 1 ppm

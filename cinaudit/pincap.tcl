@@ -23,13 +23,19 @@ namespace eval cinaudit {
     # and leaks over 10 ms, far past any run
     variable INTEG_C 1e-15
     variable INTEG_R 1e13
+    # an integrator that the point does not read is shunted by this (ohm),
+    # so that its capacitor holds next to no charge and takes no part in
+    # the step control, as in a bench without integrators
+    variable INTEG_SHUNT 1.0
     # peer method: an ideal step of this length through R, run this many RC
     # past the step at a maximum step of this share of RC
     variable PEER_STEP 1e-12
     variable PEER_RCS 6
     variable PEER_STEP_PER_RC 0.02
-    # the measured pin's series resistor under the ramps (ohm)
+    # a source's series resistor where the point drives its pin (ohm)
     variable RDRV_RAMP 1e-3
+    # a series resistor or a pull that the point does not use: open (ohm)
+    variable OPEN_OHMS 1e15
     # the deck hands R to alter as a six-digit string, so the R it ran with
     # may differ from the computed one by this share
     variable PEER_R_TOL 1e-4
@@ -277,7 +283,8 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
     foreach e {rise fall} {
         lappend pw {*}[ramp_pwl [dict get $t ${e}_t] [lmap v [dict get $t $e v] {expr {$v * $vdd}}]]
     }
-    set alters [source_alters $tpl $cellname $pin $state $pw $vdd]
+    set alters [concat [bench_alters $tpl $cellname [pin_bench $cellname $pin $load $pull]] \
+        [source_alters $tpl $cellname $pin $state $pw $vdd]]
 
     # integrate in the simulator: meas integ loses half a step at the 0% vertex
     set meas {}
@@ -399,7 +406,8 @@ proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint
     set x [string index $edge 0]
     set v0 [expr {$edge eq "rise" ? 0 : $vdd}]
     set pw [list 0 [num $v0] [dict get $t t0] [num $v0] [dict get $t t1] [num [expr {$vdd - $v0}]]]
-    set alters [source_alters $tpl $cellname $pin $state $pw $vdd]
+    set alters [concat [bench_alters $tpl $cellname [pin_bench $cellname $pin $load $pull]] \
+        [source_alters $tpl $cellname $pin $state $pw $vdd]]
 
     # crossing, the pin's end and the outputs
     set pn [spice_name $pin]
@@ -565,13 +573,20 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
     return $out
 }
 
-# supplies, drivers and instance
-proc cinaudit::deck_frame {tpl cellname corner_name driven {series ""} {integrate 1}} {
+# supplies, sources, loads and instance of a cell's bench, which every
+# deck of the cell shares: each input and three-state output has its source
+# through a series resistor and its integrator, each output its load and
+# each three-state output its pull; a point sets them all (bench_alters)
+proc cinaudit::cell_frame {tpl cellname corner_name} {
+    variable INTEG_C
+    variable INTEG_R
+    variable OPEN_OHMS
     set c [corner $corner_name]
     set cl [cell $cellname]
     set h [dict get $c header]
     set vmap [dict get $h voltage_map]
     set sup {}
+    set ground ""
     foreach pg [dict get $cl pg_pins] {
         set vn [dict get $pg voltage_name]
         if {![dict exists $vmap $vn]} {
@@ -579,79 +594,126 @@ proc cinaudit::deck_frame {tpl cellname corner_name driven {series ""} {integrat
         }
         lappend sup [render $tpl supply [dict create name [spice_name [dict get $pg name]] \
             node [spice_name [dict get $pg name]] volts [num [dict get $vmap $vn]]]]
+        if {[dict get $pg pg_type] eq "primary_ground"} { set ground [spice_name [dict get $pg name]] }
     }
 
-    variable INTEG_C
-    variable INTEG_R
-    variable RDRV_RAMP
     set drv {}
-    foreach i $driven {
-        if {$i eq $series} {
-            lappend drv [render $tpl series [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0" \
-                ohms [num $RDRV_RAMP]]]
-        } else {
-            lappend drv [render $tpl driver [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0"]]
-        }
-        if {$integrate} {
-            lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
-                farads [num $INTEG_C] ohms [num $INTEG_R]]]
+    foreach i [source_pins $cellname] {
+        lappend drv [render $tpl series [dict create pin [spice_name $i] node [spice_name $i] pwl "0 0 1 0" \
+            ohms [num $OPEN_OHMS]]]
+        lappend drv [render $tpl integrator [dict create pin [spice_name $i] node [spice_name $i] \
+            farads [num $INTEG_C] ohms [num $INTEG_R]]]
+    }
+
+    set ld {}
+    foreach o [dict get $cl outputs] {
+        lappend ld [render $tpl load [dict create out [spice_name $o] node [spice_name $o] farads 0]]
+        if {$o in [dict get $cl tristate]} {
+            if {$ground eq ""} {
+                error "$cellname: no primary_ground pg_pin for the pull on $o"
+            }
+            lappend ld [render $tpl pull [dict create out [spice_name $o] node [spice_name $o] \
+                ground $ground ohms [num $OPEN_OHMS]]]
         }
     }
 
     set nodes {}
     foreach p [dict get $cl ports] { lappend nodes [spice_name $p] }
     set inst [render $tpl instance [dict create nodes [join $nodes " "] cell $cellname]]
-    return [dict create supplies [join $sup \n] drivers [join $drv \n] instance $inst]
+    return [dict create supplies [join $sup \n] drivers [join $drv \n] loads [join $ld \n] instance $inst]
 }
 
-# loads and three-state pulls
-proc cinaudit::deck_loads {tpl cellname load pull driven} {
+# pins with a source in the cell's bench: its inputs and three-state outputs
+proc cinaudit::source_pins {cellname} {
     set cl [cell $cellname]
-    set ground ""
-    foreach pg [dict get $cl pg_pins] {
-        if {[dict get $pg pg_type] eq "primary_ground"} { set ground [spice_name [dict get $pg name]] }
-    }
-    set ld {}
+    return [concat [dict get $cl inputs] [dict get $cl tristate]]
+}
+
+# a charge or peer point's bench: the pin's source and every input's, the
+# load on every output that no source drives, and the pull on those that
+# are three-state
+proc cinaudit::pin_bench {cellname pin load pull} {
+    set cl [cell $cellname]
+    set driven [driven_pins $cellname $pin]
+    set loads [dict create]
+    set pulls [dict create]
     foreach o [dict get $cl outputs] {
         if {$o in $driven} continue
-        lappend ld [render $tpl load [dict create out [spice_name $o] node [spice_name $o] farads [num $load]]]
-        if {$pull > 0 && $o in [dict get $cl tristate]} {
-            if {$ground eq ""} {
-                error "$cellname: no primary_ground pg_pin for the pull on $o"
-            }
-            lappend ld [render $tpl pull [dict create out [spice_name $o] node [spice_name $o] \
-                ground $ground ohms [num $pull]]]
+        dict set loads $o $load
+        if {$pull > 0 && $o in [dict get $cl tristate]} { dict set pulls $o $pull }
+    }
+    return [dict create driven $driven loads $loads pulls $pulls]
+}
+
+# the whole bench of one point as alters, so that no point takes an
+# element's value from the point before it: each source through RDRV_RAMP
+# where the point drives its pin, else open with its source at 0 V; each
+# integrator reading (INTEG_R) or shunted (INTEG_SHUNT) as the bench's
+# integrate says, reading where it says nothing; each output's load (none
+# where given none); each three-state output's pull (open where given none)
+proc cinaudit::bench_alters {tpl cellname bench} {
+    variable RDRV_RAMP
+    variable OPEN_OHMS
+    variable INTEG_R
+    variable INTEG_SHUNT
+    set cl [cell $cellname]
+    set sources [source_pins $cellname]
+    set driven [dict get $bench driven]
+    set loads [dict get $bench loads]
+    set pulls [dict get $bench pulls]
+    foreach p $driven {
+        if {$p ni $sources} {
+            error "bench of $cellname: $p has no source (sources: $sources)"
         }
     }
-    return [join $ld \n]
+    foreach o [concat [dict keys $loads] [dict keys $pulls]] {
+        if {$o ni [dict get $cl outputs] || $o in $driven} {
+            error "bench of $cellname: $o is not an output that no source drives"
+        }
+    }
+    foreach o [dict keys $pulls] {
+        if {$o ni [dict get $cl tristate]} {
+            error "bench of $cellname: $o is not a three-state output, so it has no pull"
+        }
+    }
+
+    set integrate [expr {[dict exists $bench integrate] ? [dict get $bench integrate] : 1}]
+    if {$integrate ni {0 1}} {
+        error "bench of $cellname: integrate is '$integrate', not 0 or 1"
+    }
+
+    set out {}
+    foreach p $sources {
+        set pn [spice_name $p]
+        lappend out [render $tpl set [dict create element rchg_$pn value [num [expr {$integrate ? $INTEG_R : $INTEG_SHUNT}]]]]
+        if {$p in $driven} {
+            lappend out [render $tpl set [dict create element rdrv_$pn value [num $RDRV_RAMP]]]
+        } else {
+            lappend out [render $tpl set [dict create element rdrv_$pn value [num $OPEN_OHMS]]]
+            lappend out [render $tpl alter [dict create pin $pn pwl "0 0 1 0"]]
+        }
+    }
+    foreach o [dict get $cl outputs] {
+        set on [spice_name $o]
+        lappend out [render $tpl set [dict create element cload_$on \
+            value [num [expr {[dict exists $loads $o] ? [dict get $loads $o] : 0.0}]]]]
+        if {$o in [dict get $cl tristate]} {
+            lappend out [render $tpl set [dict create element rpull_$on \
+                value [num [expr {[dict exists $pulls $o] ? [dict get $pulls $o] : $OPEN_OHMS}]]]]
+        }
+    }
+    return $out
 }
 
-# shared by a deck's points; series names the pin driven through rdrv
-proc cinaudit::deck_bench {cellname pin load pull {series ""}} {
-    return [dict create load $load pull $pull driven [driven_pins $cellname $pin] series $series]
-}
-
-# every point in one deck
-proc cinaudit::charge_deck {template cellname cn bench points head} {
-    set tpl charge.sp
+# point texts in one deck on the cell's bench
+proc cinaudit::charge_deck {template cellname cn texts head} {
     set c [corner $cn]
     set cl [cell $cellname]
-    set driven [dict get $bench driven]
-    set series [expr {[dict exists $bench series] ? [dict get $bench series] : ""}]
-    return [render $template deck [dict merge [deck_frame $tpl $cellname $cn $driven $series] $head [dict create \
+    return [render $template deck [dict merge [cell_frame charge.sp $cellname $cn] $head [dict create \
         cell $cellname corner $cn netlist [dict get $cl netlist] \
         models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
         netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
-        loads [deck_loads $tpl $cellname [dict get $bench load] [dict get $bench pull] $driven] \
-        points [join [lmap pt $points {dict get $pt text}] \n]]]]
-}
-
-# figures of each point
-proc cinaudit::run_charge_deck {template cellname cn bench points head where rundir} {
-    set deck [charge_deck $template $cellname $cn $bench $points $head]
-    set expect [concat {*}[lmap pt $points {dict get $pt expect}]]
-    set vals [run_deck $deck [dict get [cell $cellname] netlist_file] $cn $expect $rundir]
-    return [lmap pt $points {charge_figures $pt $vals $cn $where}]
+        points [join $texts \n]]]]
 }
 
 proc cinaudit::pin_slews {cellname pin corner_name} {
@@ -666,8 +728,10 @@ proc cinaudit::run_folder {cellname corner_name} {
     return [file join $root build run [dict get $cl netlist] $corner_name $cellname]
 }
 
-# one deck a pin: charge points at every slew, then the peer steps
-proc cinaudit::pin_deck {cellname pin cn} {
+# a pin's points: charge points at every slew, then the peer steps; their
+# ids follow the variable idvar
+proc cinaudit::pin_points {cellname pin cn idvar} {
+    upvar 1 $idvar id
     set p [plan $cellname $pin]
     set slews [pin_slews $cellname $pin $cn]
     set load [dict get $p load]
@@ -685,7 +749,6 @@ proc cinaudit::pin_deck {cellname pin cn} {
     set points {}
     set labels {}
     set peer_from {}
-    set id 0
     if {[dict get $p bench] eq "disabled"} {
         set kinds [dict keys [dict get $p levels]]
     } else {
@@ -726,14 +789,45 @@ proc cinaudit::pin_deck {cellname pin cn} {
                 $rpoint $s $load $pull $cn "peer $kind $e [num $s] s"]
         }
     }
-
-    set all [concat $points $peers]
-    set deck [charge_deck pincap.sp $cellname $cn [deck_bench $cellname $pin $load $pull $pin] \
-        $all [dict create pin $pin]]
-    return [dict create deck $deck points $points labels $labels peers $peers \
-        expect [concat {*}[lmap pt $all {dict get $pt expect}]]]
+    return [dict create pin $pin points $points labels $labels peers $peers]
 }
 
+# one deck for every point of the pins, pin after pin
+proc cinaudit::pins_deck {cellname pins cn} {
+    set id 0
+    set parts {}
+    set texts {}
+    set expect {}
+    foreach pin $pins {
+        set d [pin_points $cellname $pin $cn id]
+        lappend parts $d
+        foreach pt [concat [dict get $d points] [dict get $d peers]] {
+            lappend texts [dict get $pt text]
+            lappend expect {*}[dict get $pt expect]
+        }
+    }
+    set deck [charge_deck pincap.sp $cellname $cn $texts [dict create pins [join $pins ,]]]
+    return [dict create deck $deck parts $parts expect $expect]
+}
+
+# the pins of a cell in one ngspice process, each pin's figures and final
+# grid from its own points
+proc cinaudit::char_pins {cellname pins cn cmd} {
+    set c [corner $cn $cmd]
+    set cl [cell $cellname $cmd]
+    foreach pin $pins { measured_pin $cellname $pin $cmd }
+    set d [pins_deck $cellname $pins $cn]
+    set vals [run_deck [dict get $d deck] [dict get $cl netlist_file] $cn [dict get $d expect] [run_folder $cellname $cn]]
+    set out [dict create]
+    foreach part [dict get $d parts] {
+        set pin [dict get $part pin]
+        set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
+        dict set out $pin [pin_figures $cellname $pin $cn $part $vals $where]
+    }
+    return $out
+}
+
+# one pin in a deck of its own, on the same bench
 proc cinaudit::char_pin_cap {args} {
     set cmd char_pin_cap
     parse_key_args $cmd args keys {-corner} flags {}
@@ -742,17 +836,17 @@ proc cinaudit::char_pin_cap {args} {
     if {![info exists keys(-corner)]} {
         error "$cmd: -corner is required"
     }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
-    set cl [measured_pin $cellname $pin $cmd]
+    return [dict get [char_pins $cellname [list $pin] $keys(-corner) $cmd] $pin]
+}
+
+# a pin's result from its points' measures
+proc cinaudit::pin_figures {cellname pin cn part vals where} {
+    set c [corner $cn]
     set p [plan $cellname $pin]
     set slews [pin_slews $cellname $pin $cn]
-    set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
-    set d [pin_deck $cellname $pin $cn]
-    set points [dict get $d points]
-    set labels [dict get $d labels]
-    set peers [dict get $d peers]
-    set vals [run_deck [dict get $d deck] [dict get $cl netlist_file] $cn [dict get $d expect] [run_folder $cellname $cn]]
+    set points [dict get $part points]
+    set labels [dict get $part labels]
+    set peers [dict get $part peers]
     set figs [lmap pt $points {charge_figures $pt $vals $cn $where}]
     set runs [dict create]
     foreach pt $points f $figs label $labels {

@@ -3,24 +3,25 @@
 *@ supply
 v{name} {node} 0 {volts}
 
-*@ driver
-v{pin} {node} 0 pwl({pwl})
-
 *@ series
-* the measured pin's source drives it through rdrv_{pin}: {ohms} ohm under the ramps, R of the peer steps
+* {pin}'s source drives it through rdrv_{pin}, which each point sets: 1 mOhm where the point
+* drives {pin}, open where it does not, R in a peer step
 v{pin} drv_{node} 0 pwl({pwl})
 rdrv_{pin} drv_{node} {node} {ohms}
 
 *@ integrator
-* the charge into {pin}, integrated by the simulator: V(chg_{node}) = Q / {farads}
+* the charge into {pin}, integrated by the simulator: V(chg_{node}) = Q / {farads}; each point
+* sets rchg_{pin}, a slow leak where the point reads the charge, a shunt where it does not
 bchg_{pin} chg_{node} 0 i = i(v{pin})
 cchg_{pin} chg_{node} 0 {farads}
 rchg_{pin} chg_{node} 0 {ohms}
 
 *@ load
-c{out} {node} 0 {farads}
+* each point sets {out}'s load, none where a source drives {out}
+cload_{out} {node} 0 {farads}
 
 *@ pull
+* each point sets {out}'s pull, open where it has none
 rpull_{out} {node} {ground} {ohms}
 
 *@ instance
@@ -40,8 +41,8 @@ set rpeer{point}_{x} = "$&rpeer{point}_{x}"
 
 *@ peer
 * point {point}: {what}
-alter rdrv_{pin} = ${var}
 {alters}
+alter rdrv_{pin} = ${var}
 tran {tstep} {tstop} 0 {tmax}
 let k{point}_r = @rdrv_{pin}[resistance]
 print k{point}_r
@@ -50,6 +51,9 @@ destroy all
 
 *@ alter
 alter @v{pin}[pwl] = [ {pwl} ]
+
+*@ set
+alter {element} = {value}
 
 
 *@ at

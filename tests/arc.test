@@ -173,12 +173,8 @@ test arc-unfinished-run {a point whose output never completes its transition is 
     set ap [cinaudit::arc_plan $::a2111 A1-Y tt]
     set tpl arc.sp
     set pt [cinaudit::arc_point $tpl $ap 1 20e-12 [lindex [dict get $ap index_2] end] tt]
-    set frame [cinaudit::deck_frame $tpl $::a2111 tt A1 "" 0]
-    set deck [string map [list {{points}} [dict get $pt text]] [cinaudit::render $tpl deck [dict create cell $::a2111 \
-        arc A1-Y corner tt netlist plain models [dict get [cinaudit::kit sky130A] models_deck] section tt \
-        netlist_file $::a2111.spice temp 25 supplies [dict get $frame supplies] \
-        drivers "[dict get $frame drivers]\nva2 a2 0 1.8\nvb1 b1 0 0\nvc1 c1 0 0\nvd1 d1 0 0" \
-        instance [dict get $frame instance] loads "cload_y y 0 1e-15" points {{points}}]]]
+    set deck [cinaudit::charge_deck gate.sp $::a2111 tt [list [dict get $pt text]] \
+        [dict create generator test what "one arc point"]]
     cinaudit::run_deck $deck [dict get [cinaudit::cell $::a2111] netlist_file] tt [dict get $pt expect] [file join [scratch] run]
 } -cleanup {
     set cinaudit::ARC_LIMIT_FIXED $keepstep

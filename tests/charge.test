@@ -119,17 +119,17 @@ test charge-z-written {the Z bench writes capacitance 2 fF within 0.1% (the mean
     join $bad \n
 } -result {}
 
-test charge-z-deck {the Z deck drives Z through rdrv, holds TE_B at VDD and A at 0 or at VDD, and puts no load or pull on Z} -body {
+test charge-z-deck {a Z point drives Z through rdrv, holds TE_B at VDD and A at 0 or at VDD, and takes Z's load and pull away} -body {
     set p [cinaudit::plan cinaudit_test__zcap2 Z]
     set pt [cinaudit::charge_point charge.sp 1 cinaudit_test__zcap2 Z A=1 [dict get $p levels A=1] {} "" \
         [corner_s2 tcase] [dict get $p load] [dict get $p pull] tcase "A=1 s2"]
-    set deck [cinaudit::charge_deck pincap.sp cinaudit_test__zcap2 tcase \
-        [cinaudit::deck_bench cinaudit_test__zcap2 Z [dict get $p load] [dict get $p pull] Z] [list $pt] [dict create pin Z]]
-    list [regexp -line {^vz drv_z 0 pwl} $deck] [regexp -line {^rdrv_z drv_z z 0\.001$} $deck] \
-        [regexp -line {^bchg_z } $deck] [regexp -line {^cz } $deck] \
-        [regexp -line {^rpull_} $deck] [regexp -line {^alter @vte_b\[pwl\] = \[ 0 1\.8 1 1\.8 \]} $deck] \
+    set deck [cinaudit::charge_deck pincap.sp cinaudit_test__zcap2 tcase [list [dict get $pt text]] [dict create pins Z]]
+    list [regexp -line {^vz drv_z 0 pwl} $deck] [regexp -line {^rdrv_z drv_z z } $deck] \
+        [regexp -line {^bchg_z } $deck] [regexp -line {^alter rdrv_z = 0\.001$} $deck] \
+        [regexp -line {^alter cload_z = 0$} $deck] [regexp -line {^alter rpull_z = 1e\+15$} $deck] \
+        [regexp -line {^alter @vte_b\[pwl\] = \[ 0 1\.8 1 1\.8 \]} $deck] \
         [regexp -line {^alter @va\[pwl\] = \[ 0 1\.8 1 1\.8 \]} $deck]
-} -result {1 1 1 0 0 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # the driver's ramp vertices
 

@@ -51,7 +51,7 @@ test deck-paths-1 {a rendered pin deck names no project path} -body {
     set p [cinaudit::plan $cell A1]
     set pt [cinaudit::charge_point charge.sp 1 $cell A1 switch [dict get $p switch] Y \
         [dict get $p sense] 2.5e-10 5e-15 0 tt x]
-    set deck [cinaudit::charge_deck pincap.sp $cell tt [cinaudit::deck_bench $cell A1 5e-15 0] [list $pt] [dict create pin A1]]
+    set deck [cinaudit::charge_deck pincap.sp $cell tt [list [dict get $pt text]] [dict create pins A1]]
     list [expr {[string first $root $deck] < 0}] \
         [regexp {\n\.include sky130_fd_sc_hd__a2111oi_1\.spice\n} $deck] \
         [regexp {\n\.lib "\$PDK_ROOT/sky130A/libs\.tech/combined/sky130\.lib\.spice" tt\n} $deck]

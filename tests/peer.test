@@ -61,18 +61,21 @@ test peer-rc-time-range {a share outside (0, 1) or not a number fails} -body {
 
 # the deck
 
-test peer-deck {the peer steps run last in the pin deck's own process, through rdrv, with R from the s2 switching point} -body {
-    set d [cinaudit::pin_deck cinaudit_test__cap2 A tcase]
+test peer-deck {the peer steps run last in the pin's points, through rdrv, with R from the s2 switching point, set after the bench} -body {
+    set d [cinaudit::pins_deck cinaudit_test__cap2 A tcase]
     set deck [dict get $d deck]
+    set part [lindex [dict get $d parts] 0]
     set trans [regexp -all -line {^tran } $deck]
     set last [lrange [regexp -all -inline -line {^\* point \d+: .*$} $deck] end-1 end]
+    set peer [dict get [lindex [dict get $part peers] 0] text]
     list [regexp -all -line {^\.lib } $deck] [regexp -all -line {^\.control$} $deck] $trans \
-        [llength [dict get $d points]] [llength [dict get $d peers]] \
+        [llength [dict get $part points]] [llength [dict get $part peers]] \
         [lindex [regexp -inline -line {^rdrv_a .*$} $deck] 0] [lindex [regexp -inline -line {^va .*$} $deck] 0] \
         [regexp -line {^let rpeer2_r = \S+ / \(k2_r_v3 - k2_r_v1\)$} $deck] \
         [regexp -line {^let rpeer2_f = \S+ / \(k2_f_v3 - k2_f_v1\)$} $deck] \
-        [regexp -all -line {^alter rdrv_a = \$rpeer2_[rf]$} $deck] $last
-} -result {1 1 22 20 2 {rdrv_a drv_a a 0.001} {va drv_a 0 pwl(0 0)} 1 1 2 {{* point 21: peer switch rise 6e-11 s} {* point 22: peer switch fall 6e-11 s}}}
+        [regexp -all -line {^alter rdrv_a = \$rpeer2_[rf]$} $deck] \
+        [regexp -all -inline -line {^alter rdrv_a = .*$} $peer] $last
+} -result {1 1 22 20 2 {rdrv_a drv_a a 1e+15} {va drv_a 0 pwl(0 0 1 0)} 1 1 2 {{alter rdrv_a = 0.001} {alter rdrv_a = $rpeer2_r}} {{* point 21: peer switch rise 6e-11 s} {* point 22: peer switch fall 6e-11 s}}}
 
 # linear capacitor
 

@@ -20,14 +20,14 @@ test pull-settle {a pulled point waits five time constants of the pull into its 
     list [format %.4g $rise] [format %.4g $both]
 } -result {1.25e-08 2.5e-08}
 
-test pull-deck {the TE_B deck loads Z with the load and pulls it to VGND with the pull} -body {
+test pull-deck {a TE_B point loads Z with the load and pulls it to VGND with the pull, on a bench whose frame leaves both open} -body {
     set p [define_pin_cap sky130_fd_sc_hd__ebufn_1 TE_B -pull 20]
     set pt [cinaudit::charge_point charge.sp 1 sky130_fd_sc_hd__ebufn_1 TE_B switch [dict get $p switch] Z \
         [dict get $p sense] [corner_s2 tt] [dict get $p load] [dict get $p pull] tt "TE_B s2"]
-    set deck [cinaudit::charge_deck pincap.sp sky130_fd_sc_hd__ebufn_1 tt \
-        [cinaudit::deck_bench sky130_fd_sc_hd__ebufn_1 TE_B [dict get $p load] [dict get $p pull]] [list $pt] [dict create pin TE_B]]
-    list [lindex [regexp -line -inline {^rpull_z .*$} $deck] 0] [lindex [regexp -line -inline {^cz .*$} $deck] 0]
-} -result {{rpull_z z vgnd 20000} {cz z 0 5e-15}}
+    set deck [cinaudit::charge_deck pincap.sp sky130_fd_sc_hd__ebufn_1 tt [list [dict get $pt text]] [dict create pins TE_B]]
+    list [lindex [regexp -line -inline {^rpull_z .*$} $deck] 0] [lindex [regexp -line -inline {^cload_z .*$} $deck] 0] \
+        [regexp -all -inline -line {^alter (?:rpull|cload|rdrv)_\S+ = \S+$} [dict get $pt text]]
+} -result {{rpull_z z vgnd 1e+15} {cload_z z 0 0} {{alter rdrv_a = 0.001} {alter rdrv_te_b = 0.001} {alter rdrv_z = 1e+15} {alter cload_z = 5e-15} {alter rpull_z = 20000}}}
 
 test pull-20k-rail {with a pull of 20 kohm the enabled ebufn_1 leaves Z more than 2% of VDD low, and the switching run of TE_B stops with the rail check's message} -body {
     define_pin_cap sky130_fd_sc_hd__ebufn_1 TE_B -pull 20

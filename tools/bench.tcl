@@ -68,11 +68,10 @@ set loads 0
 set elapsed 0.0
 set load 0.0
 set tran 0.0
+# unit -> kind -> {decks loads elapsed load tran}
 set per_unit [dict create]
-set per_arc [dict create]
-set unit_arcs [dict create]
-set per_ring [dict create]
-set unit_rings [dict create]
+# one line a process of the kinds that hold the largest runs
+set per_process [dict create]
 foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     set key [file rootname [file tail $meas]]
     set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log */*/rings/*/$key.log]
@@ -92,24 +91,25 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
         puts stderr "bench: $cost"
         exit 1
     }
+    set f [open [file rootname $log].sp r]
+    set title [gets $f]
+    close $f
+    if {[catch {cinaudit::deck_kind $title} kind]} {
+        puts stderr "bench: deck $key (log $log): $kind"
+        exit 1
+    }
     incr decks
     # build/run/NETLIST/CORNER/CELL/KEY.log or build/run/NETLIST/CORNER/rings/RING/KEY.log
     set parts [file split $log]
     set unit [join [expr {[lindex $parts end-2] eq "rings" ? [lrange $parts end-4 end-3] : [lrange $parts end-3 end-2]}] /]
-    set f [open [file rootname $log].sp r]
-    set title [gets $f]
-    close $f
-    if {[regexp {^\* cinaudit deck: cell (\S+) arc (\S+) } $title -> cell arc]} {
-        dict set per_arc "$unit [string map {sky130_fd_sc_hd__ ""} $cell] $arc" [dict get $cost elapsed]
-        if {![dict exists $unit_arcs $unit]} { dict set unit_arcs $unit 0.0 }
-        dict set unit_arcs $unit [expr {[dict get $unit_arcs $unit] + [dict get $cost elapsed]}]
-    } elseif {[regexp {^\* cinaudit deck: ring (\S+) } $title -> ring]} {
-        dict set per_ring "$unit [string map {sky130_fd_sc_hd__ ""} $ring]" [dict get $cost elapsed]
-        if {![dict exists $unit_rings $unit]} { dict set unit_rings $unit 0.0 }
-        dict set unit_rings $unit [expr {[dict get $unit_rings $unit] + [dict get $cost elapsed]}]
+    set sum [expr {[dict exists $per_unit $unit $kind] ? [dict get $per_unit $unit $kind] : {0 0 0.0 0.0 0.0}}]
+    lassign $sum d l e ld tr
+    dict set per_unit $unit $kind [list [incr d] [expr {$l + [dict get $cost loads]}] \
+        [expr {$e + [dict get $cost elapsed]}] [expr {$ld + [dict get $cost load]}] [expr {$tr + [dict get $cost tran]}]]
+    if {$kind in {"gate runs and ring arcs" "ring arcs" "rings"}} {
+        regexp {^\* cinaudit deck: (?:cell|ring) (\S+)} $title -> name
+        dict set per_process "$unit [string map {sky130_fd_sc_hd__ ""} $name] ($kind)" [dict get $cost elapsed]
     }
-    if {![dict exists $per_unit $unit]} { dict set per_unit $unit 0.0 }
-    dict set per_unit $unit [expr {[dict get $per_unit $unit] + [dict get $cost elapsed]}]
     incr loads [dict get $cost loads]
     set elapsed [expr {$elapsed + [dict get $cost elapsed]}]
     set load [expr {$load + [dict get $cost load]}]
@@ -134,26 +134,35 @@ puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]
 puts [format "ngspice time %.1f s (elapsed, one thread a run): model loading %.1f s (%.0f%%), transient analysis %.1f s (%.1f%%)" \
     $elapsed $load [expr {100 * $load / $elapsed}] $tran [expr {100 * $tran / $elapsed}]]
-puts [format "ngspice time per unit %.2f core-min (budget 6 for pins and gates, 10 more for arcs and rings)" [expr {$elapsed / 60.0 / $units}]]
+puts [format "ngspice time per unit %.2f core-min (budget 16: 6 for pins and gates, 10 for ring arcs and rings)" [expr {$elapsed / 60.0 / $units}]]
 foreach unit $argv {
     if {![dict exists $per_unit $unit]} {
         puts stderr "bench: no deck of unit $unit ran"
         exit 1
     }
-    set a [expr {[dict exists $unit_arcs $unit] ? [dict get $unit_arcs $unit] / 60.0 : 0.0}]
-    set r [expr {[dict exists $unit_rings $unit] ? [dict get $unit_rings $unit] / 60.0 : 0.0}]
-    set m [expr {[dict get $per_unit $unit] / 60.0 - $a - $r}]
-    puts [format "  unit %s: pins and gates %.2f core-min, %s; ring arcs %.2f and rings %.2f core-min, %s" $unit \
-        $m [expr {$m <= 6 ? "within 6" : "OVER the budget of 6"}] \
-        $a $r [expr {$a + $r <= 10 ? "within 10" : "OVER the budget of 10"}]]
+    set ud 0
+    set ul 0
+    set ue 0.0
+    set uload 0.0
+    set utran 0.0
+    set kinds {}
+    dict for {kind sum} [dict get $per_unit $unit] {
+        lassign $sum d l e ld tr
+        incr ud $d
+        incr ul $l
+        set ue [expr {$ue + $e}]
+        set uload [expr {$uload + $ld}]
+        set utran [expr {$utran + $tr}]
+        lappend kinds [format "%s %d decks, %d loads, %.2f core-min" $kind $d $l [expr {$e / 60.0}]]
+    }
+    puts [format "  unit %s: %d decks, %d model loads, %.2f core-min of ngspice, %s; model loading %.0f%%, transient analysis %.0f%%" \
+        $unit $ud $ul [expr {$ue / 60.0}] [expr {$ue / 60.0 <= 16 ? "within 16" : "OVER the budget of 16"}] \
+        [expr {100 * $uload / $ue}] [expr {100 * $utran / $ue}]]
+    foreach k [lsort $kinds] { puts "    $k" }
 }
-puts "rings (ngspice time of each ring's one process, the whole ring and each stage alone):"
-foreach key [lsort [dict keys $per_ring]] {
-    puts [format "  %s: %.2f core-min" $key [expr {[dict get $per_ring $key] / 60.0}]]
-}
-puts "ring arcs (ngspice time of each arc's one process; the first two ran before every unit was built):"
-foreach key [lsort [dict keys $per_arc]] {
-    puts [format "  %s: %.2f core-min" $key [expr {[dict get $per_arc $key] / 60.0}]]
+puts "the largest processes (ngspice time; the nand4b_4 and ebufn_8 ring arcs of the first unit ran before every unit was built):"
+foreach key [lsort [dict keys $per_process]] {
+    puts [format "  %s: %.2f core-min" $key [expr {[dict get $per_process $key] / 60.0}]]
 }
 puts [format "wall time %.1f s on %d cores" $wall $cores]
 puts [format "CPU time: the units %.1f core-min, make check %.1f core-min (%.1f s wall), in all %.1f core-min (budget 120 for a whole CI run; the package install is not counted)" \

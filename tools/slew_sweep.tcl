@@ -69,16 +69,19 @@ foreach cellname $argv {
     foreach pin [dict get $cl inputs] {
         set p [cinaudit::plan $cellname $pin]
 
-        # one deck per pin, all slews
+        # one deck per pin, all slews, on the cell's bench
         set points {}
         set id 0
         foreach s $all {
             lappend points [cinaudit::charge_point charge.sp [incr id] $cellname $pin switch \
                 [dict get $p switch] [list [dict get $p output]] [dict get $p sense] $s \
-                [dict get $p load] $cn "sweep [cinaudit::num $s] s"]
+                [dict get $p load] [dict get $p pull] $cn "sweep [cinaudit::num $s] s"]
         }
-        set figs [cinaudit::run_charge_deck pincap.sp $cellname $cn [dict get $p load] $points \
-            [dict create pin $pin] sweep [file join $root build sweep $cellname]]
+        set deck [cinaudit::charge_deck gate.sp $cellname $cn [lmap pt $points {dict get $pt text}] \
+            [dict create generator slew_sweep what "slew sweep of $pin"]]
+        set vals [cinaudit::run_deck $deck [dict get $cl netlist_file] $cn \
+            [concat {*}[lmap pt $points {dict get $pt expect}]] [file join $root build sweep $cellname]]
+        set figs [lmap pt $points {cinaudit::charge_figures $pt $vals $cn "slew_sweep $cellname $pin"}]
         set fig [dict create]
         foreach pt $points f $figs {
             dict set fig [dict get $pt slew] $f

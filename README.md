@@ -103,7 +103,11 @@ The pull divides against the enabled driver's pull-up, so it must be weak.
 The enabled Z level with A = 1 and the 100 kOhm pull is in the results
 file of TE_B (the switching output's level before the rise), and the rail
 check of the switching run stops a pull that leaves Z more than 2% of VDD
-below its rail (`pull.test`, 20 kOhm on ebufn_1).
+below its rail (`pull.test`, 20 kOhm on ebufn_1). ebufn_1's driver is
+too weak for the default pull as well: with 100 kOhm its enabled Z sits at
+1.651 V at tt, 8.3% below VDD, so its A and TE_B runs stop at the same
+check (a run of `char_pin_cap` on the fixture, before and after the cell's
+processes came in). ebufn_1 is not one of the six cells.
 
 A three-state output is also measured as an input, with its driver
 disabled. Z is driven by the ramp source with no load, TE_B = 1, and A at 0
@@ -129,8 +133,8 @@ check. R is chosen per pin
 and edge so that the exponential's 20% to 80% time, RC ln 4, equals s2,
 with C the edge's C at s2 from the same deck.
 
-The peer steps run at the end of the pin's own deck, so they add no model
-load. The s2 switching point computes R with `let` after its measures, and
+The peer steps run after the pin's other points, in its cell's deck, so
+they add no model load. The s2 switching point computes R with `let` after its measures, and
 each step sets it with `alter` on the pin's series resistor `rdrv`, which
 is 1 mOhm under the ramps. R passes to `alter` through a `set` variable,
 because `destroy all` clears the vectors, and that variable holds six
@@ -153,8 +157,8 @@ C0 (2 - 1/(2 ln 2)) rising and C0 (1 + 1/(2 ln 2)) falling, and C0_50 is
 ### Slew grid
 
 Every pin starts from its corner's three slews s1 < s2 < s3, its base grid.
-The pin's deck also runs fourteen probes, at every eighth of each base
-interval, in the same ngspice process. The grid then grows one probe at a
+The pin's points also hold fourteen probes, at every eighth of each base
+interval, in the same ngspice process as every point of the cell. The grid then grows one probe at a
 time. Each probe is read against the linear receiver model of the current
 grid on both edges, and the probe that misses its direct run by the most,
 as a share of max(2.5%, 0.025 fF), joins the grid. On a tie the lower slew
@@ -258,7 +262,12 @@ A to Z counts Z's written capacitance. Its first point is that capacitance
 plus 0.5 fF, and the deck's capacitor on Z is the index point less that
 capacitance.
 
-`templates/arc.sp` is one ngspice process an arc, corner and netlist. Every
+The arcs run in their cell's second ngspice process (see Processes), on
+the cell's bench: every input driven, the pin by its ramp and the others at
+the ring's levels, the arc's output loaded, every other output unloaded, and
+the charge integrators shunted (1 Ohm), because their capacitors in the
+step control moved xor3_1 A-X's delay at its largest load by 0.2% (plain ss,
+329 fF) against the arc's deck of its own. Every
 grid point runs a `tran` for the input's rise and another for its fall,
 each from its own operating point and with its own maximum step and stop
 time. A `stop when` ends each run once the output is within 1% of VDD of
@@ -395,12 +404,14 @@ stand in `signoff/pending`.
 | 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), and its tables against the mean of the two levels of each edge | 0.1%, and as held-out slews |
 | 3, timed rings | T_STA against T_ngspice, for every ring of a written corner whose arcs are all in the library; and each stage's output edge after each input edge in OpenSTA against the ring's | 10% of T_ngspice; the edges equal |
 
-The direct runs of gate 2 come from a deck of their own (`cinaudit gate-run`)
-whose results the model never reads. A held-out slew never equals a grid
+The direct runs of gate 2 come from the cell's second process
+(`cinaudit gate-run`) and, at the ring slews, from a third after the rings
+(`cinaudit ring-gate-run`); the model never reads their results. A held-out slew never equals a grid
 slew or a probe. Every final interval spans one to eight eighths of its
 base interval, and 0.3 or 0.7 of a whole number of eighths below nine is
 never a whole number of eighths, so no held-out slew can fall on a probe.
-The direct run at s2 repeats the pin deck's own run, so a written scalar
+The direct run at s2 repeats the pin's own run on the same bench (each point
+sets every element of the cell's bench, see Processes), so a written scalar
 reads equal to it to the written value's rounding. The read-back's 0.1%
 is that rounding with margin, and it shows an exchanged rise and fall
 wherever the two differ by more than 0.1%.
@@ -414,8 +425,8 @@ with its median (two decimals, as `make gates` prints it).
 
 A ring's held-out slews are the mean input slew of the pin's stages in that
 ring, one for each edge, rounded to four digits in the Liberty's time unit.
-They are read from the rings of the same corner and netlist, so the gate
-decks run after the rings. They build no model value and decide no
+They are read from the rings of the same corner and netlist, so their runs
+are the cell's third process, after the rings. They build no model value and decide no
 refinement.
 
 Gate 3 fails when a ring of a written corner with every arc in the library
@@ -535,14 +546,48 @@ such as a left-out corner's median.
 | `make bench` | a full run of every unit on an empty deck cache, then `make check`, with their cost |
 | `make clean` | remove `build/` |
 
-One make target is one (netlist, corner, cell) and runs one tclsh that
-characterises the cell's pins in turn. The cell's ring arcs are a target of
-their own, after its pins, because ebufn_8's load index needs Z's written
-capacitance. Each ring is a target of its own (netlist, corner, ring),
-after the unit's arcs, whose tables give its run length. The gate decks
-follow the unit's rings, whose slews they run, and the STA periods follow
-the merge. `make -j` spreads the targets over the cores. Every ngspice run
-uses one thread.
+### Processes
+
+A unit (netlist, corner) runs three ngspice processes a cell and one a ring,
+each a make target and one deck, so each loads the models once:
+
+| process | make target | points |
+|---|---|---|
+| the cell's pins (`templates/pincap.sp`) | `build/results/NETLIST/CORNER/CELL.tcl` | every pin's switching and hold runs at s1, s2 and s3, its fourteen probes, and its peer steps |
+| gate runs and ring arcs (`templates/gate.sp`) | `build/gate/NETLIST/CORNER/CELL.tcl` and `build/arcs/NETLIST/CORNER/CELL.tcl` | gate 2's direct runs at the final grids' held-out slews and at s2, and the cell's ring arcs; after the pins, because the held-out slews need the final grids and ebufn_8's load index needs Z's written capacitance |
+| a ring (`templates/ring.sp`) | `build/rings/NETLIST/CORNER/RING.tcl` | the whole ring, then each stage alone; after the unit's arcs, whose tables give its run length |
+| gate runs at the ring slews (`templates/gate.sp`) | `build/gate/NETLIST/CORNER/CELL.rings.tcl` | gate 2's direct runs at the slews the rings gave the cell's pins; after the rings; no deck where no ring uses the cell |
+
+The processes share one bench a cell (`charge.sp`): each input and
+three-state output has its source through a series resistor `rdrv` and its
+charge integrator, each output its load and each three-state output its
+pull. Each point sets every one of them with `alter`: `rdrv` 1 mOhm where
+the point drives the pin, open (1e15 Ohm) with its source at 0 V where it
+does not, and R in a peer step; the load on every output that no source
+drives (none on a driven one); the pull where the pin's plan has one (open
+elsewhere); the integrators reading, or shunted in an arc point. A point
+therefore runs on the same circuit in whichever deck and after whichever
+point it runs, and each keeps its own sources, stop time and maximum step.
+Against the decks of one pin each (the committed samples and reports of
+commit 438fead, and `make all` on the tree that brought the processes in),
+no report figure moved past its last printed digit (the most, mux4_2 S1's
+capacitance at plain tt, 2.0321 to 2.0322 fF), no ring figure moved, and
+every written Liberty value moved by at most 1.7e-5 of itself, save four
+Miller parts below 0.031 fF: the largest move is 0.26% of mux4_2 A1's
+miller_fall_capacitance at extracted ss, 0.0004 fF, a change of 1e-6 fF in
+the difference of two capacitances that each moved by less than 2e-5 of
+themselves. Every scalar row of gate 2 still reads its direct run to
++-0.00%.
+
+The plan had the six rings of a unit in one process. A ring circuit beside
+five idle copies of itself ran its transient in 38.4 s against 4.5 s alone
+(a2111oi_1, plain tt, on this machine, the active ring's period unchanged),
+because ngspice evaluates every device at every step, so the five loads
+saved (about 7 s each) would cost about 34 s a ring. Each ring keeps its
+own process.
+
+The STA periods follow the merge. `make -j` spreads the targets over the
+cores. Every ngspice run uses one thread.
 
 ### Tools
 
@@ -591,10 +636,11 @@ the argument.
 | `define_cell CELL` | `[-netlist plain\|extracted] [-lef FILE] [-corner CORNER]` |
 | `sensitise CELL PIN` | `[-output OUT] [-switch {PIN VALUE ...}] [-hold {PIN VALUE ...}]` |
 | `define_pin_cap CELL PIN` | `[-slews {s1 s2 s3}] [-load C] [-pull R]` |
-| `char_pin_cap CELL PIN` | `-corner CORNER` |
-| `char_gate CELL` | `-corner CORNER` |
+| `char_pin_cap CELL PIN` | `-corner CORNER` (one pin in a deck of its own, on the cell's bench) |
+| `char_pins CELL PINS CORNER CMD` | the pins in one deck, the cell's first process |
+| `char_gate CELL` | `-corner CORNER` (gate runs and ring arcs, the second process) |
+| `char_ring_gate CELL` | `-corner CORNER` (gate runs at the ring slews, the third process) |
 | `define_arc CELL PIN OUT` | `[-points N] [-points_at {NETLIST/CORNER N ...}]` |
-| `char_arc CELL PIN OUT` | `-corner CORNER` |
 | `define_ring NAME` | `-stages {CELL PIN ...} [-n N]` |
 | `char_ring NAME` | `-corner CORNER` |
 | `write_fragment CELL PIN FILE` | `-corner CORNER` |
@@ -649,12 +695,14 @@ one that sorts first.
 It needs a tree with no build of the units (a clean clone, or after
 `make clean`), because make leaves a built target alone, and it fails when
 a unit ran no deck.
-It first builds the two largest ring arcs (nand4b_4 B to Y, 34 devices, and
-ebufn_8 A to Z, 38) at the first unit, then every unit with its rings, and
-prints the decks, the model loads, the ngspice time split into model
-loading and transient analysis, the ngspice time per unit split into pins
-and gates, ring arcs and rings, the ngspice time of each arc's and each
-ring's process, and the wall time.
+It first builds the cells of the two largest ring arcs (nand4b_4 B to Y, 34
+devices, and ebufn_8 A to Z, 38) at the first unit, then every unit with
+its rings, and prints the decks, the model loads, the ngspice time split
+into model loading and transient analysis; for each unit its decks, model
+loads, ngspice time and the shares of loading and transients, and the same
+by process kind (`deck_kind` reads the kind from each deck's first line,
+also for a tree with one deck a pin); the ngspice time of each gate-and-arc
+process and each ring's; and the wall time.
 The figures are read from the ngspice log of each deck under `build/run`,
 which holds a `rusage everything` block for every netlist load, and one model
 load is counted for each `Netlist loading time` line. A deck without its log,
@@ -665,8 +713,7 @@ package install.
 
 | budget | bound |
 |---|---|
-| one unit (a corner and a netlist, the pins and gates of all cells), ngspice time | 6 core-minutes |
-| one unit, its ring arcs and rings, ngspice time | 10 core-minutes |
+| one unit (a corner and a netlist), every process, ngspice time | 16 core-minutes (6 for the pins and gates and 10 for the ring arcs and rings, which now share a process) |
 | a whole CI run (every unit, the tests, the gates, both signoff runs and their faults) | 120 core-minutes |
 
 ### Deck cache
@@ -683,8 +730,10 @@ file without its closing count line is an error, and so is a cycle of
 A deck that ngspice stops with `Timestep too small` runs once more, in a
 process of its own, with every step and maximum step times 0.8; its third
 line says why. The stop is kept as `SHA256.stop`, so later runs go to the
-second deck at once, and make prints a note. A second stop, or any other
-failure, is an error. No deck of `make all` on this tree stops. Under the
+second deck at once, and make prints a note. The retry reruns every point
+of the deck, so a stop in one pin's points moves the figures of the cell's
+other pins by the smaller step. A second stop, or any other failure, is an
+error. No deck of `make all` on this tree stops. Under the
 earlier step rule (a maximum step of 5% of the ramp, no added vertices) the
 gate deck of ebufn_8 Z at ss on the extracted netlist stopped at A = 1 and
 the held-out slew of 29.75 ps, at the vertex that starts the fall, and ran
@@ -708,11 +757,11 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | file | covers |
 |---|---|
 | `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs; the same on the Z bench (both A levels, no load on Z) |
-| `peer.test` | hand check: a linear 2 fF through R reads 2 fF within 0.3% on both edges (with 0.7 in place of ln 2 it misses), so does Z's bench at both A levels, and C(V) = 2 fF (1 + V/VDD) reads its hand values on each edge; the peer steps in the pin's deck; the R read-back, pin and output checks just past their limits; `methods_disagree` just past 5% on both sides; the listing order with unequal values in both orders; garbled results; one pin of `reports/plain/ff/methods.txt` read back |
+| `peer.test` | hand check: a linear 2 fF through R reads 2 fF within 0.3% on both edges (with 0.7 in place of ln 2 it misses), so does Z's bench at both A levels, and C(V) = 2 fF (1 + V/VDD) reads its hand values on each edge; the peer steps after the pin's points, R set after the bench; the R read-back, pin and output checks just past their limits; `methods_disagree` just past 5% on both sides; the listing order with unequal values in both orders; garbled results; one pin of `reports/plain/ff/methods.txt` read back |
 | `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 (plain ff) equals switch minus hold of the gate deck at s2 within 1% |
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
-| `pull.test` | ebufn_1 (cut from the kit): the default pull, the pull's settle time against a hand calculation, the pull in the deck, and a 20 kOhm pull that stops at the rail check |
+| `pull.test` | ebufn_1 (cut from the kit): the default pull, the pull's settle time against a hand calculation, the load and pull that a point sets on a bench that leaves both open, and a 20 kOhm pull that stops at the rail check |
 | `swap.test` | mux4_2 S0's measured rise and fall split at every corner of both netlists, large enough that the exchanged scalars miss gate 2's 0.1% read-back |
 | `histogram.test` | the bins just past each edge, the worst and best picks with unequal values in both orders and ties over cells that share pin names, median and quartiles, and garbled rows |
 | `corner_rule.test` | the signoff configuration's `lib` reader and the corner rule of `make gates`, with garbled configurations |
@@ -727,6 +776,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `period.test` | gate 3 just past 10% on both sides, an edge that differs, a stage that OpenSTA does not carry, the worst ring and the stage that contributes most with unequal values in both orders, a ring with no STA period at a written corner, a left-out arc's row that names its ring or does not; s2 by the rings' rule; the ring fault's corner (no unit in its build, no configuration, a unit of the other netlist, a patch that names no cell, a garbled configuration) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
 | `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
+| `process.test` | the cell's processes on ebufn_8 and fa_1: every point of three pins in one deck with one model load, each point setting the whole bench; an A point and a Z point in one deck each on its own bench; Z's figures after A's points in one deck equal to those of a deck of its own within 1 ppm; gate 2's run at s2 with the same bench, sources and transient as the pin's s2 point; an arc point's bench; benches refused (a driven pin without a source, a load on a driven or unknown output, a pull on an output that is not three-state, a garbled `integrate`, an arc state short of a level); gate 2 reading both processes' files and failing on a missing one; a cell that no ring uses getting no ring-slew deck; `make bench`'s deck kinds, and titles of no kind failing |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
 | `lvs.test` | `make lvs` on the committed a2111oi_1 and on its changed copies in `tests/cases/lvs/`: one device's L changed, two ports exchanged in the `.subckt` order, the nets of two ports exchanged, a drain area changed; netgen's reports read back (a match, a property error, a pin mismatch, a truncated and an empty report); Magic's SPICE edited (ports, `#`, a name clash, a continuation line, no `.ends`, no first line), a cell with no layout, and capacitor values |
 | `netlists.test` | the capacitors on a pin's net split by the far node against a hand sum, a source or drain on the net, the wiring hand check just past both limits and its bounds by hand, a garbled value, a missing extracted netlist, and one row of `reports/netlists.txt` read back against the written samples and the netlist's lines |
