@@ -573,10 +573,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
     return $out
 }
 
-# supplies, sources, loads and instance of a cell's bench, which every
-# deck of the cell shares: each input and three-state output has its source
-# through a series resistor and its integrator, each output its load and
-# each three-state output its pull; a point sets them all (bench_alters)
+# the cell's bench, shared by all its decks
 proc cinaudit::cell_frame {tpl cellname corner_name} {
     variable INTEG_C
     variable INTEG_R
@@ -629,9 +626,7 @@ proc cinaudit::source_pins {cellname} {
     return [concat [dict get $cl inputs] [dict get $cl tristate]]
 }
 
-# a charge or peer point's bench: the pin's source and every input's, the
-# load on every output that no source drives, and the pull on those that
-# are three-state
+# a charge or peer point's bench
 proc cinaudit::pin_bench {cellname pin load pull} {
     set cl [cell $cellname]
     set driven [driven_pins $cellname $pin]
@@ -645,12 +640,8 @@ proc cinaudit::pin_bench {cellname pin load pull} {
     return [dict create driven $driven loads $loads pulls $pulls]
 }
 
-# the whole bench of one point as alters, so that no point takes an
-# element's value from the point before it: each source through RDRV_RAMP
-# where the point drives its pin, else open with its source at 0 V; each
-# integrator reading (INTEG_R) or shunted (INTEG_SHUNT) as the bench's
-# integrate says, reading where it says nothing; each output's load (none
-# where given none); each three-state output's pull (open where given none)
+# every element of the bench, set at every point, so that no point takes a
+# value from the point before it
 proc cinaudit::bench_alters {tpl cellname bench} {
     variable RDRV_RAMP
     variable OPEN_OHMS
@@ -827,7 +818,7 @@ proc cinaudit::char_pins {cellname pins cn cmd} {
     return $out
 }
 
-# one pin in a deck of its own, on the same bench
+# one pin in a deck of its own
 proc cinaudit::char_pin_cap {args} {
     set cmd char_pin_cap
     parse_key_args $cmd args keys {-corner} flags {}

@@ -744,6 +744,41 @@ this tree, by the ring and STA tests, and by a patched copy of the project.
        ``make lvs`` (extracted) still catch the patch.
      - The signoff faults ``nand4b_4_b_long_rebuilt`` and ``nand4b_4_b_long_lvs``.
 
+Review of the next release's plan (DR 40 to DR 46)
+--------------------------------------------------
+
+The review after the ring arcs landed gave DR 40 to DR 46. DR 45's first
+half, the model loads of a sky130 unit, is built here; its second half (CI's
+fixed sample) and the other rows come with the issues that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 45
+     - A sky130 unit took 43 model loads with the rings (one deck a pin, gate decks, one
+       process an arc and a ring), and a load of sky130's combined library dominated the
+       pins' and gates' ngspice time, so the next release's units would pass the 120
+       core-min of a CI run.
+     - high
+     - Three processes a cell and unit and one a ring: every pin's points in one deck;
+       gate 2's runs at the final grids' held-out slews and s2 with the cell's ring arcs in a
+       second; gate 2's runs at the ring slews in a third after the rings. One bench a cell,
+       which every point sets whole. ``make bench`` on clean clones: 258 decks and
+       model loads before (commit 438fead), 144 after (commit 73300ba, 24 a unit);
+       loading 46% of 3701.5 s of ngspice time before and 32% of 3308.3 s after; a unit
+       9.65 to 10.83 core-min before and 8.39 to 9.97 after; CPU time of the units and
+       ``make check`` 83.8 core-min before and 76.3 after, against 120.
+     - ``process-one-deck``, ``process-bench-by-pin``, ``process-pins-alone``,
+       ``process-gate-same-bench``, ``process-arc-bench``, ``process-bench-refused``,
+       ``process-gate-files``, ``process-ring-gate-none``, ``process-deck-kind``; ``make
+       bench`` on clean clones before and after; gate 2's scalar rows on every unit.
+
 Departures from the plan
 ------------------------
 
@@ -839,4 +874,25 @@ Departures from the plan
 - ``nand4b_4_b_long_arcs`` is no longer declared (R7).
 - The shipped-capacitance copy of the library is made by editing the lines
   that ``merge_library`` writes, and it is never committed.
-
+- The plan had two processes a cell and one for a unit's six rings. The
+  ring slews that gate 2 holds out (issue 27) exist only after the rings,
+  and the rings need the arc tables of the cell's second process, so gate
+  2's runs at the ring slews are a third process a cell. The six rings keep
+  a process each: a2111oi_1's ring at plain tt beside five idle copies of
+  itself ran its transient in 38.4 s against 4.5 s alone (its period
+  unchanged), because ngspice evaluates every device at every step, while
+  a model load takes about 7 s. A unit thus loads the models 24 times, not
+  13.
+- Every input and three-state output has its source through ``rdrv``, and
+  each point sets every ``rdrv``, load, pull and integrator leak of the
+  cell's bench with ``alter``, so that a point runs on the same circuit in
+  either process and after any other point. In an arc point the
+  integrators are shunted by 1 Ohm: with their capacitors in the step
+  control, xor3_1 A-X's delay at its largest load (329 fF, plain ss) moved
+  by 0.2% against the arc's deck of its own. Shunted, the arc tables equal
+  the old ones within 2.6e-5. A probe of that point at a tenth of the
+  maximum step (100 ps) read the rise's 50% crossing at 2.0818 ns, against
+  2.0759 ns in the old bench and 2.0798 ns with the integrators reading, and
+  the fall's 10.9 ps earlier: at the largest loads the arc tables carry a
+  step error of a few tenths of a percent, which this change neither adds
+  nor mends.

@@ -1,5 +1,4 @@
-* cinaudit arc blocks: each arc point runs in its cell's gate deck (gate.sp), on the bench
-* of charge.sp
+* cinaudit arc blocks
 
 *@ point
 * point {point}: {what}

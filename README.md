@@ -812,7 +812,7 @@ patched arc, or when no configuration declares one.
 |---|---|
 | `cinaudit/` | the Tcl package |
 | `bin/cinaudit` | the command line that make calls |
-| `templates/` | the ngspice deck templates (`charge.sp` blocks, `pincap.sp`, `gate.sp`, `arc.sp`, `ring.sp`, `stages.sp`) |
+| `templates/` | the ngspice deck templates (`charge.sp` and `arc.sp` blocks, `pincap.sp`, `gate.sp`, `ring.sp`, `stages.sp`) |
 | `sta/` | the OpenSTA script of the rings' periods |
 | `extract/` | the Magic script of the extraction |
 | `netlists/` | the committed plain and extracted netlists |
@@ -946,14 +946,27 @@ with that median.
 | extracted | ss | 13.89% (10%) | left out, listed | |
 | extracted | ff | 17.69% (10%) | left out, listed | |
 
-`make bench` on a clean clone of commit d5ce2e5, 8 cores, ran 258 decks
-with 258 model loads: 186 pin and gate decks, 36 ring arc decks and 36
-ring decks. A model load took 6.2 s on average (11.6 s in the bench of
-commit 18f795b), and loading was 45% of the 3580.7 s of ngspice time. Pins
-and gates took 4.45 to 6.17 core-minutes a unit against the budget of 6,
-and extracted ff (6.17) is over it. Ring arcs took 1.85 to 2.39 and rings
-2.33 to 2.71 core-minutes a unit, 4.2 to 5.0 together against 10. One ring's process took 0.23 (a2111oi_1, plain ff) to
-0.64 core-minutes (nand4b_4, extracted ff). The six units took 66.0
-core-minutes of CPU time and `make check` (the tests, `make lvs`, the gates
-and both signoff runs with their ten faults) 16.1, 82.0 in all against
-120. The units ran in 581 s and `make check` in 592 s on the 8 cores.
+`make bench` ran on a clean clone of commit 438fead (one deck a pin, gate
+decks, one process an arc) and then on one of commit 73300ba (the cell's
+processes), both with this tree's `tools/bench.tcl` and `deck_kind` (copied
+into the older clone), on the same 8 cores with nothing else running.
+
+| figure | 438fead | 73300ba |
+|---|---|---|
+| decks and model loads, all six units | 258 (a unit: 24 pin, 7 gate, 6 arc and 6 ring decks) | 144 (a unit: 6 pins, 6 gate-and-arc, 6 ring-slew gate and 6 ring processes) |
+| ngspice time (elapsed, one thread a run) | 3701.5 s | 3308.3 s |
+| model loading | 1719.4 s (46%) | 1046.0 s (32%) |
+| transient analysis | 1880.8 s (51%) | 2149.1 s (65%) |
+| ngspice time a unit, against 16 | 9.65 to 10.83 core-min | 8.39 to 9.97 core-min |
+| CPU time of the units, `make check`, in all, against 120 | 68.3, 15.5, 83.8 core-min | 59.9, 16.4, 76.3 core-min |
+| wall time of the units and of `make check` | 610 s, 570 s | 552 s, 632 s |
+
+A load took 6.4 to 7.6 s on average by kind of deck, not the 11.6 s of
+the bench at commit 18f795b, so the loads saved weigh less than the plan
+expected. The rings, the same decks in both runs, took 8% more ngspice time
+in the second, which is the spread of elapsed times between runs on this
+machine, and most of the rise in transient time. A run of one xor3_1 arc
+point on an idle machine took 0.0800 s of transient analysis with no
+integrators and 0.0807 s with them shunted. The largest single processes
+were mux4_2's gate runs and ring arcs at extracted ss (0.75 core-min) and
+nand4b_4's ring at extracted ff (0.73).
