@@ -61,3 +61,14 @@ proc cinaudit::check_pin_values {cmd arg pairs pins} {
     }
     return $pairs
 }
+
+# CELL -corner CORNER of a command that characterises a cell
+proc cinaudit::cell_command_args {cmd arglist} {
+    parse_key_args $cmd arglist keys {-corner} flags {}
+    check_argc $cmd $arglist 1 CELL
+    set cellname [lindex $arglist 0]
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    corner $keys(-corner) $cmd
+    cell $cellname $cmd
+    return [list $cellname $keys(-corner)]
+}

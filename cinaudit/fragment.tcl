@@ -37,13 +37,8 @@ proc cinaudit::read_dict_file {file what} {
 proc cinaudit::char_cell {args} {
     variable results
     set cmd char_cell
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 1 CELL
-    set cellname [lindex $args 0]
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set cl [cell $cellname $cmd]
-    set nl [dict get $cl netlist]
+    lassign [cell_command_args $cmd $args] cellname cn
+    set nl [dict get [cell $cellname] netlist]
 
     # every pin in one ngspice process
     set all [char_pins $cellname [measured_pins $cellname] $cn $cmd]

@@ -73,14 +73,9 @@ proc cinaudit::gate_rows_of {points vals cn where} {
 # held-out slews of the final grids and at s2, and the cell's ring arcs
 proc cinaudit::char_gate {args} {
     set cmd char_gate
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 1 CELL
-    set cellname [lindex $args 0]
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
-    set cl [cell $cellname $cmd]
-    set nl [dict get $cl netlist]
+    lassign [cell_command_args $cmd $args] cellname cn
+    set c [corner $cn]
+    set nl [dict get [cell $cellname] netlist]
 
     set id 0
     set points {}
@@ -93,19 +88,10 @@ proc cinaudit::char_gate {args} {
     }
     set aid 0
     set parts [lmap arc [cell_arcs $cellname] {arc_part $cellname $arc $cn aid}]
-
-    set texts [lmap pt $points {dict get $pt text}]
-    set expect [concat {*}[lmap pt $points {dict get $pt expect}]]
-    foreach part $parts {
-        foreach pt [dict get $part points] {
-            lappend texts [dict get $pt text]
-            lappend expect {*}[dict get $pt expect]
-        }
-    }
     set arcs [join [lmap part $parts {dict get $part plan arc}] ,]
-    set deck [charge_deck gate.sp $cellname $cn $texts [dict create generator char_gate \
-        what "gate runs at the held-out slews and s2[expr {$arcs eq "" ? "" : ", ring arcs $arcs"}]"]]
-    set vals [run_deck $deck [dict get $cl netlist_file] $cn $expect [run_folder $cellname $cn]]
+    set vals [run_points gate.sp $cellname $cn [concat $points {*}[lmap part $parts {dict get $part points}]] \
+        [dict create generator char_gate \
+            what "gate runs at the held-out slews and s2[expr {$arcs eq "" ? "" : ", ring arcs $arcs"}]"]]
 
     set where "$cmd $cellname ($cn, $nl)"
     set out [gate_rows_of $points $vals $cn $where]
@@ -125,14 +111,9 @@ proc cinaudit::char_gate {args} {
 # cell's pins, in a process of their own; no deck where no ring uses the cell
 proc cinaudit::char_ring_gate {args} {
     set cmd char_ring_gate
-    parse_key_args $cmd args keys {-corner} flags {}
-    check_argc $cmd $args 1 CELL
-    set cellname [lindex $args 0]
-    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
-    set cl [cell $cellname $cmd]
-    set nl [dict get $cl netlist]
+    lassign [cell_command_args $cmd $args] cellname cn
+    set c [corner $cn]
+    set nl [dict get [cell $cellname] netlist]
 
     set id 0
     set points {}
@@ -150,10 +131,8 @@ proc cinaudit::char_ring_gate {args} {
     }
     set out [dict create]
     if {[llength $points]} {
-        set deck [charge_deck gate.sp $cellname $cn [lmap pt $points {dict get $pt text}] \
+        set vals [run_points gate.sp $cellname $cn $points \
             [dict create generator char_ring_gate what "gate runs at the ring slews"]]
-        set vals [run_deck $deck [dict get $cl netlist_file] $cn [concat {*}[lmap pt $points {dict get $pt expect}]] \
-            [run_folder $cellname $cn]]
         set out [gate_rows_of $points $vals $cn "$cmd $cellname ($cn, $nl)"]
     }
     write_dict_file [build_path gate $nl $cn $cellname.rings.tcl] $out \

@@ -707,6 +707,13 @@ proc cinaudit::charge_deck {template cellname cn texts head} {
         points [join $texts \n]]]]
 }
 
+# the points in one deck on the cell's bench, one ngspice process
+proc cinaudit::run_points {template cellname cn points head} {
+    set deck [charge_deck $template $cellname $cn [lmap pt $points {dict get $pt text}] $head]
+    return [run_deck $deck [dict get [cell $cellname] netlist_file] $cn \
+        [concat {*}[lmap pt $points {dict get $pt expect}]] [run_folder $cellname $cn]]
+}
+
 proc cinaudit::pin_slews {cellname pin corner_name} {
     set p [plan $cellname $pin]
     if {[llength [dict get $p slews]]} { return [dict get $p slews] }

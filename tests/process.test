@@ -147,6 +147,15 @@ test process-ring-gate-none {a cell that no ring uses gets an empty file of ring
     file delete $r
 } -result {{} 1 0}
 
+test process-command-args {the cell commands refuse a missing -corner, an unknown corner or cell, and a second cell} -body {
+    set out {}
+    foreach a [list [list $::ebufn] [list $::ebufn -corner no_such_corner] [list no_such_cell -corner tt] \
+                   [list $::ebufn sky130_fd_sc_hd__fa_1 -corner tt]] {
+        lappend out [catch {char_ring_gate {*}$a} msg] [string range $msg 0 [string first : $msg]]
+    }
+    set out
+} -result {1 char_ring_gate: 1 char_ring_gate: 1 char_ring_gate: 1 char_ring_gate:}
+
 # make bench's deck kinds
 
 test process-deck-kind {make bench names each deck's kind from its title, this tree's and the one-deck-a-pin tree's, and fails on any other} -body {

@@ -776,7 +776,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `period.test` | gate 3 just past 10% on both sides, an edge that differs, a stage that OpenSTA does not carry, the worst ring and the stage that contributes most with unequal values in both orders, a ring with no STA period at a written corner, a left-out arc's row that names its ring or does not; s2 by the rings' rule; the ring fault's corner (no unit in its build, no configuration, a unit of the other netlist, a patch that names no cell, a garbled configuration) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
 | `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
-| `process.test` | the cell's processes on ebufn_8 and fa_1: every point of three pins in one deck with one model load, each point setting the whole bench; an A point and a Z point in one deck each on its own bench; Z's figures after A's points in one deck equal to those of a deck of its own within 1 ppm; gate 2's run at s2 with the same bench, sources and transient as the pin's s2 point; an arc point's bench; benches refused (a driven pin without a source, a load on a driven or unknown output, a pull on an output that is not three-state, a garbled `integrate`, an arc state short of a level); gate 2 reading both processes' files and failing on a missing one; a cell that no ring uses getting no ring-slew deck; `make bench`'s deck kinds, and titles of no kind failing |
+| `process.test` | the cell's processes on ebufn_8 and fa_1: every point of three pins in one deck with one model load, each point setting the whole bench; an A point and a Z point in one deck each on its own bench; Z's figures after A's points in one deck equal to those of a deck of its own within 1 ppm; gate 2's run at s2 with the same bench, sources and transient as the pin's s2 point; an arc point's bench; benches refused (a driven pin without a source, a load on a driven or unknown output, a pull on an output that is not three-state, a garbled `integrate`, an arc state short of a level); gate 2 reading both processes' files and failing on a missing one; a cell that no ring uses getting no ring-slew deck; the cell commands' argument errors; `make bench`'s deck kinds, and titles of no kind failing |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
 | `lvs.test` | `make lvs` on the committed a2111oi_1 and on its changed copies in `tests/cases/lvs/`: one device's L changed, two ports exchanged in the `.subckt` order, the nets of two ports exchanged, a drain area changed; netgen's reports read back (a match, a property error, a pin mismatch, a truncated and an empty report); Magic's SPICE edited (ports, `#`, a name clash, a continuation line, no `.ends`, no first line), a cell with no layout, and capacitor values |
 | `netlists.test` | the capacitors on a pin's net split by the far node against a hand sum, a source or drain on the net, the wiring hand check just past both limits and its bounds by hand, a garbled value, a missing extracted netlist, and one row of `reports/netlists.txt` read back against the written samples and the netlist's lines |
