@@ -7,7 +7,8 @@ define_kit sky130A \
     -liberty_dir libs.ref/sky130_fd_sc_hd/lib \
     -mag libs.ref/sky130_fd_sc_hd/mag \
     -magicrc libs.tech/magic/sky130A.magicrc \
-    -netgen libs.tech/netgen/sky130A_setup.tcl
+    -netgen libs.tech/netgen/sky130A_setup.tcl \
+    -netlists {plain plain extracted extracted}
 
 # s2 is the median input slew of the corner's ring stages over the rings of
 # both netlists, rounded to 10 ps (make gates checks it against build/rings);
@@ -25,3 +26,26 @@ define_corner ss -kit sky130A -liberty sky130_fd_sc_hd__ss_100C_1v60.lib -models
 # ff: median 49.18 ps, ring slews 17.4 to 372.6 ps
 define_corner ff -kit sky130A -liberty sky130_fd_sc_hd__ff_n40C_1v95.lib -models ff \
     -slews {0.015 0.05 0.5}
+
+define_kit ihp-sg13g2 \
+    -library sg13g2_stdcell \
+    -models libs.tech/ngspice/models/cornerMOSlv.lib \
+    -spiceinit libs.tech/ngspice/.spiceinit \
+    -spice libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+    -lef libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+    -liberty_dir libs.ref/sg13g2_stdcell/lib \
+    -gds libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+    -magicrc libs.tech/magic/ihp-sg13g2.magicrc \
+    -netgen libs.tech/netgen/ihp-sg13g2_setup.tcl \
+    -netlists {sg13g2-plain plain}
+
+# The kit names no model section for its Liberty corners, so the sections
+# follow the files' names: typ on mos_tt, fast on mos_ff, slow on mos_ss.
+# Gate 1 and signoff's reference median at each corner show a wrong pick.
+# The slews are a first choice until the SG13G2 rings run.
+define_corner typ -kit ihp-sg13g2 -liberty sg13g2_stdcell_typ_1p20V_25C.lib -models mos_tt \
+    -slews {0.02 0.06 0.55}
+define_corner fast -kit ihp-sg13g2 -liberty sg13g2_stdcell_fast_1p32V_m40C.lib -models mos_ff \
+    -slews {0.02 0.05 0.5}
+define_corner slow -kit ihp-sg13g2 -liberty sg13g2_stdcell_slow_1p08V_125C.lib -models mos_ss \
+    -slews {0.02 0.09 0.8}

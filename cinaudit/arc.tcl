@@ -32,6 +32,7 @@ proc cinaudit::define_arc {args} {
     parse_key_args $cmd args keys {-points -points_at} flags {}
     check_argc $cmd $args 3 "CELL PIN OUT"
     lassign $args cellname pin out
+    if {[listed_elsewhere $cellname]} return
     set c [input_pin $cellname $pin $cmd]
     if {$out ni [dict get $c outputs]} {
         error "$cmd: $cellname $out is not an output (outputs: [dict get $c outputs])"
@@ -44,7 +45,7 @@ proc cinaudit::define_arc {args} {
             error "$cmd: -points_at needs NETLIST/CORNER N pairs, got '$keys(-points_at)'"
         }
         foreach {unit m} $keys(-points_at) {
-            if {![regexp {^(plain|extracted)/[A-Za-z0-9_]+$} $unit]} {
+            if {![regexp {^[A-Za-z0-9_-]+/[A-Za-z0-9_]+$} $unit]} {
                 error "$cmd: -points_at: '$unit' is not NETLIST/CORNER"
             }
             dict set at $unit $m

@@ -5,6 +5,10 @@ namespace eval cinaudit {
     # netlists/NETLIST/CELL.spice root, moved by tests to their cases
     variable netlist_root ""
     variable lef_text
+    # every kit's cells in the order of cells.tcl, defined or not
+    variable kit_cells [dict create]
+    # names only, no netlist read (cinaudit list)
+    variable listing 0
     array set cells {}
     array set lef_text {}
 }
@@ -16,21 +20,65 @@ proc cinaudit::netlist_file {cell netlist} {
     return [file join $base $netlist $cell.spice]
 }
 
-proc cinaudit::lef_area {lef cell} {
+# the lines between MACRO CELL and END CELL
+proc cinaudit::lef_macro {lef cell} {
     variable lef_text
     if {![info exists lef_text($lef)]} {
         set f [open $lef r]
-        set lef_text($lef) [read $f]
+        set lef_text($lef) [split [read $f] \n]
         close $f
     }
-    set re "MACRO\\s+[string map {. \\.} $cell]\\s*\n(.*?)\nEND\\s+[string map {. \\.} $cell]"
-    if {![regexp $re $lef_text($lef) -> body]} {
-        error "no MACRO $cell in $lef"
+    set body {}
+    set inside 0
+    foreach l $lef_text($lef) {
+        set w [regexp -all -inline {\S+} $l]
+        if {!$inside} {
+            if {[llength $w] == 2 && [lindex $w 0] eq "MACRO" && [lindex $w 1] eq $cell} { set inside 1 }
+            continue
+        }
+        if {[llength $w] == 2 && [lindex $w 0] eq "END" && [lindex $w 1] eq $cell} {
+            return [join $body \n]
+        }
+        lappend body $l
     }
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $body -> w h]} {
+    error "no MACRO $cell in $lef"
+}
+
+proc cinaudit::lef_area {lef cell} {
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [lef_macro $lef $cell] -> w h]} {
         error "MACRO $cell in $lef has no SIZE"
     }
     return [expr {$w * $h}]
+}
+
+# supply pins of a macro as pg_pin dicts, each its own voltage name
+proc cinaudit::lef_pg_pins {lef cell} {
+    set out {}
+    set pin ""
+    foreach l [split [lef_macro $lef $cell] \n] {
+        set w [regexp -all -inline {\S+} $l]
+        if {$pin eq ""} {
+            if {[lindex $w 0] eq "PIN" && [llength $w] == 2} {
+                set pin [lindex $w 1]
+                set use ""
+            }
+            continue
+        }
+        if {[lindex $w 0] eq "USE" && [llength $w] >= 2} {
+            set use [string toupper [string trimright [lindex $w 1] ";"]]
+        } elseif {$w eq [list END $pin]} {
+            switch -- $use {
+                POWER { set type primary_power }
+                GROUND { set type primary_ground }
+                default { set type "" }
+            }
+            if {$type ne ""} {
+                lappend out [dict create name $pin pg_type $type voltage_name $pin related_bias_pin "" source lef]
+            }
+            set pin ""
+        }
+    }
+    return $out
 }
 
 proc cinaudit::define_cell {args} {
@@ -38,20 +86,33 @@ proc cinaudit::define_cell {args} {
     variable cell_order
     variable corner_order
     variable current_netlist
+    variable kit_cells
+    variable listing
     set cmd define_cell
-    parse_key_args $cmd args keys {-netlist -lef -corner} flags {}
+    parse_key_args $cmd args keys {-netlist -lef -corner -kit} flags {}
     check_argc $cmd $args 1 "a cell name"
     set cell [lindex $args 0]
     set nlkind [expr {[info exists keys(-netlist)] ? $keys(-netlist) : $current_netlist}]
-    if {$nlkind ni {plain extracted}} {
-        error "$cmd: -netlist must be plain or extracted, got '$nlkind'"
-    }
-
-    # Liberty, netlist and LEF
+    netlist_of $nlkind $cmd
     if {![llength $corner_order]} {
         error "$cmd: $cell: no corner defined yet; define_corner comes first (corners.tcl)"
     }
-    set c [corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex $corner_order 0]}] $cmd]
+
+    # another kit's cell is only listed, because its netlists are not this one's
+    set kitname [expr {[info exists keys(-kit)] ? $keys(-kit) : [dict get [corner [lindex $corner_order 0]] kit]}]
+    set kit [kit $kitname $cmd]
+    if {![llength [kit_corners $kitname]]} {
+        error "$cmd: $cell: kit $kitname has no corner defined"
+    }
+    if {![dict exists $kit_cells $kitname] || $cell ni [dict get $kit_cells $kitname]} {
+        dict lappend kit_cells $kitname $cell
+    }
+    if {$listing || [netlist_kit $nlkind] ne $kitname} {
+        return $cell
+    }
+
+    # Liberty, netlist and LEF
+    set c [corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex [kit_corners $kitname] 0]}] $cmd]
     set lib [dict get $c liberty]
     set nlfile [netlist_file $cell $nlkind]
     if {[catch {liberty_cell $lib $cell} group]} {
@@ -63,16 +124,34 @@ proc cinaudit::define_cell {args} {
     if {[catch {read_netlist $nlfile $cell} nl]} {
         error "$cmd: $cell: $nl"
     }
-    set kit [kit [dict get $c kit] $cmd]
     set lef [expr {[info exists keys(-lef)] ? $keys(-lef) : [dict get $kit lef]}]
     if {[catch {lef_area $lef $cell} area]} {
         error "$cmd: $cell: $area"
     }
 
-    # pins against ports
+    # supplies from the pg_pin groups, else from the LEF where the header
+    # has no voltage_map
     set pins [liberty_pins $group]
-    set pg [liberty_pg_pins $group]
+    set pg [lmap p [liberty_pg_pins $group] {dict set p source liberty}]
     set ports [dict get $nl ports]
+    if {![llength $pg] && ![llength [dict get $c header voltage_map]]} {
+        if {[catch {lef_pg_pins $lef $cell} pg]} {
+            error "$cmd: $cell: $pg"
+        }
+        set types [lmap p $pg {dict get $p pg_type}]
+        foreach type {primary_power primary_ground} use {POWER GROUND} {
+            if {$type ni $types} {
+                error "$cmd: $cell: no supply: $lib has no voltage_map and no pg_pin, and MACRO $cell in $lef has no USE $use pin"
+            }
+        }
+        foreach p $pg {
+            if {[dict get $p name] ni $ports} {
+                error "$cmd: $cell: LEF supply pin [dict get $p name] ([dict get $p pg_type]) is not a port of $nlfile (ports: $ports)"
+            }
+        }
+    }
+
+    # pins against ports
     set inputs {}
     set outputs {}
     foreach p $pins {
@@ -97,7 +176,7 @@ proc cinaudit::define_cell {args} {
             if {[dict get $p name] eq $port} { set known 1 }
         }
         if {!$known} {
-            error "$cmd: $cell: port $port of $nlfile is neither a pin nor a pg_pin in $lib"
+            error "$cmd: $cell: port $port of $nlfile is neither a pin nor a supply pin of $lib or $lef"
         }
     }
 
@@ -122,9 +201,48 @@ proc cinaudit::define_cell {args} {
     }
     set cells($cell) [dict create name $cell netlist $nlkind netlist_file $nlfile ports $ports \
         pins $pins pg_pins $pg inputs $inputs outputs $outputs tristate $tristate functions $funcs area $area \
-        liberty $lib plans {}]
+        liberty $lib kit $kitname plans {}]
     if {$cell ni $cell_order} { lappend cell_order $cell }
     return $cell
+}
+
+# each supply pin's voltage at a corner: the header's voltage_map where it
+# has one, else the LEF's power pins at nom_voltage and ground pins at 0 V
+proc cinaudit::supply_volts {cellname cn} {
+    set cl [cell $cellname]
+    set c [corner $cn]
+    set h [dict get $c header]
+    set vmap [dict get $h voltage_map]
+    set out [dict create]
+    foreach pg [dict get $cl pg_pins] {
+        set vn [dict get $pg voltage_name]
+        if {[dict exists $vmap $vn]} {
+            set v [dict get $vmap $vn]
+        } elseif {[llength $vmap] || [dict get $pg source] ne "lef"} {
+            error "$cellname: pg_pin [dict get $pg name]: no voltage_map for $vn in [dict get $c liberty]"
+        } elseif {[dict get $pg pg_type] eq "primary_power"} {
+            set v [dict get $h nom_voltage]
+        } else {
+            set v 0
+        }
+        dict set out [dict get $pg name] $v
+    }
+    return $out
+}
+
+# a cell listed in cells.tcl but not read: another kit's, or any while listing
+proc cinaudit::listed_elsewhere {name} {
+    variable cells
+    if {[info exists cells($name)]} { return 0 }
+    return [expr {[cell_kit $name] ne ""}]
+}
+
+proc cinaudit::cell_kit {name} {
+    variable kit_cells
+    dict for {k names} $kit_cells {
+        if {$name in $names} { return $k }
+    }
+    return ""
 }
 
 proc cinaudit::cell {name {cmd cell}} {

@@ -130,20 +130,44 @@ proc cinaudit::cache_dir {} {
     return $d
 }
 
-# give every run folder the kit's set lines and one thread, because ngspice
-# reads the .spiceinit of the folder it runs in
+# give every run folder the kit's set and osdi lines and one thread, because
+# ngspice reads the .spiceinit of the folder it runs in. $PDK is written as
+# the kit's own name, because a shell of another kit sets it to that kit.
 proc cinaudit::spiceinit_text {kit} {
     set f [open [dict get $kit spiceinit] r]
     set lines {}
     foreach l [split [read $f] \n] {
-        if {[regexp {^\s*set\s} $l]} { lappend lines [string trim $l] }
+        set l [string trim $l]
+        if {[regexp {^set\s} $l]} {
+            lappend lines $l
+        } elseif {[regexp {^osdi\s} $l]} {
+            lappend lines [string map [list {$PDK/} "[dict get $kit name]/" {${PDK}/} "[dict get $kit name]/"] $l]
+        }
     }
     close $f
     if {![llength $lines]} {
-        error "kit [dict get $kit name]: [dict get $kit spiceinit] has no set lines"
+        error "kit [dict get $kit name]: [dict get $kit spiceinit] has no set or osdi lines"
     }
     lappend lines "set num_threads=1"
     return "* written by cinaudit from the kit's [file tail [dict get $kit spiceinit]], with one thread\n[join $lines \n]\n"
+}
+
+# the files that the osdi lines of a .spiceinit text load, through $PDK_ROOT
+proc cinaudit::osdi_files {init} {
+    set out {}
+    foreach l [split $init \n] {
+        if {![regexp {^osdi\s+(.+)$} [string trim $l] -> path]} continue
+        set path [string trim $path " '\""]
+        set path [string map [list {$PDK_ROOT} [pdk_root osdi] {${PDK_ROOT}} [pdk_root osdi]] $path]
+        if {[string first {$} $path] >= 0} {
+            error "osdi line '$l': cannot expand $path"
+        }
+        if {![file readable $path]} {
+            error "osdi line '$l': no such file $path"
+        }
+        lappend out $path
+    }
+    return $out
 }
 
 # write under a temporary name and rename, so that a killed run leaves no
@@ -204,9 +228,10 @@ namespace eval cinaudit {
 proc cinaudit::deck_key {deck netlists corner_name} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
-    set parts [list $deck {*}[lmap f $netlists {sha256_file $f}] [spiceinit_text $kit] [ngspice_version]]
+    set init [spiceinit_text $kit]
+    set parts [list $deck {*}[lmap f $netlists {sha256_file $f}] $init [ngspice_version]]
     set kroot [file dirname [dict get $kit root]]
-    foreach f [dict get $c closure] {
+    foreach f [concat [dict get $c closure] [osdi_files $init]] {
         lappend parts "[model_key_path $kroot $f] [sha256_file $f]"
     }
     return [sha256_text [join $parts \n]]
@@ -333,12 +358,14 @@ proc cinaudit::run_deck_once {deck netlists corner_name expect rundir} {
     return $keep
 }
 
-# ngspice cost for make bench
-proc cinaudit::log_cost {text where} {
+# ngspice cost for make bench, with the transient rate when asked
+proc cinaudit::log_cost {text where {rate 0}} {
     set circuits 0
     set elapsed {}
     set load {}
     set tran {}
+    set accepted {}
+    set equations {}
     foreach l [split $text \n] {
         if {[string match "Circuit: *" $l]} {
             incr circuits
@@ -348,6 +375,10 @@ proc cinaudit::log_cost {text where} {
             lappend load $v
         } elseif {[regexp {^Transient analysis time = (\S+)\s*$} $l -> v]} {
             lappend tran $v
+        } elseif {[regexp {^Accepted timepoints = (\S+)\s*$} $l -> v]} {
+            lappend accepted $v
+        } elseif {[regexp {^Circuit Equations = (\S+)\s*$} $l -> v]} {
+            lappend equations $v
         }
     }
 
@@ -379,6 +410,34 @@ proc cinaudit::log_cost {text where} {
     set sum [dict create elapsed [lindex $elapsed end] load 0.0 tran 0.0 loads $loads]
     foreach v $load { dict set sum load [expr {[dict get $sum load] + $v}] }
     foreach v $tran { dict set sum tran [expr {[dict get $sum tran] + $v}] }
+    if {!$rate} {
+        return $sum
+    }
+
+    # transient rate over every block
+    foreach {name values least} [list "accepted timepoints" $accepted 0 "circuit equations" $equations 1] {
+        if {[llength $values] != $loads} {
+            error "$where: $loads netlist load(s) but [llength $values] $name line(s), so no transient rate"
+        }
+        foreach v $values {
+            if {![regexp {^(0|[1-9][0-9]*)$} $v] || $v < $least} {
+                error "$where: $name '$v' is not a count of $least or more, so no transient rate"
+            }
+        }
+    }
+    set points 0
+    set products 0
+    foreach n $accepted e $equations {
+        incr points $n
+        incr products [expr {$n * $e}]
+    }
+    if {!$points || [dict get $sum tran] <= 0} {
+        error "$where: $points accepted timepoints in [dict get $sum tran] s of transient analysis, so no transient rate"
+    }
+    dict set sum timepoints $points
+    dict set sum equations [tcl::mathfunc::max {*}$equations]
+    dict set sum ms_per_timepoint [expr {1e3 * [dict get $sum tran] / $points}]
+    dict set sum us_per_equation_timepoint [expr {1e6 * [dict get $sum tran] / $products}]
     return $sum
 }
 

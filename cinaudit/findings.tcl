@@ -35,7 +35,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     set out {}
 
     # over_bound
-    set bound [dict get $OVER_BOUND $netlist]
+    set bound [dict get $OVER_BOUND [bar_kind $netlist]]
     foreach kind {capacitance rise_capacitance fall_capacitance} {
         if {![dict exists $ship $kind]} continue
         set s [dict get $ship $kind]
@@ -123,7 +123,7 @@ proc cinaudit::findings_rules {netlist} {
     variable SLEW_SENSITIVE
     variable MILLER_DOMINATED
     variable METHODS_DISAGREE
-    return "over_bound |e| > [share [dict get $OVER_BOUND $netlist]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]; methods_disagree |C_peer - C0_50| > [share $METHODS_DISAGREE] of C0_50"
+    return "over_bound |e| > [share [dict get $OVER_BOUND [bar_kind $netlist]]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]; methods_disagree |C_peer - C0_50| > [share $METHODS_DISAGREE] of C0_50"
 }
 
 proc cinaudit::report_args {cmd argv} {

@@ -99,7 +99,14 @@ proc cinaudit::write_fragment {args} {
         lappend L "            function : \"[dict get $pd function]\";"
         lappend L "            three_state : \"[dict get $pd three_state]\";"
         lappend L "            capacitance : [lib_num [expr {[dict get $w capacitance] / $cu}]];"
-        lappend L "            /* capacitance and receiver tables: the mean over [join [dict keys [dict get $r levels]] { and }], driver disabled by [dict get $pd three_state], no load on $pin */"
+        set what capacitance
+        foreach e {rise fall} {
+            if {[dict exists $w ${e}_capacitance]} {
+                lappend L "            ${e}_capacitance : [lib_num [expr {[dict get $w ${e}_capacitance] / $cu}]];"
+                set what "capacitances"
+            }
+        }
+        lappend L "            /* $what and receiver tables: the mean over [join [dict keys [dict get $r levels]] { and }], driver disabled by [dict get $pd three_state], no load on $pin */"
     } else {
         lappend L "            direction : \"input\";"
         lappend L "            capacitance : [lib_num [expr {[dict get $w capacitance] / $cu}]];"
@@ -147,6 +154,7 @@ proc cinaudit::write_fragment {args} {
 # units, thresholds and conditions from the shipped header
 proc cinaudit::library_header {cn netlist {arc_grids {}}} {
     variable defined_attributes
+    variable cell_order
     set c [corner $cn]
     set h [dict get $c header]
     set L {}
@@ -180,7 +188,18 @@ proc cinaudit::library_header {cn netlist {arc_grids {}}} {
         lappend L "        tree_type : \"[dict get $h oc_tree_type]\";"
     }
     lappend L "    \}"
-    foreach {n v} [dict get $h voltage_map] {
+    # the shipped voltage_map, else one from the cells' LEF supplies
+    set vmap [dict get $h voltage_map]
+    if {![llength $vmap]} {
+        foreach cellname $cell_order {
+            dict for {pin v} [supply_volts $cellname $cn] {
+                foreach pg [dict get [cell $cellname] pg_pins] {
+                    if {[dict get $pg name] eq $pin} { dict set vmap [dict get $pg voltage_name] $v }
+                }
+            }
+        }
+    }
+    foreach {n v} $vmap {
         lappend L "    voltage_map (\"$n\", $v);"
     }
 

@@ -10,10 +10,11 @@ namespace eval cinaudit {
 # gate bounds
 proc cinaudit::kit_median_ok {median netlist} {
     variable KIT_MEDIAN_BAR
-    if {![dict exists $KIT_MEDIAN_BAR $netlist]} {
+    set kind [bar_kind $netlist]
+    if {![dict exists $KIT_MEDIAN_BAR $kind]} {
         error "kit median: no bar for netlist '$netlist'"
     }
-    return [expr {$median <= [dict get $KIT_MEDIAN_BAR $netlist]}]
+    return [expr {$median <= [dict get $KIT_MEDIAN_BAR $kind]}]
 }
 
 proc cinaudit::heldout_ok {model direct} {
@@ -250,9 +251,17 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
                 lappend rows [gate_row $cellname $pin $e $kind $s $m $d [heldout_ok $m $d] $h]
             }
 
-            # scalar at s2
-            if {[dict get $r bench] eq "disabled"} continue
-            if {![dict exists $w ${e}_capacitance]} {
+            # scalar at s2, on a disabled driver only where the shipped pin has it
+            if {[dict get $r bench] eq "disabled"} {
+                set has [dict exists [shipped_caps $cn $cellname $pin] ${e}_capacitance]
+                if {$has && ![dict exists $w ${e}_capacitance]} {
+                    error "gate 2: $cellname $pin has no ${e}_capacitance, which the shipped pin has"
+                }
+                if {!$has && [dict exists $w ${e}_capacitance]} {
+                    error "gate 2: $cellname $pin has ${e}_capacitance, which the shipped pin does not have"
+                }
+                if {!$has} continue
+            } elseif {![dict exists $w ${e}_capacitance]} {
                 error "gate 2: $cellname $pin has no ${e}_capacitance"
             }
             set d [lindex [{*}$direct $s2] $ei]
@@ -262,11 +271,6 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
 
         # disabled driver, capacitance at s2
         if {[dict get $r bench] eq "disabled"} {
-            foreach k {rise_capacitance fall_capacitance} {
-                if {[dict exists $w $k]} {
-                    error "gate 2: $cellname $pin has $k, which a disabled driver's pin does not get"
-                }
-            }
             if {![dict exists $w capacitance]} {
                 error "gate 2: $cellname $pin has no capacitance"
             }
@@ -367,7 +371,7 @@ proc cinaudit::gate1 {cn netlist} {
     variable KIT_MEDIAN_BAR
     set errs [kit_errors $cn]
     set med [median [lmap x $errs {expr {abs([lindex $x 5])}}]]
-    return [list $med [llength $errs] [dict get $KIT_MEDIAN_BAR $netlist] [kit_median_ok $med $netlist]]
+    return [list $med [llength $errs] [dict get $KIT_MEDIAN_BAR [bar_kind $netlist]] [kit_median_ok $med $netlist]]
 }
 
 # signoff/pending rows

@@ -2,7 +2,9 @@ namespace eval cinaudit {
     variable kits
     variable corners
     variable corner_order {}
+    variable netlists
     array set kits {}
+    array set netlists {}
     array set corners {}
 }
 
@@ -16,8 +18,11 @@ proc cinaudit::pdk_root {cmd} {
 
 proc cinaudit::define_kit {args} {
     variable kits
+    variable netlists
     set cmd define_kit
-    parse_key_args $cmd args keys {-library -models -spiceinit -spice -lef -liberty_dir -mag -magicrc -netgen} flags {}
+    set files {-models -spiceinit -spice -lef -liberty_dir -magicrc -netgen}
+    set optional {-mag -gds}
+    parse_key_args $cmd args keys [concat -library -netlists $files $optional] flags {}
     check_argc $cmd $args 1 "a kit name"
     set name [lindex $args 0]
     set root [file join [pdk_root $cmd] $name]
@@ -25,25 +30,69 @@ proc cinaudit::define_kit {args} {
         error "$cmd: no kit '$name': $root is not a directory (PDK_ROOT=[pdk_root $cmd])"
     }
     set k [dict create name $name root $root]
-    foreach key {-library -models -spiceinit -spice -lef -liberty_dir -mag -magicrc -netgen} {
+    foreach key [concat -library -netlists $files] {
         if {![info exists keys($key)]} {
             error "$cmd: $name: $key is required"
         }
+    }
+    dict set k library $keys(-library)
+    foreach key [concat $files $optional] {
+        if {![info exists keys($key)]} continue
         set v $keys($key)
-        if {$key ne "-library"} {
-            set path [file join $root $v]
-            if {![file exists $path]} {
-                error "$cmd: $name: $key: no such file $path"
-            }
-            dict set k [string range $key 1 end] $path
-            # as decks write it, through $PDK_ROOT
-            dict set k [string range $key 1 end]_deck "\$PDK_ROOT/$name/$v"
-        } else {
-            dict set k library $v
+        set path [file join $root $v]
+        if {![file exists $path]} {
+            error "$cmd: $name: $key: no such file $path"
+        }
+        dict set k [string range $key 1 end] $path
+        # as decks write it, through $PDK_ROOT
+        dict set k [string range $key 1 end]_deck "\$PDK_ROOT/$name/$v"
+    }
+
+    # netlist names and kinds, each name owned by one kit
+    set nls $keys(-netlists)
+    if {![llength $nls] || [llength $nls] % 2} {
+        error "$cmd: $name: -netlists needs name and kind pairs, got '$nls'"
+    }
+    foreach {nl kind} $nls {
+        if {$kind ni {plain extracted}} {
+            error "$cmd: $name: netlist $nl: the kind must be plain or extracted, got '$kind'"
+        }
+        if {[info exists netlists($nl)] && [dict get $netlists($nl) kit] ne $name} {
+            error "$cmd: $name: netlist $nl is already a netlist of kit [dict get $netlists($nl) kit]"
         }
     }
+    foreach {nl kind} $nls {
+        set netlists($nl) [dict create kit $name kind $kind]
+    }
+    dict set k netlists [dict keys $nls]
     set kits($name) $k
     return $name
+}
+
+proc cinaudit::netlist_of {nl {cmd netlist}} {
+    variable netlists
+    if {![info exists netlists($nl)]} {
+        error "$cmd: no netlist '$nl' defined (defined: [lsort [array names netlists]])"
+    }
+    return $netlists($nl)
+}
+
+proc cinaudit::netlist_kind {nl} { return [dict get [netlist_of $nl] kind] }
+
+# the kind whose bars a netlist takes; a bare kind stands for itself
+proc cinaudit::bar_kind {nl} {
+    variable netlists
+    if {[info exists netlists($nl)]} { return [dict get $netlists($nl) kind] }
+    return $nl
+}
+proc cinaudit::netlist_kit {nl} { return [dict get [netlist_of $nl] kit] }
+
+# corners of a kit, in the order of corners.tcl
+proc cinaudit::kit_corners {kitname} {
+    variable corner_order
+    return [lmap cn $corner_order {
+        expr {[dict get [corner $cn] kit] eq $kitname ? $cn : [continue]}
+    }]
 }
 
 proc cinaudit::kit {name {cmd kit}} {
@@ -69,6 +118,9 @@ proc cinaudit::define_corner {args} {
 
     # Liberty header
     set k [kit $keys(-kit) $cmd]
+    if {[info exists corners($name)] && [dict get $corners($name) kit] ne $keys(-kit)} {
+        error "$cmd: $name is already a corner of kit [dict get $corners($name) kit]"
+    }
     set lib [file join [dict get $k liberty_dir] $keys(-liberty)]
     if {![file readable $lib]} {
         error "$cmd: $name: -liberty: no such file $lib"

@@ -275,9 +275,6 @@ proc cinaudit::liberty_header {file} {
     foreach c [lib_complexes $body voltage_map] {
         lappend vmap [lindex $c 0] [lindex $c 1]
     }
-    if {![llength $vmap]} {
-        error "liberty: $file: the header has no voltage_map"
-    }
     dict set h voltage_map $vmap
 
     # thresholds as shares of the swing

@@ -136,6 +136,9 @@ proc cinaudit::ring_named {name reason} {
 # gate 3 of one unit, and the ring rows of signoff/pending
 proc cinaudit::gate3 {netlist cn pending status} {
     variable ring_order
+    if {![llength $ring_order]} {
+        return [list 1 [list "gate 3: kit [dict get [corner $cn] kit] has no ring yet (rings.tcl), so no period is timed"]]
+    }
     set rings [dict create]
     foreach name $ring_order {
         dict set rings $name [ring_results $name $cn $netlist]
@@ -199,13 +202,20 @@ proc cinaudit::gate3_lines {status rings sta pending} {
 
 # s2 by the rings' rule
 proc cinaudit::s2_rule {cn} {
+    variable ring_order
     set c [corner $cn]
     set tu [dict get $c header time_s]
-    set rs [ring_s2 $cn]
     set s2 [lindex [dict get $c slews] 1]
+
+    # the rule holds once the kit has rings
+    if {![llength $ring_order]} {
+        return [list 1 [format "s2 rule: kit %s has no ring yet (rings.tcl), so s2 %g ns is the first choice of corners.tcl" \
+            [dict get $c kit] [expr {$s2 / $tu}]]]
+    }
+    set rs [ring_s2 $cn]
     set ok [expr {abs($s2 - [dict get $rs s2]) <= 1e-6 * $s2}]
-    set line [format "s2 rule: median input slew of the %s ring stages over both netlists %.2f ps (%d slews), rounded to 10 ps %.0f ps; s2 %g ns: %s" \
-        $cn [expr {[dict get $rs median] * 1e12}] [dict get $rs count] [expr {[dict get $rs s2] * 1e12}] \
+    set line [format "s2 rule: median input slew of the %s ring stages over the netlists %s %.2f ps (%d slews), rounded to 10 ps %.0f ps; s2 %g ns: %s" \
+        $cn [join [dict get [kit [dict get $c kit]] netlists] " and "] [expr {[dict get $rs median] * 1e12}] [dict get $rs count] [expr {[dict get $rs s2] * 1e12}] \
         [expr {$s2 / $tu}] [expr {$ok ? "pass" : "FAIL, set s2 of corner $cn to the rounded median in corners.tcl"}]]
     return [list $ok $line]
 }

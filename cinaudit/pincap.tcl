@@ -47,6 +47,7 @@ proc cinaudit::define_pin_cap {args} {
     parse_key_args $cmd args keys {-slews -load -pull} flags {}
     check_argc $cmd $args 2 "CELL PIN"
     lassign $args cellname pin
+    if {[listed_elsewhere $cellname]} return
     set c [measured_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
     set h [liberty_header [dict get $c liberty]]
@@ -580,17 +581,12 @@ proc cinaudit::cell_frame {tpl cellname corner_name} {
     variable OPEN_OHMS
     set c [corner $corner_name]
     set cl [cell $cellname]
-    set h [dict get $c header]
-    set vmap [dict get $h voltage_map]
+    set volts [supply_volts $cellname $corner_name]
     set sup {}
     set ground ""
     foreach pg [dict get $cl pg_pins] {
-        set vn [dict get $pg voltage_name]
-        if {![dict exists $vmap $vn]} {
-            error "$cellname: pg_pin [dict get $pg name]: no voltage_map for $vn in [dict get $c liberty]"
-        }
         lappend sup [render $tpl supply [dict create name [spice_name [dict get $pg name]] \
-            node [spice_name [dict get $pg name]] volts [num [dict get $vmap $vn]]]]
+            node [spice_name [dict get $pg name]] volts [num [dict get $volts [dict get $pg name]]]]]
         if {[dict get $pg pg_type] eq "primary_ground"} { set ground [spice_name [dict get $pg name]] }
     }
 
@@ -929,6 +925,17 @@ proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
 
     dict set r written receiver_index [dict get $grid slews]
     dict set r written capacitance [expr {([dict get $runs switch s2 rise c] + [dict get $runs switch s2 fall c]) / 2.0}]
+
+    # a disabled driver's rise and fall, the mean of its levels, only where
+    # the shipped pin has them
+    if {[dict get $p bench] eq "disabled"} {
+        set ship [shipped_caps $cn $cellname $pin]
+        foreach e {rise fall} {
+            if {[dict exists $ship ${e}_capacitance]} {
+                dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]
+            }
+        }
+    }
     dict set r miller $mil
     return $r
 }

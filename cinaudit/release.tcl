@@ -223,7 +223,7 @@ proc cinaudit::signoff_corner_libs_file {file} {
 # gate 1's corner rule
 proc cinaudit::corner_rule_problems {netlist status pending libs} {
     variable KIT_MEDIAN_BAR
-    if {![dict exists $KIT_MEDIAN_BAR $netlist]} {
+    if {![dict exists $KIT_MEDIAN_BAR [bar_kind $netlist]]} {
         error "corner rule: no netlist '$netlist' (plain or extracted)"
     }
     set config signoff/cinaudit-$netlist.toml

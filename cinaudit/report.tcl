@@ -232,7 +232,6 @@ proc cinaudit::kind_window {h kind} {
 # one row per pin, shipped kind and corner
 proc cinaudit::netlists_rows {} {
     variable cell_order
-    variable corner_order
     set rows {}
     foreach cellname $cell_order {
         set cl [cell $cellname]
@@ -247,12 +246,12 @@ proc cinaudit::netlists_rows {} {
         set fixed {}
         foreach p [dict get $cl pg_pins] { lappend fixed [dict get $p name] }
         set xall [dict create]
-        foreach cn $corner_order {
+        foreach cn [kit_corners [dict get $cl kit]] {
             dict set xall $cn [read_dict_file [build_path results extracted $cn $cellname.tcl] "extracted results of $cellname"]
         }
         foreach pin [measured_pins $cellname] {
             set wire [net_wiring $text $pin [concat $fixed [lsearch -all -inline -not -exact [dict get $cl inputs] $pin]]]
-            foreach cn $corner_order {
+            foreach cn [kit_corners [dict get $cl kit]] {
                 set h [dict get [corner $cn] header]
                 set pr [dict get [pin_results $cellname $pin $cn] written]
                 if {![dict exists $xall $cn $pin]} {
@@ -274,14 +273,15 @@ proc cinaudit::netlists_rows {} {
 }
 
 proc cinaudit::write_netlists_report {args} {
-    variable corner_order
     variable cell_order
+    variable current_netlist
     variable root
     variable WIRING_TOL
     set cmd write_netlists_report
     check_argc $cmd $args 1 FILE
     set file [lindex $args 0]
     set rows [netlists_rows]
+    set corner_order [kit_corners [netlist_kit $current_netlist]]
 
     set L {}
     set outside {}

@@ -2,6 +2,8 @@ namespace eval cinaudit {
     # NAME -> {stages {{cell C pin P out O} ...}}
     variable rings
     variable ring_order {}
+    # every kit's rings in the order of rings.tcl, defined or not
+    variable kit_rings [dict create]
     array set rings {}
     variable RING_STAGES 7
     # periods discarded as start-up, then timed
@@ -31,6 +33,7 @@ namespace eval cinaudit {
 proc cinaudit::define_ring {args} {
     variable rings
     variable ring_order
+    variable kit_rings
     variable RING_STAGES
     set cmd define_ring
     parse_key_args $cmd args keys {-stages -n} flags {}
@@ -63,6 +66,19 @@ proc cinaudit::define_ring {args} {
     set n [expr {[llength $pairs] / 2}]
     if {$n < 3} {
         error "$cmd: $name: a ring needs 3 or more stages, got $n"
+    }
+
+    # another kit's ring is only listed
+    set elsewhere [lmap {cellname pin} $pairs {listed_elsewhere $cellname}]
+    if {1 in $elsewhere} {
+        set kitnames [lsort -unique [lmap {cellname pin} $pairs {cell_kit $cellname}]]
+        if {0 in $elsewhere || [llength $kitnames] > 1} {
+            error "$cmd: $name: its stages are cells of more than one kit"
+        }
+        if {![dict exists $kit_rings $kitnames] || $name ni [dict get $kit_rings $kitnames]} {
+            dict lappend kit_rings $kitnames $name
+        }
+        return $name
     }
 
     # each stage is its cell's ring arc, under the pin's switching state
@@ -400,17 +416,15 @@ proc cinaudit::ring_deck {name cn} {
         set cl [cell [dict get $s cell]]
         set netlist [dict get $cl netlist]
         if {[dict get $cl netlist_file] ni $files} { lappend files [dict get $cl netlist_file] }
-        set vmap [dict get $h voltage_map]
-        foreach pg [dict get $cl pg_pins] {
-            set vn [dict get $pg voltage_name]
-            if {![dict exists $vmap $vn]} {
-                error "ring $name: [dict get $s cell]: pg_pin [dict get $pg name]: no voltage_map for $vn in [dict get $c liberty]"
+        if {[catch {supply_volts [dict get $s cell] $cn} volts]} {
+            error "ring $name: $volts"
+        }
+        dict for {pin v} $volts {
+            set node [spice_name $pin]
+            if {[dict exists $supplies $node] && [dict get $supplies $node] != $v} {
+                error "ring $name: supply $node is at [dict get $supplies $node] V in one cell and $v V in another"
             }
-            set node [spice_name [dict get $pg name]]
-            if {[dict exists $supplies $node] && [dict get $supplies $node] != [dict get $vmap $vn]} {
-                error "ring $name: supply $node is at [dict get $supplies $node] V in one cell and [dict get $vmap $vn] V in another"
-            }
-            dict set supplies $node [dict get $vmap $vn]
+            dict set supplies $node $v
         }
         set state [dict get [plan [dict get $s cell] [dict get $s pin]] switch]
         set nodes {}
@@ -523,11 +537,11 @@ proc cinaudit::ring_heldout {cellname pin cn} {
 }
 
 # s2 by the rings' rule: the median input slew of the corner's ring stages
-# over both netlists, rounded to 10 ps
+# over the kit's netlists, rounded to 10 ps
 proc cinaudit::ring_s2 {cn} {
     variable ring_order
     set slews {}
-    foreach nl {plain extracted} {
+    foreach nl [dict get [kit [dict get [corner $cn] kit]] netlists] {
         foreach name $ring_order {
             foreach st [dict get [ring_results $name $cn $nl] stages] {
                 lappend slews [dict get $st slew_in_rise] [dict get $st slew_in_fall]

@@ -89,6 +89,7 @@ proc cinaudit::sensitise {args} {
     parse_key_args $cmd args keys {-output -switch -hold} flags {}
     check_argc $cmd $args 2 "CELL PIN"
     lassign $args cellname pin
+    if {[listed_elsewhere $cellname]} return
     set c [input_pin $cellname $pin $cmd]
 
     # output

@@ -279,7 +279,7 @@ test arc-written-when {every written arc's when names every side pin at the ring
     set bad {}
     set n 0
     foreach nl {plain extracted} {
-        foreach cn $cinaudit::corner_order {
+        foreach cn [cinaudit::kit_corners sky130A] {
             set f [file join $::root build lib $nl $cn cinaudit.lib]
             if {![file exists $f]} continue
             set text [read_text $f]

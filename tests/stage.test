@@ -81,8 +81,7 @@ proc spice_stage {cell pin out cn slew cload} {
     set L [list "* isolated stage $cell $pin to $out" \
         ".lib \"[dict get $kit models_deck]\" [dict get $c section]" \
         ".include [file tail [dict get $cl netlist_file]]" ".temp [dict get $c temp]"]
-    foreach p {VPWR VPB} { lappend L "v[string tolower $p] [string tolower $p] 0 $vdd" }
-    foreach p {VGND VNB} { lappend L "v[string tolower $p] [string tolower $p] 0 0" }
+    dict for {p v} [cinaudit::supply_volts $cell $cn] { lappend L "v[string tolower $p] [string tolower $p] 0 $v" }
     dict for {p v} $state { lappend L "v[string tolower $p] [string tolower $p] 0 [expr {$v * $vdd}]" }
     lappend L "vin [string tolower $pin] 0 pwl(0 0 $t1 0 [expr {$t1 + $ramp}] $vdd $t2 $vdd [expr {$t2 + $ramp}] 0)"
     lappend L "x1 [string tolower [join [dict get $cl ports] { }]] $cell"
@@ -126,7 +125,7 @@ proc spice_stage {cell pin out cn slew cload} {
 # points i and j, or halfway between i and i + 1 and between j and j + 1
 proc stage_check {nl cn cell pin out i j {between 0}} {
     set cinaudit::current_netlist $nl
-    define_cell $cell
+    define_cell $cell -kit [cinaudit::cell_kit $cell]
     set f [need_build build/lib/$nl/$cn/cinaudit.lib]
     set text [read_text $f]
     set h [dict get [cinaudit::corner $cn] header]
@@ -161,8 +160,9 @@ proc stage_check {nl cn cell pin out i j {between 0}} {
 # corners whose library holds the arc
 proc written_units {cell pin out} {
     set units {}
-    foreach nl {plain extracted} {
-        foreach cn $cinaudit::corner_order {
+    set kit [cinaudit::cell_kit $cell]
+    foreach nl [dict get [cinaudit::kit $kit] netlists] {
+        foreach cn [cinaudit::kit_corners $kit] {
             set f [file join $::root build lib $nl $cn cinaudit.lib]
             if {![file exists $f] || [catch {written_arc [read_text $f] $cell $pin $out}]} continue
             lappend units $nl $cn
@@ -189,6 +189,16 @@ test stage-ebufn-every-unit {ebufn_8 A to Z at every unit that writes it, at a g
     foreach {nl cn} [written_units sky130_fd_sc_hd__ebufn_8 A Z] {
         lappend lines {*}[stage_check $nl $cn sky130_fd_sc_hd__ebufn_8 A Z 4 2]
         lappend lines {*}[stage_check $nl $cn sky130_fd_sc_hd__ebufn_8 A Z 1 4 1]
+    }
+    puts [join $lines \n]
+    join [lsearch -all -inline $lines *MISS*] \n
+} -result {}
+
+test stage-sg13g2-ebufn-every-unit {sg13g2_ebufn_8 A to Z at every unit that writes it, at a grid point and halfway between grid points in both indices: OpenSTA on the written library equals the isolated stage within 5% or 2 ps} -body {
+    set lines {}
+    foreach {nl cn} [written_units sg13g2_ebufn_8 A Z] {
+        lappend lines {*}[stage_check $nl $cn sg13g2_ebufn_8 A Z 4 2]
+        lappend lines {*}[stage_check $nl $cn sg13g2_ebufn_8 A Z 1 4 1]
     }
     puts [join $lines \n]
     join [lsearch -all -inline $lines *MISS*] \n

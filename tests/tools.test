@@ -127,6 +127,14 @@ test tools-bench-repeated-unit {a unit given twice fails before the run} -body {
     run_tool bench.tcl plain/tt plain/tt
 } -result {2 {bench: a unit is given twice: plain/tt plain/tt}}
 
+test tools-bench-unit-of-no-kit {a unit whose netlist no kit defines, or whose corner is another kit's, fails before the run} -body {
+    set before [bench_folder_state]
+    set r [list [run_tool bench.tcl plain/tt nosuch/tt] [run_tool bench.tcl sg13g2-plain/typ plain/typ]]
+    list {*}$r [expr {[bench_folder_state] eq $before}]
+} -match glob -result [list \
+    [list 2 "bench: unit nosuch/tt: netlist: no netlist 'nosuch' defined (defined: *)\nusage: tclsh tools/bench.tcl NETLIST/CORNER ..."] \
+    [list 2 "bench: unit plain/typ: typ is not a corner of kit sky130A (corners: tt ss ff)\nusage: tclsh tools/bench.tcl NETLIST/CORNER ..."] 1]
+
 # ngspice log cost
 
 set ::two_loads [read_text [file join $::casedir ngspice_two_loads.txt]]
@@ -161,6 +169,72 @@ test tools-cost-no-elapsed {a log without a total elapsed time fails} -body {
 test tools-cost-garbled-figure {a figure that is not a number fails} -body {
     cinaudit::log_cost [string map {"Netlist loading time = 32.1122" "Netlist loading time = nan"} $::two_loads] case
 } -returnCodes error -result {case: netlist loading time 'nan' is not a time in seconds}
+
+# transient rate
+
+# two circuits of 40 and 20 equations: 1.2 s over 3000 accepted timepoints is
+# 0.4 ms a timepoint, and over 2000 * 40 + 1000 * 20 equation-timepoints 12 us
+set ::rate_log {Circuit: * cinaudit deck: cell c pins A corner tt netlist plain template pincap.sp
+Total elapsed time (seconds) = 3.5 
+Netlist loading time = 0.5
+Circuit Equations = 40
+Transient timepoints = 2003
+Accepted timepoints = 2000
+Rejected timepoints = 3
+Transient analysis time = 0.9
+Circuit: * cinaudit deck: cell c pins A corner tt netlist plain template pincap.sp
+Total elapsed time (seconds) = 5.0 
+Netlist loading time = 0.25
+Circuit Equations = 20
+Transient timepoints = 1000
+Accepted timepoints = 1000
+Rejected timepoints = 0
+Transient analysis time = 0.3
+}
+
+test tools-rate-hand {the rate of a written log: its accepted timepoints summed, the largest equations, 0.4 ms a timepoint and 12 us an equation-timepoint} -body {
+    set c [cinaudit::log_cost $::rate_log case 1]
+    list [dict get $c timepoints] [dict get $c equations] [dict get $c loads] \
+        [within [dict get $c tran] 1.2 1e-12] \
+        [within [dict get $c ms_per_timepoint] 0.4 1e-9] \
+        [within [dict get $c us_per_equation_timepoint] 12.0 1e-9]
+} -result {3000 40 2 1 1 1}
+
+test tools-rate-not-asked {without the rate the cost holds its own figures only} -body {
+    lsort [dict keys [cinaudit::log_cost $::rate_log case]]
+} -result {elapsed load loads tran}
+
+test tools-rate-two-loads {the rate of the two-load log by hand: 3.715451 s over 7971 + 2041 timepoints of 196 equations} -body {
+    set c [cinaudit::log_cost $::two_loads case 1]
+    list [dict get $c timepoints] [dict get $c equations] \
+        [within [dict get $c ms_per_timepoint] [expr {3715.451 / 10012}] 1e-9] \
+        [within [dict get $c us_per_equation_timepoint] [expr {3715451.0 / (10012 * 196)}] 1e-9]
+} -result {10012 196 1 1}
+
+test tools-rate-no-timepoints {a log with no accepted timepoints line fails where the rate is asked, and its cost is still read} -body {
+    regsub -all {\nAccepted timepoints = [^\n]*} $::rate_log "" text
+    list [dict get [cinaudit::log_cost $text case] loads] [catch {cinaudit::log_cost $text case 1} m] $m
+} -result {2 1 {case: 2 netlist load(s) but 0 accepted timepoints line(s), so no transient rate}}
+
+test tools-rate-block-without-timepoints {a second circuit without its accepted timepoints line fails} -body {
+    cinaudit::log_cost [string map {"Accepted timepoints = 1000\n" ""} $::rate_log] case 1
+} -returnCodes error -result {case: 2 netlist load(s) but 1 accepted timepoints line(s), so no transient rate}
+
+test tools-rate-no-equations {a log with no circuit equations line fails where the rate is asked} -body {
+    regsub -all {\nCircuit Equations = [^\n]*} $::rate_log "" text
+    cinaudit::log_cost $text case 1
+} -returnCodes error -result {case: 2 netlist load(s) but 0 circuit equations line(s), so no transient rate}
+
+test tools-rate-zero {no accepted timepoint, or no transient time, gives no rate} -body {
+    set none [string map {"Accepted timepoints = 2000" "Accepted timepoints = 0" "Accepted timepoints = 1000" "Accepted timepoints = 0"} $::rate_log]
+    set still [string map {"Transient analysis time = 0.9" "Transient analysis time = 0" "Transient analysis time = 0.3" "Transient analysis time = 0"} $::rate_log]
+    list [catch {cinaudit::log_cost $none case 1} m] $m [catch {cinaudit::log_cost $still case 1} m] $m
+} -result {1 {case: 0 accepted timepoints in 1.2 s of transient analysis, so no transient rate} 1 {case: 3000 accepted timepoints in 0.0 s of transient analysis, so no transient rate}}
+
+test tools-rate-garbled-count {a timepoint count or equation count that is not a whole number fails} -body {
+    list [catch {cinaudit::log_cost [string map {"Accepted timepoints = 1000" "Accepted timepoints = 1e3"} $::rate_log] case 1} m] $m \
+        [catch {cinaudit::log_cost [string map {"Circuit Equations = 20" "Circuit Equations = 0"} $::rate_log] case 1} m] $m
+} -result {1 {case: accepted timepoints '1e3' is not a count of 0 or more, so no transient rate} 1 {case: circuit equations '0' is not a count of 1 or more, so no transient rate}}
 
 # slew sweep
 

@@ -23,6 +23,54 @@ if {[llength [lsort -unique $argv]] != [llength $argv]} {
 lappend auto_path $root
 package require cinaudit
 
+# each kit's largest ring arcs, built first at its first unit; the last
+# cell holds the kit's largest arc, whose decks give its transient rate
+set largest {
+    sky130A {sky130_fd_sc_hd__nand4b_4 sky130_fd_sc_hd__ebufn_8}
+    ihp-sg13g2 {sg13g2_ebufn_8}
+}
+
+# kits, corners and rings as bin/cinaudit list reads them
+namespace eval :: { namespace import cinaudit::* }
+set cinaudit::listing 1
+foreach input {corners cells rings} {
+    if {[catch {source [file join $root $input.tcl]} msg]} {
+        puts stderr "bench: cannot read $input.tcl: $msg"
+        exit 1
+    }
+}
+
+# first unit of each kit, in the order given
+set first_unit [dict create]
+set ringed {}
+foreach unit $argv {
+    lassign [split $unit /] nl cn
+    if {[catch {cinaudit::netlist_kit $nl} kit]} {
+        puts stderr "bench: unit $unit: $kit\n$usage"
+        exit 2
+    }
+    if {$cn ni [cinaudit::kit_corners $kit]} {
+        puts stderr "bench: unit $unit: $cn is not a corner of kit $kit (corners: [cinaudit::kit_corners $kit])\n$usage"
+        exit 2
+    }
+    if {[dict exists $cinaudit::kit_rings $kit]} {
+        lappend ringed $unit
+    }
+    if {[dict exists $first_unit $kit]} continue
+    if {![dict exists $largest $kit]} {
+        puts stderr "bench: kit $kit of unit $unit has no largest arcs named in tools/bench.tcl"
+        exit 1
+    }
+    set cells [expr {[dict exists $cinaudit::kit_cells $kit] ? [dict get $cinaudit::kit_cells $kit] : {}}]
+    foreach cell [dict get $largest $kit] {
+        if {$cell ni $cells} {
+            puts stderr "bench: kit $kit: $cell, named in tools/bench.tcl as one of its largest arcs, is not a cell of cells.tcl"
+            exit 1
+        }
+    }
+    dict set first_unit $kit $unit
+}
+
 # cpu seconds of a shell command
 proc cpu_run {command} {
     set out [exec bash -c "$command 1>&2 || exit \$?; times" 2>@ stderr]
@@ -35,12 +83,13 @@ file delete -force [file join $root build bench]
 file mkdir $cache
 set env(CINAUDIT_CACHE) $cache
 
-# the largest ring arcs first, at the first unit, with their cells' pins
+# the largest ring arcs first, at each kit's first unit, with their cells' pins
 set t0 [clock milliseconds]
-lassign [split [lindex $argv 0] /] nl cn
 set first {}
-foreach cell {sky130_fd_sc_hd__nand4b_4 sky130_fd_sc_hd__ebufn_8} {
-    lappend first build/arcs/$nl/$cn/$cell.tcl
+dict for {kit unit} $first_unit {
+    foreach cell [dict get $largest $kit] {
+        lappend first build/arcs/$unit/$cell.tcl
+    }
 }
 if {[catch {cpu_run "make -B -j$cores [join $first { }]"} cpu_first]} {
     puts stderr "bench: the largest arcs failed: $cpu_first"
@@ -51,8 +100,10 @@ if {[catch {cpu_run "make -B -j$cores [join $first { }]"} cpu_first]} {
 set targets {}
 foreach unit $argv {
     lassign [split $unit /] nl cn
-    lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt \
-        reports/$nl/$cn/ring.txt
+    lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt
+    if {$unit in $ringed} {
+        lappend targets reports/$nl/$cn/ring.txt
+    }
 }
 if {[catch {cpu_run "make -j$cores [join $targets { }]"} cpu_all]} {
     puts stderr "bench: the run failed: $cpu_all"
@@ -72,6 +123,13 @@ set tran 0.0
 set per_unit [dict create]
 # one line a process of the kinds that hold the largest runs
 set per_process [dict create]
+# kit -> kind -> cost with the transient rate, of the largest arc's pins and
+# gate-and-arc decks at the kit's first unit
+set rates [dict create]
+set rate_decks [dict create]
+dict for {kit unit} $first_unit {
+    dict set rate_decks $unit [list $kit [lindex [dict get $largest $kit] end]]
+}
 foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     set key [file rootname [file tail $meas]]
     set logs [glob -nocomplain -directory [file join $root build run] */*/*/$key.log */*/rings/*/$key.log]
@@ -106,10 +164,25 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     lassign $sum d l e ld tr
     dict set per_unit $unit $kind [list [incr d] [expr {$l + [dict get $cost loads]}] \
         [expr {$e + [dict get $cost elapsed]}] [expr {$ld + [dict get $cost load]}] [expr {$tr + [dict get $cost tran]}]]
+    regexp {^\* cinaudit deck: (?:cell|ring) (\S+)} $title -> name
     if {$kind in {"gate runs and ring arcs" "ring arcs" "rings"}} {
-        regexp {^\* cinaudit deck: (?:cell|ring) (\S+)} $title -> name
         dict set per_process "$unit [string map {sky130_fd_sc_hd__ ""} $name] ($kind)" [dict get $cost elapsed]
     }
+    # a stopped deck ends early, so only its rerun gives the rate
+    if {[file extension $meas] eq ".meas" && $kind in {pins "gate runs and ring arcs"}
+        && [dict exists $rate_decks $unit] && $name eq [lindex [dict get $rate_decks $unit] 1]} {
+        set kit [lindex [dict get $rate_decks $unit] 0]
+        if {[dict exists $rates $kit $kind]} {
+            puts stderr "bench: deck $key (log $log): a second $kind deck of $name at $unit"
+            exit 1
+        }
+        if {[catch {cinaudit::log_cost $text "deck $key (log $log)" 1} rate]} {
+            puts stderr "bench: $rate"
+            exit 1
+        }
+        dict set rates $kit $kind $rate
+    }
+
     incr loads [dict get $cost loads]
     set elapsed [expr {$elapsed + [dict get $cost elapsed]}]
     set load [expr {$load + [dict get $cost load]}]
@@ -118,6 +191,14 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
 if {!$decks || $elapsed <= 0} {
     puts stderr "bench: no deck ran into $cache ($decks decks, $elapsed s of ngspice time)"
     exit 1
+}
+dict for {kit unit} $first_unit {
+    foreach kind {pins "gate runs and ring arcs"} {
+        if {![dict exists $rates $kit $kind]} {
+            puts stderr "bench: no finished $kind deck of [lindex [dict get $largest $kit] end] at $unit, so kit $kit has no transient rate"
+            exit 1
+        }
+    }
 }
 
 # rest of a CI run, same cache
@@ -160,9 +241,25 @@ foreach unit $argv {
         [expr {100 * $uload / $ue}] [expr {100 * $utran / $ue}]]
     foreach k [lsort $kinds] { puts "    $k" }
 }
-puts "the largest processes (ngspice time; the nand4b_4 and ebufn_8 ring arcs of the first unit ran before every unit was built):"
+set ahead {}
+dict for {kit unit} $first_unit {
+    set short [lmap cell [dict get $largest $kit] {string map {sky130_fd_sc_hd__ ""} $cell}]
+    lappend ahead "the [join $short { and }] ring arcs of $unit"
+}
+puts "the largest processes (ngspice time; [join $ahead {, }] ran before every unit was built):"
 foreach key [lsort [dict keys $per_process]] {
     puts [format "  %s: %.2f core-min" $key [expr {[dict get $per_process $key] / 60.0}]]
+}
+puts "transient rate of each kit's largest arc at its first unit (transient analysis time, accepted timepoints, circuit equations):"
+dict for {kit unit} $first_unit {
+    set parts {}
+    foreach kind {pins "gate runs and ring arcs"} {
+        set r [dict get $rates $kit $kind]
+        lappend parts [format "%s %.2f s, %d timepoints, %d equations, %.4f ms a timepoint (%.2f us an equation-timepoint)" \
+            $kind [dict get $r tran] [dict get $r timepoints] [dict get $r equations] \
+            [dict get $r ms_per_timepoint] [dict get $r us_per_equation_timepoint]]
+    }
+    puts "  $kit $unit [lindex [dict get $largest $kit] end]: [join $parts {; }]"
 }
 puts [format "wall time %.1f s on %d cores" $wall $cores]
 puts [format "CPU time: the units %.1f core-min, make check %.1f core-min (%.1f s wall), in all %.1f core-min (budget 120 for a whole CI run; the package install is not counted)" \
