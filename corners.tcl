@@ -42,7 +42,8 @@ define_kit ihp-sg13g2 \
 # The kit names no model section for its Liberty corners, so the sections
 # follow the files' names: typ on mos_tt, fast on mos_ff, slow on mos_ss.
 # Gate 1 and signoff's reference median at each corner show a wrong pick.
-# The slews are a first choice until the SG13G2 rings run.
+# The slews are a first choice until the SG13G2 rings run: s2 and s3 as
+# sky130's like corner, s1 at 20 ps inside the kit's index (from 18.6 ps).
 define_corner typ -kit ihp-sg13g2 -liberty sg13g2_stdcell_typ_1p20V_25C.lib -models mos_tt \
     -slews {0.02 0.06 0.55}
 define_corner fast -kit ihp-sg13g2 -liberty sg13g2_stdcell_fast_1p32V_m40C.lib -models mos_ff \

@@ -1,23 +1,24 @@
 # cinaudit
 
-cinaudit measures the input capacitance of the SkyWater sky130_fd_sc_hd
-standard cells in ngspice and holds it against the shipped Liberty, on the
-kit's plain netlists and on netlists re-extracted from the kit's layout with
-Magic 8.3. Every
-input pin is driven by a ramp with the corner's own thresholds, the charge
-drawn from the driving source is integrated over the slew thresholds, and the
-capacitance is that charge divided by the voltage swing. Rise and fall come
-from separate edges. The measured values are written as a Liberty library
-that OpenSTA and Yosys load, beside findings against the shipped library and
-the reports of cinaudit's own accuracy gates. The library also carries NLDM
+cinaudit measures the input capacitance of standard cells in ngspice and
+holds it against the shipped Liberty. It covers two kits: the SkyWater
+sky130_fd_sc_hd cells, on the kit's plain netlists and on netlists
+re-extracted from the kit's layout with Magic 8.3, and the IHP SG13G2
+sg13g2_stdcell cells, on that kit's plain netlists. Every input pin is
+driven by a ramp with the corner's own thresholds, the charge drawn from the
+driving source is integrated over the slew thresholds, and the capacitance
+is that charge divided by the voltage swing. Rise and fall come from
+separate edges. The measured values are written as a Liberty library that
+OpenSTA and Yosys load, beside findings against the shipped library and the
+reports of cinaudit's own accuracy gates. The library also carries NLDM
 delay and transition tables of the ring arcs, the arcs through which the
-shuttle team's ring oscillators run. The rings themselves are run whole in
-ngspice, each stage is run alone, and OpenSTA times them on the written
-library and with the shipped capacitances (`ring.txt`). A second method
-times each pin through a resistor, and `methods.txt` sets the two side by
-side. The method follows "Integrated Circuit Signal Delay" (Wiley
-Encyclopedia of Electrical and Electronics Engineering, 1999), Definitions
-1 and 3.
+shuttle team's ring oscillators run. The sky130 rings themselves are run
+whole in ngspice, each stage is run alone, and OpenSTA times them on the
+written library and with the shipped capacitances (`ring.txt`). A second
+method times each pin through a resistor, and `methods.txt` sets the two
+side by side. The method follows "Integrated Circuit Signal Delay" (Wiley
+Encyclopedia of Electrical and Electronics Engineering, 1999), Definitions 1
+and 3.
 
 ## Method
 
@@ -29,9 +30,10 @@ carries the pin's load (5 fF unless `define_pin_cap -load` says otherwise).
 The driving PWL source has vertices at 0%, at each slew threshold, at 50%
 and at 100% of the swing, and its 0 to 100% length is the slew divided by
 the span of the slew thresholds. More vertices on the same line are added
-between these, so that none is more than 5% of the ramp from the next. Every sky130_fd_sc_hd header has
-`slew_derate_from_library` 1.0, and the ramp is wrong for any other value
-(Design review, case L7). The
+between these, so that none is more than 5% of the ramp from the next.
+Every sky130_fd_sc_hd header and the three sg13g2_stdcell headers that
+`corners.tcl` names have `slew_derate_from_library` 1.0, and the ramp is
+wrong for any other value (Design review, case L7). The
 source current is integrated by the simulator into a 1 fF capacitor, and
 that node is read at the vertices. The charge over a window is the
 difference of two readings.
@@ -107,7 +109,7 @@ below its rail (`pull.test`, 20 kOhm on ebufn_1). ebufn_1's driver is
 too weak for the default pull as well: with 100 kOhm its enabled Z sits at
 1.651 V at tt, 8.3% below VDD, so its A and TE_B runs stop at the same
 check (a run of `char_pin_cap` on the fixture, before and after the cell's
-processes came in). ebufn_1 is not one of the six cells.
+processes came in). ebufn_1 is not one of the characterised cells.
 
 A three-state output is also measured as an input, with its driver
 disabled. Z is driven by the ramp source with no load, TE_B = 1, and A at 0
@@ -115,6 +117,15 @@ and at 1 in turn, at every base slew and probe. Each figure of Z is the
 mean of the two A levels, because a pin-level receiver model has no
 condition. The results file keeps both levels. The grid is refined on the
 mean, as for an input.
+
+A three-state output gets `rise_capacitance` and `fall_capacitance` only
+where the shipped pin has them, each the mean of the A = 0 and A = 1 runs of
+that edge at s2. Z of sg13g2_ebufn_8 has both. Z of sky130's ebufn_8 has
+neither and gets neither, so its only scalar is `capacitance`. Written
+edges are compared with the shipped values by gate 1, the findings and the
+histograms, and gate 2 reads them back. Gate 2 fails on a three-state pin
+written without an edge that its shipped pin has, or with one that it
+lacks.
 
 ### Peer method
 
@@ -182,14 +193,15 @@ With probes at a quarter, half and three quarters only, ebufn_8 Z fall
 4.92% above the written model, where no probe had looked (Design review,
 case 34).
 
-Each corner's s2 is the median input slew of that corner's ring stages
-over the rings of both netlists (see Rings), rounded to 10 ps, because
+Each corner's s2 is the median input slew of that corner's ring stages over
+the rings of its kit's netlists (see Rings), rounded to 10 ps, because
 OpenSTA loads a driver with the scalar capacitances, which are written at
 s2. The rule does not change with what gate 1 then reads. s1 and s3 hold
 every ring slew of the corner with margin, inside the corner's own index
-(0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss). `make gates` holds s2
-to the rings of the build on every run and fails when the rounded median
-differs.
+(0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss). `make gates` holds s2 to
+the rings of the build on every run and fails when the rounded median
+differs. The SG13G2 corners have no ring yet, so their slews are a first
+choice (see The SG13G2 kit), and the table below is sky130's.
 
 | corner | s1 / s2 / s3 (ps) | median ring slew (164 stage edges) | ring slews |
 |---|---|---|---|
@@ -211,6 +223,8 @@ mixed ring) below the former s1.
 The library's header (units, thresholds, operating conditions and
 `voltage_map`) is taken from the corner's shipped header, the cells' area
 from the kit's LEF, and the pins and functions from the shipped Liberty.
+Where the header has no `voltage_map`, the written `voltage_map` and
+`pg_pin` groups come from the LEF's supply pins (see The SG13G2 kit).
 Every capacitance comes from cinaudit's own ngspice runs.
 
 | attribute | level | value |
@@ -220,7 +234,8 @@ Every capacitance comes from cinaudit's own ngspice runs.
 | `receiver_capacitance1_rise`, `..._fall` | pin | C1 at every slew of the pin's grid, with its own `index_1` |
 | `receiver_capacitance2_rise`, `..._fall` | pin | C2, likewise |
 | `miller_rise_capacitance`, `miller_fall_capacitance` | pin | the Miller part at s2 (defined attribute); where no hold state exists, a comment gives n/a and the reason |
-| `capacitance`, `receiver_capacitance...` of a three-state output | pin | the mean over the data levels with the driver disabled, at s2 and on the pin's grid; no rise or fall value |
+| `capacitance`, `receiver_capacitance...` of a three-state output | pin | the mean over the data levels with the driver disabled, at s2 and on the pin's grid |
+| `rise_capacitance`, `fall_capacitance` of a three-state output | pin | the mean over the data levels of that edge at s2, only where the shipped pin has the attribute |
 | `cinaudit_pin_cap_load` | pin | the load on every output during the runs (defined attribute) |
 | `cinaudit_reference_slew` | library | s2 (defined attribute) |
 | `lu_table_template (cinaudit_receiver_3)` | library | the base grid |
@@ -299,20 +314,21 @@ corner that has no library.
 
 signoff's `arcs` decks load Z of ebufn_8 with the whole index point, while
 OpenSTA and the table add Z's own capacitance to the set load, so signoff
-times each ebufn_8 point 11 to 17 fF heavier than the table means. Its
-ebufn_8 A to Z items stand in `signoff/pending` under a `tool:` row, and
-`tests/stage.test` stands in: OpenSTA on the written library against an
+times each ebufn_8 point 11 to 17 fF heavier than the table means. The
+same holds for sg13g2_ebufn_8, whose Z reads 16.5 fF at typ. The A to Z
+items of both cells stand in `signoff/pending` under a `tool:` row each,
+and `tests/stage.test` stands in: OpenSTA on the written library against an
 isolated ngspice stage written by the test, at a grid point and between
 points, in every unit that writes the arc, within 5% or 2 ps.
 
 ### Rings
 
-`rings.tcl` defines the rings, one `define_ring` line each. Every stage is
+`rings.tcl` defines the rings, one `define_ring` line each. SG13G2 has no
+ring yet, and the stages of a ring must be cells of one kit. Every stage is
 a cell's ring arc under its pin's switching state, so a stage drives the
-next stage's pin through the arc whose tables the library carries, with
-the side pins at the levels that the written capacitances use. Other
-outputs (fa_1's COUT) are left open. The count of inverting stages must be
-odd.
+next stage's pin through the arc whose tables the library carries, with the
+side pins at the levels that the written capacitances use. Other outputs
+(fa_1's COUT) are left open. The count of inverting stages must be odd.
 
 | ring | stages |
 |---|---|
@@ -401,7 +417,7 @@ stand in `signoff/pending`.
 | 1, kit median | the median of \|e\| over every (pin, kind) with a shipped value, e = (measured - shipped) / shipped, per corner and netlist | 25% on plain netlists, 10% on extracted |
 | 2, held-out slews | the receiver model read from the library against a direct run at 0.3 and 0.7 of each interval of the pin's written grid, plus the corner's `-heldout` slews, plus, on a pin that a ring drives, the ring's input slews (rows of kind `ring`) | max(5%, 0.05 fF) |
 | 2, scalar read-back | `rise_capacitance` and `fall_capacitance` against a direct run at s2 | 0.1% |
-| 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), and its tables against the mean of the two levels of each edge | 0.1%, and as held-out slews |
+| 2, three-state read-back | a disabled driver's `capacitance` against the mean of its four direct runs at s2 (two levels, two edges), its `rise_capacitance` and `fall_capacitance` where the shipped pin has them against the mean of the two levels of that edge, and its tables against the mean of the two levels of each edge | 0.1%, and as held-out slews |
 | 3, timed rings | T_STA against T_ngspice, for every ring of a written corner whose arcs are all in the library; and each stage's output edge after each input edge in OpenSTA against the ring's | 10% of T_ngspice; the edges equal |
 
 The direct runs of gate 2 come from the cell's second process
@@ -450,12 +466,12 @@ Each finding is one line: `cell pin kind shipped_fF measured_fF error_pct
 rule action`. `error_pct` is (measured - shipped) / shipped of the line's
 kind, and the rule's own figure is in the action. An `edge_order` line has
 the kind `rise_minus_fall`, and its `error_pct` is the difference of the two
-splits over the magnitude of the shipped split. A `slew_sensitive` line of
-a three-state output has the kind `capacitance`, no shipped value or error,
-and names its edge in the action, because such a pin has no rise or fall
-value. A `methods_disagree` line gives the edge's C (the written rise or
-fall value) as `measured_fF` and both peer and charge figures in the
-action, and on Z it names the A level too.
+splits over the magnitude of the shipped split. A `slew_sensitive` line of a
+three-state output written without rise and fall values (sky130's Z) has the
+kind `capacitance`, no shipped value or error, and names its edge in the
+action. A `methods_disagree` line gives the edge's C (the written rise or
+fall value) as `measured_fF` and both peer and charge figures in the action,
+and on Z it names the A level too.
 
 | rule | raised when |
 |---|---|
@@ -468,13 +484,13 @@ action, and on Z it names the A level too.
 
 ### Extracted netlists
 
-`make netlists` extracts each cell with Magic 8.3 (`extract/extract.tcl`)
-from a copy of the kit's `.mag` in `build/extract/`, with the kit's
-`sky130A.magicrc`, so that nothing is written under `$PDK_ROOT`. The view
-that cinaudit characterises is C-only with coupling: Magic's default
-extractor options, `ext2spice lvs` and `ext2spice cthresh 0`, so every
-capacitor is kept, zero-valued ones included, and every device keeps its
-`ad`, `as`, `pd` and `ps`. cinaudit then edits Magic's SPICE:
+`make netlists` extracts each sky130 cell with Magic 8.3
+(`extract/extract.tcl`) from a copy of the kit's `.mag` in `build/extract/`,
+with the kit's `sky130A.magicrc`, so that nothing is written under
+`$PDK_ROOT`. The view that cinaudit characterises is C-only with coupling:
+Magic's default extractor options, `ext2spice lvs` and `ext2spice cthresh
+0`, so every capacitor is kept, zero-valued ones included, and every device
+keeps its `ad`, `as`, `pd` and `ps`. cinaudit then edits Magic's SPICE:
 
 - the first line names the generator and Magic's version;
 - the `.subckt` ports stand in the plain netlist's (the kit's) order;
@@ -503,53 +519,129 @@ signoff's `rebuilt` compares every line of the committed extracted
 netlists, the capacitors included, with a fresh extraction into
 `build/netlists/extracted/` (`make fresh-netlists`).
 
-`reports/netlists.txt` sets the two netlists side by side for every pin,
-kind and corner: the shipped value, the plain and the extracted value with
-their errors, and the wiring share (extracted minus plain). Beside it stand
-the extracted netlist's capacitors on the pin's net, split into *fixed*
-(to the rails, the wells and the other inputs, which hold still while the
-pin is measured) and *moving* (to every other node). The hand check: a
-capacitor Cc to a node that moves by dV while the pin moves through the
-measuring window W x VDD adds Cc (1 - dV / (W VDD)), so for nodes that stay
-within the rails the wiring share lies in
-[fixed + (1 - 1/W) moving, fixed + (1 + 1/W) moving], within 0.05 fF, W
-being 0.6 from the header's slew thresholds. A net with a source or drain
-on it (ebufn_8's Z) is n/a: its junction areas are in the extracted
-netlist only, so the difference is not wiring alone.
+`reports/netlists.txt` sets the two sky130 netlists side by side for every
+pin, kind and corner: the shipped value, the plain and the extracted value
+with their errors, and the wiring share (extracted minus plain). Beside it
+stand the extracted netlist's capacitors on the pin's net, split into
+*fixed* (to the rails, the wells and the other inputs, which hold still
+while the pin is measured) and *moving* (to every other node). The hand
+check: a capacitor Cc to a node that moves by dV while the pin moves through
+the measuring window W x VDD adds Cc (1 - dV / (W VDD)), so for nodes that
+stay within the rails the wiring share lies in [fixed + (1 - 1/W) moving,
+fixed + (1 + 1/W) moving], within 0.05 fF, W being 0.6 from the header's
+slew thresholds. A net with a source or drain on it (ebufn_8's Z) is n/a:
+its junction areas are in the extracted netlist only, so the difference is
+not wiring alone.
+
+### The SG13G2 kit
+
+The second kit is IHP SG13G2 (`ihp-sg13g2`, library sg13g2_stdcell), whose
+MOS devices are PSP 103 models that ngspice loads through OSDI. Its cells
+are characterised on the kit's plain netlists only (`sg13g2-plain`). The
+re-extracted SG13G2 netlists and the SG13G2 rings come later, and
+`signoff/pending` lists them. Each SG13G2 cell stands for a sky130 cell or
+pin and carries one ring arc, with the pin's switching state in `when` and
+`sdf_cond`, as `reports/sg13g2-plain/CORNER/gates.txt` gives it.
+
+| cell | stands for | ring arc | `when` and `sdf_cond` | `timing_sense` |
+|---|---|---|---|---|
+| sg13g2_a221oi_1 | a2111oi_1 | A1 to Y | `A2&!B1&!B2&!C1` | negative_unate |
+| sg13g2_mux4_1 | mux4_2 | S0 to X | `!A0&!A1&A2&!A3&S1` | negative_unate |
+| sg13g2_xor2_1 | xor3_1 | A to X | `B` | negative_unate |
+| sg13g2_nand4_1 | nand4b_4's B | B to Y | `A&C&D` | negative_unate |
+| sg13g2_nand3b_1 | an inverted input, as nand4b_4's A_N | B to Y | `!A_N&C` | negative_unate |
+| sg13g2_ebufn_8 | ebufn_8 | A to Z | `!TE_B` | positive_unate |
+
+fa_1 has no counterpart, because sg13g2_stdcell has no full adder.
+nand3b_1's arc is B to Y and not A_N to Y, because A_N to Y does not invert
+and the cell's own seven-stage ring needs an inverting arc to oscillate.
+At every corner the arcs' slew index runs from 18.6 ps to 2.507 ns and
+their load index from 1 to 300 fF, save ebufn_8's (see Ring arcs). Cell
+names carry the kit's prefix, so they never meet sky130's.
+
+The corners' model sections are in
+`libs.tech/ngspice/models/cornerMOSlv.lib`.
+
+| corner | shipped Liberty | model section | s1 / s2 / s3 (ps) |
+|---|---|---|---|
+| typ | `sg13g2_stdcell_typ_1p20V_25C.lib` | `mos_tt` | 20 / 60 / 550 |
+| fast | `sg13g2_stdcell_fast_1p32V_m40C.lib` | `mos_ff` | 20 / 50 / 500 |
+| slow | `sg13g2_stdcell_slow_1p08V_125C.lib` | `mos_ss` | 20 / 90 / 800 |
+
+The kit names no model section for its Liberty corners, so the sections
+follow the files' names. A wrong pick would show in gate 1 and in signoff's
+`reference` median at that corner. Corner names belong to one kit, and
+`define_corner` refuses a name that another kit already uses.
+
+The slews are a first choice until the SG13G2 rings run. s1 is 20 ps,
+because the kit's input-transition index starts at 18.6 ps, and s2 and s3
+are those of sky130's like corner (tt, ff and ss). The s2 rule and gate 3
+of `make gates` report that the kit has no ring yet, and so do the
+`brief:ring/sg13g2_*` rows of `signoff/pending`. The probe of the design
+review of the next release's plan read the shipped SG13G2 capacitances like a fast-edge
+measurement. The charge method's median \|e\| at typ was 7.1% at 18.6 ps,
+16.7% at 329 ps and 44.5% at 2.5 ns, on inv_1 and nand4_1 at 18.6 ps and
+2.5 ns and on a221oi_1, mux4_1 and ebufn_8 at 329 ps. Gate 1's SG13G2
+median therefore depends on s2, and no slew is chosen again to make it
+pass.
+
+The SG13G2 headers have no `voltage_map`, and the cells have no `pg_pin`
+groups. Where a header has no `voltage_map`, the supply pins are read from
+the cell's macro in the kit's LEF. A pin with `USE POWER` is held at the
+header's `nom_voltage` and one with `USE GROUND` at 0 V. A header with a `voltage_map` keeps using it. A
+macro without a `USE POWER` or a `USE GROUND` pin is an error, and so is a
+LEF supply pin that is not a port of the netlist.
+
+Every run folder's `.spiceinit` holds the kit's `set` and `osdi` lines and
+`set num_threads=1`. The SG13G2 file has no `set` line (its `setcs
+sourcepath` lines are not needed, because decks name the model files by
+path), so its run folders get the four `osdi` lines and the thread count.
+The file loads its four OSDI modules through `$PDK`, which a shell set up
+for sky130 sets to `sky130A`, so cinaudit writes the kit's own name in its
+place.
 
 ## Operation
 
-Two commands do all set-up from the files in this repository and the kit
-under `$PDK_ROOT` (`sky130A`).
+Two commands do all set-up from the files in this repository and the kits
+under `$PDK_ROOT` (`sky130A` and `ihp-sg13g2`).
 
     make          # the audit: characterise, write the libraries and reports
     make check    # every test, cinaudit's own accuracy gates, and signoff run
 
 `.ci/run` installs the Debian packages the project uses (tcl, make, patch,
-git, coreutils), checks the tools and the kit, runs `make -j` on every core
+git, coreutils), checks the tools and both kits, runs `make -j` on every core
 and then `make check`, and prints `signoff/pending` through
 `tools/pending_check.tcl`. It fails when a pending row's key names an
 accuracy gate or a row cannot be read. A reason may quote a measured error,
 such as a left-out corner's median.
 
+A unit is a netlist at one of its kit's corners. sky130A has the netlists
+`plain` and `extracted` at tt, ss and ff, and ihp-sg13g2 has `sg13g2-plain`
+at typ, fast and slow, so there are nine units.
+
 | target | does |
 |---|---|
-| `make` | characterise every cell and ring arc at every corner on both netlists, run the rings, write the libraries, findings, histograms, methods and ring reports and `reports/netlists.txt` |
-| `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of both configurations |
+| `make` | characterise every cell and ring arc at every unit of both kits, run the rings of the kits that have them, write the libraries, findings, histograms and methods of every unit, the ring reports of the sky130 units and `reports/netlists.txt` |
+| `make check` | `make`, `make lvs`, the tests, the gates, the check that the committed reports match, and `signoff run` of the three configurations |
 | `make test` | the tcltest suite (`tclsh tests/all.tcl`) |
-| `make gates` | the accuracy gates on the written libraries, and the corner of the ring fault in both signoff configurations |
-| `make gates/NETLIST/CORNER` | the accuracy gates of one unit, after its merge, its STA periods and the rings of its corner |
-| `make netlists` | cut the six cells from the kit's SPICE into `netlists/plain/` and extract them into `netlists/extracted/`, and the same into `build/netlists/` |
-| `make fresh-netlists` | the cut and the extraction into `build/netlists/plain/` and `build/netlists/extracted/` only, for signoff's `rebuilt` |
-| `make lvs` | hold the committed extracted netlists to the kit's SPICE (port order, netgen, a fresh capacitor-free extraction) |
-| `make samples` | copy the written libraries to the committed samples in `liberty/`, and remove the sample of a corner left out |
-| `make bench` | a full run of every unit on an empty deck cache, then `make check`, with their cost |
+| `make gates` | the accuracy gates on the written libraries of every unit, and the corner of the ring fault in both sky130 signoff configurations |
+| `make gates/NETLIST/CORNER` | the accuracy gates of one unit, after its merge and, where its kit has rings, its STA periods and the rings of its corner |
+| `make netlists` | cut each kit's cells from its SPICE into `netlists/plain/` and `netlists/sg13g2-plain/`, extract sky130's into `netlists/extracted/`, and the same into `build/netlists/` |
+| `make fresh-netlists` | the cut and the extraction of every netlist into `build/netlists/NETLIST/` only, for signoff's `rebuilt` |
+| `make lvs` | hold the committed sky130 extracted netlists to the kit's SPICE (port order, netgen, a fresh capacitor-free extraction) |
+| `make samples` | copy the written libraries of every unit to the committed samples in `liberty/NETLIST/`, and remove the sample of a corner left out |
+| `make bench` | a full run of every unit of both kits on an empty deck cache, then `make check`, with their cost |
 | `make clean` | remove `build/` |
+
+The Makefile takes the units from `build/units.mk`, which
+`cinaudit list make` writes from `corners.tcl`, `cells.tcl` and `rings.tcl`
+(see Outputs).
 
 ### Processes
 
-A unit (netlist, corner) runs three ngspice processes a cell and one a ring,
-each a make target and one deck, so each loads the models once:
+A unit runs three ngspice processes a cell and one a ring, each a make
+target and one deck, so each loads the models once. An SG13G2 unit has no
+ring yet, so its cells run the first two only.
 
 | process | make target | points |
 |---|---|---|
@@ -593,7 +685,7 @@ cores. Every ngspice run uses one thread.
 
 | tool | used for |
 |---|---|
-| ngspice | every measurement |
+| ngspice | every measurement, with OSDI for SG13G2's PSP 103 devices |
 | OpenSTA (`sta`) | the rings' STA periods, the library's load test, its pin capacitance read-back, the table lookup test and the stage hand check |
 | Yosys | the library's load test |
 | Magic 8.3, netgen | the extracted netlists and their LVS |
@@ -601,10 +693,11 @@ cores. Every ngspice run uses one thread.
 | signoff | the project's sign-off |
 
 signoff is the machine's sign-off command. `make check` runs
-`signoff run signoff/cinaudit-plain.toml` and
-`signoff run signoff/cinaudit-extracted.toml`, and a SIGNOFF FAIL or ERROR
-of either fails the build. The plain configuration simulates the kit's own
-SPICE, which equals `netlists/plain/`. The extracted one simulates
+`signoff run signoff/cinaudit-NETLIST.toml` for each netlist (`plain`,
+`extracted` and `sg13g2-plain`), and a SIGNOFF FAIL or ERROR of any of
+the three fails the build. The plain configuration simulates sky130's own
+SPICE, which equals `netlists/plain/`, and the SG13G2 one that kit's own
+SPICE, which equals `netlists/sg13g2-plain/`. The extracted one simulates
 `netlists/extracted/CELL.spice` as it is, the netlist that cinaudit
 characterises. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that every open item stands in `signoff/pending`, which CI prints.
@@ -613,14 +706,16 @@ means that every open item stands in `signoff/pending`, which CI prints.
 
 | file | holds |
 |---|---|
-| `corners.tcl` | the kit (`define_kit`) and the corners (`define_corner`) |
-| `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it, then one `define_arc` a ring arc |
+| `corners.tcl` | the kits with their netlists (`define_kit`) and the corners (`define_corner`) |
+| `cells.tcl` | one `define_cell` a cell, with any `sensitise` or `define_pin_cap` beside it, then one `define_arc` a ring arc, sky130's first and then SG13G2's |
 | `rings.tcl` | one `define_ring` a ring |
-| `netlists/plain/CELL.spice` | each cell's `.subckt`, cut from the kit's SPICE by `make netlists` (generated, committed, the first line names the generator) |
+| `netlists/plain/CELL.spice`, `netlists/sg13g2-plain/CELL.spice` | each cell's `.subckt`, cut from its kit's SPICE by `make netlists` (generated, committed, the first line names the generator) |
 | `netlists/extracted/CELL.spice` | each cell extracted from the kit's layout by `make netlists` (see Extracted netlists; generated, committed, the first line names the generator) |
 
 Voltage, temperature, thresholds and units are read from each corner's
-shipped Liberty header and nowhere else. Slews are given in the Liberty's
+shipped Liberty header and nowhere else. The supply pins come from the
+cell's `pg_pin` groups, or from the kit's LEF where the header has no
+`voltage_map` (see The SG13G2 kit). Slews are given in the Liberty's
 time unit (ns) and loads in its capacitance unit (pF).
 
 ### Commands
@@ -631,9 +726,9 @@ the argument.
 
 | command | arguments |
 |---|---|
-| `define_kit NAME` | `-library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR -mag DIR -magicrc FILE -netgen FILE`, paths relative to `$PDK_ROOT/NAME` |
+| `define_kit NAME` | `-library LIB -models FILE -spiceinit FILE -spice FILE -lef FILE -liberty_dir DIR -magicrc FILE -netgen FILE -netlists {NETLIST KIND ...} [-mag DIR] [-gds FILE]`, paths relative to `$PDK_ROOT/NAME` |
 | `define_corner NAME` | `-kit KIT -liberty FILE -models SECTION -slews {s1 s2 s3} [-heldout {s ...}]` |
-| `define_cell CELL` | `[-netlist plain\|extracted] [-lef FILE] [-corner CORNER]` |
+| `define_cell CELL` | `[-kit KIT] [-netlist NETLIST] [-lef FILE] [-corner CORNER]` |
 | `sensitise CELL PIN` | `[-output OUT] [-switch {PIN VALUE ...}] [-hold {PIN VALUE ...}]` |
 | `define_pin_cap CELL PIN` | `[-slews {s1 s2 s3}] [-load C] [-pull R]` |
 | `char_pin_cap CELL PIN` | `-corner CORNER` (one pin in a deck of its own, on the cell's bench) |
@@ -651,12 +746,17 @@ the argument.
 
 | option | meaning |
 |---|---|
+| `define_kit -netlists` | the kit's netlists as name and kind pairs, the kind `plain` (cut from the kit's SPICE) or `extracted` (extracted with Magic), each name owned by one kit |
+| `define_kit -mag`, `-gds` | the kit's layout, both optional; `make netlists` extracts sky130 from `-mag`, and the SG13G2 row names its GDS for the extraction that is not built yet |
+| `define_corner -kit` | the corner's kit, which then owns the corner's name |
 | `define_corner -liberty` | the shipped Liberty of the corner, in the kit's `-liberty_dir` |
 | `define_corner -models` | the section of the kit's model library |
 | `define_corner -slews` | the base grid, s2 being the reference slew of the scalars |
 | `define_corner -heldout` | slews added to every pin's held-out slews, strictly inside [s1, s3] and never on a base slew or a probe |
+| `define_cell -kit` | the cell's kit (default the kit of the first corner, sky130A). A cell of another kit than the current netlist's is only listed, and its `sensitise`, `define_pin_cap` and `define_arc` lines are skipped |
+| `define_cell -netlist` | the netlist whose `CELL.spice` is read (default the current one) |
 | `define_cell -lef` | another LEF for the cell's area (default the kit's) |
-| `define_cell -corner` | the corner whose Liberty gives the pins (default the first defined) |
+| `define_cell -corner` | the corner whose Liberty gives the pins (default the kit's first) |
 | `sensitise -output` | the output to switch (default the first output the pin drives) |
 | `sensitise -switch`, `-hold` | a side-pin state, every side pin given |
 | `define_pin_cap -slews` | three slews that replace the corner's for this pin |
@@ -666,12 +766,20 @@ the argument.
 | `define_ring -n` | the count of stages of a ring of one cell (default 7) |
 
 The command line `bin/cinaudit` is what make calls. `tclsh bin/cinaudit`
-with no arguments prints its subcommands.
+with no arguments prints its subcommands. `cinaudit list cells`, `corners`,
+`rings` and `netlists` print the cell, corner, ring or netlist names of
+every kit, one a line, and read no netlist. `cinaudit list make` prints the
+make variables of `build/units.mk`.
 
 ## Outputs
 
+NETLIST is a netlist of either kit (`plain`, `extracted`, `sg13g2-plain`)
+and CORNER a corner of its kit. The ring files exist only for the units of
+a kit with rings.
+
 | file | holds |
 |---|---|
+| `build/units.mk` | the make variables of the units: `NETLISTS`, and for each netlist its `KIND_`, `CORNERS_`, `CELLS_` and `RINGS_` (generated by `cinaudit list make`) |
 | `build/lib/NETLIST/CORNER/cinaudit.lib` | the written library, where gate 1 writes the corner |
 | `build/lib/NETLIST/CORNER/excluded.txt` | the corner written or left out by gate 1 with its median, the cells left out by gate 2, each with its worst row, and the ring arcs left out with their rows |
 | `liberty/NETLIST/cinaudit_CORNER.lib` | the committed sample of a written library (`make samples`), compared with the build by signoff's `rebuilt` |
@@ -685,44 +793,64 @@ with no arguments prints its subcommands.
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
 | `reports/NETLIST/CORNER/methods.txt` | per pin, state and edge: R, t50, C_peer, C0_50, their difference d, C and the Miller part at s2, with the rows where \|d\| exceeds 5% listed first, largest first (with the reason where a pin has no Miller part) |
 | `reports/NETLIST/CORNER/gates.txt` | gate 1, each ring arc written or left out with its grid, gate 3 for each ring, the s2 rule, each pin's grid, the pins whose worst probe is outside the refinement bound at nine slews, and every gate 2 row |
-| `reports/netlists.txt` | plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
+| `reports/netlists.txt` | sky130's plain and extracted side by side for every pin, kind and corner, with the wiring share and its hand check (see Extracted netlists) |
 
 A pin's error in the closing worst and best lines is its greatest \|e\|
 over its kinds. Every pick is keyed by cell and pin, and a tie goes to the
 one that sorts first.
 
 `make bench` runs every unit on an empty deck cache (`build/bench/cache`).
-It needs a tree with no build of the units (a clean clone, or after
-`make clean`), because make leaves a built target alone, and it fails when
-a unit ran no deck.
-It first builds the cells of the two largest ring arcs (nand4b_4 B to Y, 34
-devices, and ebufn_8 A to Z, 38) at the first unit, then every unit with
-its rings, and prints the decks, the model loads, the ngspice time split
-into model loading and transient analysis; for each unit its decks, model
-loads, ngspice time and the shares of loading and transients, and the same
-by process kind (`deck_kind` reads the kind from each deck's first line,
-also for a tree with one deck a pin); the ngspice time of each gate-and-arc
-process and each ring's; and the wall time.
-The figures are read from the ngspice log of each deck under `build/run`,
-which holds a `rusage everything` block for every netlist load, and one model
-load is counted for each `Netlist loading time` line. A deck without its log,
-or a log with a load that lacks these figures, fails the bench. The bench
-then runs `make check` on the same cache and prints the CPU time of both
-steps, read from bash's `times`, as the cost of a whole CI run without the
-package install.
+It needs a tree with no build of the units (a clean clone, or after `make
+clean`), because make leaves a built target alone, and it fails when a unit
+ran no deck. It first builds the cells of each kit's largest ring arcs at
+that kit's first unit (sky130's nand4b_4 B to Y, 34 devices, and ebufn_8 A
+to Z, 38, and SG13G2's sg13g2_ebufn_8 A to Z), then every unit with the
+rings of its kit, and prints the decks, the model loads, the ngspice time
+split into model loading and transient analysis; for each unit its decks,
+model loads, ngspice time and the shares of loading and transients, and the
+same by process kind (`deck_kind` reads the kind from each deck's first
+line, also for a tree with one deck a pin); the ngspice time of each
+gate-and-arc process and each ring's; for each kit's largest arc, the
+transient analysis time, accepted timepoints, circuit equations and
+transient rate (ms a timepoint and us an equation-timepoint) of its pins
+deck and its gate-and-arc deck; and the wall time. The figures are read from
+the ngspice log of each deck under `build/run`, which holds a `rusage
+everything` block for every netlist load, and one model load is counted for
+each `Netlist loading time` line. A deck without its log, or a log with a
+load that lacks these figures, fails the bench, and so does a log of the
+largest arc's two decks that lacks an `Accepted timepoints` or `Circuit
+Equations` line for any load. The bench then runs `make check` on the same
+cache and prints the CPU time of both steps, read from bash's `times`, as
+the cost of a whole CI run without the package install. The transient rates
+of `make bench` on a clean clone of commit 456c530 are these.
+
+| kit | deck of the largest arc (plain/tt, sg13g2-plain/typ) | transient analysis | accepted timepoints | circuit equations | ms a timepoint | us an equation-timepoint |
+|---|---|---|---|---|---|---|
+| sky130A | ebufn_8 pins | 40.41 s | 150967 | 215 | 0.268 | 1.25 |
+| sky130A | ebufn_8 gate runs and ring arcs | 17.80 s | 56234 | 215 | 0.317 | 1.47 |
+| ihp-sg13g2 | sg13g2_ebufn_8 pins | 19.79 s | 143805 | 45 | 0.138 | 3.06 |
+| ihp-sg13g2 | sg13g2_ebufn_8 gate runs and ring arcs | 12.40 s | 65882 | 45 | 0.188 | 4.18 |
+
+PSP 103 takes 0.51 to 0.59 of sky130's time a timepoint on these cells and
+2.4 to 2.8 times its time an equation-timepoint. sg13g2_ebufn_8 has 8
+devices with up to 8 fingers each (`ng=8`), where sky130's ebufn_8 has 38
+devices, so its circuit has fewer equations.
 
 | budget | bound |
 |---|---|
 | one unit (a corner and a netlist), every process, ngspice time | 16 core-minutes (6 for the pins and gates and 10 for the ring arcs and rings, which now share a process) |
-| a whole CI run (every unit, the tests, the gates, both signoff runs and their faults) | 120 core-minutes |
+| a whole CI run (every unit, the tests, the gates, the three signoff runs and their faults) | 120 core-minutes |
 
 ### Deck cache
 
 Decks are rendered from the templates in `templates/` and cached in
 `build/cache/SHA256.{sp,meas}`. The key covers the rendered deck, the
-netlist, every file of the model section's include closure (by its path
+netlist, every file of the model section's include closure and every file
+that an `osdi` line of the run folder's `.spiceinit` loads (each by its path
 below `$PDK_ROOT`, or its whole path when it lies elsewhere, and its
-bytes), the run folder's `.spiceinit` and ngspice's version. A deck names
+bytes), that `.spiceinit` and ngspice's version. A kit update that
+rebuilds the PSP 103 module therefore gives new keys, and an `osdi` line
+whose file is missing or cannot be expanded is an error. A deck names
 no path of the project, so a copy of the project reuses the cache. A cache
 file without its closing count line is an error, and so is a cycle of
 `.lib` or `.include` lines in the closure.
@@ -762,30 +890,33 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
 | `pull.test` | ebufn_1 (cut from the kit): the default pull, the pull's settle time against a hand calculation, the load and pull that a point sets on a bench that leaves both open, and a 20 kOhm pull that stops at the rail check |
+| `tristate.test` | Z of sg13g2_ebufn_8, whose shipped pin has rise and fall: each written edge the mean of its A = 0 and A = 1 runs at s2, worked from the levels, and both edges among the errors that gate 1 and the histograms read and in gate 2's read-back at s2; Z of sky130's ebufn_8 with neither at every unit; gate 2 failing on a three-state pin written without an edge that its shipped pin has, and with one that it lacks |
 | `swap.test` | mux4_2 S0's measured rise and fall split at every corner of both netlists, large enough that the exchanged scalars miss gate 2's 0.1% read-back |
 | `histogram.test` | the bins just past each edge, the worst and best picks with unequal values in both orders and ties over cells that share pin names, median and quartiles, and garbled rows |
 | `corner_rule.test` | the signoff configuration's `lib` reader and the corner rule of `make gates`, with garbled configurations |
 | `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, a left-out corner not pending (and its six rings with it), a left-out corner's row that does not name one of its rings, a written ring arc that stands in the list, a ring arc cut from the library and not listed (and the two rings that use it), and the same arc listed under a row that names its rings |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
-| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back |
+| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written sky130 arc's `when`, `sdf_cond` and sense read back |
 | `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
-| `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps) |
+| `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps), likewise for sg13g2_ebufn_8 at typ, fast and slow |
 | `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring and alone, its input slew RC ln 4, and half the capacitance half the period; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail, a missing measure); `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
 | `sta.test` | hand check: T_STA of the nand4b_4 ring and of the mixed ring equals `ring_chain` on the tables and capacitances read back from the same written library within 0.5%, and on the shipped-capacitance copy likewise; every stage's STA edges against its sense; a library with a stage's sense or function changed; the shipped-capacitance copy (a shipped value within 0.1%, no receiver tables, OpenSTA and Yosys load it); a missing library, a ring arc cut, and garbled OpenSTA output |
 | `period.test` | gate 3 just past 10% on both sides, an edge that differs, a stage that OpenSTA does not carry, the worst ring and the stage that contributes most with unequal values in both orders, a ring with no STA period at a written corner, a left-out arc's row that names its ring or does not; s2 by the rings' rule; the ring fault's corner (no unit in its build, no configuration, a unit of the other netlist, a patch that names no cell, a garbled configuration) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
-| `load.test` | every written library loads in OpenSTA and Yosys with no warning or error, so does ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of Z, its capacitance) |
+| `load.test` | every written library of both kits loads in OpenSTA and Yosys with no warning or error and lists its kit's six cells, so does sky130's ebufn_8 with Z's receiver tables at every corner, and OpenSTA's min and max capacitance of every input pin are the written rise and fall scalars (of a Z written without them, its capacitance) |
 | `process.test` | the cell's processes on ebufn_8 and fa_1: every point of three pins in one deck with one model load, each point setting the whole bench; an A point and a Z point in one deck each on its own bench; Z's figures after A's points in one deck equal to those of a deck of its own within 1 ppm; gate 2's run at s2 with the same bench, sources and transient as the pin's s2 point; an arc point's bench; benches refused (a driven pin without a source, a load on a driven or unknown output, a pull on an output that is not three-state, a garbled `integrate`, an arc state short of a level); gate 2 reading both processes' files and failing on a missing one; a cell that no ring uses getting no ring-slew deck; the cell commands' argument errors; `make bench`'s deck kinds, and titles of no kind failing |
 | `deck.test` | a deck names no project path, the cache key covers the model section's include closure, a `.lib` or `.include` cycle in it is an error, a model file's key path, and the retry of a deck that ngspice stops (the real ebufn_8 Z point, and a failure that is not retried) |
+| `kit.test` | supplies from the LEF (a macro with neither supply, one with no ground, a supply pin that is not a port) and their voltages (LEF pins at `nom_voltage` and 0 V, sky130's `voltage_map`, sg13g2_nand4_1 at each corner); a macro that ends at its own END where a later name begins with it (sg13g2_inv_1, sg13g2_inv_16); SG13G2's run folder `.spiceinit` with its four `osdi` lines and no `$PDK`; an `osdi` line whose file is missing or cannot be expanded; one byte flipped in a copied OSDI module giving a new deck key and the first key when flipped back; `define_kit` refusing an odd `-netlists` list, an unknown kind and another kit's netlist name, and keeping no name when refused; `define_corner` refusing another kit's corner name; an SG13G2 cell only listed with a sky130 netlist current; a ring of listed cells only listed, and one that mixes the kits refused |
 | `lvs.test` | `make lvs` on the committed a2111oi_1 and on its changed copies in `tests/cases/lvs/`: one device's L changed, two ports exchanged in the `.subckt` order, the nets of two ports exchanged, a drain area changed; netgen's reports read back (a match, a property error, a pin mismatch, a truncated and an empty report); Magic's SPICE edited (ports, `#`, a name clash, a continuation line, no `.ends`, no first line), a cell with no layout, and capacitor values |
 | `netlists.test` | the capacitors on a pin's net split by the far node against a hand sum, a source or drain on the net, the wiring hand check just past both limits and its bounds by hand, a garbled value, a missing extracted netlist, and one row of `reports/netlists.txt` read back against the written samples and the netlist's lines |
-| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`; the cost figures read from ngspice logs and bash's `times` |
+| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`, and a bench unit whose netlist no kit defines or whose corner is another kit's; the cost figures read from ngspice logs and bash's `times`; the transient rate by hand on logs of one and two loads, not read where it is not asked, and failing on a missing or garbled timepoint or equation count and on no timepoint or no transient time |
 | `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise` (fa_1, xor3_1, ebufn_8 and the hold search that skips the switching state), `-pull`, bad inputs, and the deck cache |
 
 Planted faults are patches in `tests/faults/`, applied by signoff's fault run
 to a copy of the project and listed in `signoff/cinaudit-plain.toml` and
-`signoff/cinaudit-extracted.toml` with the check that must catch each.
+`signoff/cinaudit-extracted.toml` with the check that must catch each. The
+SG13G2 configuration has none, because the patches name sky130 cells.
 `nand4b_4_b_long` patches both committed netlists: the plain configuration
 catches it by `rebuilt`, the extracted one by `make lvs`. Its second catch
 in the plain configuration, `arcs` on B's capacitance, has no library to
@@ -802,7 +933,7 @@ patched arc, or when no configuration declares one.
 
 | script | does |
 |---|---|
-| `tools/bench.tcl NETLIST/CORNER ...` | the run behind `make bench`, which needs at least one unit |
+| `tools/bench.tcl NETLIST/CORNER ...` | the run behind `make bench`, which needs at least one unit, each a netlist at a corner of its own kit, and names each kit's largest ring arcs |
 | `tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ...` | for each candidate triple of rising slews, runs every pin of the cells at the three slews, at each interval's middle and at 90% of the last interval, and prints the worst error of the three-point model |
 | `tools/pending_check.tcl FILE` | prints the rows of a pending list and fails when a row is not `KEY REASON`, repeats a key, or has a key that names an accuracy gate (`median`, `held-out`, `held_out`, `heldout`, `unseen`, `timed`, `ring.*period`, `gate`). `.ci/run` runs it on `signoff/pending` |
 
@@ -815,19 +946,20 @@ patched arc, or when no configuration declares one.
 | `templates/` | the ngspice deck templates (`charge.sp` and `arc.sp` blocks, `pincap.sp`, `gate.sp`, `ring.sp`, `stages.sp`) |
 | `sta/` | the OpenSTA script of the rings' periods |
 | `extract/` | the Magic script of the extraction |
-| `netlists/` | the committed plain and extracted netlists |
+| `netlists/` | the committed netlists, one folder a netlist (`plain`, `extracted`, `sg13g2-plain`) |
 | `tests/` | the tcltest suite, own cases in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults in `tests/faults/` |
-| `signoff/` | the two signoff configurations, the locked limits files (the SG13G2 ones for the next release) and the pending list |
+| `signoff/` | the three signoff configurations, the locked limits files (the SG13G2 extracted one for a later issue) and the pending list |
 | `doc/design_review.rst` | each design-review case with its fix and the test or run that covers it |
 
 ## Present stage
 
-The six cells (a2111oi_1, mux4_2, fa_1, xor3_1, nand4b_4, ebufn_8) are
-characterised at tt, ss and ff on the kit's plain netlists and on the
+The six sky130 cells (a2111oi_1, mux4_2, fa_1, xor3_1, nand4b_4, ebufn_8)
+are characterised at tt, ss and ff on the kit's plain netlists and on the
 extracted ones, with s2 from the rings. All six extracted netlists pass
 `make lvs`. Every cell passes gate 2 at every corner on both netlists.
 Gate 1 writes every extracted corner and the plain ff, and leaves the
-plain tt and ss out.
+plain tt and ss out. The six SG13G2 cells are characterised at typ, fast
+and slow on that kit's plain netlists (see SG13G2 below).
 
 | netlist | corner | s1 / s2 / s3 (ps) | kit median of \|e\| | quartiles of e | worst pin | library |
 |---|---|---|---|---|---|---|
@@ -847,9 +979,9 @@ carries the junction areas of its eight drivers' drains, which the plain
 netlist lacks, so it stands 49% to 54% above the shipped value (9.75 fF
 at tt).
 
-`make all` and `make gates` on this tree leave no pin of the six units
-with a probe outside the refinement bound at its final grid. Each pin's
-grid and gate 2's worst row are in reports/NETLIST/CORNER/gates.txt.
+`make all` and `make gates` on this tree leave no pin of the six sky130
+units with a probe outside the refinement bound at its final grid. Each
+pin's grid and gate 2's worst row are in reports/NETLIST/CORNER/gates.txt.
 
 | netlist | corner | pins on 3 / 4 / 5 / 6 slews | gate 2's worst row |
 |---|---|---|---|
@@ -929,13 +1061,13 @@ capacitances the mixed ring's ebufn_8 stage at extracted tt loads Z below
 its arc's index (12.1 against 15.03 fF), where OpenSTA extrapolates the
 table, and `ring.txt` says so.
 
-Every ring arc is characterised at every unit on 8 x 8 points, and no arc
-of a written unit misses signoff's `arcs` at that grid but ebufn_8 A to Z,
+Every ring arc is characterised at every unit on 8 x 8 points, and no arc of
+a written unit misses signoff's `arcs` at that grid but ebufn_8 A to Z,
 whose items stand under the `tool:` row (see Ring arcs). The figures below
-are from `signoff run` of both configurations on this tree. The extracted
-ss and ff medians were read with every ring arc of the corner written, and
-the unit's six ring arcs stand in `signoff/pending` as `brief:arc` rows
-with that median.
+are from `signoff run` of both sky130 configurations on this tree. The
+extracted ss and ff medians were read with every ring arc of the corner
+written, and the unit's six ring arcs stand in `signoff/pending` as
+`brief:arc` rows with that median.
 
 | netlist | corner | `reference` median (bar) | ring arcs | largest `arcs` difference, ebufn_8 aside |
 |---|---|---|---|---|
@@ -945,6 +1077,55 @@ with that median.
 | extracted | tt | 7.41% (10%) | written | fa_1 A to SUM, delay rise, +2.08% (1046.4 against 1025.0 ps) |
 | extracted | ss | 13.89% (10%) | left out, listed | |
 | extracted | ff | 17.69% (10%) | left out, listed | |
+
+### SG13G2
+
+Gate 1 writes every SG13G2 corner, every cell passes gate 2 at every
+corner, and every ring arc is written at every corner. The figures are from `make all` and
+`make gates` on this tree (reports/sg13g2-plain/CORNER), over 69 (pin,
+kind) pairs at each corner.
+
+| corner | s1 / s2 / s3 (ps) | kit median of \|e\| | quartiles of e | worst pin | library |
+|---|---|---|---|---|---|
+| typ | 20 / 60 / 550 | 3.47% | -5.55% / +1.61% | ebufn_8 Z fall -42.26% | written |
+| fast | 20 / 50 / 500 | 2.99% | -2.99% / +2.87% | ebufn_8 Z fall -38.80% | written |
+| slow | 20 / 90 / 800 | 3.43% | -6.08% / +1.37% | ebufn_8 Z fall -43.38% | written |
+
+Z of ebufn_8 reads 16.44 fF rising and 16.48 fF falling at typ
+(capacitance 16.46 fF), where the shipped pin has 17.55 and 28.55 fF, so
+its fall is the worst pin at every corner. No pin has a probe outside the
+refinement bound at its final grid.
+
+| corner | pins on 3 / 4 / 5 / 6 slews | gate 2's worst row |
+|---|---|---|
+| typ | 10 / 8 / 4 / 1 | mux4_1 S0 fall at 458.1 ps, +2.58% |
+| fast | 0 / 12 / 8 / 3 | ebufn_8 TE_B rise at 263.7 ps, -2.48% |
+| slow | 10 / 6 / 4 / 3 | xor2_1 A fall at 303 ps, -2.36% |
+
+The peer method agrees with the charge method within 5% on every row but
+two of ebufn_8 Z at each corner (reports/sg13g2-plain/CORNER/methods.txt).
+The largest differences are -6.97% at typ (A = 0, fall), -9.79% at fast
+(A = 1, rise) and -5.47% at slow (A = 0, fall).
+
+`signoff run signoff/cinaudit-sg13g2-plain.toml` on this tree (in `make
+bench` on a clean clone of commit 456c530) gives these figures for the ring
+arcs. 194 of its 210 `arcs` items pass, and the 16 that fail are all
+sg13g2_ebufn_8 A to Z, which stand under their `tool:` row (see Ring arcs).
+
+| corner | `reference` median (bar) | largest `arcs` difference, ebufn_8 aside |
+|---|---|---|
+| typ | 3.13% (25%) | nand3b_1 B to Y, delay rise between points, -2.13% (99.86 against 102.03 ps) |
+| fast | 3.58% (25%) | nand3b_1 B to Y, delay rise between points, -2.89% (115.06 against 118.48 ps) |
+| slow | 2.53% (25%) | a221oi_1 A1 to Y, delay rise between points, -2.06% (422.73 against 431.61 ps) |
+
+`tests/stage.test` stands in for them. In its run on this tree
+(`stage-sg13g2-ebufn-every-unit`), OpenSTA on the written library and the
+isolated ngspice stage agreed within 0.2% at a grid point and between
+points at typ, fast and slow. The `liberty` check passed, save the pending
+row of sky130's fourth corner, whose key covered every configuration and
+now names the two sky130 ones.
+
+### make bench
 
 `make bench` ran on a clean clone of commit 438fead (one deck a pin, gate
 decks, one process an arc) and then on one of commit 73300ba (the cell's
@@ -970,3 +1151,19 @@ point on an idle machine took 0.0800 s of transient analysis with no
 integrators and 0.0807 s with them shunted. The largest single processes
 were mux4_2's gate runs and ring arcs at extracted ss (0.75 core-min) and
 nand4b_4's ring at extracted ff (0.73).
+
+`make bench` on a clean clone of commit 456c530, which adds the three
+SG13G2 units, gave the following figures.
+
+| figure | 456c530 |
+|---|---|
+| decks and model loads, all nine units | 180 (a sky130 unit 24, an SG13G2 unit 12: 6 pins and 6 gate-and-arc processes) |
+| ngspice time (elapsed, one thread a run) | 3451.2 s |
+| model loading | 913.1 s (26%) |
+| transient analysis | 2408.1 s (69.8%) |
+| ngspice time a unit, against 16 | sky130 7.09 to 8.75 core-min, SG13G2 3.15 to 3.38 core-min (model loading 1%, transient analysis 93 to 94%) |
+| CPU time of the units, `make check`, in all, against 120 | 68.0, 20.6, 88.6 core-min |
+| wall time of the units and of `make check` | 582 s, 726 s |
+
+An SG13G2 unit costs its transients, as the plan expected. Its 12 model
+loads took 2.10 to 2.36 s in all at each corner, about 0.2 s a load.
