@@ -275,41 +275,69 @@ proc written_timing {text cell} {
     return $out
 }
 
+# problems of the written arcs' when, sdf_cond and timing_sense in one
+# library, and the count of arcs read
+proc when_problems {nl cn cells} {
+    set bad {}
+    set n 0
+    set f [file join $::root build lib $nl $cn cinaudit.lib]
+    if {![file exists $f]} { return [list $bad $n] }
+    set text [read_text $f]
+    foreach cell $cells {
+        foreach {out st} [written_timing $text $cell] {
+            incr n
+            set pin [cinaudit::lib_attr $st related_pin]
+            set when [cinaudit::lib_attr $st when]
+            set terms [split $when &]
+            set want [dict get [cinaudit::plan $cell $pin] switch]
+            foreach side [cinaudit::side_pins $cell $pin] {
+                set term [expr {[dict get $want $side] ? $side : "!$side"}]
+                if {$term ni $terms} { lappend bad "$nl $cn $cell $pin-$out: when '$when' lacks $term" }
+            }
+            if {[llength $terms] != [llength [cinaudit::side_pins $cell $pin]]} {
+                lappend bad "$nl $cn $cell $pin-$out: when '$when' has [llength $terms] terms"
+            }
+            if {[cinaudit::lib_attr $st sdf_cond ""] ne $when} {
+                lappend bad "$nl $cn $cell $pin-$out: sdf_cond differs from when"
+            }
+            if {[cinaudit::lib_attr $st timing_sense] ne [cinaudit::state_sense $cell $pin $out $want]} {
+                lappend bad "$nl $cn $cell $pin-$out: timing_sense [cinaudit::lib_attr $st timing_sense]"
+            }
+        }
+    }
+    return [list $bad $n]
+}
+
 test arc-written-when {every written arc's when names every side pin at the ring's switching level, and sdf_cond equals it} -body {
     set bad {}
     set n 0
     foreach nl {plain extracted} {
         foreach cn [cinaudit::kit_corners sky130A] {
-            set f [file join $::root build lib $nl $cn cinaudit.lib]
-            if {![file exists $f]} continue
-            set text [read_text $f]
-            foreach cell $cinaudit::cell_order {
-                foreach {out st} [written_timing $text $cell] {
-                    incr n
-                    set pin [cinaudit::lib_attr $st related_pin]
-                    set when [cinaudit::lib_attr $st when]
-                    set terms [split $when &]
-                    set want [dict get [cinaudit::plan $cell $pin] switch]
-                    foreach side [cinaudit::side_pins $cell $pin] {
-                        set term [expr {[dict get $want $side] ? $side : "!$side"}]
-                        if {$term ni $terms} { lappend bad "$nl $cn $cell $pin-$out: when '$when' lacks $term" }
-                    }
-                    if {[llength $terms] != [llength [cinaudit::side_pins $cell $pin]]} {
-                        lappend bad "$nl $cn $cell $pin-$out: when '$when' has [llength $terms] terms"
-                    }
-                    if {[cinaudit::lib_attr $st sdf_cond ""] ne $when} {
-                        lappend bad "$nl $cn $cell $pin-$out: sdf_cond differs from when"
-                    }
-                    if {[cinaudit::lib_attr $st timing_sense] ne [cinaudit::state_sense $cell $pin $out $want]} {
-                        lappend bad "$nl $cn $cell $pin-$out: timing_sense [cinaudit::lib_attr $st timing_sense]"
-                    }
-                }
-            }
+            lassign [when_problems $nl $cn [dict get $cinaudit::kit_cells sky130A]] b k
+            lappend bad {*}$b
+            incr n $k
         }
     }
     if {!$n} { error "no written arc in build/lib: run make all first" }
     join $bad \n
 } -result {}
+
+test arc-written-when-sg13g2 {the same for the SG13G2 libraries, each cell's one ring arc at every corner} -setup {
+    set cinaudit::current_netlist sg13g2-plain
+    set cells [dict get $cinaudit::kit_cells ihp-sg13g2]
+    foreach cell $cells { define_cell $cell -kit ihp-sg13g2 }
+} -body {
+    set bad {}
+    set n 0
+    foreach cn [cinaudit::kit_corners ihp-sg13g2] {
+        lassign [when_problems sg13g2-plain $cn $cells] b k
+        lappend bad {*}$b
+        incr n $k
+    }
+    list $n [join $bad \n]
+} -cleanup {
+    set cinaudit::current_netlist plain
+} -result {18 {}}
 
 test arc-written-ebufn-index {the written ebufn_8 A to Z table starts its load index 0.0005 pF above Z's written capacitance} -body {
     set f [need_build build/lib/extracted/tt/cinaudit.lib]

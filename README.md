@@ -897,7 +897,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, a left-out corner not pending (and its six rings with it), a left-out corner's row that does not name one of its rings, a written ring arc that stands in the list, a ring arc cut from the library and not listed (and the two rings that use it), and the same arc listed under a row that names its rings |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
-| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written sky130 arc's `when`, `sdf_cond` and sense read back |
+| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back in both kits' libraries |
 | `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
 | `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps), likewise for sg13g2_ebufn_8 at typ, fast and slow |
 | `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring and alone, its input slew RC ln 4, and half the capacitance half the period; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail, a missing measure); `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
@@ -1120,10 +1120,9 @@ sg13g2_ebufn_8 A to Z, which stand under their `tool:` row (see Ring arcs).
 
 `tests/stage.test` stands in for them. In its run on this tree
 (`stage-sg13g2-ebufn-every-unit`), OpenSTA on the written library and the
-isolated ngspice stage agreed within 0.2% at a grid point and between
-points at typ, fast and slow. The `liberty` check passed, save the pending
-row of sky130's fourth corner, whose key covered every configuration and
-now names the two sky130 ones.
+isolated ngspice stage agreed within 0.22% at a grid point and between
+points at typ, fast and slow. The `liberty` check passes all 66 items in
+`.ci/run` on a clean clone of commit 1b42405.
 
 ### make bench
 
@@ -1167,3 +1166,6 @@ SG13G2 units, gave the following figures.
 
 An SG13G2 unit costs its transients, as the plan expected. Its 12 model
 loads took 2.10 to 2.36 s in all at each corner, about 0.2 s a load.
+`.ci/run` on a clean clone of commit 1b42405 with an empty HOME, held to
+two cores of this machine (`taskset -c 0,1`, so `make -j2`), ended green
+in 42 min 42 s (73.2 user-min, 4.6 sys-min), against CI's 60 minutes.
