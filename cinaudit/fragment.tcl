@@ -192,10 +192,9 @@ proc cinaudit::library_header {cn netlist {arc_grids {}}} {
     set vmap [dict get $h voltage_map]
     if {![llength $vmap]} {
         foreach cellname $cell_order {
-            dict for {pin v} [supply_volts $cellname $cn] {
-                foreach pg [dict get [cell $cellname] pg_pins] {
-                    if {[dict get $pg name] eq $pin} { dict set vmap [dict get $pg voltage_name] $v }
-                }
+            set volts [supply_volts $cellname $cn]
+            foreach pg [dict get [cell $cellname] pg_pins] {
+                dict set vmap [dict get $pg voltage_name] [dict get $volts [dict get $pg name]]
             }
         }
     }
