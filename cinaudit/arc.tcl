@@ -138,12 +138,20 @@ proc cinaudit::log_points {a b n} {
     return $out
 }
 
-# the written capacitance of OUT where the library writes one (a three-state output)
-proc cinaudit::arc_output_cap {cellname out corner_name} {
-    if {$out ni [measured_pins $cellname]} { return 0.0 }
+# the written capacitance of OUT that OpenSTA adds to its net on each output
+# edge, where the library writes one (a three-state output): its rise and
+# fall values where written, else its capacitance
+proc cinaudit::arc_output_caps {cellname out corner_name} {
+    if {$out ni [measured_pins $cellname]} { return [dict create rise 0.0 fall 0.0] }
     set h [dict get [corner $corner_name] header]
     set cu [dict get $h cap_f]
-    return [expr {[lib_num [expr {[dict get [pin_results $cellname $out $corner_name] written capacitance] / $cu}]] * $cu}]
+    set w [dict get [pin_results $cellname $out $corner_name] written]
+    set out [dict create]
+    foreach e {rise fall} {
+        set v [expr {[dict exists $w ${e}_capacitance] ? [dict get $w ${e}_capacitance] : [dict get $w capacitance]}]
+        dict set out $e [expr {[lib_num [expr {$v / $cu}]] * $cu}]
+    }
+    return $out
 }
 
 # what the arc's deck measures, indices in SI
@@ -164,11 +172,12 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
     set n [arc_points $cellname $arc $corner_name]
     lassign [kit_arc_range $cellname $pin $out $sense $corner_name] s0 s1 c0 c1
 
-    # OpenSTA adds the output pin's own capacitance to its net, so the index
-    # counts it and the deck's capacitor is the rest
-    set own [arc_output_cap $cellname $out $corner_name]
-    if {$own > 0} {
-        set c0 [expr {($own + $ARC_FIRST_ABOVE) / $cu}]
+    # OpenSTA adds the output pin's own capacitance of the edge to its net,
+    # so each table's index counts it and the deck's capacitor is the rest
+    set own [arc_output_caps $cellname $out $corner_name]
+    set most [expr {max([dict get $own rise], [dict get $own fall])}]
+    if {$most > 0} {
+        set c0 [expr {($most + $ARC_FIRST_ABOVE) / $cu}]
     }
     set i1 [log_points $s0 $s1 $n]
     set i2 [log_points $c0 $c1 $n]
@@ -177,7 +186,7 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
     return [dict create cell $cellname arc $arc pin $pin out $out state $state sense $sense \
         when [state_when $cellname $state] points $n \
         index_1 [lmap s $i1 {expr {$s * $tu}}] index_2 [lmap c $i2 {expr {$c * $cu}}] \
-        index_1_lib $i1 index_2_lib $i2 own_cap $own \
+        index_1_lib $i1 index_2_lib $i2 own_caps $own \
         r_est [expr {$s1 * $tu / ($c1 * $cu)}]]
 }
 
@@ -229,10 +238,6 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
     set c [corner $corner_name]
     set h [dict get $c header]
     set vdd [dict get $c vdd]
-    set load [expr {$c_index - [dict get $ap own_cap]}]
-    if {$load <= 0} {
-        error "arc [dict get $ap cell] [dict get $ap arc]: index point $c_index F leaves no load beside the output's own [dict get $ap own_cap] F"
-    }
     set pin [spice_name [dict get $ap pin]]
     set on [spice_name [dict get $ap out]]
     set text {}
@@ -242,6 +247,10 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
         set t [arc_timing $h $ie $slew $c_index [dict get $ap r_est]]
         dict set timing $ie $t
         set oe [out_edge [dict get $ap sense] $ie]
+        set load [expr {$c_index - [dict get $ap own_caps $oe]}]
+        if {$load <= 0} {
+            error "arc [dict get $ap cell] [dict get $ap arc]: index point $c_index F leaves no load beside the output's own $oe capacitance [dict get $ap own_caps $oe] F"
+        }
         set v0 [lindex [dict get $t edge v] 0]
         set pw [list 0 [num [expr {$v0 * $vdd}]] {*}[ramp_pwl [dict get $t times] [lmap v [dict get $t edge v] {expr {$v * $vdd}}]]]
         set alters [concat [bench_alters charge.sp [dict get $ap cell] [arc_bench $ap $load]] \

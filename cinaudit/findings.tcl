@@ -96,21 +96,21 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
         }
     }
 
-    # methods_disagree, the same window
+    # methods_disagree, the same window; the line gives the written value of
+    # the edge's kind and names the run when it is one level's
     foreach row [methods_rows $cellname $pin $r] {
         if {![methods_disagree [dict get $row d]]} continue
         set e [dict get $row edge]
-        set m [dict get $row c_edge]
+        set kind [expr {[dict exists $w ${e}_capacitance] ? "${e}_capacitance" : "capacitance"}]
+        set m [dict get $w $kind]
         if {[dict get $row state] eq "switch"} {
-            set kind ${e}_capacitance
-            set edge ""
+            set run ""
         } else {
-            set kind capacitance
-            set edge "$e edge at [dict get $row state]: "
+            set run "$e edge at [dict get $row state], C_edge [ff [dict get $row c_edge]] fF: "
         }
-        lassign [shipped_columns $ship $kind $m [expr {$edge eq ""}]] scol ecol
+        lassign [shipped_columns $ship $kind $m 1] scol ecol
         lappend out [list $cellname $pin $kind $scol [ff $m] $ecol methods_disagree \
-            "${edge}C_peer [ff [dict get $row c_peer]] fF is [pct [dict get $row d]]% off C0_50 [ff [dict get $row c0_50]] fF over the same window: the load depends on the edge's shape, use the receiver tables"]
+            "${run}C_peer [ff [dict get $row c_peer]] fF is [pct [dict get $row d]]% off C0_50 [ff [dict get $row c0_50]] fF over the same window: the load depends on the edge's shape, use the receiver tables"]
     }
     return $out
 }

@@ -222,6 +222,41 @@ proc cinaudit::s2_rule {cn} {
 
 proc cinaudit::ps {x} { return [format %.1f [expr {$x * 1e12}]] }
 
+# a difference in ps with its share of T
+proc cinaudit::ps_share {d t} {
+    return [format "%+.1f (%+.2f%%)" [expr {$d * 1e12}] [expr {100 * $d / $t}]]
+}
+
+# the start state's part of a ring's period, by output edge a stage, beside
+# the STA error (empty where the ring has no STA period)
+proc cinaudit::ring_start_line {name r sta_error} {
+    set n [llength [dict get $r stages]]
+    set by [dict create tplh 0.0 tphl 0.0]
+    foreach s [dict get $r stages] {
+        foreach tp {tplh tphl} {
+            dict set by $tp [expr {[dict get $by $tp] + [dict get $s op_$tp] - [dict get $s alone_$tp]}]
+        }
+    }
+    set line [format "%s: %+.1f ps (%+.2f%% of T_ngspice), tpLH %+.1f ps and tpHL %+.1f ps a stage" $name \
+        [expr {[dict get $r start_state] * 1e12}] [expr {100 * [dict get $r start_state] / [dict get $r period]}] \
+        [expr {[dict get $by tplh] / $n * 1e12}] [expr {[dict get $by tphl] / $n * 1e12}]]
+    if {$sta_error eq ""} {
+        append line "; no STA period"
+    } else {
+        append line [format "; STA - ngspice %+.1f ps" [expr {$sta_error * 1e12}]]
+    }
+    return $line
+}
+
+# a pin's shipped capacitance on one edge, as OpenSTA reads it: the edge's
+# own value where shipped, else capacitance, else none
+proc cinaudit::shipped_edge_cap {caps edge} {
+    foreach k [list ${edge}_capacitance capacitance] {
+        if {[dict exists $caps $k]} { return [dict get $caps $k] }
+    }
+    return 0.0
+}
+
 # stages whose load with the shipped capacitances (the output's own and the
 # next stage's pin) lies outside their arc's load index, where OpenSTA
 # extrapolates the table
@@ -234,10 +269,9 @@ proc cinaudit::ring_shipped_outside {name cn} {
         set next [dict get $st next]
         set i2 [dict get $st index_2]
         set own [shipped_caps $cn [dict get $s cell] [dict get $s out]]
-        set own [expr {[dict exists $own capacitance] ? [dict get $own capacitance] : 0.0}]
         set pin [shipped_caps $cn [dict get $next cell] [dict get $next pin]]
         foreach e {rise fall} {
-            set c [expr {$own + ([dict exists $pin ${e}_capacitance] ? [dict get $pin ${e}_capacitance] : [dict get $pin capacitance])}]
+            set c [expr {[shipped_edge_cap $own $e] + [shipped_edge_cap $pin $e]}]
             if {$c < [lindex $i2 0] || $c > [lindex $i2 end]} {
                 regsub {^.*__} [dict get $s cell] "" short
                 lappend out [format "%s: T_STA,shipped: stage %d (%s %s), output %s, load %.2f fF outside the arc's index %.2f to %.2f fF; OpenSTA extrapolates the table" \
@@ -263,19 +297,25 @@ proc cinaudit::write_ring_report {args} {
     lappend L "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $cn]; inputs [inputs_hash $cn]"
     lappend L [expr {$g1 ? "# written library: build/lib/$nl/$cn/cinaudit.lib" : [format "# no written library: corner left out by gate 1, kit median %.2f%%" [expr {100 * $med}]]}]
     lappend L "# periods in ps. T_ngspice: the whole ring, the mean of [dict get [ring_results [lindex $ring_order 0] $cn] count] periods after [dict get [ring_results [lindex $ring_order 0] $cn] skip] discarded."
-    lappend L "# T_summed: each stage alone, driven by a ramp of the slew its input had in the ring, the rest of the ring its load;"
-    lappend L "# summed - ngspice is the additivity error of 50% delays. T_STA: OpenSTA on the written library, the ring opened at"
-    lappend L "# stage 1 and its input slew followed round; T_STA,shipped: the same with the shipped pin capacitances."
-    lappend L [format "%-32s %2s %10s %10s %16s %10s %9s %14s %9s" ring N T_ngspice T_summed summed-ngspice T_STA "STA err" T_STA,shipped "ship err"]
+    lappend L "# T_summed: each stage alone, the rest of the ring its load, each input edge a ramp of the slew it had in the ring"
+    lappend L "# and preceded by the other edge at the ring's own interval, so that it starts from the state the ring leaves;"
+    lappend L "# summed - ngspice is the additivity error of 50% delays. T_summed,op: the same edges, each from the operating"
+    lappend L "# point, as the arc tables start; op - summed is the start state's part. T_STA: OpenSTA on the written library,"
+    lappend L "# the ring opened at stage 1 and its input slew followed round; T_STA,shipped: the same with the shipped pin"
+    lappend L "# capacitances."
+    lappend L [format "%-32s %2s %10s %10s %16s %11s %16s %10s %9s %14s %9s" ring N T_ngspice T_summed summed-ngspice \
+        T_summed,op op-ngspice T_STA "STA err" T_STA,shipped "ship err"]
     set notes {}
     set worst {}
     set outside {}
+    set starts {}
     foreach name $ring_order {
         set r [ring_results $name $cn]
         set tn [dict get $r period]
-        set row [format "%-32s %2d %10s %10s %16s" $name [dict get $r n] [ps $tn] [ps [dict get $r summed]] \
-            [format "%+.1f (%+.2f%%)" [expr {[dict get $r additivity] * 1e12}] [expr {100 * [dict get $r additivity] / $tn}]]]
+        set row [format "%-32s %2d %10s %10s %16s %11s %16s" $name [dict get $r n] [ps $tn] [ps [dict get $r summed]] \
+            [ps_share [dict get $r additivity] $tn] [ps [dict get $r summed_op]] [ps_share [expr {[dict get $r summed_op] - $tn}] $tn]]
         set st [dict get $sta $name]
+        set sta_error ""
         if {[dict get $st timed] && (![dict exists $st own] || ![dict exists $st shipped])} {
             append row [format " %10s %9s %14s %9s" - - - -]
             foreach which {own shipped} {
@@ -284,8 +324,9 @@ proc cinaudit::write_ring_report {args} {
         } elseif {[dict get $st timed]} {
             set own [dict get $st own]
             set ship [dict get $st shipped]
+            set sta_error [expr {[dict get $own period] - $tn}]
             append row [format " %10s %+8.2f%% %14s %+8.2f%%" [ps [dict get $own period]] \
-                [expr {100 * ([dict get $own period] - $tn) / $tn}] [ps [dict get $ship period]] \
+                [expr {100 * $sta_error / $tn}] [ps [dict get $ship period]] \
                 [expr {100 * ([dict get $ship period] - $tn) / $tn}]]
             lappend outside {*}[ring_shipped_outside $name $cn]
             foreach which {own shipped} label {STA STA,shipped} {
@@ -299,10 +340,13 @@ proc cinaudit::write_ring_report {args} {
             lappend notes "$name: [dict get $st why]"
         }
         lappend L $row
+        lappend starts [ring_start_line $name $r $sta_error]
     }
     lappend L "# STA columns empty, and why"
     if {![llength $notes]} { lappend L "none" }
     lappend L {*}$notes
+    lappend L "# start state: T_summed,op - T_summed, and its mean a stage by output edge, beside STA - ngspice"
+    lappend L {*}$starts
     lappend L "# loads outside an arc's index with the shipped capacitances"
     if {![llength $outside]} { lappend L "none" }
     lappend L {*}$outside
@@ -311,14 +355,13 @@ proc cinaudit::write_ring_report {args} {
     lappend L {*}$worst
 
     # stages
-    lappend L "# stages in ps: ring stage cell pin, in the ring tpLH tpHL and input slews rise fall, alone tpLH tpHL, STA delay after input rise and fall, output edges after input rise/fall"
+    lappend L "# stages in ps: ring stage cell pin, in the ring tpLH tpHL and input slews rise fall, alone from the ring's history tpLH tpHL, alone from the operating point tpLH tpHL, STA delay after input rise and fall, output edges after input rise/fall"
     foreach name $ring_order {
         set r [ring_results $name $cn]
         set st [dict get $sta $name]
         foreach s [dict get $r stages] cellname [dict get $r cells] pin [dict get $r pins] {
             set k [dict get $s stage]
-            set line [format "%s %d %s %s %s %s %s %s %s %s" $name $k $cellname $pin [ps [dict get $s tplh]] [ps [dict get $s tphl]] \
-                [ps [dict get $s slew_in_rise]] [ps [dict get $s slew_in_fall]] [ps [dict get $s alone_tplh]] [ps [dict get $s alone_tphl]]]
+            set line [join [list $name $k $cellname $pin {*}[lmap f {tplh tphl slew_in_rise slew_in_fall alone_tplh alone_tphl op_tplh op_tphl} {ps [dict get $s $f]}]] " "]
             if {[dict exists $st own stages]} {
                 set b [lindex [dict get $st own stages] [expr {$k - 1}]]
                 append line " [ps [dict get $b delay_rise_in]] [ps [dict get $b delay_fall_in]]"

@@ -4,6 +4,8 @@ namespace eval cinaudit {
     variable ring_order {}
     # every kit's rings in the order of rings.tcl, defined or not
     variable kit_rings [dict create]
+    # rings with a cell that no cell list names: NAME -> reason
+    variable rings_aside [dict create]
     array set rings {}
     variable RING_STAGES 7
     # periods discarded as start-up, then timed
@@ -22,10 +24,11 @@ namespace eval cinaudit {
     # ring run
     variable RING_DRIVE_ON 1e-3
     variable RING_DRIVE_OFF 1e15
-    # a stage's own ramp starts here, and the run may last this many
-    # estimated periods
+    # a stage's first ramp starts here, and the run may last this many
+    # estimated periods: its second edge comes up to a period after the
+    # first, as in the ring
     variable RING_RAMP_START 20e-12
-    variable RING_STAGE_PERIODS 2
+    variable RING_STAGE_PERIODS 3
     # the stage delays of one period add up to it to the measures' rounding
     variable RING_SUM_TOL 1e-4
 }
@@ -34,6 +37,7 @@ proc cinaudit::define_ring {args} {
     variable rings
     variable ring_order
     variable kit_rings
+    variable rings_aside
     variable RING_STAGES
     set cmd define_ring
     parse_key_args $cmd args keys {-stages -n} flags {}
@@ -67,6 +71,17 @@ proc cinaudit::define_ring {args} {
     if {$n < 3} {
         error "$cmd: $name: a ring needs 3 or more stages, got $n"
     }
+
+    # a ring is set aside when a user's cell list leaves out one of its cells
+    set missing {}
+    foreach {cellname pin} $pairs {
+        if {[cell_kit $cellname] eq "" && $cellname ni $missing} { lappend missing $cellname }
+    }
+    if {[llength $missing]} {
+        dict set rings_aside $name "no cell list names [join $missing {, }]"
+        return $name
+    }
+    dict unset rings_aside $name
 
     # another kit's ring is only listed
     set elsewhere [lmap {cellname pin} $pairs {listed_elsewhere $cellname}]
@@ -107,6 +122,10 @@ proc cinaudit::define_ring {args} {
 
 proc cinaudit::ring {name {cmd ring}} {
     variable rings
+    variable rings_aside
+    if {[dict exists $rings_aside $name]} {
+        error "$cmd: ring '$name' is set aside: [dict get $rings_aside $name]"
+    }
     if {![info exists rings($name)]} {
         error "$cmd: no ring '$name' defined (defined: [lsort [array names rings]])"
     }
@@ -115,7 +134,7 @@ proc cinaudit::ring {name {cmd ring}} {
 
 # a stage's arc tables and the loads its output sees, in SI: the next
 # stage's written rise and fall capacitance, and the output's own written
-# capacitance, which the load index counts
+# capacitance of each edge, which the load index counts
 proc cinaudit::ring_stage_arcs {name cn} {
     set stages [dict get [ring $name] stages]
     set n [llength $stages]
@@ -126,7 +145,7 @@ proc cinaudit::ring_stage_arcs {name cn} {
         set r [dict get [arc_results [dict get $s cell] $cn] [dict get $s pin]-[dict get $s out]]
         set w [dict get [pin_results [dict get $next cell] [dict get $next pin] $cn] written]
         lappend out [dict create sense [dict get $s sense] index_1 [dict get $r index_1] \
-            index_2 [dict get $r index_2] tables [dict get $r tables] own [dict get $r own_cap] \
+            index_2 [dict get $r index_2] tables [dict get $r tables] own [dict get $r own_caps] \
             load_rise [dict get $w rise_capacitance] load_fall [dict get $w fall_capacitance] \
             stage $s next $next]
     }
@@ -149,7 +168,7 @@ proc cinaudit::ring_chain {stages slew} {
             set row [dict create]
             foreach ie {rise fall} {
                 set oe [out_edge [dict get $st sense] $ie]
-                set load [expr {[dict get $st own] + [dict get $st load_$oe]}]
+                set load [expr {[dict get $st own $oe] + [dict get $st load_$oe]}]
                 set s [dict get $at $ie]
                 set i1 [dict get $st index_1]
                 set i2 [dict get $st index_2]
@@ -228,40 +247,48 @@ proc cinaudit::ring_control {rp} {
         }
     }
 
-    # each stage's ramps, from its input node's slews
+    # each stage's runs, one an input edge, each preceded by the other edge
     set ramps {}
     set runs {}
     for {set k 1} {$k <= $n} {incr k} {
         set in [expr {$k - 1}]
         set out [expr {$k % $n}]
         set sense [lindex [dict get $rp senses] [expr {$k - 1}]]
-        foreach ie {rise fall} x {r f} {
+        foreach ie {rise fall} x {r f} io {fall rise} x0 {f r} {
             set name s$k$x
-            set g [edge_geometry $h $ie 1.0]
-            set span [expr {[dict get $h hi_$ie] - [dict get $h lo_$ie]}]
+            set first [edge_geometry $h $io 1.0]
+            set main [edge_geometry $h $ie 1.0]
+            set p50 [lindex [dict get $first p] 2]
+            set m50 [lindex [dict get $main p] 2]
             set vertices {}
-            set pwl {}
-            set i 0
-            foreach p [dict get $g p] v [dict get $g v] {
-                lappend vertices [render stages.sp vertex [dict create name $name k $i \
-                    start [num $RING_RAMP_START] share [num $p]]]
-                if {$i == 0} { lappend pwl 0 [num [expr {$v * $vdd}]] }
-                lappend pwl \$${name}_t$i [num [expr {$v * $vdd}]]
-                incr i
+            set pwl [list 0 [num [expr {[lindex [dict get $first v] 0] * $vdd}]]]
+            set start [num $RING_RAMP_START]
+            foreach tag {a b} g [list $first $main] tr [list ${name}_tr0 ${name}_tr] mid [list 0 $m50] \
+                at [list $start "$start + [num $p50] * ${name}_tr0 + ${name}_gap"] {
+                set i 0
+                foreach p [dict get $g p] v [dict get $g v] {
+                    lappend vertices [render stages.sp vertex [dict create name $name k $tag$i \
+                        time "$at + [num [expr {$p - $mid}]] * $tr"]]
+                    lappend pwl \$${name}_$tag$i [num [expr {$v * $vdd}]]
+                    incr i
+                }
             }
-            lappend ramps [render stages.sp ramp [dict create stage $k edge $ie node $in x $x name $name \
-                span [num $span] vertices [join $vertices \n]]]
-            lappend expect ${name}_tr
+            lappend ramps [render stages.sp ramp [dict create stage $k first $io edge $ie node $in x $x x0 $x0 name $name \
+                span [num [expr {[dict get $h hi_$ie] - [dict get $h lo_$ie]}]] \
+                span0 [num [expr {[dict get $h hi_$io] - [dict get $h lo_$io]}]] \
+                last [expr {[llength [dict get $first p]] - 1}] vertices [join $vertices \n]]]
+            lappend expect ${name}_tr0 ${name}_tr ${name}_gap ${name}_a[expr {[llength [dict get $first p]] - 1}] ${name}_b0
 
             set oe [out_edge $sense $ie]
+            set o0 [out_edge $sense $io]
             set done [expr {$oe eq "rise" ? (1 - $ARC_DONE) * $vdd : $ARC_DONE * $vdd}]
-            lappend runs [render stages.sp run [dict create stage $k edge $ie name $name in $in out $out \
+            lappend runs [render stages.sp run [dict create stage $k first $io edge $ie name $name in $in out $out \
                 on [num $RING_DRIVE_ON] off [num $RING_DRIVE_OFF] pwl [join $pwl " "] \
-                op [expr {$oe eq "rise" ? ">" : "<"}] done [num $done] out_edge $oe \
-                tstep $step tstop [dict get $rp stage_stop] tmax $step \
-                mid_in [num [expr {[dict get $h mid_$ie] * $vdd}]] start [num $RING_RAMP_START] \
-                mid_out [num [expr {[output_share $h $oe] * $vdd}]]]]
-            lappend expect ${name}_in ${name}_start ${name}_out ${name}_done
+                op [expr {$oe eq "rise" ? ">" : "<"}] done [num $done] out_edge $oe out_first $o0 \
+                tstep $step tstop [dict get $rp stage_stop] tmax $step start [num $RING_RAMP_START] \
+                mid_in0 [num [expr {[dict get $h mid_$io] * $vdd}]] mid_out0 [num [expr {[output_share $h $o0] * $vdd}]] \
+                mid_in [num [expr {[dict get $h mid_$ie] * $vdd}]] mid_out [num [expr {[output_share $h $oe] * $vdd}]]]]
+            lappend expect {*}[lmap m {start0 in0 out0 start in out done} {string cat ${name}_ $m}]
         }
     }
     set ring [render ring.sp ring_run [dict create count [dict get $rp count] skip [dict get $rp skip] \
@@ -288,6 +315,7 @@ proc cinaudit::ring_sources {senses vdd} {
     for {set k 1} {$k <= $n} {incr k} {
         lappend drives [render ring.sp drive [dict create stage $k node n[expr {$k - 1}] ohms [num $RING_DRIVE_OFF]]]
     }
+    lappend drives [render ring.sp gate {}]
     return [dict create kick [render ring.sp kick [dict create release [num $RING_RELEASE] ohms [num $RING_KICK_OHMS] \
         levels [join $levels " "]]] \
         drives [join $drives \n]]
@@ -300,27 +328,31 @@ proc cinaudit::ring_wrap {d period} {
     return $d
 }
 
-# period, each stage's delays and input slews in the ring, and each stage alone
-proc cinaudit::ring_figures {rp vals where} {
-    variable RING_SUM_TOL
-    variable SETTLE_TOL
-    set n [dict get $rp n]
-    set h [dict get $rp header]
-    set vdd [dict get $rp vdd]
-    set der [dict get $h slew_derate_from_library]
-    set period [expr {([dict get $vals ring_b] - [dict get $vals ring_a]) / double([dict get $rp count])}]
-    if {!($period > 0)} {
-        error "$where: ring period [num $period] s is not above 0"
+# a measure of the ring's deck, or an error naming the ring, the stage and the measure
+proc cinaudit::ring_value {vals name where what} {
+    if {![dict exists $vals $name]} {
+        error "$where: $what: no measure $name in the deck's results"
     }
+    set v [dict get $vals $name]
+    if {![string is double -strict $v]} {
+        error "$where: $what: measure $name is '$v', not a number"
+    }
+    return $v
+}
 
-    # node edges
+# each node's 50% crossing and slew on each edge in the ring's first timed
+# period, as two dicts NODE -> EDGE -> value
+proc cinaudit::ring_node_edges {rp vals where} {
+    set n [dict get $rp n]
+    set der [dict get $rp header slew_derate_from_library]
     set mid [dict create]
     set slew [dict create]
     for {set j 0} {$j < $n} {incr j} {
         foreach e {rise fall} x {r f} {
-            set lo [dict get $vals r$j${x}_lo]
-            set m [dict get $vals r$j${x}_mid]
-            set hi [dict get $vals r$j${x}_hi]
+            set what "stage [expr {$j ? $j : $n}] in the ring, its output n$j $e"
+            set lo [ring_value $vals r$j${x}_lo $where $what]
+            set m [ring_value $vals r$j${x}_mid $where $what]
+            set hi [ring_value $vals r$j${x}_hi $where $what]
             set ok [expr {$e eq "rise" ? ($lo < $m && $m < $hi) : ($hi < $m && $m < $lo)}]
             if {!$ok} {
                 error "$where: n$j $e crosses its thresholds out of order in the ring (lower $lo s, 50% $m s, upper $hi s)"
@@ -329,17 +361,35 @@ proc cinaudit::ring_figures {rp vals where} {
             dict set slew $j $e [expr {abs($hi - $lo) / $der}]
         }
     }
+    return [list $mid $slew]
+}
+
+# period, each stage's delays and input slews in the ring, and each stage alone
+proc cinaudit::ring_figures {rp vals where} {
+    variable RING_SUM_TOL
+    variable SETTLE_TOL
+    set n [dict get $rp n]
+    set vdd [dict get $rp vdd]
+    set count [dict get $rp count]
+    set period [expr {([ring_value $vals ring_b $where "the whole ring"] - [ring_value $vals ring_a $where "the whole ring"]) / double($count)}]
+    if {!($period > 0)} {
+        error "$where: ring period [num $period] s is not above 0"
+    }
+    set tol [format %g [expr {$SETTLE_TOL * 100}]]
+
+    lassign [ring_node_edges $rp $vals $where] mid slew
 
     # each stage in the ring: the output edge nearest after each input edge
     set stages {}
     set sum 0.0
     set summed 0.0
+    set summed_op 0.0
     for {set k 1} {$k <= $n} {incr k} {
         set in [expr {$k - 1}]
         set out [expr {$k % $n}]
         set sense [lindex [dict get $rp senses] [expr {$k - 1}]]
         set st [dict create stage $k sense $sense]
-        foreach ie {rise fall} x {r f} {
+        foreach ie {rise fall} {
             set d [dict create]
             foreach oe {rise fall} {
                 dict set d $oe [ring_wrap [expr {[dict get $mid $out $oe] - [dict get $mid $in $ie]}] $period]
@@ -354,23 +404,42 @@ proc cinaudit::ring_figures {rp vals where} {
             dict set st slew_in_$ie [dict get $slew $in $ie]
             dict set st edge_after_$ie $want
             set sum [expr {$sum + [dict get $d $want]}]
+        }
 
-            # the stage alone
+        # the stage alone: each run's first edge starts from the operating
+        # point, its second from the state the first leaves
+        foreach ie {rise fall} x {r f} io {fall rise} {
             set name s$k$x
-            set start [expr {$want eq "fall" ? $vdd : 0.0}]
-            set v [dict get $vals ${name}_start]
-            if {![settled_ok $v $start $vdd]} {
-                error "$where: stage $k alone, input $ie: n$out is at $v V as the ramp starts, not within [format %g [expr {$SETTLE_TOL * 100}]]% of VDD of $start V"
+            set what "stage $k alone, input $io then $ie"
+            set oe [out_edge $sense $ie]
+            set o0 [out_edge $sense $io]
+            set t [dict create]
+            foreach m {tr0 tr gap a4 b0 start0 in0 out0 start in out done} {
+                dict set t $m [ring_value $vals ${name}_$m $where $what]
             }
-            set t_out [dict get $vals ${name}_out]
-            set t_done [dict get $vals ${name}_done]
-            if {!($t_out < $t_done)} {
-                error "$where: stage $k alone, input $ie: n$out crosses 50% at $t_out s, after it is near its rail at $t_done s"
+            if {!([dict get $t a4] < [dict get $t b0])} {
+                error "$where: $what: the ring's interval of [num [dict get $t gap]] s starts the $ie ramp at [num [dict get $t b0]] s, before the $io ramp ends at [num [dict get $t a4]] s"
             }
-            set alone [expr {$t_out - [dict get $vals ${name}_in]}]
-            dict set st alone_$tp $alone
-            dict set st ramp_$ie [dict get $vals ${name}_tr]
+            foreach m {start0 start} rail [list [expr {$o0 eq "fall" ? $vdd : 0.0}] [expr {$oe eq "fall" ? $vdd : 0.0}]] \
+                edge [list $io $ie] {
+                if {![settled_ok [dict get $t $m] $rail $vdd]} {
+                    error "$where: $what: n$out is at [dict get $t $m] V as the $edge ramp starts, not within $tol% of VDD of $rail V"
+                }
+            }
+            if {!([dict get $t out0] < [dict get $t b0])} {
+                error "$where: $what: n$out crosses 50% after the $io at [num [dict get $t out0]] s, once the $ie ramp has started at [num [dict get $t b0]] s"
+            }
+            if {!([dict get $t out] < [dict get $t done])} {
+                error "$where: $what: n$out crosses 50% at [num [dict get $t out]] s, after it is near its rail at [num [dict get $t done]] s"
+            }
+            set alone [expr {[dict get $t out] - [dict get $t in]}]
+            set first [expr {[dict get $t out0] - [dict get $t in0]}]
+            dict set st alone_[expr {$oe eq "rise" ? "tplh" : "tphl"}] $alone
+            dict set st op_[expr {$o0 eq "rise" ? "tplh" : "tphl"}] $first
+            dict set st ramp_$ie [dict get $t tr]
+            dict set st interval_$ie [dict get $t gap]
             set summed [expr {$summed + $alone}]
+            set summed_op [expr {$summed_op + $first}]
         }
         lappend stages $st
     }
@@ -382,7 +451,7 @@ proc cinaudit::ring_figures {rp vals where} {
         error "$where: the stage delays in the ring add up to [num $sum] s, [expr {$waves == 1 ? "not to" : "$waves periods of"}] [num $period] s: more than one edge runs round the ring"
     }
     return [dict create period $period summed $summed additivity [expr {$summed - $period}] \
-        stage_sum $sum stages $stages]
+        summed_op $summed_op start_state [expr {$summed_op - $summed}] stage_sum $sum stages $stages]
 }
 
 proc cinaudit::ring_run_folder {name cn} {
@@ -392,8 +461,9 @@ proc cinaudit::ring_run_folder {name cn} {
 }
 
 # the ring's deck, its cells from their netlists and the side pins at the
-# ring's levels
-proc cinaudit::ring_deck {name cn} {
+# ring's levels; a STEP given sets the maximum step and leaves the stages
+# alone out (tools/ring_step.tcl)
+proc cinaudit::ring_deck {name cn {step ""}} {
     set tpl ring.sp
     set c [corner $cn]
     set h [dict get $c header]
@@ -455,7 +525,14 @@ proc cinaudit::ring_deck {name cn} {
         lappend models [render $tpl include [dict create netlist_file [file tail $f]]]
     }
 
+    if {$step ne ""} {
+        dict set rp tmax [num $step]
+    }
     set ctl [ring_control $rp]
+    if {$step ne ""} {
+        dict set ctl stage_runs ""
+        dict set ctl expect [lsearch -all -inline -not [dict get $ctl expect] s*]
+    }
     set src [ring_sources [dict get $rp senses] $vdd]
     set deck [render $tpl deck [dict create ring $name corner $cn netlist $netlist \
         models [join $models \n] temp [num [dict get $c temp]] supplies [join $sup \n] \

@@ -779,6 +779,99 @@ fixed sample) and the other rows come with the issues that build them.
        ``process-gate-files``, ``process-ring-gate-none``, ``process-deck-kind``; ``make
        bench`` on clean clones before and after; gate 2's scalar rows on every unit.
 
+Review after the rings and SG13G2's plain netlists landed (DR 47 to DR 49)
+--------------------------------------------------------------------------
+
+These cases were found by rebuilding every ring of three units with the
+review's own decks and OpenSTA netlists, and by trying the tool as a new user
+would. DR 50, the wait before a three-state Z's fall, comes with a later
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR 47
+     - The stage-alone runs started each edge from the operating point. In a series stack
+       that is not the state the ring leaves: a2111oi_1's pull-up stack at extracted tt sat
+       at 0.51 to 0.55 V after A1 high since the operating point and at 0.90 to 0.97 V after
+       the ring's interval of A1 high, and tpLH read 336.8 against 309.5 ps. ring.txt's
+       +6.83% of summed against whole ring credited the reference's 50% additivity with an
+       effect of the bench.
+     - medium
+     - Each stage-alone run ramps the input to the other level from the operating point
+       and times the edge the ring's own interval later (between the node's 50% crossings
+       in the ring), so T_summed starts from the ring's history. The first edge of each run
+       starts from the operating point, and T_summed,op sums those, so the report gives the
+       start state's part beside additivity's, per ring and per stage. The NLDM arcs keep
+       the operating-point start of signoff's direct runs and the kit's tables, and
+       ring.txt sets the start state's part beside each STA error (a2111oi_1 at extracted
+       tt: +191.3 ps, tpLH +27.3 ps a stage, against an STA error of +114.5 ps). No run
+       count was added: the first edge is the operating-point run that the deck had.
+     - ``history-stack-nodes`` (the stack nodes within 10 mV of the ring's, 0.39 to 0.41 V
+       above the operating point's); ``ring-hand-check-edges``, ``ring-figures-edges``,
+       ``ring-start-line``; every ring of ``make all`` (reports/NETLIST/CORNER/ring.txt),
+       whose T_summed,op equals the former T_summed of separate operating-point runs within 0.6 ps.
+   * - DR 48
+     - With the rings file read by default, ``cinaudit char -cells FILE`` on a list of
+       inv_2 alone stopped at ``define_ring: no cell 'sky130_fd_sc_hd__a2111oi_1'
+       defined``.
+     - medium
+     - A ring with a cell that no cell list names is set aside. ``cinaudit list rings``
+       prints a line for each, and a command that asks for it says so.
+     - ``celllist-list-rings``, ``celllist-char``, ``celllist-ring-aside``,
+       ``celllist-default``.
+   * - DR 49
+     - OpenSTA adds sg13g2_ebufn_8 Z's rise capacitance to the set load for a rising Z and
+       its fall capacitance for a falling one (18.013 and 17.687 fF at fast), while the arc
+       decks subtracted the written 17.850 fF from every index point.
+     - low
+     - The deck's capacitor is the index point less Z's rise value in the runs whose Z
+       rises and less its fall value in those whose Z falls. The first index point is the
+       larger plus 0.5 fF. ``ring_chain`` adds the output's value of each edge, and so
+       does the shipped-capacitance check of the ring report.
+     - ``arc-index-own-cap-by-edge``, ``ring-chain-own-cap``; ``stage-sg13g2-ebufn-every-unit``.
+
+The same review found three smaller cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A ``methods_disagree`` line gave 13.6486 fF as sg13g2_ebufn_8 Z's measured value,
+       the A = 0 fall run, under the kind ``capacitance`` with no shipped value, where the
+       written fall is 16.4840 fF.
+     - low
+     - The line gives the written value of the edge's kind with its shipped value and
+       error, and names the level's run with its own C in the action.
+     - ``methods-finding-level``; reports/sg13g2-plain/CORNER/findings.txt.
+   * - Q2
+     - A missing ring measure gave Tcl's own ``key "r2f_hi" not known in dictionary``.
+     - low
+     - Each ring measure is read with a message that names the ring, the stage and the
+       measure, and a measure that is not a number fails likewise.
+     - ``ring-figures-missing``, ``ring-figures-garbled``.
+   * - Q3
+     - With a maximum step of 2% of a stage delay (9.4 ps for mux4_2 at extracted tt) the
+       ring's fast edges read their slews up to 0.6 ps (0.9%) high against a 0.25 ps step.
+     - low
+     - The step stays, because the slews feed s2 through a median rounded to 10 ps and
+       the periods move by hundredths of a percent. ``tools/ring_step.tcl`` measures the
+       bound, and the README states it with that run.
+     - ``tools-step-own-step``, ``tools-step-usage``; the README's table of
+       ``tools/ring_step.tcl`` at extracted tt.
+
 Departures from the plan
 ------------------------
 

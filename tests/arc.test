@@ -95,16 +95,47 @@ test arc-index-own-cap {ebufn_8 Z: the load index starts 0.5 fF above Z's writte
     set cz [dict get [cinaudit::pin_results $::ebufn Z tt] written capacitance]
     set first [lindex [dict get $ap index_2] 0]
     set pt [cinaudit::arc_point arc.sp $ap 1 [lindex [dict get $ap index_1] 0] [lindex [dict get $ap index_2] 3] tt]
-    regexp {alter cload_z = (\S+)} [dict get $pt text] -> deckload
-    list [expr {abs($first - $cz - 0.5e-15) < 1e-19}] [expr {$cz > 8e-15 && $cz < 14e-15}] \
-        [expr {abs($deckload - ([lindex [dict get $ap index_2] 3] - [dict get $ap own_cap])) < 1e-20}] \
-        [expr {abs([dict get $ap own_cap] - $cz) < 1e-19}]
-} -result {1 1 1 1}
+    set loads [regexp -all -inline {alter cload_z = (\S+)} [dict get $pt text]]
+    list [expr {abs($first - $cz - 0.5e-15) < 1e-19}] [expr {$cz > 8e-15 && $cz < 14e-15}] [llength $loads] \
+        [expr {abs([lindex $loads 1] - ([lindex [dict get $ap index_2] 3] - $cz)) < 1e-20}] \
+        [expr {abs([lindex $loads 3] - ([lindex [dict get $ap index_2] 3] - $cz)) < 1e-20}] \
+        [expr {abs([dict get $ap own_caps rise] - $cz) < 1e-19 && abs([dict get $ap own_caps fall] - $cz) < 1e-19}]
+} -result {1 1 4 1 1 1}
+
+# ebufn_8 Z's written values replaced by a rise and a fall that differ
+proc arc_z_split {rise fall} {
+    set r [cinaudit::pin_results $::ebufn Z tt]
+    dict set r written rise_capacitance $rise
+    dict set r written fall_capacitance $fall
+    set cinaudit::results($::ebufn,Z,tt) $r
+}
+
+test arc-index-own-cap-by-edge {a three-state output with written rise and fall: the index starts 0.5 fF above the larger, the run whose output rises is loaded with the index less the rise value and the falling one with the index less the fall value, in either order} -setup {
+    need_build build/results/plain/tt/$::ebufn.tcl
+} -body {
+    set out {}
+    foreach {rise fall} {12e-15 10e-15 10e-15 12e-15} {
+        arc_z_split $rise $fall
+        set ap [cinaudit::arc_plan $::ebufn A-Z tt]
+        set c [lindex [dict get $ap index_2] 2]
+        set pt [cinaudit::arc_point arc.sp $ap 1 [lindex [dict get $ap index_1] 0] $c tt]
+        set runs [lrange [split [dict get $pt text] "*"] 1 end]
+        set row [format %.4g [expr {[lindex [dict get $ap index_2] 0] * 1e15}]]
+        foreach run [lsearch -all -inline $runs { point 1: input*}] {
+            regexp {input (rise|fall)} $run -> ie
+            regexp {alter cload_z = (\S+)} $run -> load
+            lappend row $ie [format %.4g [expr {($c - $load) * 1e15}]]
+        }
+        lappend out $row
+    }
+    unset cinaudit::results($::ebufn,Z,tt)
+    set out
+} -result {{12.5 rise 12 fall 10} {12.5 rise 10 fall 12}}
 
 test arc-index-no-own-cap {an output with no written capacitance keeps the kit's first point and the whole index as its load} -body {
     set ap [cinaudit::arc_plan $::a2111 A1-Y tt]
-    list [dict get $ap own_cap] [lindex [dict get $ap index_2_lib] 0]
-} -result {0.0 0.0005}
+    list [dict get $ap own_caps] [lindex [dict get $ap index_2_lib] 0]
+} -result {{rise 0.0 fall 0.0} 0.0005}
 
 # figures
 

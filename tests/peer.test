@@ -263,6 +263,33 @@ test methods-finding {methods_disagree is found on the edge past 5% only, with b
     lmap l [lsearch -all -inline -index 6 $lines methods_disagree] {lrange $l 2 end}
 } -result {{fall_capacitance n/a 2.0000 n/a methods_disagree {C_peer 2.1002 fF is +5.01% off C0_50 2.0000 fF over the same window: the load depends on the edge's shape, use the receiver tables}}}
 
+# a three-state pin's level runs: A = 0 falls to 13.6486 fF at s2 where the
+# written fall (the mean of both levels) is 16.4840 fF, and its peer step
+# reads 7% below C0_50
+proc level_result {written} {
+    set e [dict create c 16e-15 c0_50 8e-15 c1 16e-15 c2 16e-15 w1 0.54 w2 0.54]
+    set f [dict create c 13.6486e-15 c0_50 8.1517e-15 c1 13e-15 c2 14e-15 w1 0.54 w2 0.54]
+    set r [dict create runs [dict create switch [dict create s2 [dict create rise $e fall $e]] \
+        levels [dict create A=0 [dict create s2 [dict create rise $e fall $f]]]] \
+        peer [dict create A=0 [dict create rise {r 9e4 t50 1.25e-10 c 8e-15} fall {r 9e4 t50 1.25e-10 c 7.5838e-15}]] \
+        written $written range [dict create rise {16e-15 16e-15} fall {16e-15 16e-15}]]
+    return $r
+}
+
+test methods-finding-level {a level run's methods_disagree line gives the written value of its edge's kind against the shipped one, and names the run with its own C_edge} -body {
+    set ship [dict create capacitance 23.05e-15 rise_capacitance 17.55e-15 fall_capacitance 28.55e-15]
+    set both [level_result [dict create capacitance 16.242e-15 rise_capacitance 16e-15 fall_capacitance 16.484e-15]]
+    set one [level_result [dict create capacitance 16.242e-15]]
+    set out {}
+    foreach r [list $both $one] s [list $ship [dict remove $ship rise_capacitance fall_capacitance]] {
+        foreach l [lsearch -all -inline -index 6 [cinaudit::pin_findings c Z $s $r plain] methods_disagree] {
+            lappend out [lrange $l 2 end]
+        }
+    }
+    join $out \n
+} -result {fall_capacitance 28.5500 16.4840 -42.26 methods_disagree {fall edge at A=0, C_edge 13.6486 fF: C_peer 7.5838 fF is -6.97% off C0_50 8.1517 fF over the same window: the load depends on the edge's shape, use the receiver tables}
+capacitance 23.0500 16.2420 -29.54 methods_disagree {fall edge at A=0, C_edge 13.6486 fF: C_peer 7.5838 fF is -6.97% off C0_50 8.1517 fF over the same window: the load depends on the edge's shape, use the receiver tables}}
+
 # the report
 
 test methods-report {methods.txt of plain ff: a2111oi_1 A1's rows equal its results, C_peer equals t50 / (R ln 2) of its own columns within 0.1%, and the header counts the listed rows, each of them also among every pin's} -body {

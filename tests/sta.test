@@ -73,7 +73,14 @@ proc library_stages {name file} {
             }
             dict set tables $kind $rows
         }
-        set own [expr {[cinaudit::lib_attr [pin_body $body [dict get $s cell] [dict get $s out]] capacitance 0] * $cu}]
+        # the output's own capacitance of each edge, as OpenSTA adds it
+        set ob [pin_body $body [dict get $s cell] [dict get $s out]]
+        set own [dict create]
+        foreach e {rise fall} {
+            set v [cinaudit::lib_attr $ob ${e}_capacitance ""]
+            if {$v eq ""} { set v [cinaudit::lib_attr $ob capacitance 0] }
+            dict set own $e [expr {$v * $cu}]
+        }
         set p [pin_body $body [dict get $next cell] [dict get $next pin]]
         lappend out [dict create sense [cinaudit::lib_attr $t timing_sense] index_1 $i1 index_2 $i2 tables $tables own $own \
             load_rise [expr {[cinaudit::lib_attr $p rise_capacitance] * $cu}] \
@@ -118,7 +125,7 @@ test sta-hand-nand4b {nand4b_4 ring: T_STA from OpenSTA equals cinaudit::ring_ch
 } -result 1
 
 test sta-hand-mixed {mixed ring, ebufn_8's Z capacitance in its load: T_STA equals cinaudit::ring_chain on the same written library within 0.5%} -body {
-    list [expr {[dict get [lindex [library_stages $::mixed [full_library]] 0] own] > 0}] [hand_check $::mixed]
+    list [expr {[dict get [lindex [library_stages $::mixed [full_library]] 0] own rise] > 0}] [hand_check $::mixed]
 } -result {1 1}
 
 test sta-edges-senses {every stage of every ring: the output edge after each input edge is the one its sense gives} -body {

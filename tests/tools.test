@@ -263,6 +263,39 @@ test tools-sweep-bad-candidate {a candidate that is not three rising numbers abo
     list 2 "slew_sweep: candidate '$cand' is not three rising slews above 0\n$::sweep_usage"
 }] \n]
 
+# ring step
+
+set ::step_usage "usage: tclsh tools/ring_step.tcl -netlist NETLIST -corner CORNER -tmax SECONDS RING"
+
+test tools-step-usage {ring_step without -tmax, with a -tmax that is no time above 0, or with no ring or two fails with its usage} -body {
+    set out {}
+    lappend out [run_tool ring_step.tcl -netlist plain -corner tt sky130_fd_sc_hd__a2111oi_1]
+    foreach t {0 -1e-12 1ps} {
+        lappend out [run_tool ring_step.tcl -netlist plain -corner tt -tmax $t sky130_fd_sc_hd__a2111oi_1]
+    }
+    lappend out [run_tool ring_step.tcl -netlist plain -corner tt -tmax 1e-12]
+    lappend out [run_tool ring_step.tcl -netlist plain -corner tt -tmax 1e-12 sky130_fd_sc_hd__a2111oi_1 sky130_fd_sc_hd__fa_1]
+    join $out \n
+} -result [join [list [list 2 "ring_step: -tmax is required\n$::step_usage"] \
+    [list 2 "ring_step: -tmax '0' is not a time above 0\n$::step_usage"] \
+    [list 2 "ring_step: -tmax '-1e-12' is not a time above 0\n$::step_usage"] \
+    [list 2 "ring_step: -tmax '1ps' is not a time above 0\n$::step_usage"] \
+    [list 2 "ring_step: one ring is needed, got 0\n$::step_usage"] \
+    [list 2 "ring_step: one ring is needed, got 2\n$::step_usage"]] \n]
+
+test tools-step-unknown-ring {ring_step on a ring that rings.tcl does not define fails} -body {
+    run_tool ring_step.tcl -netlist plain -corner tt -tmax 1e-12 no_such_ring
+} -match glob -result {1 {ring_step: ring_step: no ring 'no_such_ring' defined (defined: *)}}
+
+test tools-step-own-step {ring_step at the ring run's own maximum step reads every slew and the period of the ring's results again (a2111oi_1, plain, tt)} -body {
+    set r [cinaudit::read_dict_file [need_build build/rings/plain/tt/sky130_fd_sc_hd__a2111oi_1.tcl] ring]
+    lassign [run_tool ring_step.tcl -netlist plain -corner tt -tmax [dict get $r tmax] sky130_fd_sc_hd__a2111oi_1] code out
+    set lines [split $out \n]
+    list $code [llength [lsearch -all -regexp $lines {^n[0-6] (rise|fall) }]] \
+        [lsort -unique [lmap l [lsearch -all -regexp -inline $lines {^n[0-6] }] {lrange $l 4 5}]] \
+        [regexp {^largest slew difference [+-]0\.00 ps .*, [+-]0\.0000%$} [lindex $lines end]]
+} -result {0 14 {{+0.00 +0.00}} 1}
+
 test tools-times-cpu {the CPU time of a run is read from bash's times: the children's user plus system time} -body {
     list [cinaudit::times_cpu "0m0.010s 0m0.002s\n12m3.500s 1m0.250s\n"] \
         [catch {cinaudit::times_cpu "0m0.010s 0m0.002s"} m] $m \

@@ -272,10 +272,17 @@ points spaced evenly in log from the first to the last point of the
 shipped table of the same arc and sense at that corner (10 ps to 1.5 ns at
 tt and ff, 10 ps to 5 ns at ss). `define_arc -points N` and
 `-points_at {NETLIST/CORNER N}` set another count, at most 12. OpenSTA adds
-an output pin's own `capacitance` to its net, so the load index of ebufn_8
-A to Z counts Z's written capacitance. Its first point is that capacitance
-plus 0.5 fF, and the deck's capacitor on Z is the index point less that
-capacitance.
+an output pin's own capacitance to its net, the pin's `rise_capacitance`
+for a rising output and its `fall_capacitance` for a falling one where it
+has them, else its `capacitance`. The load index of ebufn_8 A to Z
+therefore counts Z's written capacitance of the output's edge. Its first
+point is the larger of Z's rise and fall values plus 0.5 fF. The deck's
+capacitor on Z is the index point less Z's rise value in the runs whose Z
+rises (`cell_rise`, `rise_transition`) and less its fall value in those
+whose Z falls. sky130's Z is written with `capacitance` alone, so both are
+that value there. sg13g2_ebufn_8's Z has both (18.013 and 17.687 fF at
+fast), and its first point moved from 18.35 to 18.51 fF at fast with this
+rule.
 
 The arcs run in their cell's second ngspice process (see Processes), on
 the cell's bench: every input driven, the pin by its ramp and the others at
@@ -362,27 +369,65 @@ One ngspice process a ring, corner and netlist (`templates/ring.sp` and
    edge nearest each input edge must be the one the arc's sense gives. The
    delays of one period add up to a whole number of periods, one when a
    single edge runs round the ring, and anything else is an error.
-3. Each stage alone. Its input node is driven through 1 mOhm by a straight
-   ramp of the slew that node had in the ring on that edge, which breaks
-   the ring there, and the rest of the ring is its load: the next stage's
-   pin is the real gate, loaded in turn as in the ring. The ramp's times are
-   computed with `let` from the ring run's measures and passed to `alter`,
-   in the same process. Each input edge is a transient from its own
-   operating point, stopped once the output is within 1% of VDD of its far
-   rail. T_summed is the sum of every stage's tpLH and tpHL alone.
+3. Each stage alone. Its input node is driven through 1 mOhm by straight
+   ramps of the slews that node had in the ring, which breaks the ring
+   there, and the rest of the ring is its load: the next stage's pin is the
+   real gate, loaded in turn as in the ring. A run for each input edge
+   starts from the operating point with the input at the level that edge
+   leaves, ramps it to the other level and, the ring's own interval later
+   (the time between the node's two 50% crossings in the ring), ramps it
+   back with the edge timed. The first edge leaves the stage's inner nodes
+   as the ring leaves them. The ramps' times are computed with `let` from
+   the ring run's measures and passed to `alter`, in the same process. A
+   run stops once its second edge has brought the output within 1% of VDD
+   of its far rail, and the output must sit within 2% of VDD of its rail
+   as each ramp starts. T_summed is the sum of every stage's tpLH and tpHL
+   on the second edges, and T_summed,op the same on the first edges, which
+   start from the operating point as the arc tables do.
 
 T_summed - T_ngspice is the error of adding 50%-to-50% delays that
 "Integrated Circuit Signal Delay" warns of (Delay Metrics, after
-Definition 1). A stage alone sees a straight ramp, and in the ring it sees
-the previous stage's real edge and loads it back through its own
-input.
+Definition 1). A stage alone sees a straight ramp, and in the ring it
+sees the previous stage's real edge and loads it back through its own
+input. T_summed,op - T_summed is the start state's part. In a series stack
+the operating point is not the state that the ring leaves: a2111oi_1's
+pull-up stack, after A1 has been high since the operating point, sits at
+0.51 to 0.55 V, and after the ring's interval of A1 high at 0.90 to
+0.97 V (`history-stack-nodes`, extracted tt), so its tpLH from the
+operating point is 27.3 ps longer a stage. The run from the ring's history
+puts the same nodes within 10 mV of the ring's.
 
 The run length and the maximum step (2% of the mean stage delay) come from
 an estimated period, the unit's own arc tables walked round the ring
 (`cinaudit::ring_chain`): each stage loaded by the next stage's written
-rise or fall capacitance and, for ebufn_8's Z, its own, with the slew at
-stage 1 followed round until it settles. The estimate sets nothing else.
-A ring's figures are in `build/rings/NETLIST/CORNER/RING.tcl`.
+rise or fall capacitance and, for ebufn_8's Z, its own of the same edge,
+with the slew at stage 1 followed round until it settles. The estimate sets
+nothing else. A stage run may last three estimated periods, because its
+second edge comes up to a period after its first. A ring's figures are in
+`build/rings/NETLIST/CORNER/RING.tcl`.
+
+The maximum step bounds the slews that the ring reports (and that set s2
+and gate 2's ring slews) more than its period. `tools/ring_step.tcl` runs a
+ring whole at another maximum step and sets each node's slews and the
+period beside the ring's results. At extracted tt with 0.25 ps, against the
+ring run's own step, it gave these figures on this tree.
+
+| ring | ring run's maximum step | largest slew difference | period difference |
+|---|---|---|---|
+| a2111oi_1 | 4.6 ps | +0.11 ps (+0.10%), n4 fall | +0.0066% |
+| mux4_2 | 9.4 ps | +0.59 ps (+0.88%), n0 rise | +0.0368% |
+| fa_1 | 11 ps | +0.57 ps (+0.71%), n5 fall | +0.0300% |
+| xor3_1 | 7.4 ps | +0.45 ps (+0.78%), n2 rise | +0.0298% |
+| nand4b_4 | 1.7 ps | +0.02 ps (+0.03%), n0 fall | +0.0097% |
+| ebufn_8_mixed | 6.3 ps | +0.41 ps (+0.73%), n4 rise | +0.0189% |
+
+The ring run's slews read high by up to 0.6 ps (0.9%), each of the 82
+node edges by 0.00 to +0.59 ps, and its periods by up to 0.04%. The step
+is kept. Only extracted tt was run at the finer step. If the other units
+read alike, a finer step would lower each corner's median ring slew
+(64.71, 93.40 and 49.18 ps at tt, ss and ff) by under 1%, and none would
+round to another s2, while it would multiply the ring run's time (mux4_2's
+took 6.9 min at 0.25 ps).
 
 OpenSTA times the same rings (`sta/ring_period.tcl`, through
 `cinaudit::sta_ring`). Each ring is opened at stage 1 as a Verilog
@@ -469,9 +514,12 @@ the kind `rise_minus_fall`, and its `error_pct` is the difference of the two
 splits over the magnitude of the shipped split. A `slew_sensitive` line of a
 three-state output written without rise and fall values (sky130's Z) has the
 kind `capacitance`, no shipped value or error, and names its edge in the
-action. A `methods_disagree` line gives the edge's C (the written rise or
-fall value) as `measured_fF` and both peer and charge figures in the action,
-and on Z it names the A level too.
+action. A `methods_disagree` line gives the written value of the edge's
+kind (its rise or fall value, or `capacitance` where the pin is written
+without them) as `measured_fF`, with its shipped value and error, and both
+peer and charge figures in the action. A row of one A level of Z names the
+level and that run's own C at s2 in the action, because the written value
+is the mean of both levels.
 
 | rule | raised when |
 |---|---|
@@ -771,6 +819,15 @@ with no arguments prints its subcommands. `cinaudit list cells`, `corners`,
 every kit, one a line, and read no netlist. `cinaudit list make` prints the
 make variables of `build/units.mk`.
 
+A user's own cell list (`-cells FILE`) can leave out the cells of
+`rings.tcl`. A ring with a cell that no cell list names is set aside: it is
+not run, timed or listed to make, `cinaudit list rings` prints a
+`# ring NAME set aside: no cell list names CELL, ...` line for it, and a
+command that asks for it says so. A list of inv_2 alone characterises with
+
+    tclsh bin/cinaudit netlist -netlist plain sky130_fd_sc_hd__inv_2
+    tclsh bin/cinaudit char -cells mine.tcl -corner tt -cell sky130_fd_sc_hd__inv_2
+
 ## Outputs
 
 NETLIST is a netlist of either kit (`plain`, `extracted`, `sg13g2-plain`)
@@ -786,9 +843,9 @@ a kit with rings.
 | `build/results/NETLIST/CORNER/CELL.tcl` | every figure of every pin, as a Tcl dict |
 | `build/gate/NETLIST/CORNER/CELL.tcl` | the direct runs of gate 2 |
 | `build/arcs/NETLIST/CORNER/CELL.tcl` | the ring arcs' index, state and tables, as a Tcl dict |
-| `build/rings/NETLIST/CORNER/RING.tcl` | the ring's period, each stage's delays and input slews in the ring and its delays alone, and the estimate that set the run |
+| `build/rings/NETLIST/CORNER/RING.tcl` | the ring's period, each stage's delays and input slews in the ring, its delays alone from the ring's history and from the operating point with the ramps and intervals that drove them, and the estimate that set the run |
 | `build/sta/NETLIST/CORNER/rings.tcl` | each ring's STA periods and stage edges on the written library and on the shipped-capacitance copy, or why it has none |
-| `reports/NETLIST/CORNER/ring.txt` | per ring: T_ngspice, T_summed and their difference, T_STA and T_STA,shipped with their errors against T_ngspice, why an STA column is empty, the stage that contributes most to each difference, then every stage's delays, input slews and edges |
+| `reports/NETLIST/CORNER/ring.txt` | per ring: T_ngspice, T_summed and T_summed,op with their differences from it, T_STA and T_STA,shipped with their errors against T_ngspice, why an STA column is empty, the start state's part (T_summed,op - T_summed, by output edge a stage) beside STA - ngspice, the stage that contributes most to each difference, then every stage's delays in the ring, alone from the ring's history and alone from the operating point, its input slews and edges |
 | `reports/NETLIST/CORNER/findings.txt` | the findings against the shipped Liberty |
 | `reports/NETLIST/CORNER/histogram.txt` | the error of every (pin, kind) in 5% bins from -50% to +50% with under- and overflow, one block per kind and one for all, each with its median, quartiles, median of \|e\|, and worst and best pin; then the worst and best pin over every kind |
 | `reports/NETLIST/CORNER/methods.txt` | per pin, state and edge: R, t50, C_peer, C0_50, their difference d, C and the Miller part at s2, with the rows where \|d\| exceeds 5% listed first, largest first (with the reason where a pin has no Miller part) |
@@ -885,7 +942,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | file | covers |
 |---|---|
 | `charge.test` | hand check: a pin that carries only a linear 2 fF capacitor reads 2 fF within 0.1% in every figure, both edges, every slew and probe, switching and hold runs; the same on the Z bench (both A levels, no load on Z) |
-| `peer.test` | hand check: a linear 2 fF through R reads 2 fF within 0.3% on both edges (with 0.7 in place of ln 2 it misses), so does Z's bench at both A levels, and C(V) = 2 fF (1 + V/VDD) reads its hand values on each edge; the peer steps after the pin's points, R set after the bench; the R read-back, pin and output checks just past their limits; `methods_disagree` just past 5% on both sides; the listing order with unequal values in both orders; garbled results; one pin of `reports/plain/ff/methods.txt` read back |
+| `peer.test` | hand check: a linear 2 fF through R reads 2 fF within 0.3% on both edges (with 0.7 in place of ln 2 it misses), so does Z's bench at both A levels, and C(V) = 2 fF (1 + V/VDD) reads its hand values on each edge; the peer steps after the pin's points, R set after the bench; the R read-back, pin and output checks just past their limits; `methods_disagree` just past 5% on both sides; the listing order with unequal values in both orders; garbled results; a `methods_disagree` line of one A level of Z, with and without written rise and fall, giving the written value against the shipped one and naming the run; one pin of `reports/plain/ff/methods.txt` read back |
 | `miller.test` | hand check: Cg = 2 fF and Cc = 1 fF to an output driven at gain -1 gives a Miller part of +Cc within 1%, at gain +1 -Cc, and the written Miller part of a2111oi_1 A1 (plain ff) equals switch minus hold of the gate deck at s2 within 1% |
 | `readback.test` | the findings columns: `shipped_fF` equals the kit's tt Liberty value within 0.1%, `measured_fF` the gate deck's direct run at s2 within 2% |
 | `single.test` | inv_1 and buf_2 (one input, cut from the kit): a switching run at every slew, no hold run, and `miller_*` written as n/a with the reason |
@@ -897,10 +954,12 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `corner_gates.test` | `make gates` on a copy of the build: as built, a written corner still pending, a written corner with no `lib`, a left-out corner not pending (and its six rings with it), a left-out corner's row that does not name one of its rings, a written ring arc that stands in the list, a ring arc cut from the library and not listed (and the two rings that use it), and the same arc listed under a row that names its rings |
 | `hold.test` | the state checks of held outputs, and the recorded peak move against an RC hand calculation |
 | `grid.test` | the fourteen probes, the refinement bound just past on both sides, refinement on given curves (a knee that the former quarter rule leaves unprobed, the greater miss first in both orders, a tie taken by the lower slew, the cap at nine with its worst probe), held-out slews at 0.3 and 0.7 of every final interval of one to eight eighths at every corner, and a refined table read back and loaded by OpenSTA and Yosys |
-| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back in both kits' libraries |
+| `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, and with Z's rise and fall made unequal in both orders the first point above the larger and each run's load less its own edge's value, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back in both kits' libraries |
 | `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
 | `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps), likewise for sg13g2_ebufn_8 at typ, fast and slow |
-| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring and alone, its input slew RC ln 4, and half the capacitance half the period; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail, a missing measure); `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
+| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring, alone from the ring's history and alone from the operating point, its input slew RC ln 4, and half the capacitance half the period; eleven that pull up through 10 kOhm and down through 5 kOhm give every tpLH and tpHL its own R C ln 2 in all three; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand with both sums, which edge of which run gives each delay, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail as either ramp starts, a ring interval shorter than the ramps, a first edge still moving as the second starts, a missing measure named by ring, stage and measure, a garbled measure); the start state's line by hand; `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance of each edge in both orders, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
+| `history.test` | second simulation: in the a2111oi_1 ring (extracted, tt) the pull-up stack's inner nodes of stage 4 as its stage-alone A1 fall starts equal the whole ring's at the same point of the edge within 20 mV, while the operating point with A1 high leaves them more than 0.1 V lower |
+| `celllist.test` | a copy of the code with a cell list of inv_1 alone: `list rings` sets every ring aside with the cells it lacks, `char` characterises inv_1 from the command line, and a set-aside ring is named so when asked for; the default lists set no ring aside |
 | `sta.test` | hand check: T_STA of the nand4b_4 ring and of the mixed ring equals `ring_chain` on the tables and capacitances read back from the same written library within 0.5%, and on the shipped-capacitance copy likewise; every stage's STA edges against its sense; a library with a stage's sense or function changed; the shipped-capacitance copy (a shipped value within 0.1%, no receiver tables, OpenSTA and Yosys load it); a missing library, a ring arc cut, and garbled OpenSTA output |
 | `period.test` | gate 3 just past 10% on both sides, an edge that differs, a stage that OpenSTA does not carry, the worst ring and the stage that contributes most with unequal values in both orders, a ring with no STA period at a written corner, a left-out arc's row that names its ring or does not; s2 by the rings' rule; the ring fault's corner (no unit in its build, no configuration, a unit of the other netlist, a patch that names no cell, a garbled configuration) |
 | `written.test` | gate 2 on the written library, a refined table cut back to the base slews, and Z written at s1 failing the three-state read-back |
@@ -910,7 +969,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `kit.test` | supplies from the LEF (a macro with neither supply, one with no ground, a supply pin that is not a port) and their voltages (LEF pins at `nom_voltage` and 0 V, sky130's `voltage_map`, sg13g2_nand4_1 at each corner); a macro that ends at its own END where a later name begins with it (sg13g2_inv_1, sg13g2_inv_16); SG13G2's run folder `.spiceinit` with its four `osdi` lines and no `$PDK`; an `osdi` line whose file is missing or cannot be expanded; one byte flipped in a copied OSDI module giving a new deck key and the first key when flipped back; `define_kit` refusing an odd `-netlists` list, an unknown kind and another kit's netlist name, and keeping no name when refused; `define_corner` refusing another kit's corner name; an SG13G2 cell only listed with a sky130 netlist current; a ring of listed cells only listed, and one that mixes the kits refused |
 | `lvs.test` | `make lvs` on the committed a2111oi_1 and on its changed copies in `tests/cases/lvs/`: one device's L changed, two ports exchanged in the `.subckt` order, the nets of two ports exchanged, a drain area changed; netgen's reports read back (a match, a property error, a pin mismatch, a truncated and an empty report); Magic's SPICE edited (ports, `#`, a name clash, a continuation line, no `.ends`, no first line), a cell with no layout, and capacitor values |
 | `netlists.test` | the capacitors on a pin's net split by the far node against a hand sum, a source or drain on the net, the wiring hand check just past both limits and its bounds by hand, a garbled value, a missing extracted netlist, and one row of `reports/netlists.txt` read back against the written samples and the netlist's lines |
-| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl` and `tools/slew_sweep.tcl`, and a bench unit whose netlist no kit defines or whose corner is another kit's; the cost figures read from ngspice logs and bash's `times`; the transient rate by hand on logs of one and two loads, not read where it is not asked, and failing on a missing or garbled timepoint or equation count and on no timepoint or no transient time |
+| `tools.test` | `tools/pending_check.tcl` on rows with a gate word in the key and in the reason, and on unreadable rows; the usage errors of `tools/bench.tcl`, `tools/slew_sweep.tcl` and `tools/ring_step.tcl`, `tools/ring_step.tcl` on an unknown ring and, at the ring run's own step, reading the a2111oi_1 ring's slews and period (plain tt) again, and a bench unit whose netlist no kit defines or whose corner is another kit's; the cost figures read from ngspice logs and bash's `times`; the transient rate by hand on logs of one and two loads, not read where it is not asked, and failing on a missing or garbled timepoint or equation count and on no timepoint or no transient time |
 | `units.test` | argument parsing, every bound just past its limit, the findings rules, picks, interpolation, Liberty functions, `sensitise` (fa_1, xor3_1, ebufn_8 and the hold search that skips the switching state), `-pull`, bad inputs, and the deck cache |
 
 Planted faults are patches in `tests/faults/`, applied by signoff's fault run
@@ -935,6 +994,7 @@ patched arc, or when no configuration declares one.
 |---|---|
 | `tools/bench.tcl NETLIST/CORNER ...` | the run behind `make bench`, which needs at least one unit, each a netlist at a corner of its own kit, and names each kit's largest ring arcs |
 | `tools/slew_sweep.tcl -corner CORNER -candidates {{s1 s2 s3} ...} CELL ...` | for each candidate triple of rising slews, runs every pin of the cells at the three slews, at each interval's middle and at 90% of the last interval, and prints the worst error of the three-point model |
+| `tools/ring_step.tcl -netlist NETLIST -corner CORNER -tmax SECONDS RING` | runs the ring whole at the maximum step given, with no stage alone, and prints each node's slews and the period beside the ring's results in `build/rings` |
 | `tools/pending_check.tcl FILE` | prints the rows of a pending list and fails when a row is not `KEY REASON`, repeats a key, or has a key that names an accuracy gate (`median`, `held-out`, `held_out`, `heldout`, `unseen`, `timed`, `ring.*period`, `gate`). `.ci/run` runs it on `signoff/pending` |
 
 ## Layout
@@ -1001,65 +1061,97 @@ on this tree (reports/NETLIST/CORNER/methods.txt), is ebufn_8 TE_B fall:
 ### Rings
 
 The periods below are from `make all` on this tree
-(reports/NETLIST/CORNER/ring.txt), in ps. T_STA is OpenSTA on the written
-library and T_STA,shipped the same with the shipped pin capacitances, each
-with its error against T_ngspice. A dash is a period that the unit has no
-library for: gate 1 leaves the plain tt and ss out, and the extracted ss
-and ff ring arcs are left out by signoff's `reference` median (13.89% and
-17.69% against 10%, read with every ring arc of the corner written).
+(reports/NETLIST/CORNER/ring.txt), in ps. T_summed sums the stages alone
+from the ring's history and T_summed,op from the operating point, each with
+its difference from T_ngspice. T_STA is OpenSTA on the written library and
+T_STA,shipped the same with the shipped pin capacitances, each with its
+error against T_ngspice. A dash is a period that the unit has no library
+for: gate 1 leaves the plain tt and ss out, and the extracted ss and ff
+ring arcs are left out by signoff's `reference` median (13.89% and 17.69%
+against 10%, read with every ring arc of the corner written).
 
-| netlist | corner | ring | T_ngspice | T_summed (summed - ngspice) | T_STA | T_STA,shipped |
-|---|---|---|---|---|---|---|
-| plain | tt | a2111oi_1 | 1964.9 | 2097.1 (+6.73%) | - | - |
-| plain | tt | mux4_2 | 3495.7 | 3523.7 (+0.80%) | - | - |
-| plain | tt | fa_1 | 4537.0 | 4548.8 (+0.26%) | - | - |
-| plain | tt | xor3_1 | 2782.9 | 2758.8 (-0.87%) | - | - |
-| plain | tt | nand4b_4 | 933.8 | 875.1 (-6.29%) | - | - |
-| plain | tt | ebufn_8_mixed | 2226.4 | 2214.6 (-0.53%) | - | - |
-| plain | ss | a2111oi_1 | 3100.3 | 3301.2 (+6.48%) | - | - |
-| plain | ss | mux4_2 | 6074.0 | 6125.5 (+0.85%) | - | - |
-| plain | ss | fa_1 | 7735.9 | 7757.3 (+0.28%) | - | - |
-| plain | ss | xor3_1 | 4529.2 | 4474.6 (-1.20%) | - | - |
-| plain | ss | nand4b_4 | 1534.6 | 1440.4 (-6.14%) | - | - |
-| plain | ss | ebufn_8_mixed | 3691.9 | 3673.4 (-0.50%) | - | - |
-| plain | ff | a2111oi_1 | 1412.2 | 1509.4 (+6.88%) | 1458.9 (+3.31%) | 1611.4 (+14.10%) |
-| plain | ff | mux4_2 | 2314.6 | 2331.3 (+0.73%) | 2341.7 (+1.17%) | 2586.3 (+11.74%) |
-| plain | ff | fa_1 | 3123.2 | 3131.3 (+0.26%) | 3143.0 (+0.63%) | 3436.7 (+10.04%) |
-| plain | ff | xor3_1 | 1954.1 | 1942.9 (-0.57%) | 1948.2 (-0.30%) | 2027.1 (+3.74%) |
-| plain | ff | nand4b_4 | 651.3 | 616.1 (-5.40%) | 621.6 (-4.56%) | 651.8 (+0.08%) |
-| plain | ff | ebufn_8_mixed | 1556.9 | 1552.3 (-0.30%) | 1557.5 (+0.04%) | 1714.8 (+10.14%) |
-| extracted | tt | a2111oi_1 | 3072.2 | 3281.9 (+6.83%) | 3186.7 (+3.73%) | 3273.7 (+6.56%) |
-| extracted | tt | mux4_2 | 6580.7 | 6592.2 (+0.17%) | 6586.8 (+0.09%) | 6606.2 (+0.39%) |
-| extracted | tt | fa_1 | 7607.1 | 7622.0 (+0.20%) | 7627.6 (+0.27%) | 7602.8 (-0.06%) |
-| extracted | tt | xor3_1 | 5206.3 | 5183.7 (-0.43%) | 5185.2 (-0.41%) | 5232.7 (+0.51%) |
-| extracted | tt | nand4b_4 | 1295.9 | 1224.1 (-5.54%) | 1212.7 (-6.43%) | 1221.7 (-5.73%) |
-| extracted | tt | ebufn_8_mixed | 3827.0 | 3800.1 (-0.70%) | 3787.1 (-1.04%) | 3783.3 (-1.14%) |
-| extracted | ss | a2111oi_1 | 5000.2 | 5326.6 (+6.53%) | - | - |
-| extracted | ss | mux4_2 | 11634.8 | 11644.4 (+0.08%) | - | - |
-| extracted | ss | fa_1 | 13271.2 | 13294.7 (+0.18%) | - | - |
-| extracted | ss | xor3_1 | 8712.0 | 8642.9 (-0.79%) | - | - |
-| extracted | ss | nand4b_4 | 2156.9 | 2042.0 (-5.33%) | - | - |
-| extracted | ss | ebufn_8_mixed | 6516.0 | 6472.5 (-0.67%) | - | - |
-| extracted | ff | a2111oi_1 | 2143.8 | 2291.4 (+6.88%) | - | - |
-| extracted | ff | mux4_2 | 4306.6 | 4309.0 (+0.05%) | - | - |
-| extracted | ff | fa_1 | 5149.1 | 5156.9 (+0.15%) | - | - |
-| extracted | ff | xor3_1 | 3566.4 | 3549.8 (-0.47%) | - | - |
-| extracted | ff | nand4b_4 | 894.2 | 850.8 (-4.86%) | - | - |
-| extracted | ff | ebufn_8_mixed | 2616.8 | 2602.3 (-0.55%) | - | - |
+| netlist | corner | ring | T_ngspice | T_summed (summed - ngspice) | T_summed,op (op - ngspice) | T_STA | T_STA,shipped |
+|---|---|---|---|---|---|---|---|
+| plain | tt | a2111oi_1 | 1964.9 | 1972.2 (+0.37%) | 2097.1 (+6.73%) | - | - |
+| plain | tt | mux4_2 | 3495.7 | 3474.3 (-0.61%) | 3523.7 (+0.80%) | - | - |
+| plain | tt | fa_1 | 4537.0 | 4525.5 (-0.25%) | 4548.7 (+0.26%) | - | - |
+| plain | tt | xor3_1 | 2782.9 | 2758.7 (-0.87%) | 2758.9 (-0.87%) | - | - |
+| plain | tt | nand4b_4 | 933.8 | 862.3 (-7.65%) | 875.1 (-6.29%) | - | - |
+| plain | tt | ebufn_8_mixed | 2226.4 | 2188.3 (-1.71%) | 2214.7 (-0.53%) | - | - |
+| plain | ss | a2111oi_1 | 3100.3 | 3080.0 (-0.66%) | 3301.1 (+6.48%) | - | - |
+| plain | ss | mux4_2 | 6074.0 | 6009.5 (-1.06%) | 6125.7 (+0.85%) | - | - |
+| plain | ss | fa_1 | 7735.9 | 7712.1 (-0.31%) | 7756.9 (+0.27%) | - | - |
+| plain | ss | xor3_1 | 4529.2 | 4474.6 (-1.21%) | 4474.5 (-1.21%) | - | - |
+| plain | ss | nand4b_4 | 1534.6 | 1411.2 (-8.04%) | 1440.4 (-6.14%) | - | - |
+| plain | ss | ebufn_8_mixed | 3691.9 | 3618.7 (-1.98%) | 3673.4 (-0.50%) | - | - |
+| plain | ff | a2111oi_1 | 1412.2 | 1427.4 (+1.07%) | 1509.4 (+6.88%) | 1458.9 (+3.31%) | 1611.4 (+14.10%) |
+| plain | ff | mux4_2 | 2314.6 | 2305.1 (-0.41%) | 2331.2 (+0.72%) | 2341.7 (+1.17%) | 2586.3 (+11.74%) |
+| plain | ff | fa_1 | 3123.2 | 3116.4 (-0.22%) | 3131.1 (+0.26%) | 3143.0 (+0.63%) | 3436.7 (+10.04%) |
+| plain | ff | xor3_1 | 1954.1 | 1943.0 (-0.57%) | 1943.0 (-0.56%) | 1948.2 (-0.30%) | 2027.1 (+3.74%) |
+| plain | ff | nand4b_4 | 651.3 | 610.2 (-6.31%) | 616.1 (-5.40%) | 621.6 (-4.56%) | 651.8 (+0.08%) |
+| plain | ff | ebufn_8_mixed | 1556.9 | 1537.7 (-1.24%) | 1552.3 (-0.30%) | 1557.5 (+0.04%) | 1714.8 (+10.14%) |
+| extracted | tt | a2111oi_1 | 3072.2 | 3090.6 (+0.60%) | 3281.9 (+6.83%) | 3186.7 (+3.73%) | 3273.7 (+6.56%) |
+| extracted | tt | mux4_2 | 6580.7 | 6528.8 (-0.79%) | 6592.7 (+0.18%) | 6586.8 (+0.09%) | 6606.2 (+0.39%) |
+| extracted | tt | fa_1 | 7607.1 | 7584.3 (-0.30%) | 7622.3 (+0.20%) | 7627.6 (+0.27%) | 7602.8 (-0.06%) |
+| extracted | tt | xor3_1 | 5206.3 | 5183.8 (-0.43%) | 5183.8 (-0.43%) | 5185.2 (-0.41%) | 5232.7 (+0.51%) |
+| extracted | tt | nand4b_4 | 1295.9 | 1203.4 (-7.14%) | 1224.1 (-5.54%) | 1212.7 (-6.43%) | 1221.7 (-5.73%) |
+| extracted | tt | ebufn_8_mixed | 3827.0 | 3762.9 (-1.68%) | 3800.1 (-0.70%) | 3787.1 (-1.04%) | 3783.3 (-1.14%) |
+| extracted | ss | a2111oi_1 | 5000.2 | 4992.1 (-0.16%) | 5326.4 (+6.52%) | - | - |
+| extracted | ss | mux4_2 | 11634.8 | 11478.1 (-1.35%) | 11643.8 (+0.08%) | - | - |
+| extracted | ss | fa_1 | 13271.2 | 13220.5 (-0.38%) | 13294.6 (+0.18%) | - | - |
+| extracted | ss | xor3_1 | 8712.0 | 8642.6 (-0.80%) | 8642.5 (-0.80%) | - | - |
+| extracted | ss | nand4b_4 | 2156.9 | 1993.8 (-7.56%) | 2042.0 (-5.33%) | - | - |
+| extracted | ss | ebufn_8_mixed | 6516.0 | 6395.3 (-1.85%) | 6472.6 (-0.67%) | - | - |
+| extracted | ff | a2111oi_1 | 2143.8 | 2166.9 (+1.08%) | 2291.4 (+6.88%) | - | - |
+| extracted | ff | mux4_2 | 4306.6 | 4279.8 (-0.62%) | 4309.4 (+0.06%) | - | - |
+| extracted | ff | fa_1 | 5149.1 | 5134.8 (-0.28%) | 5156.8 (+0.15%) | - | - |
+| extracted | ff | xor3_1 | 3566.4 | 3549.9 (-0.46%) | 3550.0 (-0.46%) | - | - |
+| extracted | ff | nand4b_4 | 894.2 | 841.9 (-5.85%) | 850.8 (-4.86%) | - | - |
+| extracted | ff | ebufn_8_mixed | 2616.8 | 2581.7 (-1.34%) | 2602.3 (-0.55%) | - | - |
 
 Gate 3 passes on every timed ring, the worst being nand4b_4 at -4.56%
-(plain ff) and -6.43% (extracted tt). The additivity error is largest in
-the a2111oi_1 ring (+6.5% to +6.9%) and the nand4b_4 ring (-4.9% to
--6.3%), and in both it sits in one edge. A lone a2111oi_1 stage driven by
-a ramp takes 215.9 ps to rise where the ring's stage takes 196.8 ps
-(plain tt), and a lone nand4b_4 stage 60.1 ps where the ring's takes
-69.8 ps, while the other edge agrees within 2.5%. The shipped capacitances
-lengthen the plain ff periods by up to 14%, where the plain netlists read
-the pins 15% to 31% below the shipped values (the quartiles of e). On the
-extracted tt netlist they move them by -5.7% to +6.6%. With the shipped
-capacitances the mixed ring's ebufn_8 stage at extracted tt loads Z below
-its arc's index (12.1 against 15.03 fF), where OpenSTA extrapolates the
-table, and `ring.txt` says so.
+(plain ff) and -6.43% (extracted tt). From the ring's history the stages
+alone add up to within 2% of the whole ring on every ring but nand4b_4's
+(-5.85% to -8.04%). Its error sits in tpLH, which reads 84.7 ps alone
+against 97.5 ps in the ring at extracted tt, while tpHL reads 87.2 against
+87.7 ps. The stage alone sees a straight ramp where the ring gives it the
+previous stage's real edge, and loads that edge back through its own
+input. The a2111oi_1 ring, at +6.5% to +6.9% from the operating point, is
+within -0.66% to +1.08% from the ring's history. The T_summed,op column
+equals the T_summed of the former separate operating-point runs (commit
+aef10a3) within 0.6 ps at every ring and unit.
+
+The arc tables start each edge from the operating point, as signoff's
+direct runs and the kit's tables do, so each STA period carries the start
+state's part, T_summed,op - T_summed. On the timed rings it is this, beside
+the STA error (ring.txt, "start state").
+
+| netlist | corner | ring | start state | tpLH a stage | tpHL a stage | T_STA - T_ngspice |
+|---|---|---|---|---|---|---|
+| plain | ff | a2111oi_1 | +82.0 (+5.81%) | +11.6 | +0.1 | +46.7 |
+| plain | ff | mux4_2 | +26.0 (+1.13%) | +1.3 | +2.4 | +27.2 |
+| plain | ff | fa_1 | +14.8 (+0.47%) | +1.9 | +0.2 | +19.8 |
+| plain | ff | xor3_1 | +0.1 (+0.00%) | +0.0 | +0.0 | -5.9 |
+| plain | ff | nand4b_4 | +5.9 (+0.91%) | +0.0 | +0.8 | -29.7 |
+| plain | ff | ebufn_8_mixed | +14.6 (+0.94%) | +2.1 | +0.3 | +0.6 |
+| extracted | tt | a2111oi_1 | +191.3 (+6.23%) | +27.3 | +0.0 | +114.5 |
+| extracted | tt | mux4_2 | +63.9 (+0.97%) | +3.9 | +5.2 | +6.0 |
+| extracted | tt | fa_1 | +38.0 (+0.50%) | +3.9 | +1.5 | +20.5 |
+| extracted | tt | xor3_1 | -0.0 (-0.00%) | +0.0 | -0.0 | -21.1 |
+| extracted | tt | nand4b_4 | +20.7 (+1.60%) | +0.0 | +3.0 | -83.3 |
+| extracted | tt | ebufn_8_mixed | +37.3 (+0.97%) | +5.3 | +0.9 | -39.9 |
+
+At extracted tt the a2111oi_1 ring's start state (+191.3 ps, +27.3 ps on
+each tpLH) is larger than its STA error (+114.5 ps). The rest is
+additivity's part, T_summed - T_ngspice (+18.4 ps), and T_STA - T_summed,op
+(-95.2 ps), the tables against the stages alone from the same start.
+xor3_1's start state is within 0.2 ps of nil at every unit. The shipped
+capacitances lengthen the plain ff periods by up to 14%, where the plain
+netlists read the pins 15% to 31% below the shipped values (the quartiles
+of e). On the extracted tt netlist they move them by -5.7% to +6.6%. With
+the shipped capacitances the mixed ring's ebufn_8 stage at extracted tt
+loads Z below its arc's index (12.1 against 15.03 fF), where OpenSTA
+extrapolates the table, and `ring.txt` says so.
 
 Every ring arc is characterised at every unit on 8 x 8 points, and no arc of
 a written unit misses signoff's `arcs` at that grid but ebufn_8 A to Z,
@@ -1120,8 +1212,9 @@ sg13g2_ebufn_8 A to Z, which stand under their `tool:` row (see Ring arcs).
 
 `tests/stage.test` stands in for them. In its run on this tree
 (`stage-sg13g2-ebufn-every-unit`), OpenSTA on the written library and the
-isolated ngspice stage agreed within 0.22% at a grid point and between
-points at typ, fast and slow. The `liberty` check passes all 66 items in
+isolated ngspice stage agreed within 0.08% at a grid point and between
+points at typ, fast and slow, after each edge's tables were indexed with
+Z's own value of that edge (0.22% before). The `liberty` check passes all 66 items in
 `.ci/run` on a clean clone of commit 1b42405.
 
 ### make bench
