@@ -581,7 +581,7 @@ proc cinaudit::ring_results {name cn {netlist ""}} {
     variable current_netlist
     if {$netlist eq ""} { set netlist $current_netlist }
     set r [read_dict_file [build_path rings $netlist $cn $name.tcl] "ring $name at $cn ($netlist)"]
-    foreach k {period summed stages cells pins} {
+    foreach k {period summed summed_op stages cells pins} {
         if {![dict exists $r $k]} {
             error "ring $name at $cn ($netlist): no $k in [build_path rings $netlist $cn $name.tcl]"
         }

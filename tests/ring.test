@@ -227,6 +227,13 @@ test ring-figures-garbled {a measure that is not a number fails with its name} -
     cinaudit::ring_figures [synthetic_plan 3] $v synthetic
 } -returnCodes error -result {synthetic: stage 1 alone, input fall then rise: measure s1r_gap is '3.0e-1O', not a number}
 
+test ring-results-incomplete {a ring's results file without the operating-point sum (written before it existed) fails and names it} -body {
+    set f [cinaudit::build_path rings tests_incomplete tt ring3.tcl]
+    set r [cinaudit::ring_figures [synthetic_plan 3] [synthetic_vals 3 100e-12 600e-12 40e-12] synthetic]
+    cinaudit::write_dict_file $f [dict merge [dict remove $r summed_op] {cells {a b c} pins {A A A}}] "ring3"
+    list [catch {cinaudit::ring_results ring3 tt tests_incomplete} m] $m
+} -match glob -result {1 {ring ring3 at tt (tests_incomplete): no summed_op in */build/rings/tests_incomplete/tt/ring3.tcl}}
+
 test ring-wrap {a delay is taken into (-T/2, T/2]} -body {
     lmap d {90e-12 690e-12 -510e-12 300e-12 -300e-12} {format %.0f [expr {[cinaudit::ring_wrap $d 600e-12] * 1e12}]}
 } -result {90 90 90 300 300}

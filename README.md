@@ -823,7 +823,8 @@ A user's own cell list (`-cells FILE`) can leave out the cells of
 `rings.tcl`. A ring with a cell that no cell list names is set aside: it is
 not run, timed or listed to make, `cinaudit list rings` prints a
 `# ring NAME set aside: no cell list names CELL, ...` line for it, and a
-command that asks for it says so. A list of inv_2 alone characterises with
+command that asks for it says so. A list of inv_2 alone (`mine.tcl`, one
+`define_cell` line) characterises with
 
     tclsh bin/cinaudit netlist -netlist plain sky130_fd_sc_hd__inv_2
     tclsh bin/cinaudit char -cells mine.tcl -corner tt -cell sky130_fd_sc_hd__inv_2
@@ -957,7 +958,7 @@ its line is removed. A miss is mended in the product, never by loosening its tes
 | `arc.test` | the index points, `when` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, `define_arc` limits (12 points allowed, 13 and 1 not), ebufn_8's load index and deck load, and with Z's rise and fall made unequal in both orders the first point above the larger and each run's load less its own edge's value, the figures of a point by hand, a start level just past 2% of VDD, crossings out of order, a run that never completes, garbled and missing results, the arc rule of `make gates` in each case, and every written arc's `when`, `sdf_cond` and sense read back in both kits' libraries |
 | `lookup.test` | `interp2` against OpenSTA's delay on a one-arc library, off the grid in both indices inside the first and the last intervals, on a grid point and off the grid in one index, a point outside each end of each index, and garbled tables |
 | `stage.test` | hand check: OpenSTA's delay and slew of one ebufn_8 and one nand4b_4 stage (extracted, tt) at a table point equal an isolated ngspice stage written by the test within 5%, and the same for ebufn_8 at a grid point and between points of every unit that writes it (within 5% or 2 ps), likewise for sg13g2_ebufn_8 at typ, fast and slow |
-| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring, alone from the ring's history and alone from the operating point, its input slew RC ln 4, and half the capacitance half the period; eleven that pull up through 10 kOhm and down through 5 kOhm give every tpLH and tpHL its own R C ln 2 in all three; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand with both sums, which edge of which run gives each delay, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail as either ramp starts, a ring interval shorter than the ramps, a first edge still moving as the second starts, a missing measure named by ring, stage and measure, a garbled measure); the start state's line by hand; `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance of each edge in both orders, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
+| `ring.test` | hand check: eleven behavioural inverters (an ideal switch at VDD/2 into R and C) give the period 2N RC ln 2 within 1%, each stage RC ln 2 in the ring, alone from the ring's history and alone from the operating point, its input slew RC ln 4, and half the capacitance half the period; eleven that pull up through 10 kOhm and down through 5 kOhm give every tpLH and tpHL its own R C ln 2 in all three; a run too short for its count of periods, which has not oscillated; the ring figures on given measures (a three-stage ring by hand with both sums, which edge of which run gives each delay, three edges in flight, a stage against its arc's sense, crossings out of order, a stage alone off its rail as either ramp starts, a ring interval shorter than the ramps, a first edge still moving as the second starts, a missing measure named by ring, stage and measure, a garbled measure); a results file without the operating-point sum; the start state's line by hand; `ring_wrap`; `ring_chain` on linear tables by hand, with the output's own capacitance of each edge in both orders, and a load outside the index; `define_ring` errors; the mixed ring's stages and deck levels; one row of `reports/extracted/tt/ring.txt` read back |
 | `history.test` | second simulation: in the a2111oi_1 ring (extracted, tt) the pull-up stack's inner nodes of stage 4 as its stage-alone A1 fall starts equal the whole ring's at the same point of the edge within 20 mV, while the operating point with A1 high leaves them more than 0.1 V lower |
 | `celllist.test` | a copy of the code with a cell list of inv_1 alone: `list rings` sets every ring aside with the cells it lacks, `char` characterises inv_1 from the command line, and a set-aside ring is named so when asked for; the default lists set no ring aside |
 | `sta.test` | hand check: T_STA of the nand4b_4 ring and of the mixed ring equals `ring_chain` on the tables and capacitances read back from the same written library within 0.5%, and on the shipped-capacitance copy likewise; every stage's STA edges against its sense; a library with a stage's sense or function changed; the shipped-capacitance copy (a shipped value within 0.1%, no receiver tables, OpenSTA and Yosys load it); a missing library, a ring arc cut, and garbled OpenSTA output |
