@@ -148,8 +148,7 @@ proc cinaudit::arc_output_caps {cellname out corner_name} {
     set w [dict get [pin_results $cellname $out $corner_name] written]
     set out [dict create]
     foreach e {rise fall} {
-        set v [expr {[dict exists $w ${e}_capacitance] ? [dict get $w ${e}_capacitance] : [dict get $w capacitance]}]
-        dict set out $e [expr {[lib_num [expr {$v / $cu}]] * $cu}]
+        dict set out $e [expr {[lib_num [expr {[dict get $w [edge_kind $w $e]] / $cu}]] * $cu}]
     }
     return $out
 }

@@ -101,7 +101,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     foreach row [methods_rows $cellname $pin $r] {
         if {![methods_disagree [dict get $row d]]} continue
         set e [dict get $row edge]
-        set kind [expr {[dict exists $w ${e}_capacitance] ? "${e}_capacitance" : "capacitance"}]
+        set kind [edge_kind $w $e]
         set m [dict get $w $kind]
         if {[dict get $row state] eq "switch"} {
             set run ""

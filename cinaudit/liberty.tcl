@@ -341,3 +341,12 @@ proc cinaudit::lib_numbers {args_list} {
     }
     return $out
 }
+
+# the kind of a pin's capacitance that OpenSTA uses on one edge: the edge's
+# own where the pin has it, else capacitance, else none ("")
+proc cinaudit::edge_kind {caps edge} {
+    foreach k [list ${edge}_capacitance capacitance] {
+        if {[dict exists $caps $k]} { return $k }
+    }
+    return ""
+}

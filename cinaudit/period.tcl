@@ -248,13 +248,10 @@ proc cinaudit::ring_start_line {name r sta_error} {
     return $line
 }
 
-# a pin's shipped capacitance on one edge, as OpenSTA reads it: the edge's
-# own value where shipped, else capacitance, else none
+# a pin's shipped capacitance on one edge, none where it ships none
 proc cinaudit::shipped_edge_cap {caps edge} {
-    foreach k [list ${edge}_capacitance capacitance] {
-        if {[dict exists $caps $k]} { return [dict get $caps $k] }
-    }
-    return 0.0
+    set k [edge_kind $caps $edge]
+    return [expr {$k eq "" ? 0.0 : [dict get $caps $k]}]
 }
 
 # stages whose load with the shipped capacitances (the output's own and the

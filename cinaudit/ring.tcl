@@ -275,9 +275,8 @@ proc cinaudit::ring_control {rp} {
             }
             lappend ramps [render stages.sp ramp [dict create stage $k first $io edge $ie node $in x $x x0 $x0 name $name \
                 span [num [expr {[dict get $h hi_$ie] - [dict get $h lo_$ie]}]] \
-                span0 [num [expr {[dict get $h hi_$io] - [dict get $h lo_$io]}]] \
-                last [expr {[llength [dict get $first p]] - 1}] vertices [join $vertices \n]]]
-            lappend expect ${name}_tr0 ${name}_tr ${name}_gap ${name}_a[expr {[llength [dict get $first p]] - 1}] ${name}_b0
+                span0 [num [expr {[dict get $h hi_$io] - [dict get $h lo_$io]}]] vertices [join $vertices \n]]]
+            lappend expect ${name}_tr0 ${name}_tr ${name}_gap ${name}_a4 ${name}_b0
 
             set oe [out_edge $sense $ie]
             set o0 [out_edge $sense $io]

@@ -8,7 +8,7 @@ let {name}_gap = {name}_gap + 2 * ring_half * ({name}_gap lt 0)
 print {name}_tr0
 print {name}_tr
 print {name}_gap
-print {name}_a{last}
+print {name}_a4
 print {name}_b0
 
 *@ vertex

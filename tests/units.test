@@ -583,4 +583,13 @@ test units-meas-nan {a nan in ngspice's output is no value} -body {
 } -returnCodes error -result {deck d.sp: measure k1_r_v0 has no finite value: 'nan'}
 
 file delete -force $::tmp
+test units-edge-kind {the capacitance kind of an edge: its own where the pin has it, else capacitance, else none, for either edge} -body {
+    set both [dict create capacitance 2e-15 rise_capacitance 3e-15 fall_capacitance 1e-15]
+    set rise [dict create capacitance 2e-15 rise_capacitance 3e-15]
+    list [cinaudit::edge_kind $both rise] [cinaudit::edge_kind $both fall] \
+        [cinaudit::edge_kind $rise rise] [cinaudit::edge_kind $rise fall] \
+        [cinaudit::edge_kind {capacitance 2e-15} fall] [cinaudit::edge_kind {} rise] \
+        [cinaudit::shipped_edge_cap {} rise] [cinaudit::shipped_edge_cap $both fall]
+} -result {rise_capacitance fall_capacitance rise_capacitance capacitance capacitance {} 0.0 1e-15}
+
 cleanupTests
