@@ -143,8 +143,8 @@ proc cinaudit::log_points {a b n} {
 # fall values where written, else its capacitance
 proc cinaudit::arc_output_caps {cellname out corner_name} {
     if {$out ni [measured_pins $cellname]} { return [dict create rise 0.0 fall 0.0] }
-    set h [dict get [corner $corner_name] header]
-    set cu [dict get $h cap_f]
+    set header [dict get [corner $corner_name] header]
+    set cu [dict get $header cap_f]
     set w [dict get [pin_results $cellname $out $corner_name] written]
     set out [dict create]
     foreach e {rise fall} {
@@ -165,9 +165,9 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
     if {$sense eq ""} {
         error "arc $cellname $arc: $out does not follow $pin in the ring's state $state"
     }
-    set h [dict get [corner $corner_name] header]
-    set tu [dict get $h time_s]
-    set cu [dict get $h cap_f]
+    set header [dict get [corner $corner_name] header]
+    set tu [dict get $header time_s]
+    set cu [dict get $header cap_f]
     set n [arc_points $cellname $arc $corner_name]
     lassign [kit_arc_range $cellname $pin $out $sense $corner_name] s0 s1 c0 c1
 
@@ -190,14 +190,14 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
 }
 
 # one input edge at a slew into a load
-proc cinaudit::arc_timing {h edge slew load r_est} {
+proc cinaudit::arc_timing {header edge slew load r_est} {
     variable ARC_START
     variable ARC_LIMIT_FIXED
     variable ARC_LIMIT_TAUS
     variable ARC_STEP_SHARE
     variable ARC_STEP_TIME
     variable ARC_STEP_RAMP
-    set g [edge_geometry $h $edge $slew]
+    set g [edge_geometry $header $edge $slew]
     set ramp [dict get $g tr]
     set tau [expr {$r_est * $load}]
     set ta $ARC_START
@@ -235,7 +235,7 @@ proc cinaudit::arc_bench {ap load} {
 proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
     variable ARC_DONE
     set c [corner $corner_name]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
     set pin [spice_name [dict get $ap pin]]
     set on [spice_name [dict get $ap out]]
@@ -243,7 +243,7 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
     set expect {}
     set timing [dict create]
     foreach ie {rise fall} x {r f} {
-        set t [arc_timing $h $ie $slew $c_index [dict get $ap r_est]]
+        set t [arc_timing $header $ie $slew $c_index [dict get $ap r_est]]
         dict set timing $ie $t
         set oe [out_edge [dict get $ap sense] $ie]
         set load [expr {$c_index - [dict get $ap own_caps $oe]}]
@@ -262,7 +262,7 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
         # crossings, the level before the edge and the output's arrival near its far rail
         set meas {}
         foreach k {lo mid hi} {
-            set share [expr {$k eq "mid" ? [output_share $h $oe] : [dict get $h ${k}_$oe]}]
+            set share [expr {$k eq "mid" ? [output_share $header $oe] : [dict get $header ${k}_$oe]}]
             set n a${id}_${x}_$k
             lappend meas [render $tpl cross [dict create name $n node $on volts [num [expr {$share * $vdd}]] edge $oe]]
             lappend expect $n
@@ -281,10 +281,10 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
     return [dict create id $id text [join $text \n] expect $expect timing $timing slew $slew index $c_index]
 }
 
-proc cinaudit::output_share {h edge} {
-    set v [expr {[dict get $h output_threshold_pct_$edge] / 100.0}]
-    if {!($v > [dict get $h lo_$edge] && $v < [dict get $h hi_$edge])} {
-        error "output_threshold_pct_$edge [dict get $h output_threshold_pct_$edge] is not between the slew thresholds"
+proc cinaudit::output_share {header edge} {
+    set v [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]
+    if {!($v > [dict get $header lo_$edge] && $v < [dict get $header hi_$edge])} {
+        error "output_threshold_pct_$edge [dict get $header output_threshold_pct_$edge] is not between the slew thresholds"
     }
     return $v
 }
@@ -294,7 +294,7 @@ proc cinaudit::output_share {h edge} {
 proc cinaudit::arc_figures {ap pt vals corner_name where} {
     variable SETTLE_TOL
     set c [corner $corner_name]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
     set id [dict get $pt id]
     set sense [dict get $ap sense]
@@ -321,52 +321,52 @@ proc cinaudit::arc_figures {ap pt vals corner_name where} {
             error "$where: point $id (input $ie): [dict get $ap out] $oe crosses its thresholds out of order (lower $lo s, 50% $mid s, upper $hi s, near the rail $done s)"
         }
         dict set out cell_$oe [expr {$mid - $tin}]
-        dict set out ${oe}_transition [expr {abs($hi - $lo) / [dict get $h slew_derate_from_library]}]
+        dict set out ${oe}_transition [expr {abs($hi - $lo) / [dict get $header slew_derate_from_library]}]
     }
     return $out
 }
 
 # an arc's points on the cell's bench; their ids follow the variable idvar
-proc cinaudit::arc_part {cellname arc cn idvar} {
+proc cinaudit::arc_part {cellname arc corner_name idvar} {
     upvar 1 $idvar id
-    set ap [arc_plan $cellname $arc $cn]
+    set ap [arc_plan $cellname $arc $corner_name]
     set points {}
     foreach s [dict get $ap index_1] {
         foreach cap [dict get $ap index_2] {
-            lappend points [arc_point arc.sp $ap [incr id] $s $cap $cn]
+            lappend points [arc_point arc.sp $ap [incr id] $s $cap $corner_name]
         }
     }
     return [dict create plan $ap points $points]
 }
 
 # an arc's tables from its points' measures: rows by slew, columns by load
-proc cinaudit::arc_tables {part vals cn where} {
+proc cinaudit::arc_tables {part vals corner_name where} {
     set ap [dict get $part plan]
     set tables [dict create]
     set n [llength [dict get $ap index_2]]
     set row {}
     foreach pt [dict get $part points] {
-        set f [arc_figures $ap $pt $vals $cn $where]
+        set f [arc_figures $ap $pt $vals $corner_name $where]
         dict for {k v} $f { dict lappend row $k $v }
         if {[llength [dict get $row cell_rise]] == $n} {
             dict for {k v} $row { dict lappend tables $k $v }
             set row {}
         }
     }
-    return [dict merge $ap [dict create netlist [dict get [cell [dict get $ap cell]] netlist] corner $cn tables $tables]]
+    return [dict merge $ap [dict create netlist [dict get [cell [dict get $ap cell]] netlist] corner $corner_name tables $tables]]
 }
 
-proc cinaudit::arc_results {cellname cn {file ""}} {
+proc cinaudit::arc_results {cellname corner_name {file ""}} {
     set nl [dict get [cell $cellname] netlist]
-    if {$file eq ""} { set file [build_path arcs $nl $cn $cellname.tcl] }
+    if {$file eq ""} { set file [build_path arcs $nl $corner_name $cellname.tcl] }
     set all [read_dict_file $file "arc results of $cellname"]
     foreach arc [cell_arcs $cellname] {
         if {![dict exists $all $arc tables]} {
-            error "arc results of $cellname at $cn ($nl): no tables of $arc"
+            error "arc results of $cellname at $corner_name ($nl): no tables of $arc"
         }
         foreach k {cell_rise cell_fall rise_transition fall_transition} {
             if {![dict exists $all $arc tables $k]} {
-                error "arc results of $cellname at $cn ($nl): $arc has no $k table"
+                error "arc results of $cellname at $corner_name ($nl): $arc has no $k table"
             }
         }
     }
@@ -378,8 +378,8 @@ proc cinaudit::arc_template_name {n1 n2} {
 }
 
 # a timing group for the output pin, in Liberty units
-proc cinaudit::arc_timing_text {r h} {
-    set tu [dict get $h time_s]
+proc cinaudit::arc_timing_text {r header} {
+    set tu [dict get $header time_s]
     set n1 [llength [dict get $r index_1_lib]]
     set n2 [llength [dict get $r index_2_lib]]
     set L {}
@@ -486,7 +486,7 @@ proc cinaudit::arc_rule_problems {netlist corner_name written present pending} {
 }
 
 # grid and index span of an arc's results, in the Liberty's units
-proc cinaudit::arc_grid_line {r h} {
+proc cinaudit::arc_grid_line {r header} {
     set i1 [dict get $r index_1_lib]
     set i2 [dict get $r index_2_lib]
     return "ring arc [dict get $r cell] [dict get $r arc] grid [llength $i1] x [llength $i2]: input_net_transition [lindex $i1 0] to [lindex $i1 end], total_output_net_capacitance [lindex $i2 0] to [lindex $i2 end] (when [dict get $r when], [dict get $r sense])"

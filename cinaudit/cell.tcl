@@ -45,10 +45,10 @@ proc cinaudit::lef_macro {lef cell} {
 }
 
 proc cinaudit::lef_area {lef cell} {
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [lef_macro $lef $cell] -> w h]} {
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [lef_macro $lef $cell] -> width height]} {
         error "MACRO $cell in $lef has no SIZE"
     }
-    return [expr {$w * $h}]
+    return [expr {$width * $height}]
 }
 
 # supply pins of a macro as pg_pin dicts, each its own voltage name
@@ -208,11 +208,11 @@ proc cinaudit::define_cell {args} {
 
 # each supply pin's voltage at a corner: the header's voltage_map where it
 # has one, else the LEF's power pins at nom_voltage and ground pins at 0 V
-proc cinaudit::supply_volts {cellname cn} {
+proc cinaudit::supply_volts {cellname corner_name} {
     set cl [cell $cellname]
-    set c [corner $cn]
-    set h [dict get $c header]
-    set vmap [dict get $h voltage_map]
+    set c [corner $corner_name]
+    set header [dict get $c header]
+    set vmap [dict get $header voltage_map]
     set out [dict create]
     foreach pg [dict get $cl pg_pins] {
         set vn [dict get $pg voltage_name]
@@ -221,7 +221,7 @@ proc cinaudit::supply_volts {cellname cn} {
         } elseif {[llength $vmap] || [dict get $pg source] ne "lef"} {
             error "$cellname: pg_pin [dict get $pg name]: no voltage_map for $vn in [dict get $c liberty]"
         } elseif {[dict get $pg pg_type] eq "primary_power"} {
-            set v [dict get $h nom_voltage]
+            set v [dict get $header nom_voltage]
         } else {
             set v 0
         }

@@ -89,9 +89,9 @@ proc cinaudit::sha256_text {text} {
     fconfigure $f -translation binary
     puts -nonewline $f [encoding convertto utf-8 $text]
     close $f
-    set h [lindex [exec sha256sum $tmp] 0]
+    set hash [lindex [exec sha256sum $tmp] 0]
     file delete $tmp
-    return $h
+    return $hash
 }
 
 proc cinaudit::require_tool {tool} {

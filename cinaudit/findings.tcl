@@ -35,7 +35,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
     set out {}
 
     # over_bound
-    set bound [dict get $OVER_BOUND [bar_kind $netlist]]
+    set bound [dict get $OVER_BOUND [limit_kind $netlist]]
     foreach kind {capacitance rise_capacitance fall_capacitance} {
         if {![dict exists $ship $kind]} continue
         set s [dict get $ship $kind]
@@ -123,7 +123,7 @@ proc cinaudit::findings_rules {netlist} {
     variable SLEW_SENSITIVE
     variable MILLER_DOMINATED
     variable METHODS_DISAGREE
-    return "over_bound |e| > [share [dict get $OVER_BOUND [bar_kind $netlist]]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]; methods_disagree |C_peer - C0_50| > [share $METHODS_DISAGREE] of C0_50"
+    return "over_bound |e| > [share [dict get $OVER_BOUND [limit_kind $netlist]]]; edge_order sign differs and |measured split| > [share $EDGE_ORDER_MIN]; mean_mismatch > [share $MEAN_MISMATCH]; slew_sensitive > [share $SLEW_SENSITIVE]; miller_dominated > [share $MILLER_DOMINATED]; methods_disagree |C_peer - C0_50| > [share $METHODS_DISAGREE] of C0_50"
 }
 
 proc cinaudit::report_args {cmd argv} {
@@ -135,8 +135,8 @@ proc cinaudit::report_args {cmd argv} {
 }
 
 # base slews for report headers
-proc cinaudit::base_grid_words {cn} {
-    set c [corner $cn]
+proc cinaudit::base_grid_words {corner_name} {
+    set c [corner $corner_name]
     set tu [dict get $c header time_s]
     return "base grid s1 s2 s3 = [join [lmap x [dict get $c slews] {format %g [expr {$x / $tu}]}] { }] ns"
 }
@@ -145,23 +145,23 @@ proc cinaudit::write_findings {args} {
     variable cell_order
     variable current_netlist
     set cmd write_findings
-    lassign [report_args $cmd $args] file cn
-    set c [corner $cn]
+    lassign [report_args $cmd $args] file corner_name
+    set c [corner $corner_name]
     set nl $current_netlist
 
     set lines {}
     foreach cellname $cell_order {
         foreach pin [measured_pins $cellname] {
-            set sp [shipped_caps $cn $cellname $pin]
-            foreach l [pin_findings $cellname $pin $sp [pin_results $cellname $pin $cn] $nl] {
+            set sp [shipped_caps $corner_name $cellname $pin]
+            foreach l [pin_findings $cellname $pin $sp [pin_results $cellname $pin $corner_name] $nl] {
                 lappend lines [join $l " "]
             }
         }
     }
 
     set H {}
-    lappend H "# findings of cinaudit (make [file join reports $nl $cn findings.txt]): corner $cn, $nl netlists, [ngspice_version]"
-    lappend H "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $cn] (s2 the reference slew; each pin's grid in gates.txt); inputs [inputs_hash $cn]"
+    lappend H "# findings of cinaudit (make [file join reports $nl $corner_name findings.txt]): corner $corner_name, $nl netlists, [ngspice_version]"
+    lappend H "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $corner_name] (s2 the reference slew; each pin's grid in gates.txt); inputs [inputs_hash $corner_name]"
     lappend H "# rules: [findings_rules $nl]"
     lappend H "# cell pin kind shipped_fF measured_fF error_pct rule action"
     file mkdir [file dirname $file]
@@ -170,7 +170,7 @@ proc cinaudit::write_findings {args} {
 }
 
 # hash of corners.tcl, cells.tcl and the results files
-proc cinaudit::inputs_hash {cn} {
+proc cinaudit::inputs_hash {corner_name} {
     variable cell_order
     variable root
     variable current_netlist
@@ -179,7 +179,7 @@ proc cinaudit::inputs_hash {cn} {
         lappend parts [sha256_file $f]
     }
     foreach cellname $cell_order {
-        lappend parts [sha256_file [build_path results $current_netlist $cn $cellname.tcl]]
+        lappend parts [sha256_file [build_path results $current_netlist $corner_name $cellname.tcl]]
     }
     return [string range [sha256_text [join $parts \n]] 0 15]
 }

@@ -37,39 +37,39 @@ proc cinaudit::read_dict_file {file what} {
 proc cinaudit::char_cell {args} {
     variable results
     set cmd char_cell
-    lassign [cell_command_args $cmd $args] cellname cn
+    lassign [cell_command_args $cmd $args] cellname corner_name
     set nl [dict get [cell $cellname] netlist]
 
     # every pin in one ngspice process
-    set all [char_pins $cellname [measured_pins $cellname] $cn $cmd]
+    set all [char_pins $cellname [measured_pins $cellname] $corner_name $cmd]
     dict for {pin r} $all {
-        set results($cellname,$pin,$cn) $r
+        set results($cellname,$pin,$corner_name) $r
         if {[dict get $r unmet] ne ""} {
-            puts "note: $cellname $pin ($cn, $nl), probe [dict get $r unmet probe] at [num [dict get $r unmet slew]] s: [dict get $r unmet why]"
+            puts "note: $cellname $pin ($corner_name, $nl), probe [dict get $r unmet probe] at [num [dict get $r unmet slew]] s: [dict get $r unmet why]"
         }
     }
     foreach pin [measured_pins $cellname] {
-        set ff [build_path frag $nl $cn $cellname $pin.lib]
+        set ff [build_path frag $nl $corner_name $cellname $pin.lib]
         file mkdir [file dirname $ff]
-        write_fragment $cellname $pin $ff -corner $cn
+        write_fragment $cellname $pin $ff -corner $corner_name
     }
-    write_dict_file [build_path results $nl $cn $cellname.tcl] $all \
-        "pin results of $cellname at $cn, $nl netlist"
+    write_dict_file [build_path results $nl $corner_name $cellname.tcl] $all \
+        "pin results of $cellname at $corner_name, $nl netlist"
     return $all
 }
 
 # from memory, else from the results file
-proc cinaudit::pin_results {cellname pin cn} {
+proc cinaudit::pin_results {cellname pin corner_name} {
     variable results
-    if {![info exists results($cellname,$pin,$cn)]} {
+    if {![info exists results($cellname,$pin,$corner_name)]} {
         set nl [dict get [cell $cellname] netlist]
-        set all [read_dict_file [build_path results $nl $cn $cellname.tcl] "results of $cellname"]
-        dict for {p r} $all { set results($cellname,$p,$cn) $r }
-        if {![info exists results($cellname,$pin,$cn)]} {
-            error "results of $cellname at $cn: no pin $pin"
+        set all [read_dict_file [build_path results $nl $corner_name $cellname.tcl] "results of $cellname"]
+        dict for {p r} $all { set results($cellname,$p,$corner_name) $r }
+        if {![info exists results($cellname,$pin,$corner_name)]} {
+            error "results of $cellname at $corner_name: no pin $pin"
         }
     }
-    return $results($cellname,$pin,$cn)
+    return $results($cellname,$pin,$corner_name)
 }
 
 proc cinaudit::lib_num {x} {
@@ -82,12 +82,12 @@ proc cinaudit::write_fragment {args} {
     check_argc $cmd $args 3 "CELL PIN FILE"
     lassign $args cellname pin file
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set h [dict get [corner $cn $cmd] header]
-    set r [pin_results $cellname $pin $cn]
+    set corner_name $keys(-corner)
+    set header [dict get [corner $corner_name $cmd] header]
+    set r [pin_results $cellname $pin $corner_name]
     set w [dict get $r written]
-    set cu [dict get $h cap_f]
-    set tu [dict get $h time_s]
+    set cu [dict get $header cap_f]
+    set tu [dict get $header time_s]
     set pd [cell_pin $cellname $pin $cmd]
 
     set L {}
@@ -152,47 +152,47 @@ proc cinaudit::write_fragment {args} {
 }
 
 # units, thresholds and conditions from the shipped header
-proc cinaudit::library_header {cn netlist {arc_grids {}}} {
+proc cinaudit::library_header {corner_name netlist {arc_grids {}}} {
     variable defined_attributes
     variable cell_order
-    set c [corner $cn]
-    set h [dict get $c header]
+    set c [corner $corner_name]
+    set header [dict get $c header]
     set L {}
-    lappend L "library (\"cinaudit_${netlist}_[dict get $h default_operating_conditions]\") \{"
+    lappend L "library (\"cinaudit_${netlist}_[dict get $header default_operating_conditions]\") \{"
     lappend L "    technology (\"cmos\");"
     lappend L "    delay_model : \"table_lookup\";"
     foreach a {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit} {
-        if {[dict get $h $a] ne ""} {
-            lappend L "    $a : \"[dict get $h $a]\";"
+        if {[dict get $header $a] ne ""} {
+            lappend L "    $a : \"[dict get $header $a]\";"
         }
     }
-    lassign [dict get $h capacitive_load_unit] cv cu
+    lassign [dict get $header capacitive_load_unit] cv cu
     lappend L "    capacitive_load_unit ($cv, \"$cu\");"
     foreach a {nom_process nom_temperature nom_voltage} {
-        lappend L "    $a : [dict get $h $a];"
+        lappend L "    $a : [dict get $header $a];"
     }
     foreach a {input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall
                output_threshold_pct_rise slew_derate_from_library
                slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
                slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise} {
-        lappend L "    $a : [dict get $h $a];"
+        lappend L "    $a : [dict get $header $a];"
     }
 
-    set oc [dict get $h default_operating_conditions]
+    set oc [dict get $header default_operating_conditions]
     lappend L "    default_operating_conditions : \"$oc\";"
     lappend L "    operating_conditions (\"$oc\") \{"
-    lappend L "        process : [dict get $h oc_process];"
-    lappend L "        temperature : [dict get $h oc_temperature];"
-    lappend L "        voltage : [dict get $h oc_voltage];"
-    if {[dict get $h oc_tree_type] ne ""} {
-        lappend L "        tree_type : \"[dict get $h oc_tree_type]\";"
+    lappend L "        process : [dict get $header oc_process];"
+    lappend L "        temperature : [dict get $header oc_temperature];"
+    lappend L "        voltage : [dict get $header oc_voltage];"
+    if {[dict get $header oc_tree_type] ne ""} {
+        lappend L "        tree_type : \"[dict get $header oc_tree_type]\";"
     }
     lappend L "    \}"
     # the shipped voltage_map, else one from the cells' LEF supplies
-    set vmap [dict get $h voltage_map]
+    set vmap [dict get $header voltage_map]
     if {![llength $vmap]} {
         foreach cellname $cell_order {
-            set volts [supply_volts $cellname $cn]
+            set volts [supply_volts $cellname $corner_name]
             foreach pg [dict get [cell $cellname] pg_pins] {
                 dict set vmap [dict get $pg voltage_name] [dict get $volts [dict get $pg name]]
             }
@@ -207,10 +207,10 @@ proc cinaudit::library_header {cn netlist {arc_grids {}}} {
         lassign $d n g t
         lappend L "    define ($n, $g, $t);"
     }
-    lappend L "    cinaudit_reference_slew : [lib_num [expr {[lindex [dict get $c slews] 1] / [dict get $h time_s]}]];"
+    lappend L "    cinaudit_reference_slew : [lib_num [expr {[lindex [dict get $c slews] 1] / [dict get $header time_s]}]];"
     lappend L "    lu_table_template (\"cinaudit_receiver_3\") \{"
     lappend L "        variable_1 : input_net_transition;"
-    lappend L "        index_1 (\"[join [lmap s [dict get $c slews] {lib_num [expr {$s / [dict get $h time_s]}]}] ", "]\");"
+    lappend L "        index_1 (\"[join [lmap s [dict get $c slews] {lib_num [expr {$s / [dict get $header time_s]}]}] ", "]\");"
     lappend L "    \}"
     foreach g [lsort -unique $arc_grids] {
         lassign $g n1 n2
@@ -233,7 +233,7 @@ proc cinaudit::template_points {n} {
 
 # cell group around the pin fragments, area from the LEF
 # ARCS maps an output pin to the timing groups written into it
-proc cinaudit::cell_text {cellname cn {arcs {}}} {
+proc cinaudit::cell_text {cellname corner_name {arcs {}}} {
     set cl [cell $cellname]
     set nl [dict get $cl netlist]
     set L {}
@@ -251,7 +251,7 @@ proc cinaudit::cell_text {cellname cn {arcs {}}} {
     foreach p [dict get $cl pins] {
         set n [dict get $p name]
         if {$n in [measured_pins $cellname]} {
-            set ff [build_path frag $nl $cn $cellname $n.lib]
+            set ff [build_path frag $nl $corner_name $cellname $n.lib]
             if {![file readable $ff]} {
                 error "merge_library: no fragment $ff"
             }
@@ -293,10 +293,10 @@ proc cinaudit::merge_library {args} {
     parse_key_args $cmd args keys {-corner -o} flags {}
     check_argc $cmd $args 0 "no positional argument"
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    corner $cn $cmd
+    set corner_name $keys(-corner)
+    corner $corner_name $cmd
     set nl $current_netlist
-    set out [expr {[info exists keys(-o)] ? $keys(-o) : [build_path lib $nl $cn cinaudit.lib]}]
+    set out [expr {[info exists keys(-o)] ? $keys(-o) : [build_path lib $nl $corner_name cinaudit.lib]}]
     set ex [file join [file dirname $out] excluded.txt]
 
     # cells that pass gate 2, with their ring arcs but those listed
@@ -310,22 +310,22 @@ proc cinaudit::merge_library {args} {
         set out_here {}
         set grids_here {}
         if {[llength [cell_arcs $cellname]]} {
-            set ar [arc_results $cellname $cn]
+            set ar [arc_results $cellname $corner_name]
             foreach arc [cell_arcs $cellname] {
-                set key [arc_key $nl $cn $cellname $arc]
+                set key [arc_key $nl $corner_name $cellname $arc]
                 if {[dict exists $pending $key]} {
                     lappend out_here "$cellname $arc: [dict get $pending $key]"
                     continue
                 }
                 set r [dict get $ar $arc]
-                dict lappend groups [dict get $r out] [arc_timing_text $r [dict get [corner $cn] header]]
+                dict lappend groups [dict get $r out] [arc_timing_text $r [dict get [corner $corner_name] header]]
                 lappend grids_here [list [llength [dict get $r index_1]] [llength [dict get $r index_2]]]
             }
         }
 
         # gate 2 reads the pins, so the arcs ride along in the same text
-        set text [cell_text $cellname $cn $groups]
-        set rows [gate2_rows $cellname $cn [liberty_parse_cell_text $text $cellname]]
+        set text [cell_text $cellname $corner_name $groups]
+        set rows [gate2_rows $cellname $corner_name [liberty_parse_cell_text $text $cellname]]
         set miss [lsearch -all -inline -index 7 $rows fail]
         if {[llength $miss]} {
             lappend left [gate2_worst $miss]
@@ -337,12 +337,12 @@ proc cinaudit::merge_library {args} {
     }
 
     # a corner that misses gate 1 has no library
-    lassign [gate1 $cn $nl] med count bar g1
+    lassign [gate1 $corner_name $nl] med count bar g1
     set E {}
-    lappend E "# corner $cn, $nl netlists: [expr {$g1 ? "written" : "left out"}] by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
-    lappend E "# cells left out of [file tail $out] ($cn, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
+    lappend E "# corner $corner_name, $nl netlists: [expr {$g1 ? "written" : "left out"}] by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
+    lappend E "# cells left out of [file tail $out] ($corner_name, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
     foreach x $left { lappend E [join $x " "] }
-    lappend E "# ring arcs left out of [file tail $out] ($cn, $nl), each with its row in signoff/pending"
+    lappend E "# ring arcs left out of [file tail $out] ($corner_name, $nl), each with its row in signoff/pending"
     foreach x $arcs_out { lappend E $x }
     file mkdir [file dirname $out]
     write_atomic $ex "[join $E \n]\n"
@@ -352,10 +352,10 @@ proc cinaudit::merge_library {args} {
     }
 
     set L {}
-    lappend L "/* generated by cinaudit merge_library (make [file join build lib $nl $cn cinaudit.lib]): do not edit."
-    lappend L "   corner $cn, $nl netlists, [ngspice_version]; every figure from cinaudit's own ngspice runs;"
-    lappend L "   units, thresholds and conditions from the shipped header of [file tail [dict get [corner $cn] liberty]]. */"
-    lappend L [library_header $cn $nl $grids]
+    lappend L "/* generated by cinaudit merge_library (make [file join build lib $nl $corner_name cinaudit.lib]): do not edit."
+    lappend L "   corner $corner_name, $nl netlists, [ngspice_version]; every figure from cinaudit's own ngspice runs;"
+    lappend L "   units, thresholds and conditions from the shipped header of [file tail [dict get [corner $corner_name] liberty]]. */"
+    lappend L [library_header $corner_name $nl $grids]
     foreach t $keep { lappend L $t }
     lappend L "\}"
     write_atomic $out "[join $L \n]\n"

@@ -10,7 +10,7 @@ namespace eval cinaudit {
 # gate bounds
 proc cinaudit::kit_median_ok {median netlist} {
     variable KIT_MEDIAN_BAR
-    set kind [bar_kind $netlist]
+    set kind [limit_kind $netlist]
     if {![dict exists $KIT_MEDIAN_BAR $kind]} {
         error "kit median: no bar for netlist '$netlist'"
     }
@@ -31,17 +31,17 @@ proc cinaudit::scalar_ok {written direct} {
 # gate 2's direct runs of a pin at the slews, on the pin's own bench: each
 # level of a disabled driver, or the switching state and, with s2hold, the
 # hold state at s2; their ids follow the variable idvar
-proc cinaudit::gate_points {cellname pin cn slews s2hold idvar} {
+proc cinaudit::gate_points {cellname pin corner_name slews s2hold idvar} {
     upvar 1 $idvar id
     set tpl charge.sp
     set p [plan $cellname $pin]
-    set s2 [lindex [pin_slews $cellname $pin $cn] 1]
+    set s2 [lindex [pin_slews $cellname $pin $corner_name] 1]
     set points {}
     if {[dict get $p bench] eq "disabled"} {
         dict for {level state} [dict get $p levels] {
             foreach s $slews {
                 lappend points [charge_point $tpl [incr id] $cellname $pin $level $state {} "" \
-                    $s [dict get $p load] [dict get $p pull] $cn "$pin $level [num $s] s"]
+                    $s [dict get $p load] [dict get $p pull] $corner_name "$pin $level [num $s] s"]
             }
         }
         return $points
@@ -49,21 +49,21 @@ proc cinaudit::gate_points {cellname pin cn slews s2hold idvar} {
     foreach s $slews {
         lappend points [charge_point $tpl [incr id] $cellname $pin switch [dict get $p switch] \
             [list [dict get $p output]] [dict get $p sense] $s [dict get $p load] [dict get $p pull] \
-            $cn "$pin switch [num $s] s"]
+            $corner_name "$pin switch [num $s] s"]
     }
     if {$s2hold && [has_hold $p]} {
         lappend points [charge_point $tpl [incr id] $cellname $pin hold [dict get $p hold] \
             [dict get $p held] [dict get $p sense] $s2 [dict get $p load] [dict get $p pull] \
-            $cn "$pin hold [num $s2] s"]
+            $corner_name "$pin hold [num $s2] s"]
     }
     return $points
 }
 
 # pin -> {kind slew_s rise_F fall_F} of each point
-proc cinaudit::gate_rows_of {points vals cn where} {
+proc cinaudit::gate_rows_of {points vals corner_name where} {
     set out [dict create]
     foreach pt $points {
-        set f [charge_figures $pt $vals $cn $where]
+        set f [charge_figures $pt $vals $corner_name $where]
         dict lappend out [dict get $pt pin] [list [dict get $pt kind] [dict get $pt slew] \
             [dict get $f rise c] [dict get $f fall c]]
     }
@@ -74,37 +74,37 @@ proc cinaudit::gate_rows_of {points vals cn where} {
 # held-out slews of the final grids and at s2, and the cell's ring arcs
 proc cinaudit::char_gate {args} {
     set cmd char_gate
-    lassign [cell_command_args $cmd $args] cellname cn
-    set c [corner $cn]
+    lassign [cell_command_args $cmd $args] cellname corner_name
+    set c [corner $corner_name]
     set nl [dict get [cell $cellname] netlist]
 
     set id 0
     set points {}
     foreach pin [measured_pins $cellname] {
-        set r [pin_results $cellname $pin $cn]
+        set r [pin_results $cellname $pin $corner_name]
         set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
             [dict get $c heldout]]
-        set s2 [lindex [pin_slews $cellname $pin $cn] 1]
-        lappend points {*}[gate_points $cellname $pin $cn [lsort -real [concat $held [list $s2]]] 1 id]
+        set s2 [lindex [pin_slews $cellname $pin $corner_name] 1]
+        lappend points {*}[gate_points $cellname $pin $corner_name [lsort -real [concat $held [list $s2]]] 1 id]
     }
     set aid 0
-    set parts [lmap arc [cell_arcs $cellname] {arc_part $cellname $arc $cn aid}]
+    set parts [lmap arc [cell_arcs $cellname] {arc_part $cellname $arc $corner_name aid}]
     set arcs [join [lmap part $parts {dict get $part plan arc}] ,]
-    set vals [run_points gate.sp $cellname $cn [concat $points {*}[lmap part $parts {dict get $part points}]] \
+    set vals [run_points gate.sp $cellname $corner_name [concat $points {*}[lmap part $parts {dict get $part points}]] \
         [dict create generator char_gate \
             what "gate runs at the held-out slews and s2[expr {$arcs eq "" ? "" : ", ring arcs $arcs"}]"]]
 
-    set where "$cmd $cellname ($cn, $nl)"
-    set out [gate_rows_of $points $vals $cn $where]
+    set where "$cmd $cellname ($corner_name, $nl)"
+    set out [gate_rows_of $points $vals $corner_name $where]
     set all [dict create]
     foreach part $parts {
         set ap [dict get $part plan]
-        dict set all [dict get $ap arc] [arc_tables $part $vals $cn "$where, arc [dict get $ap arc]"]
+        dict set all [dict get $ap arc] [arc_tables $part $vals $corner_name "$where, arc [dict get $ap arc]"]
     }
-    write_dict_file [build_path arcs $nl $cn $cellname.tcl] $all \
-        "ring arcs of $cellname at $cn, $nl netlist"
-    write_dict_file [build_path gate $nl $cn $cellname.tcl] $out \
-        "gate 2 direct runs of $cellname at $cn, $nl netlist, at the held-out slews and s2: pin -> {kind slew_s rise_F fall_F}, kind switch, hold or a disabled driver's level"
+    write_dict_file [build_path arcs $nl $corner_name $cellname.tcl] $all \
+        "ring arcs of $cellname at $corner_name, $nl netlist"
+    write_dict_file [build_path gate $nl $corner_name $cellname.tcl] $out \
+        "gate 2 direct runs of $cellname at $corner_name, $nl netlist, at the held-out slews and s2: pin -> {kind slew_s rise_F fall_F}, kind switch, hold or a disabled driver's level"
     return $out
 }
 
@@ -112,40 +112,40 @@ proc cinaudit::char_gate {args} {
 # cell's pins, in a process of their own; no deck where no ring uses the cell
 proc cinaudit::char_ring_gate {args} {
     set cmd char_ring_gate
-    lassign [cell_command_args $cmd $args] cellname cn
-    set c [corner $cn]
+    lassign [cell_command_args $cmd $args] cellname corner_name
+    set c [corner $corner_name]
     set nl [dict get [cell $cellname] netlist]
 
     set id 0
     set points {}
     foreach pin [measured_pins $cellname] {
-        set rings [ring_heldout $cellname $pin $cn]
+        set rings [ring_heldout $cellname $pin $corner_name]
         if {![llength $rings]} continue
-        set r [pin_results $cellname $pin $cn]
+        set r [pin_results $cellname $pin $corner_name]
         set held [heldout_slews [dict get $r grid_slews] [lmap d [dict get $r probes] {dict get $d slew}] \
             [concat [dict get $c heldout] $rings]]
         set at {}
         foreach s $held {
             if {[slew_among $s $rings] ne ""} { lappend at $s }
         }
-        lappend points {*}[gate_points $cellname $pin $cn $at 0 id]
+        lappend points {*}[gate_points $cellname $pin $corner_name $at 0 id]
     }
     set out [dict create]
     if {[llength $points]} {
-        set vals [run_points gate.sp $cellname $cn $points \
+        set vals [run_points gate.sp $cellname $corner_name $points \
             [dict create generator char_ring_gate what "gate runs at the ring slews"]]
-        set out [gate_rows_of $points $vals $cn "$cmd $cellname ($cn, $nl)"]
+        set out [gate_rows_of $points $vals $corner_name "$cmd $cellname ($corner_name, $nl)"]
     }
-    write_dict_file [build_path gate $nl $cn $cellname.rings.tcl] $out \
-        "gate 2 direct runs of $cellname at $cn, $nl netlist, at the ring slews: pin -> {kind slew_s rise_F fall_F}"
+    write_dict_file [build_path gate $nl $corner_name $cellname.rings.tcl] $out \
+        "gate 2 direct runs of $cellname at $corner_name, $nl netlist, at the ring slews: pin -> {kind slew_s rise_F fall_F}"
     return $out
 }
 
 # both processes' runs
-proc cinaudit::gate_results {cellname cn} {
+proc cinaudit::gate_results {cellname corner_name} {
     set nl [dict get [cell $cellname] netlist]
-    set out [read_dict_file [build_path gate $nl $cn $cellname.tcl] "gate runs of $cellname"]
-    set rings [read_dict_file [build_path gate $nl $cn $cellname.rings.tcl] "gate runs of $cellname at the ring slews"]
+    set out [read_dict_file [build_path gate $nl $corner_name $cellname.tcl] "gate runs of $cellname"]
+    set rings [read_dict_file [build_path gate $nl $corner_name $cellname.rings.tcl] "gate runs of $cellname at the ring slews"]
     dict for {pin rows} $rings {
         foreach row $rows { dict lappend out $pin $row }
     }
@@ -180,9 +180,9 @@ proc cinaudit::gate_direct_levels {gr pin levels s} {
 }
 
 # in SI units
-proc cinaudit::written_pin {pingroup h} {
-    set cu [dict get $h cap_f]
-    set tu [dict get $h time_s]
+proc cinaudit::written_pin {pingroup header} {
+    set cu [dict get $header cap_f]
+    set tu [dict get $header time_s]
     set b [lindex $pingroup 3]
     set w [dict create]
     foreach a {capacitance rise_capacitance fall_capacitance miller_rise_capacitance miller_fall_capacitance} {
@@ -206,10 +206,10 @@ proc cinaudit::written_pin {pingroup h} {
 }
 
 # row: cell pin edge kind slew_ns model_fF direct_fF status error_pct
-proc cinaudit::gate2_rows {cellname cn cellgroup} {
-    set c [corner $cn]
-    set h [dict get $c header]
-    set gr [gate_results $cellname $cn]
+proc cinaudit::gate2_rows {cellname corner_name cellgroup} {
+    set c [corner $corner_name]
+    set header [dict get $c header]
+    set gr [gate_results $cellname $corner_name]
     set rows {}
     set pins [lib_groups [lindex $cellgroup 3] pin]
     foreach pin [measured_pins $cellname] {
@@ -218,9 +218,9 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         if {$pg eq ""} {
             error "gate 2: $cellname has no pin $pin in the written Liberty"
         }
-        set w [written_pin $pg $h]
-        set s2 [lindex [pin_slews $cellname $pin $cn] 1]
-        set r [pin_results $cellname $pin $cn]
+        set w [written_pin $pg $header]
+        set s2 [lindex [pin_slews $cellname $pin $corner_name] 1]
+        set r [pin_results $cellname $pin $corner_name]
         set probes [lmap d [dict get $r probes] {dict get $d slew}]
 
         # disabled driver, mean of levels
@@ -230,7 +230,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
         } else {
             set direct [list gate_direct $gr $pin switch]
         }
-        set rings [ring_heldout $cellname $pin $cn]
+        set rings [ring_heldout $cellname $pin $corner_name]
         foreach e {rise fall} ei {0 1} {
             foreach k {index_1_ index_2_ c1_ c2_} {
                 if {![dict exists $w $k$e]} {
@@ -242,18 +242,18 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             }
 
             # held-out slews
-            lassign [edge_spans $h $e] w1 w2
+            lassign [edge_spans $header $e] w1 w2
             set held [heldout_slews [dict get $w index_1_$e] $probes [concat [dict get $c heldout] $rings]]
             foreach s $held {
                 set d [lindex [{*}$direct $s] $ei]
                 set m [receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 $s]
                 set kind [expr {[slew_among $s $rings] ne "" ? "ring" : "heldout"}]
-                lappend rows [gate_row $cellname $pin $e $kind $s $m $d [heldout_ok $m $d] $h]
+                lappend rows [gate_row $cellname $pin $e $kind $s $m $d [heldout_ok $m $d] $header]
             }
 
             # scalar at s2, on a disabled driver only where the shipped pin has it
             if {[dict get $r bench] eq "disabled"} {
-                set has [dict exists [shipped_caps $cn $cellname $pin] ${e}_capacitance]
+                set has [dict exists [shipped_caps $corner_name $cellname $pin] ${e}_capacitance]
                 if {$has && ![dict exists $w ${e}_capacitance]} {
                     error "gate 2: $cellname $pin has no ${e}_capacitance, which the shipped pin has"
                 }
@@ -266,7 +266,7 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             }
             set d [lindex [{*}$direct $s2] $ei]
             set m [dict get $w ${e}_capacitance]
-            lappend rows [gate_row $cellname $pin $e scalar $s2 $m $d [scalar_ok $m $d] $h]
+            lappend rows [gate_row $cellname $pin $e scalar $s2 $m $d [scalar_ok $m $d] $header]
         }
 
         # disabled driver, capacitance at s2
@@ -277,44 +277,44 @@ proc cinaudit::gate2_rows {cellname cn cellgroup} {
             lassign [{*}$direct $s2] dr df
             set d [expr {($dr + $df) / 2.0}]
             set m [dict get $w capacitance]
-            lappend rows [gate_row $cellname $pin mean scalar $s2 $m $d [scalar_ok $m $d] $h]
+            lappend rows [gate_row $cellname $pin mean scalar $s2 $m $d [scalar_ok $m $d] $header]
         }
     }
     return $rows
 }
 
 # slews in Liberty time units
-proc cinaudit::written_grids {cellname cn cellgroup} {
-    set h [dict get [corner $cn] header]
+proc cinaudit::written_grids {cellname corner_name cellgroup} {
+    set header [dict get [corner $corner_name] header]
     set out {}
     foreach g [lib_groups [lindex $cellgroup 3] pin] {
         set pin [lindex $g 2 0]
         if {$pin ni [measured_pins $cellname]} continue
-        set w [written_pin $g $h]
+        set w [written_pin $g $header]
         if {![dict exists $w index_1_rise]} {
             error "gate 2: $cellname $pin has no receiver_capacitance1_rise table"
         }
-        lappend out [list $cellname $pin [lmap s [dict get $w index_1_rise] {format %.4g [expr {$s / [dict get $h time_s]}]}]]
+        lappend out [list $cellname $pin [lmap s [dict get $w index_1_rise] {format %.4g [expr {$s / [dict get $header time_s]}]}]]
     }
     return $out
 }
 
-proc cinaudit::gate_row {cellname pin e kind s m d ok h} {
-    return [list $cellname $pin $e $kind [format %.4g [expr {$s / [dict get $h time_s]}]] \
+proc cinaudit::gate_row {cellname pin e kind s m d ok header} {
+    return [list $cellname $pin $e $kind [format %.4g [expr {$s / [dict get $header time_s]}]] \
         [format %.4f [expr {$m * 1e15}]] [format %.4f [expr {$d * 1e15}]] \
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
 # pins outside the bound at the full grid
-proc cinaudit::unmet_probes {cn h} {
+proc cinaudit::unmet_probes {corner_name header} {
     variable cell_order
     set out {}
     foreach cellname $cell_order {
         foreach pin [measured_pins $cellname] {
-            set u [dict get [pin_results $cellname $pin $cn] unmet]
+            set u [dict get [pin_results $cellname $pin $corner_name] unmet]
             if {$u eq ""} continue
             lappend out [format "%s %s %s %.4g %s" $cellname $pin [dict get $u probe] \
-                [expr {[dict get $u slew] / [dict get $h time_s]}] [dict get $u why]]
+                [expr {[dict get $u slew] / [dict get $header time_s]}] [dict get $u why]]
         }
     }
     return $out
@@ -337,8 +337,8 @@ proc cinaudit::gate2_worst {rows} {
 }
 
 # kind -> farads
-proc cinaudit::shipped_caps {cn cellname pin} {
-    set c [corner $cn]
+proc cinaudit::shipped_caps {corner_name cellname pin} {
+    set c [corner $corner_name]
     set out [dict create]
     foreach sp [liberty_pins [liberty_cell [dict get $c liberty] $cellname]] {
         if {[dict get $sp name] ne $pin} continue
@@ -351,13 +351,13 @@ proc cinaudit::shipped_caps {cn cellname pin} {
     return $out
 }
 
-proc cinaudit::kit_errors {cn} {
+proc cinaudit::kit_errors {corner_name} {
     variable cell_order
     set out {}
     foreach cellname $cell_order {
         foreach pin [measured_pins $cellname] {
-            set w [dict get [pin_results $cellname $pin $cn] written]
-            dict for {kind sv} [shipped_caps $cn $cellname $pin] {
+            set w [dict get [pin_results $cellname $pin $corner_name] written]
+            dict for {kind sv} [shipped_caps $corner_name $cellname $pin] {
                 set mv [dict get $w $kind]
                 lappend out [list $cellname $pin $kind $sv $mv [expr {($mv - $sv) / $sv}]]
             }
@@ -367,11 +367,11 @@ proc cinaudit::kit_errors {cn} {
 }
 
 # gate 1 kit median
-proc cinaudit::gate1 {cn netlist} {
+proc cinaudit::gate1 {corner_name netlist} {
     variable KIT_MEDIAN_BAR
-    set errs [kit_errors $cn]
+    set errs [kit_errors $corner_name]
     set med [median [lmap x $errs {expr {abs([lindex $x 5])}}]]
-    return [list $med [llength $errs] [dict get $KIT_MEDIAN_BAR [bar_kind $netlist]] [kit_median_ok $med $netlist]]
+    return [list $med [llength $errs] [dict get $KIT_MEDIAN_BAR [limit_kind $netlist]] [kit_median_ok $med $netlist]]
 }
 
 # signoff/pending rows
@@ -428,19 +428,19 @@ proc cinaudit::run_gates {args} {
     set cmd run_gates
     parse_key_args $cmd args keys {-corner} flags {}
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
+    set corner_name $keys(-corner)
+    set c [corner $corner_name $cmd]
     set nl $current_netlist
-    set libfile [build_path lib $nl $cn cinaudit.lib]
-    set libname [file join build lib $nl $cn cinaudit.lib]
+    set libfile [build_path lib $nl $corner_name cinaudit.lib]
+    set libname [file join build lib $nl $corner_name cinaudit.lib]
     set pending [read_pending]
 
     set ok 1
     set R {}
-    lappend R "# gates of cinaudit (make gates), corner $cn, $nl netlists, [ngspice_version]"
+    lappend R "# gates of cinaudit (make gates), corner $corner_name, $nl netlists, [ngspice_version]"
 
     # gate 1, corner written or left out
-    lassign [gate1 $cn $nl] med count bar g1
+    lassign [gate1 $corner_name $nl] med count bar g1
     set present [dict create]
     set rows_of [dict create]
     if {$g1} {
@@ -457,8 +457,8 @@ proc cinaudit::run_gates {args} {
             lappend R "  $libname exists although gate 1 leaves the corner out: run the merge again"
         }
         foreach cellname $cell_order {
-            set g [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]
-            set rows [gate2_rows $cellname $cn $g]
+            set g [liberty_parse_cell_text [cell_text $cellname $corner_name] $cellname]
+            set rows [gate2_rows $cellname $corner_name $g]
             dict set rows_of $cellname $rows
             if {![llength [lsearch -all -inline -index 7 $rows fail]]} {
                 dict set present $cellname $g
@@ -469,7 +469,7 @@ proc cinaudit::run_gates {args} {
         [expr {100 * $med}] $count [expr {100 * $bar}] [expr {$g1 ? "pass, corner written" : "miss, corner left out"}]]
 
     # corner rule
-    set status [dict create $cn [list [expr {$g1 ? "written" : "left_out"}] $med]]
+    set status [dict create $corner_name [list [expr {$g1 ? "written" : "left_out"}] $med]]
     set toml [file join $root signoff cinaudit-$nl.toml]
     set problems [corner_rule_problems $nl $status $pending [signoff_corner_libs_file $toml]]
     foreach pr $problems {
@@ -480,15 +480,15 @@ proc cinaudit::run_gates {args} {
     # gate 2
     set all {}
     foreach cellname $cell_order {
-        set key "cinaudit-$nl:liberty:$cellname/$cn/present"
+        set key "cinaudit-$nl:liberty:$cellname/$corner_name/present"
         if {![dict exists $rows_of $cellname]} {
             # written library, else fragments
             if {[dict exists $present $cellname]} {
                 set g [dict get $present $cellname]
             } else {
-                set g [liberty_parse_cell_text [cell_text $cellname $cn] $cellname]
+                set g [liberty_parse_cell_text [cell_text $cellname $corner_name] $cellname]
             }
-            dict set rows_of $cellname [gate2_rows $cellname $cn $g]
+            dict set rows_of $cellname [gate2_rows $cellname $corner_name $g]
         }
         set rows [dict get $rows_of $cellname]
         if {[dict exists $present $cellname]} {
@@ -523,11 +523,11 @@ proc cinaudit::run_gates {args} {
     }
 
     # ring arcs against signoff/pending
-    lassign [arc_rule_problems $nl $cn $g1 $present $pending] problems lines
+    lassign [arc_rule_problems $nl $corner_name $g1 $present $pending] problems lines
     foreach l $lines { lappend R "ring arc $l" }
     foreach cellname $cell_order {
         if {![llength [cell_arcs $cellname]]} continue
-        dict for {arc r} [arc_results $cellname $cn] {
+        dict for {arc r} [arc_results $cellname $corner_name] {
             lappend R [arc_grid_line $r [dict get $c header]]
         }
     }
@@ -538,14 +538,14 @@ proc cinaudit::run_gates {args} {
     # gate 3, and s2 by the rings' rule
     set arcs [dict create]
     dict for {cellname g} $present { dict set arcs $cellname [written_arcs $g] }
-    lassign [gate3 $nl $cn $pending [ring_status $nl $cn $g1 $med $arcs]] g3 lines
+    lassign [gate3 $nl $corner_name $pending [ring_status $nl $corner_name $g1 $med $arcs]] g3 lines
     if {!$g3} { set ok 0 }
     lappend R {*}$lines
-    lassign [s2_rule $cn] s2ok line
+    lassign [s2_rule $corner_name] s2ok line
     if {!$s2ok} { set ok 0 }
     lappend R $line
 
-    set unmet [unmet_probes $cn [dict get $c header]]
+    set unmet [unmet_probes $corner_name [dict get $c header]]
     lappend R "refinement: [llength $unmet] pins with a probe outside [bound_words] at the full grid"
     lappend R [expr {$ok ? "GATES PASS" : "GATES FAIL"}]
     puts [join $R \n]
@@ -555,7 +555,7 @@ proc cinaudit::run_gates {args} {
     lappend T "# grids: cell pin slews_ns (each pin's receiver index: the base slews and the probes that joined)"
     foreach cellname $cell_order {
         if {![dict exists $present $cellname]} continue
-        foreach g [written_grids $cellname $cn [dict get $present $cellname]] {
+        foreach g [written_grids $cellname $corner_name [dict get $present $cellname]] {
             lappend T "[lrange $g 0 1] [join [lindex $g 2] /]"
         }
     }
@@ -568,7 +568,7 @@ proc cinaudit::run_gates {args} {
             lappend T [join $r " "]
         }
     }
-    set rep [file join $root reports $nl $cn gates.txt]
+    set rep [file join $root reports $nl $corner_name gates.txt]
     file mkdir [file dirname $rep]
     write_atomic $rep "[join [concat [lrange $R 0 end-1] $T [lrange $R end end]] \n]\n"
     return [expr {$ok ? 0 : 1}]

@@ -80,7 +80,7 @@ proc cinaudit::netlist_of {nl {cmd netlist}} {
 proc cinaudit::netlist_kind {nl} { return [dict get [netlist_of $nl] kind] }
 
 # the kind whose bars a netlist takes; a bare kind stands for itself
-proc cinaudit::bar_kind {nl} {
+proc cinaudit::limit_kind {nl} {
     variable netlists
     if {[info exists netlists($nl)]} { return [dict get $netlists($nl) kind] }
     return $nl
@@ -90,8 +90,8 @@ proc cinaudit::netlist_kit {nl} { return [dict get [netlist_of $nl] kit] }
 # corners of a kit, in the order of corners.tcl
 proc cinaudit::kit_corners {kitname} {
     variable corner_order
-    return [lmap cn $corner_order {
-        expr {[dict get [corner $cn] kit] eq $kitname ? $cn : [continue]}
+    return [lmap corner_name $corner_order {
+        expr {[dict get [corner $corner_name] kit] eq $kitname ? $corner_name : [continue]}
     }]
 }
 
@@ -125,8 +125,8 @@ proc cinaudit::define_corner {args} {
     if {![file readable $lib]} {
         error "$cmd: $name: -liberty: no such file $lib"
     }
-    if {[catch {liberty_header $lib} h]} {
-        error "$cmd: $name: -liberty: $h"
+    if {[catch {liberty_header $lib} header]} {
+        error "$cmd: $name: -liberty: $header"
     }
 
     # model section
@@ -136,7 +136,7 @@ proc cinaudit::define_corner {args} {
     }
 
     # slews in the Liberty time unit
-    set tu [dict get $h time_s]
+    set tu [dict get $header time_s]
     set slews {}
     foreach s $keys(-slews) {
         lappend slews [expr {[check_real $cmd -slews $s 0] * $tu}]
@@ -166,9 +166,9 @@ proc cinaudit::define_corner {args} {
     }
     set held [lsort -real -unique $held]
 
-    set c [dict create name $name kit $keys(-kit) liberty $lib header $h section $section \
+    set c [dict create name $name kit $keys(-kit) liberty $lib header $header section $section \
                closure $closure slews $slews heldout $held \
-               vdd [dict get $h oc_voltage] temp [dict get $h oc_temperature]]
+               vdd [dict get $header oc_voltage] temp [dict get $header oc_temperature]]
     set corners($name) $c
     if {$name ni $corner_order} { lappend corner_order $name }
     return $name

@@ -219,7 +219,7 @@ proc cinaudit::liberty_header {file} {
         error "liberty: $file: no library group"
     }
     set body [lindex $lib 3]
-    set h [dict create file $file name [lindex $lib 2 0]]
+    set header [dict create file $file name [lindex $lib 2 0]]
 
     # required attributes
     set need {
@@ -236,24 +236,24 @@ proc cinaudit::liberty_header {file} {
         if {$v eq ""} {
             error "liberty: $file: the header has no $a"
         }
-        dict set h $a $v
+        dict set header $a $v
     }
 
     # units
-    dict set h time_s [lib_unit [dict get $h time_unit] time_unit $file]
-    dict set h volt_v [lib_unit [dict get $h voltage_unit] voltage_unit $file]
+    dict set header time_s [lib_unit [dict get $header time_unit] time_unit $file]
+    dict set header volt_v [lib_unit [dict get $header voltage_unit] voltage_unit $file]
     set clu [lindex [lib_complexes $body capacitive_load_unit] 0]
     if {[llength $clu] != 2} {
         error "liberty: $file: the header has no capacitive_load_unit"
     }
-    dict set h capacitive_load_unit $clu
-    dict set h cap_f [lib_unit "[lindex $clu 0][lindex $clu 1]" capacitive_load_unit $file]
+    dict set header capacitive_load_unit $clu
+    dict set header cap_f [lib_unit "[lindex $clu 0][lindex $clu 1]" capacitive_load_unit $file]
     foreach a {current_unit pulling_resistance_unit leakage_power_unit} {
-        dict set h $a [lib_attr $body $a ""]
+        dict set header $a [lib_attr $body $a ""]
     }
 
     # default operating conditions
-    set ocname [dict get $h default_operating_conditions]
+    set ocname [dict get $header default_operating_conditions]
     set oc ""
     foreach g [lib_groups $body operating_conditions] {
         if {[lindex $g 2 0] eq $ocname} { set oc $g }
@@ -266,32 +266,32 @@ proc cinaudit::liberty_header {file} {
         if {$v eq ""} {
             error "liberty: $file: operating_conditions ($ocname) has no $a"
         }
-        dict set h oc_$a $v
+        dict set header oc_$a $v
     }
-    dict set h oc_tree_type [lib_attr [lindex $oc 3] tree_type ""]
+    dict set header oc_tree_type [lib_attr [lindex $oc 3] tree_type ""]
 
     # voltage map
     set vmap {}
     foreach c [lib_complexes $body voltage_map] {
         lappend vmap [lindex $c 0] [lindex $c 1]
     }
-    dict set h voltage_map $vmap
+    dict set header voltage_map $vmap
 
     # thresholds as shares of the swing
     foreach e {rise fall} {
-        set lo [expr {[dict get $h slew_lower_threshold_pct_$e] / 100.0}]
-        set hi [expr {[dict get $h slew_upper_threshold_pct_$e] / 100.0}]
-        set mid [expr {[dict get $h input_threshold_pct_$e] / 100.0}]
+        set lo [expr {[dict get $header slew_lower_threshold_pct_$e] / 100.0}]
+        set hi [expr {[dict get $header slew_upper_threshold_pct_$e] / 100.0}]
+        set mid [expr {[dict get $header input_threshold_pct_$e] / 100.0}]
         if {!(0 < $lo && $lo < $mid && $mid < $hi && $hi < 1)} {
             error "liberty: $file: thresholds for $e out of order (lower $lo, input $mid, upper $hi)"
         }
-        dict set h lo_$e $lo
-        dict set h hi_$e $hi
-        dict set h mid_$e $mid
+        dict set header lo_$e $lo
+        dict set header hi_$e $hi
+        dict set header mid_$e $mid
     }
 
-    set lib_header($file) $h
-    return $h
+    set lib_header($file) $header
+    return $header
 }
 
 proc cinaudit::liberty_cell {file cell} {

@@ -70,13 +70,13 @@ proc cinaudit::methods_line {row} {
 }
 
 # the windows as the header's thresholds give them
-proc cinaudit::methods_windows {h} {
+proc cinaudit::methods_windows {header} {
     set out {}
     foreach e {rise fall} {
-        set f [peer_factors $h $e]
+        set f [peer_factors $header $e]
         lappend out [format "%s: C_peer and C0_50 over 0..%g%% of the swing, C_edge over %g..%g%%; ln_slew %.6f, ln_mid %.6f" \
-            $e [dict get $h input_threshold_pct_$e] [dict get $h slew_lower_threshold_pct_$e] \
-            [dict get $h slew_upper_threshold_pct_$e] [dict get $f ln_slew] [dict get $f ln_mid]]
+            $e [dict get $header input_threshold_pct_$e] [dict get $header slew_lower_threshold_pct_$e] \
+            [dict get $header slew_upper_threshold_pct_$e] [dict get $f ln_slew] [dict get $f ln_mid]]
     }
     return $out
 }
@@ -87,31 +87,31 @@ proc cinaudit::write_methods {args} {
     variable METHODS_DISAGREE
     variable PEER_STEP
     set cmd write_methods
-    lassign [report_args $cmd $args] file cn
-    set c [corner $cn]
-    set h [dict get $c header]
-    set tu [dict get $h time_s]
+    lassign [report_args $cmd $args] file corner_name
+    set c [corner $corner_name]
+    set header [dict get $c header]
+    set tu [dict get $header time_s]
     set nl $current_netlist
 
     set rows {}
     foreach cellname $cell_order {
         foreach pin [measured_pins $cellname] {
-            lappend rows {*}[methods_rows $cellname $pin [pin_results $cellname $pin $cn]]
+            lappend rows {*}[methods_rows $cellname $pin [pin_results $cellname $pin $corner_name]]
         }
     }
     if {![llength $rows]} {
-        error "$cmd: no pins at $cn"
+        error "$cmd: no pins at $corner_name"
     }
     set listed [methods_listed $rows]
     set worst [lindex [lsort -real -decreasing -index 0 [lmap row $rows {list [expr {abs([dict get $row d])}] $row}]] 0 1]
     set pins [llength [lsort -unique [lmap row $listed {string cat [dict get $row cell] " " [dict get $row pin]}]]]
 
     set H {}
-    lappend H "# methods of cinaudit (make [file join reports $nl $cn methods.txt]): corner $cn, $nl netlists, [ngspice_version]"
-    lappend H "# [base_grid_words $cn]; inputs [inputs_hash $cn]"
+    lappend H "# methods of cinaudit (make [file join reports $nl $corner_name methods.txt]): corner $corner_name, $nl netlists, [ngspice_version]"
+    lappend H "# [base_grid_words $corner_name]; inputs [inputs_hash $corner_name]"
     lappend H "# charge: the ramp at s2 = [format %g [expr {[lindex [dict get $c slews] 1] / $tu}]] ns; C0_50 and C_edge from the charge the source delivers (C_edge is the written value)"
     lappend H "# peer: a [format %g [expr {$PEER_STEP * 1e12}]] ps step through R, with R C_edge ln_slew = s2; t50 from the step's crossing of the input threshold to the pin's; C_peer = t50 / (R ln_mid)"
-    foreach w [methods_windows $h] { lappend H "# $w" }
+    foreach w [methods_windows $header] { lappend H "# $w" }
     lappend H "# d = (C_peer - C0_50) / C0_50 over the same window; M the Miller part, switching minus hold C_edge at s2"
     lappend H "# methods_disagree |d| > [share $METHODS_DISAGREE]: [llength $listed] of [llength $rows] rows, [expr {$pins == 1 ? "1 pin" : "$pins pins"}]; largest |d|: [dict get $worst cell] [dict get $worst pin] [dict get $worst state] [dict get $worst edge] [pct [dict get $worst d]]%"
     set cols "# cell pin state edge R_kohm t50_ps C_peer_fF C0_50_fF d_pct C_edge_fF M_fF"

@@ -35,7 +35,7 @@ proc cinaudit::receiver_model {index c1 c2 w1 w2 s} {
 
 # C1 spans the first slew threshold to the input threshold, C2 the input
 # threshold to the second slew threshold, as shares of the swing
-proc cinaudit::edge_spans {h edge} {
-    set v [dict get [edge_geometry $h $edge 1.0] v]
+proc cinaudit::edge_spans {header edge} {
+    set v [dict get [edge_geometry $header $edge 1.0] v]
     return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]
 }

@@ -10,28 +10,28 @@ proc cinaudit::timed_ok {sta ngspice} {
 
 # each ring of the unit: timed (every arc in the written library), or why
 # not and the signoff/pending rows that must name it
-proc cinaudit::ring_unit_status {netlist cn} {
-    lassign [gate1 $cn $netlist] med count bar g1
+proc cinaudit::ring_unit_status {netlist corner_name} {
+    lassign [gate1 $corner_name $netlist] med count bar g1
     set present [dict create]
     if {$g1} {
-        set libfile [build_path lib $netlist $cn cinaudit.lib]
+        set libfile [build_path lib $netlist $corner_name cinaudit.lib]
         if {![file readable $libfile]} {
-            error "ring status: gate 1 writes $cn ($netlist) but there is no library $libfile"
+            error "ring status: gate 1 writes $corner_name ($netlist) but there is no library $libfile"
         }
         set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
         foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] [written_arcs $g] }
     }
-    return [ring_status $netlist $cn $g1 $med $present]
+    return [ring_status $netlist $corner_name $g1 $med $present]
 }
 
 # PRESENT maps each cell in the written library to its written arcs
-proc cinaudit::ring_status {netlist cn g1 med present} {
+proc cinaudit::ring_status {netlist corner_name g1 med present} {
     variable ring_order
     set out [dict create]
     foreach name $ring_order {
         if {!$g1} {
             dict set out $name [dict create timed 0 why "corner left out by gate 1 (kit median [format %.2f%% [expr {100 * $med}]])" \
-                rows [list cinaudit-$netlist:liberty:$cn/present]]
+                rows [list cinaudit-$netlist:liberty:$corner_name/present]]
             continue
         }
         set why {}
@@ -41,10 +41,10 @@ proc cinaudit::ring_status {netlist cn g1 med present} {
             set arc [dict get $s pin]-[dict get $s out]
             if {![dict exists $present $cellname]} {
                 set w "$cellname left out by gate 2"
-                set k cinaudit-$netlist:liberty:$cellname/$cn/present
+                set k cinaudit-$netlist:liberty:$cellname/$corner_name/present
             } elseif {$arc ni [dict get $present $cellname]} {
                 set w "arc $cellname $arc left out"
-                set k [arc_key $netlist $cn $cellname $arc]
+                set k [arc_key $netlist $corner_name $cellname $arc]
             } else {
                 continue
             }
@@ -70,19 +70,19 @@ proc cinaudit::sta_unit {args} {
     parse_key_args $cmd args keys {-corner} flags {}
     check_argc $cmd $args 0 "no positional argument"
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    corner $cn $cmd
+    set corner_name $keys(-corner)
+    corner $corner_name $cmd
     set nl $current_netlist
-    set status [ring_unit_status $nl $cn]
-    set lib [build_path lib $nl $cn cinaudit.lib]
-    set shipped [build_path sta $nl $cn shipped_caps.lib]
+    set status [ring_unit_status $nl $corner_name]
+    set lib [build_path lib $nl $corner_name cinaudit.lib]
+    set shipped [build_path sta $nl $corner_name shipped_caps.lib]
     set made 0
     set out [dict create]
     dict for {name st} $status {
         if {[dict get $st timed]} {
             if {!$made} {
                 file mkdir [file dirname $shipped]
-                shipped_caps_library $lib $shipped -corner $cn
+                shipped_caps_library $lib $shipped -corner $corner_name
                 set made 1
             }
             # a ring that OpenSTA cannot time is kept with the reason, and gate 3 fails it
@@ -96,12 +96,12 @@ proc cinaudit::sta_unit {args} {
         }
         dict set out $name $st
     }
-    write_dict_file [build_path sta $nl $cn rings.tcl] $out "STA ring periods at $cn, $nl netlist"
+    write_dict_file [build_path sta $nl $corner_name rings.tcl] $out "STA ring periods at $corner_name, $nl netlist"
     return $out
 }
 
-proc cinaudit::sta_results {netlist cn} {
-    return [read_dict_file [build_path sta $netlist $cn rings.tcl] "STA ring periods at $cn ($netlist)"]
+proc cinaudit::sta_results {netlist corner_name} {
+    return [read_dict_file [build_path sta $netlist $corner_name rings.tcl] "STA ring periods at $corner_name ($netlist)"]
 }
 
 # the stage whose delays differ most between STA and the ring, ties to the first
@@ -134,16 +134,16 @@ proc cinaudit::ring_named {name reason} {
 }
 
 # gate 3 of one unit, and the ring rows of signoff/pending
-proc cinaudit::gate3 {netlist cn pending status} {
+proc cinaudit::gate3 {netlist corner_name pending status} {
     variable ring_order
     if {![llength $ring_order]} {
-        return [list 1 [list "gate 3: kit [dict get [corner $cn] kit] has no ring yet (rings.tcl), so no period is timed"]]
+        return [list 1 [list "gate 3: kit [dict get [corner $corner_name] kit] has no ring yet (rings.tcl), so no period is timed"]]
     }
     set rings [dict create]
     foreach name $ring_order {
-        dict set rings $name [ring_results $name $cn $netlist]
+        dict set rings $name [ring_results $name $corner_name $netlist]
     }
-    return [gate3_lines $status $rings [sta_results $netlist $cn] $pending]
+    return [gate3_lines $status $rings [sta_results $netlist $corner_name] $pending]
 }
 
 # STATUS, RINGS and STA map each ring to its status, ngspice results and STA
@@ -201,9 +201,9 @@ proc cinaudit::gate3_lines {status rings sta pending} {
 }
 
 # s2 by the rings' rule
-proc cinaudit::s2_rule {cn} {
+proc cinaudit::s2_rule {corner_name} {
     variable ring_order
-    set c [corner $cn]
+    set c [corner $corner_name]
     set tu [dict get $c header time_s]
     set s2 [lindex [dict get $c slews] 1]
 
@@ -212,18 +212,18 @@ proc cinaudit::s2_rule {cn} {
         return [list 1 [format "s2 rule: kit %s has no ring yet (rings.tcl), so s2 %g ns is the first choice of corners.tcl" \
             [dict get $c kit] [expr {$s2 / $tu}]]]
     }
-    set rs [ring_s2 $cn]
+    set rs [ring_s2 $corner_name]
     set ok [expr {abs($s2 - [dict get $rs s2]) <= 1e-6 * $s2}]
     set line [format "s2 rule: median input slew of the %s ring stages over the netlists %s %.2f ps (%d slews), rounded to 10 ps %.0f ps; s2 %g ns: %s" \
-        $cn [join [dict get [kit [dict get $c kit]] netlists] " and "] [expr {[dict get $rs median] * 1e12}] [dict get $rs count] [expr {[dict get $rs s2] * 1e12}] \
-        [expr {$s2 / $tu}] [expr {$ok ? "pass" : "FAIL, set s2 of corner $cn to the rounded median in corners.tcl"}]]
+        $corner_name [join [dict get [kit [dict get $c kit]] netlists] " and "] [expr {[dict get $rs median] * 1e12}] [dict get $rs count] [expr {[dict get $rs s2] * 1e12}] \
+        [expr {$s2 / $tu}] [expr {$ok ? "pass" : "FAIL, set s2 of corner $corner_name to the rounded median in corners.tcl"}]]
     return [list $ok $line]
 }
 
-proc cinaudit::ps {x} { return [format %.1f [expr {$x * 1e12}]] }
+proc cinaudit::picoseconds {x} { return [format %.1f [expr {$x * 1e12}]] }
 
 # a difference in ps with its share of T
-proc cinaudit::ps_share {d t} {
+proc cinaudit::picoseconds_share {d t} {
     return [format "%+.1f (%+.2f%%)" [expr {$d * 1e12}] [expr {100 * $d / $t}]]
 }
 
@@ -257,16 +257,16 @@ proc cinaudit::shipped_edge_cap {caps edge} {
 # stages whose load with the shipped capacitances (the output's own and the
 # next stage's pin) lies outside their arc's load index, where OpenSTA
 # extrapolates the table
-proc cinaudit::ring_shipped_outside {name cn} {
+proc cinaudit::ring_shipped_outside {name corner_name} {
     set out {}
     set k 0
-    foreach st [ring_stage_arcs $name $cn] {
+    foreach st [ring_stage_arcs $name $corner_name] {
         incr k
         set s [dict get $st stage]
         set next [dict get $st next]
         set i2 [dict get $st index_2]
-        set own [shipped_caps $cn [dict get $s cell] [dict get $s out]]
-        set pin [shipped_caps $cn [dict get $next cell] [dict get $next pin]]
+        set own [shipped_caps $corner_name [dict get $s cell] [dict get $s out]]
+        set pin [shipped_caps $corner_name [dict get $next cell] [dict get $next pin]]
         foreach e {rise fall} {
             set c [expr {[shipped_edge_cap $own $e] + [shipped_edge_cap $pin $e]}]
             if {$c < [lindex $i2 0] || $c > [lindex $i2 end]} {
@@ -283,17 +283,17 @@ proc cinaudit::write_ring_report {args} {
     variable ring_order
     variable current_netlist
     set cmd write_ring_report
-    lassign [report_args $cmd $args] file cn
+    lassign [report_args $cmd $args] file corner_name
     set nl $current_netlist
-    set c [corner $cn]
-    set sta [sta_results $nl $cn]
-    lassign [gate1 $cn $nl] med count bar g1
+    set c [corner $corner_name]
+    set sta [sta_results $nl $corner_name]
+    lassign [gate1 $corner_name $nl] med count bar g1
 
     set L {}
-    lappend L "# ring report of cinaudit (make reports/$nl/$cn/ring.txt): corner $cn, $nl netlists, [ngspice_version]"
-    lappend L "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $cn]; inputs [inputs_hash $cn]"
-    lappend L [expr {$g1 ? "# written library: build/lib/$nl/$cn/cinaudit.lib" : [format "# no written library: corner left out by gate 1, kit median %.2f%%" [expr {100 * $med}]]}]
-    lappend L "# periods in ps. T_ngspice: the whole ring, the mean of [dict get [ring_results [lindex $ring_order 0] $cn] count] periods after [dict get [ring_results [lindex $ring_order 0] $cn] skip] discarded."
+    lappend L "# ring report of cinaudit (make reports/$nl/$corner_name/ring.txt): corner $corner_name, $nl netlists, [ngspice_version]"
+    lappend L "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $corner_name]; inputs [inputs_hash $corner_name]"
+    lappend L [expr {$g1 ? "# written library: build/lib/$nl/$corner_name/cinaudit.lib" : [format "# no written library: corner left out by gate 1, kit median %.2f%%" [expr {100 * $med}]]}]
+    lappend L "# periods in ps. T_ngspice: the whole ring, the mean of [dict get [ring_results [lindex $ring_order 0] $corner_name] count] periods after [dict get [ring_results [lindex $ring_order 0] $corner_name] skip] discarded."
     lappend L "# T_summed: each stage alone, the rest of the ring its load, each input edge a ramp of the slew it had in the ring"
     lappend L "# and preceded by the other edge at the ring's own interval, so that it starts from the state the ring leaves;"
     lappend L "# summed - ngspice is the additivity error of 50% delays. T_summed,op: the same edges, each from the operating"
@@ -307,10 +307,10 @@ proc cinaudit::write_ring_report {args} {
     set outside {}
     set starts {}
     foreach name $ring_order {
-        set r [ring_results $name $cn]
+        set r [ring_results $name $corner_name]
         set tn [dict get $r period]
-        set row [format "%-32s %2d %10s %10s %16s %11s %16s" $name [dict get $r n] [ps $tn] [ps [dict get $r summed]] \
-            [ps_share [dict get $r additivity] $tn] [ps [dict get $r summed_op]] [ps_share [expr {[dict get $r summed_op] - $tn}] $tn]]
+        set row [format "%-32s %2d %10s %10s %16s %11s %16s" $name [dict get $r n] [picoseconds $tn] [picoseconds [dict get $r summed]] \
+            [picoseconds_share [dict get $r additivity] $tn] [picoseconds [dict get $r summed_op]] [picoseconds_share [expr {[dict get $r summed_op] - $tn}] $tn]]
         set st [dict get $sta $name]
         set sta_error ""
         if {[dict get $st timed] && (![dict exists $st own] || ![dict exists $st shipped])} {
@@ -322,10 +322,10 @@ proc cinaudit::write_ring_report {args} {
             set own [dict get $st own]
             set ship [dict get $st shipped]
             set sta_error [expr {[dict get $own period] - $tn}]
-            append row [format " %10s %+8.2f%% %14s %+8.2f%%" [ps [dict get $own period]] \
-                [expr {100 * $sta_error / $tn}] [ps [dict get $ship period]] \
+            append row [format " %10s %+8.2f%% %14s %+8.2f%%" [picoseconds [dict get $own period]] \
+                [expr {100 * $sta_error / $tn}] [picoseconds [dict get $ship period]] \
                 [expr {100 * ([dict get $ship period] - $tn) / $tn}]]
-            lappend outside {*}[ring_shipped_outside $name $cn]
+            lappend outside {*}[ring_shipped_outside $name $corner_name]
             foreach which {own shipped} label {STA STA,shipped} {
                 lassign [ring_stage_worst $r [dict get $st $which]] k d
                 set s [lindex [dict get [ring $name] stages] [expr {$k - 1}]]
@@ -354,14 +354,14 @@ proc cinaudit::write_ring_report {args} {
     # stages
     lappend L "# stages in ps: ring stage cell pin, in the ring tpLH tpHL and input slews rise fall, alone from the ring's history tpLH tpHL, alone from the operating point tpLH tpHL, STA delay after input rise and fall, output edges after input rise/fall"
     foreach name $ring_order {
-        set r [ring_results $name $cn]
+        set r [ring_results $name $corner_name]
         set st [dict get $sta $name]
         foreach s [dict get $r stages] cellname [dict get $r cells] pin [dict get $r pins] {
             set k [dict get $s stage]
-            set line [join [list $name $k $cellname $pin {*}[lmap f {tplh tphl slew_in_rise slew_in_fall alone_tplh alone_tphl op_tplh op_tphl} {ps [dict get $s $f]}]] " "]
+            set line [join [list $name $k $cellname $pin {*}[lmap f {tplh tphl slew_in_rise slew_in_fall alone_tplh alone_tphl op_tplh op_tphl} {picoseconds [dict get $s $f]}]] " "]
             if {[dict exists $st own stages]} {
                 set b [lindex [dict get $st own stages] [expr {$k - 1}]]
-                append line " [ps [dict get $b delay_rise_in]] [ps [dict get $b delay_fall_in]]"
+                append line " [picoseconds [dict get $b delay_rise_in]] [picoseconds [dict get $b delay_fall_in]]"
             } else {
                 append line " - -"
             }
@@ -412,7 +412,7 @@ proc cinaudit::ring_fault_problems {configs patch} {
         foreach t [signoff_tables $text $file fault] {
             if {![dict exists $t patch] || [dict get $t patch] ne $patch} continue
             set what "[file tail $file] [expr {[dict exists $t name] ? [dict get $t name] : $patch}]"
-            if {![dict exists $t build] || ![regexp {build/lib/([a-z]+)/([A-Za-z0-9_]+)/} [dict get $t build] -> nl cn]} {
+            if {![dict exists $t build] || ![regexp {build/lib/([a-z]+)/([A-Za-z0-9_]+)/} [dict get $t build] -> nl corner_name]} {
                 lappend problems "$what: its build names no build/lib/NETLIST/CORNER/ target"
                 continue
             }
@@ -420,9 +420,9 @@ proc cinaudit::ring_fault_problems {configs patch} {
                 lappend problems "$what: its build remakes a $nl unit in the $netlist configuration"
                 continue
             }
-            set libfile [build_path lib $nl $cn cinaudit.lib]
+            set libfile [build_path lib $nl $corner_name cinaudit.lib]
             if {![file readable $libfile]} {
-                lappend problems "$what: $cn ($nl) has no written library, so the patched arc $cellname $arc is not written there"
+                lappend problems "$what: $corner_name ($nl) has no written library, so the patched arc $cellname $arc is not written there"
                 continue
             }
             set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
@@ -431,10 +431,10 @@ proc cinaudit::ring_fault_problems {configs patch} {
                 if {[lindex $g 2 0] eq $cellname && $arc in [written_arcs $g]} { set here 1 }
             }
             if {!$here} {
-                lappend problems "$what: the patched arc $cellname $arc is not in the library of $cn ($nl)"
+                lappend problems "$what: the patched arc $cellname $arc is not in the library of $corner_name ($nl)"
                 continue
             }
-            lappend lines "$what: patched arc $cellname $arc written at $cn ($nl)"
+            lappend lines "$what: patched arc $cellname $arc written at $corner_name ($nl)"
         }
     }
     if {![llength $lines]} {

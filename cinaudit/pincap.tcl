@@ -50,11 +50,11 @@ proc cinaudit::define_pin_cap {args} {
     if {[listed_elsewhere $cellname]} return
     set c [measured_pin $cellname $pin $cmd]
     set p [plan $cellname $pin]
-    set h [liberty_header [dict get $c liberty]]
+    set header [liberty_header [dict get $c liberty]]
     if {[info exists keys(-slews)]} {
         set sl {}
         foreach s $keys(-slews) {
-            lappend sl [expr {[check_real $cmd -slews $s 0] * [dict get $h time_s]}]
+            lappend sl [expr {[check_real $cmd -slews $s 0] * [dict get $header time_s]}]
         }
         if {[llength $sl] != 3 || !([lindex $sl 0] < [lindex $sl 1] && [lindex $sl 1] < [lindex $sl 2])} {
             error "$cmd: -slews needs three rising slews, got '$keys(-slews)'"
@@ -62,16 +62,16 @@ proc cinaudit::define_pin_cap {args} {
         dict set p slews $sl
     }
     if {[info exists keys(-load)]} {
-        dict set p load [expr {[check_real $cmd -load $keys(-load) 0] * [dict get $h cap_f]}]
+        dict set p load [expr {[check_real $cmd -load $keys(-load) 0] * [dict get $header cap_f]}]
     }
     if {[info exists keys(-pull)]} {
         if {![pulled_pin $cellname $pin]} {
             error "$cmd: -pull: $cellname $pin drives no three-state output"
         }
-        if {[dict get $h pulling_resistance_unit] eq ""} {
+        if {[dict get $header pulling_resistance_unit] eq ""} {
             error "$cmd: -pull: [dict get $c liberty] has no pulling_resistance_unit"
         }
-        set ru [lib_unit [dict get $h pulling_resistance_unit] pulling_resistance_unit [dict get $c liberty]]
+        set ru [lib_unit [dict get $header pulling_resistance_unit] pulling_resistance_unit [dict get $c liberty]]
         set r [check_real $cmd -pull $keys(-pull)]
         if {$r <= 0} {
             error "$cmd: -pull must be above 0, got $keys(-pull)"
@@ -181,31 +181,31 @@ proc cinaudit::miller {c_switch c_hold} {
 }
 
 # full ramp at a Liberty slew, with its vertices in time order
-proc cinaudit::edge_geometry {h edge slew} {
-    set lo [dict get $h lo_$edge]
-    set hi [dict get $h hi_$edge]
-    set mid [dict get $h mid_$edge]
-    set der [dict get $h slew_derate_from_library]
+proc cinaudit::edge_geometry {header edge slew} {
+    set lo [dict get $header lo_$edge]
+    set hi [dict get $header hi_$edge]
+    set mid [dict get $header mid_$edge]
+    set der [dict get $header slew_derate_from_library]
     set tr [expr {$slew * $der / ($hi - $lo)}]
     if {$edge eq "rise"} {
-        set ps [list 0.0 $lo $mid $hi 1.0]
-        set vs $ps
+        set shares [list 0.0 $lo $mid $hi 1.0]
+        set vs $shares
     } else {
-        set ps [list 0.0 [expr {1 - $hi}] [expr {1 - $mid}] [expr {1 - $lo}] 1.0]
+        set shares [list 0.0 [expr {1 - $hi}] [expr {1 - $mid}] [expr {1 - $lo}] 1.0]
         set vs [list 1.0 $hi $mid $lo 0.0]
     }
-    return [dict create tr $tr p $ps v $vs]
+    return [dict create tr $tr p $shares v $vs]
 }
 
 # rise then fall, each with its settle time
-proc cinaudit::point_timing {h slew load {pull 0}} {
+proc cinaudit::point_timing {header slew load {pull 0}} {
     variable SETTLE_RAMPS
     variable SETTLE_FIXED
     variable R_BOUND
     variable STEP_PER_RAMP
     variable PULL_CAP
-    set r [edge_geometry $h rise $slew]
-    set f [edge_geometry $h fall $slew]
+    set r [edge_geometry $header rise $slew]
+    set f [edge_geometry $header fall $slew]
     set tl [expr {$SETTLE_FIXED + 5 * $R_BOUND * $load}]
     if {$pull > 0} {
         set tl [expr {$tl + 5 * $pull * ($load + $PULL_CAP)}]
@@ -275,9 +275,9 @@ proc cinaudit::source_alters {tpl cellname pin state pin_pwl vdd} {
 # pin rises, then falls; extra lines run after the measures
 proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load pull corner_name what {extra {}}} {
     set c [corner $corner_name]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
-    set t [point_timing $h $slew $load $pull]
+    set t [point_timing $header $slew $load $pull]
 
     # sources
     set pw [list 0 0]
@@ -338,10 +338,10 @@ proc cinaudit::rc_time {share} {
 }
 
 # an edge's thresholds as shares of its swing
-proc cinaudit::edge_shares {h edge} {
-    set lo [dict get $h lo_$edge]
-    set mid [dict get $h mid_$edge]
-    set hi [dict get $h hi_$edge]
+proc cinaudit::edge_shares {header edge} {
+    set lo [dict get $header lo_$edge]
+    set mid [dict get $header mid_$edge]
+    set hi [dict get $header hi_$edge]
     if {$edge eq "rise"} {
         return [list $lo $mid $hi]
     }
@@ -350,8 +350,8 @@ proc cinaudit::edge_shares {h edge} {
 
 # ln_slew: the exponential's threshold-to-threshold time over RC (ln 4 at
 # 20% and 80%); ln_mid: its time to the input threshold over RC (ln 2 at 50%)
-proc cinaudit::peer_factors {h edge} {
-    lassign [edge_shares $h $edge] lo mid hi
+proc cinaudit::peer_factors {header edge} {
+    lassign [edge_shares $header $edge] lo mid hi
     return [dict create ln_slew [expr {[rc_time $hi] - [rc_time $lo]}] ln_mid [rc_time $mid] mid $mid]
 }
 
@@ -360,15 +360,15 @@ proc cinaudit::peer_c {t50 r ln_mid} {
 }
 
 # one edge: RC from the slew, the step at t0
-proc cinaudit::peer_timing {h edge slew load pull} {
+proc cinaudit::peer_timing {header edge slew load pull} {
     variable PEER_STEP
     variable PEER_RCS
     variable PEER_STEP_PER_RC
     variable SETTLE_FIXED
     variable R_BOUND
     variable PULL_CAP
-    set f [peer_factors $h $edge]
-    set rc [expr {$slew * [dict get $h slew_derate_from_library] / [dict get $f ln_slew]}]
+    set f [peer_factors $header $edge]
+    set rc [expr {$slew * [dict get $header slew_derate_from_library] / [dict get $f ln_slew]}]
     set tl [expr {$SETTLE_FIXED + 5 * $R_BOUND * $load}]
     if {$pull > 0} {
         set tl [expr {$tl + 5 * $pull * ($load + $PULL_CAP)}]
@@ -384,14 +384,14 @@ proc cinaudit::peer_timing {h edge slew load pull} {
 proc cinaudit::peer_r_lines {tpl id slew corner_name} {
     variable INTEG_C
     set c [corner $corner_name]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
-    set s [expr {$slew * [dict get $h slew_derate_from_library]}]
+    set s [expr {$slew * [dict get $header slew_derate_from_library]}]
     set out {}
     foreach e {rise fall} x {r f} {
-        set vs [dict get [edge_geometry $h $e $slew] v]
+        set vs [dict get [edge_geometry $header $e $slew] v]
         set dv [expr {([lindex $vs 3] - [lindex $vs 1]) * $vdd}]
-        set ln [dict get [peer_factors $h $e] ln_slew]
+        set ln [dict get [peer_factors $header $e] ln_slew]
         lappend out [render $tpl peer_r [dict create edge $e point $id x $x \
             ln_slew [format %.6f $ln] slew [num $s] factor [num [expr {$s * $dv / ($INTEG_C * $ln)}]]]]
     }
@@ -401,9 +401,9 @@ proc cinaudit::peer_r_lines {tpl id slew corner_name} {
 # an ideal step through R into the pin, the R that point rpoint set
 proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint slew load pull corner_name what} {
     set c [corner $corner_name]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
-    set t [peer_timing $h $edge $slew $load $pull]
+    set t [peer_timing $header $edge $slew $load $pull]
     set x [string index $edge 0]
     set v0 [expr {$edge eq "rise" ? 0 : $vdd}]
     set pw [list 0 [num $v0] [dict get $t t0] [num $v0] [dict get $t t1] [num [expr {$vdd - $v0}]]]
@@ -412,7 +412,7 @@ proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint
 
     # crossing, the pin's end and the outputs
     set pn [spice_name $pin]
-    set vmid [expr {[dict get $h mid_$edge] * $vdd}]
+    set vmid [expr {[dict get $header mid_$edge] * $vdd}]
     set meas [list [render $tpl when [dict create name k${id}_x node $pn volts [num $vmid] edge $edge]]]
     lappend meas [render $tpl at [dict create name k${id}_pin node $pn at [dict get $t tend]]]
     set expect [list k${id}_r k${id}_x k${id}_pin]
@@ -437,7 +437,7 @@ proc cinaudit::peer_figures {pt vals c_edge corner_name where} {
     variable PEER_R_TOL
     variable PEER_STEP
     set c [corner $corner_name]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
     set id [dict get $pt id]
     set t [dict get $pt timing]
@@ -445,7 +445,7 @@ proc cinaudit::peer_figures {pt vals c_edge corner_name where} {
     set what "$where: point $id ([dict get $pt what])"
 
     set r [dict get $vals k${id}_r]
-    set want [expr {[dict get $pt slew] * [dict get $h slew_derate_from_library] / ($c_edge * [dict get $t ln_slew])}]
+    set want [expr {[dict get $pt slew] * [dict get $header slew_derate_from_library] / ($c_edge * [dict get $t ln_slew])}]
     if {!($r > 0) || abs($r - $want) > $PEER_R_TOL * $want} {
         error "$what: the step ran through $r ohm, not the $want ohm that C = $c_edge F gives"
     }
@@ -489,10 +489,10 @@ proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
     return [expr {$vmax > $mid * $vdd}]
 }
 
-proc cinaudit::hold_problem {level samples windows h vdd} {
+proc cinaudit::hold_problem {level samples windows header vdd} {
     variable SETTLE_TOL
     set rail [expr {$level * $vdd}]
-    set mid [dict get $h [expr {$level ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
+    set mid [dict get $header [expr {$level ? "output_threshold_pct_fall" : "output_threshold_pct_rise"}]]
     foreach e {rise fall} w $windows {
         lassign $w vmin vmax
         if {[hold_crossed $level $vmin $vmax [expr {$mid / 100.0}] $vdd]} {
@@ -693,21 +693,21 @@ proc cinaudit::bench_alters {tpl cellname bench} {
 }
 
 # point texts in one deck on the cell's bench
-proc cinaudit::charge_deck {template cellname cn texts head} {
-    set c [corner $cn]
+proc cinaudit::charge_deck {template cellname corner_name texts head} {
+    set c [corner $corner_name]
     set cl [cell $cellname]
-    return [render $template deck [dict merge [cell_frame charge.sp $cellname $cn] $head [dict create \
-        cell $cellname corner $cn netlist [dict get $cl netlist] \
+    return [render $template deck [dict merge [cell_frame charge.sp $cellname $corner_name] $head [dict create \
+        cell $cellname corner $corner_name netlist [dict get $cl netlist] \
         models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
         netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
         points [join $texts \n]]]]
 }
 
 # the points in one deck on the cell's bench, one ngspice process
-proc cinaudit::run_points {template cellname cn points head} {
-    set deck [charge_deck $template $cellname $cn [lmap pt $points {dict get $pt text}] $head]
-    return [run_deck $deck [dict get [cell $cellname] netlist_file] $cn \
-        [concat {*}[lmap pt $points {dict get $pt expect}]] [run_folder $cellname $cn]]
+proc cinaudit::run_points {template cellname corner_name points head} {
+    set deck [charge_deck $template $cellname $corner_name [lmap pt $points {dict get $pt text}] $head]
+    return [run_deck $deck [dict get [cell $cellname] netlist_file] $corner_name \
+        [concat {*}[lmap pt $points {dict get $pt expect}]] [run_folder $cellname $corner_name]]
 }
 
 proc cinaudit::pin_slews {cellname pin corner_name} {
@@ -724,10 +724,10 @@ proc cinaudit::run_folder {cellname corner_name} {
 
 # a pin's points: charge points at every slew, then the peer steps; their
 # ids follow the variable idvar
-proc cinaudit::pin_points {cellname pin cn idvar} {
+proc cinaudit::pin_points {cellname pin corner_name idvar} {
     upvar 1 $idvar id
     set p [plan $cellname $pin]
-    set slews [pin_slews $cellname $pin $cn]
+    set slews [pin_slews $cellname $pin $corner_name]
     set load [dict get $p load]
     set pull [dict get $p pull]
     set tpl charge.sp
@@ -765,11 +765,11 @@ proc cinaudit::pin_points {cellname pin cn idvar} {
             incr id
             set extra {}
             if {$label eq "s2" && $kind ne "hold"} {
-                set extra [peer_r_lines $tpl $id $s $cn]
+                set extra [peer_r_lines $tpl $id $s $corner_name]
                 lappend peer_from [list $kind $state $outs $sense $s $id]
             }
             lappend points [charge_point $tpl $id $cellname $pin $kind $state $outs $sense \
-                $s $load $pull $cn "$kind $label [num $s] s" $extra]
+                $s $load $pull $corner_name "$kind $label [num $s] s" $extra]
             lappend labels $label
         }
     }
@@ -780,43 +780,43 @@ proc cinaudit::pin_points {cellname pin cn idvar} {
         lassign $pf kind state outs sense s rpoint
         foreach e {rise fall} {
             lappend peers [peer_point $tpl [incr id] $cellname $pin $kind $state $outs $sense $e \
-                $rpoint $s $load $pull $cn "peer $kind $e [num $s] s"]
+                $rpoint $s $load $pull $corner_name "peer $kind $e [num $s] s"]
         }
     }
     return [dict create pin $pin points $points labels $labels peers $peers]
 }
 
 # one deck for every point of the pins, pin after pin
-proc cinaudit::pins_deck {cellname pins cn} {
+proc cinaudit::pins_deck {cellname pins corner_name} {
     set id 0
     set parts {}
     set texts {}
     set expect {}
     foreach pin $pins {
-        set d [pin_points $cellname $pin $cn id]
+        set d [pin_points $cellname $pin $corner_name id]
         lappend parts $d
         foreach pt [concat [dict get $d points] [dict get $d peers]] {
             lappend texts [dict get $pt text]
             lappend expect {*}[dict get $pt expect]
         }
     }
-    set deck [charge_deck pincap.sp $cellname $cn $texts [dict create pins [join $pins ,]]]
+    set deck [charge_deck pincap.sp $cellname $corner_name $texts [dict create pins [join $pins ,]]]
     return [dict create deck $deck parts $parts expect $expect]
 }
 
 # the pins of a cell in one ngspice process, each pin's figures and final
 # grid from its own points
-proc cinaudit::char_pins {cellname pins cn cmd} {
-    set c [corner $cn $cmd]
+proc cinaudit::char_pins {cellname pins corner_name cmd} {
+    set c [corner $corner_name $cmd]
     set cl [cell $cellname $cmd]
     foreach pin $pins { measured_pin $cellname $pin $cmd }
-    set d [pins_deck $cellname $pins $cn]
-    set vals [run_deck [dict get $d deck] [dict get $cl netlist_file] $cn [dict get $d expect] [run_folder $cellname $cn]]
+    set d [pins_deck $cellname $pins $corner_name]
+    set vals [run_deck [dict get $d deck] [dict get $cl netlist_file] $corner_name [dict get $d expect] [run_folder $cellname $corner_name]]
     set out [dict create]
     foreach part [dict get $d parts] {
         set pin [dict get $part pin]
-        set where "$cmd $cellname $pin ($cn, [dict get $cl netlist])"
-        dict set out $pin [pin_figures $cellname $pin $cn $part $vals $where]
+        set where "$cmd $cellname $pin ($corner_name, [dict get $cl netlist])"
+        dict set out $pin [pin_figures $cellname $pin $corner_name $part $vals $where]
     }
     return $out
 }
@@ -834,14 +834,14 @@ proc cinaudit::char_pin_cap {args} {
 }
 
 # a pin's result from its points' measures
-proc cinaudit::pin_figures {cellname pin cn part vals where} {
-    set c [corner $cn]
+proc cinaudit::pin_figures {cellname pin corner_name part vals where} {
+    set c [corner $corner_name]
     set p [plan $cellname $pin]
-    set slews [pin_slews $cellname $pin $cn]
+    set slews [pin_slews $cellname $pin $corner_name]
     set points [dict get $part points]
     set labels [dict get $part labels]
     set peers [dict get $part peers]
-    set figs [lmap pt $points {charge_figures $pt $vals $cn $where}]
+    set figs [lmap pt $points {charge_figures $pt $vals $corner_name $where}]
     set runs [dict create]
     foreach pt $points f $figs label $labels {
         dict set runs [dict get $pt kind] $label $f
@@ -850,7 +850,7 @@ proc cinaudit::pin_figures {cellname pin cn part vals where} {
     foreach pt $peers {
         set kind [dict get $pt kind]
         set e [dict get $pt edge]
-        dict set peer $kind $e [peer_figures $pt $vals [dict get $runs $kind s2 $e c] $cn $where]
+        dict set peer $kind $e [peer_figures $pt $vals [dict get $runs $kind s2 $e c] $corner_name $where]
     }
 
     # disabled driver, mean of levels
@@ -863,10 +863,10 @@ proc cinaudit::pin_figures {cellname pin cn part vals where} {
     }
 
     # final grid
-    set h [dict get $c header]
-    set spans [dict create rise [edge_spans $h rise] fall [edge_spans $h fall]]
+    set header [dict get $c header]
+    set spans [dict create rise [edge_spans $header rise] fall [edge_spans $header fall]]
     set grid [refine_grid $slews [dict get $runs switch] $spans]
-    set r [pin_result $cellname $pin $cn $p $slews $runs $grid]
+    set r [pin_result $cellname $pin $corner_name $p $slews $runs $grid]
     dict set r peer $peer
     return $r
 }
@@ -894,8 +894,8 @@ proc cinaudit::mean_runs {levels} {
 }
 
 # scalars at s2, tables on the final grid
-proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
-    set r [dict create cell $cellname pin $pin corner $cn netlist [dict get [cell $cellname] netlist] \
+proc cinaudit::pin_result {cellname pin corner_name p slews runs grid} {
+    set r [dict create cell $cellname pin $pin corner $corner_name netlist [dict get [cell $cellname] netlist] \
         bench [dict get $p bench] output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
         hold [dict get $p hold] held [dict get $p held] hold_reason [dict get $p hold_reason] \
         slews $slews load [dict get $p load] pull [dict get $p pull] runs $runs \
@@ -929,7 +929,7 @@ proc cinaudit::pin_result {cellname pin cn p slews runs grid} {
     # a disabled driver's rise and fall, the mean of its levels, only where
     # the shipped pin has them
     if {[dict get $p bench] eq "disabled"} {
-        set ship [shipped_caps $cn $cellname $pin]
+        set ship [shipped_caps $corner_name $cellname $pin]
         foreach e {rise fall} {
             if {[dict exists $ship ${e}_capacitance]} {
                 dict set r written ${e}_capacitance [dict get $runs switch s2 $e c]

@@ -223,27 +223,27 @@ proc cinaudit::signoff_corner_libs_file {file} {
 # gate 1's corner rule
 proc cinaudit::corner_rule_problems {netlist status pending libs} {
     variable KIT_MEDIAN_BAR
-    if {![dict exists $KIT_MEDIAN_BAR [bar_kind $netlist]]} {
+    if {![dict exists $KIT_MEDIAN_BAR [limit_kind $netlist]]} {
         error "corner rule: no netlist '$netlist' (plain or extracted)"
     }
     set config signoff/cinaudit-$netlist.toml
     set problems {}
-    dict for {cn s} $status {
+    dict for {corner_name s} $status {
         if {[llength $s] != 2} {
-            error "corner rule: $cn ($netlist): status '$s' is not {written|left_out MEDIAN}"
+            error "corner rule: $corner_name ($netlist): status '$s' is not {written|left_out MEDIAN}"
         }
         lassign $s state median
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $median]} {
-            error "corner rule: $cn ($netlist): median '$median' is not a number"
+            error "corner rule: $corner_name ($netlist): median '$median' is not a number"
         }
         if {$median < 0} {
-            error "corner rule: $cn ($netlist): median '$median' is below zero"
+            error "corner rule: $corner_name ($netlist): median '$median' is below zero"
         }
-        set key cinaudit-$netlist:liberty:$cn/present
-        set lib build/lib/$netlist/$cn/cinaudit.lib
+        set key cinaudit-$netlist:liberty:$corner_name/present
+        set lib build/lib/$netlist/$corner_name/cinaudit.lib
         set printed [format %.2f%% [expr {100 * $median}]]
-        set has [expr {[dict exists $libs $cn] ? [dict get $libs $cn] : {}}]
-        set at "$cn ($netlist netlist)"
+        set has [expr {[dict exists $libs $corner_name] ? [dict get $libs $corner_name] : {}}]
+        set at "$corner_name ($netlist netlist)"
         switch -- $state {
             written {
                 if {[dict exists $pending $key]} {
@@ -266,7 +266,7 @@ proc cinaudit::corner_rule_problems {netlist status pending libs} {
                 }
             }
             default {
-                error "corner rule: $cn ($netlist): status '$state' is neither written nor left_out"
+                error "corner rule: $corner_name ($netlist): status '$state' is neither written nor left_out"
             }
         }
     }

@@ -149,16 +149,16 @@ proc cinaudit::histogram_body {rows} {
 proc cinaudit::write_histogram {args} {
     variable current_netlist
     set cmd write_histogram
-    lassign [report_args $cmd $args] file cn
-    set c [corner $cn]
+    lassign [report_args $cmd $args] file corner_name
+    set c [corner $corner_name]
     set nl $current_netlist
 
-    set rows [kit_errors $cn]
+    set rows [kit_errors $corner_name]
     set body [histogram_body $rows]
 
     set H {}
-    lappend H "# histogram of cinaudit (make [file join reports $nl $cn histogram.txt]): corner $cn, $nl netlists, [ngspice_version]"
-    lappend H "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $cn]; inputs [inputs_hash $cn]"
+    lappend H "# histogram of cinaudit (make [file join reports $nl $corner_name histogram.txt]): corner $corner_name, $nl netlists, [ngspice_version]"
+    lappend H "# shipped: [file tail [dict get $c liberty]]; [base_grid_words $corner_name]; inputs [inputs_hash $corner_name]"
     lappend H "# e = (measured - shipped) / shipped per (pin, kind), measured at s2; bins of 5% from -50% to +50% with under- and overflow"
     file mkdir [file dirname $file]
     write_atomic $file "[join $H \n]\n$body\n"
@@ -216,10 +216,10 @@ proc cinaudit::wiring_check {w fixed moving window} {
 }
 
 # slew thresholds, narrower edge for capacitance
-proc cinaudit::kind_window {h kind} {
+proc cinaudit::kind_window {header kind} {
     set ws {}
     foreach e {rise fall} {
-        lappend ws [expr {([dict get $h slew_upper_threshold_pct_$e] - [dict get $h slew_lower_threshold_pct_$e]) / 100.0}]
+        lappend ws [expr {([dict get $header slew_upper_threshold_pct_$e] - [dict get $header slew_lower_threshold_pct_$e]) / 100.0}]
     }
     switch -- $kind {
         rise_capacitance { return [lindex $ws 0] }
@@ -246,24 +246,24 @@ proc cinaudit::netlists_rows {} {
         set fixed {}
         foreach p [dict get $cl pg_pins] { lappend fixed [dict get $p name] }
         set xall [dict create]
-        foreach cn [kit_corners [dict get $cl kit]] {
-            dict set xall $cn [read_dict_file [build_path results extracted $cn $cellname.tcl] "extracted results of $cellname"]
+        foreach corner_name [kit_corners [dict get $cl kit]] {
+            dict set xall $corner_name [read_dict_file [build_path results extracted $corner_name $cellname.tcl] "extracted results of $cellname"]
         }
         foreach pin [measured_pins $cellname] {
             set wire [net_wiring $text $pin [concat $fixed [lsearch -all -inline -not -exact [dict get $cl inputs] $pin]]]
-            foreach cn [kit_corners [dict get $cl kit]] {
-                set h [dict get [corner $cn] header]
-                set pr [dict get [pin_results $cellname $pin $cn] written]
-                if {![dict exists $xall $cn $pin]} {
-                    error "extracted results of $cellname at $cn: no pin $pin"
+            foreach corner_name [kit_corners [dict get $cl kit]] {
+                set header [dict get [corner $corner_name] header]
+                set pr [dict get [pin_results $cellname $pin $corner_name] written]
+                if {![dict exists $xall $corner_name $pin]} {
+                    error "extracted results of $cellname at $corner_name: no pin $pin"
                 }
-                set xr [dict get $xall $cn $pin written]
-                dict for {kind sv} [shipped_caps $cn $cellname $pin] {
+                set xr [dict get $xall $corner_name $pin written]
+                dict for {kind sv} [shipped_caps $corner_name $cellname $pin] {
                     set p [dict get $pr $kind]
                     set x [dict get $xr $kind]
                     set w [expr {$x - $p}]
-                    lassign [wiring_check $w [dict get $wire fixed] [dict get $wire moving] [kind_window $h $kind]] ok lo hi
-                    lappend rows [list $cellname $pin $kind $cn $sv $p $x $w \
+                    lassign [wiring_check $w [dict get $wire fixed] [dict get $wire moving] [kind_window $header $kind]] ok lo hi
+                    lappend rows [list $cellname $pin $kind $corner_name $sv $p $x $w \
                         [dict get $wire fixed] [dict get $wire moving] [dict get $wire diffusion] $ok $lo $hi]
                 }
             }
@@ -287,7 +287,7 @@ proc cinaudit::write_netlists_report {args} {
     set outside {}
     set na {}
     foreach r $rows {
-        lassign $r cellname pin kind cn sv p x w fixed moving diff ok lo hi
+        lassign $r cellname pin kind corner_name sv p x w fixed moving diff ok lo hi
         if {$diff} {
             set hand "n/a (source or drain on the net)"
             lappend na "$cellname $pin"
@@ -295,20 +295,20 @@ proc cinaudit::write_netlists_report {args} {
             set hand holds
         } else {
             set hand "outside \[[ff $lo], [ff $hi]\]"
-            lappend outside "$cellname $pin $kind $cn: wiring [ff $w] fF, fixed [ff $fixed] fF, moving [ff $moving] fF"
+            lappend outside "$cellname $pin $kind $corner_name: wiring [ff $w] fF, fixed [ff $fixed] fF, moving [ff $moving] fF"
         }
-        lappend L [join [list $cellname $pin $kind $cn [ff $sv] [ff $p] [pct [expr {($p - $sv) / $sv}]] \
+        lappend L [join [list $cellname $pin $kind $corner_name [ff $sv] [ff $p] [pct [expr {($p - $sv) / $sv}]] \
                               [ff $x] [pct [expr {($x - $sv) / $sv}]] [ff $w] [ff $fixed] [ff $moving] $hand] " "]
     }
 
     # medians of |e| by netlist and corner
     set S {}
-    foreach cn $corner_order {
-        set sel [lsearch -all -inline -exact -index 3 $rows $cn]
+    foreach corner_name $corner_order {
+        set sel [lsearch -all -inline -exact -index 3 $rows $corner_name]
         set mp [median [lmap r $sel {expr {abs(([lindex $r 5] - [lindex $r 4]) / [lindex $r 4])}}]]
         set mx [median [lmap r $sel {expr {abs(([lindex $r 6] - [lindex $r 4]) / [lindex $r 4])}}]]
         set mw [median [lmap r $sel {lindex $r 7}]]
-        lappend S "# $cn: median |e| plain [format %.2f [expr {100 * $mp}]]%, extracted [format %.2f [expr {100 * $mx}]]% over [llength $sel] (pin, kind); median wiring share [ff $mw] fF"
+        lappend S "# $corner_name: median |e| plain [format %.2f [expr {100 * $mp}]]%, extracted [format %.2f [expr {100 * $mx}]]% over [llength $sel] (pin, kind); median wiring share [ff $mw] fF"
     }
     set held [expr {[llength $rows] - [llength $outside] - [llength $na]}]
 
@@ -316,8 +316,8 @@ proc cinaudit::write_netlists_report {args} {
     foreach f [list [file join $root corners.tcl] [file join $root cells.tcl]] { lappend parts [sha256_file $f] }
     foreach cellname $cell_order {
         lappend parts [sha256_file [netlist_file $cellname extracted]]
-        foreach cn $corner_order {
-            foreach nl {plain extracted} { lappend parts [sha256_file [build_path results $nl $cn $cellname.tcl]] }
+        foreach corner_name $corner_order {
+            foreach nl {plain extracted} { lappend parts [sha256_file [build_path results $nl $corner_name $cellname.tcl]] }
         }
     }
 
@@ -327,7 +327,7 @@ proc cinaudit::write_netlists_report {args} {
     lappend H "# fixed: the extracted netlist's capacitors from the pin's net to the rails, the wells and the other inputs (held still while the pin is measured);"
     lappend H "# moving: those to every other node. Hand check: a capacitor to a node that moves by dV while the pin moves through the measuring window"
     lappend H "# W x VDD adds Cc (1 - dV / (W VDD)), so the wiring share lies in \[fixed + (1 - 1/W) moving, fixed + (1 + 1/W) moving\] within [ff $WIRING_TOL] fF"
-    set ws [lsort -unique [lmap cn $corner_order {format %g [kind_window [dict get [corner $cn] header] capacitance]}]]
+    set ws [lsort -unique [lmap corner_name $corner_order {format %g [kind_window [dict get [corner $corner_name] header] capacitance]}]]
     lappend H "# (W from the header's slew thresholds: [join $ws {, }]); a net with a source or drain on it is n/a, its junction areas being in the extracted netlist only."
     lappend H {*}$S
     lappend H "# hand check: holds on $held of [llength $rows] rows, outside on [llength $outside], n/a on [llength $na] ([join [lsort -unique $na] {, }])"

@@ -135,15 +135,15 @@ proc cinaudit::ring {name {cmd ring}} {
 # a stage's arc tables and the loads its output sees, in SI: the next
 # stage's written rise and fall capacitance, and the output's own written
 # capacitance of each edge, which the load index counts
-proc cinaudit::ring_stage_arcs {name cn} {
+proc cinaudit::ring_stage_arcs {name corner_name} {
     set stages [dict get [ring $name] stages]
     set n [llength $stages]
     set out {}
     for {set k 0} {$k < $n} {incr k} {
         set s [lindex $stages $k]
         set next [lindex $stages [expr {($k + 1) % $n}]]
-        set r [dict get [arc_results [dict get $s cell] $cn] [dict get $s pin]-[dict get $s out]]
-        set w [dict get [pin_results [dict get $next cell] [dict get $next pin] $cn] written]
+        set r [dict get [arc_results [dict get $s cell] $corner_name] [dict get $s pin]-[dict get $s out]]
+        set w [dict get [pin_results [dict get $next cell] [dict get $next pin] $corner_name] written]
         lappend out [dict create sense [dict get $s sense] index_1 [dict get $r index_1] \
             index_2 [dict get $r index_2] tables [dict get $r tables] own [dict get $r own_caps] \
             load_rise [dict get $w rise_capacitance] load_fall [dict get $w fall_capacitance] \
@@ -197,7 +197,7 @@ proc cinaudit::ring_chain {stages slew} {
 
 # what the ring's deck needs beside its cells: stage count, senses,
 # thresholds and the run lengths from the estimated period
-proc cinaudit::ring_plan {senses h vdd period} {
+proc cinaudit::ring_plan {senses header vdd period} {
     variable RING_SKIP
     variable RING_COUNT
     variable RING_MARGIN
@@ -207,7 +207,7 @@ proc cinaudit::ring_plan {senses h vdd period} {
     variable RING_STAGE_PERIODS
     set n [llength $senses]
     foreach e {rise fall} {
-        if {[dict get $h mid_$e] != [output_share $h $e]} {
+        if {[dict get $header mid_$e] != [output_share $header $e]} {
             error "ring: input_threshold_pct_$e and output_threshold_pct_$e differ; every ring node is an input and an output"
         }
     }
@@ -219,7 +219,7 @@ proc cinaudit::ring_plan {senses h vdd period} {
     set step [format %.1e [expr {$RING_STEP_SHARE * $period / (2.0 * $n)}]]
     set tstop [format %.2g [expr {$RING_RELEASE + $RING_MARGIN * $last * $period}]]
     set stage_stop [format %.2g [expr {$RING_RAMP_START + $RING_STAGE_PERIODS * $period}]]
-    return [dict create n $n senses $senses header $h vdd $vdd period $period first $first last $last \
+    return [dict create n $n senses $senses header $header vdd $vdd period $period first $first last $last \
         count $RING_COUNT skip $RING_SKIP tmax $step tstop $tstop stage_stop $stage_stop]
 }
 
@@ -230,7 +230,7 @@ proc cinaudit::ring_control {rp} {
     variable RING_RAMP_START
     variable ARC_DONE
     set n [dict get $rp n]
-    set h [dict get $rp header]
+    set header [dict get $rp header]
     set vdd [dict get $rp vdd]
     set step [dict get $rp tmax]
     set expect {ring_a ring_b}
@@ -241,8 +241,8 @@ proc cinaudit::ring_control {rp} {
         foreach e {rise fall} x {r f} {
             set name r$j$x
             lappend nodes [render ring.sp node [dict create node $j edge $e name $name \
-                mid [num [expr {[dict get $h mid_$e] * $vdd}]] \
-                lo [num [expr {[dict get $h lo_$e] * $vdd}]] hi [num [expr {[dict get $h hi_$e] * $vdd}]]]]
+                mid [num [expr {[dict get $header mid_$e] * $vdd}]] \
+                lo [num [expr {[dict get $header lo_$e] * $vdd}]] hi [num [expr {[dict get $header hi_$e] * $vdd}]]]]
             lappend expect ${name}_mid ${name}_lo ${name}_hi
         }
     }
@@ -256,8 +256,8 @@ proc cinaudit::ring_control {rp} {
         set sense [lindex [dict get $rp senses] [expr {$k - 1}]]
         foreach ie {rise fall} x {r f} io {fall rise} x0 {f r} {
             set name s$k$x
-            set first [edge_geometry $h $io 1.0]
-            set main [edge_geometry $h $ie 1.0]
+            set first [edge_geometry $header $io 1.0]
+            set main [edge_geometry $header $ie 1.0]
             set p50 [lindex [dict get $first p] 2]
             set m50 [lindex [dict get $main p] 2]
             set vertices {}
@@ -274,8 +274,8 @@ proc cinaudit::ring_control {rp} {
                 }
             }
             lappend ramps [render stages.sp ramp [dict create stage $k first $io edge $ie node $in x $x x0 $x0 name $name \
-                span [num [expr {[dict get $h hi_$ie] - [dict get $h lo_$ie]}]] \
-                span0 [num [expr {[dict get $h hi_$io] - [dict get $h lo_$io]}]] vertices [join $vertices \n]]]
+                span [num [expr {[dict get $header hi_$ie] - [dict get $header lo_$ie]}]] \
+                span0 [num [expr {[dict get $header hi_$io] - [dict get $header lo_$io]}]] vertices [join $vertices \n]]]
             lappend expect ${name}_tr0 ${name}_tr ${name}_gap ${name}_a4 ${name}_b0
 
             set oe [out_edge $sense $ie]
@@ -285,13 +285,13 @@ proc cinaudit::ring_control {rp} {
                 on [num $RING_DRIVE_ON] off [num $RING_DRIVE_OFF] pwl [join $pwl " "] \
                 op [expr {$oe eq "rise" ? ">" : "<"}] done [num $done] out_edge $oe out_first $o0 \
                 tstep $step tstop [dict get $rp stage_stop] tmax $step start [num $RING_RAMP_START] \
-                mid_in0 [num [expr {[dict get $h mid_$io] * $vdd}]] mid_out0 [num [expr {[output_share $h $o0] * $vdd}]] \
-                mid_in [num [expr {[dict get $h mid_$ie] * $vdd}]] mid_out [num [expr {[output_share $h $oe] * $vdd}]]]]
+                mid_in0 [num [expr {[dict get $header mid_$io] * $vdd}]] mid_out0 [num [expr {[output_share $header $o0] * $vdd}]] \
+                mid_in [num [expr {[dict get $header mid_$ie] * $vdd}]] mid_out [num [expr {[output_share $header $oe] * $vdd}]]]]
             lappend expect {*}[lmap m {start0 in0 out0 start in out done} {string cat ${name}_ $m}]
         }
     }
     set ring [render ring.sp ring_run [dict create count [dict get $rp count] skip [dict get $rp skip] \
-        tstep $step tstop [dict get $rp tstop] tmax $step volts [num [expr {[dict get $h mid_rise] * $vdd}]] \
+        tstep $step tstop [dict get $rp tstop] tmax $step volts [num [expr {[dict get $header mid_rise] * $vdd}]] \
         first [dict get $rp first] last [dict get $rp last] halves [expr {2 * [dict get $rp count]}] \
         nodes [join $nodes \n] ramps [join $ramps \n]]]
     return [dict create ring_run $ring stage_runs [join $runs \n] expect $expect]
@@ -453,26 +453,26 @@ proc cinaudit::ring_figures {rp vals where} {
         summed_op $summed_op start_state [expr {$summed_op - $summed}] stage_sum $sum stages $stages]
 }
 
-proc cinaudit::ring_run_folder {name cn} {
+proc cinaudit::ring_run_folder {name corner_name} {
     variable root
     variable current_netlist
-    return [file join $root build run $current_netlist $cn rings $name]
+    return [file join $root build run $current_netlist $corner_name rings $name]
 }
 
 # the ring's deck, its cells from their netlists and the side pins at the
 # ring's levels; a STEP given sets the maximum step and leaves the stages
 # alone out (tools/ring_step.tcl)
-proc cinaudit::ring_deck {name cn {step ""}} {
+proc cinaudit::ring_deck {name corner_name {step ""}} {
     set tpl ring.sp
-    set c [corner $cn]
-    set h [dict get $c header]
+    set c [corner $corner_name]
+    set header [dict get $c header]
     set vdd [dict get $c vdd]
     set stages [dict get [ring $name] stages]
     set n [llength $stages]
 
     # estimated period from the unit's own arc tables
-    set est [ring_chain [ring_stage_arcs $name $cn] [lindex [dict get $c slews] 1]]
-    set rp [ring_plan [lmap s $stages {dict get $s sense}] $h $vdd [dict get $est period]]
+    set est [ring_chain [ring_stage_arcs $name $corner_name] [lindex [dict get $c slews] 1]]
+    set rp [ring_plan [lmap s $stages {dict get $s sense}] $header $vdd [dict get $est period]]
 
     # supplies, levels and stages
     set supplies [dict create]
@@ -485,7 +485,7 @@ proc cinaudit::ring_deck {name cn {step ""}} {
         set cl [cell [dict get $s cell]]
         set netlist [dict get $cl netlist]
         if {[dict get $cl netlist_file] ni $files} { lappend files [dict get $cl netlist_file] }
-        if {[catch {supply_volts [dict get $s cell] $cn} volts]} {
+        if {[catch {supply_volts [dict get $s cell] $corner_name} volts]} {
             error "ring $name: $volts"
         }
         dict for {pin v} $volts {
@@ -533,7 +533,7 @@ proc cinaudit::ring_deck {name cn {step ""}} {
         dict set ctl expect [lsearch -all -inline -not [dict get $ctl expect] s*]
     }
     set src [ring_sources [dict get $rp senses] $vdd]
-    set deck [render $tpl deck [dict create ring $name corner $cn netlist $netlist \
+    set deck [render $tpl deck [dict create ring $name corner $corner_name netlist $netlist \
         models [join $models \n] temp [num [dict get $c temp]] supplies [join $sup \n] \
         levels [join $levels \n] stages [join $lines \n] kick [dict get $src kick] drives [dict get $src drives] \
         ring_run [dict get $ctl ring_run] stage_runs [dict get $ctl stage_runs]]]
@@ -542,9 +542,9 @@ proc cinaudit::ring_deck {name cn {step ""}} {
 
 # the deck's measures; a ring whose n0 has not made its count of rising
 # edges by the end of the run has not oscillated
-proc cinaudit::ring_run {deck files cn expect rundir rp where} {
+proc cinaudit::ring_run {deck files corner_name expect rundir rp where} {
     variable RING_MARGIN
-    if {[catch {run_deck $deck $files $cn $expect $rundir} vals opts]} {
+    if {[catch {run_deck $deck $files $corner_name $expect $rundir} vals opts]} {
         if {[regexp {ring_[ab]} $vals]} {
             error "$where: the ring has not oscillated: n0 has not made [dict get $rp last] rising edges in [dict get $rp tstop] s, $RING_MARGIN times the time an estimated period of [num [dict get $rp period]] s gives them: $vals"
         }
@@ -559,30 +559,30 @@ proc cinaudit::char_ring {args} {
     check_argc $cmd $args 1 NAME
     set name [lindex $args 0]
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    corner $cn $cmd
+    set corner_name $keys(-corner)
+    corner $corner_name $cmd
     ring $name $cmd
-    set d [ring_deck $name $cn]
+    set d [ring_deck $name $corner_name]
     set rp [dict get $d plan]
     set nl [dict get $d netlist]
-    set where "$cmd $name ($cn, $nl)"
-    set vals [ring_run [dict get $d deck] [dict get $d files] $cn [dict get $d expect] [ring_run_folder $name $cn] $rp $where]
+    set where "$cmd $name ($corner_name, $nl)"
+    set vals [ring_run [dict get $d deck] [dict get $d files] $corner_name [dict get $d expect] [ring_run_folder $name $corner_name] $rp $where]
     set f [ring_figures $rp $vals $where]
     set stages [dict get [ring $name] stages]
-    set r [dict create ring $name corner $cn netlist $nl n [dict get $rp n] \
+    set r [dict create ring $name corner $corner_name netlist $nl n [dict get $rp n] \
         skip [dict get $rp skip] count [dict get $rp count] tstop [dict get $rp tstop] tmax [dict get $rp tmax] \
         estimate [dict get $d estimate period] cells [lmap s $stages {dict get $s cell}] \
         pins [lmap s $stages {dict get $s pin}] outs [lmap s $stages {dict get $s out}]]
     return [dict merge $r $f]
 }
 
-proc cinaudit::ring_results {name cn {netlist ""}} {
+proc cinaudit::ring_results {name corner_name {netlist ""}} {
     variable current_netlist
     if {$netlist eq ""} { set netlist $current_netlist }
-    set r [read_dict_file [build_path rings $netlist $cn $name.tcl] "ring $name at $cn ($netlist)"]
+    set r [read_dict_file [build_path rings $netlist $corner_name $name.tcl] "ring $name at $corner_name ($netlist)"]
     foreach k {period summed summed_op stages cells pins} {
         if {![dict exists $r $k]} {
-            error "ring $name at $cn ($netlist): no $k in [build_path rings $netlist $cn $name.tcl]"
+            error "ring $name at $corner_name ($netlist): no $k in [build_path rings $netlist $corner_name $name.tcl]"
         }
     }
     return $r
@@ -590,9 +590,9 @@ proc cinaudit::ring_results {name cn {netlist ""}} {
 
 # the slews each ring gave a pin's input, one a ring and edge (the mean over
 # the ring's stages of that pin), rounded to four digits in the Liberty's unit
-proc cinaudit::ring_heldout {cellname pin cn} {
+proc cinaudit::ring_heldout {cellname pin corner_name} {
     variable ring_order
-    set tu [dict get [corner $cn] header time_s]
+    set tu [dict get [corner $corner_name] header time_s]
     set out {}
     foreach name $ring_order {
         set here {}
@@ -602,7 +602,7 @@ proc cinaudit::ring_heldout {cellname pin cn} {
             incr k
         }
         if {![llength $here]} continue
-        set stages [dict get [ring_results $name $cn] stages]
+        set stages [dict get [ring_results $name $corner_name] stages]
         foreach e {rise fall} {
             set sum 0.0
             foreach k $here { set sum [expr {$sum + [dict get [lindex $stages $k] slew_in_$e]}] }
@@ -614,12 +614,12 @@ proc cinaudit::ring_heldout {cellname pin cn} {
 
 # s2 by the rings' rule: the median input slew of the corner's ring stages
 # over the kit's netlists, rounded to 10 ps
-proc cinaudit::ring_s2 {cn} {
+proc cinaudit::ring_s2 {corner_name} {
     variable ring_order
     set slews {}
-    foreach nl [dict get [kit [dict get [corner $cn] kit]] netlists] {
+    foreach nl [dict get [kit [dict get [corner $corner_name] kit]] netlists] {
         foreach name $ring_order {
-            foreach st [dict get [ring_results $name $cn $nl] stages] {
+            foreach st [dict get [ring_results $name $corner_name $nl] stages] {
                 lappend slews [dict get $st slew_in_rise] [dict get $st slew_in_fall]
             }
         }

@@ -146,14 +146,14 @@ proc cinaudit::sensitise {args} {
         set hold ""
         set held {}
         foreach st $states {
-            set h [state_held $cellname $pin $outs $st]
-            if {$out in $h} { set hold $st; set held $h; break }
+            set this_held [state_held $cellname $pin $outs $st]
+            if {$out in $this_held} { set hold $st; set held $this_held; break }
         }
         if {![llength $held]} {
             foreach st $states {
                 if {$st eq $sw} continue
-                set h [state_held $cellname $pin $outs $st]
-                if {[llength $h]} { set hold $st; set held $h; break }
+                set this_held [state_held $cellname $pin $outs $st]
+                if {[llength $this_held]} { set hold $st; set held $this_held; break }
             }
         }
         if {![llength $held]} {

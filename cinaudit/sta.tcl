@@ -259,17 +259,17 @@ proc cinaudit::shipped_caps_library {args} {
     check_argc $cmd $args 2 "IN OUT"
     lassign $args in out
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set cn $keys(-corner)
-    set c [corner $cn $cmd]
+    set corner_name $keys(-corner)
+    set c [corner $corner_name $cmd]
     if {[file normalize $in] eq [file normalize $out]} {
         error "$cmd: OUT is IN ($in)"
     }
     set text [sta_library_text $in $cmd]
-    set h [dict get $c header]
+    set header [dict get $c header]
     set lib [sta_library_group $text $in]
     set oc [lib_attr [lindex $lib 3] default_operating_conditions ""]
-    if {$oc ne [dict get $h default_operating_conditions]} {
-        error "$cmd: $in is a library of '$oc', not of corner $cn ([dict get $h default_operating_conditions])"
+    if {$oc ne [dict get $header default_operating_conditions]} {
+        error "$cmd: $in is a library of '$oc', not of corner $corner_name ([dict get $header default_operating_conditions])"
     }
     set clu [lindex [lib_complexes [lindex $lib 3] capacitive_load_unit] 0]
     set cu [lib_unit "[lindex $clu 0][lindex $clu 1]" capacitive_load_unit $in]
@@ -302,7 +302,7 @@ proc cinaudit::shipped_caps_library {args} {
             set pin [expr {$p in [measured_pins $cellname] ? $p : ""}]
             set seen {}
         } elseif {$pin ne "" && $line eq "        \}"} {
-            dict for {kind farads} [shipped_caps $cn $cellname $pin] {
+            dict for {kind farads} [shipped_caps $corner_name $cellname $pin] {
                 if {$kind ni $seen} {
                     error "$cmd: $in cell $cellname pin $pin: the shipped library has $kind, which $in does not write"
                 }
@@ -310,7 +310,7 @@ proc cinaudit::shipped_caps_library {args} {
             set pin ""
         } elseif {$pin ne "" && [regexp {^            (capacitance|rise_capacitance|fall_capacitance) : \S+;$} $line -> kind]} {
             lappend seen $kind
-            set ship [shipped_caps $cn $cellname $pin]
+            set ship [shipped_caps $corner_name $cellname $pin]
             if {![dict exists $ship $kind]} continue
             set line "            $kind : [lib_num [expr {[dict get $ship $kind] / $cu}]];"
         } elseif {$pin ne "" && [regexp {^            /\* capacitance } $line]} {

@@ -308,10 +308,10 @@ proc written_timing {text cell} {
 
 # problems of the written arcs' when, sdf_cond and timing_sense in one
 # library, and the count of arcs read
-proc when_problems {nl cn cells} {
+proc when_problems {nl corner_name cells} {
     set bad {}
     set n 0
-    set f [file join $::root build lib $nl $cn cinaudit.lib]
+    set f [file join $::root build lib $nl $corner_name cinaudit.lib]
     if {![file exists $f]} { return [list $bad $n] }
     set text [read_text $f]
     foreach cell $cells {
@@ -323,16 +323,16 @@ proc when_problems {nl cn cells} {
             set want [dict get [cinaudit::plan $cell $pin] switch]
             foreach side [cinaudit::side_pins $cell $pin] {
                 set term [expr {[dict get $want $side] ? $side : "!$side"}]
-                if {$term ni $terms} { lappend bad "$nl $cn $cell $pin-$out: when '$when' lacks $term" }
+                if {$term ni $terms} { lappend bad "$nl $corner_name $cell $pin-$out: when '$when' lacks $term" }
             }
             if {[llength $terms] != [llength [cinaudit::side_pins $cell $pin]]} {
-                lappend bad "$nl $cn $cell $pin-$out: when '$when' has [llength $terms] terms"
+                lappend bad "$nl $corner_name $cell $pin-$out: when '$when' has [llength $terms] terms"
             }
             if {[cinaudit::lib_attr $st sdf_cond ""] ne $when} {
-                lappend bad "$nl $cn $cell $pin-$out: sdf_cond differs from when"
+                lappend bad "$nl $corner_name $cell $pin-$out: sdf_cond differs from when"
             }
             if {[cinaudit::lib_attr $st timing_sense] ne [cinaudit::state_sense $cell $pin $out $want]} {
-                lappend bad "$nl $cn $cell $pin-$out: timing_sense [cinaudit::lib_attr $st timing_sense]"
+                lappend bad "$nl $corner_name $cell $pin-$out: timing_sense [cinaudit::lib_attr $st timing_sense]"
             }
         }
     }
@@ -343,8 +343,8 @@ test arc-written-when {every written arc's when names every side pin at the ring
     set bad {}
     set n 0
     foreach nl {plain extracted} {
-        foreach cn [cinaudit::kit_corners sky130A] {
-            lassign [when_problems $nl $cn [dict get $cinaudit::kit_cells sky130A]] b k
+        foreach corner_name [cinaudit::kit_corners sky130A] {
+            lassign [when_problems $nl $corner_name [dict get $cinaudit::kit_cells sky130A]] b k
             lappend bad {*}$b
             incr n $k
         }
@@ -360,8 +360,8 @@ test arc-written-when-sg13g2 {the same for the SG13G2 libraries, each cell's one
 } -body {
     set bad {}
     set n 0
-    foreach cn [cinaudit::kit_corners ihp-sg13g2] {
-        lassign [when_problems sg13g2-plain $cn $cells] b k
+    foreach corner_name [cinaudit::kit_corners ihp-sg13g2] {
+        lassign [when_problems sg13g2-plain $corner_name $cells] b k
         lappend bad {*}$b
         incr n $k
     }

@@ -20,8 +20,8 @@ proc gates_copy {} {
 }
 
 # exit code and the lines that FAIL names
-proc run_gates_in {dir cn} {
-    set rc [catch {exec tclsh [file join $dir bin cinaudit] gates -corner $cn 2>@1} out]
+proc run_gates_in {dir corner_name} {
+    set rc [catch {exec tclsh [file join $dir bin cinaudit] gates -corner $corner_name 2>@1} out]
     list $rc [lmap l [split $out \n] {expr {[string match "*FAIL*" $l] ? [string trim $l] : [continue]}}]
 }
 
@@ -33,7 +33,7 @@ proc edit_file {file from to} {
 
 test corner-gates-as-built {the copy as built: ff written, tt and ss left out and listed, every corner passes} -body {
     set dir [gates_copy]
-    lmap cn {tt ss ff} {run_gates_in $dir $cn}
+    lmap corner_name {tt ss ff} {run_gates_in $dir $corner_name}
 } -result {{0 {}} {0 {}} {0 {}}}
 
 test corner-gates-written-pending {a written corner (ff) that still stands in signoff/pending fails make gates} -body {

@@ -203,8 +203,8 @@ test grid-missing-figure {a probe without its figures fails naming it} -body {
 test grid-heldout-every-interval {for every final interval of one to eight eighths in both base intervals of every corner: 0.3 and 0.7 of it, none on a grid slew or a probe} -body {
     set bad {}
     set n 0
-    foreach cn {tt ss ff} {
-        set corner_base [dict get [cinaudit::corner $cn] slews]
+    foreach corner_name {tt ss ff} {
+        set corner_base [dict get [cinaudit::corner $corner_name] slews]
         set points [concat $corner_base [lmap p [cinaudit::grid_probes $corner_base] {lindex $p 1}]]
         foreach a [lrange $corner_base 0 end-1] b [lrange $corner_base 1 end] {
             for {set i 0} {$i < 8} {incr i} {
@@ -213,12 +213,12 @@ test grid-heldout-every-interval {for every final interval of one to eight eight
                     set hi [expr {$a + $j * ($b - $a) / 8.0}]
                     incr n
                     if {[catch {cinaudit::heldout_slews [list $lo $hi] $points {}} held]} {
-                        lappend bad "$cn $i/8..$j/8 of [list $a $b]: $held"
+                        lappend bad "$corner_name $i/8..$j/8 of [list $a $b]: $held"
                         continue
                     }
                     foreach s $held {
                         foreach g $points {
-                            if {abs($s - $g) <= 1e-3 * $g} { lappend bad "$cn $i/8..$j/8 of [list $a $b]: held-out $s near $g" }
+                            if {abs($s - $g) <= 1e-3 * $g} { lappend bad "$corner_name $i/8..$j/8 of [list $a $b]: held-out $s near $g" }
                         }
                     }
                 }
@@ -287,8 +287,8 @@ test grid-readback {a refined table written and read back: its own index, and C 
     set dir [scratch]
     set ff [write_fragment cinaudit_test__cap2 A [file join $dir A.lib] -corner tcase]
     set g [cinaudit::liberty_parse_cell_text "cell (x) \{\n[read_text $ff]\n\}" x]
-    set h [dict get [cinaudit::corner tcase] header]
-    set w [cinaudit::written_pin [lindex [cinaudit::lib_groups [lindex $g 3] pin] 0] $h]
+    set header [dict get [cinaudit::corner tcase] header]
+    set w [cinaudit::written_pin [lindex [cinaudit::lib_groups [lindex $g 3] pin] 0] $header]
     file delete -force $dir
     # hand values at 100 ps (0.391304 of 77.5..135 ps) and 400 ps (0.6 of 250..500 ps),
     # C the mean of C1 and C2 as both spans are 0.3
@@ -301,10 +301,10 @@ test grid-readback {a refined table written and read back: its own index, and C 
             }
         }
     }
-    foreach {e ps c} $want {
-        lassign [cinaudit::edge_spans $h $e] w1 w2
-        set m [cinaudit::receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 [expr {$ps * 1e-12}]]
-        if {![within [expr {$m * 1e15}] $c 1e-6]} { lappend bad "$e at $ps ps: [expr {$m * 1e15}] fF, hand $c fF" }
+    foreach {e slew_ps c} $want {
+        lassign [cinaudit::edge_spans $header $e] w1 w2
+        set m [cinaudit::receiver_model [dict get $w index_1_$e] [dict get $w c1_$e] [dict get $w c2_$e] $w1 $w2 [expr {$slew_ps * 1e-12}]]
+        if {![within [expr {$m * 1e15}] $c 1e-6]} { lappend bad "$e at $slew_ps ps: [expr {$m * 1e15}] fF, hand $c fF" }
     }
     join $bad \n
 } -result {}

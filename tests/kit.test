@@ -18,9 +18,9 @@ proc define_supply_cell {cell} {
 }
 
 # pin and volts pairs, sorted by pin
-proc volts {cell cn} {
+proc volts {cell corner_name} {
     set out {}
-    dict for {pin v} [cinaudit::supply_volts $cell $cn] {
+    dict for {pin v} [cinaudit::supply_volts $cell $corner_name] {
         lappend out $pin [format %g $v]
     }
     return [lsort -stride 2 $out]

@@ -9,8 +9,8 @@ proc written_libs {} {
     set libs {}
     foreach nl [lsort [array names cinaudit::netlists]] {
         set n 0
-        foreach cn [cinaudit::kit_corners [cinaudit::netlist_kit $nl]] {
-            set f [file join $::root build lib $nl $cn cinaudit.lib]
+        foreach corner_name [cinaudit::kit_corners [cinaudit::netlist_kit $nl]] {
+            set f [file join $::root build lib $nl $corner_name cinaudit.lib]
             if {[file exists $f]} { lappend libs $f; incr n }
         }
         if {!$n} { error "no written library under build/lib/$nl: run make all first" }
@@ -61,18 +61,18 @@ test load-yosys {Yosys reads every written library of both kits with -lib and li
 
 test load-z-group {ebufn_8 from its fragments at every corner, left out or not (Z a three-state output with capacitance and receiver tables): OpenSTA and Yosys read it with no warning} -body {
     set bad {}
-    foreach cn [cinaudit::kit_corners sky130A] {
-        need_build build/frag/plain/$cn/sky130_fd_sc_hd__ebufn_8/Z.lib
+    foreach corner_name [cinaudit::kit_corners sky130A] {
+        need_build build/frag/plain/$corner_name/sky130_fd_sc_hd__ebufn_8/Z.lib
         # not scratch, which sta_load empties
         set dir [file join $::root build tests zgroup[pid]]
         file mkdir $dir
-        set lib [file join $dir ebufn_8_$cn.lib]
-        set text "[cinaudit::library_header $cn plain]\n[cinaudit::cell_text sky130_fd_sc_hd__ebufn_8 $cn]\n\}\n"
-        if {![regexp {pin \("Z"\) \{[^\}]*receiver_capacitance \(\)} $text]} { lappend bad "$cn: Z has no receiver_capacitance group" }
+        set lib [file join $dir ebufn_8_$corner_name.lib]
+        set text "[cinaudit::library_header $corner_name plain]\n[cinaudit::cell_text sky130_fd_sc_hd__ebufn_8 $corner_name]\n\}\n"
+        if {![regexp {pin \("Z"\) \{[^\}]*receiver_capacitance \(\)} $text]} { lappend bad "$corner_name: Z has no receiver_capacitance group" }
         write_text $lib $text
         foreach tool {sta_load yosys_load} {
             set p [$tool $lib sky130_fd_sc_hd__ebufn_8]
-            if {$p ne ""} { lappend bad "$cn: $p" }
+            if {$p ne ""} { lappend bad "$corner_name: $p" }
         }
         file delete -force $dir
     }

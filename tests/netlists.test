@@ -55,8 +55,8 @@ test netlists-check-bad {a window outside (0, 1] or a garbled share fails} -body
 } -result {1 {wiring_check: the window is a share of the swing in (0, 1], not 1.2} 1 1}
 
 test netlists-window {the window is the header's slew thresholds of the edge (20% to 80% here)} -body {
-    set h [dict get [cinaudit::corner tt] header]
-    lmap k {rise_capacitance fall_capacitance capacitance} {format %.3f [cinaudit::kind_window $h $k]}
+    set header [dict get [cinaudit::corner tt] header]
+    lmap k {rise_capacitance fall_capacitance capacitance} {format %.3f [cinaudit::kind_window $header $k]}
 } -result {0.600 0.600 0.600}
 
 test netlists-no-extracted {a cell with no extracted netlist fails naming the file} -body {
@@ -74,12 +74,12 @@ test netlists-cells-extracted {the report reads the cells as plain, and a cell d
 
 # the committed report, read back at one row
 
-proc report_row {cell pin kind cn} {
+proc report_row {cell pin kind corner_name} {
     foreach l [split [read_text [need_build reports/netlists.txt]] \n] {
         if {[string index $l 0] eq "#"} continue
-        if {[lrange $l 0 3] eq [list $cell $pin $kind $cn]} { return $l }
+        if {[lrange $l 0 3] eq [list $cell $pin $kind $corner_name]} { return $l }
     }
-    error "reports/netlists.txt has no row $cell $pin $kind $cn"
+    error "reports/netlists.txt has no row $cell $pin $kind $corner_name"
 }
 
 test netlists-readback {one row (ff, written on both netlists): plain and extracted equal the written samples, wiring their difference, the capacitor sums a plain sum of the netlist's lines} -body {

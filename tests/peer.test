@@ -17,7 +17,7 @@ proc pin_result {cell pin} {
 # t50 / (R ln_mid)
 proc peer_off {cell pin want_rise want_fall rel {ln_mid ""}} {
     set r [pin_result $cell $pin]
-    set h [dict get [cinaudit::corner tcase] header]
+    set header [dict get [cinaudit::corner tcase] header]
     set bad {}
     if {![dict exists $r peer] || ![dict size [dict get $r peer]]} {
         return [list "$cell $pin: no peer figures"]
@@ -25,7 +25,7 @@ proc peer_off {cell pin want_rise want_fall rel {ln_mid ""}} {
     dict for {state edges} [dict get $r peer] {
         foreach e {rise fall} want [list $want_rise $want_fall] {
             set p [dict get $edges $e]
-            set k [expr {$ln_mid eq "" ? [dict get [cinaudit::peer_factors $h $e] ln_mid] : $ln_mid}]
+            set k [expr {$ln_mid eq "" ? [dict get [cinaudit::peer_factors $header $e] ln_mid] : $ln_mid}]
             set c [cinaudit::peer_c [dict get $p t50] [dict get $p r] $k]
             if {![within $c $want $rel]} {
                 lappend bad [format "%s %s %s %s: C_peer %.5f fF, want %.5f fF" $cell $pin $state $e \
@@ -39,11 +39,11 @@ proc peer_off {cell pin want_rise want_fall rel {ln_mid ""}} {
 # the factor
 
 test peer-ln2 {t/RC at half the swing is ln 2 and at 20%..80% ln 4; the rounded 0.7 is 0.99% off, past the 0.3% of the hand check} -body {
-    set h [dict get [cinaudit::corner tcase] header]
+    set header [dict get [cinaudit::corner tcase] header]
     set bad {}
     if {abs([cinaudit::rc_time 0.5] - log(2)) > 1e-15} { lappend bad "rc_time 0.5 = [cinaudit::rc_time 0.5]" }
     foreach e {rise fall} {
-        set f [cinaudit::peer_factors $h $e]
+        set f [cinaudit::peer_factors $header $e]
         if {abs([dict get $f ln_mid] - log(2)) > 1e-12} { lappend bad "$e ln_mid [dict get $f ln_mid]" }
         if {abs([dict get $f ln_slew] - log(4)) > 1e-12} { lappend bad "$e ln_slew [dict get $f ln_slew]" }
     }
@@ -153,9 +153,9 @@ test peer-cvar-rows {the methods rows of cvar A: C0_50 and C_edge within 0.1%, d
 
 # a rising step on a negative-unate pin, at s2 of tcase, C = 2 fF
 proc fake_peer {args} {
-    set h [dict get [cinaudit::corner tcase] header]
+    set header [dict get [cinaudit::corner tcase] header]
     set s2 [corner_s2 tcase]
-    set t [cinaudit::peer_timing $h rise $s2 5e-15 0]
+    set t [cinaudit::peer_timing $header rise $s2 5e-15 0]
     set pt [dict create id 9 timing $t edge rise kind switch sense negative_unate outs Y slew $s2 what "peer switch rise"]
     set r [expr {$s2 / (2e-15 * [dict get $t ln_slew])}]
     set vals [dict create k9_r $r k9_x [expr {[dict get $t t0] + 0.5e-12 + $r * 2e-15 * log(2)}] \

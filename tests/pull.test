@@ -12,9 +12,9 @@ test pull-default {a pin that drives a three-state output is pulled by 100 kohm 
 } -result {100000.0 0}
 
 test pull-settle {a pulled point waits five time constants of the pull into its load plus 20 fF after each edge} -body {
-    set h [dict get [cinaudit::corner tt] header]
-    set a [cinaudit::point_timing $h 250e-12 5e-15 0]
-    set b [cinaudit::point_timing $h 250e-12 5e-15 100e3]
+    set header [dict get [cinaudit::corner tt] header]
+    set a [cinaudit::point_timing $header 250e-12 5e-15 0]
+    set b [cinaudit::point_timing $header 250e-12 5e-15 100e3]
     set rise [expr {[dict get $b tb] - [dict get $a tb]}]
     set both [expr {[dict get $b tc] - [dict get $a tc]}]
     list [format %.4g $rise] [format %.4g $both]

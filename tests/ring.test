@@ -11,10 +11,10 @@ set ::ebufn sky130_fd_sc_hd__ebufn_8
 # a ring of N behavioural inverters: an ideal switch at VDD/2 into R and C,
 # run for the count of periods that an estimate of scale times 2N RC ln 2 gives
 proc behavioural_ring {n r c {scale 1.0}} {
-    set h [dict get [cinaudit::corner tt] header]
+    set header [dict get [cinaudit::corner tt] header]
     set vdd [dict get [cinaudit::corner tt] vdd]
     set senses [lrepeat $n negative_unate]
-    set rp [cinaudit::ring_plan $senses $h $vdd [expr {$scale * 2 * $n * $r * $c * log(2)}]]
+    set rp [cinaudit::ring_plan $senses $header $vdd [expr {$scale * 2 * $n * $r * $c * log(2)}]]
     set half [expr {$vdd / 2.0}]
     set sub [join [list ".subckt binv in out" \
         "bsw x 0 v = $half * (1 - tanh(50 * (v(in) - $half)))" \
@@ -66,10 +66,10 @@ test ring-hand-check-factor-two {RC ln 2 a stage, not 2 RC ln 2: a ring with hal
 # an inverter that pulls up through rup and down through rdn, so that each
 # stage's tpLH and tpHL differ
 proc asymmetric_ring {n rup rdn c} {
-    set h [dict get [cinaudit::corner tt] header]
+    set header [dict get [cinaudit::corner tt] header]
     set vdd [dict get [cinaudit::corner tt] vdd]
     set senses [lrepeat $n negative_unate]
-    set rp [cinaudit::ring_plan $senses $h $vdd [expr {$n * ($rup + $rdn) * $c * log(2)}]]
+    set rp [cinaudit::ring_plan $senses $header $vdd [expr {$n * ($rup + $rdn) * $c * log(2)}]]
     set half [expr {$vdd / 2.0}]
     set up "0.5 * (1 - tanh(50 * (v(in) - $half)))"
     set sub [join [list ".subckt binv in out" \
@@ -145,8 +145,8 @@ proc synthetic_vals {n d period s} {
 }
 
 proc synthetic_plan {n} {
-    set h [dict get [cinaudit::corner tt] header]
-    return [cinaudit::ring_plan [lrepeat $n negative_unate] $h 1.8 [expr {2 * $n * 100e-12}]]
+    set header [dict get [cinaudit::corner tt] header]
+    return [cinaudit::ring_plan [lrepeat $n negative_unate] $header 1.8 [expr {2 * $n * 100e-12}]]
 }
 
 test ring-figures-synthetic {a three-stage ring with every delay 100 ps: period 600 ps, each tpLH and tpHL 100 ps, slews 40 ps, stages alone 110 ps each from the ring's history and 120 ps from the operating point, additivity +60 ps, start state +60 ps} -body {
@@ -172,8 +172,8 @@ test ring-figures-three-waves {seven stages with three edges in flight (each del
 } -returnCodes error -result {synthetic: the stage delays in the ring add up to 1.4e-09 s, 3 periods of 4.666666667e-10 s: more than one edge runs round the ring}
 
 test ring-figures-wrong-sense {a stage whose output follows its input with the other edge than its arc's sense fails} -body {
-    set h [dict get [cinaudit::corner tt] header]
-    set rp [cinaudit::ring_plan {negative_unate positive_unate negative_unate} $h 1.8 600e-12]
+    set header [dict get [cinaudit::corner tt] header]
+    set rp [cinaudit::ring_plan {negative_unate positive_unate negative_unate} $header 1.8 600e-12]
     cinaudit::ring_figures $rp [synthetic_vals 3 100e-12 600e-12 40e-12] synthetic
 } -returnCodes error -result {synthetic: stage 2: its output falls after its input's rise in the ring, where its arc (positive_unate) says it rises}
 

@@ -163,16 +163,16 @@ test sta-sense-against-function {a2111oi_1 A1 to Y made positive_unate alone: th
 # the shipped-capacitance copy of the full library, {file text}
 proc shipped_library {} {
     set lib [full_library]
-    set cn [lindex [file split $lib] end-1]
+    set corner_name [lindex [file split $lib] end-1]
     set out [file join [scratch] shipped_caps.lib]
-    cinaudit::shipped_caps_library $lib $out -corner $cn
-    return [list $out [read_text $out] $cn]
+    cinaudit::shipped_caps_library $lib $out -corner $corner_name
+    return [list $out [read_text $out] $corner_name]
 }
 
 test sta-shipped-value {the shipped-capacitance library: nand4b_4 B's rise_capacitance is the shipped Liberty's within 0.1%, and no receiver_capacitance is left} -body {
-    lassign [shipped_library] out text cn
+    lassign [shipped_library] out text corner_name
     file delete -force [file dirname $out]
-    set kit [read_text [dict get [cinaudit::corner $cn] liberty]]
+    set kit [read_text [dict get [cinaudit::corner $corner_name] liberty]]
     set got [expr {[lib_pin_attr $text $::nand4b B rise_capacitance] * [lib_cap_unit $text]}]
     set want [expr {[lib_pin_attr $kit $::nand4b B rise_capacitance] * [lib_cap_unit $kit]}]
     puts [format "nand4b_4 B rise_capacitance: %.4f fF in the copy, %.4f fF in the kit's Liberty" [expr {$got * 1e15}] [expr {$want * 1e15}]]

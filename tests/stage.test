@@ -65,8 +65,8 @@ proc sta_stage {lib cell pin out slew load} {
 # the isolated stage in a deck of its own: one ramp up and one down at the
 # slew (s), the external capacitor (F) on the output, delays from the input's
 # 50% point to the output's
-proc spice_stage {cell pin out cn slew cload} {
-    set c [cinaudit::corner $cn]
+proc spice_stage {cell pin out corner_name slew cload} {
+    set c [cinaudit::corner $corner_name]
     set cl [cinaudit::cell $cell]
     set kit [cinaudit::kit [dict get $c kit]]
     set vdd [dict get $c vdd]
@@ -81,7 +81,7 @@ proc spice_stage {cell pin out cn slew cload} {
     set L [list "* isolated stage $cell $pin to $out" \
         ".lib \"[dict get $kit models_deck]\" [dict get $c section]" \
         ".include [file tail [dict get $cl netlist_file]]" ".temp [dict get $c temp]"]
-    dict for {p v} [cinaudit::supply_volts $cell $cn] { lappend L "v[string tolower $p] [string tolower $p] 0 $v" }
+    dict for {p v} [cinaudit::supply_volts $cell $corner_name] { lappend L "v[string tolower $p] [string tolower $p] 0 $v" }
     dict for {p v} $state { lappend L "v[string tolower $p] [string tolower $p] 0 [expr {$v * $vdd}]" }
     lappend L "vin [string tolower $pin] 0 pwl(0 0 $t1 0 [expr {$t1 + $ramp}] $vdd $t2 $vdd [expr {$t2 + $ramp}] 0)"
     lappend L "x1 [string tolower [join [dict get $cl ports] { }]] $cell"
@@ -123,14 +123,14 @@ proc spice_stage {cell pin out cn slew cload} {
 
 # OpenSTA on the written library against the isolated stage, at index
 # points i and j, or halfway between i and i + 1 and between j and j + 1
-proc stage_check {nl cn cell pin out i j {between 0}} {
+proc stage_check {nl corner_name cell pin out i j {between 0}} {
     set cinaudit::current_netlist $nl
     define_cell $cell -kit [cinaudit::cell_kit $cell]
-    set f [need_build build/lib/$nl/$cn/cinaudit.lib]
+    set f [need_build build/lib/$nl/$corner_name/cinaudit.lib]
     set text [read_text $f]
-    set h [dict get [cinaudit::corner $cn] header]
-    set tu [dict get $h time_s]
-    set cu [dict get $h cap_f]
+    set header [dict get [cinaudit::corner $corner_name] header]
+    set tu [dict get $header time_s]
+    set cu [dict get $header cap_f]
     set w [written_arc $text $cell $pin $out]
     set i1 [dict get $w index_1]
     set i2 [dict get $w index_2]
@@ -145,13 +145,13 @@ proc stage_check {nl cn cell pin out i j {between 0}} {
     # OpenSTA adds the output's own capacitance to the set load
     set load [expr {$index - [dict get $w own]}]
     set sta [sta_stage $f $cell $pin $out $slew $load]
-    set spice [spice_stage $cell $pin $out $cn [expr {$slew * $tu}] [expr {$load * $cu}]]
+    set spice [spice_stage $cell $pin $out $corner_name [expr {$slew * $tu}] [expr {$load * $cu}]]
     set lines {}
     foreach k {cell_rise cell_fall rise_transition fall_transition} {
         set a [dict get $sta $k]
         set b [dict get $spice $k]
         set ok [expr {abs($a - $b) <= max(0.05 * abs($b), 2e-12)}]
-        lappend lines [format "%s %s %s %s at %.5g ns, %.5g pF: OpenSTA %.2f ps, ngspice %.2f ps, %s" $nl $cn $cell $k \
+        lappend lines [format "%s %s %s %s at %.5g ns, %.5g pF: OpenSTA %.2f ps, ngspice %.2f ps, %s" $nl $corner_name $cell $k \
             $slew $index [expr {$a * 1e12}] [expr {$b * 1e12}] [expr {$ok ? "within 5% or 2 ps" : "MISS"}]]
     }
     return $lines
@@ -162,10 +162,10 @@ proc written_units {cell pin out} {
     set units {}
     set kit [cinaudit::cell_kit $cell]
     foreach nl [dict get [cinaudit::kit $kit] netlists] {
-        foreach cn [cinaudit::kit_corners $kit] {
-            set f [file join $::root build lib $nl $cn cinaudit.lib]
+        foreach corner_name [cinaudit::kit_corners $kit] {
+            set f [file join $::root build lib $nl $corner_name cinaudit.lib]
             if {![file exists $f] || [catch {written_arc [read_text $f] $cell $pin $out}]} continue
-            lappend units $nl $cn
+            lappend units $nl $corner_name
         }
     }
     if {![llength $units]} { error "no written library holds $cell $pin to $out: run make all first" }
@@ -186,9 +186,9 @@ test stage-nand4b-opensta {nand4b_4 B to Y (extracted, tt) at a middle table poi
 
 test stage-ebufn-every-unit {ebufn_8 A to Z at every unit that writes it, at a grid point and halfway between grid points in both indices: OpenSTA on the written library equals the isolated stage within 5% or 2 ps} -body {
     set lines {}
-    foreach {nl cn} [written_units sky130_fd_sc_hd__ebufn_8 A Z] {
-        lappend lines {*}[stage_check $nl $cn sky130_fd_sc_hd__ebufn_8 A Z 4 2]
-        lappend lines {*}[stage_check $nl $cn sky130_fd_sc_hd__ebufn_8 A Z 1 4 1]
+    foreach {nl corner_name} [written_units sky130_fd_sc_hd__ebufn_8 A Z] {
+        lappend lines {*}[stage_check $nl $corner_name sky130_fd_sc_hd__ebufn_8 A Z 4 2]
+        lappend lines {*}[stage_check $nl $corner_name sky130_fd_sc_hd__ebufn_8 A Z 1 4 1]
     }
     puts [join $lines \n]
     join [lsearch -all -inline $lines *MISS*] \n
@@ -196,9 +196,9 @@ test stage-ebufn-every-unit {ebufn_8 A to Z at every unit that writes it, at a g
 
 test stage-sg13g2-ebufn-every-unit {sg13g2_ebufn_8 A to Z at every unit that writes it, at a grid point and halfway between grid points in both indices: OpenSTA on the written library equals the isolated stage within 5% or 2 ps} -body {
     set lines {}
-    foreach {nl cn} [written_units sg13g2_ebufn_8 A Z] {
-        lappend lines {*}[stage_check $nl $cn sg13g2_ebufn_8 A Z 4 2]
-        lappend lines {*}[stage_check $nl $cn sg13g2_ebufn_8 A Z 1 4 1]
+    foreach {nl corner_name} [written_units sg13g2_ebufn_8 A Z] {
+        lappend lines {*}[stage_check $nl $corner_name sg13g2_ebufn_8 A Z 4 2]
+        lappend lines {*}[stage_check $nl $corner_name sg13g2_ebufn_8 A Z 1 4 1]
     }
     puts [join $lines \n]
     join [lsearch -all -inline $lines *MISS*] \n

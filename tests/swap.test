@@ -18,20 +18,20 @@ set ::recorded {
 }
 
 # written rise and fall, and the gate deck's direct runs at s2
-proc s0_split {nl cn} {
+proc s0_split {nl corner_name} {
     set cellname sky130_fd_sc_hd__mux4_2
-    set r [cinaudit::read_dict_file [need_build build/results/$nl/$cn/$cellname.tcl] "results of $cellname"]
+    set r [cinaudit::read_dict_file [need_build build/results/$nl/$corner_name/$cellname.tcl] "results of $cellname"]
     set w [dict get $r S0 written]
-    set gr [cinaudit::read_dict_file [need_build build/gate/$nl/$cn/$cellname.tcl] "gate runs of $cellname"]
-    lassign [cinaudit::gate_direct $gr S0 switch [corner_s2 $cn]] dr df
+    set gr [cinaudit::read_dict_file [need_build build/gate/$nl/$corner_name/$cellname.tcl] "gate runs of $cellname"]
+    lassign [cinaudit::gate_direct $gr S0 switch [corner_s2 $corner_name]] dr df
     return [list [dict get $w rise_capacitance] [dict get $w fall_capacitance] $dr $df]
 }
 
 test swap-s0-split {mux4_2 S0's written rise and fall, exchanged, miss the direct runs at s2 by more than gate 2's 0.1% at every corner of both netlists; unexchanged they pass} -body {
     set out {}
-    foreach {nl cn want} $::recorded {
-        lassign [s0_split $nl $cn] r f dr df
-        lappend out [list $nl $cn [cinaudit::scalar_ok $r $dr] [cinaudit::scalar_ok $f $df] \
+    foreach {nl corner_name want} $::recorded {
+        lassign [s0_split $nl $corner_name] r f dr df
+        lappend out [list $nl $corner_name [cinaudit::scalar_ok $r $dr] [cinaudit::scalar_ok $f $df] \
             [cinaudit::scalar_ok $f $dr] [cinaudit::scalar_ok $r $df]]
     }
     join $out \n
@@ -44,11 +44,11 @@ extracted ff 1 1 0 0}
 
 test swap-s0-split-recorded {the split of each corner is the one recorded above, within 0.5% of each value} -body {
     set bad {}
-    foreach {nl cn want} $::recorded {
-        lassign [s0_split $nl $cn] r f
+    foreach {nl corner_name want} $::recorded {
+        lassign [s0_split $nl $corner_name] r f
         lassign $want wr wf
         if {![within $r [expr {$wr * 1e-15}] 0.005] || ![within $f [expr {$wf * 1e-15}] 0.005]} {
-            lappend bad [format "%s %s: rise %.4f fall %.4f fF" $nl $cn [expr {$r * 1e15}] [expr {$f * 1e15}]]
+            lappend bad [format "%s %s: rise %.4f fall %.4f fF" $nl $corner_name [expr {$r * 1e15}] [expr {$f * 1e15}]]
         }
     }
     join $bad \n

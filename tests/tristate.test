@@ -4,19 +4,19 @@ define_sky130A
 source [file join $::root cells.tcl]
 
 # a cell's group in a written library
-proc written_cell {nl cn cellname} {
-    set text [read_text [need_build build/lib/$nl/$cn/cinaudit.lib]]
+proc written_cell {nl corner_name cellname} {
+    set text [read_text [need_build build/lib/$nl/$corner_name/cinaudit.lib]]
     set lib [lindex [cinaudit::lib_groups [cinaudit::lib_parse $text written] library] 0]
     foreach g [cinaudit::lib_groups [lindex $lib 3] cell] {
         if {[lindex $g 2 0] eq $cellname} { return $g }
     }
-    error "no cell $cellname in build/lib/$nl/$cn/cinaudit.lib"
+    error "no cell $cellname in build/lib/$nl/$corner_name/cinaudit.lib"
 }
 
-proc written_pin_of {nl cn cellname pin} {
-    foreach g [cinaudit::lib_groups [lindex [written_cell $nl $cn $cellname] 3] pin] {
+proc written_pin_of {nl corner_name cellname pin} {
+    foreach g [cinaudit::lib_groups [lindex [written_cell $nl $corner_name $cellname] 3] pin] {
         if {[lindex $g 2 0] eq $pin} {
-            return [cinaudit::written_pin $g [dict get [cinaudit::corner $cn] header]]
+            return [cinaudit::written_pin $g [dict get [cinaudit::corner $corner_name] header]]
         }
     }
     error "no pin $pin of $cellname"
@@ -39,18 +39,18 @@ test tristate-sg13g2-z-edges {SG13G2 ebufn_8 Z, whose shipped pin has rise and f
     define_cell sg13g2_ebufn_8 -kit ihp-sg13g2
 } -body {
     set bad {}
-    foreach cn {typ fast slow} {
-        set r [cinaudit::pin_results sg13g2_ebufn_8 Z $cn]
-        set w [written_pin_of sg13g2-plain $cn sg13g2_ebufn_8 Z]
-        set ship [cinaudit::shipped_caps $cn sg13g2_ebufn_8 Z]
+    foreach corner_name {typ fast slow} {
+        set r [cinaudit::pin_results sg13g2_ebufn_8 Z $corner_name]
+        set w [written_pin_of sg13g2-plain $corner_name sg13g2_ebufn_8 Z]
+        set ship [cinaudit::shipped_caps $corner_name sg13g2_ebufn_8 Z]
         foreach e {rise fall} {
             set a [dict get $r runs levels A=0 s2 $e c]
             set b [dict get $r runs levels A=1 s2 $e c]
             set mean [expr {($a + $b) / 2.0}]
             if {abs([dict get $w ${e}_capacitance] - $mean) > 1e-4 * $mean} {
-                lappend bad "$cn $e: written [dict get $w ${e}_capacitance], mean of A=0 $a and A=1 $b is $mean"
+                lappend bad "$corner_name $e: written [dict get $w ${e}_capacitance], mean of A=0 $a and A=1 $b is $mean"
             }
-            if {![dict exists $ship ${e}_capacitance]} { lappend bad "$cn: the shipped Z has no ${e}_capacitance" }
+            if {![dict exists $ship ${e}_capacitance]} { lappend bad "$corner_name: the shipped Z has no ${e}_capacitance" }
         }
     }
     join $bad \n
@@ -62,13 +62,13 @@ test tristate-sg13g2-z-compared {SG13G2 ebufn_8 Z's rise and fall are among the 
     set cinaudit::current_netlist sg13g2-plain
     define_cell sg13g2_ebufn_8 -kit ihp-sg13g2
 } -body {
-    set cn typ
+    set corner_name typ
     set order $cinaudit::cell_order
     set cinaudit::cell_order {sg13g2_ebufn_8}
-    set kinds [lmap x [cinaudit::kit_errors $cn] {
+    set kinds [lmap x [cinaudit::kit_errors $corner_name] {
         expr {[lrange $x 0 1] eq {sg13g2_ebufn_8 Z} ? [lindex $x 2] : [continue]}
     }]
-    set rows [cinaudit::gate2_rows sg13g2_ebufn_8 $cn [written_cell sg13g2-plain $cn sg13g2_ebufn_8]]
+    set rows [cinaudit::gate2_rows sg13g2_ebufn_8 $corner_name [written_cell sg13g2-plain $corner_name sg13g2_ebufn_8]]
     set scalars [lmap x $rows {
         expr {[lrange $x 0 1] eq {sg13g2_ebufn_8 Z} && [lindex $x 3] eq "scalar" ? "[lindex $x 2] [lindex $x 7]" : [continue]}
     }]
@@ -80,13 +80,13 @@ test tristate-sg13g2-z-compared {SG13G2 ebufn_8 Z's rise and fall are among the 
 
 test tristate-sky130-z-none {sky130 ebufn_8 Z, whose shipped pin has neither rise nor fall, gets neither} -body {
     set bad {}
-    foreach {nl cn} {plain ff extracted tt} {
+    foreach {nl corner_name} {plain ff extracted tt} {
         set cinaudit::current_netlist $nl
         define_cell sky130_fd_sc_hd__ebufn_8
-        set w [written_pin_of $nl $cn sky130_fd_sc_hd__ebufn_8 Z]
-        set r [dict get [cinaudit::pin_results sky130_fd_sc_hd__ebufn_8 Z $cn] written]
+        set w [written_pin_of $nl $corner_name sky130_fd_sc_hd__ebufn_8 Z]
+        set r [dict get [cinaudit::pin_results sky130_fd_sc_hd__ebufn_8 Z $corner_name] written]
         foreach k {rise_capacitance fall_capacitance} {
-            if {[dict exists $w $k] || [dict exists $r $k]} { lappend bad "$nl $cn: Z has $k" }
+            if {[dict exists $w $k] || [dict exists $r $k]} { lappend bad "$nl $corner_name: Z has $k" }
         }
     }
     join $bad \n

@@ -138,15 +138,15 @@ test units-findings-edge-order {edge_order: the split's sign against the shipped
     set cases {}
     foreach {sr sf sign} {2.05e-15 1.95e-15 -1 1.95e-15 2.05e-15 1} {
         foreach {split want} {0.0201 1 0.0199 0} {
-            set h [expr {$sign * $split / 2}]
+            set half [expr {$sign * $split / 2}]
             lappend cases [list rise_capacitance $sr fall_capacitance $sf] \
-                [list rise_capacitance [expr {2e-15 * (1 + $h)}] fall_capacitance [expr {2e-15 * (1 - $h)}]] \
+                [list rise_capacitance [expr {2e-15 * (1 + $half)}] fall_capacitance [expr {2e-15 * (1 - $half)}]] \
                 plain edge_order rise_minus_fall $want
         }
         # shipped sign, no finding
-        set h [expr {-$sign * 0.05 / 2}]
+        set half [expr {-$sign * 0.05 / 2}]
         lappend cases [list rise_capacitance $sr fall_capacitance $sf] \
-            [list rise_capacitance [expr {2e-15 * (1 + $h)}] fall_capacitance [expr {2e-15 * (1 - $h)}]] \
+            [list rise_capacitance [expr {2e-15 * (1 + $half)}] fall_capacitance [expr {2e-15 * (1 - $half)}]] \
             plain edge_order rise_minus_fall 0
     }
     check_rule $cases
@@ -277,8 +277,8 @@ test units-gate2-worst-duplicate {two rows with the same key are an error, not o
 # slew 300 ps between 20% and 80%: the thresholds are 0.3 ns x derate apart
 test units-ramp-derate {the time between the slew thresholds is the Liberty slew times slew_derate_from_library} -body {
     lmap der {1.0 0.5} {
-        set h [dict create lo_rise 0.2 hi_rise 0.8 mid_rise 0.5 slew_derate_from_library $der]
-        format %.4g [expr {[dict get [cinaudit::edge_geometry $h rise 0.3e-9] tr] * 0.6}]
+        set header [dict create lo_rise 0.2 hi_rise 0.8 mid_rise 0.5 slew_derate_from_library $der]
+        format %.4g [expr {[dict get [cinaudit::edge_geometry $header rise 0.3e-9] tr] * 0.6}]
     }
 } -result {3e-10 1.5e-10}
 
@@ -398,8 +398,8 @@ test units-sensitise-mux4-s0 {mux4_2 S0: the first negative-unate state, the Lib
 } -result {negative_unate {A0 0 A1 0 A2 1 A3 0 S1 1}}
 
 test units-sensitise-switch-is-hold {an override -switch equal to the hold state fails} -body {
-    set h [dict get [sensitise sky130_fd_sc_hd__a2111oi_1 A1] hold]
-    sensitise sky130_fd_sc_hd__a2111oi_1 A1 -switch $h
+    set hold [dict get [sensitise sky130_fd_sc_hd__a2111oi_1 A1] hold]
+    sensitise sky130_fd_sc_hd__a2111oi_1 A1 -switch $hold
 } -returnCodes error -result {sensitise: -switch {A2 0 B1 0 C1 0 D1 0}: Y does not follow A1 in that state}
 
 test units-sensitise-not-following {an override in which the output does not follow the pin fails} -body {

@@ -4,10 +4,10 @@ define_sky130A
 source [file join $::root cells.tcl]
 
 # ff, the plain corner that gate 1 writes
-set ::cn ff
+set ::corner_name ff
 
 proc written_library {} {
-    read_text [need_build build/lib/plain/$::cn/cinaudit.lib]
+    read_text [need_build build/lib/plain/$::corner_name/cinaudit.lib]
 }
 
 proc cell_group {text cellname} {
@@ -22,7 +22,7 @@ proc cell_group {text cellname} {
 proc refined_pins {} {
     set out {}
     foreach cellname $cinaudit::cell_order {
-        foreach g [cinaudit::written_grids $cellname $::cn [cell_group [written_library] $cellname]] {
+        foreach g [cinaudit::written_grids $cellname $::corner_name [cell_group [written_library] $cellname]] {
             if {[llength [lindex $g 2]] > 3} { lappend out $g }
         }
     }
@@ -31,13 +31,13 @@ proc refined_pins {} {
 
 test written-index-is-grid {every written pin's index is the grid of its results, to the written digits} -body {
     set bad {}
-    set h [dict get [cinaudit::corner $::cn] header]
+    set header [dict get [cinaudit::corner $::corner_name] header]
     foreach cellname $cinaudit::cell_order {
         foreach g [cinaudit::lib_groups [lindex [cell_group [written_library] $cellname] 3] pin] {
             set pin [lindex $g 2 0]
             if {$pin ni [cinaudit::measured_pins $cellname]} continue
-            set idx [dict get [cinaudit::written_pin $g $h] index_1_rise]
-            set want [dict get [cinaudit::pin_results $cellname $pin $::cn] grid_slews]
+            set idx [dict get [cinaudit::written_pin $g $header] index_1_rise]
+            set want [dict get [cinaudit::pin_results $cellname $pin $::corner_name] grid_slews]
             if {[llength $idx] != [llength $want]} {
                 lappend bad "$cellname $pin: index $idx, grid $want"
                 continue
@@ -56,7 +56,7 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
     lassign $p cellname pin grid
     # drop the first probe and its value
     set text [written_library]
-    set base [lmap s [dict get [cinaudit::corner $::cn] slews] {format %.4g [expr {$s * 1e9}]}]
+    set base [lmap s [dict get [cinaudit::corner $::corner_name] slews] {format %.4g [expr {$s * 1e9}]}]
     set drop [lsearch -exact $grid [lindex [lmap s $grid {expr {$s in $base ? [continue] : $s}}] 0]]
     set new ""
     set incell 0
@@ -70,14 +70,14 @@ test written-refined-cut-back {a refined pin's tables cut back to the base slews
         }
         append new $l \n
     }
-    catch {cinaudit::gate2_rows $cellname $::cn [cell_group $new $cellname]} msg
+    catch {cinaudit::gate2_rows $cellname $::corner_name [cell_group $new $cellname]} msg
     string match "gate runs: pin $pin has no switch run at * s" $msg
 } -result 1
 
 test written-z-at-s1 {Z's capacitance written at s1 (the mean of its four runs there) fails gate 2's read-back at s2 as a mean scalar row; as written it passes} -body {
     set cellname sky130_fd_sc_hd__ebufn_8
     set text [written_library]
-    set r [cinaudit::pin_results $cellname Z $::cn]
+    set r [cinaudit::pin_results $cellname Z $::corner_name]
     set sum 0.0
     foreach level [dict keys [dict get $r levels]] {
         foreach e {rise fall} { set sum [expr {$sum + [dict get $r runs levels $level s1 $e c]}] }
@@ -94,7 +94,7 @@ test written-z-at-s1 {Z's capacitance written at s1 (the mean of its four runs t
     }
     set status {}
     foreach t [list $text $new] {
-        set rows [cinaudit::gate2_rows $cellname $::cn [cell_group $t $cellname]]
+        set rows [cinaudit::gate2_rows $cellname $::corner_name [cell_group $t $cellname]]
         lappend status [lmap row $rows {expr {[lindex $row 1] eq "Z" && [lindex $row 3] eq "scalar" ? [lindex $row 7] : [continue]}}]
     }
     list [expr {$at_s1 < 1e-2}] $status

@@ -44,13 +44,13 @@ foreach input {corners cells rings} {
 set first_unit [dict create]
 set ringed {}
 foreach unit $argv {
-    lassign [split $unit /] nl cn
+    lassign [split $unit /] nl corner_name
     if {[catch {cinaudit::netlist_kit $nl} kit]} {
         puts stderr "bench: unit $unit: $kit\n$usage"
         exit 2
     }
-    if {$cn ni [cinaudit::kit_corners $kit]} {
-        puts stderr "bench: unit $unit: $cn is not a corner of kit $kit (corners: [cinaudit::kit_corners $kit])\n$usage"
+    if {$corner_name ni [cinaudit::kit_corners $kit]} {
+        puts stderr "bench: unit $unit: $corner_name is not a corner of kit $kit (corners: [cinaudit::kit_corners $kit])\n$usage"
         exit 2
     }
     if {[dict exists $cinaudit::kit_rings $kit]} {
@@ -99,10 +99,10 @@ if {[catch {cpu_run "make -B -j$cores [join $first { }]"} cpu_first]} {
 # full run of every unit, the same cache
 set targets {}
 foreach unit $argv {
-    lassign [split $unit /] nl cn
-    lappend targets build/lib/$nl/$cn/excluded.txt reports/$nl/$cn/findings.txt reports/$nl/$cn/histogram.txt
+    lassign [split $unit /] nl corner_name
+    lappend targets build/lib/$nl/$corner_name/excluded.txt reports/$nl/$corner_name/findings.txt reports/$nl/$corner_name/histogram.txt
     if {$unit in $ringed} {
-        lappend targets reports/$nl/$cn/ring.txt
+        lappend targets reports/$nl/$corner_name/ring.txt
     }
 }
 if {[catch {cpu_run "make -j$cores [join $targets { }]"} cpu_all]} {

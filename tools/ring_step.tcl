@@ -22,7 +22,7 @@ if {[llength $argv] != 1} { fail "one ring is needed, got [llength $argv]" }
 set tmax $keys(-tmax)
 if {![string is double -strict $tmax] || !($tmax > 0)} { fail "-tmax '$tmax' is not a time above 0" }
 set name [lindex $argv 0]
-set cn $keys(-corner)
+set corner_name $keys(-corner)
 
 # the ring's whole run at the given maximum step against its figures at the
 # deck's own step
@@ -30,12 +30,12 @@ if {[catch {
     set cinaudit::current_netlist $keys(-netlist)
     foreach f {corners.tcl cells.tcl rings.tcl} { source [file join $root $f] }
     cinaudit::ring $name ring_step
-    set r [cinaudit::ring_results $name $cn]
-    set d [cinaudit::ring_deck $name $cn $tmax]
+    set r [cinaudit::ring_results $name $corner_name]
+    set d [cinaudit::ring_deck $name $corner_name $tmax]
     set rp [dict get $d plan]
-    set where "ring_step $name ($cn, $keys(-netlist), maximum step [cinaudit::num $tmax] s)"
-    set vals [cinaudit::ring_run [dict get $d deck] [dict get $d files] $cn [dict get $d expect] \
-        [file join $root build run $keys(-netlist) $cn ring_step $name] $rp $where]
+    set where "ring_step $name ($corner_name, $keys(-netlist), maximum step [cinaudit::num $tmax] s)"
+    set vals [cinaudit::ring_run [dict get $d deck] [dict get $d files] $corner_name [dict get $d expect] \
+        [file join $root build run $keys(-netlist) $corner_name ring_step $name] $rp $where]
     set period [expr {([dict get $vals ring_b] - [dict get $vals ring_a]) / double([dict get $rp count])}]
     lassign [cinaudit::ring_node_edges $rp $vals $where] mid slew
 } message]} {
@@ -43,7 +43,7 @@ if {[catch {
     exit 1
 }
 
-puts [format "# %s at %s, %s netlists: maximum step %s ps against the ring run's %s ps" $name $cn $keys(-netlist) \
+puts [format "# %s at %s, %s netlists: maximum step %s ps against the ring run's %s ps" $name $corner_name $keys(-netlist) \
     [format %g [expr {$tmax * 1e12}]] [format %g [expr {[dict get $r tmax] * 1e12}]]]
 puts "# node edge slew_ps slew_fine_ps difference_ps difference_pct"
 set worst {0 ""}

@@ -41,17 +41,17 @@ foreach cand $keys(-candidates) {
 # corner and cells
 source [file join $root corners.tcl]
 source [file join $root cells.tcl]
-set cn $keys(-corner)
+set corner_name $keys(-corner)
 if {[catch {
-    cinaudit::corner $cn slew_sweep
+    cinaudit::corner $corner_name slew_sweep
     foreach cellname $argv { cinaudit::cell $cellname slew_sweep }
 } message]} {
     puts stderr $message
     exit 1
 }
-set c [cinaudit::corner $cn]
-set h [dict get $c header]
-set tu [dict get $h time_s]
+set c [cinaudit::corner $corner_name]
+set header [dict get $c header]
+set tu [dict get $header time_s]
 
 # candidates and their held-out slews
 set cands {}
@@ -75,13 +75,13 @@ foreach cellname $argv {
         foreach s $all {
             lappend points [cinaudit::charge_point charge.sp [incr id] $cellname $pin switch \
                 [dict get $p switch] [list [dict get $p output]] [dict get $p sense] $s \
-                [dict get $p load] [dict get $p pull] $cn "sweep [cinaudit::num $s] s"]
+                [dict get $p load] [dict get $p pull] $corner_name "sweep [cinaudit::num $s] s"]
         }
-        set deck [cinaudit::charge_deck gate.sp $cellname $cn [lmap pt $points {dict get $pt text}] \
+        set deck [cinaudit::charge_deck gate.sp $cellname $corner_name [lmap pt $points {dict get $pt text}] \
             [dict create generator slew_sweep what "slew sweep of $pin"]]
-        set vals [cinaudit::run_deck $deck [dict get $cl netlist_file] $cn \
+        set vals [cinaudit::run_deck $deck [dict get $cl netlist_file] $corner_name \
             [concat {*}[lmap pt $points {dict get $pt expect}]] [file join $root build sweep $cellname]]
-        set figs [lmap pt $points {cinaudit::charge_figures $pt $vals $cn "slew_sweep $cellname $pin"}]
+        set figs [lmap pt $points {cinaudit::charge_figures $pt $vals $corner_name "slew_sweep $cellname $pin"}]
         set fig [dict create]
         foreach pt $points f $figs {
             dict set fig [dict get $pt slew] $f
@@ -92,7 +92,7 @@ foreach cellname $argv {
         foreach cand $cands {
             lassign $cand s1 s2 s3 held
             foreach e {rise fall} {
-                lassign [cinaudit::edge_spans $h $e] w1 w2
+                lassign [cinaudit::edge_spans $header $e] w1 w2
                 set c1 [lmap s [list $s1 $s2 $s3] {dict get $fig $s $e c1}]
                 set c2 [lmap s [list $s1 $s2 $s3] {dict get $fig $s $e c2}]
                 foreach s $held {
