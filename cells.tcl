@@ -1,3 +1,4 @@
+# sky130 cells
 define_cell sky130_fd_sc_hd__a2111oi_1
 define_cell sky130_fd_sc_hd__mux4_2
 define_cell sky130_fd_sc_hd__fa_1
@@ -5,7 +6,7 @@ define_cell sky130_fd_sc_hd__xor3_1
 define_cell sky130_fd_sc_hd__nand4b_4
 define_cell sky130_fd_sc_hd__ebufn_8
 
-# ring arcs, each under the state that its pin's written capacitances use
+# sky130 ring arcs
 define_arc sky130_fd_sc_hd__a2111oi_1 A1 Y
 define_arc sky130_fd_sc_hd__mux4_2 S0 X
 define_arc sky130_fd_sc_hd__fa_1 A SUM
@@ -13,7 +14,7 @@ define_arc sky130_fd_sc_hd__xor3_1 A X
 define_arc sky130_fd_sc_hd__nand4b_4 B Y
 define_arc sky130_fd_sc_hd__ebufn_8 A Z
 
-# SG13G2, each standing for a sky130 cell (README)
+# sg13g2 cells
 define_cell sg13g2_a221oi_1 -kit ihp-sg13g2
 define_cell sg13g2_mux4_1 -kit ihp-sg13g2
 define_cell sg13g2_xor2_1 -kit ihp-sg13g2
@@ -21,6 +22,7 @@ define_cell sg13g2_nand4_1 -kit ihp-sg13g2
 define_cell sg13g2_nand3b_1 -kit ihp-sg13g2
 define_cell sg13g2_ebufn_8 -kit ihp-sg13g2
 
+# sg13g2 ring arcs
 define_arc sg13g2_a221oi_1 A1 Y
 define_arc sg13g2_mux4_1 S0 X
 define_arc sg13g2_xor2_1 A X

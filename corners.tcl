@@ -1,3 +1,4 @@
+# sky130
 define_kit sky130A \
     -library sky130_fd_sc_hd \
     -models libs.tech/combined/sky130.lib.spice \
@@ -11,22 +12,25 @@ define_kit sky130A \
     -netlists {plain plain extracted extracted}
 
 # s2 is the median input slew of the corner's ring stages over the rings of
-# both netlists, rounded to 10 ps (make gates checks it against build/rings);
-# s1 and s3 hold every ring slew of the corner with margin, inside the kit's
-# own index (0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss)
-# the ring run that set s2: make all at commit 6c5bf1b (reports/*/CORNER/ring.txt)
-# tt: median 64.71 ps over 164 stage edges, ring slews 20.5 to 479.1 ps
+# both netlists, rounded to 10 ps, and make gates checks it against
+# build/rings. s1 and s3 hold every ring slew of the corner inside the kit's
+# own index (0.01 to 1.5 ns at tt and ff, 0.01 to 5 ns at ss). make all at
+# commit 6c5bf1b gave ring slews of 20.5 to 479.1 ps at tt (164 stage edges),
+# 29.2 to 716.7 ps at ss and 17.4 to 372.6 ps at ff
+
+# tt ring median 64.71 ps
 define_corner tt -kit sky130A -liberty sky130_fd_sc_hd__tt_025C_1v80.lib -models tt \
     -slews {0.015 0.06 0.55}
 
-# ss: median 93.40 ps, ring slews 29.2 to 716.7 ps
+# ss ring median 93.40 ps
 define_corner ss -kit sky130A -liberty sky130_fd_sc_hd__ss_100C_1v60.lib -models ss \
     -slews {0.02 0.09 0.8}
 
-# ff: median 49.18 ps, ring slews 17.4 to 372.6 ps
+# ff ring median 49.18 ps
 define_corner ff -kit sky130A -liberty sky130_fd_sc_hd__ff_n40C_1v95.lib -models ff \
     -slews {0.015 0.05 0.5}
 
+# sg13g2
 define_kit ihp-sg13g2 \
     -library sg13g2_stdcell \
     -models libs.tech/ngspice/models/cornerMOSlv.lib \
@@ -39,11 +43,11 @@ define_kit ihp-sg13g2 \
     -netgen libs.tech/netgen/ihp-sg13g2_setup.tcl \
     -netlists {sg13g2-plain plain}
 
-# The kit names no model section for its Liberty corners, so the sections
-# follow the files' names: typ on mos_tt, fast on mos_ff, slow on mos_ss.
-# Gate 1 and signoff's reference median at each corner show a wrong pick.
-# The slews are a first choice until the SG13G2 rings run: s2 and s3 as
-# sky130's like corner, s1 at 20 ps inside the kit's index (from 18.6 ps).
+# take the model sections from the Liberty files' names (typ on mos_tt, fast
+# on mos_ff, slow on mos_ss), because the kit names none for its corners, and
+# gate 1 and signoff's reference median at each corner show a wrong pick.
+# Until the SG13G2 rings run, the slews are those of sky130's like corner,
+# with s1 at 20 ps inside the kit's index (from 18.6 ps)
 define_corner typ -kit ihp-sg13g2 -liberty sg13g2_stdcell_typ_1p20V_25C.lib -models mos_tt \
     -slews {0.02 0.06 0.55}
 define_corner fast -kit ihp-sg13g2 -liberty sg13g2_stdcell_fast_1p32V_m40C.lib -models mos_ff \

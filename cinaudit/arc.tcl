@@ -1,24 +1,21 @@
 namespace eval cinaudit {
-    # CELL -> {PIN-OUT {pin P out O points N points_at {NETLIST/CORNER N ...}} ...}
+    # arcs by cell and PIN-OUT
     variable arcs
     array set arcs {}
-    # points on each axis of a table at the start, and the most
+    # table points an axis
     variable ARC_POINTS 8
     variable ARC_POINTS_MAX 12
-    # an output that carries its own written capacitance starts its load
-    # index this far above it
+    # first load above own capacitance
     variable ARC_FIRST_ABOVE 0.5e-15
     # the input edge starts here
     variable ARC_START 20e-12
-    # each edge's run stops once the output is this share of VDD from its
-    # far rail; a run that gets no closer within the ramp, this time and
-    # this many output time constants is an error
+    # stop near the far rail
     variable ARC_DONE 0.01
+    # run limit
     variable ARC_LIMIT_FIXED 10e-9
     variable ARC_LIMIT_TAUS 20
-    # maximum step: a share of an output time constant plus a fixed time,
-    # because a slow input still gives a fast output, and no less than a
-    # share of the ramp
+    # size the maximum step from the output's time constant, not from the
+    # ramp alone, because a slow input still gives a fast output
     variable ARC_STEP_SHARE 0.02
     variable ARC_STEP_TIME 20e-12
     variable ARC_STEP_RAMP 0.002
@@ -57,7 +54,7 @@ proc cinaudit::define_arc {args} {
         }
     }
 
-    # the ring's side state must make OUT follow PIN
+    # side state drives OUT
     set p [plan $cellname $pin]
     if {[dict get $p output] ne $out} {
         error "$cmd: $cellname $pin: its switching state drives [dict get $p output], not $out"
@@ -87,7 +84,7 @@ proc cinaudit::arc_points {cellname arc corner_name} {
     return [dict get $d points]
 }
 
-# Liberty condition of a side state, pins in the Liberty's order
+# when condition of a state
 proc cinaudit::state_when {cellname state} {
     set terms {}
     foreach p [dict get [cell $cellname] pins] {
@@ -101,7 +98,7 @@ proc cinaudit::state_when {cellname state} {
     return [join $terms &]
 }
 
-# index_1 and index_2 of the shipped arc of that sense, in Liberty units
+# shipped arc's index span
 proc cinaudit::kit_arc_range {cellname pin out sense corner_name} {
     set lib [dict get [corner $corner_name] liberty]
     set cg [liberty_cell $lib $cellname]
@@ -123,7 +120,7 @@ proc cinaudit::kit_arc_range {cellname pin out sense corner_name} {
     error "$lib: $cellname has no $sense timing group from $pin to $out with a cell_rise table"
 }
 
-# N points from A to B, evenly spaced in log, rounded as written
+# log-spaced index points
 proc cinaudit::log_points {a b n} {
     if {!($a > 0 && $b > $a)} {
         error "log_points: needs 0 < $a < $b"
@@ -138,9 +135,7 @@ proc cinaudit::log_points {a b n} {
     return $out
 }
 
-# the written capacitance of OUT that OpenSTA adds to its net on each output
-# edge, where the library writes one (a three-state output): its rise and
-# fall values where written, else its capacitance
+# output's own written capacitance
 proc cinaudit::arc_output_caps {cellname out corner_name} {
     if {$out ni [measured_pins $cellname]} { return [dict create rise 0.0 fall 0.0] }
     set header [dict get [corner $corner_name] header]
@@ -153,7 +148,7 @@ proc cinaudit::arc_output_caps {cellname out corner_name} {
     return $out
 }
 
-# what the arc's deck measures, indices in SI
+# arc plan, indices in SI
 proc cinaudit::arc_plan {cellname arc corner_name} {
     variable ARC_FIRST_ABOVE
     set d [arc_def $cellname $arc]
@@ -171,8 +166,8 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
     set n [arc_points $cellname $arc $corner_name]
     lassign [kit_arc_range $cellname $pin $out $sense $corner_name] s0 s1 c0 c1
 
-    # OpenSTA adds the output pin's own capacitance of the edge to its net,
-    # so each table's index counts it and the deck's capacitor is the rest
+    # count the output pin's own capacitance in the load index and give the
+    # deck's capacitor the rest, because OpenSTA adds it to the net
     set own [arc_output_caps $cellname $out $corner_name]
     set most [expr {max([dict get $own rise], [dict get $own fall])}]
     if {$most > 0} {
@@ -180,8 +175,7 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
     }
     set i1 [log_points $s0 $s1 $n]
     set i2 [log_points $c0 $c1 $n]
-    # the output's time constant at a load, for the run's step and limit:
-    # the kit's last slew over its last load
+    # output resistance estimate
     return [dict create cell $cellname arc $arc pin $pin out $out state $state sense $sense \
         when [state_when $cellname $state] points $n \
         index_1 [lmap s $i1 {expr {$s * $tu}}] index_2 [lmap c $i2 {expr {$c * $cu}}] \
@@ -189,7 +183,7 @@ proc cinaudit::arc_plan {cellname arc corner_name} {
         r_est [expr {$s1 * $tu / ($c1 * $cu)}]]
 }
 
-# one input edge at a slew into a load
+# one edge's timing
 proc cinaudit::arc_timing {header edge slew load r_est} {
     variable ARC_START
     variable ARC_LIMIT_FIXED
@@ -204,22 +198,20 @@ proc cinaudit::arc_timing {header edge slew load r_est} {
     set times [lmap p [dict get $g p] {num [expr {$ta + $p * $ramp}]}]
     set limit [expr {$ta + $ramp + $ARC_LIMIT_FIXED + $ARC_LIMIT_TAUS * $tau}]
 
-    # two digits, as the pin decks round theirs
+    # two digits, as pin decks
     set tmax [format %.1e [expr {max($ARC_STEP_SHARE * ($ARC_STEP_TIME + $tau), $ARC_STEP_RAMP * $ramp)}]]
     return [dict create ta [num $ta] tstop [num $limit] tmax [num $tmax] edge $g times $times]
 }
 
-# output edge for an input edge
+# output edge for input edge
 proc cinaudit::out_edge {sense in_edge} {
     if {$sense eq "positive_unate"} { return $in_edge }
     return [expr {$in_edge eq "rise" ? "fall" : "rise"}]
 }
 
-# an arc point's bench on the cell's: every input driven, the pin by its
-# ramp and the others at the ring's levels; the arc's output loaded and
-# every other output unloaded; no pull; the integrators shunted, because
-# their capacitors in the step control moved a delay at the largest load by
-# 0.2% (xor3_1 A-X, plain ss) against the arc's deck of its own
+# shunt the integrators on an arc's bench, because their capacitors in the
+# step control moved a delay at the largest load by 0.2% (xor3_1 A-X, plain
+# ss) against the arc's deck of its own
 proc cinaudit::arc_bench {ap load} {
     set cellname [dict get $ap cell]
     set driven [concat [list [dict get $ap pin]] [dict keys [dict get $ap state]]]
@@ -231,7 +223,7 @@ proc cinaudit::arc_bench {ap load} {
     return [dict create driven $driven loads [dict create [dict get $ap out] $load] pulls {} integrate 0]
 }
 
-# each input edge in a run of its own, stopped once the output has switched
+# one run an input edge
 proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
     variable ARC_DONE
     set c [corner $corner_name]
@@ -259,20 +251,20 @@ proc cinaudit::arc_point {tpl ap id slew c_index corner_name} {
             lappend alters [render charge.sp alter [dict create pin [spice_name $p] pwl "0 $lv 1 $lv"]]
         }
 
-        # crossings, the level before the edge and the output's arrival near its far rail
+        # crossings, start level, arrival
         set meas {}
         foreach k {lo mid hi} {
             set share [expr {$k eq "mid" ? [output_share $header $oe] : [dict get $header ${k}_$oe]}]
             set n a${id}_${x}_$k
-            lappend meas [render $tpl cross [dict create name $n node $on volts [num [expr {$share * $vdd}]] edge $oe]]
+            lappend meas [render charge.sp when [dict create name $n node $on volts [num [expr {$share * $vdd}]] edge $oe]]
             lappend expect $n
         }
         set n a${id}_${x}_start
-        lappend meas [render $tpl at [dict create name $n node $on at [dict get $t ta]]]
+        lappend meas [render charge.sp at [dict create name $n node $on at [dict get $t ta]]]
         lappend expect $n
         set done [expr {$oe eq "rise" ? (1 - $ARC_DONE) * $vdd : $ARC_DONE * $vdd}]
         set n a${id}_${x}_done
-        lappend meas [render $tpl cross [dict create name $n node $on volts [num $done] edge $oe]]
+        lappend meas [render charge.sp when [dict create name $n node $on volts [num $done] edge $oe]]
         lappend expect $n
         lappend text [render $tpl point [dict create point $id what "input $ie, slew [num $slew] s, load [num $c_index] F" \
             alters [join $alters \n] node $on op [expr {$oe eq "rise" ? ">" : "<"}] volts [num $done] \
@@ -289,8 +281,7 @@ proc cinaudit::output_share {header edge} {
     return $v
 }
 
-# delays from each input edge's 50% vertex, transitions between the slew
-# thresholds undone by the derate
+# delays and transitions
 proc cinaudit::arc_figures {ap pt vals corner_name where} {
     variable SETTLE_TOL
     set c [corner $corner_name]
@@ -304,7 +295,7 @@ proc cinaudit::arc_figures {ap pt vals corner_name where} {
         set oe [out_edge $sense $ie]
         set t [dict get $pt timing $ie]
 
-        # the output starts at its rail
+        # output starts at its rail
         set start [expr {$oe eq "fall" ? $vdd : 0.0}]
         set v [dict get $vals a${id}_${x}_start]
         if {![settled_ok $v $start $vdd]} {
@@ -326,7 +317,7 @@ proc cinaudit::arc_figures {ap pt vals corner_name where} {
     return $out
 }
 
-# an arc's points on the cell's bench; their ids follow the variable idvar
+# arc points, ids from idvar
 proc cinaudit::arc_part {cellname arc corner_name idvar} {
     upvar 1 $idvar id
     set ap [arc_plan $cellname $arc $corner_name]
@@ -339,7 +330,7 @@ proc cinaudit::arc_part {cellname arc corner_name idvar} {
     return [dict create plan $ap points $points]
 }
 
-# an arc's tables from its points' measures: rows by slew, columns by load
+# tables, rows by slew
 proc cinaudit::arc_tables {part vals corner_name where} {
     set ap [dict get $part plan]
     set tables [dict create]
@@ -377,7 +368,7 @@ proc cinaudit::arc_template_name {n1 n2} {
     return cinaudit_delay_${n1}x$n2
 }
 
-# a timing group for the output pin, in Liberty units
+# timing group in Liberty units
 proc cinaudit::arc_timing_text {r header} {
     set tu [dict get $header time_s]
     set n1 [llength [dict get $r index_1_lib]]
@@ -405,8 +396,7 @@ proc cinaudit::arc_timing_text {r header} {
     return [join $L \n]
 }
 
-# 2-D table lookup as OpenSTA does it: linear in each index between its
-# neighbouring points; a point outside the index is an error, never a clamp
+# 2-D lookup, no clamp
 proc cinaudit::interp2 {xs ys rows x y} {
     if {[llength $rows] != [llength $xs]} {
         error "interp2: [llength $rows] rows for [llength $xs] points of index_1"
@@ -427,13 +417,12 @@ proc cinaudit::interp2 {xs ys rows x y} {
     return $v
 }
 
-# signoff/pending key of a left-out arc, in the form that the locked list
-# allows (brief:arc:*)
+# signoff/pending key of an arc
 proc cinaudit::arc_key {netlist corner_name cellname arc} {
     return "brief:arc:$cellname/$arc/$corner_name/$netlist"
 }
 
-# related pins of the timing groups of OUT in a parsed cell group
+# written arcs, PIN-OUT
 proc cinaudit::written_arcs {cellgroup} {
     set out {}
     foreach pg [lib_groups [lindex $cellgroup 3] pin] {
@@ -444,11 +433,7 @@ proc cinaudit::written_arcs {cellgroup} {
     return $out
 }
 
-# the written library against the arc rows of signoff/pending: a written
-# arc must not stand there and a ring arc left out of a written cell must;
-# a row of an arc that is not defined, or of a cell or corner with no
-# library, must be removed. PRESENT maps each cell in the library to its
-# parsed group.
+# library against signoff/pending arcs
 proc cinaudit::arc_rule_problems {netlist corner_name written present pending} {
     variable cell_order
     set problems {}
@@ -485,7 +470,7 @@ proc cinaudit::arc_rule_problems {netlist corner_name written present pending} {
     return [list $problems $lines]
 }
 
-# grid and index span of an arc's results, in the Liberty's units
+# grid line of an arc
 proc cinaudit::arc_grid_line {r header} {
     set i1 [dict get $r index_1_lib]
     set i2 [dict get $r index_2_lib]

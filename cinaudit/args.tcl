@@ -2,7 +2,7 @@ namespace eval cinaudit {
     variable version 0.1
 }
 
-# leaves only the positional arguments in ARGS_VAR
+# positionals left in ARGS_VAR
 proc cinaudit::parse_key_args {cmd args_var keys_var keys flags_var flags} {
     upvar 1 $args_var argv $keys_var kv $flags_var fv
     array set kv {}
@@ -62,13 +62,23 @@ proc cinaudit::check_pin_values {cmd arg pairs pins} {
     return $pairs
 }
 
-# CELL -corner CORNER of a command that characterises a cell
+# a cell command's arguments
 proc cinaudit::cell_command_args {cmd arglist} {
+    variable current_netlist
     parse_key_args $cmd arglist keys {-corner} flags {}
     check_argc $cmd $arglist 1 CELL
     set cellname [lindex $arglist 0]
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    corner $keys(-corner) $cmd
+    set corner_kit [dict get [corner $keys(-corner) $cmd] kit]
+
+    # cell, netlist and corner kits
+    set cell_kit [cell_kit $cellname]
+    if {$cell_kit ne ""} {
+        netlist_kit_check $cmd $cellname $cell_kit $current_netlist
+        if {$corner_kit ne $cell_kit} {
+            error "$cmd: $cellname is a cell of kit $cell_kit, and corner $keys(-corner) is a corner of kit $corner_kit"
+        }
+    }
     cell $cellname $cmd
     return [list $cellname $keys(-corner)]
 }

@@ -2,13 +2,15 @@ namespace eval cinaudit {
     variable cells
     variable cell_order {}
     variable current_netlist plain
-    # netlists/NETLIST/CELL.spice root, moved by tests to their cases
+    # netlist root, set by tests
     variable netlist_root ""
     variable lef_text
-    # every kit's cells in the order of cells.tcl, defined or not
+    # every kit's cells, in order
     variable kit_cells [dict create]
-    # names only, no netlist read (cinaudit list)
+    # cinaudit list: no netlist read
     variable listing 0
+    # inputs of listed cells
+    variable listed_inputs [dict create]
     array set cells {}
     array set lef_text {}
 }
@@ -20,7 +22,7 @@ proc cinaudit::netlist_file {cell netlist} {
     return [file join $base $netlist $cell.spice]
 }
 
-# the lines between MACRO CELL and END CELL
+# lines of MACRO CELL
 proc cinaudit::lef_macro {lef cell} {
     variable lef_text
     if {![info exists lef_text($lef)]} {
@@ -51,7 +53,7 @@ proc cinaudit::lef_area {lef cell} {
     return [expr {$width * $height}]
 }
 
-# supply pins of a macro as pg_pin dicts, each its own voltage name
+# a macro's supply pins
 proc cinaudit::lef_pg_pins {lef cell} {
     set out {}
     set pin ""
@@ -88,6 +90,7 @@ proc cinaudit::define_cell {args} {
     variable current_netlist
     variable kit_cells
     variable listing
+    variable listed_inputs
     set cmd define_cell
     parse_key_args $cmd args keys {-netlist -lef -corner -kit} flags {}
     check_argc $cmd $args 1 "a cell name"
@@ -98,22 +101,37 @@ proc cinaudit::define_cell {args} {
         error "$cmd: $cell: no corner defined yet; define_corner comes first (corners.tcl)"
     }
 
-    # another kit's cell is only listed, because its netlists are not this one's
+    # kit and corner
     set kitname [expr {[info exists keys(-kit)] ? $keys(-kit) : [dict get [corner [lindex $corner_order 0]] kit]}]
     set kit [kit $kitname $cmd]
     if {![llength [kit_corners $kitname]]} {
         error "$cmd: $cell: kit $kitname has no corner defined"
     }
+    set c [corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex [kit_corners $kitname] 0]}] $cmd]
+    if {[dict get $c kit] ne $kitname} {
+        error "$cmd: $cell is a cell of kit $kitname, and corner [dict get $c name] is a corner of kit [dict get $c kit]"
+    }
+    set lib [dict get $c liberty]
+
+    # listed cell in its Liberty
+    if {$listing} {
+        if {[catch {liberty_cell $lib $cell} group]} {
+            error "$cmd: unknown cell '$cell': not in $lib"
+        }
+        dict set listed_inputs $cell [lmap p [liberty_pins $group] {
+            expr {[dict get $p direction] eq "input" ? [dict get $p name] : [continue]}
+        }]
+    }
     if {![dict exists $kit_cells $kitname] || $cell ni [dict get $kit_cells $kitname]} {
         dict lappend kit_cells $kitname $cell
     }
+
+    # list another kit's cell only, because its netlists are not this one's
     if {$listing || [netlist_kit $nlkind] ne $kitname} {
         return $cell
     }
 
-    # Liberty, netlist and LEF
-    set c [corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex [kit_corners $kitname] 0]}] $cmd]
-    set lib [dict get $c liberty]
+    # cell group, netlist and LEF
     set nlfile [netlist_file $cell $nlkind]
     if {[catch {liberty_cell $lib $cell} group]} {
         error "$cmd: unknown cell '$cell': not in $lib[expr {[file exists $nlfile] ? "" : ", and no netlist $nlfile"}]"
@@ -129,8 +147,8 @@ proc cinaudit::define_cell {args} {
         error "$cmd: $cell: $area"
     }
 
-    # supplies from the pg_pin groups, else from the LEF where the header
-    # has no voltage_map
+    # take the supplies from the pg_pin groups, else from the LEF where the
+    # header has no voltage_map
     set pins [liberty_pins $group]
     set pg [lmap p [liberty_pg_pins $group] {dict set p source liberty}]
     set ports [dict get $nl ports]
@@ -206,8 +224,9 @@ proc cinaudit::define_cell {args} {
     return $cell
 }
 
-# each supply pin's voltage at a corner: the header's voltage_map where it
-# has one, else the LEF's power pins at nom_voltage and ground pins at 0 V
+# each supply pin's voltage at a corner comes from the header's voltage_map
+# where it has one, else the LEF's power pins are at nom_voltage and its
+# ground pins at 0 V
 proc cinaudit::supply_volts {cellname corner_name} {
     set cl [cell $cellname]
     set c [corner $corner_name]
@@ -230,7 +249,7 @@ proc cinaudit::supply_volts {cellname corner_name} {
     return $out
 }
 
-# a cell listed in cells.tcl but not read: another kit's, or any while listing
+# listed but not read
 proc cinaudit::listed_elsewhere {name} {
     variable cells
     if {[info exists cells($name)]} { return 0 }
@@ -261,7 +280,24 @@ proc cinaudit::cell_pin {cell pin cmd} {
     error "$cmd: $cell has no pin '$pin' (pins: [lmap p [dict get $c pins] {dict get $p name}])"
 }
 
-# the cell, once PIN is known to be one of its inputs
+# a ring stage's pin must be an input of its cell. Another kit's cell that
+# was not read is left to cinaudit list and to its own kit's commands
+proc cinaudit::stage_pin_check {cmd ring stage cellname pin} {
+    variable cells
+    variable listed_inputs
+    if {[info exists cells($cellname)]} {
+        set inputs [dict get $cells($cellname) inputs]
+    } elseif {[dict exists $listed_inputs $cellname]} {
+        set inputs [dict get $listed_inputs $cellname]
+    } else {
+        return
+    }
+    if {$pin ni $inputs} {
+        error "$cmd: $ring: stage $stage ($cellname $pin): $cellname has no input $pin (inputs: $inputs)"
+    }
+}
+
+# cell of an input pin
 proc cinaudit::input_pin {cell pin cmd} {
     set c [cell $cell $cmd]
     cell_pin $cell $pin $cmd

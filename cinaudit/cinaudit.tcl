@@ -6,7 +6,7 @@ namespace eval cinaudit {
         define_arc define_ring char_ring
 }
 
-foreach f {args liberty logic sensitise kit netlist extract cell deck pincap arc ring sta model grid stats fragment methods findings report gates release period} {
+foreach f {args liberty logic sensitise kit netlist extract cell deck pincap arc ring sta model grid stats fragment methods findings report gates release gate3 ring_report} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 

@@ -6,7 +6,7 @@ namespace eval cinaudit {
     array set file_sha {}
 }
 
-# blocks start at a "*@ NAME" line
+# template blocks by name
 proc cinaudit::template_blocks {name} {
     variable template_cache
     variable root
@@ -40,7 +40,7 @@ proc cinaudit::template_blocks {name} {
     return $template_cache($name)
 }
 
-# every placeholder needs a value and every value a placeholder
+# placeholders and values must match
 proc cinaudit::render {template block values} {
     set blocks [template_blocks $template]
     if {![dict exists $blocks $block]} {
@@ -132,7 +132,7 @@ proc cinaudit::cache_dir {} {
 
 # give every run folder the kit's set and osdi lines and one thread, because
 # ngspice reads the .spiceinit of the folder it runs in. $PDK is written as
-# the kit's own name, because a shell of another kit sets it to that kit.
+# the kit's own name, because a shell of another kit sets it to that kit
 proc cinaudit::spiceinit_text {kit} {
     set f [open [dict get $kit spiceinit] r]
     set lines {}
@@ -152,7 +152,7 @@ proc cinaudit::spiceinit_text {kit} {
     return "* written by cinaudit from the kit's [file tail [dict get $kit spiceinit]], with one thread\n[join $lines \n]\n"
 }
 
-# the files that the osdi lines of a .spiceinit text load, through $PDK_ROOT
+# osdi files of a .spiceinit
 proc cinaudit::osdi_files {init} {
     set out {}
     foreach l [split $init \n] {
@@ -180,7 +180,7 @@ proc cinaudit::write_atomic {file text} {
     file rename -force $tmp $file
 }
 
-# other lines are an error only when strict
+# name = value lines
 proc cinaudit::parse_meas_text {text where strict} {
     set out [dict create]
     foreach l [split $text \n] {
@@ -197,7 +197,7 @@ proc cinaudit::parse_meas_text {text where strict} {
     return $out
 }
 
-# log lines that void the run
+# lines that void a run
 proc cinaudit::log_errors {text} {
     set bad {}
     foreach l [split $text \n] {
@@ -208,8 +208,7 @@ proc cinaudit::log_errors {text} {
     return $bad
 }
 
-# key a model file by its path below $PDK_ROOT, so that the key does not
-# change with where the kit is installed
+# model path below $PDK_ROOT
 proc cinaudit::model_key_path {kroot file} {
     set file [path_lexical $file]
     set kroot [path_lexical $kroot]
@@ -220,8 +219,7 @@ proc cinaudit::model_key_path {kroot file} {
 }
 
 namespace eval cinaudit {
-    # scale every step and maximum step by this on the one rerun of a deck
-    # that ngspice stops with 'Timestep too small'
+    # step scale on a rerun
     variable RETRY_STEP 0.8
 }
 
@@ -258,7 +256,7 @@ proc cinaudit::retry_deck {deck why} {
 # run a deck that ngspice stops with 'Timestep too small' once more with a
 # smaller step, because such a stop was seen at one ramp vertex that a
 # slightly different step runs through. KEY.stop records the stop so that
-# later runs go straight to the second deck.
+# later runs go straight to the second deck
 proc cinaudit::run_deck {deck netlists corner_name expect rundir} {
     set key [deck_key $deck $netlists $corner_name]
     set stop [file join [cache_dir] $key.stop]
@@ -278,7 +276,7 @@ proc cinaudit::run_deck {deck netlists corner_name expect rundir} {
     return [run_deck_once $again $netlists $corner_name $expect $rundir]
 }
 
-# one deck from the cache or ngspice
+# one deck, cached or run
 proc cinaudit::run_deck_once {deck netlists corner_name expect rundir} {
     set c [corner $corner_name run_deck]
     set kit [kit [dict get $c kit] run_deck]
@@ -293,7 +291,7 @@ proc cinaudit::run_deck_once {deck netlists corner_name expect rundir} {
         set f [open $meas r]
         set text [read $f]
         close $f
-        # a whole file ends with its measure count
+        # closing count line
         set lines [split [string trimright $text \n] \n]
         if {[string index $text end] ne "\n"
             || ![regexp {^# end of ([0-9]+) measures$} [lindex $lines end] -> count]
@@ -330,8 +328,9 @@ proc cinaudit::run_deck_once {deck netlists corner_name expect rundir} {
     close $f
 
     # log and measures
-    # name a transient stop first, because run_deck retries on it
     set bad [log_errors $text]
+
+    # name a transient stop first, because run_deck retries on it
     set stops [lsearch -all -inline $bad {*Timestep too small*}]
     set bad [concat $stops [lsearch -all -inline -not $bad {*Timestep too small*}]]
     if {$rc} {
@@ -358,7 +357,7 @@ proc cinaudit::run_deck_once {deck netlists corner_name expect rundir} {
     return $keep
 }
 
-# ngspice cost for make bench, with the transient rate when asked
+# ngspice cost of a log
 proc cinaudit::log_cost {text where {rate 0}} {
     set circuits 0
     set elapsed {}
@@ -441,10 +440,7 @@ proc cinaudit::log_cost {text where {rate 0}} {
     return $sum
 }
 
-# a deck's kind from its title line, for make bench: this tree's pins
-# process, gate runs with the ring arcs, gate runs at the ring slews and
-# rings, and the kinds of a tree with one deck a pin, gate runs alone and
-# an arc alone, so that a bench of such a tree reads its decks too
+# deck kind from its title
 proc cinaudit::deck_kind {title} {
     if {![regexp {^\* cinaudit deck: (.*) template (\S+)$} $title -> body tpl]} {
         error "not a cinaudit deck title: '$title'"
@@ -471,7 +467,7 @@ proc cinaudit::deck_kind {title} {
     error "a deck title of no known kind: '$title'"
 }
 
-# children's cpu seconds from bash times
+# cpu seconds from bash times
 proc cinaudit::times_cpu {text} {
     set lines [split [string trim $text] \n]
     if {[llength $lines] != 2} {

@@ -19,7 +19,7 @@ proc cinaudit::magic_version {} {
     return $magic_version
 }
 
-# magic on a copy of the layout
+# magic on a layout copy
 proc cinaudit::extract_raw {kit cell view dir} {
     variable root
     global env
@@ -31,6 +31,8 @@ proc cinaudit::extract_raw {kit cell view dir} {
     file delete -force $dir
     file mkdir $dir
     file copy $mag [file join $dir $cell.mag]
+
+    # magic in the copy's folder
     set script [file join $root extract extract.tcl]
     set env(CINAUDIT_CELL) $cell
     set env(CINAUDIT_VIEW) $view
@@ -39,6 +41,8 @@ proc cinaudit::extract_raw {kit cell view dir} {
     set rc [catch {exec env HOME=[pwd] magic -dnull -noconsole -rcfile [dict get $kit magicrc] $script \
                        < /dev/null > magic.log 2>@1} msg]
     cd $here
+
+    # log and outputs
     set log [file join $dir magic.log]
     set text [expr {[file readable $log] ? [read_file_text $log] : ""}]
     set last [string trim [lindex [split [string trim $text] \n] end]]
@@ -61,7 +65,7 @@ proc cinaudit::read_file_text {file} {
     return $t
 }
 
-# generator line, port order, node names
+# head, ports and node names
 proc cinaudit::extracted_text {raw cell ports view} {
     variable HASH_SUB
     set lines [split [string trimright $raw \n] \n]
@@ -152,11 +156,7 @@ proc cinaudit::extract_cell {kit cell ports view file} {
     set dir [file join $root build extract $view $cell]
     set text [extracted_text [extract_raw $kit $cell $view $dir] $cell $ports $view]
     file mkdir [file dirname $file]
-    set tmp $file.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $file
+    write_atomic $file $text
     return $file
 }
 
@@ -209,6 +209,7 @@ proc cinaudit::lvs_check {kit cell kitports netlist dir} {
     require_tool netgen
     file delete -force $dir
     file mkdir $dir
+
     # check the port order here, because netgen does not compare it
     set ours [read_netlist $netlist $cell]
     set ports [dict get $ours ports]
@@ -218,11 +219,15 @@ proc cinaudit::lvs_check {kit cell kitports netlist dir} {
         }
         return "ports: port [expr {$i + 1}] is '[lindex $ports $i]', the kit's is '[lindex $kitports $i]' (ports {$ports}, kit {$kitports})"
     }
+
+    # netlist without capacitors
     set lvsnet [file join $dir $cell.spice]
     set f [open $lvsnet w]
     puts $f "* $cell from $netlist, capacitors dropped"
     puts $f [join [device_lines [read_file_text $netlist]] \n]
     close $f
+
+    # netgen
     set out [file join $dir lvs.out]
     set rc [catch {exec env HOME=[file normalize $dir] netgen -batch lvs "$lvsnet $cell" \
                        "[dict get $kit spice] $cell" [dict get $kit netgen] $out \
@@ -254,7 +259,7 @@ proc cinaudit::lvs_difference {report} {
         set l [lindex $lines $i]
         if {[regexp {\*\*Mismatch\*\*|delta=|do not match|has no match|no matching} $l]} {
             set what [regsub -all {\s+} [string trim $l] { }]
-            # a property line's devices stand on the line above
+            # devices from the line above
             if {[string match *delta=* $l]} {
                 set what "[string trim [lindex $lines [expr {$i - 1}]]] $what"
             }

@@ -3,9 +3,9 @@ namespace eval cinaudit {
     variable OVER_BOUND [dict create plain 0.25 extracted 0.10]
     # edge_order split, share of capacitance
     variable EDGE_ORDER_MIN 0.02
-    # mean_mismatch against rise and fall mean
+    # mean_mismatch share of mean
     variable MEAN_MISMATCH 0.01
-    # slew_sensitive range, share of s2 value
+    # slew_sensitive share of s2
     variable SLEW_SENSITIVE 0.10
     # miller_dominated share of switching value
     variable MILLER_DOMINATED 0.20
@@ -15,7 +15,7 @@ proc cinaudit::ff {x} { return [format %.4f [expr {$x * 1e15}]] }
 proc cinaudit::pct {x} { return [format %+.2f [expr {$x * 100.0}]] }
 proc cinaudit::share {x} { return "[format %g [expr {$x * 100.0}]]%" }
 
-# shipped_fF and error_pct of a line; n/a where the value is not the kind's
+# shipped_fF and error_pct columns
 proc cinaudit::shipped_columns {ship kind m own} {
     if {!$own || ![dict exists $ship $kind]} {
         return {n/a n/a}
@@ -96,8 +96,7 @@ proc cinaudit::pin_findings {cellname pin ship r netlist} {
         }
     }
 
-    # methods_disagree, the same window; the line gives the written value of
-    # the edge's kind and names the run when it is one level's
+    # methods_disagree
     foreach row [methods_rows $cellname $pin $r] {
         if {![methods_disagree [dict get $row d]]} continue
         set e [dict get $row edge]
@@ -169,7 +168,7 @@ proc cinaudit::write_findings {args} {
     return [llength $lines]
 }
 
-# hash of corners.tcl, cells.tcl and the results files
+# hash of the inputs
 proc cinaudit::inputs_hash {corner_name} {
     variable cell_order
     variable root

@@ -40,7 +40,7 @@ proc cinaudit::char_cell {args} {
     lassign [cell_command_args $cmd $args] cellname corner_name
     set nl [dict get [cell $cellname] netlist]
 
-    # every pin in one ngspice process
+    # all pins, one process
     set all [char_pins $cellname [measured_pins $cellname] $corner_name $cmd]
     dict for {pin r} $all {
         set results($cellname,$pin,$corner_name) $r
@@ -58,7 +58,7 @@ proc cinaudit::char_cell {args} {
     return $all
 }
 
-# from memory, else from the results file
+# cached, else the results file
 proc cinaudit::pin_results {cellname pin corner_name} {
     variable results
     if {![info exists results($cellname,$pin,$corner_name)]} {
@@ -93,8 +93,7 @@ proc cinaudit::write_fragment {args} {
     set L {}
     lappend L "        pin (\"$pin\") \{"
     if {[dict get $r bench] eq "disabled"} {
-        # a three-state output keeps its function; its capacitance is the
-        # mean of both edges at every level with the driver disabled
+        # three-state output, driver disabled
         lappend L "            direction : \"[dict get $pd direction]\";"
         lappend L "            function : \"[dict get $pd function]\";"
         lappend L "            three_state : \"[dict get $pd three_state]\";"
@@ -151,7 +150,7 @@ proc cinaudit::write_fragment {args} {
     return $file
 }
 
-# units, thresholds and conditions from the shipped header
+# library header
 proc cinaudit::library_header {corner_name netlist {arc_grids {}}} {
     variable defined_attributes
     variable cell_order
@@ -188,7 +187,7 @@ proc cinaudit::library_header {corner_name netlist {arc_grids {}}} {
         lappend L "        tree_type : \"[dict get $header oc_tree_type]\";"
     }
     lappend L "    \}"
-    # the shipped voltage_map, else one from the cells' LEF supplies
+    # voltage_map, else LEF supplies
     set vmap [dict get $header voltage_map]
     if {![llength $vmap]} {
         foreach cellname $cell_order {
@@ -231,8 +230,7 @@ proc cinaudit::template_points {n} {
     return [join $out ", "]
 }
 
-# cell group around the pin fragments, area from the LEF
-# ARCS maps an output pin to the timing groups written into it
+# cell group around the fragments
 proc cinaudit::cell_text {cellname corner_name {arcs {}}} {
     set cl [cell $cellname]
     set nl [dict get $cl netlist]
@@ -299,7 +297,7 @@ proc cinaudit::merge_library {args} {
     set out [expr {[info exists keys(-o)] ? $keys(-o) : [build_path lib $nl $corner_name cinaudit.lib]}]
     set ex [file join [file dirname $out] excluded.txt]
 
-    # cells that pass gate 2, with their ring arcs but those listed
+    # cells that pass gate 2
     set pending [read_pending]
     set keep {}
     set left {}
@@ -336,7 +334,7 @@ proc cinaudit::merge_library {args} {
         lappend grids {*}$grids_here
     }
 
-    # a corner that misses gate 1 has no library
+    # gate 1 and excluded.txt
     lassign [gate1 $corner_name $nl] med count bar g1
     set E {}
     lappend E "# corner $corner_name, $nl netlists: [expr {$g1 ? "written" : "left out"}] by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"

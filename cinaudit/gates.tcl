@@ -1,5 +1,5 @@
 namespace eval cinaudit {
-    # gate 1 median bar per netlist
+    # gate 1 median bars
     variable KIT_MEDIAN_BAR [dict create plain 0.25 extracted 0.10]
     # gate 2 bounds
     variable HELDOUT_REL 0.05
@@ -28,9 +28,7 @@ proc cinaudit::scalar_ok {written direct} {
     return [expr {abs($written - $direct) <= $SCALAR_REL * $direct}]
 }
 
-# gate 2's direct runs of a pin at the slews, on the pin's own bench: each
-# level of a disabled driver, or the switching state and, with s2hold, the
-# hold state at s2; their ids follow the variable idvar
+# a pin's gate 2 runs
 proc cinaudit::gate_points {cellname pin corner_name slews s2hold idvar} {
     upvar 1 $idvar id
     set tpl charge.sp
@@ -59,7 +57,7 @@ proc cinaudit::gate_points {cellname pin corner_name slews s2hold idvar} {
     return $points
 }
 
-# pin -> {kind slew_s rise_F fall_F} of each point
+# gate 2 rows by pin
 proc cinaudit::gate_rows_of {points vals corner_name where} {
     set out [dict create]
     foreach pt $points {
@@ -70,8 +68,7 @@ proc cinaudit::gate_rows_of {points vals corner_name where} {
     return $out
 }
 
-# the cell's second process, after its pins: gate 2's direct runs at the
-# held-out slews of the final grids and at s2, and the cell's ring arcs
+# second process of a cell
 proc cinaudit::char_gate {args} {
     set cmd char_gate
     lassign [cell_command_args $cmd $args] cellname corner_name
@@ -108,8 +105,8 @@ proc cinaudit::char_gate {args} {
     return $out
 }
 
-# after the rings: gate 2's direct runs at the slews the rings gave the
-# cell's pins, in a process of their own; no deck where no ring uses the cell
+# write the file even where no ring uses the cell and no deck runs, because
+# make expects one for every cell
 proc cinaudit::char_ring_gate {args} {
     set cmd char_ring_gate
     lassign [cell_command_args $cmd $args] cellname corner_name
@@ -205,7 +202,7 @@ proc cinaudit::written_pin {pingroup header} {
     return $w
 }
 
-# row: cell pin edge kind slew_ns model_fF direct_fF status error_pct
+# a cell's gate 2 rows
 proc cinaudit::gate2_rows {cellname corner_name cellgroup} {
     set c [corner $corner_name]
     set header [dict get $c header]
@@ -251,7 +248,7 @@ proc cinaudit::gate2_rows {cellname corner_name cellgroup} {
                 lappend rows [gate_row $cellname $pin $e $kind $s $m $d [heldout_ok $m $d] $header]
             }
 
-            # scalar at s2, on a disabled driver only where the shipped pin has it
+            # check a disabled driver's edge scalar at s2 only where the shipped pin has one
             if {[dict get $r bench] eq "disabled"} {
                 set has [dict exists [shipped_caps $corner_name $cellname $pin] ${e}_capacitance]
                 if {$has && ![dict exists $w ${e}_capacitance]} {
@@ -305,7 +302,7 @@ proc cinaudit::gate_row {cellname pin e kind s m d ok header} {
         [expr {$ok ? "pass" : "fail"}] [format %+.2f [expr {100.0 * ($m - $d) / $d}]]]
 }
 
-# pins outside the bound at the full grid
+# probes unmet at full grid
 proc cinaudit::unmet_probes {corner_name header} {
     variable cell_order
     set out {}
@@ -320,7 +317,7 @@ proc cinaudit::unmet_probes {corner_name header} {
     return $out
 }
 
-# worst row, ties to the first in order
+# worst row, ties to first
 proc cinaudit::gate2_worst {rows} {
     set items [dict create]
     set byname [dict create]
@@ -421,6 +418,26 @@ proc cinaudit::read_pending {} {
     return $out
 }
 
+# s2 by the rings' rule
+proc cinaudit::s2_rule {corner_name} {
+    variable ring_order
+    set c [corner $corner_name]
+    set tu [dict get $c header time_s]
+    set s2 [lindex [dict get $c slews] 1]
+
+    # no ring yet
+    if {![llength $ring_order]} {
+        return [list 1 [format "s2 rule: kit %s has no ring yet (rings.tcl), so s2 %g ns is the first choice of corners.tcl" \
+            [dict get $c kit] [expr {$s2 / $tu}]]]
+    }
+    set rs [ring_s2 $corner_name]
+    set ok [expr {abs($s2 - [dict get $rs s2]) <= 1e-6 * $s2}]
+    set line [format "s2 rule: median input slew of the %s ring stages over the netlists %s %.2f ps (%d slews), rounded to 10 ps %.0f ps; s2 %g ns: %s" \
+        $corner_name [join [dict get [kit [dict get $c kit]] netlists] " and "] [expr {[dict get $rs median] * 1e12}] [dict get $rs count] [expr {[dict get $rs s2] * 1e12}] \
+        [expr {$s2 / $tu}] [expr {$ok ? "pass" : "FAIL, set s2 of corner $corner_name to the rounded median in corners.tcl"}]]
+    return [list $ok $line]
+}
+
 proc cinaudit::run_gates {args} {
     variable cell_order
     variable current_netlist
@@ -439,7 +456,7 @@ proc cinaudit::run_gates {args} {
     set R {}
     lappend R "# gates of cinaudit (make gates), corner $corner_name, $nl netlists, [ngspice_version]"
 
-    # gate 1, corner written or left out
+    # gate 1, written or not
     lassign [gate1 $corner_name $nl] med count bar g1
     set present [dict create]
     set rows_of [dict create]
@@ -448,8 +465,7 @@ proc cinaudit::run_gates {args} {
             error "$cmd: no written library $libfile"
         }
         lappend R "# written library: $libname"
-        set lib [lindex [lib_groups [lib_parse [lib_read_file $libfile] $libfile] library] 0]
-        foreach g [lib_groups [lindex $lib 3] cell] { dict set present [lindex $g 2 0] $g }
+        set present [lib_cells [lib_read_library $libfile]]
     } else {
         lappend R "# no written library: gate 1 leaves the corner out; gate 2 reads each cell's fragments"
         if {[file exists $libfile]} {
@@ -535,7 +551,8 @@ proc cinaudit::run_gates {args} {
         set ok 0
         lappend R "ring arc FAIL: $pr"
     }
-    # gate 3, and s2 by the rings' rule
+
+    # gate 3 and s2 rule
     set arcs [dict create]
     dict for {cellname g} $present { dict set arcs $cellname [written_arcs $g] }
     lassign [gate3 $nl $corner_name $pending [ring_status $nl $corner_name $g1 $med $arcs]] g3 lines

@@ -3,14 +3,14 @@ namespace eval cinaudit {
     variable REFINE_REL 0.025
     variable REFINE_ABS 0.025e-15
     variable GRID_MAX 9
-    # probes at every eighth of each base interval
+    # probes per base interval
     variable PROBE_PARTS 8
-    # held-out shares of each interval: 0.3 and 0.7 of one to eight eighths
-    # never land on an eighth, where 0.8 of five would
+    # take held-out slews at 0.3 and 0.7 of each interval, because neither
+    # share of one to eight eighths lands on an eighth (0.8 of five would)
     variable HELDOUT_SHARES {0.3 0.7}
 }
 
-# {label slew share} at every eighth of each interval
+# probe at every eighth
 proc cinaudit::grid_probes {base} {
     variable PROBE_PARTS
     set out {}
@@ -39,7 +39,7 @@ proc cinaudit::refine_ok {model direct} {
     return [expr {abs($model - $direct) <= [refine_bound $direct]}]
 }
 
-# {label edges score} per probe, the score being the worst miss over the bound
+# probe scores against bound
 proc cinaudit::probe_misses {grid slew_of figs spans probes} {
     set xs [lmap l $grid {dict get $slew_of $l}]
     set out {}
@@ -106,8 +106,7 @@ proc cinaudit::refine_grid {base figs spans} {
         }
     }
 
-    # the greatest miss joins, the lower slew on a tie, and the rest are
-    # read again against the grown grid
+    # greatest miss joins first
     set left $probes
     set decided [dict create]
     set step 0
@@ -131,7 +130,7 @@ proc cinaudit::refine_grid {base figs spans} {
         set left [lsearch -all -inline -not -exact -index 0 $left $label]
     }
 
-    # probes left out, read against the final grid
+    # probes left out
     set n [llength $grid]
     set worst ""
     foreach r $read {
@@ -169,7 +168,7 @@ proc cinaudit::slew_among {s slews} {
     return ""
 }
 
-# gate 2 slews inside the final grid
+# held-out slews of a grid
 proc cinaudit::heldout_slews {grid probes extra} {
     variable HELDOUT_SHARES
     set out {}

@@ -44,11 +44,11 @@ proc cinaudit::define_kit {args} {
             error "$cmd: $name: $key: no such file $path"
         }
         dict set k [string range $key 1 end] $path
-        # as decks write it, through $PDK_ROOT
+        # deck form, through $PDK_ROOT
         dict set k [string range $key 1 end]_deck "\$PDK_ROOT/$name/$v"
     }
 
-    # netlist names and kinds, each name owned by one kit
+    # netlist names and kinds
     set nls $keys(-netlists)
     if {![llength $nls] || [llength $nls] % 2} {
         error "$cmd: $name: -netlists needs name and kind pairs, got '$nls'"
@@ -79,7 +79,15 @@ proc cinaudit::netlist_of {nl {cmd netlist}} {
 
 proc cinaudit::netlist_kind {nl} { return [dict get [netlist_of $nl] kind] }
 
-# the kind whose bars a netlist takes; a bare kind stands for itself
+# cell kit against netlist kit
+proc cinaudit::netlist_kit_check {cmd cellname kitname nl} {
+    set nlkit [netlist_kit $nl]
+    if {$nlkit ne $kitname} {
+        error "$cmd: $cellname is a cell of kit $kitname, whose netlists are [join [dict get [kit $kitname $cmd] netlists] {, }]; netlist $nl is one of kit $nlkit"
+    }
+}
+
+# the kind whose bars a netlist takes, or a bare kind itself
 proc cinaudit::limit_kind {nl} {
     variable netlists
     if {[info exists netlists($nl)]} { return [dict get $netlists($nl) kind] }
@@ -87,7 +95,7 @@ proc cinaudit::limit_kind {nl} {
 }
 proc cinaudit::netlist_kit {nl} { return [dict get [netlist_of $nl] kit] }
 
-# corners of a kit, in the order of corners.tcl
+# a kit's corners in order
 proc cinaudit::kit_corners {kitname} {
     variable corner_order
     return [lmap corner_name $corner_order {
@@ -116,7 +124,7 @@ proc cinaudit::define_corner {args} {
         }
     }
 
-    # Liberty header
+    # the corner's Liberty header
     set k [kit $keys(-kit) $cmd]
     if {[info exists corners($name)] && [dict get $corners($name) kit] ne $keys(-kit)} {
         error "$cmd: $name is already a corner of kit [dict get $corners($name) kit]"
@@ -135,7 +143,7 @@ proc cinaudit::define_corner {args} {
         error "$cmd: $name: -models: $closure"
     }
 
-    # slews in the Liberty time unit
+    # slews in Liberty time units
     set tu [dict get $header time_s]
     set slews {}
     foreach s $keys(-slews) {
@@ -149,7 +157,7 @@ proc cinaudit::define_corner {args} {
         error "$cmd: $name: -slews must rise: $keys(-slews)"
     }
 
-    # extra held-out slews, off the grid and its probes
+    # extra held-out slews
     set held {}
     if {[info exists keys(-heldout)]} {
         set probes [lmap pr [grid_probes $slews] {lindex $pr 1}]
@@ -182,7 +190,7 @@ proc cinaudit::corner {name {cmd corner}} {
     return $corners($name)
 }
 
-# every file that .lib FILE SECTION pulls in, in reading order
+# files of a .lib section
 proc cinaudit::model_closure {file section} {
     set seen {}
     set walked {}
@@ -190,7 +198,7 @@ proc cinaudit::model_closure {file section} {
     return $seen
 }
 
-# . and .. taken out without reading the file system
+# . and .. taken out
 proc cinaudit::path_lexical {path} {
     set out {}
     foreach part [file split $path] {

@@ -3,20 +3,29 @@ namespace eval cinaudit {
     variable lib_header    ;# file -> header dict
 }
 
-proc cinaudit::lib_read_file {file} {
+# pass fresh to read a library written again in the same process, because
+# the cache keeps a file's first text
+proc cinaudit::lib_read_file {file {how cached}} {
     variable lib_text
-    if {![info exists lib_text($file)]} {
-        if {![file readable $file]} {
-            error "liberty: cannot read '$file'"
-        }
-        set f [open $file r]
-        set lib_text($file) [read $f]
-        close $f
+    if {$how ni {cached fresh}} {
+        error "liberty: read $file cached or fresh, not '$how'"
     }
-    return $lib_text($file)
+    if {$how eq "cached" && [info exists lib_text($file)]} {
+        return $lib_text($file)
+    }
+    if {![file isfile $file] || ![file readable $file]} {
+        error "liberty: cannot read '$file'"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    if {$how eq "cached"} {
+        set lib_text($file) $text
+    }
+    return $text
 }
 
-# a quoted string keeps a leading \x01 so that "1" and 1 stay distinct
+# mark a quoted string with a leading \x01 so that "1" and 1 stay distinct
 proc cinaudit::lib_tokens {text where} {
     # comments and continuations
     regsub -all {/\*.*?\*/} $text " " text
@@ -58,15 +67,17 @@ proc cinaudit::lib_unquote {tok} {
     return $tok
 }
 
-# statements up to the closing brace or the end, each one of
-# {attr NAME VALUE}, {complex NAME ARGS} or {group NAME ARGS BODY}
-proc cinaudit::lib_parse_stmts {toks i_var where} {
+# statements of a group
+proc cinaudit::lib_parse_stmts {toks i_var where {group ""}} {
     upvar 1 $i_var i
     set out {}
     set n [llength $toks]
     while {$i < $n} {
         set t [lindex $toks $i]
         if {$t eq "\}"} {
+            if {$group eq ""} {
+                error "liberty: $where: '\}' closes no group"
+            }
             incr i
             return $out
         }
@@ -98,7 +109,7 @@ proc cinaudit::lib_parse_stmts {toks i_var where} {
             incr i
             if {[lindex $toks $i] eq "\{"} {
                 incr i
-                set body [lib_parse_stmts $toks i $where]
+                set body [lib_parse_stmts $toks i $where "$name ([join $args {, }])"]
                 lappend out [list group $name $args $body]
             } else {
                 if {[lindex $toks $i] eq ";"} { incr i }
@@ -107,6 +118,9 @@ proc cinaudit::lib_parse_stmts {toks i_var where} {
         } else {
             error "liberty: $where: unexpected '[lib_unquote $t]' before '[lib_unquote $nx]'"
         }
+    }
+    if {$group ne ""} {
+        error "liberty: $where: group $group is not closed"
     }
     return $out
 }
@@ -150,7 +164,60 @@ proc cinaudit::lib_complexes {stmts name} {
     return $out
 }
 
-# braces in quoted strings and comments do not count
+# whole library
+proc cinaudit::lib_parse_library {text where} {
+    set lib [lindex [lib_groups [lib_parse $text $where] library] 0]
+    if {$lib eq ""} {
+        error "liberty: $where: no library group"
+    }
+    return $lib
+}
+
+proc cinaudit::lib_read_library {file {how cached}} {
+    return [lib_parse_library [lib_read_file $file $how] $file]
+}
+
+# cell groups by name
+proc cinaudit::lib_cells {library} {
+    set out [dict create]
+    foreach g [lib_groups [lindex $library 3] cell] {
+        dict set out [lindex $g 2 0] $g
+    }
+    return $out
+}
+
+# farads
+proc cinaudit::lib_cap_unit {library file} {
+    set clu [lindex [lib_complexes [lindex $library 3] capacitive_load_unit] 0]
+    if {[llength $clu] != 2} {
+        error "liberty: $file: the header has no capacitive_load_unit"
+    }
+    return [lib_unit "[lindex $clu 0][lindex $clu 1]" capacitive_load_unit $file]
+}
+
+# a pin's edge capacitances
+proc cinaudit::lib_pin_caps {library file cellname pin} {
+    set cu [lib_cap_unit $library $file]
+    set cells [lib_cells $library]
+    if {![dict exists $cells $cellname]} {
+        error "liberty: no cell $cellname in $file"
+    }
+    foreach pg [lib_groups [lindex [dict get $cells $cellname] 3] pin] {
+        if {[lindex $pg 2 0] ne $pin} continue
+        set out [dict create]
+        foreach e {rise fall} {
+            set v [lib_attr [lindex $pg 3] ${e}_capacitance [lib_attr [lindex $pg 3] capacitance ""]]
+            if {![string is double -strict $v]} {
+                error "liberty: $file cell $cellname pin $pin has no capacitance"
+            }
+            dict set out $e [expr {$v * $cu}]
+        }
+        return $out
+    }
+    error "liberty: $file cell $cellname has no pin $pin"
+}
+
+# matching brace, strings skipped
 proc cinaudit::lib_match_brace {text open where} {
     set depth 0
     set i $open
@@ -205,7 +272,7 @@ proc cinaudit::liberty_header {file} {
         return $lib_header($file)
     }
 
-    # cut before the first cell and close the library group
+    # cut before the first cell and close the library group, to parse the header alone
     set text [lib_read_file $file]
     set first [regexp -inline -indices {\n\s*cell\s*\(} $text]
     if {$first eq ""} {
@@ -277,7 +344,7 @@ proc cinaudit::liberty_header {file} {
     }
     dict set header voltage_map $vmap
 
-    # thresholds as shares of the swing
+    # thresholds as swing shares
     foreach e {rise fall} {
         set lo [expr {[dict get $header slew_lower_threshold_pct_$e] / 100.0}]
         set hi [expr {[dict get $header slew_upper_threshold_pct_$e] / 100.0}]
@@ -306,7 +373,7 @@ proc cinaudit::liberty_cell {file cell} {
     return [lindex [lib_groups $stmts cell] 0]
 }
 
-# a dict for each pin, in the library's order
+# pins in library order
 proc cinaudit::liberty_pins {cellgroup} {
     set out {}
     foreach g [lib_groups [lindex $cellgroup 3] pin] {
@@ -331,7 +398,7 @@ proc cinaudit::liberty_pg_pins {cellgroup} {
     return $out
 }
 
-# a table's values as one flat list
+# table values, flat
 proc cinaudit::lib_numbers {args_list} {
     set out {}
     foreach a $args_list {
@@ -342,8 +409,8 @@ proc cinaudit::lib_numbers {args_list} {
     return $out
 }
 
-# the kind of a pin's capacitance that OpenSTA uses on one edge: the edge's
-# own where the pin has it, else capacitance, else none ("")
+# take the edge's own capacitance where the pin has it, else capacitance, as
+# OpenSTA does; "" where it has neither
 proc cinaudit::edge_kind {caps edge} {
     foreach k [list ${edge}_capacitance capacitance] {
         if {[dict exists $caps $k]} { return $k }

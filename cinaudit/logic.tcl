@@ -3,7 +3,7 @@ proc cinaudit::logic_tokens {expr where} {
     set s [string trim $expr]
     while {$s ne ""} {
         if {[regexp {^\s+(.*)$} $s -> rest]} {
-            # a space between two operands is an AND
+            # space between operands: AND
             set s $rest
             set prev [lindex $toks end]
             if {$prev ne "" && $prev ni {( ! & | ^} && [regexp {^[A-Za-z_0-9(!]} $s]} {
@@ -22,8 +22,7 @@ proc cinaudit::logic_tokens {expr where} {
     return $toks
 }
 
-# a Tcl expression over the array v, one element a pin
-# precedence rises from | through & and ^ to ! and the postfix '
+# expression over the array v
 proc cinaudit::logic_compile {expr where} {
     set toks [logic_tokens $expr $where]
     set i 0
@@ -102,7 +101,7 @@ proc cinaudit::logic_support {expr where} {
     return $out
 }
 
-# brackets of a bus bit would run as a command inside an array index
+# map a bus bit's brackets, which would run as a command inside an array index
 proc cinaudit::logic_key {pin} {
     return [string map {[ < ] >} $pin]
 }
@@ -112,7 +111,7 @@ proc cinaudit::logic_eval {compiled values} {
     return [expr $compiled ? 1 : 0]
 }
 
-# ascending binary order, the first pin the most significant bit
+# first pin most significant
 proc cinaudit::logic_states {pins} {
     set n [llength $pins]
     set out {}

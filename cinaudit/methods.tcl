@@ -1,9 +1,9 @@
 namespace eval cinaudit {
-    # methods_disagree: |C_peer - C0_50| over C0_50
+    # methods_disagree bound
     variable METHODS_DISAGREE 0.05
 }
 
-# one row per switching state and edge: the peer step against the s2 ramp
+# peer step against s2 ramp
 proc cinaudit::methods_rows {cellname pin r} {
     set where "results of $cellname $pin"
     if {![dict exists $r peer] || ![dict size [dict get $r peer]]} {
@@ -49,7 +49,7 @@ proc cinaudit::methods_disagree {d} {
     return [expr {abs($d) > $METHODS_DISAGREE}]
 }
 
-# rows past the bound, largest |d| first; equal |d| keep their order
+# rows past bound, largest first
 proc cinaudit::methods_listed {rows} {
     set out {}
     foreach row $rows {
@@ -69,7 +69,7 @@ proc cinaudit::methods_line {row} {
         [ff [dict get $row c_edge]] $m] " "]
 }
 
-# the windows as the header's thresholds give them
+# windows from the thresholds
 proc cinaudit::methods_windows {header} {
     set out {}
     foreach e {rise fall} {

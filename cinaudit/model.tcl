@@ -12,7 +12,7 @@ proc cinaudit::interp1 {xs ys x} {
     set x0 [lindex $xs 0]
     set xn [lindex $xs end]
 
-    # allow rounding at the ends, up to 1e-9 of the span
+    # rounding slack at the ends
     set eps [expr {1e-9 * ($xn - $x0)}]
     if {$x < $x0 - $eps || $x > $xn + $eps} {
         error "interp1: $x is outside the index \[$x0, $xn\]: the model is not defined there"
@@ -26,15 +26,14 @@ proc cinaudit::interp1 {xs ys x} {
     return [expr {$ya + ($yb - $ya) * ($x - $xa) / double($xb - $xa)}]
 }
 
-# C1 and C2 at slew S, weighted by their voltage spans W1 and W2
+# weighted C1 and C2
 proc cinaudit::receiver_model {index c1 c2 w1 w2 s} {
     set a [interp1 $index $c1 $s]
     set b [interp1 $index $c2 $s]
     return [expr {($a * $w1 + $b * $w2) / double($w1 + $w2)}]
 }
 
-# C1 spans the first slew threshold to the input threshold, C2 the input
-# threshold to the second slew threshold, as shares of the swing
+# spans of C1 and C2
 proc cinaudit::edge_spans {header edge} {
     set v [dict get [edge_geometry $header $edge 1.0] v]
     return [list [expr {abs([lindex $v 2] - [lindex $v 1])}] [expr {abs([lindex $v 3] - [lindex $v 2])}]]

@@ -14,10 +14,9 @@ namespace eval cinaudit {
     variable SETTLE_TOL 0.02
     # default output load (F)
     variable DEFAULT_LOAD 5e-15
-    # a three-state output's pull to VGND (ohm), weak against the enabled driver
+    # three-state pull to VGND (ohm)
     variable PULL_DEFAULT 100e3
-    # a pulled output settles in five time constants of the pull into its
-    # load plus this
+    # extra load for pull settle
     variable PULL_CAP 20e-15
     # size the input integrators so their node (Q / INTEG_C) stays near 1 V
     # and leaks over 10 ms, far past any run
@@ -27,14 +26,13 @@ namespace eval cinaudit {
     # so that its capacitor holds next to no charge and takes no part in
     # the step control, as in a bench without integrators
     variable INTEG_SHUNT 1.0
-    # peer method: an ideal step of this length through R, run this many RC
-    # past the step at a maximum step of this share of RC
+    # peer step and run
     variable PEER_STEP 1e-12
     variable PEER_RCS 6
     variable PEER_STEP_PER_RC 0.02
-    # a source's series resistor where the point drives its pin (ohm)
+    # series resistor when driving (ohm)
     variable RDRV_RAMP 1e-3
-    # a series resistor or a pull that the point does not use: open (ohm)
+    # unused resistor or pull (ohm)
     variable OPEN_OHMS 1e15
     # the deck hands R to alter as a six-digit string, so the R it ran with
     # may differ from the computed one by this share
@@ -147,7 +145,7 @@ proc cinaudit::disabled_levels {cellname pin} {
     return $levels
 }
 
-# sensitisation and options, sensitising the pin if needed
+# pin plan, sensitised on demand
 proc cinaudit::plan {cellname pin} {
     variable DEFAULT_LOAD
     variable PULL_DEFAULT
@@ -175,12 +173,12 @@ proc cinaudit::plan {cellname pin} {
     return $p
 }
 
-# miller part: switching minus hold, sign kept
+# miller part, sign kept
 proc cinaudit::miller {c_switch c_hold} {
     return [expr {$c_switch - $c_hold}]
 }
 
-# full ramp at a Liberty slew, with its vertices in time order
+# full ramp at a slew
 proc cinaudit::edge_geometry {header edge slew} {
     set lo [dict get $header lo_$edge]
     set hi [dict get $header hi_$edge]
@@ -197,7 +195,7 @@ proc cinaudit::edge_geometry {header edge slew} {
     return [dict create tr $tr p $shares v $vs]
 }
 
-# rise then fall, each with its settle time
+# rise, fall and settle times
 proc cinaudit::point_timing {header slew load {pull 0}} {
     variable SETTLE_RAMPS
     variable SETTLE_FIXED
@@ -225,7 +223,7 @@ proc cinaudit::point_timing {header slew load {pull 0}} {
                 rise_t $rt fall_t $ft tmax [num $tmax]]
 }
 
-# vertices added at most VERTEX_PER_RAMP apart
+# ramp with added vertices
 proc cinaudit::ramp_pwl {times volts} {
     variable VERTEX_PER_RAMP
     if {[llength $times] != [llength $volts] || [llength $times] < 2} {
@@ -257,7 +255,7 @@ proc cinaudit::spice_name {pin} {
     return [string tolower $pin]
 }
 
-# the pin's own waveform, the other driven pins at their levels
+# pin waveform, others at levels
 proc cinaudit::source_alters {tpl cellname pin state pin_pwl vdd} {
     set alters {}
     foreach i [driven_pins $cellname $pin] {
@@ -272,7 +270,7 @@ proc cinaudit::source_alters {tpl cellname pin state pin_pwl vdd} {
     return $alters
 }
 
-# pin rises, then falls; extra lines run after the measures
+# charge point, extra lines last
 proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load pull corner_name what {extra {}}} {
     set c [corner $corner_name]
     set header [dict get $c header]
@@ -328,7 +326,7 @@ proc cinaudit::charge_point {tpl id cellname pin kind state outs sense slew load
                 state $state outs $outs levels $levels sense $sense slew $slew what $what]
 }
 
-# t/RC at which 1 - exp(-t/RC) reaches a share of the swing
+# t/RC to reach a share
 proc cinaudit::rc_time {share} {
     check_real rc_time share $share
     if {!($share > 0 && $share < 1)} {
@@ -337,7 +335,7 @@ proc cinaudit::rc_time {share} {
     return [expr {-log(1.0 - $share)}]
 }
 
-# an edge's thresholds as shares of its swing
+# thresholds as swing shares
 proc cinaudit::edge_shares {header edge} {
     set lo [dict get $header lo_$edge]
     set mid [dict get $header mid_$edge]
@@ -348,8 +346,7 @@ proc cinaudit::edge_shares {header edge} {
     return [list [expr {1 - $hi}] [expr {1 - $mid}] [expr {1 - $lo}]]
 }
 
-# ln_slew: the exponential's threshold-to-threshold time over RC (ln 4 at
-# 20% and 80%); ln_mid: its time to the input threshold over RC (ln 2 at 50%)
+# exponential's ln_slew and ln_mid
 proc cinaudit::peer_factors {header edge} {
     lassign [edge_shares $header $edge] lo mid hi
     return [dict create ln_slew [expr {[rc_time $hi] - [rc_time $lo]}] ln_mid [rc_time $mid] mid $mid]
@@ -359,7 +356,7 @@ proc cinaudit::peer_c {t50 r ln_mid} {
     return [expr {$t50 / ($r * $ln_mid)}]
 }
 
-# one edge: RC from the slew, the step at t0
+# one peer edge's timing
 proc cinaudit::peer_timing {header edge slew load pull} {
     variable PEER_STEP
     variable PEER_RCS
@@ -380,7 +377,7 @@ proc cinaudit::peer_timing {header edge slew load pull} {
         tend [num $tend] tmax [num $tmax] tstop [num [expr {$tend + $tmax}]]]]
 }
 
-# let lines for the s2 point: R of each edge from that point's charge
+# peer R from s2 charge
 proc cinaudit::peer_r_lines {tpl id slew corner_name} {
     variable INTEG_C
     set c [corner $corner_name]
@@ -398,7 +395,7 @@ proc cinaudit::peer_r_lines {tpl id slew corner_name} {
     return $out
 }
 
-# an ideal step through R into the pin, the R that point rpoint set
+# ideal step through R
 proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint slew load pull corner_name what} {
     set c [corner $corner_name]
     set header [dict get $c header]
@@ -410,7 +407,7 @@ proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint
     set alters [concat [bench_alters $tpl $cellname [pin_bench $cellname $pin $load $pull]] \
         [source_alters $tpl $cellname $pin $state $pw $vdd]]
 
-    # crossing, the pin's end and the outputs
+    # crossing, pin end, outputs
     set pn [spice_name $pin]
     set vmid [expr {[dict get $header mid_$edge] * $vdd}]
     set meas [list [render $tpl when [dict create name k${id}_x node $pn volts [num $vmid] edge $edge]]]
@@ -431,8 +428,7 @@ proc cinaudit::peer_point {tpl id cellname pin kind state outs sense edge rpoint
                 state $state outs $outs sense $sense slew $slew what $what]
 }
 
-# R, t50 and C_peer of a peer point; c_edge is C over the slew thresholds
-# at the same slew, which set R
+# R, t50 and C_peer
 proc cinaudit::peer_figures {pt vals c_edge corner_name where} {
     variable PEER_R_TOL
     variable PEER_STEP
@@ -458,7 +454,7 @@ proc cinaudit::peer_figures {pt vals c_edge corner_name where} {
         error "$what: the pin is at [dict get $vals k${id}_pin] V at the end, not within [format %g [expr {$::cinaudit::SETTLE_TOL * 100}]]% of VDD of $rail V"
     }
 
-    # output before and after, as on the ramp
+    # output before and after
     if {[dict get $pt kind] eq "switch"} {
         set neg [expr {[dict get $pt sense] eq "negative_unate"}]
         set start [expr {($neg == ($e eq "rise")) ? $vdd : 0.0}]
@@ -481,7 +477,7 @@ proc cinaudit::settled_ok {v want vdd} {
     return [expr {abs($v - $want) <= $SETTLE_TOL * $vdd}]
 }
 
-# mid as a share of VDD
+# mid: share of VDD
 proc cinaudit::hold_crossed {level vmin vmax mid vdd} {
     if {$level} {
         return [expr {$vmin < $mid * $vdd}]
@@ -574,7 +570,7 @@ proc cinaudit::charge_figures {pt vals corner_name where} {
     return $out
 }
 
-# the cell's bench, shared by all its decks
+# cell bench of every deck
 proc cinaudit::cell_frame {tpl cellname corner_name} {
     variable INTEG_C
     variable INTEG_R
@@ -616,13 +612,13 @@ proc cinaudit::cell_frame {tpl cellname corner_name} {
     return [dict create supplies [join $sup \n] drivers [join $drv \n] loads [join $ld \n] instance $inst]
 }
 
-# pins with a source in the cell's bench: its inputs and three-state outputs
+# inputs and three-state outputs
 proc cinaudit::source_pins {cellname} {
     set cl [cell $cellname]
     return [concat [dict get $cl inputs] [dict get $cl tristate]]
 }
 
-# a charge or peer point's bench
+# charge or peer bench
 proc cinaudit::pin_bench {cellname pin load pull} {
     set cl [cell $cellname]
     set driven [driven_pins $cellname $pin]
@@ -636,7 +632,7 @@ proc cinaudit::pin_bench {cellname pin load pull} {
     return [dict create driven $driven loads $loads pulls $pulls]
 }
 
-# every element of the bench, set at every point, so that no point takes a
+# set every element of the bench at every point, so that no point takes a
 # value from the point before it
 proc cinaudit::bench_alters {tpl cellname bench} {
     variable RDRV_RAMP
@@ -692,18 +688,19 @@ proc cinaudit::bench_alters {tpl cellname bench} {
     return $out
 }
 
-# point texts in one deck on the cell's bench
+# one deck under TEMPLATE's title
 proc cinaudit::charge_deck {template cellname corner_name texts head} {
     set c [corner $corner_name]
     set cl [cell $cellname]
-    return [render $template deck [dict merge [cell_frame charge.sp $cellname $corner_name] $head [dict create \
-        cell $cellname corner $corner_name netlist [dict get $cl netlist] \
-        models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
+    set title [render $template title [dict merge $head [dict create \
+        cell $cellname corner $corner_name netlist [dict get $cl netlist]]]]
+    return [render charge.sp deck [dict merge [cell_frame charge.sp $cellname $corner_name] [dict create \
+        title $title models [dict get [kit [dict get $c kit]] models_deck] section [dict get $c section] \
         netlist_file [file tail [dict get $cl netlist_file]] temp [num [dict get $c temp]] \
         points [join $texts \n]]]]
 }
 
-# the points in one deck on the cell's bench, one ngspice process
+# points in one process
 proc cinaudit::run_points {template cellname corner_name points head} {
     set deck [charge_deck $template $cellname $corner_name [lmap pt $points {dict get $pt text}] $head]
     return [run_deck $deck [dict get [cell $cellname] netlist_file] $corner_name \
@@ -722,8 +719,7 @@ proc cinaudit::run_folder {cellname corner_name} {
     return [file join $root build run [dict get $cl netlist] $corner_name $cellname]
 }
 
-# a pin's points: charge points at every slew, then the peer steps; their
-# ids follow the variable idvar
+# pin points, ids from idvar
 proc cinaudit::pin_points {cellname pin corner_name idvar} {
     upvar 1 $idvar id
     set p [plan $cellname $pin]
@@ -738,8 +734,7 @@ proc cinaudit::pin_points {cellname pin corner_name idvar} {
     foreach s $slews { lappend at [list s[incr si] $s] }
     set probes [lmap pr [grid_probes $slews] {lrange $pr 0 1}]
 
-    # points, hold at the base slews only; the s2 point of each switching
-    # state sets R of its peer steps
+    # points, hold at base slews
     set points {}
     set labels {}
     set peer_from {}
@@ -774,7 +769,7 @@ proc cinaudit::pin_points {cellname pin corner_name idvar} {
         }
     }
 
-    # peer steps last, each edge on its own
+    # peer steps last
     set peers {}
     foreach pf $peer_from {
         lassign $pf kind state outs sense s rpoint
@@ -786,7 +781,7 @@ proc cinaudit::pin_points {cellname pin corner_name idvar} {
     return [dict create pin $pin points $points labels $labels peers $peers]
 }
 
-# one deck for every point of the pins, pin after pin
+# one deck, pin after pin
 proc cinaudit::pins_deck {cellname pins corner_name} {
     set id 0
     set parts {}
@@ -804,8 +799,7 @@ proc cinaudit::pins_deck {cellname pins corner_name} {
     return [dict create deck $deck parts $parts expect $expect]
 }
 
-# the pins of a cell in one ngspice process, each pin's figures and final
-# grid from its own points
+# pins of a cell
 proc cinaudit::char_pins {cellname pins corner_name cmd} {
     set c [corner $corner_name $cmd]
     set cl [cell $cellname $cmd]
@@ -821,7 +815,7 @@ proc cinaudit::char_pins {cellname pins corner_name cmd} {
     return $out
 }
 
-# one pin in a deck of its own
+# one pin, own deck
 proc cinaudit::char_pin_cap {args} {
     set cmd char_pin_cap
     parse_key_args $cmd args keys {-corner} flags {}
@@ -833,7 +827,7 @@ proc cinaudit::char_pin_cap {args} {
     return [dict get [char_pins $cellname [list $pin] $keys(-corner) $cmd] $pin]
 }
 
-# a pin's result from its points' measures
+# pin result from measures
 proc cinaudit::pin_figures {cellname pin corner_name part vals where} {
     set c [corner $corner_name]
     set p [plan $cellname $pin]
@@ -893,7 +887,7 @@ proc cinaudit::mean_runs {levels} {
     return $out
 }
 
-# scalars at s2, tables on the final grid
+# scalars at s2, final tables
 proc cinaudit::pin_result {cellname pin corner_name p slews runs grid} {
     set r [dict create cell $cellname pin $pin corner $corner_name netlist [dict get [cell $cellname] netlist] \
         bench [dict get $p bench] output [dict get $p output] sense [dict get $p sense] switch [dict get $p switch] \
@@ -926,8 +920,8 @@ proc cinaudit::pin_result {cellname pin corner_name p slews runs grid} {
     dict set r written receiver_index [dict get $grid slews]
     dict set r written capacitance [expr {([dict get $runs switch s2 rise c] + [dict get $runs switch s2 fall c]) / 2.0}]
 
-    # a disabled driver's rise and fall, the mean of its levels, only where
-    # the shipped pin has them
+    # write a disabled driver's rise and fall, the mean of its levels, only
+    # where the shipped pin has them
     if {[dict get $p bench] eq "disabled"} {
         set ship [shipped_caps $corner_name $cellname $pin]
         foreach e {rise fall} {

@@ -70,7 +70,7 @@ proc cinaudit::toml_tokens {line where number {start 0}} {
     return $tokens
 }
 
-# one value, which may span lines
+# one value over lines
 proc cinaudit::toml_value {lines first rest where} {
     set number [expr {$first + 1}]
     set line [lindex $lines $first]
@@ -138,8 +138,7 @@ proc cinaudit::toml_lib_strings {value where lines number} {
     return $out
 }
 
-# [[NAME]] tables of a configuration, in file order: each {HEADER_LINE KEYS
-# LINES}, KEYS mapping a key to {TOKENS LINE}
+# [[NAME]] tables in file order
 proc cinaudit::signoff_table_walk {text where name} {
     set lines [split $text \n]
     set out {}
@@ -273,8 +272,7 @@ proc cinaudit::corner_rule_problems {netlist status pending libs} {
     return $problems
 }
 
-# [[NAME]] tables of a configuration: a dict per table of its keys, a
-# quoted string as its text and an array as the list of its tokens' texts
+# [[NAME]] tables as dicts
 proc cinaudit::signoff_tables {text where name} {
     set out {}
     foreach t [lindex [signoff_table_walk $text $where $name] 0] {
@@ -290,4 +288,68 @@ proc cinaudit::signoff_tables {text where name} {
         lappend out $d
     }
     return $out
+}
+
+# ring fault declarations
+proc cinaudit::ring_fault_problems {configs patch} {
+    variable root
+    variable cell_order
+    set pf [file join $root $patch]
+    if {![file readable $pf]} {
+        error "ring fault: no patch $patch"
+    }
+    set f [open $pf r]
+    set added [lsearch -all -inline [split [read $f] \n] {+*}]
+    close $f
+    set named {}
+    foreach cellname $cell_order {
+        if {[string first "\"$cellname\"" [join $added \n]] >= 0} { lappend named $cellname }
+    }
+    if {[llength $named] != 1} {
+        error "ring fault: $patch names [llength $named] defined cells on its added lines ([join $named {, }]), not one"
+    }
+    set cellname [lindex $named 0]
+    set arcs [cell_arcs $cellname]
+    if {[llength $arcs] != 1} {
+        error "ring fault: $cellname has [llength $arcs] ring arcs, not one"
+    }
+    set arc [lindex $arcs 0]
+
+    set problems {}
+    set lines {}
+    dict for {netlist file} $configs {
+        if {![file readable $file]} {
+            error "ring fault: no signoff configuration $file"
+        }
+        set fh [open $file r]
+        set text [read $fh]
+        close $fh
+        foreach t [signoff_tables $text $file fault] {
+            if {![dict exists $t patch] || [dict get $t patch] ne $patch} continue
+            set what "[file tail $file] [expr {[dict exists $t name] ? [dict get $t name] : $patch}]"
+            if {![dict exists $t build] || ![regexp {build/lib/([a-z]+)/([A-Za-z0-9_]+)/} [dict get $t build] -> nl corner_name]} {
+                lappend problems "$what: its build names no build/lib/NETLIST/CORNER/ target"
+                continue
+            }
+            if {$nl ne $netlist} {
+                lappend problems "$what: its build remakes a $nl unit in the $netlist configuration"
+                continue
+            }
+            set libfile [build_path lib $nl $corner_name cinaudit.lib]
+            if {![file readable $libfile]} {
+                lappend problems "$what: $corner_name ($nl) has no written library, so the patched arc $cellname $arc is not written there"
+                continue
+            }
+            set cells [lib_cells [lib_read_library $libfile]]
+            if {![dict exists $cells $cellname] || $arc ni [written_arcs [dict get $cells $cellname]]} {
+                lappend problems "$what: the patched arc $cellname $arc is not in the library of $corner_name ($nl)"
+                continue
+            }
+            lappend lines "$what: patched arc $cellname $arc written at $corner_name ($nl)"
+        }
+    }
+    if {![llength $lines]} {
+        lappend problems "no signoff configuration declares $patch at a corner whose library holds the patched arc $cellname $arc"
+    }
+    return [list $problems $lines]
 }

@@ -2,7 +2,7 @@ namespace eval cinaudit {
     variable error_kinds {capacitance rise_capacitance fall_capacitance}
 }
 
-# under, the 5% bins from -50% to +50%, over
+# bin labels
 proc cinaudit::histogram_labels {} {
     set out [list under]
     for {set lo -50} {$lo < 45} {incr lo 5} {
@@ -24,7 +24,7 @@ proc cinaudit::histogram_bin {e} {
     return [format {[%d, %d)} $lo [expr {$lo + 5}]]
 }
 
-# rows as kit_errors writes them, none repeated
+# check error rows
 proc cinaudit::check_error_rows {cmd rows} {
     variable error_kinds
     if {![llength $rows]} {
@@ -47,11 +47,11 @@ proc cinaudit::check_error_rows {cmd rows} {
     }
 }
 
-# pins judged by their largest |e|
+# worst and best pins
 proc cinaudit::pin_worst_best {rows} {
     check_error_rows pin_worst_best $rows
 
-    # largest |e| per pin, ties to the first kind
+    # largest |e| per pin
     set of [dict create]
     foreach r [lsort -dictionary -index 2 $rows] {
         lassign $r cellname pin kind
@@ -172,7 +172,7 @@ namespace eval cinaudit {
     variable WIRING_TOL 0.05e-15
 }
 
-# capacitors on a net by far node, names compared without case as in SPICE
+# net capacitors by far node
 proc cinaudit::net_wiring {text net fixed} {
     set net [string tolower $net]
     set fixed [lmap n $fixed {string tolower $n}]
@@ -190,7 +190,7 @@ proc cinaudit::net_wiring {text net fixed} {
     foreach l [device_lines "*\n$text"] {
         set w [regexp -all -inline {\S+} $l]
         if {![string match {[xXmM]*} [lindex $w 0]]} continue
-        # X d g s b model: the source and the drain
+        # drain and source nodes
         foreach t [list [lindex $w 1] [lindex $w 3]] {
             if {[string tolower $t] eq $net} { set diff 1 }
         }
@@ -215,7 +215,7 @@ proc cinaudit::wiring_check {w fixed moving window} {
     return [list [expr {$w >= $lo && $w <= $hi}] $lo $hi]
 }
 
-# slew thresholds, narrower edge for capacitance
+# measuring window of a kind
 proc cinaudit::kind_window {header kind} {
     set ws {}
     foreach e {rise fall} {
@@ -229,7 +229,7 @@ proc cinaudit::kind_window {header kind} {
     error "kind_window: no kind '$kind'"
 }
 
-# one row per pin, shipped kind and corner
+# rows by pin, kind, corner
 proc cinaudit::netlists_rows {} {
     variable cell_order
     set rows {}
@@ -301,7 +301,7 @@ proc cinaudit::write_netlists_report {args} {
                               [ff $x] [pct [expr {($x - $sv) / $sv}]] [ff $w] [ff $fixed] [ff $moving] $hand] " "]
     }
 
-    # medians of |e| by netlist and corner
+    # medians by netlist, corner
     set S {}
     foreach corner_name $corner_order {
         set sel [lsearch -all -inline -exact -index 3 $rows $corner_name]

@@ -1,35 +1,33 @@
 namespace eval cinaudit {
-    # NAME -> {stages {{cell C pin P out O} ...}}
+    # ring definitions by name
     variable rings
     variable ring_order {}
-    # every kit's rings in the order of rings.tcl, defined or not
+    # each kit's rings, in order
     variable kit_rings [dict create]
-    # rings with a cell that no cell list names: NAME -> reason
+    # rings set aside, with reasons
     variable rings_aside [dict create]
     array set rings {}
     variable RING_STAGES 7
-    # periods discarded as start-up, then timed
+    # start-up and timed periods
     variable RING_SKIP 2
     variable RING_COUNT 3
-    # the run's length is this many times the estimated time of its last
-    # timed crossing, so a ring that runs slower than the arc tables say
-    # still finishes its count
+    # run this many times the estimated time of the last timed crossing, so
+    # that a ring slower than its arc tables say still finishes its count
     variable RING_MARGIN 1.5
-    # maximum step, as a share of the estimated mean stage delay
+    # step share of stage delay
     variable RING_STEP_SHARE 0.02
-    # the start: n0 held through this resistance until this time
+    # kick resistance and release
     variable RING_KICK_OHMS 1.0
     variable RING_RELEASE 1e-12
-    # a stage's own runs drive its input through rdrv: on, and open in the
-    # ring run
+    # stage drive, on and open
     variable RING_DRIVE_ON 1e-3
     variable RING_DRIVE_OFF 1e15
-    # a stage's first ramp starts here, and the run may last this many
-    # estimated periods: its second edge comes up to a period after the
-    # first, as in the ring
+    # start a stage's first ramp here and let its run last this many
+    # estimated periods, because its second edge comes up to a period after
+    # the first, as in the ring
     variable RING_RAMP_START 20e-12
     variable RING_STAGE_PERIODS 3
-    # the stage delays of one period add up to it to the measures' rounding
+    # stage sum tolerance
     variable RING_SUM_TOL 1e-4
 }
 
@@ -52,7 +50,7 @@ proc cinaudit::define_ring {args} {
         error "$cmd: $name: -stages needs CELL PIN pairs, got '$pairs'"
     }
 
-    # one pair is repeated -n times (default 7), several pairs are the ring
+    # stages from the pairs
     set n [expr {[llength $pairs] / 2}]
     if {[info exists keys(-n)]} {
         set want $keys(-n)
@@ -72,7 +70,7 @@ proc cinaudit::define_ring {args} {
         error "$cmd: $name: a ring needs 3 or more stages, got $n"
     }
 
-    # a ring is set aside when a user's cell list leaves out one of its cells
+    # rings with unlisted cells
     set missing {}
     foreach {cellname pin} $pairs {
         if {[cell_kit $cellname] eq "" && $cellname ni $missing} { lappend missing $cellname }
@@ -83,7 +81,13 @@ proc cinaudit::define_ring {args} {
     }
     dict unset rings_aside $name
 
-    # another kit's ring is only listed
+    # stage pins
+    set stage 0
+    foreach {cellname pin} $pairs {
+        stage_pin_check $cmd $name [incr stage] $cellname $pin
+    }
+
+    # another kit's ring, listed
     set elsewhere [lmap {cellname pin} $pairs {listed_elsewhere $cellname}]
     if {1 in $elsewhere} {
         set kitnames [lsort -unique [lmap {cellname pin} $pairs {cell_kit $cellname}]]
@@ -96,7 +100,7 @@ proc cinaudit::define_ring {args} {
         return $name
     }
 
-    # each stage is its cell's ring arc, under the pin's switching state
+    # stages from ring arcs
     set stages {}
     set inverting 0
     foreach {cellname pin} $pairs {
@@ -132,9 +136,7 @@ proc cinaudit::ring {name {cmd ring}} {
     return $rings($name)
 }
 
-# a stage's arc tables and the loads its output sees, in SI: the next
-# stage's written rise and fall capacitance, and the output's own written
-# capacitance of each edge, which the load index counts
+# stage arcs and loads
 proc cinaudit::ring_stage_arcs {name corner_name} {
     set stages [dict get [ring $name] stages]
     set n [llength $stages]
@@ -152,10 +154,7 @@ proc cinaudit::ring_stage_arcs {name corner_name} {
     return $out
 }
 
-# the open ring timed through the arc tables as OpenSTA does, each stage
-# loaded by its own capacitance and the next stage's pin, the slew at stage
-# 1 followed round the ring until it settles; returns the period and each
-# stage's delays by output edge
+# ring timed through arc tables
 proc cinaudit::ring_chain {stages slew} {
     set n [llength $stages]
     set at [dict create rise $slew fall $slew]
@@ -195,8 +194,7 @@ proc cinaudit::ring_chain {stages slew} {
     error "ring_chain: the slew at stage 1 has not settled in 50 rounds"
 }
 
-# what the ring's deck needs beside its cells: stage count, senses,
-# thresholds and the run lengths from the estimated period
+# ring plan from the period
 proc cinaudit::ring_plan {senses header vdd period} {
     variable RING_SKIP
     variable RING_COUNT
@@ -223,7 +221,7 @@ proc cinaudit::ring_plan {senses header vdd period} {
         count $RING_COUNT skip $RING_SKIP tmax $step tstop $tstop stage_stop $stage_stop]
 }
 
-# the control part of a ring deck: the whole ring, then each stage alone
+# control part of a deck
 proc cinaudit::ring_control {rp} {
     variable RING_DRIVE_ON
     variable RING_DRIVE_OFF
@@ -233,9 +231,9 @@ proc cinaudit::ring_control {rp} {
     set header [dict get $rp header]
     set vdd [dict get $rp vdd]
     set step [dict get $rp tmax]
-    set expect {ring_a ring_b}
+    set expect {ring_first ring_last}
 
-    # each node's edges in the first timed period
+    # node edges, first timed period
     set nodes {}
     for {set j 0} {$j < $n} {incr j} {
         foreach e {rise fall} x {r f} {
@@ -247,7 +245,7 @@ proc cinaudit::ring_control {rp} {
         }
     }
 
-    # each stage's runs, one an input edge, each preceded by the other edge
+    # stage runs, one an edge
     set ramps {}
     set runs {}
     for {set k 1} {$k <= $n} {incr k} {
@@ -273,7 +271,7 @@ proc cinaudit::ring_control {rp} {
                     incr i
                 }
             }
-            lappend ramps [render stages.sp ramp [dict create stage $k first $io edge $ie node $in x $x x0 $x0 name $name \
+            lappend ramps [render stages.sp ramp [dict create stage $k edge $ie node $in x $x x0 $x0 name $name \
                 span [num [expr {[dict get $header hi_$ie] - [dict get $header lo_$ie]}]] \
                 span0 [num [expr {[dict get $header hi_$io] - [dict get $header lo_$io]}]] vertices [join $vertices \n]]]
             lappend expect ${name}_tr0 ${name}_tr ${name}_gap ${name}_a4 ${name}_b0
@@ -290,14 +288,14 @@ proc cinaudit::ring_control {rp} {
             lappend expect {*}[lmap m {start0 in0 out0 start in out done} {string cat ${name}_ $m}]
         }
     }
-    set ring [render ring.sp ring_run [dict create count [dict get $rp count] skip [dict get $rp skip] \
+    set ring [render ring.sp ring_run [dict create count [dict get $rp count] \
         tstep $step tstop [dict get $rp tstop] tmax $step volts [num [expr {[dict get $header mid_rise] * $vdd}]] \
         first [dict get $rp first] last [dict get $rp last] halves [expr {2 * [dict get $rp count]}] \
         nodes [join $nodes \n] ramps [join $ramps \n]]]
     return [dict create ring_run $ring stage_runs [join $runs \n] expect $expect]
 }
 
-# the kick and the stages' drives
+# kick and stage drives
 proc cinaudit::ring_sources {senses vdd} {
     variable RING_KICK_OHMS
     variable RING_RELEASE
@@ -320,14 +318,14 @@ proc cinaudit::ring_sources {senses vdd} {
         drives [join $drives \n]]
 }
 
-# t - t0 taken into (-T/2, T/2]
+# delay wrapped into (-T/2, T/2]
 proc cinaudit::ring_wrap {d period} {
     set d [expr {$d - $period * round($d / $period)}]
     if {$d <= -$period / 2.0} { set d [expr {$d + $period}] }
     return $d
 }
 
-# a measure of the ring's deck, or an error naming the ring, the stage and the measure
+# measure or named error
 proc cinaudit::ring_value {vals name where what} {
     if {![dict exists $vals $name]} {
         error "$where: $what: no measure $name in the deck's results"
@@ -339,8 +337,7 @@ proc cinaudit::ring_value {vals name where what} {
     return $v
 }
 
-# each node's 50% crossing and slew on each edge in the ring's first timed
-# period, as two dicts NODE -> EDGE -> value
+# node crossings and slews
 proc cinaudit::ring_node_edges {rp vals where} {
     set n [dict get $rp n]
     set der [dict get $rp header slew_derate_from_library]
@@ -363,14 +360,14 @@ proc cinaudit::ring_node_edges {rp vals where} {
     return [list $mid $slew]
 }
 
-# period, each stage's delays and input slews in the ring, and each stage alone
+# ring figures
 proc cinaudit::ring_figures {rp vals where} {
     variable RING_SUM_TOL
     variable SETTLE_TOL
     set n [dict get $rp n]
     set vdd [dict get $rp vdd]
     set count [dict get $rp count]
-    set period [expr {([ring_value $vals ring_b $where "the whole ring"] - [ring_value $vals ring_a $where "the whole ring"]) / double($count)}]
+    set period [expr {([ring_value $vals ring_last $where "the whole ring"] - [ring_value $vals ring_first $where "the whole ring"]) / double($count)}]
     if {!($period > 0)} {
         error "$where: ring period [num $period] s is not above 0"
     }
@@ -378,7 +375,7 @@ proc cinaudit::ring_figures {rp vals where} {
 
     lassign [ring_node_edges $rp $vals $where] mid slew
 
-    # each stage in the ring: the output edge nearest after each input edge
+    # stages in the ring
     set stages {}
     set sum 0.0
     set summed 0.0
@@ -405,8 +402,7 @@ proc cinaudit::ring_figures {rp vals where} {
             set sum [expr {$sum + [dict get $d $want]}]
         }
 
-        # the stage alone: each run's first edge starts from the operating
-        # point, its second from the state the first leaves
+        # stage alone
         foreach ie {rise fall} x {r f} io {fall rise} {
             set name s$k$x
             set what "stage $k alone, input $io then $ie"
@@ -443,8 +439,7 @@ proc cinaudit::ring_figures {rp vals where} {
         lappend stages $st
     }
 
-    # the delays add up to a whole number of periods, one for one edge
-    # running round the ring
+    # one edge round the ring
     set waves [expr {round($sum / $period)}]
     if {$waves != 1 || abs($sum - $period) > $RING_SUM_TOL * $period} {
         error "$where: the stage delays in the ring add up to [num $sum] s, [expr {$waves == 1 ? "not to" : "$waves periods of"}] [num $period] s: more than one edge runs round the ring"
@@ -459,9 +454,7 @@ proc cinaudit::ring_run_folder {name corner_name} {
     return [file join $root build run $current_netlist $corner_name rings $name]
 }
 
-# the ring's deck, its cells from their netlists and the side pins at the
-# ring's levels; a STEP given sets the maximum step and leaves the stages
-# alone out (tools/ring_step.tcl)
+# ring deck, optional fixed step
 proc cinaudit::ring_deck {name corner_name {step ""}} {
     set tpl ring.sp
     set c [corner $corner_name]
@@ -470,7 +463,7 @@ proc cinaudit::ring_deck {name corner_name {step ""}} {
     set stages [dict get [ring $name] stages]
     set n [llength $stages]
 
-    # estimated period from the unit's own arc tables
+    # estimated period
     set est [ring_chain [ring_stage_arcs $name $corner_name] [lindex [dict get $c slews] 1]]
     set rp [ring_plan [lmap s $stages {dict get $s sense}] $header $vdd [dict get $est period]]
 
@@ -516,8 +509,8 @@ proc cinaudit::ring_deck {name corner_name {step ""}} {
     dict for {node v} $supplies {
         lappend sup [render $tpl supply [dict create name $node node $node volts [num $v]]]
     }
-    set levels [list [render $tpl level [dict create name high node high volts [num $vdd]]] \
-        [render $tpl level [dict create name low node low volts 0]]]
+    set levels [list [render $tpl supply [dict create name high node high volts [num $vdd]]] \
+        [render $tpl supply [dict create name low node low volts 0]]]
     set models [list [render $tpl models [dict create models [dict get [kit [dict get $c kit]] models_deck] \
         section [dict get $c section]]]]
     foreach f $files {
@@ -540,12 +533,12 @@ proc cinaudit::ring_deck {name corner_name {step ""}} {
     return [dict create deck $deck plan $rp files $files expect [dict get $ctl expect] estimate $est netlist $netlist]
 }
 
-# the deck's measures; a ring whose n0 has not made its count of rising
-# edges by the end of the run has not oscillated
+# read a missing ring_first or ring_last as a ring that has not
+# oscillated: n0 has not made its count of rising edges by the end of the run
 proc cinaudit::ring_run {deck files corner_name expect rundir rp where} {
     variable RING_MARGIN
     if {[catch {run_deck $deck $files $corner_name $expect $rundir} vals opts]} {
-        if {[regexp {ring_[ab]} $vals]} {
+        if {[regexp {ring_(first|last)} $vals]} {
             error "$where: the ring has not oscillated: n0 has not made [dict get $rp last] rising edges in [dict get $rp tstop] s, $RING_MARGIN times the time an estimated period of [num [dict get $rp period]] s gives them: $vals"
         }
         return -options $opts $vals
@@ -588,8 +581,7 @@ proc cinaudit::ring_results {name corner_name {netlist ""}} {
     return $r
 }
 
-# the slews each ring gave a pin's input, one a ring and edge (the mean over
-# the ring's stages of that pin), rounded to four digits in the Liberty's unit
+# ring slews of a pin
 proc cinaudit::ring_heldout {cellname pin corner_name} {
     variable ring_order
     set tu [dict get [corner $corner_name] header time_s]
@@ -612,8 +604,7 @@ proc cinaudit::ring_heldout {cellname pin corner_name} {
     return [lsort -real -unique $out]
 }
 
-# s2 by the rings' rule: the median input slew of the corner's ring stages
-# over the kit's netlists, rounded to 10 ps
+# s2 from the ring slews
 proc cinaudit::ring_s2 {corner_name} {
     variable ring_order
     set slews {}

@@ -7,7 +7,7 @@ proc cinaudit::output_value {cell out state} {
     return [logic_eval [dict get $f compiled] $state]
 }
 
-# outputs whose function or three_state reads PIN
+# outputs that read PIN
 proc cinaudit::pin_outputs {cell pin} {
     set out {}
     dict for {o f} [dict get [cell $cell] functions] {
@@ -24,7 +24,7 @@ proc cinaudit::pulled_value {cell out state} {
     return [expr {$v eq "z" ? 0 : $v}]
 }
 
-# negative_unate, positive_unate, or "" where OUT does not switch
+# sense of OUT, or ""
 proc cinaudit::state_sense {cell pin out side} {
     set v0 [pulled_value $cell $out [dict merge $side [list $pin 0]]]
     set v1 [pulled_value $cell $out [dict merge $side [list $pin 1]]]
@@ -32,7 +32,7 @@ proc cinaudit::state_sense {cell pin out side} {
     return [expr {$v1 ? "positive_unate" : "negative_unate"}]
 }
 
-# outputs driven to one value for both values of PIN
+# outputs PIN does not move
 proc cinaudit::state_held {cell pin outs side} {
     set held {}
     foreach o $outs {
@@ -116,7 +116,7 @@ proc cinaudit::sensitise {args} {
             error "$cmd: -switch {$keys(-switch)}: $out does not follow $pin in that state"
         }
     } else {
-        # first negative-unate state, else the first that switches
+        # negative-unate state first
         set sw ""
         set first ""
         foreach st $states {
@@ -142,7 +142,7 @@ proc cinaudit::sensitise {args} {
             error "$cmd: -hold {$keys(-hold)}: no output is held in that state"
         }
     } else {
-        # first state that holds the output, else the first that holds any
+        # state holding the output first
         set hold ""
         set held {}
         foreach st $states {

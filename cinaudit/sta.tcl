@@ -1,11 +1,10 @@
 namespace eval cinaudit {
-    # OpenSTA's load on out is stage 1's pin capacitance in the library
-    # within this share; it reads the capacitance as a float
+    # allow this share between OpenSTA's load on out and stage 1's pin
+    # capacitance, because OpenSTA reads the capacitance as a float
     variable STA_LOAD_TOL 1e-5
 }
 
-# the ring opened at stage 1: port in on stage 1's pin, port out on the last
-# stage's output, side pins tied at the pin's switching state
+# ring opened at stage 1
 proc cinaudit::ring_verilog {name} {
     set cmd ring_verilog
     set stages [dict get [ring $name $cmd] stages]
@@ -35,60 +34,12 @@ proc cinaudit::ring_verilog {name} {
     return "[join $L \n]\n"
 }
 
-# a file's text, read afresh, because the cached reader keeps a file's first text
-proc cinaudit::sta_library_text {file cmd} {
-    if {![file readable $file]} {
-        error "$cmd: cannot read library '$file'"
-    }
-    set f [open $file r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# a library's parsed group, from its text read afresh
-proc cinaudit::sta_library_group {text file} {
-    set lib [lindex [lib_groups [lib_parse $text $file] library] 0]
-    if {$lib eq ""} {
-        error "liberty: $file: no library group"
-    }
-    return $lib
-}
-
-# a pin's rise and fall capacitance in SI, from its own attributes
-proc cinaudit::sta_library_pin {text file cellname pin} {
-    set lib [sta_library_group $text $file]
-    set clu [lindex [lib_complexes [lindex $lib 3] capacitive_load_unit] 0]
-    if {[llength $clu] != 2} {
-        error "liberty: $file: the header has no capacitive_load_unit"
-    }
-    set cu [lib_unit "[lindex $clu 0][lindex $clu 1]" capacitive_load_unit $file]
-    foreach cg [lib_groups [lindex $lib 3] cell] {
-        if {[lindex $cg 2 0] ne $cellname} continue
-        foreach pg [lib_groups [lindex $cg 3] pin] {
-            if {[lindex $pg 2 0] ne $pin} continue
-            set out [dict create]
-            foreach e {rise fall} {
-                set v [lib_attr [lindex $pg 3] ${e}_capacitance [lib_attr [lindex $pg 3] capacitance ""]]
-                if {![string is double -strict $v]} {
-                    error "liberty: $file cell $cellname pin $pin has no capacitance"
-                }
-                dict set out $e [expr {$v * $cu}]
-            }
-            return $out
-        }
-        error "liberty: $file cell $cellname has no pin $pin"
-    }
-    error "liberty: no cell $cellname in $file"
-}
-
-# the output of ring_period.tcl as the figures of sta_ring, in SI; stage
-# k's edge_after_E is its output's edge when its own input has edge E
+# ring_period.tcl output in SI
 proc cinaudit::ring_period_parse {name text} {
     set stages [dict get [ring $name ring_period_parse] stages]
     set n [llength $stages]
 
-    # NAME = VALUE, each name once
+    # one line per name
     set v [dict create]
     set i 0
     foreach line [split [string trimright $text \n] \n] {
@@ -144,8 +95,7 @@ proc cinaudit::ring_period_parse {name text} {
         error "period = $period is not above 0 or not arrival_rise + arrival_fall"
     }
 
-    # each launch's edges follow stage to stage, and the two launches give
-    # each stage both input edges
+    # edges from stage to stage
     foreach e {rise fall} {
         set at $e
         for {set k 1} {$k <= $n} {incr k} {
@@ -179,8 +129,7 @@ proc cinaudit::ring_period_parse {name text} {
         load [dict create rise [dict get $v load_rise] fall [dict get $v load_fall]] stages $rows]
 }
 
-# the open ring's period from OpenSTA on the library, with the slew at in
-# followed round to the slew at out
+# open ring period by OpenSTA
 proc cinaudit::sta_ring {args} {
     variable root
     variable STA_LOAD_TOL
@@ -191,7 +140,9 @@ proc cinaudit::sta_ring {args} {
     if {![info exists keys(-liberty)]} { error "$cmd: -liberty is required" }
     set lib [file normalize $keys(-liberty)]
     set stages [dict get [ring $name $cmd] stages]
-    set text [sta_library_text $lib "$cmd $name"]
+    if {[catch {lib_read_library $lib fresh} library]} {
+        error "$cmd $name: $library"
+    }
     if {[catch {require_tool sta} msg]} { error "$cmd $name: $msg" }
     set verilog [ring_verilog $name]
     set insts {}
@@ -200,7 +151,7 @@ proc cinaudit::sta_ring {args} {
         lappend insts [list u[incr k] [dict get $s pin] [dict get $s out]]
     }
 
-    # netlist, driver and run in a scratch folder
+    # run in a scratch folder
     set dir [file join $root build sta tmp[pid]]
     file delete -force $dir
     file mkdir $dir
@@ -224,7 +175,7 @@ proc cinaudit::sta_ring {args} {
     file delete -force $dir
     regsub {\nchild process exited abnormally$} $out "" out
 
-    # a failed run, a message or output that does not parse
+    # failed run or stray output
     set where "$cmd $name: `[join $run]` on $lib"
     set lines [split [string trim $out] \n]
     set said [lsearch -inline -regexp $lines {(?i)warning|error}]
@@ -238,9 +189,9 @@ proc cinaudit::sta_ring {args} {
         error "$where: output does not parse: $r"
     }
 
-    # the load OpenSTA put on out against stage 1's pin in the library
+    # check the load on out
     set first [lindex $stages 0]
-    set caps [sta_library_pin $text $lib [dict get $first cell] [dict get $first pin]]
+    set caps [lib_pin_caps $library $lib [dict get $first cell] [dict get $first pin]]
     foreach e {rise fall} {
         set got [dict get $r load $e]
         set want [dict get $caps $e]
@@ -251,8 +202,8 @@ proc cinaudit::sta_ring {args} {
     return [dict remove $r load]
 }
 
-# the written library with the shipped pin capacitances and no receiver
-# tables, for timing only; it edits the lines that merge_library writes
+# match the lines exactly as merge_library writes them, so this copy must
+# follow any change to that layout
 proc cinaudit::shipped_caps_library {args} {
     set cmd shipped_caps_library
     parse_key_args $cmd args keys {-corner} flags {}
@@ -264,15 +215,16 @@ proc cinaudit::shipped_caps_library {args} {
     if {[file normalize $in] eq [file normalize $out]} {
         error "$cmd: OUT is IN ($in)"
     }
-    set text [sta_library_text $in $cmd]
+    if {[catch {lib_read_file $in fresh} text]} {
+        error "$cmd: $text"
+    }
     set header [dict get $c header]
-    set lib [sta_library_group $text $in]
+    set lib [lib_parse_library $text $in]
     set oc [lib_attr [lindex $lib 3] default_operating_conditions ""]
     if {$oc ne [dict get $header default_operating_conditions]} {
         error "$cmd: $in is a library of '$oc', not of corner $corner_name ([dict get $header default_operating_conditions])"
     }
-    set clu [lindex [lib_complexes [lindex $lib 3] capacitive_load_unit] 0]
-    set cu [lib_unit "[lindex $clu 0][lindex $clu 1]" capacitive_load_unit $in]
+    set cu [lib_cap_unit $lib $in]
 
     set L [list "/* generated by cinaudit shipped_caps_library from [file tail $in]: the shipped pin capacitances" \
         "   of [file tail [dict get $c liberty]] and no receiver tables, for timing only; never a cinaudit library. */"]
@@ -282,7 +234,7 @@ proc cinaudit::shipped_caps_library {args} {
     set head 1
     set found [dict create]
     foreach line [split [string trimright $text \n] \n] {
-        # the generator's comment gives way to this one
+        # replace the generator's comment
         if {$head} {
             if {[regexp {^library \("([^"]+)"\) \{$} $line -> name]} {
                 set head 0
@@ -332,5 +284,42 @@ proc cinaudit::shipped_caps_library {args} {
         }
     }
     write_atomic $out "[join $L \n]\n"
+    return $out
+}
+
+# periods of a unit's rings
+proc cinaudit::sta_unit {args} {
+    variable current_netlist
+    set cmd sta_unit
+    parse_key_args $cmd args keys {-corner} flags {}
+    check_argc $cmd $args 0 "no positional argument"
+    if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
+    set corner_name $keys(-corner)
+    corner $corner_name $cmd
+    set nl $current_netlist
+    set status [ring_unit_status $nl $corner_name]
+    set lib [build_path lib $nl $corner_name cinaudit.lib]
+    set shipped [build_path sta $nl $corner_name shipped_caps.lib]
+    set made 0
+    set out [dict create]
+    dict for {name st} $status {
+        if {[dict get $st timed]} {
+            if {!$made} {
+                file mkdir [file dirname $shipped]
+                shipped_caps_library $lib $shipped -corner $corner_name
+                set made 1
+            }
+            # keep a ring that OpenSTA cannot time, with its error, for gate 3 to fail
+            foreach which {own shipped} file [list $lib $shipped] {
+                if {[catch {sta_ring $name -liberty $file} r]} {
+                    dict set st ${which}_error $r
+                } else {
+                    dict set st $which $r
+                }
+            }
+        }
+        dict set out $name $st
+    }
+    write_dict_file [build_path sta $nl $corner_name rings.tcl] $out "STA ring periods at $corner_name, $nl netlist"
     return $out
 }

@@ -30,7 +30,7 @@ proc cinaudit::quantile {values q} {
     return [expr {[lindex $s $i] + $f * ([lindex $s [expr {$i + 1}]] - [lindex $s $i])}]
 }
 
-# key of greatest or least |value|, a tie going to the key that sorts first
+# worst or best key
 proc cinaudit::pick {which items} {
     if {![dict size $items]} {
         error "pick: no items"

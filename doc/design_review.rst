@@ -285,7 +285,7 @@ of a2111oi_1, nand4b_4, mux4_2, fa_1 and xor3_1 in a scratch copy.
    * - L4
      - The review record was kept outside ``doc/`` and as Markdown.
      - low
-     - This file.
+     - The record is this document, in reStructuredText with the reference manual.
      - None needed.
    * - L5
      - Five cells: mux4_2 is left out by gate 2 (S1 rise -7.43% at 135 ps), xor3_1 too (B rise
@@ -306,16 +306,17 @@ of a2111oi_1, nand4b_4, mux4_2, fa_1 and xor3_1 in a scratch copy.
        25.78% for the five cells.
      - high
      - As DR 20.
-     - Gate 2 (``make gates``); the cells join ``cells.tcl`` with the six-cell issue.
+     - Gate 2 (``make gates``); mux4_2 and xor3_1 are among the six cells of
+       ``cells.tcl``.
 
 Cases found by reading the code
 -------------------------------
 
-L7 to L9 were found while the comments were brought to the house style, and
-L10 to L17 were named then without a case. None changes a figure of
-sky130_fd_sc_hd today, because every shipped header has
-``slew_derate_from_library : 1.0``, no shipped function uses ``^`` and no
-cell has a bus pin.
+These cases were found by reading the code. None changes a figure of either
+kit, because every shipped header that ``corners.tcl`` names has
+``slew_derate_from_library`` 1.0, no shipped function mixes ``^`` with ``&``
+(sky130_fd_sc_hd uses no ``^``, and the XOR and XNOR functions of
+sg13g2_stdcell use ``^`` alone), and no cell has a bus pin.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +446,10 @@ kit cells at tt on the plain netlists.
      - The pull defaults to 100 kohm (``define_pin_cap -pull`` in the Liberty's
        ``pulling_resistance_unit``). A pulled output's settle time adds five time constants of
        the pull into its load plus 20 fF. A pin whose output is three-state reads a disabled
-       output as 0 when its states are derived.
+       output as 0 when its states are derived. ebufn_1's driver is too weak even for
+       100 kohm. Its enabled Z sits at 1.651 V at tt, 8.3% below VDD, so its A and TE_B runs
+       stop at the same check (``char_pin_cap`` on the ebufn_1 fixture of ``pull.test`` at
+       commit 9769a1a). ebufn_1 is not a characterised cell.
      - ``pull-20k-rail`` (ebufn_1 cut from the kit stops at the rail check), ``pull-settle``
        (hand calculation), ``pull-deck``, ``units-pull-option``.
 
@@ -584,14 +588,14 @@ tree, and by the LVS tests.
        low and ebufn_8 A's 0.09% (transient analysis 0.70 s and 4.9 s), and the peak of a
        held or pulled output moves by 2.5 mV at most.
      - ``charge-ramp-vertices``; the charge hand check (``charge.test``); ``make bench``
-       (README, Present stage).
+       (Results, make bench).
 
 Review after the extracted netlists landed (DR 34 to DR 39)
 -----------------------------------------------------------
 
 These cases were found by running the landed tree from a clean clone and
-probing it with direct runs at slews of the review's choice. DR 38 is open
-and belongs to the issues that build the rings.
+probing it with direct runs at slews of the review's choice. DR 38 was fixed
+when the rings were built.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +716,8 @@ this tree, by the ring and STA tests, and by a patched copy of the project.
    * - R4
      - The rings' slews leave the former base grid: 17.4 ps (plain ff, the mixed ring) below
        s1 = 20 ps and 716.7 ps (extracted ss, the mixed ring) above s3 = 500 ps, where gate 2
-       cannot read the model.
+       cannot read the model. The former s2 was 250, 150 and 200 ps at tt, ss and ff, chosen
+       with ``tools/slew_sweep.tcl`` for the least three-point error.
      - medium
      - s1 and s3 hold every ring slew with margin: 15 / 550 ps at tt, 20 / 800 ps at ss,
        15 / 500 ps at ff.
@@ -747,9 +752,16 @@ this tree, by the ring and STA tests, and by a patched copy of the project.
 Review of the next release's plan (DR 40 to DR 46)
 --------------------------------------------------
 
-The review after the ring arcs landed gave DR 40 to DR 46. DR 45's first
-half, the model loads of a sky130 unit, is built here; its second half (CI's
-fixed sample) and the other rows come with the issues that build them.
+The review after the ring arcs landed gave DR 40 to DR 46. The first half of
+DR 45, the model loads of a sky130 unit, is recorded here. Its second half
+(CI's fixed sample) and the other cases are not recorded here.
+
+The review's probe of the SG13G2 kit found that the shipped sg13g2_stdcell
+capacitances read like a fast-edge measurement. The charge method's median
+\|e\| at typ was 7.1% at 18.6 ps, 16.7% at 329 ps and 44.5% at 2.5 ns, on
+inv_1 and nand4_1 at 18.6 ps and 2.5 ns and on a221oi_1, mux4_1 and ebufn_8
+at 329 ps (recorded with commit 1b42405). Gate 1's SG13G2 median therefore
+depends on s2, and no slew is chosen again to make it pass.
 
 .. list-table::
    :header-rows: 1
@@ -833,8 +845,9 @@ repair.
      - low
      - The deck's capacitor is the index point less Z's rise value in the runs whose Z
        rises and less its fall value in those whose Z falls. The first index point is the
-       larger plus 0.5 fF. ``ring_chain`` adds the output's value of each edge, and so
-       does the shipped-capacitance check of the ring report.
+       larger plus 0.5 fF, so the first point at fast moved from 18.35 to 18.51 fF.
+       ``ring_chain`` adds the output's value of each edge, and so does the
+       shipped-capacitance check of the ring report.
      - ``arc-index-own-cap-by-edge``, ``ring-chain-own-cap``; ``stage-sg13g2-ebufn-every-unit``.
 
 The same review found three smaller cases.
@@ -868,9 +881,53 @@ The same review found three smaller cases.
      - low
      - The step stays, because the slews feed s2 through a median rounded to 10 ps and
        the periods move by hundredths of a percent. ``tools/ring_step.tcl`` measures the
-       bound, and the README states it with that run.
-     - ``tools-step-own-step``, ``tools-step-usage``; the README's table of
-       ``tools/ring_step.tcl`` at extracted tt.
+       bound (the table below).
+     - ``tools-step-own-step``, ``tools-step-usage``; the run of ``tools/ring_step.tcl``
+       at extracted tt below.
+
+The bound of Q3 comes from ``tools/ring_step.tcl -netlist extracted -corner tt
+-tmax 0.25e-12`` on each ring at commit 9769a1a, which runs the ring whole at
+0.25 ps and sets each node's slews and the period beside the ring's results.
+
+.. list-table:: Ring runs at 0.25 ps against their own maximum step (extracted, tt)
+   :header-rows: 1
+   :widths: 22 22 34 22
+
+   * - Ring
+     - Ring run's maximum step
+     - Largest slew difference
+     - Period difference
+   * - a2111oi_1
+     - 4.6 ps
+     - +0.11 ps (+0.10%), n4 fall
+     - +0.0066%
+   * - mux4_2
+     - 9.4 ps
+     - +0.59 ps (+0.88%), n0 rise
+     - +0.0368%
+   * - fa_1
+     - 11 ps
+     - +0.57 ps (+0.71%), n5 fall
+     - +0.0300%
+   * - xor3_1
+     - 7.4 ps
+     - +0.45 ps (+0.78%), n2 rise
+     - +0.0298%
+   * - nand4b_4
+     - 1.7 ps
+     - +0.02 ps (+0.03%), n0 fall
+     - +0.0097%
+   * - ebufn_8_mixed
+     - 6.3 ps
+     - +0.41 ps (+0.73%), n4 rise
+     - +0.0189%
+
+Each of the 82 node edges reads its slew 0.00 to +0.59 ps high at the ring
+run's step. Only extracted tt was run at the finer step. If the other units
+read alike, a finer step would lower each corner's median ring slew (64.71,
+93.40 and 49.18 ps at tt, ss and ff) by under 1%, and none would round to
+another s2, while it would multiply the ring run's time (mux4_2's took
+6.9 min at 0.25 ps, as recorded with commit ff3b439).
 
 Departures from the plan
 ------------------------
@@ -902,9 +959,6 @@ Departures from the plan
   because a corner left out by gate 1 has no ``cinaudit.lib``.
 - Gate 2 runs for a corner left out by gate 1 too, on the cells'
   fragments, so that every pin of every corner is judged.
-- The issue of the extracted netlists names ``docs/review.md``; this
-  project keeps the review in ``doc/design_review.rst``, and the rows are
-  here.
 - LVS runs on the committed netlist without its capacitor lines, and that
   text must equal a fresh capacitor-free extraction line for line (the
   plan's "the characterised netlist must equal it line for line once its
@@ -925,9 +979,6 @@ Departures from the plan
   used in C_peer, and must lie within 0.01% of the computed one.
 - Z of ebufn_8 has a pair of peer steps at each A level, and each level's
   rows are judged on their own, because each level has its own R.
-- The peer issue names ``docs/review.md``; the rows are here.
-- The ring-arc issues name ``docs/review.md`` too; DR 10, DR 15, DR 29, DR 36
-  and DR 39 are updated here.
 - A left-out ring arc stands in ``signoff/pending`` as
   ``brief:arc:CELL/PIN-OUT/CORNER/NETLIST``, not as the plan's
   ``arc:NETLIST/CORNER/CELL/PIN-OUT``, because the locked pending list
@@ -943,8 +994,6 @@ Departures from the plan
 - The cases found while the extracted netlists were built were numbered
   DR 34 to DR 38 here until the plan's review after that landing took
   those numbers. They are X1 to X5 now.
-- The ring issues name ``docs/review.md`` too; DR 2, DR 11, DR 15, DR 30,
-  DR 31 and DR 38 are updated here, and R1 to R7 are new.
 - The rings are defined in ``rings.tcl`` (the plan names that file for the
   measured periods), and the mixed ring is ``sky130_fd_sc_hd__ebufn_8_mixed``.
 - A stage run alone is driven at its input node inside the ring, through
@@ -968,7 +1017,7 @@ Departures from the plan
 - The shipped-capacitance copy of the library is made by editing the lines
   that ``merge_library`` writes, and it is never committed.
 - The plan had two processes a cell and one for a unit's six rings. The
-  ring slews that gate 2 holds out (issue 27) exist only after the rings,
+  ring slews that gate 2 holds out exist only after the rings,
   and the rings need the arc tables of the cell's second process, so gate
   2's runs at the ring slews are a third process a cell. The six rings keep
   a process each: a2111oi_1's ring at plain tt beside five idle copies of
@@ -989,3 +1038,126 @@ Departures from the plan
   the fall's 10.9 ps earlier: at the largest loads the arc tables carry a
   step error of a few tenths of a percent, which this change neither adds
   nor mends.
+
+Figures of earlier trees
+------------------------
+
+These figures were measured on earlier trees and are kept for the changes
+they compare. Each names the commit or run that made it.
+
+Processes against one deck a pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Against the decks of one pin each (the committed samples and reports of
+commit 438fead, and ``make all`` on the tree that brought the processes in),
+no report figure moved past its last printed digit (the most, mux4_2 S1's
+capacitance at plain tt, 2.0321 to 2.0322 fF), no ring figure moved, and
+every written Liberty value moved by at most 1.7e-5 of itself, save four
+Miller parts below 0.031 fF. The largest move is 0.26% of mux4_2 A1's
+``miller_fall_capacitance`` at extracted ss, 0.0004 fF, a change of 1e-6 fF
+in the difference of two capacitances that each moved by less than 2e-5 of
+themselves. Every scalar row of gate 2 still read its direct run to
++-0.00%.
+
+The retry case
+~~~~~~~~~~~~~~
+
+Under the earlier step rule (a maximum step of 5% of the ramp, no added
+vertices) the gate deck of ebufn_8 Z at ss on the extracted netlist stopped
+at A = 1 and the held-out slew of 29.75 ps, at the vertex that starts the
+fall, and ran through with a maximum step of 2.4 or 2.6 ps instead of
+2.5 ps. That deck is kept in ``tests/cases/retry/`` as the retry's test case
+(``deck-retry-real``).
+
+Kit medians before s2 followed the rings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before s2 followed the rings (250, 150 and 200 ps at tt, ss and ff) the kit
+medians were 21.45%, 27.77% and 17.66% on the plain netlists and 4.13%,
+4.89% and 6.35% on the extracted ones, with plain tt written. The plain
+scalars at the rings' faster slews read lower against the shipped values.
+
+Operating-point runs of the rings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The T_summed,op column equals the T_summed of the former separate
+operating-point runs (commit aef10a3) within 0.6 ps at every ring and unit.
+
+SG13G2 figures of earlier trees
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In ``stage.test``'s run on the tree of that time
+(``stage-sg13g2-ebufn-every-unit``), OpenSTA on the written library and the
+isolated ngspice stage agreed within 0.08% at a grid point and between
+points at typ, fast and slow, after each edge's tables were indexed with Z's
+own value of that edge, against 0.22% before.
+
+The ``liberty`` check passed all 66 items in ``.ci/run`` on a clean clone
+of commit 1b42405.
+
+``signoff run signoff/cinaudit-sg13g2-plain.toml`` in ``make bench`` on a
+clean clone of commit 456c530 gave a ``reference`` median of 3.13% at typ,
+3.58% at fast and 2.53% at slow, and 194 of its 210 ``arcs`` items passed,
+the 16 that failed all being sg13g2_ebufn_8 A to Z. The largest ``arcs``
+differences, ebufn_8 aside, were nand3b_1 B to Y delay rise between points,
+-2.13% (99.86 against 102.03 ps) at typ and -2.89% (115.06 against
+118.48 ps) at fast, and a221oi_1 A1 to Y delay rise between points, -2.06%
+(422.73 against 431.61 ps) at slow.
+
+make bench at 438fead and 73300ba
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make bench`` ran on a clean clone of commit 438fead (one deck a pin, gate
+decks, one process an arc) and then on one of commit 73300ba (the cell's
+processes), both with the ``tools/bench.tcl`` and ``deck_kind`` of the tree
+of that time copied into the older clone, on the same 8 cores with nothing
+else running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 438fead
+     - 73300ba
+   * - decks and model loads, all six units
+     - 258 (a unit: 24 pin, 7 gate, 6 arc and 6 ring decks)
+     - 144 (a unit: 6 pins, 6 gate-and-arc, 6 ring-slew gate and 6 ring processes)
+   * - ngspice time (elapsed, one thread a run)
+     - 3701.5 s
+     - 3308.3 s
+   * - model loading
+     - 1719.4 s (46%)
+     - 1046.0 s (32%)
+   * - transient analysis
+     - 1880.8 s (51%)
+     - 2149.1 s (65%)
+   * - ngspice time a unit, against 16
+     - 9.65 to 10.83 core-min
+     - 8.39 to 9.97 core-min
+   * - CPU time of the units, ``make check``, in all, against 120
+     - 68.3, 15.5, 83.8 core-min
+     - 59.9, 16.4, 76.3 core-min
+   * - wall time of the units and of ``make check``
+     - 610 s, 570 s
+     - 552 s, 632 s
+
+A load took 6.4 to 7.6 s on average by kind of deck, not the 11.6 s of the
+bench at commit 18f795b, so the loads saved weighed less than the plan
+expected. The rings, the same decks in both runs, took 8% more ngspice time
+in the second, which is the spread of elapsed times between runs on this
+machine, and most of the rise in transient time. A run of one xor3_1 arc
+point on an idle machine took 0.0800 s of transient analysis with no
+integrators and 0.0807 s with them shunted. The largest single processes
+were mux4_2's gate runs and ring arcs at extracted ss (0.75 core-min) and
+nand4b_4's ring at extracted ff (0.73).
+
+An SG13G2 unit costs its transients, as the plan expected (``make bench`` on
+a clean clone of 456c530).
+
+The unit budget before 73300ba
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit budget read "6 for the pins and gates and 10 for the ring arcs and
+rings, which now share a process", the ring arcs having had processes of
+their own before commit 73300ba.

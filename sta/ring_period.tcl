@@ -1,6 +1,5 @@
 namespace eval ring_period {
-    # the input slew follows the output's for at most this many rounds,
-    # until the two differ by less than this (s)
+    # slew settling limits
     variable ROUNDS 30
     variable SETTLE 0.1e-12
 }
@@ -21,9 +20,10 @@ proc ring_period::figure {x} {
     return [format %.9g $x]
 }
 
-# the first stage whose output no edge from in reaches; OpenSTA evaluates
-# the cell's function under the tied pins and drops an arc whose
-# timing_sense it contradicts
+# name the first stage whose output no edge from in reaches, because OpenSTA
+# evaluates the cell's function under the tied pins and drops an arc whose
+# timing_sense it contradicts; an output left with no arc into it starts
+# paths of its own, so the path must also start at in
 proc ring_period::break_point {} {
     set k 0
     foreach s $::ring_stages {
@@ -31,7 +31,6 @@ proc ring_period::break_point {} {
         lassign $s inst pin output
         set v [lindex [[sta::find_pin $inst/$output] vertices] 0]
         set path [sta::vertex_worst_arrival_path $v max]
-        # an output with no arc into it starts paths of its own
         if {$path eq "NULL" || [get_full_name [lindex [$path pins] end]] ne "in"} {
             set cell [get_property [get_cells $inst] ref_name]
             return "no edge from in reaches $inst/$output (stage $k, $cell $pin to $output): the library has no such arc, or its timing_sense contradicts the cell's function with the side pins tied"
@@ -40,7 +39,7 @@ proc ring_period::break_point {} {
     return "every stage's output has an arrival from in, but no path runs along the ring"
 }
 
-# figures in SI, as NAME = VALUE lines
+# figures as name = value
 proc ring_period::run {} {
     variable ROUNDS
     variable SETTLE
@@ -59,7 +58,7 @@ proc ring_period::run {} {
         error "ring_period: $::ring_top has no port in or out"
     }
 
-    # stage 1's pin as the load on out
+    # stage 1's pin loads out
     lassign [lindex $::ring_stages 0] inst pin
     set first [sta::find_pin $inst/$pin]
     if {$first eq "NULL" || [$first liberty_port] eq "NULL"} {
@@ -113,7 +112,7 @@ proc ring_period::run {} {
         lappend lines "load_$e = [figure [dict get $load $e]]" "slew_in_$e = [figure [dict get $slews $e]]"
     }
 
-    # one path for each edge at in, through every stage
+    # one path per edge
     set want [list in]
     foreach s $::ring_stages {
         lassign $s inst pin output
@@ -152,7 +151,7 @@ proc ring_period::run {} {
     return $lines
 }
 
-# OpenSTA's own messages go to a string, and any of them fails the run
+# any OpenSTA message fails
 sta::redirect_string_begin
 set ring_period_failed [catch ring_period::run ring_period_lines]
 set ring_period_said [string trim [sta::redirect_string_end]]

@@ -1,27 +1,39 @@
-* cinaudit charge-method blocks
+*@ deck
+{title}
+.lib "{models}" {section}
+.include {netlist_file}
+.temp {temp}
+{supplies}
+{drivers}
+{instance}
+{loads}
+.control
+set numdgt=7
+{points}
+rusage everything
+.endc
+.end
 
 *@ supply
 v{name} {node} 0 {volts}
 
 *@ series
-* {pin}'s source drives it through rdrv_{pin}, which each point sets: 1 mOhm where the point
-* drives {pin}, open where it does not, R in a peer step
+* {pin} source through rdrv_{pin}
 v{pin} drv_{node} 0 pwl({pwl})
 rdrv_{pin} drv_{node} {node} {ohms}
 
 *@ integrator
-* the charge into {pin}, integrated by the simulator: V(chg_{node}) = Q / {farads}; each point
-* sets rchg_{pin}, a slow leak where the point reads the charge, a shunt where it does not
+* charge integrator of {pin}
 bchg_{pin} chg_{node} 0 i = i(v{pin})
 cchg_{pin} chg_{node} 0 {farads}
 rchg_{pin} chg_{node} 0 {ohms}
 
 *@ load
-* each point sets {out}'s load, none where a source drives {out}
+* load on {out}
 cload_{out} {node} 0 {farads}
 
 *@ pull
-* each point sets {out}'s pull, open where it has none
+* pull on {out}
 rpull_{out} {node} {ground} {ohms}
 
 *@ instance
@@ -35,7 +47,7 @@ tran {tstep} {tstop} 0 {tmax}
 destroy all
 
 *@ peer_r
-* peer {edge} step: R * C * {ln_slew} = {slew} s, C from point {point}
+* set R so that R * C * {ln_slew} = {slew} s for the peer {edge} step, C from point {point}
 let rpeer{point}_{x} = {factor} / (k{point}_{x}_v3 - k{point}_{x}_v1)
 set rpeer{point}_{x} = "$&rpeer{point}_{x}"
 
@@ -54,7 +66,6 @@ alter @v{pin}[pwl] = [ {pwl} ]
 
 *@ set
 alter {element} = {value}
-
 
 *@ at
 meas tran {name} find v({node}) at={at}

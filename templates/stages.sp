@@ -1,5 +1,5 @@
 *@ ramp
-* stage {stage} alone, input {first} then {edge}: ramps of n{node}'s slews in the ring, 50% points the ring's interval apart
+* stage {stage} ramps, input {edge}
 let {name}_tr0 = abs(r{node}{x0}_hi - r{node}{x0}_lo) / {span0}
 let {name}_tr = abs(r{node}{x}_hi - r{node}{x}_lo) / {span}
 let {name}_gap = r{node}{x}_mid - r{node}{x0}_mid
@@ -16,7 +16,7 @@ let {name}_{k} = {time}
 set {name}_{k} = "$&{name}_{k}"
 
 *@ run
-* stage {stage} alone, input {first} from the operating point, then {edge} from the state that edge leaves, the rest of the ring its load
+* stage {stage} alone, input {edge}
 alter rdrv{stage} = {on}
 alter @vdrv{stage}[pwl] = [ {pwl} ]
 alter @vgate[pwl] = [ 0 0 ${name}_b0 0 ${name}_b1 1 ]

@@ -114,7 +114,7 @@ test ring-not-oscillating {a ring run too short for its count of periods (an est
 # takes 1.2 d from the operating point and 1.1 d from the ring's history.
 proc synthetic_vals {n d period s} {
     set t0 10e-9
-    set v [dict create ring_a $t0 ring_b [expr {$t0 + 3 * $period}]]
+    set v [dict create ring_first $t0 ring_last [expr {$t0 + 3 * $period}]]
     set dt [expr {$s / 0.6 * 0.3}]
     for {set j 0} {$j < $n} {incr j} {
         set tr [expr {$t0 + $j * $d + ($j % 2 ? $period / 2.0 : 0)}]
@@ -209,7 +209,7 @@ test ring-figures-alone-late {a first edge whose output crosses 50% after the se
 
 test ring-figures-missing {a missing measure fails with a message naming the ring, the stage and the measure} -body {
     set out {}
-    foreach m {r2f_hi r0r_mid s3f_in0 ring_b} {
+    foreach m {r2f_hi r0r_mid s3f_in0 ring_last} {
         set v [synthetic_vals 3 100e-12 600e-12 40e-12]
         dict unset v $m
         catch {cinaudit::ring_figures [synthetic_plan 3] $v "char_ring ring3 (tt, plain)"} msg
@@ -219,7 +219,7 @@ test ring-figures-missing {a missing measure fails with a message naming the rin
 } -result {char_ring ring3 (tt, plain): stage 2 in the ring, its output n2 fall: no measure r2f_hi in the deck's results
 char_ring ring3 (tt, plain): stage 3 in the ring, its output n0 rise: no measure r0r_mid in the deck's results
 char_ring ring3 (tt, plain): stage 3 alone, input rise then fall: no measure s3f_in0 in the deck's results
-char_ring ring3 (tt, plain): the whole ring: no measure ring_b in the deck's results}
+char_ring ring3 (tt, plain): the whole ring: no measure ring_last in the deck's results}
 
 test ring-figures-garbled {a measure that is not a number fails with its name} -body {
     set v [synthetic_vals 3 100e-12 600e-12 40e-12]

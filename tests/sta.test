@@ -7,8 +7,9 @@ source [file join $::root rings.tcl]
 set ::mixed sky130_fd_sc_hd__ebufn_8_mixed
 set ::nand4b sky130_fd_sc_hd__nand4b_4
 
-proc library_body {text file} {
-    return [lindex [cinaudit::lib_groups [cinaudit::lib_parse $text $file] library] 0 3]
+# read afresh: the scratch libraries reuse their names
+proc library_body {file} {
+    return [lindex [cinaudit::lib_read_library $file fresh] 3]
 }
 
 proc pin_body {body cellname pin} {
@@ -35,7 +36,7 @@ proc full_library {} {
     foreach unit {extracted/tt plain/tt extracted/ff plain/ff extracted/ss plain/ss} {
         set f [file join $::root build lib $unit cinaudit.lib]
         if {![file exists $f]} continue
-        set body [library_body [read_text $f] $f]
+        set body [library_body $f]
         set whole 1
         foreach name $cinaudit::ring_order {
             foreach s [dict get [cinaudit::ring $name] stages] {
@@ -50,9 +51,10 @@ proc full_library {} {
 # the ring's stages for cinaudit::ring_chain, every table and capacitance
 # read back from the library, in SI
 proc library_stages {name file} {
-    set body [library_body [read_text $file] $file]
+    set library [cinaudit::lib_read_library $file fresh]
+    set body [lindex $library 3]
     set tu [cinaudit::lib_unit [cinaudit::lib_attr $body time_unit] time_unit $file]
-    set cu [cinaudit::lib_unit [join [lindex [cinaudit::lib_complexes $body capacitive_load_unit] 0] ""] capacitive_load_unit $file]
+    set cu [cinaudit::lib_cap_unit $library $file]
     set stages [dict get [cinaudit::ring $name] stages]
     set n [llength $stages]
     set out {}
@@ -207,7 +209,15 @@ test sta-shipped-kind-unwritten {a pin that lacks a kind the shipped pin has fai
 
 test sta-missing-library {a missing library fails naming the command and the file} -body {
     cinaudit::sta_ring $::nand4b -liberty [file join $::root build lib none cinaudit.lib]
-} -returnCodes error -match glob -result "sta_ring $::nand4b: cannot read library '*/build/lib/none/cinaudit.lib'"
+} -returnCodes error -match glob -result "sta_ring $::nand4b: liberty: cannot read '*/build/lib/none/cinaudit.lib'"
+
+test sta-garbled-library {a library that does not parse fails naming the command and the file} -body {
+    set lib [file join [scratch] garbled.lib]
+    write_text $lib "library (\"x\") \{\n    cell (\"a\") \{\n"
+    catch {cinaudit::sta_ring $::nand4b -liberty $lib} msg
+    file delete -force [file dirname $lib]
+    string map [list $lib LIB] $msg
+} -result "sta_ring $::nand4b: liberty: LIB: group cell (a) is not closed"
 
 test sta-missing-arc {the mixed ring on a library with xor3_1's ring arc cut fails naming stage 5} -body {
     set text [read_text [full_library]]

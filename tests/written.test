@@ -11,11 +11,11 @@ proc written_library {} {
 }
 
 proc cell_group {text cellname} {
-    set lib [lindex [cinaudit::lib_groups [cinaudit::lib_parse $text written] library] 0]
-    foreach g [cinaudit::lib_groups [lindex $lib 3] cell] {
-        if {[lindex $g 2 0] eq $cellname} { return $g }
+    set cells [cinaudit::lib_cells [cinaudit::lib_parse_library $text written]]
+    if {![dict exists $cells $cellname]} {
+        error "no cell $cellname in the written library"
     }
-    error "no cell $cellname in the written library"
+    return [dict get $cells $cellname]
 }
 
 # {cell pin grid_ns} of every pin on more than three slews
@@ -99,5 +99,47 @@ test written-z-at-s1 {Z's capacitance written at s1 (the mean of its four runs t
     }
     list [expr {$at_s1 < 1e-2}] $status
 } -result {1 {pass fail}}
+
+# the library reader
+
+test written-reader-missing {a missing library fails naming the file} -body {
+    set file [file join [scratch] none.lib]
+    catch {cinaudit::lib_read_library $file} msg
+    file delete -force [file dirname $file]
+    string map [list $file FILE] $msg
+} -result {liberty: cannot read 'FILE'}
+
+test written-reader-garbled {a library cut short, one with a stray brace and one with a stray word fail naming the file} -body {
+    set text [written_library]
+    set file [file join [scratch] garbled.lib]
+    set out {}
+    foreach garbled [list [string range $text 0 [string first "\n    cell (" $text]] "$text\}\n" [string map {"cell (" "cell cell ("} $text]] {
+        write_text $file $garbled
+        catch {cinaudit::lib_read_library $file fresh} msg
+        lappend out [string map [list $file FILE] $msg]
+    }
+    file delete -force [file dirname $file]
+    join $out \n
+} -result [join [list "liberty: FILE: group library ([lindex [cinaudit::lib_read_library [need_build build/lib/plain/$::corner_name/cinaudit.lib]] 2]) is not closed" \
+    "liberty: FILE: '\}' closes no group" "liberty: FILE: unexpected 'cell' before 'cell'"] \n]
+
+test written-reader-no-library {a file with no library group and a read neither cached nor fresh fail naming the file} -body {
+    set file [file join [scratch] cell.lib]
+    write_text $file "cell (a) \{\n\}\n"
+    catch {cinaudit::lib_read_library $file} one
+    catch {cinaudit::lib_read_library $file again} two
+    file delete -force [file dirname $file]
+    string map [list $file FILE] [list $one $two]
+} -result {{liberty: FILE: no library group} {liberty: read FILE cached or fresh, not 'again'}}
+
+test written-reader-fresh {a cached read keeps a file's first text and a fresh read sees it written again} -body {
+    set file [file join [scratch] rewritten.lib]
+    write_text $file "library (first) \{\n\}\n"
+    set first [lindex [cinaudit::lib_read_library $file] 2]
+    write_text $file "library (second) \{\n\}\n"
+    set out [list $first [lindex [cinaudit::lib_read_library $file] 2] [lindex [cinaudit::lib_read_library $file fresh] 2]]
+    file delete -force [file dirname $file]
+    set out
+} -result {first first second}
 
 cleanupTests

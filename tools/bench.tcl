@@ -23,14 +23,14 @@ if {[llength [lsort -unique $argv]] != [llength $argv]} {
 lappend auto_path $root
 package require cinaudit
 
-# each kit's largest ring arcs, built first at its first unit; the last
-# cell holds the kit's largest arc, whose decks give its transient rate
+# name each kit's largest ring arc last, because its decks give the kit's
+# transient rate
 set largest {
     sky130A {sky130_fd_sc_hd__nand4b_4 sky130_fd_sc_hd__ebufn_8}
     ihp-sg13g2 {sg13g2_ebufn_8}
 }
 
-# kits, corners and rings as bin/cinaudit list reads them
+# kits, corners and rings
 namespace eval :: { namespace import cinaudit::* }
 set cinaudit::listing 1
 foreach input {corners cells rings} {
@@ -40,7 +40,7 @@ foreach input {corners cells rings} {
     }
 }
 
-# first unit of each kit, in the order given
+# first unit of each kit
 set first_unit [dict create]
 set ringed {}
 foreach unit $argv {
@@ -71,7 +71,7 @@ foreach unit $argv {
     dict set first_unit $kit $unit
 }
 
-# cpu seconds of a shell command
+# cpu seconds of a command
 proc cpu_run {command} {
     set out [exec bash -c "$command 1>&2 || exit \$?; times" 2>@ stderr]
     return [cinaudit::times_cpu $out]
@@ -83,7 +83,7 @@ file delete -force [file join $root build bench]
 file mkdir $cache
 set env(CINAUDIT_CACHE) $cache
 
-# the largest ring arcs first, at each kit's first unit, with their cells' pins
+# largest ring arcs first
 set t0 [clock milliseconds]
 set first {}
 dict for {kit unit} $first_unit {
@@ -96,7 +96,7 @@ if {[catch {cpu_run "make -B -j$cores [join $first { }]"} cpu_first]} {
     exit 1
 }
 
-# full run of every unit, the same cache
+# every unit, same cache
 set targets {}
 foreach unit $argv {
     lassign [split $unit /] nl corner_name
@@ -119,12 +119,11 @@ set loads 0
 set elapsed 0.0
 set load 0.0
 set tran 0.0
-# unit -> kind -> {decks loads elapsed load tran}
+# cost by unit and kind
 set per_unit [dict create]
-# one line a process of the kinds that hold the largest runs
+# largest processes
 set per_process [dict create]
-# kit -> kind -> cost with the transient rate, of the largest arc's pins and
-# gate-and-arc decks at the kit's first unit
+# transient rate by kit
 set rates [dict create]
 set rate_decks [dict create]
 dict for {kit unit} $first_unit {
@@ -201,7 +200,7 @@ dict for {kit unit} $first_unit {
     }
 }
 
-# rest of a CI run, same cache
+# rest of a CI run
 set t1 [clock milliseconds]
 if {[catch {cpu_run "make check"} cpu_check]} {
     puts stderr "bench: make check failed: $cpu_check"
@@ -209,7 +208,7 @@ if {[catch {cpu_run "make check"} cpu_check]} {
 }
 set wall_check [expr {([clock milliseconds] - $t1) / 1000.0}]
 
-# one unit per netlist and corner
+# the report
 set units [llength $argv]
 puts "bench (make bench): units [join $argv { }], cores $cores"
 puts [format "decks %d, model loads %d" $decks $loads]

@@ -24,8 +24,7 @@ if {![string is double -strict $tmax] || !($tmax > 0)} { fail "-tmax '$tmax' is 
 set name [lindex $argv 0]
 set corner_name $keys(-corner)
 
-# the ring's whole run at the given maximum step against its figures at the
-# deck's own step
+# whole ring at the step
 if {[catch {
     set cinaudit::current_netlist $keys(-netlist)
     foreach f {corners.tcl cells.tcl rings.tcl} { source [file join $root $f] }
@@ -36,7 +35,7 @@ if {[catch {
     set where "ring_step $name ($corner_name, $keys(-netlist), maximum step [cinaudit::num $tmax] s)"
     set vals [cinaudit::ring_run [dict get $d deck] [dict get $d files] $corner_name [dict get $d expect] \
         [file join $root build run $keys(-netlist) $corner_name ring_step $name] $rp $where]
-    set period [expr {([dict get $vals ring_b] - [dict get $vals ring_a]) / double([dict get $rp count])}]
+    set period [expr {([dict get $vals ring_last] - [dict get $vals ring_first]) / double([dict get $rp count])}]
     lassign [cinaudit::ring_node_edges $rp $vals $where] mid slew
 } message]} {
     puts stderr "ring_step: $message"

@@ -69,7 +69,7 @@ foreach cellname $argv {
     foreach pin [dict get $cl inputs] {
         set p [cinaudit::plan $cellname $pin]
 
-        # one deck per pin, all slews, on the cell's bench
+        # one deck a pin
         set points {}
         set id 0
         foreach s $all {

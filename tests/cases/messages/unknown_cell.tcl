@@ -1,0 +1,3 @@
+define_cell sky130_fd_sc_hd__a2111oi_1
+define_cell sky130_fd_sc_hd__a2111oi_9
+define_cell sky130_fd_sc_hd__fa_1
