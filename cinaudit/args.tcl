@@ -69,15 +69,13 @@ proc cinaudit::cell_command_args {cmd arglist} {
     check_argc $cmd $arglist 1 CELL
     set cellname [lindex $arglist 0]
     if {![info exists keys(-corner)]} { error "$cmd: -corner is required" }
-    set corner_kit [dict get [corner $keys(-corner) $cmd] kit]
+    corner $keys(-corner) $cmd
 
     # cell, netlist and corner kits
     set cell_kit [cell_kit $cellname]
     if {$cell_kit ne ""} {
         netlist_kit_check $cmd $cellname $cell_kit $current_netlist
-        if {$corner_kit ne $cell_kit} {
-            error "$cmd: $cellname is a cell of kit $cell_kit, and corner $keys(-corner) is a corner of kit $corner_kit"
-        }
+        corner_kit_check $cmd $cellname $cell_kit $keys(-corner)
     }
     cell $cellname $cmd
     return [list $cellname $keys(-corner)]

@@ -107,10 +107,9 @@ proc cinaudit::define_cell {args} {
     if {![llength [kit_corners $kitname]]} {
         error "$cmd: $cell: kit $kitname has no corner defined"
     }
-    set c [corner [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex [kit_corners $kitname] 0]}] $cmd]
-    if {[dict get $c kit] ne $kitname} {
-        error "$cmd: $cell is a cell of kit $kitname, and corner [dict get $c name] is a corner of kit [dict get $c kit]"
-    }
+    set corner_name [expr {[info exists keys(-corner)] ? $keys(-corner) : [lindex [kit_corners $kitname] 0]}]
+    corner_kit_check $cmd $cell $kitname $corner_name
+    set c [corner $corner_name]
     set lib [dict get $c liberty]
 
     # listed cell in its Liberty

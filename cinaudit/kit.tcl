@@ -87,6 +87,14 @@ proc cinaudit::netlist_kit_check {cmd cellname kitname nl} {
     }
 }
 
+# cell kit against corner kit
+proc cinaudit::corner_kit_check {cmd cellname kitname corner_name} {
+    set corner_kit [dict get [corner $corner_name $cmd] kit]
+    if {$corner_kit ne $kitname} {
+        error "$cmd: $cellname is a cell of kit $kitname, and corner $corner_name is a corner of kit $corner_kit"
+    }
+}
+
 # the kind whose bars a netlist takes, or a bare kind itself
 proc cinaudit::limit_kind {nl} {
     variable netlists

@@ -104,7 +104,6 @@ proc cinaudit::define_ring {args} {
     set stages {}
     set inverting 0
     foreach {cellname pin} $pairs {
-        input_pin $cellname $pin $cmd
         set out ""
         foreach arc [cell_arcs $cellname] {
             if {[dict get [arc_def $cellname $arc] pin] eq $pin} { set out [dict get [arc_def $cellname $arc] out] }

@@ -103,8 +103,9 @@ Test files
    * - ``grid.test``
      - The probes, the refinement bound just past on both sides, and refinement on given curves
        (a knee that a quarter rule leaves unprobed, the greater miss first in both orders, a
-       tie taken by the lower slew, the cap on the grid's size with its worst probe). Held-out
-       slews are checked in every final interval of one to eight eighths at every corner, and a
+       tie taken by the lower slew, the cap on the grid's size with its worst probe). The
+       held-out slews are placed at 0.3 and 0.7 of every final interval of one to eight
+       eighths at every corner, none on a grid slew or a probe, and a
        refined table is read back and loaded by OpenSTA and Yosys.
    * - ``arc.test``
      - The index points, ``when`` of mux4_2 S0, a2111oi_1 A1 and ebufn_8 A, the limits of
@@ -223,8 +224,9 @@ Test files
        time.
    * - ``messages.test``
      - Bad inputs and the messages they give, such as an unknown cell in a cell list, a
-       corner of another kit, a cell with no netlist or of no kit, and an error in
-       ``rings.tcl``, through ``cinaudit list`` and make.
+       corner of another kit, a cell with no netlist or of no kit, an error in
+       ``rings.tcl`` and a ring pin that its cell lacks, through ``cinaudit list``, make and
+       ``cinaudit ring``.
    * - ``units.test``
      - Argument parsing, every bound just past its limit, the findings rules, picks,
        interpolation, Liberty functions, ``sensitise`` (fa_1, xor3_1, ebufn_8 and the hold

@@ -120,4 +120,9 @@ test messages-ring-pin {a ring pin that the cell lacks fails at cinaudit list, n
     list {*}[run_cli $dir list make -rings [file join $::cases missing_pin_rings.tcl]] [file exists [file join $dir build]]
 } -result [list 1 "cinaudit list: [file join $::cases missing_pin_rings.tcl]:2: define_ring: sky130_fd_sc_hd__fa_1_mixed: stage 2 (sky130_fd_sc_hd__fa_1 CI): sky130_fd_sc_hd__fa_1 has no input CI (inputs: A B CIN)" 0]
 
+test messages-ring-pin-read {a ring pin that a read cell lacks fails as the inputs are read, with the same message, before any run} -body {
+    set dir [code_copy]
+    list {*}[run_cli $dir ring -rings [file join $::cases missing_pin_rings.tcl] -corner tt -ring sky130_fd_sc_hd__fa_1_mixed] [file exists [file join $dir build]]
+} -result [list 1 "cinaudit ring: [file join $::cases missing_pin_rings.tcl]:2: define_ring: sky130_fd_sc_hd__fa_1_mixed: stage 2 (sky130_fd_sc_hd__fa_1 CI): sky130_fd_sc_hd__fa_1 has no input CI (inputs: A B CIN)" 0]
+
 cleanupTests
