@@ -45,8 +45,10 @@ build/results/$(1)/$(2)/$(3).tcl: netlists/$(1)/$(3).spice $(SRC)
 # output's written capacitance
 build/gate/$(1)/$(2)/$(3).tcl build/arcs/$(1)/$(2)/$(3).tcl &: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(SRC)
 	$(CINAUDIT) gate-run -netlist $(1) -corner $(2) -cell $(3)
-# gate runs at the ring slews
-build/gate/$(1)/$(2)/$(3).rings.tcl: build/results/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(foreach r,$(RINGS_$(1)),build/rings/$(1)/$(2)/$(r).tcl) $(SRC)
+# gate runs at the ring slews, and gate 4's middles of the arcs' grids and
+# the rounds of their refinement, where gate 1 writes the corner and
+# signoff/pending does not list the arc
+build/gate/$(1)/$(2)/$(3).rings.tcl build/arcs/$(1)/$(2)/$(3).between.tcl build/arcs/$(1)/$(2)/$(3).final.tcl &: $(foreach cell,$(CELLS_$(1)),build/results/$(1)/$(2)/$(cell).tcl) build/arcs/$(1)/$(2)/$(3).tcl netlists/$(1)/$(3).spice $(foreach r,$(RINGS_$(1)),build/rings/$(1)/$(2)/$(r).tcl) signoff/pending $(SRC)
 	$(CINAUDIT) ring-gate-run -netlist $(1) -corner $(2) -cell $(3)
 endef
 
@@ -58,7 +60,7 @@ endef
 
 define corner_rules
 # merge with the pending arcs
-build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS_$(1)),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).rings.tcl build/arcs/$(1)/$(2)/$(cell).tcl) signoff/pending
+build/lib/$(1)/$(2)/excluded.txt: $(foreach cell,$(CELLS_$(1)),build/results/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).tcl build/gate/$(1)/$(2)/$(cell).rings.tcl build/arcs/$(1)/$(2)/$(cell).final.tcl) signoff/pending
 	$(CINAUDIT) merge -netlist $(1) -corner $(2)
 # fail on a missing library, because the merge writes none where gate 1
 # leaves the corner out

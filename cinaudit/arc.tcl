@@ -19,6 +19,15 @@ namespace eval cinaudit {
     variable ARC_STEP_SHARE 0.02
     variable ARC_STEP_TIME 20e-12
     variable ARC_STEP_RAMP 0.002
+    # the four tables of an arc
+    variable ARC_TABLES {cell_rise cell_fall rise_transition fall_transition}
+    # gate 4 bound between points
+    variable ARC_BETWEEN_REL 0.05
+    variable ARC_BETWEEN_ABS 2e-12
+    # split a cell whose middle reads past this share of gate 4's bound,
+    # because a geometric middle reads 94% of an even curvature's peak
+    # between points two to three times apart
+    variable ARC_REFINE_SHARE 0.9
 }
 
 proc cinaudit::define_arc {args} {
@@ -317,7 +326,20 @@ proc cinaudit::arc_figures {ap pt vals corner_name where} {
     return $out
 }
 
-# arc points, ids from idvar
+# geometric middles of an index
+proc cinaudit::index_middles {index} {
+    set out {}
+    foreach a [lrange $index 0 end-1] b [lrange $index 1 end] {
+        set m [lib_num [expr {sqrt($a * $b)}]]
+        if {!($m > $a && $m < $b)} {
+            error "index_middles: the geometric middle of $a and $b rounds to $m, not between them"
+        }
+        lappend out $m
+    }
+    return $out
+}
+
+# grid points, ids from idvar
 proc cinaudit::arc_part {cellname arc corner_name idvar} {
     upvar 1 $idvar id
     set ap [arc_plan $cellname $arc $corner_name]
@@ -330,7 +352,19 @@ proc cinaudit::arc_part {cellname arc corner_name idvar} {
     return [dict create plan $ap points $points]
 }
 
-# tables, rows by slew
+proc cinaudit::arc_between_bound {direct} {
+    variable ARC_BETWEEN_REL
+    variable ARC_BETWEEN_ABS
+    return [expr {max($ARC_BETWEEN_REL * abs($direct), $ARC_BETWEEN_ABS)}]
+}
+
+proc cinaudit::arc_bound_words {} {
+    variable ARC_BETWEEN_REL
+    variable ARC_BETWEEN_ABS
+    return "max([format %g [expr {100 * $ARC_BETWEEN_REL}]]%, [format %g [expr {$ARC_BETWEEN_ABS * 1e12}]] ps)"
+}
+
+# base tables, rows by slew
 proc cinaudit::arc_tables {part vals corner_name where} {
     set ap [dict get $part plan]
     set tables [dict create]
@@ -347,17 +381,368 @@ proc cinaudit::arc_tables {part vals corner_name where} {
     return [dict merge $ap [dict create netlist [dict get [cell [dict get $ap cell]] netlist] corner $corner_name tables $tables]]
 }
 
-proc cinaudit::arc_results {cellname corner_name {file ""}} {
+# gate 4 points at the cells' middles, ids from idvar
+proc cinaudit::arc_check_points {r cells corner_name idvar} {
+    upvar 1 $idvar id
+    set header [dict get [corner $corner_name] header]
+    set tu [dict get $header time_s]
+    set cu [dict get $header cap_f]
+    set points {}
+    foreach cl $cells {
+        lassign [arc_cell_middle $cl] s c
+        set pt [arc_point arc.sp $r [incr id] [expr {$s * $tu}] [expr {$c * $cu}] $corner_name]
+        dict set pt cell_key $cl
+        lappend points $pt
+    }
+    return $points
+}
+
+# grid points, ids from idvar
+proc cinaudit::arc_grid_points {r pairs corner_name idvar} {
+    upvar 1 $idvar id
+    set header [dict get [corner $corner_name] header]
+    set tu [dict get $header time_s]
+    set cu [dict get $header cap_f]
+    set points {}
+    foreach sc $pairs {
+        lassign $sc s c
+        set pt [arc_point arc.sp $r [incr id] [expr {$s * $tu}] [expr {$c * $cu}] $corner_name]
+        dict set pt pair $sc
+        lappend points $pt
+    }
+    return $points
+}
+
+# cells of a grid, as {s_lo s_hi c_lo c_hi}
+proc cinaudit::arc_cells {i1 i2} {
+    set out {}
+    foreach sa [lrange $i1 0 end-1] sb [lrange $i1 1 end] {
+        foreach ca [lrange $i2 0 end-1] cb [lrange $i2 1 end] {
+            lappend out [list $sa $sb $ca $cb]
+        }
+    }
+    return $out
+}
+
+# geometric middle of a cell, in index units
+proc cinaudit::arc_cell_middle {cl} {
+    lassign $cl sa sb ca cb
+    return [list [lindex [index_middles [list $sa $sb]] 0] [lindex [index_middles [list $ca $cb]] 0]]
+}
+
+# why an arc cannot be written, "" where it can
+proc cinaudit::arc_unwritable {netlist corner_name cellname arc pending g1} {
+    if {!$g1} { return "the corner is left out by gate 1" }
+    set key [arc_key $netlist $corner_name $cellname $arc]
+    if {[dict exists $pending $key]} { return "the arc stands in signoff/pending as $key" }
+    return ""
+}
+
+# gate 4 points of the base grid
+proc cinaudit::arc_between_part {r corner_name idvar} {
+    upvar 1 $idvar id
+    set cells [arc_cells [dict get $r index_1_lib] [dict get $r index_2_lib]]
+    return [dict create plan $r points [arc_check_points $r $cells $corner_name id]]
+}
+
+# gate 4 figures, cell -> {slew load figures}
+proc cinaudit::arc_between_figures {part vals corner_name where} {
+    set ap [dict get $part plan]
+    set out [dict create]
+    foreach pt [dict get $part points] {
+        dict set out [dict get $pt cell_key] [list {*}[arc_cell_middle [dict get $pt cell_key]] \
+            [arc_figures $ap $pt $vals $corner_name $where]]
+    }
+    return $out
+}
+
+# figures hold the four tables
+proc cinaudit::arc_figures_check {figs what} {
+    variable ARC_TABLES
+    foreach k $ARC_TABLES {
+        if {[catch {dict exists $figs $k} has] || !$has || ![string is double -strict [dict get $figs $k]]} {
+            error "$what has no $k"
+        }
+    }
+}
+
+proc cinaudit::arc_between_results {cellname corner_name {file ""}} {
+    set nl [dict get [cell $cellname] netlist]
+    if {$file eq ""} { set file [build_path arcs $nl $corner_name $cellname.between.tcl] }
+    set all [read_dict_file $file "gate 4 runs of $cellname"]
+    set base [arc_base_results $cellname $corner_name]
+    set what "gate 4 runs of $cellname at $corner_name ($nl)"
+    foreach arc [cell_arcs $cellname] {
+        if {![dict exists $all $arc] || [catch {dict size [dict get $all $arc]}]
+            || ![dict exists $all $arc not_run] || ![dict exists $all $arc cells]
+            || [catch {dict size [dict get $all $arc cells]}]} {
+            error "$what: no record of $arc in $file"
+        }
+        set got [dict get $all $arc cells]
+        if {[dict get $all $arc not_run] ne ""} {
+            if {[dict size $got]} {
+                error "$what: $arc is not run ([dict get $all $arc not_run]) but has points in $file"
+            }
+            continue
+        }
+        set r [dict get $base $arc]
+        set cells [arc_cells [dict get $r index_1_lib] [dict get $r index_2_lib]]
+        foreach cl $cells {
+            if {![dict exists $got $cl]} {
+                error "$what: $arc: no point in the cell $cl of the base grid ($file)"
+            }
+            set p [dict get $got $cl]
+            if {[llength $p] != 3 || [lrange $p 0 1] ne [arc_cell_middle $cl]} {
+                error "$what: $arc: the point of cell $cl is not {[arc_cell_middle $cl] figures}: '$p'"
+            }
+            arc_figures_check [lindex $p 2] "$what: $arc: the point of cell $cl"
+        }
+        if {[dict size $got] != [llength $cells]} {
+            error "$what: $arc: [dict size $got] points for the [llength $cells] cells of the base grid"
+        }
+    }
+    return $all
+}
+
+# gate 4 rows of an arc, checks {slew load figures}
+proc cinaudit::arc_between_rows {r checks header} {
+    variable ARC_TABLES
+    set tu [dict get $header time_s]
+    set cu [dict get $header cap_f]
+    set rows {}
+    foreach p $checks {
+        lassign $p s c figs
+        foreach k $ARC_TABLES {
+            set t [interp2 [dict get $r index_1] [dict get $r index_2] [dict get $r tables $k] [expr {$s * $tu}] [expr {$c * $cu}]]
+            set d [dict get $figs $k]
+            set b [arc_between_bound $d]
+            lappend rows [list [dict get $r cell] [dict get $r arc] $k \
+                [format %.6g [expr {$s * $tu * 1e9}]] [format %.6g [expr {$c * $cu * 1e15}]] \
+                [format %.2f [expr {$t * 1e12}]] [format %.2f [expr {$d * 1e12}]] \
+                [format %+.2f [expr {($t - $d) * 1e12}]] [format %.2f [expr {$b * 1e12}]] \
+                [expr {abs($t - $d) <= $b ? "pass" : "fail"}] [expr {abs($t - $d) / $b}]]
+        }
+    }
+    return $rows
+}
+
+# worst gate 4 row, ties to first
+proc cinaudit::arc_between_worst {rows} {
+    set worst ""
+    foreach r $rows {
+        if {$worst eq "" || [lindex $r 10] > [lindex $worst 10]} { set worst $r }
+    }
+    if {$worst eq ""} { return "" }
+    return "[join [lrange $worst 0 8] { }] ([format %.0f [expr {100 * [lindex $worst 10]}]]% of the bound)"
+}
+
+# gate 4 of a cell's arcs
+proc cinaudit::arc_between_gate {cellname corner_name} {
+    set header [dict get [corner $corner_name] header]
+    set ar [arc_results $cellname $corner_name]
+    set out [dict create]
+    foreach arc [cell_arcs $cellname] {
+        set r [dict get $ar $arc]
+        if {[dict get $r not_run] ne ""} {
+            dict set out $arc [dict create run 0 why [dict get $r not_run] ok 0 rows {} misses {} worst ""]
+            continue
+        }
+        set rows [arc_between_rows $r [dict get $r checks] $header]
+        if {![llength $rows]} {
+            error "gate 4 of $cellname $arc at $corner_name: the final tables have no point to read"
+        }
+        set miss [lsearch -all -inline -index 9 $rows fail]
+        dict set out $arc [dict create run 1 why "" ok [expr {![llength $miss]}] rows $rows misses $miss \
+            worst [arc_between_worst $rows]]
+    }
+    return $out
+}
+
+# tables of a grid from its values
+proc cinaudit::arc_grid_tables {i1 i2 values} {
+    variable ARC_TABLES
+    set tables [dict create]
+    foreach k $ARC_TABLES {
+        dict set tables $k [lmap s $i1 {lmap c $i2 {dict get $values [list $s $c] $k}}]
+    }
+    return $tables
+}
+
+# cells past the refinement share, worst first
+proc cinaudit::arc_cell_misses {r checks header limit} {
+    set out {}
+    dict for {cl p} $checks {
+        set share 0.0
+        foreach row [arc_between_rows $r [list $p] $header] {
+            set share [expr {max($share, [lindex $row 10])}]
+        }
+        if {$share > $limit} { lappend out [list $cl $share] }
+    }
+    # lower slew, then lower load, on a tie
+    set out [lsort -real -index {0 2} $out]
+    set out [lsort -real -index {0 0} $out]
+    return [lsort -real -decreasing -index 1 $out]
+}
+
+# middles that join the grid
+proc cinaudit::arc_joins {i1 i2 misses most} {
+    set new1 {}
+    set new2 {}
+    foreach m $misses {
+        lassign [arc_cell_middle [lindex $m 0]] s c
+        if {$s ni $new1 && [llength $i1] + [llength $new1] < $most} { lappend new1 $s }
+        if {$c ni $new2 && [llength $i2] + [llength $new2] < $most} { lappend new2 $c }
+    }
+    return [list $new1 $new2]
+}
+
+# one round: the joins, the missed middles that become grid values, the
+# checks of the cells left whole, the grid points and cells still to run
+proc cinaudit::arc_refine_step {i1 i2 values checks misses most} {
+    lassign [arc_joins $i1 $i2 $misses $most] new1 new2
+    set i1 [lsort -real [concat $i1 $new1]]
+    set i2 [lsort -real [concat $i2 $new2]]
+    foreach m $misses {
+        set p [dict get $checks [lindex $m 0]]
+        if {[lindex $p 0] in $i1 && [lindex $p 1] in $i2} {
+            dict set values [lrange $p 0 1] [lindex $p 2]
+        }
+    }
+    set cells [arc_cells $i1 $i2]
+    set kept [dict create]
+    foreach cl $cells {
+        if {[dict exists $checks $cl]} { dict set kept $cl [dict get $checks $cl] }
+    }
+    set pairs {}
+    foreach s $i1 {
+        foreach c $i2 {
+            if {![dict exists $values [list $s $c]]} { lappend pairs [list $s $c] }
+        }
+    }
+    set fresh [lmap cl $cells {expr {[dict exists $kept $cl] ? [continue] : $cl}}]
+    return [dict create joined_slews $new1 joined_loads $new2 index_1 $i1 index_2 $i2 \
+        values $values checks $kept pairs $pairs fresh $fresh]
+}
+
+# grid values from a table set
+proc cinaudit::arc_grid_values {r} {
+    variable ARC_TABLES
+    set values [dict create]
+    set i 0
+    foreach s [dict get $r index_1_lib] {
+        set j 0
+        foreach c [dict get $r index_2_lib] {
+            set figs [dict create]
+            foreach k $ARC_TABLES {
+                dict set figs $k [lindex [dict get $r tables $k] $i $j]
+            }
+            dict set values [list $s $c] $figs
+            incr j
+        }
+        incr i
+    }
+    return $values
+}
+
+# where a cell's middle reads past ARC_REFINE_SHARE of gate 4's bound, the
+# middle's slew and load join the grid, each new cell gets its own middle
+# point, and the cells are read again; one deck a round. An arc that cannot
+# be written keeps its base grid
+proc cinaudit::arc_refine_all {cellname corner_name where} {
+    variable ARC_POINTS_MAX
+    variable ARC_REFINE_SHARE
+    set header [dict get [corner $corner_name] header]
+    set tu [dict get $header time_s]
+    set cu [dict get $header cap_f]
+    set nl [dict get [cell $cellname] netlist]
+
+    set all [dict create]
+    if {[llength [cell_arcs $cellname]]} {
+        set base [arc_base_results $cellname $corner_name]
+        set between [arc_between_results $cellname $corner_name]
+    }
+    foreach arc [cell_arcs $cellname] {
+        set r [dict get $base $arc]
+        set i1 [dict get $r index_1_lib]
+        set i2 [dict get $r index_2_lib]
+        set values [arc_grid_values $r]
+        set checks [dict get $between $arc cells]
+        set rounds 0
+        set joined1 {}
+        set joined2 {}
+        set ran 0
+        dict set r not_run [dict get $between $arc not_run]
+        while {[dict get $r not_run] eq ""} {
+            set misses [arc_cell_misses $r $checks $header $ARC_REFINE_SHARE]
+            if {![llength $misses]} break
+            set step [arc_refine_step $i1 $i2 $values $checks $misses $ARC_POINTS_MAX]
+            if {![llength [dict get $step joined_slews]] && ![llength [dict get $step joined_loads]]} break
+            incr rounds
+            lappend joined1 {*}[dict get $step joined_slews]
+            lappend joined2 {*}[dict get $step joined_loads]
+            set i1 [dict get $step index_1]
+            set i2 [dict get $step index_2]
+            set values [dict get $step values]
+            set checks [dict get $step checks]
+
+            set id 0
+            set gp [arc_grid_points $r [dict get $step pairs] $corner_name id]
+            set cp [arc_check_points $r [dict get $step fresh] $corner_name id]
+            set vals [run_points gate.sp $cellname $corner_name [concat $gp $cp] \
+                [dict create generator char_ring_gate what "ring arc $arc gate 4 round $rounds"]]
+            incr ran [expr {[llength $gp] + [llength $cp]}]
+            set at "$where, arc $arc, round $rounds"
+            foreach pt $gp {
+                dict set values [dict get $pt pair] [arc_figures $r $pt $vals $corner_name $at]
+            }
+            foreach pt $cp {
+                set cl [dict get $pt cell_key]
+                dict set checks $cl [list {*}[arc_cell_middle $cl] [arc_figures $r $pt $vals $corner_name $at]]
+            }
+            dict set r index_1_lib $i1
+            dict set r index_2_lib $i2
+            dict set r index_1 [lmap s $i1 {expr {$s * $tu}}]
+            dict set r index_2 [lmap c $i2 {expr {$c * $cu}}]
+            dict set r tables [arc_grid_tables $i1 $i2 $values]
+        }
+        dict set r joined_slews [lsort -real $joined1]
+        dict set r joined_loads [lsort -real $joined2]
+        dict set r rounds $rounds
+        dict set r refine_points $ran
+        dict set r checks [dict values $checks]
+        dict set all $arc $r
+    }
+    return $all
+}
+
+proc cinaudit::arc_base_results {cellname corner_name {file ""}} {
     set nl [dict get [cell $cellname] netlist]
     if {$file eq ""} { set file [build_path arcs $nl $corner_name $cellname.tcl] }
+    return [arc_results_read $cellname $corner_name $file {} "base tables"]
+}
+
+proc cinaudit::arc_results {cellname corner_name {file ""}} {
+    set nl [dict get [cell $cellname] netlist]
+    if {$file eq ""} { set file [build_path arcs $nl $corner_name $cellname.final.tcl] }
+    return [arc_results_read $cellname $corner_name $file {checks joined_slews joined_loads rounds not_run} "final tables"]
+}
+
+proc cinaudit::arc_results_read {cellname corner_name file keys what} {
+    variable ARC_TABLES
+    set nl [dict get [cell $cellname] netlist]
     set all [read_dict_file $file "arc results of $cellname"]
     foreach arc [cell_arcs $cellname] {
         if {![dict exists $all $arc tables]} {
             error "arc results of $cellname at $corner_name ($nl): no tables of $arc"
         }
-        foreach k {cell_rise cell_fall rise_transition fall_transition} {
+        foreach k $ARC_TABLES {
             if {![dict exists $all $arc tables $k]} {
                 error "arc results of $cellname at $corner_name ($nl): $arc has no $k table"
+            }
+        }
+        foreach k $keys {
+            if {![dict exists $all $arc $k]} {
+                error "arc results of $cellname at $corner_name ($nl): $arc has no $k in its $what ($file)"
             }
         }
     }
@@ -474,5 +859,9 @@ proc cinaudit::arc_rule_problems {netlist corner_name written present pending} {
 proc cinaudit::arc_grid_line {r header} {
     set i1 [dict get $r index_1_lib]
     set i2 [dict get $r index_2_lib]
-    return "ring arc [dict get $r cell] [dict get $r arc] grid [llength $i1] x [llength $i2]: input_net_transition [lindex $i1 0] to [lindex $i1 end], total_output_net_capacitance [lindex $i2 0] to [lindex $i2 end] (when [dict get $r when], [dict get $r sense])"
+    set joined {}
+    foreach {k words} {joined_slews input_net_transition joined_loads total_output_net_capacitance} {
+        if {[llength [dict get $r $k]]} { lappend joined "$words [join [dict get $r $k] {, }]" }
+    }
+    return "ring arc [dict get $r cell] [dict get $r arc] grid [llength $i1] x [llength $i2]: input_net_transition [lindex $i1 0] to [lindex $i1 end], total_output_net_capacitance [lindex $i2 0] to [lindex $i2 end] ([expr {[llength $joined] ? "joined by gate 4 in [dict get $r rounds] round(s): [join $joined {; }]" : "no point joined"}]) (when [dict get $r when], [dict get $r sense])"
 }

@@ -229,7 +229,7 @@ proc cinaudit::deck_key {deck netlists corner_name} {
     set init [spiceinit_text $kit]
     set parts [list $deck {*}[lmap f $netlists {sha256_file $f}] $init [ngspice_version]]
     set kroot [file dirname [dict get $kit root]]
-    foreach f [concat [dict get $c closure] [osdi_files $init]] {
+    foreach f [concat [corner_closure $corner_name] [osdi_files $init]] {
         lappend parts "[model_key_path $kroot $f] [sha256_file $f]"
     }
     return [sha256_text [join $parts \n]]
@@ -451,10 +451,13 @@ proc cinaudit::deck_kind {title} {
             if {[regexp {^cell \S+ pin \S+ corner } $body]} { return "pins, one deck a pin" }
         }
         gate.sp {
-            if {[regexp {^cell \S+ gate runs at the ring slews corner } $body]} { return "gate runs at the ring slews" }
+            if {[regexp {^cell \S+ gate runs at the ring slews(, ring arcs \S+ between points)? corner } $body]} {
+                return "gate runs at the ring slews and between arc points"
+            }
             if {[regexp {^cell \S+ gate runs at the held-out slews and s2(, ring arcs \S+)? corner } $body]} {
                 return "gate runs and ring arcs"
             }
+            if {[regexp {^cell \S+ ring arc \S+ gate 4 round [0-9]+ corner } $body]} { return "gate 4 rounds" }
             if {[regexp {^cell \S+ pins \S+ corner } $body]} { return "gate runs" }
         }
         arc.sp {

@@ -309,10 +309,15 @@ proc cinaudit::merge_library {args} {
         set grids_here {}
         if {[llength [cell_arcs $cellname]]} {
             set ar [arc_results $cellname $corner_name]
+            set g4 [arc_between_gate $cellname $corner_name]
             foreach arc [cell_arcs $cellname] {
                 set key [arc_key $nl $corner_name $cellname $arc]
                 if {[dict exists $pending $key]} {
-                    lappend out_here "$cellname $arc: [dict get $pending $key]"
+                    lappend out_here "$cellname $arc: listed: [dict get $pending $key]"
+                    continue
+                }
+                if {[dict get $g4 $arc run] && ![dict get $g4 $arc ok]} {
+                    lappend out_here "$cellname $arc: gate 4 misses [llength [dict get $g4 $arc misses]] of [llength [dict get $g4 $arc rows]] readings, worst [dict get $g4 $arc worst]"
                     continue
                 }
                 set r [dict get $ar $arc]
@@ -340,7 +345,7 @@ proc cinaudit::merge_library {args} {
     lappend E "# corner $corner_name, $nl netlists: [expr {$g1 ? "written" : "left out"}] by gate 1, kit median [format %.2f%% [expr {100 * $med}]] over $count (pin, kind), bar [format %.0f%% [expr {100 * $bar}]]"
     lappend E "# cells left out of [file tail $out] ($corner_name, $nl), each with its worst gate 2 row: cell pin edge slew_ns model_fF direct_fF error_pct"
     foreach x $left { lappend E [join $x " "] }
-    lappend E "# ring arcs left out of [file tail $out] ($corner_name, $nl), each with its row in signoff/pending"
+    lappend E "# ring arcs left out of [file tail $out] ($corner_name, $nl), each with its row in signoff/pending or its gate 4 miss (cell arc table slew_ns load_fF table_ps direct_ps error_ps bound_ps)"
     foreach x $arcs_out { lappend E $x }
     file mkdir [file dirname $out]
     write_atomic $ex "[join $E \n]\n"

@@ -105,8 +105,10 @@ proc cinaudit::char_gate {args} {
     return $out
 }
 
-# write the file even where no ring uses the cell and no deck runs, because
-# make expects one for every cell
+# third process of a cell: gate 2 at the ring slews, gate 4's middles of the
+# ring arcs' base grids and the rounds of the arcs' refinement. Write the
+# three files even where no deck runs, because make expects them for every
+# cell
 proc cinaudit::char_ring_gate {args} {
     set cmd char_ring_gate
     lassign [cell_command_args $cmd $args] cellname corner_name
@@ -127,14 +129,42 @@ proc cinaudit::char_ring_gate {args} {
         }
         lappend points {*}[gate_points $cellname $pin $corner_name $at 0 id]
     }
-    set out [dict create]
-    if {[llength $points]} {
-        set vals [run_points gate.sp $cellname $corner_name $points \
-            [dict create generator char_ring_gate what "gate runs at the ring slews"]]
-        set out [gate_rows_of $points $vals $corner_name "$cmd $cellname ($corner_name, $nl)"]
+    # gate 4's middles where the arc can be written
+    set parts {}
+    set between [dict create]
+    if {[llength [cell_arcs $cellname]]} {
+        set ar [arc_base_results $cellname $corner_name]
+        set g1 [lindex [gate1 $corner_name $nl] 3]
+        set pending [read_pending]
+        set aid 0
+        foreach arc [cell_arcs $cellname] {
+            set why [arc_unwritable $nl $corner_name $cellname $arc $pending $g1]
+            dict set between $arc [dict create not_run $why cells {}]
+            if {$why eq ""} { lappend parts [arc_between_part [dict get $ar $arc] $corner_name aid] }
+        }
     }
+    set arcs [join [lmap part $parts {dict get $part plan arc}] ,]
+    set where "$cmd $cellname ($corner_name, $nl)"
+    set out [dict create]
+    if {[llength $points] || [llength $parts]} {
+        set vals [run_points gate.sp $cellname $corner_name [concat $points {*}[lmap part $parts {dict get $part points}]] \
+            [dict create generator char_ring_gate \
+                what "gate runs at the ring slews[expr {$arcs eq "" ? "" : ", ring arcs $arcs between points"}]"]]
+        set out [gate_rows_of $points $vals $corner_name $where]
+        foreach part $parts {
+            set arc [dict get $part plan arc]
+            dict set between $arc cells [arc_between_figures $part $vals $corner_name "$where, arc $arc"]
+        }
+    }
+    write_dict_file [build_path arcs $nl $corner_name $cellname.between.tcl] $between \
+        "gate 4 runs of $cellname at $corner_name, $nl netlist, at the middle of every cell of each ring arc's base grid: PIN-OUT -> not_run (why the arc cannot be written, empty where it runs) and cells {s_lo s_hi c_lo c_hi} -> {slew load figures}, slew and load in the header's units, figures in s"
     write_dict_file [build_path gate $nl $corner_name $cellname.rings.tcl] $out \
         "gate 2 direct runs of $cellname at $corner_name, $nl netlist, at the ring slews: pin -> {kind slew_s rise_F fall_F}"
+
+    # the arcs' rounds, after the middles
+    set final [arc_refine_all $cellname $corner_name $where]
+    write_dict_file [build_path arcs $nl $corner_name $cellname.final.tcl] $final \
+        "ring arcs of $cellname at $corner_name, $nl netlist, on their final grids, with gate 4's points (checks: {slew load figures})"
     return $out
 }
 
@@ -552,6 +582,41 @@ proc cinaudit::run_gates {args} {
         lappend R "ring arc FAIL: $pr"
     }
 
+    # gate 4 between the arcs' grid points
+    set g4rows {}
+    foreach cellname $cell_order {
+        if {![llength [cell_arcs $cellname]]} continue
+        set written [expr {[dict exists $present $cellname] ? [written_arcs [dict get $present $cellname]] : {}}]
+        dict for {arc g} [arc_between_gate $cellname $corner_name] {
+            set n [llength [dict get $g rows]]
+            set m [llength [dict get $g misses]]
+            if {![dict get $g run]} {
+                if {$arc in $written} {
+                    set ok 0
+                    lappend R "gate 4 $cellname $arc: FAIL, in the library but not run ([dict get $g why]): run make again"
+                } else {
+                    lappend R "gate 4 $cellname $arc: not run, since the arc cannot be written: [dict get $g why]"
+                }
+                continue
+            }
+            if {[dict get $g ok]} {
+                lappend R "gate 4 $cellname $arc: pass ($n readings, worst [dict get $g worst])"
+            } elseif {$arc in $written} {
+                set ok 0
+                lappend R "gate 4 $cellname $arc: FAIL, in the library with $m misses of $n readings, worst [dict get $g worst]"
+            } else {
+                lappend R "gate 4 $cellname $arc: left out of the library, $m misses of $n readings, worst [dict get $g worst]"
+            }
+            foreach k $cinaudit::ARC_TABLES {
+                set rows [lsearch -all -inline -index 2 [dict get $g rows] $k]
+                lappend g4rows "worst [arc_between_worst $rows]"
+            }
+            foreach r [dict get $g misses] {
+                lappend g4rows "miss [join [lrange $r 0 9] { }]"
+            }
+        }
+    }
+
     # gate 3 and s2 rule
     set arcs [dict create]
     dict for {cellname g} $present { dict set arcs $cellname [written_arcs $g] }
@@ -579,6 +644,9 @@ proc cinaudit::run_gates {args} {
     lappend T "# probes outside [bound_words] at the full grid: cell pin probe slew_ns reason"
     if {![llength $unmet]} { lappend T "none" }
     foreach u $unmet { lappend T $u }
+    lappend T "# gate 4 between the ring arcs' grid points, at the geometric middle of every interval of both indexes, bound [arc_bound_words]: the worst reading of each table, then every miss (cell arc table slew_ns load_fF table_ps direct_ps error_ps bound_ps status)"
+    if {![llength $g4rows]} { lappend T "none run" }
+    foreach r $g4rows { lappend T $r }
     lappend T "# rows: cell pin edge kind slew_ns model_fF direct_fF status error_pct"
     foreach cellname $cell_order {
         foreach r [dict get $rows_of $cellname] {

@@ -145,10 +145,11 @@ proc cinaudit::define_corner {args} {
         error "$cmd: $name: -liberty: $header"
     }
 
-    # model section
+    # model section; its include closure is read on first use, because
+    # walking sky130's model files takes about 0.6 s a corner
     set section $keys(-models)
-    if {[catch {model_closure [dict get $k models] $section} closure]} {
-        error "$cmd: $name: -models: $closure"
+    if {[catch {model_section_check [dict get $k models] $section} msg]} {
+        error "$cmd: $name: -models: $msg"
     }
 
     # slews in Liberty time units
@@ -183,7 +184,7 @@ proc cinaudit::define_corner {args} {
     set held [lsort -real -unique $held]
 
     set c [dict create name $name kit $keys(-kit) liberty $lib header $header section $section \
-               closure $closure slews $slews heldout $held \
+               closure "" slews $slews heldout $held \
                vdd [dict get $header oc_voltage] temp [dict get $header oc_temperature]]
     set corners($name) $c
     if {$name ni $corner_order} { lappend corner_order $name }
@@ -199,6 +200,32 @@ proc cinaudit::corner {name {cmd corner}} {
 }
 
 # files of a .lib section
+# a corner's model files, walked once a process
+proc cinaudit::corner_closure {name} {
+    variable corners
+    set c [corner $name]
+    if {[dict get $c closure] eq ""} {
+        dict set corners($name) closure [model_closure [dict get [kit [dict get $c kit]] models] [dict get $c section]]
+    }
+    return [dict get $corners($name) closure]
+}
+
+# the model library's top file names the section
+proc cinaudit::model_section_check {file section} {
+    if {![file readable $file]} {
+        error "model library: cannot read $file"
+    }
+    set f [open $file r]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> sec] && [string equal -nocase $sec $section]} {
+            return
+        }
+    }
+    error "model library: no section '$section' in $file"
+}
+
 proc cinaudit::model_closure {file section} {
     set seen {}
     set walked {}

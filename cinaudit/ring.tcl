@@ -143,7 +143,7 @@ proc cinaudit::ring_stage_arcs {name corner_name} {
     for {set k 0} {$k < $n} {incr k} {
         set s [lindex $stages $k]
         set next [lindex $stages [expr {($k + 1) % $n}]]
-        set r [dict get [arc_results [dict get $s cell] $corner_name] [dict get $s pin]-[dict get $s out]]
+        set r [dict get [arc_base_results [dict get $s cell] $corner_name] [dict get $s pin]-[dict get $s out]]
         set w [dict get [pin_results [dict get $next cell] [dict get $next pin] $corner_name] written]
         lappend out [dict create sense [dict get $s sense] index_1 [dict get $r index_1] \
             index_2 [dict get $r index_2] tables [dict get $r tables] own [dict get $r own_caps] \

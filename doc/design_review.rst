@@ -929,6 +929,64 @@ read alike, a finer step would lower each corner's median ring slew (64.71,
 another s2, while it would multiply the ring run's time (mux4_2's took
 6.9 min at 0.25 ps, as recorded with commit ff3b439).
 
+Repair of the ring arcs between their points (G1 and G2)
+--------------------------------------------------------
+
+These cases come from the repair issue "Repair: plain ff ring-arc tables
+miss 5% or 2 ps between their slew points", whose own runs read every
+plain ff ring arc at the geometric middle of every interval of both indexes
+against direct runs on the arc's bench, and from this tree's ``make all``
+and ``make gates`` after the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The committed plain ff library missed max(5%, 2 ps) between its points on three of
+       six ring arcs: 11 of 1176 readings, every one a delay of a rising input in the two
+       slowest slew intervals (0.358 to 0.733 and 0.733 to 1.5 ns). The worst was
+       a2111oi_1 A1 to Y at 1.0487 ns and 1.32 fF, 32.39 ps against 35.87 ps. Eight slews
+       spaced evenly in log leave the last intervals a factor of two wide, and at ff the
+       delay of a rising input curves there. signoff's ``arcs`` reads each table at one
+       point between points and ``stage.test`` read only ebufn_8 A to Z there, so no check
+       read the other intervals. In this tree's build the middles of the base grids read
+       a2111oi_1 at 175% of the bound, nand4b_4 at 158% and ebufn_8 at 99.9% at plain
+       ff.
+     - high
+     - Gate 4 reads each of the four tables of every ring arc that can be written at the
+       geometric middle of every cell of its final grid, against a direct run there, and an
+       arc that misses is left out and must be listed. The grid grows from the base 8 x 8:
+       a cell whose middle reads past 90% of the bound adds its middle's slew and load, up
+       to 12 an axis, and the new cells get middles of their own (Method, Ring arcs, Final
+       grid). At plain ff a2111oi_1 A1 to Y grows to 10 x 12, nand4b_4 B to Y to 10 x 12
+       and ebufn_8 A to Z to 9 x 9; the 30 arcs that can be written pass, the worst at 83%
+       of the bound (sg13g2_nand4_1 and sg13g2_nand3b_1 B to Y at fast).
+     - ``between.test`` (bounds, lookup, picks, rounds, files, and the written tables at
+       the eleven points within the bound of the issue's ngspice figures); the planted
+       fault ``arc_no_refine`` at plain ff; gate 4 in every unit's ``gates.txt``.
+   * - G2
+     - Refining the slew axis alone (a first version of this repair) left nand4b_4 B to Y
+       at plain ff missing: cell_fall at 1.2542 ns and 16.86 fF read 4.70 ps below its
+       direct run, of which 3.6 to 4.2 ps lay along the load, whose base points are 2.73
+       times apart.
+     - medium
+     - A round adds the missed middle's load as well as its slew.
+     - ``between-step``, ``between-step-full``; nand4b_4 B to Y's final grid at plain ff.
+
+Gate 4 does not run on the arcs that cannot be written: those of plain tt
+and ss, which gate 1 leaves out, and those of extracted ss and ff, which
+stand in ``signoff/pending`` for signoff's ``reference`` median. Their base
+grids would miss it in places: the middles of this tree's build, before
+that restriction, read nand4b_4 B to Y at 123% of the bound at plain ss,
+110% at extracted ss and 113% at extracted ff, and a2111oi_1 A1 to Y at
+116% at extracted ff. Their rounds run once such an arc can be written.
+
 Departures from the plan
 ------------------------
 
@@ -1014,6 +1072,19 @@ Departures from the plan
   corner; at tt and ss, which gate 1 leaves out, gate 2 still reads the
   fragments and ``swap.test`` records the split at every corner.
 - ``nand4b_4_b_long_arcs`` is no longer declared (R7).
+- The plan has three accuracy gates. Gate 4, the ring arcs between their
+  points, is the check that the plan's "a grid fine enough that every point
+  between grid points is within 5%" needs (G1), and like the others it never
+  stands in ``signoff/pending``.
+- The arcs' grids start refinement at 90% of gate 4's bound, not at half of
+  it as the pins' grids do, and gate 4's middles and rounds run only on the
+  arcs that can be written, both for CI's time (Method, Ring arcs, Final
+  grid).
+- A corner's model include closure, which only a deck's cache key uses, is
+  walked on first use: walking sky130's model files took about 0.6 s a
+  corner in every process, 2.1 s of the 3.6 s that each cinaudit process
+  spent reading ``corners.tcl`` and ``cells.tcl``. ``define_corner`` checks
+  only that the model library's top file names the section.
 - The shipped-capacitance copy of the library is made by editing the lines
   that ``merge_library`` writes, and it is never committed.
 - The plan had two processes a cell and one for a unit's six rings. The

@@ -457,10 +457,11 @@ switching state must drive that output. ``when`` names every side pin, so the
 table is the delay of exactly one state, and ``timing_sense`` comes from the
 cofactors of the output's function in that state.
 
-Each index has eight points, spaced evenly in log from the first to the last
-point of the shipped table of the same arc and sense at that corner.
-``define_arc -points N`` and ``-points_at {NETLIST/CORNER N}`` set another
-count, from 2 to 12.
+Each index starts with eight points, spaced evenly in log from the first to
+the last point of the shipped table of the same arc and sense at that
+corner: the base grid. ``define_arc -points N`` and ``-points_at
+{NETLIST/CORNER N}`` set another base count, from 2 to 12. The grid then
+gains points where the tables need them between points (see Final grid).
 
 OpenSTA adds an output pin's own capacitance to its net. It takes the pin's
 ``rise_capacitance`` for a rising output and its ``fall_capacitance`` for a
@@ -472,8 +473,9 @@ capacitor on the output is the index point less the written value of the
 output's edge in that run. sky130's Z is written with ``capacitance`` alone,
 so both edges subtract that value.
 
-The arcs run in their cell's second ngspice process (see Operation,
-Processes), on the cell's bench. Every input is driven, the pin by its ramp
+The base grid runs in its cell's second ngspice process, and the middles
+and the rounds in its third (see Operation, Processes), all on the cell's
+bench. Every input is driven, the pin by its ramp
 and the others at the ring's levels, the arc's output is loaded, the other
 outputs are unloaded, and no output is pulled. The charge integrators are
 shunted by 1 Ohm, so that their capacitors take no part in the step control
@@ -515,9 +517,76 @@ constant because a slow input still gives a fast output.
 between its neighbouring points. A point outside the index is an error,
 never a clamp.
 
-An arc goes into the written library with its cell, unless it stands in
-``signoff/pending`` as ``brief:arc:CELL/PIN-OUT/CORNER/NETLIST`` with its
-measured error. An arc whose table misses signoff's ``arcs`` check at
+Final grid
+~~~~~~~~~~
+
+A cell of the grid is the rectangle between two neighbouring slews and two
+neighbouring loads. Its middle is the geometric middle of each side,
+rounded to seven digits as the index is written, so it lies off the grid in
+both axes. Each cell's middle runs as an arc point of its own, and the four
+tables are read there as OpenSTA reads them. The bound is gate 4's,
+max(5%, 2 ps) of the direct figure, the locked limits' ``arc_error_pct``
+and ``arc_error_ps``. The middles and the rounds run only for an arc that
+can be written: at a corner that gate 1 writes, for an arc that
+``signoff/pending`` does not list. Any other arc keeps its base grid, and
+``gates.txt`` says why gate 4 did not run on it.
+
+.. list-table:: Refinement of an arc's grid
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - What runs
+   * - Base
+     - the base grid, in the cell's second process
+   * - Middles
+     - the middle of every base cell, in the cell's third process (after the
+       rings, beside gate 2's runs at the ring slews)
+   * - Round
+     - in the same process, while a cell's middle reads past 90% of the bound
+       in any table: every such cell,
+       the worst first (the lower slew, then the lower load, on a tie), adds
+       its middle's slew and load to the grid while the axis has fewer than
+       12 points. A middle that lands on both new lines becomes that grid
+       point's value (same bench, same index values). One deck then runs the
+       grid points still missing and the middle of every cell that the new
+       lines split. The cells are read again.
+   * - End
+     - no middle reads past 90% of the bound, or neither axis can take the
+       point that a miss needs. The tables on the final grid are the arc's,
+       and the middles of its final cells are gate 4's points
+
+Where a table curves evenly across a cell, its reading errs most at the
+cell's arithmetic middle, and the geometric middle of an interval whose
+ends lie a factor r apart reads 4t(1 - t) of that, with t = 1/(1 + sqrt(r)):
+97% for sky130's base slews (r = 2.05) and 94% for the widest base loads
+(r = 2.73, nand4b_4 B to Y). A round therefore starts at 90% of the bound, so that a cell
+which passes holds about 96% at its arithmetic middle. The pins' grids grow
+at half of gate 2's bound; the arcs do not, for cost: in a build of this
+change that started rounds at half of the bound, 19 of the 30 arcs that can
+be written grew, 8 of them to 12 x 12, against 3 at 90% (a2111oi_1,
+nand4b_4 and ebufn_8 at plain ff, whose rounds took 108 s of ngspice time).
+Gate 4 reads one point a cell. Where the table curves one way along the
+slew and the other way along the load, a cell's largest error can lie on
+its edge, away from its middle, and gate 4 does not read it there.
+
+The middles that started a round are never gate 4's points: each lies on a
+new grid line, where it is a grid value or is dropped. A middle that stays a gate 4 point decided no
+join, and the table it reads is the one written, since a cell that no new
+line crosses keeps its four corners. The slew axis and the load axis both
+grow, because both curve: at plain ff, nand4b_4 B to Y's cell_fall at
+1.2542 ns and 16.86 fF reads 4.70 ps below its direct run, 3.6 and 4.2 ps of
+that along the load (read at 1.0487 and 1.5 ns) and 0.6 and 1.1 ps along the
+slew (at 10.20 and 27.87 fF). Those figures come from a one-off probe deck,
+not kept in the tree, run while this grid was built, on the 11 x 8 tables of
+a first version that grew the slew axis alone.
+
+An arc goes into the written library with its cell, unless gate 4 misses it
+or it stands in ``signoff/pending`` as
+``brief:arc:CELL/PIN-OUT/CORNER/NETLIST`` with its measured error. An arc
+that gate 4 misses is left out by the merge and listed in ``excluded.txt``
+with its worst reading, and ``make gates`` fails until it stands in
+``signoff/pending``. An arc whose table misses signoff's ``arcs`` check at
 12 x 12 points is left out so, and so is every ring arc of a corner and
 netlist whose signoff ``reference`` median misses its bar
 (``reference_extracted_pct`` 10, ``reference_plain_pct`` 25 in the locked
@@ -733,6 +802,11 @@ never stand in ``signoff/pending``.
        all in the library, and each stage's output edge after each input edge in
        OpenSTA against the ring's
      - 10% of T_ngspice, and the edges equal
+   * - 4, ring arcs between points
+     - each of the four tables of a ring arc that can be written, read at the
+       middle of every cell of its final grid, against a direct run there (see
+       Ring arcs, Final grid)
+     - max(5%, 2 ps)
 
 The direct runs of gate 2 come from the cell's second process
 (``cinaudit gate-run``) and, at the ring slews, from a third after the rings
@@ -782,6 +856,13 @@ stands in ``signoff/pending`` as
 it also fails when a cell in the library still stands there. Gate 2 runs at
 every corner, a corner left out included, and reads a left-out corner's
 cells from their fragments.
+
+Gate 4 fails when an arc in the library misses it. An arc that misses it is
+left out by the merge and must stand in ``signoff/pending`` under its
+``brief:arc`` row with its error; the arc rule above then holds. Gate 4 runs
+on every arc that can be written (see Ring arcs, Final grid), and
+``gates.txt`` gives each table's worst reading and every miss, and for the
+other arcs why gate 4 did not run.
 
 Gate 3 fails when a ring of a written corner with every arc in the library
 has no STA period, OpenSTA having failed on it or carried no edge through

@@ -103,9 +103,11 @@ so on a sky130 unit it also runs the other netlist's rings at that corner.
 Processes
 ---------
 
-A cell runs three ngspice processes at a unit and a ring runs one. Each
-process is one deck, so it loads the models once. An SG13G2 unit has no ring
-yet, so its cells run the first two only.
+A cell runs three ngspice processes at a unit and a ring runs one. Each of
+the first two is one deck, so it loads the models once. The third runs one
+deck, and then a deck a round of its ring arcs' refinement where a cell's
+middle needs one (Method, Ring arcs, Final grid). An SG13G2 unit has no ring
+yet, so its third process holds gate 4's middles and rounds alone.
 
 .. list-table::
    :header-rows: 1
@@ -124,16 +126,21 @@ yet, so its cells run the first two only.
    * - a ring (``templates/ring.sp`` and ``templates/stages.sp``)
      - ``build/rings/NETLIST/CORNER/RING.tcl``
      - the whole ring, then each stage alone
-   * - gate runs at the ring slews (``templates/charge.sp``, titled by ``gate.sp``)
-     - ``build/gate/NETLIST/CORNER/CELL.rings.tcl``
-     - gate 2's direct runs at the slews that the rings gave the cell's pins, with no deck
-       where no ring uses the cell
+   * - gate runs at the ring slews and between arc points, then gate 4 rounds
+       (``templates/charge.sp``, titled by ``gate.sp``)
+     - ``build/gate/NETLIST/CORNER/CELL.rings.tcl``,
+       ``build/arcs/NETLIST/CORNER/CELL.between.tcl`` and ``CELL.final.tcl``
+     - gate 2's direct runs at the slews that the rings gave the cell's pins, and the middle
+       of every cell of each ring arc's base grid that can be written, with no deck where
+       the cell has neither; then a deck a round: the grid points that the joined slews and
+       loads add, and the middles of the cells they split
 
 The order follows the data. The second process comes after the pins,
 because the held-out slews need the final grids and ebufn_8's load index
 needs Z's written capacitance. A ring runs after its unit's arcs, whose
-tables give its run length. The gate runs at the ring slews come after the
-rings. The merge writes the library once every process of the unit's cells
+base tables give its run length. The gate runs at the ring slews come after
+the rings, and so do gate 4's middles, which need gate 1's verdict on the
+corner (an arc of a corner left out is never written). The merge writes the library once every process of the unit's cells
 has run, and the STA periods follow the merge. Each ring keeps a process of
 its own, because ngspice evaluates every device at every step, so idle rings
 in one deck would slow the active one by more than the model loads saved
@@ -253,7 +260,8 @@ package exports.
    * - ``char_gate CELL``
      - ``-corner CORNER`` (gate runs and ring arcs, the second process)
    * - ``char_ring_gate CELL``
-     - ``-corner CORNER`` (gate runs at the ring slews, the third process)
+     - ``-corner CORNER`` (gate runs at the ring slews, gate 4's middles and the rounds of
+       the ring arcs' final grids, the third process)
    * - ``char_ring NAME``
      - ``-corner CORNER``
    * - ``write_fragment CELL PIN FILE``
@@ -356,7 +364,8 @@ with 2. A failed subcommand prints ``cinaudit SUB: message`` and exits with
    * - ``ring -ring NAME -corner CORNER``
      - the ring whole and each stage alone
    * - ``ring-gate-run -cell CELL -corner CORNER``
-     - gate 2's direct runs at the ring slews, the third process
+     - gate 2's direct runs at the ring slews, gate 4's middles of the base grids and the
+       rounds of the final grids, the third process
    * - ``merge -corner CORNER``
      - the library of every characterised cell, and ``excluded.txt``
    * - ``sta -corner CORNER``
@@ -420,7 +429,12 @@ A ring file exists only for the units of a kit with rings.
    * - ``build/gate/NETLIST/CORNER/CELL.tcl``, ``CELL.rings.tcl``
      - the direct runs of gate 2
    * - ``build/arcs/NETLIST/CORNER/CELL.tcl``
-     - the ring arcs' index, state and tables, as a Tcl dict
+     - the ring arcs' base index, state and tables, as a Tcl dict, which the rings read
+   * - ``build/arcs/NETLIST/CORNER/CELL.between.tcl``
+     - the figures at the middle of every cell of each base grid
+   * - ``build/arcs/NETLIST/CORNER/CELL.final.tcl``
+     - the ring arcs on their final grids, the slews and loads that joined, the rounds, and
+       gate 4's points, which the merge and the gates read
    * - ``build/rings/NETLIST/CORNER/RING.tcl``
      - the ring's period, each stage's delays and input slews in the ring, its delays alone
        from the ring's history and from the operating point with the ramps and intervals
@@ -429,7 +443,8 @@ A ring file exists only for the units of a kit with rings.
      - the written library, where gate 1 writes the corner
    * - ``build/lib/NETLIST/CORNER/excluded.txt``
      - the corner written or left out by gate 1 with its median, the cells left out by gate
-       2, each with its worst row, and the ring arcs left out with their rows
+       2, each with its worst row, and the ring arcs left out with their rows or their gate
+       4 misses
    * - ``build/sta/NETLIST/CORNER/rings.tcl``
      - each ring's STA periods and stage edges on the written library and on the copy with
        the shipped capacitances (``shipped_caps.lib`` beside it, never committed), or why it
@@ -450,9 +465,11 @@ A ring file exists only for the units of a kit with rings.
        Miller part at s2, with the rows past the ``methods_disagree`` bound listed first,
        largest first
    * - ``reports/NETLIST/CORNER/gates.txt``
-     - gate 1, each ring arc written or left out with its grid, gate 3 for each ring, the s2
-       rule, each pin's grid, the pins whose worst probe is outside the refinement bound at
-       the largest grid, and every gate 2 row
+     - gate 1, each ring arc written or left out with its grid and the points that joined
+       it, gate 4 for each ring arc, gate 3 for each ring, the s2 rule, each pin's grid, the
+       pins whose worst probe is outside the refinement bound at the largest grid, each
+       ring arc's worst gate 4 reading of each table and every gate 4 miss, and every gate 2
+       row
    * - ``reports/NETLIST/CORNER/ring.txt``
      - for each ring, T_ngspice, T_summed and T_summed,op with their differences from it,
        T_STA and T_STA,shipped with their errors against T_ngspice, why an STA column is
@@ -509,7 +526,7 @@ The bench prints the decks, the model loads and the ngspice time split into
 model loading and transient analysis, in all, for each unit and for each
 kind of process. ``deck_kind`` reads the kind from each deck's first line,
 also for a tree with one deck a pin. It prints the ngspice time of each
-gate-and-arc process and of each ring, and for each kit's largest arc the
+gate-and-arc process, of each third process (the ring slews, the middles and the rounds) and of each ring, and for each kit's largest arc the
 transient analysis time, accepted timepoints, circuit equations and
 transient rate of its pins deck and its gate-and-arc deck. Last come the
 wall time and the CPU time of the units and of ``make check``, read from
@@ -544,7 +561,7 @@ Scripts
    * - ``tools/pending_check.tcl FILE``
      - prints the rows of a pending list and fails when a row is not ``KEY REASON``, repeats
        a key, or has a key that names an accuracy gate (``median``, ``held-out``,
-       ``held_out``, ``heldout``, ``unseen``, ``timed``, ``ring.*period``, ``gate``)
+       ``held_out``, ``heldout``, ``unseen``, ``timed``, ``ring.*period``, ``between``, ``gate``)
 
 Layout
 ------

@@ -201,7 +201,9 @@ Rings
 -----
 
 The periods below, defined in Method, Rings, are read from
-``reports/NETLIST/CORNER/ring.txt`` (``make all`` at 9769a1a), in ps.
+``reports/NETLIST/CORNER/ring.txt`` (``make all`` at 9769a1a; the STA columns
+of plain ff from the tree that added gate 4, whose grown tables move them),
+in ps.
 T_summed and T_summed,op are given with their differences from T_ngspice,
 and T_STA and T_STA,shipped with their errors against it. A dash stands
 where the unit has no library to time the ring on. Gate 1 leaves plain tt and ss out, and the ring arcs of
@@ -323,7 +325,7 @@ against signoff).
      - 1427.4 (+1.07%)
      - 1509.4 (+6.88%)
      - 1458.9 (+3.31%)
-     - 1611.4 (+14.10%)
+     - 1612.9 (+14.21%)
    * - plain
      - ff
      - mux4_2
@@ -354,16 +356,16 @@ against signoff).
      - 651.3
      - 610.2 (-6.31%)
      - 616.1 (-5.40%)
-     - 621.6 (-4.56%)
-     - 651.8 (+0.08%)
+     - 622.6 (-4.41%)
+     - 652.5 (+0.19%)
    * - plain
      - ff
      - ebufn_8_mixed
      - 1556.9
      - 1537.7 (-1.24%)
      - 1552.3 (-0.30%)
-     - 1557.5 (+0.04%)
-     - 1714.8 (+10.14%)
+     - 1558.0 (+0.07%)
+     - 1715.6 (+10.19%)
    * - extracted
      - tt
      - a2111oi_1
@@ -567,14 +569,14 @@ beside the STA error (``ring.txt``, "start state").
      - +5.9 (+0.91%)
      - +0.0
      - +0.8
-     - -29.7
+     - -28.7
    * - plain
      - ff
      - ebufn_8_mixed
      - +14.6 (+0.94%)
      - +2.1
      - +0.3
-     - +0.6
+     - +1.1
    * - extracted
      - tt
      - a2111oi_1
@@ -630,6 +632,59 @@ the extracted tt netlist they move the periods both ways. With the shipped
 capacitances the mixed ring's ebufn_8 stage at extracted tt loads Z below its
 arc's index (12.1 fF against 15.03 fF), where OpenSTA extrapolates the table,
 and ``ring.txt`` says so.
+
+Ring arcs between points
+------------------------
+
+Gate 4 (Method, Ring arcs, Final grid) reads every ring arc that can be
+written at the middle of every cell of its final grid. The figures below
+are from ``make all`` and ``make gates`` of the tree that added gate 4, as
+its ``reports/NETLIST/CORNER/gates.txt`` record them; errors are table minus
+direct run, and the share is of the bound max(5%, 2 ps). The other units'
+arcs are not written (plain tt and ss: the corner is left out; extracted ss
+and ff: the arcs stand in ``signoff/pending``), so gate 4 does not run on
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 48
+
+   * - Netlist
+     - Corner
+     - Grids grown from 8 x 8
+     - Worst reading
+   * - plain
+     - ff
+     - a2111oi_1 A1 to Y 10 x 12, nand4b_4 B to Y 10 x 12, ebufn_8 A to Z 9 x 9
+     - nand4b_4 B to Y cell_fall at 0.2506 ns and 2.258 fF, 41.68 against 43.03 ps
+       (-1.35 ps, 63%)
+   * - extracted
+     - tt
+     - none
+     - nand4b_4 B to Y cell_fall at 1.0487 ns and 34.61 fF, 321.95 against 335.68 ps
+       (-13.72 ps, 82%)
+   * - sg13g2-plain
+     - typ
+     - none
+     - nand3b_1 B to Y cell_rise at 1.7665 ns and 88.37 fF, 867.57 against 903.90 ps
+       (-36.33 ps, 80%)
+   * - sg13g2-plain
+     - fast
+     - none
+     - nand4_1 B to Y cell_rise at 1.7665 ns and 88.37 fF, 616.57 against 643.43 ps
+       (-26.86 ps, 83%)
+   * - sg13g2-plain
+     - slow
+     - none
+     - nand3b_1 B to Y cell_rise at 1.7665 ns and 39.12 fF, 797.92 against 829.47 ps
+       (-31.55 ps, 76%)
+
+Every one of the 30 arcs passes. Before the rounds, the middles of the
+plain ff base grids read a2111oi_1 A1 to Y at 175% of the bound and
+nand4b_4 B to Y at 158%, with ebufn_8 A to Z at 99.9%, which started a round
+at 90%. The eleven readings of the repair issue that missed (Design review,
+G1) now fall on grid points of the grown tables, and ``between-issue-points``
+holds the written tables there to the issue's ngspice figures.
 
 Ring arcs against signoff
 -------------------------

@@ -116,6 +116,17 @@ Test files
        never completes, garbled and missing results, and the arc rule of ``make gates`` in each
        case. Every written arc's ``when``, ``sdf_cond`` and sense is read back in both kits'
        libraries.
+   * - ``between.test``
+     - Gate 4 and the arcs' final grids: the geometric middles and the cells of a grid, an
+       interval whose middle rounds onto an end, the bound just past 2 ps and just past 5%
+       on both sides, a 3 x 3 table whose values all differ read by hand in its last cell
+       and its first, a point outside the grid, the worst reading in both orders and on a
+       tie, the cells past 90% of the bound worst first with ties to the lower slew and
+       load, the joins with a full axis, one round's grid points and new middles by hand,
+       a missing, garbled or incomplete file of middles, and final tables without gate 4's
+       points. Last, the written plain ff tables at the eleven points where the base grid
+       missed are held to the ngspice figures of the repair that found them
+       (``tests/fixtures/between_plain_ff.txt``).
    * - ``lookup.test``
      - ``interp2`` against OpenSTA's delay on a one-arc library, off the grid in both indices
        inside the first and the last intervals, on a grid point, off the grid in one index, at
@@ -281,6 +292,11 @@ SG13G2 configuration has none, because the patches name sky130 cells.
      - plain (ff), extracted (tt)
      - signoff's ``liberty`` check of the sense against the function, and gate 3's edge
        check (``make gates/NETLIST/CORNER``)
+   * - ``arc_no_refine``
+     - the ring arcs never gain a grid point, so each keeps its 8 x 8 base grid
+     - plain (ff)
+     - gate 4: the merge leaves out a2111oi_1 A1 to Y, whose base grid misses between its
+       points at ff, and ``make gates/plain/ff`` finds it left out and not listed
 
 ``ring_positive_unate`` is declared at plain ff and at extracted tt, corners
 whose ring arcs are written. ``make gates`` fails when the build of such a

@@ -135,17 +135,20 @@ test process-gate-files {gate 2 reads the runs of both processes, and a missing 
     file delete $g $r
 } -result {1 1 {A {{switch 1e-11 2e-15 2.1e-15} {switch 2e-11 2.2e-15 2.3e-15}} B {{switch 1e-11 3e-15 3.1e-15}}} {2.2e-15 2.3e-15}}
 
-test process-ring-gate-none {a cell that no ring uses gets an empty file of ring-slew runs and no deck} -setup {
+test process-ring-gate-none {a cell that no ring uses and that has no ring arc gets empty files of ring-slew runs, gate 4 middles and final arcs, and no deck} -setup {
     define_test_cells cinaudit_test__cap2
     set r [cinaudit::build_path gate plain tcase cinaudit_test__cap2.rings.tcl]
-    file delete $r
+    set b [cinaudit::build_path arcs plain tcase cinaudit_test__cap2.between.tcl]
+    set f [cinaudit::build_path arcs plain tcase cinaudit_test__cap2.final.tcl]
+    file delete $r $b $f
     set before [llength [glob -nocomplain -directory $::env(CINAUDIT_CACHE) *.meas]]
 } -body {
     list [char_ring_gate cinaudit_test__cap2 -corner tcase] [file exists $r] \
+        [dict size [cinaudit::read_dict_file $b between]] [dict size [cinaudit::read_dict_file $f final]] \
         [expr {[llength [glob -nocomplain -directory $::env(CINAUDIT_CACHE) *.meas]] - $before}]
 } -cleanup {
-    file delete $r
-} -result {{} 1 0}
+    file delete $r $b $f
+} -result {{} 1 0 0 0}
 
 test process-command-args {the cell commands refuse a missing -corner, an unknown corner or cell, and a second cell} -body {
     set out {}
@@ -163,7 +166,9 @@ test process-deck-kind {make bench names each deck's kind from its title, this t
     foreach t {
         {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 pins A,B,CIN corner tt netlist plain template pincap.sp}
         {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 gate runs at the held-out slews and s2, ring arcs A-SUM corner tt netlist plain template gate.sp}
+        {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 gate runs at the ring slews, ring arcs A-SUM between points corner tt netlist plain template gate.sp}
         {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 gate runs at the ring slews corner tt netlist plain template gate.sp}
+        {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 ring arc A-SUM gate 4 round 2 corner tt netlist plain template gate.sp}
         {* cinaudit deck: ring sky130_fd_sc_hd__fa_1 corner tt netlist plain template ring.sp}
         {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 pin A corner tt netlist plain template pincap.sp}
         {* cinaudit deck: cell sky130_fd_sc_hd__fa_1 pins A,B,CIN corner tt netlist plain template gate.sp}
@@ -175,6 +180,6 @@ test process-deck-kind {make bench names each deck's kind from its title, this t
         lappend out [catch {cinaudit::deck_kind $t}]
     }
     set out
-} -result {pins {gate runs and ring arcs} {gate runs at the ring slews} rings {pins, one deck a pin} {gate runs} {ring arcs} 1 1 1}
+} -result {pins {gate runs and ring arcs} {gate runs at the ring slews and between arc points} {gate runs at the ring slews and between arc points} {gate 4 rounds} rings {pins, one deck a pin} {gate runs} {ring arcs} 1 1 1}
 
 cleanupTests

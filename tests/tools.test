@@ -34,7 +34,7 @@ test tools-pending-each-gate-word {every gate word in a key fails alone, in any 
     set keys {
         cinaudit-plain:median/tt brief:held-out/slews brief:held_out/slews brief:heldout/slews
         brief:unseen/slews brief:timed/a2111oi_1 brief:ring/a2111oi_1-period brief:gate/2
-        brief:MEDIAN/tt brief:Gate/2
+        brief:MEDIAN/tt brief:Gate/2 brief:arcs/between-points
     }
     set passed {}
     foreach key $keys {

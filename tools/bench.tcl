@@ -164,7 +164,7 @@ foreach meas [lsort [glob -nocomplain -directory $cache *.meas *.stop]] {
     dict set per_unit $unit $kind [list [incr d] [expr {$l + [dict get $cost loads]}] \
         [expr {$e + [dict get $cost elapsed]}] [expr {$ld + [dict get $cost load]}] [expr {$tr + [dict get $cost tran]}]]
     regexp {^\* cinaudit deck: (?:cell|ring) (\S+)} $title -> name
-    if {$kind in {"gate runs and ring arcs" "ring arcs" "rings"}} {
+    if {$kind in {"gate runs and ring arcs" "ring arcs" "rings" "gate runs at the ring slews and between arc points" "gate 4 rounds"}} {
         dict set per_process "$unit [string map {sky130_fd_sc_hd__ ""} $name] ($kind)" [dict get $cost elapsed]
     }
     # a stopped deck ends early, so only its rerun gives the rate

@@ -16,7 +16,7 @@ close $f
 
 # match the accuracy-gate words against the key only, because a reason may
 # quote a measured median or held-out error
-set gate_words {median held-out held_out heldout unseen timed ring.*period gate}
+set gate_words {median held-out held_out heldout unseen timed ring.*period between gate}
 set gate_re "([join $gate_words |])"
 
 # rows
