@@ -27,23 +27,22 @@ proc cinaudit::lef_macro {lef cell} {
     variable lef_text
     if {![info exists lef_text($lef)]} {
         set f [open $lef r]
-        set lef_text($lef) [split [read $f] \n]
+        set lef_text($lef) [read $f]
         close $f
     }
-    set body {}
-    set inside 0
-    foreach l $lef_text($lef) {
-        set w [regexp -all -inline {\S+} $l]
-        if {!$inside} {
-            if {[llength $w] == 2 && [lindex $w 0] eq "MACRO" && [lindex $w 1] eq $cell} { set inside 1 }
-            continue
-        }
-        if {[llength $w] == 2 && [lindex $w 0] eq "END" && [lindex $w 1] eq $cell} {
-            return [join $body \n]
-        }
-        lappend body $l
+
+    # find the macro's two lines in one search, because a scan line by line
+    # took 0.3 s for a cell near the end of sky130's LEF in every process
+    set name [regsub -all {[][\\.*+?(){}|^$]} $cell {\\&}]
+    set text $lef_text($lef)
+    if {![regexp -indices -line "^\[ \t\]*MACRO\[ \t\]+$name\[ \t\]*\r?$" $text start]} {
+        error "no MACRO $cell in $lef"
     }
-    error "no MACRO $cell in $lef"
+    set from [expr {[lindex $start 1] + 1}]
+    if {![regexp -indices -line -start $from "^\[ \t\]*END\[ \t\]+$name\[ \t\]*\r?$" $text end]} {
+        error "no MACRO $cell in $lef"
+    }
+    return [string range $text [expr {$from + 1}] [expr {[lindex $end 0] - 2}]]
 }
 
 proc cinaudit::lef_area {lef cell} {

@@ -1081,10 +1081,14 @@ Departures from the plan
   arcs that can be written, both for CI's time (Method, Ring arcs, Final
   grid).
 - A corner's model include closure, which only a deck's cache key uses, is
-  walked on first use: walking sky130's model files took about 0.6 s a
-  corner in every process, 2.1 s of the 3.6 s that each cinaudit process
-  spent reading ``corners.tcl`` and ``cells.tcl``. ``define_corner`` checks
-  only that the model library's top file names the section.
+  walked on first use, and a cell's LEF macro is found by one search of the
+  LEF's text in place of a scan line by line. Each cinaudit process spent
+  3.6 s reading ``corners.tcl`` and ``cells.tcl``, about 1.7 s of it walking sky130's
+  model files (about 0.6 s a corner) and 1.2 s scanning the LEF (0.3 s for
+  xor3_1, near its end). It now spends about 0.75 s, and the macro's lines
+  are the same for all 529 macros of the two kits' LEFs and the test LEF.
+  ``define_corner`` checks only that the model library's top file names the
+  section.
 - The shipped-capacitance copy of the library is made by editing the lines
   that ``merge_library`` writes, and it is never committed.
 - The plan had two processes a cell and one for a unit's six rings. The

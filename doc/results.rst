@@ -11,7 +11,7 @@ extracted corner, plain ff and every SG13G2 corner, and leaves plain tt and
 ss out. Each unit's kit median and library stand in the table of the
 README (cinaudit, Results).
 
-Each table names the run that made it. Three kinds of run are used.
+Each table names the run that made it. Four kinds of run are used.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +25,11 @@ Each table names the run that made it. Three kinds of run are used.
    * - a copy of the tree at commit f3d09e9, its build up to date under ``make all``
      - ``make lvs``, ``signoff run`` of each configuration, ``tclsh tests/stage.test``, and
        the one-cell and one-unit runs of the README
+   * - ``make all`` and ``make gates`` at commit 484c038, and ``.ci/run`` on a clean clone
+       of it
+     - gate 4's figures, the plain ff ring periods that its grown tables move, the
+       ``signoff run`` figures of each configuration (its ``build/signoff/NAME/report.json``)
+       and the cost of a CI run on two cores
    * - ``make bench`` and ``.ci/run`` on clean clones of older commits
      - the costs in make bench, each naming its commit
 
@@ -202,7 +207,7 @@ Rings
 
 The periods below, defined in Method, Rings, are read from
 ``reports/NETLIST/CORNER/ring.txt`` (``make all`` at 9769a1a; the STA columns
-of plain ff from the tree that added gate 4, whose grown tables move them),
+of plain ff from ``make all`` at 484c038, whose grown tables move them),
 in ps.
 T_summed and T_summed,op are given with their differences from T_ngspice,
 and T_STA and T_STA,shipped with their errors against it. A dash stands
@@ -638,7 +643,7 @@ Ring arcs between points
 
 Gate 4 (Method, Ring arcs, Final grid) reads every ring arc that can be
 written at the middle of every cell of its final grid. The figures below
-are from ``make all`` and ``make gates`` of the tree that added gate 4, as
+are from ``make all`` and ``make gates`` at commit 484c038, as
 its ``reports/NETLIST/CORNER/gates.txt`` record them; errors are table minus
 direct run, and the share is of the bound max(5%, 2 ps). The other units'
 arcs are not written (plain tt and ss: the corner is left out; extracted ss
@@ -692,8 +697,10 @@ Ring arcs against signoff
 Every ring arc is characterised at every unit. signoff's ``reference``
 check compares the written tables with the kit's, and its
 ``arcs`` check times the tables against its own ngspice decks. The figures
-below are from ``signoff run`` of each configuration on the copy of the tree
-at f3d09e9. That run does not compare extracted ss and ff, whose ring arcs
+below are from ``signoff run`` of each configuration in ``.ci/run`` on a
+clean clone of commit 484c038, the extracted and SG13G2 ones equal to those
+of the copy of the tree at f3d09e9, whose tables are the same. That run
+does not compare extracted ss and ff, whose ring arcs
 are left out. Their medians were read by ``signoff run --only reference``
 with every ring arc of the corner written, and the six ring arcs of each
 stand in ``signoff/pending`` as ``brief:arc`` rows with that median.
@@ -719,9 +726,9 @@ stand in ``signoff/pending`` as ``brief:arc`` rows with that median.
      - 
    * - plain
      - ff
-     - 17.94%
+     - 16.77%
      - written
-     - a2111oi_1 A1 to Y, delay fall between points, -2.90% (57.47 against 59.18 ps)
+     - fa_1 A to SUM, slew rise between points, -2.20% (31.13 against 31.83 ps)
    * - extracted
      - tt
      - 7.41%
@@ -754,24 +761,27 @@ stand in ``signoff/pending`` as ``brief:arc`` rows with that median.
      - a221oi_1 A1 to Y, delay rise between points, -2.06% (422.73 against 431.61 ps)
 
 Every median of a written unit is within its bar. The ``arcs`` check passed
-68 of its 71 items in the plain configuration, 111 of 117 in the extracted
+64 of its 71 items in the plain configuration, 111 of 117 in the extracted
 one and 194 of 210 in the SG13G2 one, and every item that failed belongs to
 ebufn_8 A to Z or sg13g2_ebufn_8 A to Z. The differences are computed from
 the table and ngspice values in ``build/signoff/NAME/report.json``.
 
 The items of ebufn_8 A to Z and sg13g2_ebufn_8 A to Z that fail ``arcs``
 stand in ``signoff/pending`` under a ``tool:`` row each (Method, Ring arcs),
-and ``stage.test`` stands in for them. In its run on the same copy
-(``tclsh tests/stage.test``), OpenSTA on the written library and the
-isolated ngspice stage agreed within 0.54% for ebufn_8 A to Z at every unit
-that writes it (the worst a fall transition at plain ff), and within 0.08%
-for sg13g2_ebufn_8 A to Z at typ, fast and slow.
+and ``stage.test`` stands in for them. In its run on the build of commit
+484c038 (``tclsh tests/stage.test``),
+OpenSTA on the written library and the isolated ngspice stage agreed within
+0.38% for ebufn_8 A to Z at every unit that writes it (the worst a fall
+transition at plain ff, 53.19 against 52.99 ps), and within 0.08% for
+sg13g2_ebufn_8 A to Z at typ, fast and slow. plain ff's grown ebufn_8 grid
+moved the points that ``arcs`` draws, so 7 of its items there fail under the
+``tool:`` row, against 3 before.
 
 Sign-off
 --------
 
-The last line of each ``signoff run`` on the copy of the tree at f3d09e9 is
-SIGNOFF OPEN, so no configuration is signed off yet. Every open item stands
+The last line of each ``signoff run`` in ``.ci/run`` on a clean clone of
+commit 484c038 is SIGNOFF OPEN, so no configuration is signed off yet. Every open item stands
 in ``signoff/pending``.
 
 .. list-table::
@@ -784,7 +794,7 @@ in ``signoff/pending``.
    * - ``cinaudit-plain``
      - SIGNOFF OPEN
      - ``liberty`` (no library at tt, ss and ss_n40C) and ``arcs`` (ebufn_8 A to Z), with
-       all 7 planted faults caught
+       all 8 planted faults caught
    * - ``cinaudit-extracted``
      - SIGNOFF OPEN
      - ``liberty`` (no library at ss_n40C) and ``arcs`` (ebufn_8 A to Z), with all 3
@@ -794,8 +804,9 @@ in ``signoff/pending``.
      - ``arcs`` (sg13g2_ebufn_8 A to Z)
 
 Every other check of the three runs passes or does not apply
-(``lock``, ``rebuilt``, ``reference`` and ``logic``, and ``liberty`` in the
-SG13G2 configuration).
+(``rebuilt``, ``reference`` and ``logic``, and ``liberty`` in the SG13G2
+configuration; ``lock`` does not apply in a clone outside the folder that
+holds the lock, and ``signoff lock`` in the working tree passes).
 
 make bench
 ----------
@@ -892,3 +903,8 @@ both.
 ``.ci/run`` on a clean clone of commit 1b42405 with an empty HOME, held to
 two cores of this machine (``taskset -c 0,1``, so ``make -j2``), ended green
 in 42 min 42 s (73.2 user-min and 4.6 sys-min), within CI's 60 minutes.
+The same run of commit 484c038, which added gate 4's middles and rounds,
+ended with exit 0 in 61 min 17 s, past the 60 minutes. The commit after it
+reads ``corners.tcl`` and ``cells.tcl`` in about 0.75 s a process in place of
+3.6 s (Design review, Departures from the plan), and its run on two cores
+took @CI3@.

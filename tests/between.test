@@ -105,10 +105,11 @@ proc checks_off {offs} {
     return $checks
 }
 
-test between-misses-share {a cell past half the bound is split, one just inside is not: 1.01 ps and 0.99 ps against 2 ps} -body {
+test between-misses-share {a cell past the refinement share of the bound is split, one just inside is not: at 90%, 1.81 ps and 1.79 ps against 2 ps} -body {
     set r [grid_arc {1 2 4} {1 2 4} [four {{30 30 30} {30 30 30} {30 30 30}}]]
-    lmap m [cinaudit::arc_cell_misses $r [checks_off {0.99 1.01 0 0}] $::hdr 0.5] {lindex $m 0}
-} -result {{1 2 2 4}}
+    list $cinaudit::ARC_REFINE_SHARE \
+        [lmap m [cinaudit::arc_cell_misses $r [checks_off {1.79 1.81 0 0}] $::hdr $cinaudit::ARC_REFINE_SHARE] {lindex $m 0}]
+} -result {0.9 {{1 2 2 4}}}
 
 test between-misses-order {misses come worst first, and on a tie the lower slew, then the lower load} -body {
     set r [grid_arc {1 2 4} {1 2 4} [four {{30 30 30} {30 30 30} {30 30 30}}]]
@@ -119,11 +120,14 @@ test between-misses-order {misses come worst first, and on a tie the lower slew,
 
 # refinement
 
-test between-joins-most {a full axis gains nothing, the other gains each missed middle once} -body {
+test between-joins-most {a full axis gains nothing, the other gains each missed middle once; twelve points an axis is full} -body {
     set misses [list {{1 2 1 2} 2.0} {{1 2 2 4} 1.5}]
+    set eleven {1 2 4 8 16 32 64 128 256 512 1024}
     list [cinaudit::arc_joins {1 2 4} {1 2 4} $misses 12] [cinaudit::arc_joins {1 2 4} {1 2 4} $misses 3] \
-        [cinaudit::arc_joins {1 2 4} {1 2 4} $misses 4]
-} -result {{1.414214 {1.414214 2.828427}} {{} {}} {1.414214 1.414214}}
+        [cinaudit::arc_joins {1 2 4} {1 2 4} $misses 4] \
+        [cinaudit::arc_joins $eleven {1 2 4} $misses $cinaudit::ARC_POINTS_MAX] \
+        [cinaudit::arc_joins [concat $eleven 2048] {1 2 4} $misses $cinaudit::ARC_POINTS_MAX]
+} -result {{1.414214 {1.414214 2.828427}} {{} {}} {1.414214 1.414214} {1.414214 {1.414214 2.828427}} {{} {1.414214 2.828427}}}
 
 test between-step {one missed cell: its middle's slew and load join, its own middle becomes a grid value, the cells it touched get new middles, the others keep theirs} -body {
     set values [dict create]

@@ -100,6 +100,12 @@ test kit-lef-macro-prefix {a macro whose name begins a later one's (sg13g2_inv_1
     regexp -all -inline {PIN \S+} $body
 } -result {{PIN VDD} {PIN Y} {PIN A} {PIN VSS}}
 
+test kit-lef-macro-area {sky130's inv_1 and inv_16 read their own SIZE, and a macro the LEF lacks fails, naming it} -body {
+    set lef [dict get [cinaudit::kit sky130A] lef]
+    list [cinaudit::lef_area $lef sky130_fd_sc_hd__inv_1] [cinaudit::lef_area $lef sky130_fd_sc_hd__inv_16] \
+        [catch {cinaudit::lef_macro $lef sky130_fd_sc_hd__inv_99} m] [string match "no MACRO sky130_fd_sc_hd__inv_99 in *" $m]
+} -result {3.7536 20.0192 1 1}
+
 # osdi modules
 
 test kit-spiceinit-sg13g2 {the ihp-sg13g2 run folder .spiceinit loads four osdi modules through $PDK_ROOT/ihp-sg13g2, names no $PDK and runs one thread} -body {

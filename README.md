@@ -86,7 +86,7 @@ The medians are gate 1's, read from `reports/NETLIST/CORNER/gates.txt` as
 committed at commit 9769a1a and made by `make all`. Every cell passes gate
 2 at every unit, gate 3 passes on every timed ring, and gate 4 passes on
 each of the 30 ring arcs that the libraries write, read between their grid
-points (`make gates` of the tree that added gate 4). The `signoff run`
+points (`make gates` at commit 484c038). The `signoff run`
 of each of the three configurations, on a copy of the tree at commit
 f3d09e9, ends in SIGNOFF OPEN, so none is signed off yet.
 `signoff/pending` is the one list of unmet figures. The measured figures
