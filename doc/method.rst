@@ -557,29 +557,30 @@ can be written: at a corner that gate 1 writes, for an arc that
        and the middles of its final cells are gate 4's points
 
 Where a table curves evenly across a cell, its reading errs most at the
-cell's arithmetic middle, and the geometric middle of an interval whose
-ends lie a factor r apart reads 4t(1 - t) of that, with t = 1/(1 + sqrt(r)):
-97% for sky130's base slews (r = 2.05) and 94% for the widest base loads
-(r = 2.73, nand4b_4 B to Y). A round therefore starts at 90% of the bound, so that a cell
-which passes holds about 96% at its arithmetic middle. The pins' grids grow
-at half of gate 2's bound; the arcs do not, for cost: in a build of this
-change that started rounds at half of the bound, 19 of the 30 arcs that can
-be written grew, 8 of them to 12 x 12, against 3 at 90% (a2111oi_1,
+cell's arithmetic middle, and the geometric middle of an interval whose ends
+lie a factor r apart reads 4t(1 - t) of that, with t = 1/(1 + sqrt(r)): 97%
+for sky130's base slews (r = 2.05) and 94% for the widest base loads (r =
+2.73, nand4b_4 B to Y). A round therefore starts at 90% of the bound, so
+that a cell which passes holds about 96% at its arithmetic middle. The pins'
+grids grow at half of gate 2's bound; the arcs do not, for cost: in a build
+of this change that started rounds at half of the bound, 19 of the 30 arcs
+that can be written grew, 8 of them to 12 x 12, against 3 at 90% (a2111oi_1,
 nand4b_4 and ebufn_8 at plain ff, whose rounds took 108 s of ngspice time).
-Gate 4 reads one point a cell. Where the table curves one way along the
-slew and the other way along the load, a cell's largest error can lie on
-its edge, away from its middle, and gate 4 does not read it there.
+Gate 4 reads one point a cell. Where the table curves one way along the slew
+and the other way along the load, a cell's largest error can lie on its
+edge, away from its middle, and gate 4 does not read it there.
 
-The middles that started a round are never gate 4's points: each lies on a
-new grid line, where it is a grid value or is dropped. A middle that stays a gate 4 point decided no
-join, and the table it reads is the one written, since a cell that no new
-line crosses keeps its four corners. The slew axis and the load axis both
-grow, because both curve: at plain ff, nand4b_4 B to Y's cell_fall at
-1.2542 ns and 16.86 fF reads 4.70 ps below its direct run, 3.6 and 4.2 ps of
-that along the load (read at 1.0487 and 1.5 ns) and 0.6 and 1.1 ps along the
-slew (at 10.20 and 27.87 fF). Those figures come from a one-off probe deck,
-not kept in the tree, run while this grid was built, on the 11 x 8 tables of
-a first version that grew the slew axis alone.
+A middle that starts a round lies on a new grid line after it, where it is a
+grid value or is dropped, unless both of its axes are already full, and then
+gate 4 reads it against the full bound. Any other middle that stays a gate 4
+point decided no join, and the table it reads is the one written, since a
+cell that no new line crosses keeps its four corners. The slew axis and the
+load axis both grow, because both curve: at plain ff, nand4b_4 B to Y's
+cell_fall at 1.2542 ns and 16.86 fF reads 4.70 ps below its direct run, 3.6
+and 4.2 ps of that along the load (read at 1.0487 and 1.5 ns) and 0.6 and
+1.1 ps along the slew (at 10.20 and 27.87 fF). Those figures come from a
+one-off probe deck, not kept in the tree, run while this grid was built, on
+the 11 x 8 tables of a first version that grew the slew axis alone.
 
 An arc goes into the written library with its cell, unless gate 4 misses it
 or it stands in ``signoff/pending`` as

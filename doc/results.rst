@@ -904,7 +904,10 @@ both.
 two cores of this machine (``taskset -c 0,1``, so ``make -j2``), ended green
 in 42 min 42 s (73.2 user-min and 4.6 sys-min), within CI's 60 minutes.
 The same run of commit 484c038, which added gate 4's middles and rounds,
-ended with exit 0 in 61 min 17 s, past the 60 minutes. The commit after it
-reads ``corners.tcl`` and ``cells.tcl`` in about 0.75 s a process in place of
+ended with exit 0 in 61 min 17 s, past the 60 minutes. Commit 1623545 reads
+``corners.tcl`` and ``cells.tcl`` in about 0.75 s a process in place of
 3.6 s (Design review, Departures from the plan), and its run on two cores
-took @CI3@.
+ended green in 58 min 21 s: ``make all`` 46 min, the tests 4 min and the
+three signoff runs 9 min, of which the plain configuration's 8 faults took
+252 s. Each fault's build has since run ``make -j$(nproc)`` in signoff's
+copy, in place of one job.

@@ -249,7 +249,9 @@ Planted faults
 A planted fault is a patch in ``tests/faults/``, whose first lines say what
 it plants and what catches it. signoff's fault run applies it to a copy of
 the project, runs the build and the check that the configuration names, and
-passes when the check fails as declared. The faults are declared in
+passes when the check fails as declared. Each build runs ``make
+-j$(nproc)``, because a patch to the package remakes every target of its
+unit. The faults are declared in
 ``signoff/cinaudit-plain.toml`` and ``signoff/cinaudit-extracted.toml``. The
 SG13G2 configuration has none, because the patches name sky130 cells.
 
