@@ -119,10 +119,11 @@ Test files
    * - ``between.test``
      - Gate 4 and the arcs' final grids: the geometric middles and the cells of a grid, an
        interval whose middle rounds onto an end, the bound just past 2 ps and just past 5%
-       on both sides, a 3 x 3 table whose values all differ read by hand in its last cell
-       and its first, a point outside the grid, the worst reading in both orders and on a
-       tie, the cells past 90% of the bound worst first with ties to the lower slew and
-       load, the joins with a full axis, one round's grid points and new middles by hand,
+       on both sides, a 3 x 3 table whose values all differ, read in its last cell and its
+       first against bilinear values worked out in the test, a point outside the grid, the
+       worst reading in both orders and on a tie, the cells past 90% of the bound worst
+       first with ties to the lower slew and load, the joins with a full axis and at 12
+       points, one round's grid points and new middles as worked out in the test,
        a missing, garbled or incomplete file of middles, and final tables without gate 4's
        points. Last, the written plain ff tables at the eleven points where the base grid
        missed are held to the ngspice figures of the repair that found them
